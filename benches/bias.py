@@ -1,0 +1,211 @@
+# ============================================================================
+#  bias.py  bias block testbench
+# ============================================================================
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from namlc.measure import crossings, read_wrdata  # noqa: E402
+
+OUTPUTS = ["ib_cp", "ib_vco", "ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out",
+           "ib_mux", "ib_win"]
+
+# R1 of the loop filter, the same geometry as the pump reference sections
+R1_GEOMETRY = "w=1u l=23.08u b=0"
+R1_TEST     = 10e-6
+TRIM_RESET  = 3
+
+# C1 and the filter's hold switch at its largest
+HOLD_LOAD_R = 1.4e3
+HOLD_LOAD_C = 60e-12
+HOLD_EDGE   = 20e-9
+HOLD_STOP   = 1.5e-6
+SETTLE_BAND = 5e-3
+
+RAMPS       = {"fast": 1e-6, "slow": 100e-6}
+START_BAND  = 0.05
+
+
+# ----------------------------------------------------------------------------
+#  Deck
+# ----------------------------------------------------------------------------
+
+def deck(title, supply, hold, body, control):
+    ports = " ".join(OUTPUTS)
+    lines = [
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        ".option method=trap",
+        "",
+        f"vsupply vdd  0 {supply}",
+        f"vhold   hold 0 {hold}",
+        f"xdut hold {ports} vmid vwin_hi vwin_lo vdd 0 bias",
+        "",
+        "* users' diode-connected NMOS, one VGS each",
+    ]
+    for port in OUTPUTS:
+        lines.append(f"vm_{port} {port} {port}_d 0")
+        lines.append(f"xd_{port} {port}_d {port}_d 0 0 sg13_lv_nmos w=2u l=0.5u")
+    lines += ["", *body, "", ".control", *control, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, text, outputs):
+    folder = os.environ["SIGNOFF_DIR"]
+    for output in outputs:
+        path = os.path.join(folder, output)
+        if os.path.exists(path):
+            os.remove(path)
+    with open(os.path.join(folder, f"{name}.sp"), "w") as stream:
+        stream.write(text)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                              stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {name}.sp")
+    return [read_wrdata(os.path.join(folder, output)) for output in outputs]
+
+
+# ----------------------------------------------------------------------------
+#  Operating point
+# ----------------------------------------------------------------------------
+
+def operating_point():
+    currents = " ".join(f"i(vm_{port})" for port in OUTPUTS)
+    probes = f"{currents} v(vmid) v(vwin_hi) v(vwin_lo) i(vsupply) v(r1test)"
+    body = [
+        "* R1 geometry under a small test current",
+        f"itest 0 r1test {R1_TEST:.6e}",
+        f"xr1test r1test 0 0 rppd {R1_GEOMETRY}",
+    ]
+    control = [
+        "op",
+        f"wrdata op_low.txt {probes}",
+        "alterparam holdlevel = 1",
+        "reset",
+        "op",
+        f"wrdata op_high.txt {probes}",
+    ]
+    body.insert(0, ".param holdlevel = 0")
+    text = deck("bias operating point", "{vdd}", "{holdlevel*vdd}", body, control)
+    results = simulate("op", text, ["op_low.txt", "op_high.txt"])
+
+    names = [*OUTPUTS, "vmid", "vwin_hi", "vwin_lo", "supply", "r1test"]
+    points = []
+    for _, vectors in results:
+        if len(vectors) < len(names):
+            raise RuntimeError("operating point: missing vectors")
+        points.append({name: float(vectors[k][-1]) for k, name in enumerate(names)})
+    return points
+
+
+# ----------------------------------------------------------------------------
+#  vmid onto C1 with hold high
+# ----------------------------------------------------------------------------
+
+def hold_settling(start, name):
+    body = [
+        "* C1 through the hold switch",
+        f"rload vmid c1 {HOLD_LOAD_R:g}",
+        f"cload c1 0 {HOLD_LOAD_C:g}",
+        f".ic v(c1)={start}",
+        f".tran 1n {HOLD_STOP:.6e} 0 2n",
+    ]
+    hold = f"pwl(0 0 {HOLD_EDGE:.6e} 0 {HOLD_EDGE + 100e-12:.6e} {{vdd}})"
+    control = ["run", "wrdata hold.txt v(c1) v(vmid)"]
+    [(time, vectors)] = simulate(name, deck(f"bias hold from {start}", "{vdd}", hold, body,
+                                            control), ["hold.txt"])
+    c1 = vectors[0]
+    final = float(np.mean(c1[time >= HOLD_STOP - 50e-9]))
+    if abs(c1[-1] - final) > 0.2 * SETTLE_BAND:
+        raise RuntimeError(f"{name}: C1 still moving at the end of the run")
+    outside = np.nonzero(np.abs(c1 - final) > SETTLE_BAND)[0]
+    if outside.size == 0 or time[outside[-1]] < HOLD_EDGE:
+        raise RuntimeError(f"{name}: C1 never left the settling band")
+    last = outside[-1]
+    if last + 1 >= time.size:
+        raise RuntimeError(f"{name}: C1 does not settle")
+    band = final + np.sign(c1[last] - final) * SETTLE_BAND
+    t0, t1, y0, y1 = time[last], time[last + 1], c1[last], c1[last + 1]
+    leave = t0 + (band - y0) / (y1 - y0) * (t1 - t0)
+    return leave - HOLD_EDGE, final
+
+
+# ----------------------------------------------------------------------------
+#  Start-up from a supply ramp
+# ----------------------------------------------------------------------------
+
+def start_up(ramp, name, expected):
+    stop = ramp + 20e-6
+    step = min(ramp / 200, 20e-9)
+    supply = f"pwl(0 0 {ramp:.6e} {{vdd}})"
+    body = [f".tran {step:.3e} {stop:.6e} 0 {step:.3e}"]
+    control = ["run", "wrdata ramp.txt i(vm_ib_vco) i(vm_ib_cp) v(vdd)"]
+    [(time, vectors)] = simulate(name, deck(f"bias start-up {name}", supply, "0", body,
+                                            control), ["ramp.txt"])
+    supply = vectors[2]
+    times, levels = [], []
+    for index, port in ((0, "ib_vco"), (1, "ib_cp")):
+        current = vectors[index]
+        target = expected[port]
+        if abs(current[-1] - target) > START_BAND * target:
+            raise RuntimeError(f"{name}: {port} ends at {current[-1] * 1e6:.2f} uA, "
+                               f"expected {target * 1e6:.2f} uA")
+        near = crossings(time, current, (1 - START_BAND) * target, "rise")
+        half = crossings(time, current, 0.5 * target, "rise")
+        if near.size == 0 or half.size == 0:
+            raise RuntimeError(f"{name}: {port} never reaches its current")
+        times.append(near[-1])
+        levels.append(float(np.interp(half[0], time, supply)))
+    return max(times), max(levels)
+
+
+# ----------------------------------------------------------------------------
+#  Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    low, high = operating_point()
+    figures = []
+
+    for port in OUTPUTS:
+        figures.append((f"{port}_ua", 1e6 * low[port]))
+    for port in ("vmid", "vwin_hi", "vwin_lo"):
+        figures.append((f"{port}_v", low[port]))
+    figures.append(("vmid_hold_v", high["vmid"]))
+
+    r1 = low["r1test"] / R1_TEST
+    figures.append(("r1_kohm", r1 / 1e3))
+    figures.append(("icp_r1_v", (3 + TRIM_RESET) * low["ib_cp"] * r1))
+
+    figures.append(("supply_ua", -1e6 * low["supply"]))
+    figures.append(("supply_hold_ua", -1e6 * high["supply"]))
+    figures.append(("power_uw", -1e6 * low["supply"] * vdd))
+
+    finals = []
+    for start, label in ((0.0, "zero"), (vdd, "vdd")):
+        settle, final = hold_settling(f"{start:g}", f"hold_{label}")
+        figures.append((f"vmid_settle_from_{label}_us", 1e6 * settle))
+        # an ideal source behind the same 1.4 kOhm
+        bound = HOLD_LOAD_R * HOLD_LOAD_C * np.log(abs(start - final) / SETTLE_BAND)
+        figures.append((f"vmid_settle_from_{label}_bound_us", 1e6 * bound))
+        finals.append(final)
+    figures.append(("vmid_c1_final_v", finals[0]))
+
+    expected = {"ib_vco": low["ib_vco"], "ib_cp": low["ib_cp"]}
+    for label, ramp in RAMPS.items():
+        ready, level = start_up(ramp, f"ramp_{label}", expected)
+        figures.append((f"startup_{label}_ramp_us", 1e6 * ready))
+        figures.append((f"startup_{label}_ramp_half_vdd_v", level))
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
