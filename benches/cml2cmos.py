@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+# ============================================================================
+#  cml2cmos.py  CML to CMOS converter testbench
+# ============================================================================
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from namlc import measure  # noqa: E402
+
+# ----------------------------------------------------------------------------
+#  Settings
+# ----------------------------------------------------------------------------
+
+HEADER      = os.environ["SIGNOFF_HEADER"]
+NETLIST     = os.environ["SIGNOFF_NETLIST"]
+RUN_DIR     = os.environ["SIGNOFF_DIR"]
+
+TANK_GHZ    = 8.4                      # gives 4.2 GHz and 2.1 GHz taps
+TANK_SWING  = 0.6                      # V peak per side
+CYCLES      = 96
+STEPS       = 50
+SETTLE      = 0.4                      # share of the run left out of every figure
+
+DECK = """\
+cml2cmos testbench
+* ============================================================================
+*  cml2cmos deck, written by benches/cml2cmos.py
+* ============================================================================
+.include {header}
+.include {netlist}
+
+* supplies
+vdd    vdd    0 {{vdd}}
+vddf   vddf   0 {{vdd}}
+vddo   vddo   0 {{vdd}}
+
+* oscillator tank through the source resistance
+vsp    sp     0 dc {{vdd/2}} sin({{vdd/2}} {amplitude} {frequency} 0 0 0)
+vsn    sn     0 dc {{vdd/2}} sin({{vdd/2}} {amplitude} {frequency} 0 0 180)
+rsp    sp     tank_p 50
+rsn    sn     tank_n 50
+
+* bias currents into the blocks' diodes
+ib1    vdd    ib1    20u
+ib2    vdd    ib2    20u
+ibf    vdd    ibf    20u
+ibo    vdd    ibo    20u
+
+* divider chain as the clock source
+x1     tank_p tank_n ib1 div2_p div2_n vdd 0 cml_div2 scale=1
+x2     div2_p div2_n ib2 div4_p div4_n vdd 0 cml_div2 scale=0.67
+
+* feedback converter into a TSPC clock input, output converter into the post-divider
+xfb    div4_p div4_n ibf ck_fb vddf 0 cml2cmos
+xout   div2_p div2_n ibo ck_out vddo 0 cml2cmos
+cfb    ck_fb  0 6f
+cout   ck_out 0 10f
+
+.ic v(x1.m_p)={{vdd}} v(x1.m_n)={{vdd-0.3}} v(x2.m_p)={{vdd}} v(x2.m_n)={{vdd-0.3}}
+.option method=trap
+.tran {step} {stop} 0 {step}
+.control
+run
+wrdata {data} v(div4_p) v(div4_n) v(div2_p) v(div2_n) v(ck_fb) v(ck_out) i(vddf) i(vddo)
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+#  Figures of one converter
+# ----------------------------------------------------------------------------
+
+def converter(time, clock, output, supply, vdd):
+    edges_in = measure.crossings(time, clock, 0.0)
+    if edges_in.size < 4:
+        raise RuntimeError("converter input has too few edges")
+
+    # whole input cycles only, so the duty cycle is not biased by the ends
+    window = (time >= edges_in[0]) & (time <= edges_in[-1])
+    duty = float(np.mean(output[window] > vdd / 2))
+
+    edges_out = measure.crossings(time, output, vdd / 2)
+    edges_out = edges_out[(edges_out >= edges_in[0]) & (edges_out < edges_in[-1])]
+    if edges_out.size == 0:
+        every_cycle = 0
+    else:
+        counts = measure.cycle_counts(edges_out, edges_in)
+        every_cycle = int(np.all(counts == 1))
+    return {
+        "duty_pct": duty * 100,
+        "high_v": float(np.max(output[window])),
+        "low_v": float(np.min(output[window])),
+        "every_cycle": every_cycle,
+        "i_ma": -float(np.mean(supply[window])) * 1e3,
+    }
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    frequency = TANK_GHZ * 1e9
+    deck = os.path.join(RUN_DIR, "cml2cmos.sp")
+    data = os.path.join(RUN_DIR, "cml2cmos.txt")
+    with open(deck, "w") as handle:
+        handle.write(DECK.format(header=HEADER, netlist=NETLIST, amplitude=TANK_SWING,
+                                 frequency=frequency, step=1 / frequency / STEPS,
+                                 stop=CYCLES / frequency, data=data))
+    if os.path.exists(data):
+        os.remove(data)
+    with open(os.path.join(RUN_DIR, "cml2cmos.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=RUN_DIR, stdout=log,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RuntimeError("ngspice failed on the converter deck")
+
+    time, vectors = measure.read_wrdata(data)
+    stop = CYCLES / frequency
+    if time[-1] < 0.99 * stop:
+        raise RuntimeError(f"converter deck stopped at {time[-1]:.3e} s")
+    keep = time >= SETTLE * stop
+    time = time[keep]
+    vectors = {key: wave[keep] for key, wave in vectors.items()}
+
+    feedback = converter(time, vectors[0] - vectors[1], vectors[4], vectors[6], vdd)
+    output = converter(time, vectors[2] - vectors[3], vectors[5], vectors[7], vdd)
+    for tap, figures in (("2g1", feedback), ("4g2", output)):
+        for name, value in figures.items():
+            print(f"c2c_{tap}_{name} = {value:.4g}" if isinstance(value, float)
+                  else f"c2c_{tap}_{name} = {value}")
+        print(f"c2c_{tap}_power_mw = {figures['i_ma'] * vdd:.4g}")
+
+
+if __name__ == "__main__":
+    main()
