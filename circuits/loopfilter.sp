@@ -1,0 +1,54 @@
+* ============================================================================
+*  loopfilter.sp  third-order passive loop filter with hold switches
+* ============================================================================
+
+.subckt loopfilter cp_out vctrl vmid hold holdb vdd vss
+
+* ----------------------------------------------------------------------------
+*  Zero and shunt
+* ----------------------------------------------------------------------------
+
+* R1 6 kOhm at tt: rppd w=1u, l=23.1u (the bias reference uses the same section)
+xr1  cp_out c1    vss rppd w=1u l=23.1u b=0
+
+* C1 60 pF as twelve 5 pF plates, each under 75 um a side
+xc1a c1 vss cap_cmim w=57.7u l=57.7u
+xc1b c1 vss cap_cmim w=57.7u l=57.7u
+xc1c c1 vss cap_cmim w=57.7u l=57.7u
+xc1d c1 vss cap_cmim w=57.7u l=57.7u
+xc1e c1 vss cap_cmim w=57.7u l=57.7u
+xc1f c1 vss cap_cmim w=57.7u l=57.7u
+xc1g c1 vss cap_cmim w=57.7u l=57.7u
+xc1h c1 vss cap_cmim w=57.7u l=57.7u
+xc1i c1 vss cap_cmim w=57.7u l=57.7u
+xc1j c1 vss cap_cmim w=57.7u l=57.7u
+xc1k c1 vss cap_cmim w=57.7u l=57.7u
+xc1l c1 vss cap_cmim w=57.7u l=57.7u
+
+* C2 3 pF
+xc2  cp_out vss   cap_cmim w=44.7u l=44.7u
+
+* ----------------------------------------------------------------------------
+*  Third pole
+* ----------------------------------------------------------------------------
+
+* R3 2 kOhm at tt
+xr3  cp_out vctrl vss rppd w=1u l=7.51u b=0
+
+* C3 0.8 pF here, so about 1 pF with the varactor control node of vco_core
+xc3  vctrl vss    cap_cmim w=23.05u l=23.05u
+
+* ----------------------------------------------------------------------------
+*  Hold switches
+* ----------------------------------------------------------------------------
+
+* Transmission gates, below 1 kOhm at mid-rail and 1.14 V, 125 C. Off, their
+* gates sit a full rail beyond both terminals, so only junction leakage remains.
+xm1  c1    hold   vmid vss sg13_lv_nmos w=6u  l=0.13u ng=3
+xm2  c1    holdb  vmid vdd sg13_lv_pmos w=12u l=0.13u ng=6
+xm3  vctrl hold   vmid vss sg13_lv_nmos w=6u  l=0.13u ng=3
+xm4  vctrl holdb  vmid vdd sg13_lv_pmos w=12u l=0.13u ng=6
+
+cw_c1    c1    vss 20f
+cw_vctrl vctrl vss 5f
+.ends loopfilter

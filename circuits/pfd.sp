@@ -1,0 +1,108 @@
+* ============================================================================
+*  pfd.sp  precharged flip-flop phase-frequency detector
+* ============================================================================
+
+.subckt pfd ref fb up upb dn dnb vdd vss
+
+* ----------------------------------------------------------------------------
+*  Reference flip-flop
+* ----------------------------------------------------------------------------
+
+* arm node, precharged while ref is low, cleared by reset
+xm1  su1  rst  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm2  au   ref  su1  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm3  au   rst  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* evaluate on the rising edge of ref
+xm4  qu   rstb vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xm5  qu   ref  su2  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xm6  su2  au   su3  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xm7  su3  rstb vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+
+* Weak keepers hold both dynamic nodes for the 3.5 ns of a slow cycle, because
+* junction leakage at 125 C would otherwise flip them.
+xm8  aub  au   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm9  aub  au   vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xm10 au   aub  vdd  vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+xm11 au   aub  vss  vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+xm12 qu   upi  vdd  vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+xm13 qu   upi  vss  vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+
+* ----------------------------------------------------------------------------
+*  Feedback flip-flop
+* ----------------------------------------------------------------------------
+
+xm21 sd1  rst  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm22 ad   fb   sd1  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm23 ad   rst  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+
+xm24 qd   rstb vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xm25 qd   fb   sd2  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xm26 sd2  ad   sd3  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xm27 sd3  rstb vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+
+xm28 adb  ad   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm29 adb  ad   vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xm30 ad   adb  vdd  vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+xm31 ad   adb  vss  vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+xm32 qd   dni  vdd  vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+xm33 qd   dni  vss  vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+
+* ----------------------------------------------------------------------------
+*  Reset through a delay against the dead zone
+* ----------------------------------------------------------------------------
+
+* internal up and dn, kept off the pump lines
+xm40 upi  qu   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm41 upi  qu   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm42 dni  qd   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm43 dni  qd   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* nand of up and dn
+xm44 r0   upi  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm45 r0   dni  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm46 r0   upi  sr   vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xm47 sr   dni  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* delay chain, two inverters, sets the reset pulse near 130 ps
+xm48 r1   r0   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm49 r1   r0   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm54 rstb r1   vdd  vdd sg13_lv_pmos w=3u   l=0.13u ng=2
+xm55 rstb r1   vss  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xm56 rst  rstb vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xm57 rst  rstb vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+*  Complementary outputs
+* ----------------------------------------------------------------------------
+
+* The true output goes through an always-on transmission gate that matches
+* the second inverter of the complement. The last stages are skewed (dn and
+* dnb rise fast, up and upb fall fast) so each pump switch pair closes the
+* new path before opening the old one, since the switch sources sit near
+* cp_out and a mid-rail crossing would open both.
+xm60 ua   qu   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm61 ua   qu   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xm62 up   vdd  ua   vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xm63 up   vss  ua   vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xm64 ub   qu   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm65 ub   qu   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm66 upb  ub   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm67 upb  ub   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+
+xm70 da   qd   vdd  vdd sg13_lv_pmos w=4u   l=0.13u ng=2
+xm71 da   qd   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm72 dn   vdd  da   vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xm73 dn   vss  da   vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xm74 db   qd   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm75 db   qd   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm76 dnb  db   vdd  vdd sg13_lv_pmos w=4u   l=0.13u ng=2
+xm77 dnb  db   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+cw_rst  rst  vss 2f
+cw_rstb rstb vss 2f
+cw_up   up   vss 3f
+cw_upb  upb  vss 3f
+cw_dn   dn   vss 3f
+cw_dnb  dnb  vss 3f
+.ends pfd
