@@ -23,9 +23,8 @@ xms2   s    vbn  vss  vss  sg13_lv_nmos w=4u   l=1u           $ sinks well above
 xms3   vbp  s    vss  vss  sg13_lv_nmos w=1u   l=1u
 
 * ----------------------------------------------------------------------------
-*  20 uA outputs
+*  20 uA outputs from the beta multiplier
 * ----------------------------------------------------------------------------
-xmvco  ib_vco     vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4    $ two units
 xmdv1  ib_div1    vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 xmdv2  ib_div2    vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 xmcfb  ib_c2c_fb  vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4
@@ -90,6 +89,16 @@ xrr7   r6    r7    vss rppd w=1u l=23.08u b=0
 xrr8   r7    r8    vss rppd w=1u l=23.08u b=0
 xrr9   r8    r9    vss rppd w=1u l=23.08u b=0
 xrr10  r9    vss   vss rppd w=1u l=23.08u b=0
+
+* ----------------------------------------------------------------------------
+*  oscillator tail reference, 20 uA
+* ----------------------------------------------------------------------------
+* Most of ib_vco copies the pump reference, which is flat in temperature, and
+* 15 % comes from the beta multiplier. That rising share cancels the core's own
+* upward drift when hot, which keeps the oscillator within 20 MHz from -40 to
+* 125 C. A plain beta-multiplier copy moved it by 100 to 170 MHz.
+xmvco  ib_vco gcp  vdd  vdd sg13_lv_pmos w=13.6u l=2u ng=4      $ 1.7 pump units, 17 uA
+xmvcb  ib_vco vbp  vdd  vdd sg13_lv_pmos w=2.4u  l=2u ng=1      $ 0.3 beta units, 3 uA
 
 * ----------------------------------------------------------------------------
 *  vmid buffer, on only while hold is high

@@ -37,12 +37,12 @@ xms    vbias ib    vss   vss  sg13_lv_nmos w=0.5u l=10u   ng=1    $ 1/80 of the 
 xcbias vbias vss   cap_cmim w=30u l=30u                     $ 1.35 pF, holds vbias while the swing builds
 cw_vbias vbias vss 2f
 
-xcc_p  tank_p gate_p cap_cmim w=18u l=18u                        $ 490 fF, 1.4 x the varactor
-xcc_n  tank_n gate_n cap_cmim w=18u l=18u
+xcc_p  tank_p gate_p cap_cmim w=19u l=19u                        $ 540 fF, 1.4 x the varactor
+xcc_n  tank_n gate_n cap_cmim w=19u l=19u
 xrg_p  gate_p vbias vss rppd w=0.5u l=6u b=0                     $ 3 kOhm, settles in 3 ns
 xrg_n  gate_n vbias vss rppd w=0.5u l=6u b=0
-xmv_p  vctrl gate_p vctrl vctrl sg13_lv_pmos w=60u l=0.5u ng=30  $ 30 um2, 360 fF in inversion
-xmv_n  vctrl gate_n vctrl vctrl sg13_lv_pmos w=60u l=0.5u ng=30
+xmv_p  vctrl gate_p vctrl vctrl sg13_lv_pmos w=66u l=0.5u ng=33  $ 33 um2, 400 fF in inversion
+xmv_n  vctrl gate_n vctrl vctrl sg13_lv_pmos w=66u l=0.5u ng=33
 cw_gate_p gate_p vss 3f
 cw_gate_n gate_n vss 3f
 cw_vctrl vctrl vss 5f
@@ -65,22 +65,22 @@ xib2_2 bandb2 band2  vdd vdd sg13_lv_pmos w=2u l=0.13u
 xib2_3 sw2    bandb2 vss vss sg13_lv_nmos w=2u l=0.13u
 xib2_4 sw2    bandb2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* The unit Cm is 7 x 4.8 um, below the usual 7 um square, because a square unit
-* sets a band step near 175 MHz.
-xcm0_p tank_p bank0_p cap_cmim w=7u l=4.8u                       $ unit Cm 50 fF, 125 MHz step
-xcm0_n tank_n bank0_n cap_cmim w=7u l=4.8u
+* The unit Cm is 7 x 3.6 um, below the usual 7 um square, to hold the band step
+* under 115 MHz at every corner. A larger step eats the reserve of the search.
+xcm0_p tank_p bank0_p cap_cmim w=7u l=3.6u                       $ unit Cm 38 fF, 100 MHz step
+xcm0_n tank_n bank0_n cap_cmim w=7u l=3.6u
 xms0   bank0_p sw0 bank0_n vss sg13_lv_nmos w=60u l=0.13u ng=30  $ Cd 32 fF, 11 Ohm on
 xrs0_p bank0_p bandb0 vss rppd w=0.5u l=40u b=0                  $ 20 kOhm, off node Q above 100
 xrs0_n bank0_n bandb0 vss rppd w=0.5u l=40u b=0
 
-xcm1_p tank_p bank1_p cap_cmim w=7u l=9.6u
-xcm1_n tank_n bank1_n cap_cmim w=7u l=9.6u
+xcm1_p tank_p bank1_p cap_cmim w=7u l=7.2u
+xcm1_n tank_n bank1_n cap_cmim w=7u l=7.2u
 xms1   bank1_p sw1 bank1_n vss sg13_lv_nmos w=120u l=0.13u ng=60
 xrs1_p bank1_p bandb1 vss rppd w=0.5u l=40u b=0
 xrs1_n bank1_n bandb1 vss rppd w=0.5u l=40u b=0
 
-xcm2_p tank_p bank2_p cap_cmim w=14u l=9.6u
-xcm2_n tank_n bank2_n cap_cmim w=14u l=9.6u
+xcm2_p tank_p bank2_p cap_cmim w=14u l=7.2u
+xcm2_n tank_n bank2_n cap_cmim w=14u l=7.2u
 xms2   bank2_p sw2 bank2_n vss sg13_lv_nmos w=240u l=0.13u ng=120
 xrs2_p bank2_p bandb2 vss rppd w=0.5u l=40u b=0
 xrs2_n bank2_n bandb2 vss rppd w=0.5u l=40u b=0

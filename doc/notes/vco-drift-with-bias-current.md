@@ -7,5 +7,6 @@ that bias. With an ideal 20 uA into ib at tt the same core held 1.9 mA at both t
 core current. The frequency falls by roughly 230 MHz per mA of core current, because the swing changes the
 average capacitance of the pair and of the varactors.
 
-This is not mended yet. A core current that holds within about 10 % over temperature (a flatter ib_vco, or an
-amplitude loop on the tail) would bring the drift to about 40 MHz.
+ib_vco is now taken 85 % from the pump reference (vdd/2 over rppd, nearly flat in temperature) and 15 % from the
+beta multiplier, whose rising share cancels the core's own upward drift. Band 4 then moves by 10.5, 4.0 and 0.1 MHz
+at tt, ss_hot and ff_cold. The note on the band reserve holds the figures.
