@@ -21,6 +21,10 @@ WINDOW = 0.225
 REF_PERIOD = 3.2e-9
 EDGE = 100e-12
 
+# Charge into the filter counts negative for a leading reference, since up
+# drives the sink in pll_core, so charges are multiplied by SENSE.
+SENSE = -1
+
 # R1 and R3 sections as drawn in loopfilter.sp
 R1_LENGTH = "23.1u"
 R3_LENGTH = "7.51u"
@@ -152,10 +156,12 @@ def measure_currents():
 # ----------------------------------------------------------------------------
 
 def path_lines(name, ref_period, fb_period, offset, start_voltage):
-    """refbuf, pfd, pump and filter, with the filter charged to start_voltage.
+    """bias, refbuf, pfd, pump and filter, with the filter charged to start_voltage.
 
     The feedback is driven through a second refbuf, a stand-in for the
-    divider's output stage, so both PFD inputs see the same edges.
+    divider's output stage, so both PFD inputs see the same edges. The pump
+    is wired as in pll_core (up to the sink, dn to the source), because the
+    switch drive timing depends on which pair each PFD output reaches.
     """
     def pulse(period, delay):
         width = period / 2 - EDGE
@@ -169,10 +175,10 @@ def path_lines(name, ref_period, fb_period, offset, start_voltage):
             f"rfb_{name} sf_{name} fi_{name} 50",
             f"xfd_{name} fi_{name} fb_{name} vdd 0 refbuf",
             f"xpfd_{name} ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} vdd 0 pfd",
-            f"iref_{name} vdd ib_{name} 10u",
-            f"xcp_{name} up_{name} upb_{name} dn_{name} dnb_{name} hi hi 0 hi ib_{name} cp_{name} vdd 0 chargepump",
+            f"xbias_{name} 0 ib_{name} 0 0 0 0 0 0 0 vmid_{name} wh_{name} wl_{name} vdd 0 bias",
+            f"xcp_{name} dn_{name} dnb_{name} up_{name} upb_{name} hi hi 0 hi ib_{name} cp_{name} vdd 0 chargepump",
             f"vam_{name} cp_{name} lf_{name} 0",
-            f"vlk_{name} vmid vm_{name} 0",
+            f"vlk_{name} vmid_{name} vm_{name} 0",
             f"xlf_{name} lf_{name} vc_{name} vm_{name} 0 hi vdd 0 loopfilter",
             f".ic v(lf_{name})={start_voltage:.4f} v(vc_{name})={start_voltage:.4f} "
             f"v(xlf_{name}.c1)={start_voltage:.4f} v(cp_{name})={start_voltage:.4f}",
@@ -217,8 +223,8 @@ def charge_per_cycle(time, data, name, cycles=4, first=2):
         values = np.interp(grid, time, wave)
         return integrate(values, grid)
 
-    pump = integral(data[f"i(vam_{name})"]) / cycles
-    leak = integral(data[f"i(vlk_{name})"]) / cycles
+    pump = SENSE * integral(data[f"i(vam_{name})"]) / cycles
+    leak = SENSE * integral(data[f"i(vlk_{name})"]) / cycles
     nearest = fb[np.clip(np.searchsorted(fb, ref - period / 2), 0, fb.size - 1)]
     offset = np.mean(nearest - ref)
     if abs(offset) > period / 4:
@@ -279,7 +285,7 @@ def measure_paths(icp):
 
     # mean pump current with unequal frequencies, sign shows the detector's sense
     for name, label in (("fref", "fd_fast_ref_ua"), ("ffb", "fd_fast_fb_ua")):
-        wave = data[f"i(vam_{name})"]
+        wave = SENSE * data[f"i(vam_{name})"]
         inside = time > 3e-9
         span = time[inside][-1] - time[inside][0]
         charge = integrate(wave[inside], time[inside])
@@ -309,19 +315,19 @@ def measure_paths(icp):
 
 
 def measure_hold():
-    """C1 node from 0 V towards vmid through the hold switches, 0.4 us."""
+    """C1 node from 0 V towards the bias block's vmid through the hold switches, 0.4 us."""
     lines = deck_head("hold settling of the loop filter")
-    lines += ["iref_hold vdd ib_hold 10u",
+    lines += ["xbias_hold hi ib_hold 0 0 0 0 0 0 0 vmid_hold wh_hold wl_hold vdd 0 bias",
               "xcp_hold 0 hi 0 hi hi hi 0 0 ib_hold cp_hold vdd 0 chargepump",
-              "xlf_hold cp_hold vc_hold vmid hi 0 vdd 0 loopfilter",
+              "xlf_hold cp_hold vc_hold vmid_hold hi 0 vdd 0 loopfilter",
               ".ic v(cp_hold)=0 v(vc_hold)=0 v(xlf_hold.c1)=0",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              "save v(xlf_hold.c1) v(vc_hold)",
+              "save v(xlf_hold.c1) v(vc_hold) v(vmid_hold)",
               "tran 1n 0.4u 0 2n",
-              "wrdata hold.txt v(xlf_hold.c1) v(vc_hold)",
+              "wrdata hold.txt v(xlf_hold.c1) v(vc_hold) v(vmid_hold)",
               ".endc"]
     run_deck("hold", lines)
     time, data = wave_file("hold.txt")
@@ -329,8 +335,9 @@ def measure_hold():
         raise BenchFailure("hold: run stopped early")
     if abs(data["v(xlf_hold.c1)"][0]) > 1e-3:
         raise BenchFailure("hold: C1 did not start at 0 V")
-    c1 = abs(data["v(xlf_hold.c1)"][-1] - VMID)
-    control = abs(data["v(vc_hold)"][-1] - VMID)
+    target = data["v(vmid_hold)"][-1]
+    c1 = abs(data["v(xlf_hold.c1)"][-1] - target)
+    control = abs(data["v(vc_hold)"][-1] - target)
     return {"hold_settle_c1_mv": c1 * 1e3, "hold_settle_vctrl_mv": control * 1e3}
 
 

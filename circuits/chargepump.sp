@@ -110,8 +110,8 @@ xm73 mn    gn2   vss  vss sg13_lv_nmos w=20u  l=1u   ng=4
 * cascode drains barely move and little charge is shared with cp_out.
 * cascode 6x the reference unit, exact at trim 011
 xm76 cn    vcn   mn   vss sg13_lv_nmos w=30u  l=0.5u ng=6
-xm74 cp_out dn   cn   vss sg13_lv_nmos w=2u   l=0.13u ng=4
-xm75 dum   dnb   cn   vss sg13_lv_nmos w=2u   l=0.13u ng=4
+xm74 cp_out dn   cn   vss sg13_lv_nmos w=4u   l=0.13u ng=4  $ gm keeps cn still at edges
+xm75 dum   dnb   cn   vss sg13_lv_nmos w=4u   l=0.13u ng=4
 
 * ----------------------------------------------------------------------------
 *  Source
@@ -123,8 +123,8 @@ xm82 mp    gp1   vdd  vdd sg13_lv_pmos w=24u  l=1u   ng=4
 xm83 mp    gp2   vdd  vdd sg13_lv_pmos w=48u  l=1u   ng=8
 
 xm86 cpn   vcp   mp   vdd sg13_lv_pmos w=72u  l=0.5u ng=12
-xm84 cp_out upb  cpn  vdd sg13_lv_pmos w=4u   l=0.13u ng=4
-xm85 dum   up    cpn  vdd sg13_lv_pmos w=4u   l=0.13u ng=4
+xm84 cp_out upb  cpn  vdd sg13_lv_pmos w=8u   l=0.13u ng=4  $ 2x the nmos, same gm
+xm85 dum   up    cpn  vdd sg13_lv_pmos w=8u   l=0.13u ng=4
 
 * ----------------------------------------------------------------------------
 *  Dummy node buffer

@@ -49,55 +49,53 @@ xm32 qd   dni  vdd  vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
 xm33 qd   dni  vss  vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 
 * ----------------------------------------------------------------------------
-*  Reset through a delay against the dead zone
+*  Reset
 * ----------------------------------------------------------------------------
 
-* internal up and dn, kept off the pump lines
-xm40 upi  qu   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xm41 upi  qu   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm42 dni  qd   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xm43 dni  qd   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* internal up and dn, the only load on the precharged nodes besides the
+* output stages
+xm40 upi  qu   vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xm41 upi  qu   vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xm42 dni  qd   vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xm43 dni  qd   vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 
-* nand of up and dn
-xm44 r0   upi  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xm45 r0   dni  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xm46 r0   upi  sr   vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xm47 sr   dni  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
-
-* delay chain, two inverters, sets the reset pulse near 130 ps
-xm48 r1   r0   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xm49 r1   r0   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm54 rstb r1   vdd  vdd sg13_lv_pmos w=3u   l=0.13u ng=2
-xm55 rstb r1   vss  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xm56 rst  rstb vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xm57 rst  rstb vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+* The nand drives the reset line with no delay chain. The pulse is set by
+* upi, the nand and the precharge of qu, which is enough for the pump
+* switches to settle and short enough to keep the overlap charge small.
+xm44 rstb upi  vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xm45 rstb dni  vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xm46 rstb upi  sr   vss sg13_lv_nmos w=3u   l=0.13u ng=2  $ stacked, 1.5x
+xm47 sr   dni  vss  vss sg13_lv_nmos w=3u   l=0.13u ng=2
+xm56 rst  rstb vdd  vdd sg13_lv_pmos w=1.5u l=0.13u ng=1  $ four 1u arm gates
+xm57 rst  rstb vss  vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 *  Complementary outputs
 * ----------------------------------------------------------------------------
 
 * The true output goes through an always-on transmission gate that matches
-* the second inverter of the complement. The last stages are skewed (dn and
-* dnb rise fast, up and upb fall fast) so each pump switch pair closes the
-* new path before opening the old one, since the switch sources sit near
-* cp_out and a mid-rail crossing would open both.
-xm60 ua   qu   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xm61 ua   qu   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+* the second inverter of the complement. In pll_core up and upb drive the
+* sink switches and dn and dnb the source switches, so up and upb rise fast
+* and dn and dnb fall fast. Each switch pair then closes the new path before
+* opening the old one, since the switch sources sit near cp_out and a
+* mid-rail crossing would open both and collapse the cascode drain.
+xm60 ua   qu   vdd  vdd sg13_lv_pmos w=4u   l=0.13u ng=2  $ up rises fast
+xm61 ua   qu   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm62 up   vdd  ua   vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xm63 up   vss  ua   vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xm64 ub   qu   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xm65 ub   qu   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm66 upb  ub   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xm67 upb  ub   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xm64 ub   qu   vdd  vdd sg13_lv_pmos w=3u   l=0.13u ng=2  $ upb falls early, sink on
+xm65 ub   qu   vss  vss sg13_lv_nmos w=0.7u l=0.13u ng=1  $ upb rises late, sink off
+xm66 upb  ub   vdd  vdd sg13_lv_pmos w=4u   l=0.13u ng=2
+xm67 upb  ub   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-xm70 da   qd   vdd  vdd sg13_lv_pmos w=4u   l=0.13u ng=2
-xm71 da   qd   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm70 da   qd   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm71 da   qd   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1  $ dn falls fast
 xm72 dn   vdd  da   vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xm73 dn   vss  da   vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 xm74 db   qd   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xm75 db   qd   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm76 dnb  db   vdd  vdd sg13_lv_pmos w=4u   l=0.13u ng=2
-xm77 dnb  db   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm76 dnb  db   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xm77 dnb  db   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
 cw_rst  rst  vss 2f
 cw_rstb rstb vss 2f
