@@ -29,8 +29,8 @@ $(OSDI): models/vco_behav.va
 
 lock: $(OSDI)
 	mkdir -p build/lock
-	LOCK_PLOT_DATA=$(CURDIR)/build/lock $(SIGNOFF) sim signoff/namlc.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/lock doc/plots/lock_transient.png
+	LOCK_PLOT_DATA=$(CURDIR)/build/lock/settle.dat $(SIGNOFF) sim signoff/namlc.toml loop --corner tt
+	$(PYTHON) benches/plot_lock.py build/lock/settle.dat
 
 # ----------------------------------------------------------------------------
 #  Tests run by CI
