@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from namlc import measure  # noqa: E402
+from namlc import lockfig, measure  # noqa: E402
 import loop_decks as decks  # noqa: E402
 
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -116,14 +116,7 @@ def settled_frequency(path):
     """Frequency extrapolated from three windows, because the varactor bias
     still settles with a time constant of a few ns after the kick."""
     time_s, vectors = measure.read_wrdata(path)
-    diff = vectors[0] - vectors[1]
-    f1, f2, f3 = (measure.frequency(time_s, diff, 0.0, start, stop)
-                  for start, stop in OPEN_WINDOWS)
-    first, second = f2 - f1, f3 - f2
-    ratio = second / first if first != 0 else 0.0
-    if 0.0 < ratio < 0.8:
-        return f3 + second * ratio / (1 - ratio)
-    return f3
+    return lockfig.settled_frequency(time_s, vectors[0] - vectors[1], OPEN_WINDOWS)
 
 
 def open_loop_jobs(band, voltages):
@@ -176,29 +169,6 @@ def fit_oscillator():
 
 
 # ----------------------------------------------------------------------------
-#  Edge measurements
-# ----------------------------------------------------------------------------
-
-def paired_errors(ref_edges, fb_edges):
-    """Phase error at every reference edge given, none dropped."""
-    errors = measure.phase_error(ref_edges, fb_edges)
-    if errors.size != ref_edges.size or np.any(np.abs(errors) >= T_REF / 2):
-        raise RuntimeError("a reference edge has no feedback edge within half a period")
-    return errors
-
-
-def cycle_means(time_s, wave, edges):
-    """Mean of wave over each interval between consecutive edges."""
-    means = []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (time_s >= start) & (time_s <= stop)
-        if np.count_nonzero(inside) < 3:
-            raise RuntimeError("too few samples in a reference cycle")
-        means.append(np.trapezoid(wave[inside], time_s[inside]) / (time_s[inside][-1] - time_s[inside][0]))
-    return np.array(means)
-
-
-# ----------------------------------------------------------------------------
 #  Runs
 # ----------------------------------------------------------------------------
 
@@ -221,17 +191,13 @@ def settling_figures():
     time_s, vectors = measure.read_wrdata(data)
     ref = measure.crossings(time_s, vectors[0], VMID, "rise")
     fb = measure.crossings(time_s, vectors[1], VMID, "rise")
-    if ref.size < SETTLE_LAST + 10 or fb.size < SETTLE_LAST + 10:
-        raise RuntimeError(f"settling run has {ref.size} reference and {fb.size} feedback edges")
-    start = paired_errors(ref[:1], fb)[0]
-    last = paired_errors(ref[-SETTLE_LAST:], fb)
+    figures = lockfig.settling(ref, fb, T_REF, SETTLE_LAST)
 
     target = os.environ.get("LOCK_PLOT_DATA")
     if target:
         os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
         shutil.copyfile(data, target)
-    return abs(start), float(np.max(np.abs(last))), float(np.mean(last)), \
-        float(np.max(np.abs(last - np.mean(last))))
+    return figures
 
 
 def transistor_run(band, fit, vlock):
@@ -280,23 +246,21 @@ def transistor_figures(records, fit, vlock):
     after = ref[ref > TRAN_STEP_AT + decks.EDGE_S][:TRAN_CYCLES + 1]
     if after.size < TRAN_CYCLES + 1:
         raise RuntimeError("too few reference edges after the step")
-    counts = measure.cycle_counts(tank, after)
-    count_dev = int(np.max(np.abs(counts - decks.DIVIDE)))
+    count_dev, counts = lockfig.count_deviation(tank, after, decks.DIVIDE)
 
     # vctrl over whole reference cycles after the step, less the flat run
     flat_time, flat_vectors = records["tran_flat"]
-    moved = cycle_means(time_s, vectors[4], after) - cycle_means(flat_time, flat_vectors[4], after)
-    f0, v0, k1, k2 = fit
-    gain = k1 + 2 * k2 * (vlock - v0)
-    shift = float(np.mean(moved)) * gain
-    sign = 1 if shift < 0 else -1
+    moved = (lockfig.cycle_means(time_s, vectors[4], after)
+             - lockfig.cycle_means(flat_time, flat_vectors[4], after))
+    gain = lockfig.fit_gain(fit, vlock)
+    sign, shift = lockfig.correction(moved, gain)
 
     flat_ref = measure.crossings(flat_time, flat_vectors[2], VMID, "rise")
     flat_fb = measure.crossings(flat_time, flat_vectors[3], VMID, "rise")
     first = TRAN_STEP_AT - 4 * T_REF
     span = int((TRAN_STOP - T_REF - first) / T_REF)
-    response = (paired_errors(ref[ref > first][:span], fb)
-                - paired_errors(flat_ref[flat_ref > first][:span], flat_fb))
+    response = (lockfig.paired_errors(ref[ref > first][:span], fb, T_REF)
+                - lockfig.paired_errors(flat_ref[flat_ref > first][:span], flat_fb, T_REF))
     note(f"transistor run: counts {counts.tolist()}, gain {gain / 1e6:.0f} MHz/V")
     note("vctrl step response (mV): " + " ".join(f"{value * 1e3:.2f}" for value in moved))
     note("phase step response (ps): " + " ".join(f"{value * 1e12:.1f}" for value in response))

@@ -10,7 +10,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from namlc.measure import frequency, read_wrdata  # noqa: E402
+from namlc import bands  # noqa: E402
+from namlc.measure import read_wrdata  # noqa: E402
 
 BANDS        = range(8)
 WINDOW       = 0.225          # vctrl about vmid (V)
@@ -119,19 +120,12 @@ def simulate(job):
             raise BenchFailure(f"{name}: {line.strip()}")
 
     time_axis, vectors = read_wrdata(os.path.join(folder, f"{name}.txt"))
-    if time_axis[-1] < STOP * 0.99:
-        raise BenchFailure(f"{name}: transient stopped at {time_axis[-1]:.3g} s")
-    swing = vectors[0] - vectors[1]
-    settled = time_axis >= SETTLED
-    peak = swing[settled].max()
-    if peak < MIN_SWING:
-        raise BenchFailure(f"{name}: no oscillation, differential peak {peak:.3f} V")
     try:
-        hertz = frequency(time_axis, swing, 0.0, start=SETTLED, stop=STOP)
+        hertz = bands.oscillation(time_axis, vectors[0] - vectors[1], SETTLED, STOP,
+                                  MIN_SWING, MIN_EDGES)
     except ValueError as failure:
         raise BenchFailure(f"{name}: {failure}") from None
-    if hertz * (STOP - SETTLED) < MIN_EDGES:
-        raise BenchFailure(f"{name}: only {hertz * (STOP - SETTLED):.1f} cycles in the settled part")
+    settled = time_axis >= SETTLED
     current = -vectors[2][settled].mean()
     return name, hertz, current
 
@@ -139,18 +133,6 @@ def simulate(job):
 # ----------------------------------------------------------------------------
 #  Band plan
 # ----------------------------------------------------------------------------
-
-def coverage(ranges):
-    """Contiguous union of the band ranges, the piece holding F_NOMINAL or else the widest."""
-    pieces = []
-    for low, high in sorted(ranges):
-        if pieces and low <= pieces[-1][1]:
-            pieces[-1][1] = max(pieces[-1][1], high)
-        else:
-            pieces.append([low, high])
-    holding = [piece for piece in pieces if piece[0] <= F_NOMINAL <= piece[1]]
-    return holding[0] if holding else max(pieces, key=lambda piece: piece[1] - piece[0])
-
 
 def main():
     started = time.time()
@@ -162,32 +144,18 @@ def main():
     f = {name: value[0] for name, value in results.items()}
 
     # band edges and gain
-    ranges, widths, gains = [], [], []
-    for band in BANDS:
-        low, mid, high = (f[f"band{band}_{point}"] for point in OFFSETS)
-        ranges.append((min(low, high), max(low, high)))
-        widths.append(abs(high - low))
-        gains.append((high - low) / (2 * WINDOW))
-    signs = {1 if gain > 0 else -1 for gain in gains}
-    if len(signs) != 1 or min(abs(gain) for gain in gains) == 0:
-        raise BenchFailure("oscillator gain changes sign between bands")
-
-    cover_low, cover_high = coverage(ranges)
-    overlaps = []
-    for band in BANDS[:-1]:
-        (low_a, high_a), (low_b, high_b) = ranges[band], ranges[band + 1]
-        shared = min(high_a, high_b) - max(low_a, low_b)
-        overlaps.append(100 * shared / min(widths[band], widths[band + 1]))
+    low, mid, high = ([f[f"band{band}_{point}"] for band in BANDS] for point in OFFSETS)
+    ranges = bands.band_ranges(low, high)
+    widths = bands.widths(low, high)
+    gains = bands.gains(low, high, WINDOW)
+    sign = bands.gain_sign(gains)
+    cover_low, cover_high = bands.coverage(ranges, F_NOMINAL)
+    overlaps = bands.overlaps(ranges)
 
     # reserve after the search error and the drift of a locked band
-    mids = [f[f"band{band}_vmid"] for band in BANDS]
-    steps = [abs(mids[band + 1] - mids[band]) for band in BANDS[:-1]]
+    steps = bands.steps(mid)
     drift = abs(f["drift_p125"] - f["drift_m40"])
-    margins = []
-    for band in BANDS:
-        neighbours = [steps[k] for k in (band - 1, band) if 0 <= k < len(steps)]
-        margins.append(widths[band] / 2 - max(neighbours) / 2 - SEARCH_ERROR)
-    reserve = min(margins) - drift
+    reserve = bands.reserve(widths, steps, SEARCH_ERROR, drift)
 
     figures = {
         "cover_low_ghz": cover_low / 1e9,
@@ -198,10 +166,10 @@ def main():
         for point in OFFSETS:
             figures[f"band{band}_{point}_ghz"] = f[f"band{band}_{point}"] / 1e9
     figures.update({
-        "gain_spread": max(map(abs, gains)) / min(map(abs, gains)),
+        "gain_spread": bands.gain_spread(gains),
         "kvco_min_mhz_per_v": min(map(abs, gains)) / 1e6,
         "kvco_max_mhz_per_v": max(map(abs, gains)) / 1e6,
-        "kvco_sign": signs.pop(),
+        "kvco_sign": sign,
         "width_min_mhz": min(widths) / 1e6,
         "step_max_mhz": max(steps) / 1e6,
         "drift_mhz": drift / 1e6,

@@ -1,0 +1,112 @@
+# ============================================================================
+#  lockfig.py  lock, settling and correction figures
+# ============================================================================
+
+import numpy as np
+
+from namlc import measure
+
+
+# ----------------------------------------------------------------------------
+#  Open-loop frequency
+# ----------------------------------------------------------------------------
+
+def extrapolate(first, second, third):
+    """Final value of three readings that settle geometrically.
+
+    The last reading is returned unchanged when the steps do not shrink by
+    a ratio between 0 and 0.8, because the fit is unreliable there.
+    """
+    values = measure._vector([first, second, third], "readings")
+    f1, f2, f3 = values
+    step1, step2 = f2 - f1, f3 - f2
+    ratio = step2 / step1 if step1 != 0 else 0.0
+    if 0.0 < ratio < 0.8:
+        return float(f3 + step2 * ratio / (1 - ratio))
+    return float(f3)
+
+
+def settled_frequency(time, wave, windows):
+    """Frequency of wave read in three (start, stop) windows and extrapolated."""
+    if len(windows) != 3:
+        raise ValueError(f"three windows are needed, got {len(windows)}")
+    readings = [measure.frequency(time, wave, 0.0, start, stop) for start, stop in windows]
+    return extrapolate(*readings)
+
+
+def fit_gain(fit, vctrl):
+    """Slope in hertz a volt of the fit (f0, v0, k1, k2) at vctrl."""
+    f0, v0, k1, k2 = measure._vector(fit, "fit")
+    return float(k1 + 2 * k2 * (vctrl - v0))
+
+
+# ----------------------------------------------------------------------------
+#  Edges
+# ----------------------------------------------------------------------------
+
+def paired_errors(ref_edges, fb_edges, ref_period):
+    """Phase error at every reference edge given, none dropped."""
+    ref_edges = measure._vector(ref_edges, "ref_edges")
+    if not ref_period > 0:
+        raise ValueError(f"reference period must be positive, not {ref_period!r}")
+    errors = measure.phase_error(ref_edges, fb_edges)
+    if errors.size != ref_edges.size or np.any(np.abs(errors) >= ref_period / 2):
+        raise ValueError("a reference edge has no feedback edge within half a period")
+    return errors
+
+
+def cycle_means(time, wave, edges):
+    """Mean of wave over each interval between consecutive edges."""
+    time, wave = measure._wave_pair(time, wave)
+    edges = measure._edges(edges, "edges", 2)
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 3:
+            raise ValueError("too few samples in a reference cycle")
+        span = time[inside][-1] - time[inside][0]
+        means.append(np.trapezoid(wave[inside], time[inside]) / span)
+    return np.array(means)
+
+
+# ----------------------------------------------------------------------------
+#  Figures
+# ----------------------------------------------------------------------------
+
+def settling(ref_edges, fb_edges, ref_period, last):
+    """(start error, worst, mean, spread) of a settling record.
+
+    The start error is the magnitude at the first reference edge. The other
+    three cover the last reference edges: largest magnitude, mean, and the
+    largest distance from that mean.
+    """
+    ref = measure._edges(ref_edges, "ref_edges", 1)
+    fb = measure._edges(fb_edges, "fb_edges", 1)
+    if last < 1 or ref.size < last + 10 or fb.size < last + 10:
+        raise ValueError(f"settling run has {ref.size} reference and {fb.size} feedback edges")
+    start = paired_errors(ref[:1], fb, ref_period)[0]
+    tail = paired_errors(ref[-last:], fb, ref_period)
+    mean = float(np.mean(tail))
+    return (float(abs(start)), float(np.max(np.abs(tail))), mean,
+            float(np.max(np.abs(tail - mean))))
+
+
+def count_deviation(fast_edges, slow_edges, divide):
+    """Largest deviation from divide of the fast edges in each slow cycle."""
+    counts = measure.cycle_counts(fast_edges, slow_edges)
+    return int(np.max(np.abs(counts - divide))), counts
+
+
+def correction(moved, gain):
+    """(sign, frequency shift) of the loop's answer to a phase step.
+
+    The shift is the mean control voltage change times the oscillator gain.
+    The sign is +1 when the shift is negative, the answer to reference edges
+    that are delayed, and -1 otherwise (also for no shift at all).
+    """
+    moved = measure._vector(moved, "moved")
+    if moved.size == 0:
+        raise ValueError("no control voltage change given")
+    gain = measure._vector([gain], "gain")[0]
+    shift = float(float(np.mean(moved)) * gain)
+    return (1 if shift < 0 else -1), shift

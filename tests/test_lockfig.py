@@ -1,0 +1,264 @@
+# ============================================================================
+#  test_lockfig.py  lock figures on synthetic edges and waveforms
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from namlc import lockfig
+
+T_REF = 3.2e-9
+PS    = 1e-12
+
+
+def reference(count, first=1e-9):
+    return first + T_REF * np.arange(count)
+
+
+# ----------------------------------------------------------------------------
+#  Open-loop frequency
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio", [0.2, 0.5, 0.75])
+@pytest.mark.parametrize("direction", [1, -1])
+def test_extrapolate_geometric(ratio, direction):
+    readings = 7.5e9 + direction * 80e6 * ratio ** np.arange(3)
+    assert lockfig.extrapolate(*readings) == pytest.approx(7.5e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("readings", [
+    (7.5e9, 7.5e9, 7.5e9),
+    (7.40e9, 7.45e9, 7.49e9),
+    (7.40e9, 7.42e9, 7.46e9),
+    (7.40e9, 7.45e9, 7.43e9),
+])
+def test_extrapolate_keeps_last_reading(readings):
+    # ratios 0, 0.8, 2 and -0.4 are outside the fit
+    assert lockfig.extrapolate(*readings) == readings[2]
+
+
+def test_extrapolate_garbled():
+    with pytest.raises(ValueError):
+        lockfig.extrapolate(7.4e9, "7.45e9x", 7.46e9)
+    with pytest.raises(ValueError):
+        lockfig.extrapolate(7.4e9, None, 7.46e9)
+
+
+def test_settled_frequency_of_decaying_oscillator():
+    # 100 MHz above its final value, decaying with 2 ns
+    final, excess, tau = 7.5e9, 100e6, 2e-9
+    time = np.arange(0.0, 10e-9, 1 / (50 * final))
+    phase = final * time + excess * tau * (1 - np.exp(-time / tau))
+    wave = 0.4 * np.sin(2 * np.pi * phase)
+    windows = [(4e-9, 6e-9), (6e-9, 8e-9), (8e-9, 10e-9)]
+
+    assert lockfig.settled_frequency(time, wave, windows) == pytest.approx(final, abs=0.1e6)
+    assert lockfig.settled_frequency(time, -wave, windows) == pytest.approx(final, abs=0.1e6)
+    with pytest.raises(ValueError):
+        lockfig.settled_frequency(time, wave, windows[:2])
+    with pytest.raises(ValueError):
+        lockfig.settled_frequency(time, wave[:-1], windows)
+
+
+def test_fit_gain():
+    fit = (7.5e9, 0.6, -1e9, 2e9)
+    assert lockfig.fit_gain(fit, 0.6) == pytest.approx(-1.0e9)
+    assert lockfig.fit_gain(fit, 0.65) == pytest.approx(-0.8e9)
+    assert lockfig.fit_gain(fit, 0.55) == pytest.approx(-1.2e9)
+    with pytest.raises(ValueError):
+        lockfig.fit_gain(fit[:3], 0.6)
+
+
+# ----------------------------------------------------------------------------
+#  Edge pairing
+# ----------------------------------------------------------------------------
+
+def test_paired_errors_sign_and_values():
+    ref = reference(12)
+    errors = np.linspace(-40, 70, 12) * PS
+    assert lockfig.paired_errors(ref, ref + errors, T_REF) == pytest.approx(errors, abs=1e-18)
+    assert lockfig.paired_errors(ref + errors, ref, T_REF) == pytest.approx(-errors, abs=1e-18)
+
+
+@pytest.mark.parametrize("position", [0, 5, 11])
+def test_missing_feedback_edge_raises(position):
+    ref = reference(12)
+    fb = np.delete(ref + 20 * PS, position)
+    with pytest.raises(ValueError):
+        lockfig.paired_errors(ref, fb, T_REF)
+
+
+def test_paired_errors_garbled():
+    ref = reference(12)
+    with pytest.raises(ValueError):
+        lockfig.paired_errors(ref, [], T_REF)
+    with pytest.raises(ValueError):
+        lockfig.paired_errors(["a"] * 12, ref, T_REF)
+    with pytest.raises(ValueError):
+        lockfig.paired_errors(ref, ref[::-1], T_REF)
+    with pytest.raises(ValueError):
+        lockfig.paired_errors(ref, ref, 0.0)
+
+
+# ----------------------------------------------------------------------------
+#  Cycle means
+# ----------------------------------------------------------------------------
+
+def test_cycle_means_of_stepped_sine():
+    edges = reference(5, first=0.0)
+    time = np.linspace(0.0, edges[-1], 4 * 200 + 1)
+    levels = np.array([0.60, 0.61, 0.58, 0.65])
+    cycle = np.clip(np.floor(time / T_REF).astype(int), 0, 3)
+    wave = levels[cycle] + 0.3 * np.sin(2 * np.pi * time / T_REF)
+
+    # the sample on an edge belongs to both cycles, so only smooth levels are exact
+    ramp = 0.5 + 0.1 * time / T_REF
+    assert lockfig.cycle_means(time, ramp, edges) == pytest.approx(0.55 + 0.1 * np.arange(4))
+    means = lockfig.cycle_means(time, wave, edges)
+    assert means == pytest.approx(levels, abs=0.06 / 200)
+
+
+def test_cycle_means_garbled():
+    edges = reference(5, first=0.0)
+    time = np.linspace(0.0, edges[-1], 801)
+    wave = np.full(time.size, 0.6)
+    with pytest.raises(ValueError):
+        lockfig.cycle_means(time, wave, edges[::-1])
+    with pytest.raises(ValueError):
+        lockfig.cycle_means(time, wave[:-1], edges)
+    broken = wave.copy()
+    broken[300] = np.nan
+    with pytest.raises(ValueError):
+        lockfig.cycle_means(time, broken, edges)
+    with pytest.raises(ValueError):
+        lockfig.cycle_means(time[::200], wave[::200], edges)
+
+
+# ----------------------------------------------------------------------------
+#  Settling
+# ----------------------------------------------------------------------------
+
+def decay(count, offset):
+    """150 ps decaying to offset with a time constant of 8 cycles."""
+    return offset + 150 * PS * np.exp(-np.arange(count) / 8)
+
+
+@pytest.mark.parametrize("offset, worst_at", [(5 * PS, 40), (-5 * PS, 59)])
+def test_settling_of_exponential(offset, worst_at):
+    # positive offset: worst at the first of the last 20, negative: at the last
+    errors = decay(60, offset)
+    ref = reference(60)
+    start, worst, mean, spread = lockfig.settling(ref, ref + errors, T_REF, 20)
+
+    assert start == pytest.approx(abs(offset + 150 * PS), rel=1e-9)
+    assert worst == pytest.approx(abs(errors[worst_at]), rel=1e-9)
+    assert mean == pytest.approx(offset + 150 * PS * np.exp(-np.arange(40, 60) / 8).mean(), rel=1e-9)
+    assert spread == pytest.approx(max(errors[40] - mean, mean - errors[59]), rel=1e-6)
+    assert spread < 1.1 * PS
+
+
+@pytest.mark.parametrize("position", [40, 59])
+@pytest.mark.parametrize("outlier, worst_ps, mean_ps", [(9, 9, 7.1), (5, 7, 6.9)])
+def test_settling_outlier_first_and_last(position, outlier, worst_ps, mean_ps):
+    errors = np.full(60, 7 * PS)
+    errors[0] = -160 * PS
+    errors[position] = outlier * PS
+    ref = reference(60)
+    start, worst, mean, spread = lockfig.settling(ref, ref + errors, T_REF, 20)
+
+    assert start == pytest.approx(160 * PS)
+    assert worst == pytest.approx(worst_ps * PS)
+    assert mean == pytest.approx(mean_ps * PS)
+    assert spread == pytest.approx(1.9 * PS)
+
+
+def test_settling_sign_follows_feedback():
+    ref = reference(60)
+    errors = decay(60, 5 * PS)
+    _, _, lagging, _ = lockfig.settling(ref, ref + errors, T_REF, 20)
+    _, _, leading, _ = lockfig.settling(ref + errors, ref, T_REF, 20)
+    assert lagging > 0
+    assert leading == pytest.approx(-lagging)
+
+
+@pytest.mark.parametrize("position", [0, 45, 59])
+def test_settling_missing_feedback_raises(position):
+    ref = reference(60)
+    fb = np.delete(ref + decay(60, 5 * PS), position)
+    with pytest.raises(ValueError):
+        lockfig.settling(ref, fb, T_REF, 20)
+
+
+def test_settling_short_record_raises():
+    ref = reference(29)
+    with pytest.raises(ValueError):
+        lockfig.settling(ref, ref + 5 * PS, T_REF, 20)
+    with pytest.raises(ValueError):
+        lockfig.settling([], [], T_REF, 20)
+
+
+# ----------------------------------------------------------------------------
+#  Cycle counts
+# ----------------------------------------------------------------------------
+
+def edges_for(counts):
+    """Reference edges and oscillator edges with counts[i] in cycle i."""
+    slow = reference(len(counts) + 1, first=0.0)
+    fast = [T_REF * i + (np.arange(n) + 0.5) * T_REF / n for i, n in enumerate(counts)]
+    return np.concatenate(fast), slow
+
+
+@pytest.mark.parametrize("counts, deviation", [
+    ([24] * 10, 0),
+    ([24, 24, 23, 24, 24, 24, 24, 25, 24, 24], 1),
+    ([24, 24, 25, 24, 24, 24, 24, 23, 24, 24], 1),
+    ([23, 24, 24], 1),
+    ([24, 24, 25], 1),
+    ([24, 22, 24], 2),
+    ([26, 24, 24], 2),
+])
+def test_count_deviation(counts, deviation):
+    fast, slow = edges_for(counts)
+    result, found = lockfig.count_deviation(fast, slow, 24)
+    assert result == deviation
+    assert found.tolist() == counts
+
+
+def test_count_deviation_garbled():
+    fast, slow = edges_for([24] * 4)
+    with pytest.raises(ValueError):
+        lockfig.count_deviation(fast, slow[:1], 24)
+    with pytest.raises(ValueError):
+        lockfig.count_deviation(fast[::-1], slow, 24)
+    with pytest.raises(ValueError):
+        lockfig.count_deviation(["x"], slow, 24)
+
+
+# ----------------------------------------------------------------------------
+#  Correction sign
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("moved, gain, sign", [
+    (2e-3, -985e6, 1),
+    (2e-3, 985e6, -1),
+    (-2e-3, -985e6, -1),
+    (-2e-3, 985e6, 1),
+])
+def test_correction_sign(moved, gain, sign):
+    steps = moved * np.array([0.1, 0.5, 1.0, 1.4, 2.0])
+    result, shift = lockfig.correction(steps, gain)
+    assert result == sign
+    assert shift == pytest.approx(moved * gain)
+
+
+def test_no_correction_counts_as_wrong():
+    assert lockfig.correction(np.zeros(10), -985e6) == (-1, 0.0)
+
+
+def test_correction_garbled():
+    with pytest.raises(ValueError):
+        lockfig.correction([], -985e6)
+    with pytest.raises(ValueError):
+        lockfig.correction([1e-3, np.nan], -985e6)
+    with pytest.raises(ValueError):
+        lockfig.correction([1e-3], "fast")
