@@ -5,28 +5,45 @@
 .subckt outmux a_p a_n b_p b_n sel ib y_p y_n vdd vss
 
 * tail reference
-xmb    ib    ib    vss   vss sg13_lv_nmos w=0.5u l=0.26u ng=1   $ 20 uA diode, mirror unit
-xmt    tail  ib    vss   vss sg13_lv_nmos w=20u  l=0.26u ng=10  $ 40 x the diode, 0.8 mA
+xmb    ib     ib     vss    vss sg13_lv_nmos w=1u   l=0.26u ng=1   $ 20 uA diode, mirror unit
+
+* The selected pair's tail gate is switched to ib and the other one to vss.
+* A steering pair in series with one tail left the tail at 0.1 V at ss_hot,
+* because the divider outputs sit only about 0.83 V above vss there.
+xmi_p  selb   sel    vdd    vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xmi_n  selb   sel    vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmga_n ib     sel    bias_a vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xmga_p ib     selb   bias_a vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xmgb_n ib     selb   bias_b vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xmgb_p ib     sel    bias_b vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xmoa   bias_a selb   vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmob   bias_b sel    vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* tails
+xmt_a  src_a  bias_a vss    vss sg13_lv_nmos w=25u  l=0.26u ng=10  $ 25 x the diode, 0.5 mA
+xmt_b  src_b  bias_b vss    vss sg13_lv_nmos w=25u  l=0.26u ng=10
 
 * shared loads
-xrl_p  vdd   y_p   vss   rppd w=2u l=3.6u b=0                    $ 500 Ohm, 0.4 V swing at 0.8 mA
-xrl_n  vdd   y_n   vss   rppd w=2u l=3.6u b=0
+xrl_p  vdd    y_p    vss    rppd w=2u l=5.9u b=0                   $ 800 Ohm, 0.4 V swing at 0.5 mA
+xrl_n  vdd    y_n    vss    rppd w=2u l=5.9u b=0
 
 * a pair, /2 tap
-xma_p  y_n   a_p   src_a vss sg13_lv_nmos w=6u   l=0.13u ng=6   $ 1 um fingers against gate resistance
-xma_n  y_p   a_n   src_a vss sg13_lv_nmos w=6u   l=0.13u ng=6
+xma_p  y_n    a_p    src_a  vss sg13_lv_nmos w=6u   l=0.13u ng=6   $ 1 um fingers against gate resistance
+xma_n  y_p    a_n    src_a  vss sg13_lv_nmos w=6u   l=0.13u ng=6
 
 * b pair, /4 tap
-xmb_p  y_n   b_p   src_b vss sg13_lv_nmos w=6u   l=0.13u ng=6
-xmb_n  y_p   b_n   src_b vss sg13_lv_nmos w=6u   l=0.13u ng=6
+xmb_p  y_n    b_p    src_b  vss sg13_lv_nmos w=6u   l=0.13u ng=6
+xmb_n  y_p    b_n    src_b  vss sg13_lv_nmos w=6u   l=0.13u ng=6
 
-* tail steering
-xms_a  src_a sel   tail  vss sg13_lv_nmos w=8u   l=0.13u ng=8   $ 50 mV drop at full gate drive
-xms_b  src_b selb  tail  vss sg13_lv_nmos w=8u   l=0.13u ng=8
-xmi_p  selb  sel   vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xmi_n  selb  sel   vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* The switched-off pair couples its input into the output through its
+* gate-drain overlap, which moved every other /2 edge by 3 ps at ss_hot.
+* The same input is coupled into the other output by gate overlap devices,
+* so the feedthrough becomes common mode.
+xmca_p y_p    a_p    y_p    vss sg13_lv_nmos w=3u   l=0.13u ng=3   $ drain and source overlap, one pair drain
+xmca_n y_n    a_n    y_n    vss sg13_lv_nmos w=3u   l=0.13u ng=3
+xmcb_p y_p    b_p    y_p    vss sg13_lv_nmos w=3u   l=0.13u ng=3
+xmcb_n y_n    b_n    y_n    vss sg13_lv_nmos w=3u   l=0.13u ng=3
 
-cw_y_p y_p   vss   4f
-cw_y_n y_n   vss   4f
-cw_tail tail vss   3f
+cw_y_p y_p    vss    4f
+cw_y_n y_n    vss    4f
 .ends outmux

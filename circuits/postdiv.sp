@@ -117,7 +117,7 @@ xreqn    out_en match_t match_8 reqb vdd vss postdiv_nand3
 xreqi    reqb req vdd vss postdiv_inv
 
 * clock select
-xsel_ck  ck   s8b   ck_g  vdd vss postdiv_nand2 wn=4u wp=3.6u ng=4    $ fan-out of 3 onto both selects
+xsel_ck  ck   s8b   ck_g  vdd vss postdiv_nand2 wn=4u wp=4.2u ng=4    $ fan-out of 3, PMOS set for 50 % at ss_hot
 xsel_ck8 ck8  s8    ck8_g vdd vss postdiv_nand2 wn=4u wp=3.6u ng=4
 xsel     ck_g ck8_g ckx   vdd vss postdiv_nand2 wn=3u wp=2.7u ng=3    $ pass gate and outdrv only
 
@@ -138,16 +138,16 @@ xsync3   sync2  ck8 run   vdd vss postdiv_dff
 * within the low phase of 120 ps at 4.2 GHz. gate and gateb come from twin
 * latches so that they switch together.
 xckcb    ckc   ckcb  vdd vss postdiv_inv wn=2u wp=3.6u ngn=2 ngp=4        $ 20 fF of latch clocks
-xhold    run   ckc   ckcb holdb vdd vss postdiv_c2mos wn=1.2u wp=2u ngp=2
+xhold    run   ckc   ckcb holdb vdd vss postdiv_c2mos wn=4u wp=4u ngp=4     $ holdb settles in one high phase at ss_hot
 xholdi   holdb hold  vdd vss postdiv_inv wn=1u wp=2u ngp=2
 xgate    holdb ckcb  ckc  gate  vdd vss postdiv_c2mos wn=2.4u wp=4u ngp=4   $ settles 50 ps after the clock falls at ss_hot
-xgateb   hold  ckcb  ckc  gateb vdd vss postdiv_c2mos wn=2.4u wp=4u ngp=4
+xgateb   hold  ckcb  ckc  gateb vdd vss postdiv_c2mos wn=4u wp=4u ngp=4     $ gateb falls with gate despite the later ckcb
 
 * The gated clock passes through a transmission gate rather than a NAND and
 * an inverter. Two fewer stages keep the duty cycle of ck at ss_hot.
 xmpass_n ckx   gate  out  vss sg13_lv_nmos w=1.5u l=0.13u ng=2             $ 4 fF of outdrv input
 xmpass_p ckx   gateb out  vdd sg13_lv_pmos w=3u   l=0.13u ng=3
-xmclamp  out   gateb vss  vss sg13_lv_nmos w=0.5u l=0.13u                  $ holds out low while gated
+xmclamp  out   gateb vss  vss sg13_lv_nmos w=0.3u l=0.26u                  $ weak, so it does not delay the first edge
 
 cw_ckx   ckx  vss 2f
 cw_ckc   ckc  vss 3f
