@@ -42,6 +42,15 @@ SETTLE_OFFSET_S = 260e-12
 SETTLE_LAST = 20
 SETTLE_MAX_STEP = 200e-12
 
+# Static offset. The feedback delays straddle the reference buffer's delay
+# (65 to 115 ps over the corners) by about 60 ps either way.
+STATIC_DELAYS = (40e-12, 60e-12, 80e-12, 100e-12, 120e-12, 140e-12, 160e-12)
+STATIC_NEAR = 35e-12
+STATIC_STOP = 26e-9
+STATIC_STEP = 10e-12
+STATIC_FIRST = 2
+STATIC_CYCLES = 5
+
 # Transistor run. At 2.7 ps a step the whole deck takes about 10 CPU-s a
 # nanosecond, so the 0.4 us of the plan would take over an hour; the run
 # stops 11 reference cycles after the step instead.
@@ -187,12 +196,36 @@ def settling_deck(fit, vlock):
     return name, deck
 
 
-def settling_figures():
+def static_run(vlock):
+    """Phase offset at which the transistor detector and pump leave no net
+    charge at the lock voltage, the point that a settled loop holds."""
+    name = "static"
+    data = os.path.join(RUN_DIR, f"{name}.dat")
+    deck = decks.static_offset(HEADER, NETLIST, VDD, vlock, STATIC_DELAYS, STATIC_STOP,
+                               STATIC_STEP, data)
+    _, cpu = simulate([(name, deck)])
+    time_s, vectors = measure.read_wrdata(data)
+    offsets, charges = [], []
+    for index in range(len(STATIC_DELAYS)):
+        ref, fb, pump, leak = (vectors[4 * index + column] for column in range(4))
+        ref = measure.crossings(time_s, ref, VMID, "rise")
+        fb = measure.crossings(time_s, fb, VMID, "rise")
+        judged = ref[STATIC_FIRST:STATIC_FIRST + STATIC_CYCLES + 1]
+        offsets.append(float(np.mean(lockfig.paired_errors(judged, fb, T_REF))))
+        charges.append(lockfig.charge_per_cycle(time_s, pump + leak, ref, STATIC_FIRST, STATIC_CYCLES))
+    note("static offset: " + ", ".join(f"{offset * 1e12:.1f} ps {charge * 1e15:+.3f} fC"
+                                       for offset, charge in zip(offsets, charges)))
+    return lockfig.static_offset(offsets, charges, STATIC_NEAR), cpu
+
+
+def settling_figures(static):
+    # Phase errors are read from the static offset, which the specification
+    # bounds on its own; read from zero, the lock rows would bound it to 5 ps.
     data = os.path.join(RUN_DIR, "settle.dat")
     time_s, vectors = measure.read_wrdata(data)
     ref = measure.crossings(time_s, vectors[0], VMID, "rise")
     fb = measure.crossings(time_s, vectors[1], VMID, "rise")
-    figures = lockfig.settling(ref, fb, T_REF, SETTLE_LAST)
+    figures = lockfig.settling(ref, fb, T_REF, SETTLE_LAST, static)
 
     target = os.environ.get("LOCK_PLOT_DATA")
     if target:
@@ -282,17 +315,20 @@ def main():
     figures["lock_vctrl_v"] = vlock
     figures["fit_cpu_s"] = fit_cpu
 
-    # the settling run goes on beside the transistor runs
+    # the settling run goes on beside the static and transistor runs
     settle = start(*settling_deck(fit, vlock))
     try:
+        static, static_cpu = static_run(vlock)
         count_dev, sign, shift, tran_cpu = transistor_run(band, fit, vlock)
     except BaseException:
         settle[1].kill()
         settle[1].wait()
         raise
     settle_cpu = finish(settle)
-    start_ps, settle_ps, mean_ps, spread_ps = settling_figures()
+    start_ps, settle_ps, mean_ps, spread_ps = settling_figures(static)
 
+    figures["settle_offset_ps"] = static * 1e12
+    figures["static_cpu_s"] = static_cpu
     figures["settle_start_ps"] = start_ps * 1e12
     figures["settle_error_ps"] = settle_ps * 1e12
     figures["settle_mean_ps"] = mean_ps * 1e12
@@ -303,7 +339,7 @@ def main():
     figures["tran_step_shift_mhz"] = shift / 1e6
     figures["tran_stop_ns"] = TRAN_STOP * 1e9
     figures["tran_cpu_s"] = tran_cpu
-    figures["cpu_s"] = fit_cpu + settle_cpu + tran_cpu
+    figures["cpu_s"] = fit_cpu + static_cpu + settle_cpu + tran_cpu
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

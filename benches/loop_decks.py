@@ -128,6 +128,62 @@ wrdata {data} v(ref_ck) v(fb) v(vctrl)
 
 
 # ----------------------------------------------------------------------------
+#  Static offset: detector and pump open loop at the lock voltage
+# ----------------------------------------------------------------------------
+
+def static_offset(header, netlist, vdd, vlock, fb_delays, stop, step, data):
+    """One copy of the settling run's detector path a feedback delay.
+
+    Each copy has its own reference buffer, so each detector sees the
+    settling run's reference edge. Each feedback is an ideal edge of the
+    settling run's shape, delayed from the reference source by its own
+    amount, so the offsets straddle zero once the buffer's delay is taken off.
+    """
+    period = 1 / REF_HZ
+    lines = [_head("loop bench static offset of the detector and pump", header, netlist),
+             f"vsup   vdd 0 {vdd}",
+             "vhold  hold 0 0",
+             f"vholdb holdb 0 {vdd}",
+             f"ven    cp_en 0 {vdd}",
+             _code("trim", 0b011, 3, vdd),
+             f"vref   ref_src 0 pulse(0 {vdd} 1n {EDGE_S} {EDGE_S} {period / 2 - EDGE_S} {period})"]
+    saves = []
+    ics = []
+    for index, delay in enumerate(fb_delays):
+        name = f"p{index}"
+        lines += [
+            "",
+            f"xbias_{name} hold ib_{name} ibv_{name} ib1_{name} ib2_{name} ibf_{name} ibo_{name}",
+            f"+      ibm_{name} ibw_{name} vmid_{name} wh_{name} wl_{name} vdd 0 bias",
+            _bias_loads([f"ibv_{name}", f"ib1_{name}", f"ib2_{name}", f"ibf_{name}",
+                         f"ibo_{name}", f"ibm_{name}", f"ibw_{name}"]).rstrip(),
+            f"vfb_{name} fb_{name} 0 pulse(0 {vdd} {1e-9 + delay:.6e} {EDGE_S} {EDGE_S} "
+            f"{period / 2 - EDGE_S} {period})",
+            f"rref_{name} ref_src ri_{name} {SOURCE_OHM}",
+            f"xrefbuf_{name} ri_{name} ref_{name} vdd 0 refbuf",
+            f"xpfd_{name} ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} vdd 0 pfd",
+            "* negative oscillator gain: up drives the sink",
+            f"xcp_{name} dn_{name} dnb_{name} up_{name} upb_{name} trim0 trim1 trim2 cp_en "
+            f"ib_{name} cp_{name} vdd 0 chargepump",
+            f"vpump_{name} cp_{name} lf_{name} 0",
+            f"vleak_{name} vmid_{name} vm_{name} 0",
+            f"xlf_{name} lf_{name} vctrl_{name} vm_{name} hold holdb vdd 0 loopfilter",
+            f"cvco_{name} vctrl_{name} 0 0.2p"]
+        saves += [f"v(ref_{name})", f"v(fb_{name})", f"i(vpump_{name})", f"i(vleak_{name})"]
+        ics += [f"v(lf_{name})={vlock}", f"v(vctrl_{name})={vlock}", f"v(xlf_{name}.c1)={vlock}",
+                f"v(cp_{name})={vlock}"]
+    lines += ["", ".ic " + " ".join(ics), "",
+              f".tran {step} {stop} 0 {step}",
+              ".control",
+              f"save {' '.join(saves)}",
+              "run",
+              f"wrdata {data} {' '.join(saves)}",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
 #  Transistor run: whole deck
 # ----------------------------------------------------------------------------
 

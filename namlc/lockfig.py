@@ -73,23 +73,80 @@ def cycle_means(time, wave, edges):
 #  Figures
 # ----------------------------------------------------------------------------
 
-def settling(ref_edges, fb_edges, ref_period, last):
+def settling(ref_edges, fb_edges, ref_period, last, static=0.0):
     """(start error, worst, mean, spread) of a settling record.
 
-    The start error is the magnitude at the first reference edge. The other
-    three cover the last reference edges: largest magnitude, mean, and the
-    largest distance from that mean.
+    Errors are taken from the static offset, the phase at which the detector
+    and pump deliver no net charge. The start error is the magnitude at the
+    first reference edge. The other three cover the last reference edges:
+    largest magnitude, mean, and the largest distance from that mean.
     """
     ref = measure._edges(ref_edges, "ref_edges", 1)
     fb = measure._edges(fb_edges, "fb_edges", 1)
+    static = float(measure._vector([static], "static")[0])
+    if abs(static) >= ref_period / 4:
+        raise ValueError(f"static offset {static!r} is not a small share of the period")
     if last < 1 or ref.size < last + 10 or fb.size < last + 10:
         raise ValueError(f"settling run has {ref.size} reference and {fb.size} feedback edges")
-    start = paired_errors(ref[:1], fb, ref_period)[0]
-    tail = paired_errors(ref[-last:], fb, ref_period)
+    start = paired_errors(ref[:1], fb, ref_period)[0] - static
+    tail = paired_errors(ref[-last:], fb, ref_period) - static
     mean = float(np.mean(tail))
     return (float(abs(start)), float(np.max(np.abs(tail))), mean,
             float(np.max(np.abs(tail - mean))))
 
+
+# ----------------------------------------------------------------------------
+#  Static offset of the detector and pump
+# ----------------------------------------------------------------------------
+
+def charge_per_cycle(time, current, ref_edges, first, cycles):
+    """Mean charge of current over whole reference cycles, from edge first on."""
+    time, current = measure._wave_pair(time, current)
+    ref = measure._edges(ref_edges, "ref_edges", 2)
+    if first < 0 or cycles < 1 or ref.size < first + cycles + 1:
+        raise ValueError(f"{ref.size} reference edges do not hold {cycles} cycles from edge {first}")
+    start, stop = ref[first], ref[first + cycles]
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("the cycles run past the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / cycles)
+
+
+def static_offset(offsets, charges, near=None):
+    """Phase offset at which the net charge a cycle crosses zero.
+
+    A straight line is fitted through every point, then again through the
+    points within near of that first crossing where two or more lie there,
+    because the detector's charge bends slightly away from zero offset. The
+    crossing must lie between the outermost offsets, since an extrapolated
+    crossing would mean the sweep missed it.
+    """
+    offsets = measure._vector(offsets, "offsets")
+    charges = measure._vector(charges, "charges")
+    if offsets.size != charges.size or offsets.size < 2:
+        raise ValueError("static offset needs two or more offset and charge pairs")
+
+    def crossing(keep):
+        slope, intercept = np.polyfit(offsets[keep], charges[keep], 1)
+        if slope == 0:
+            raise ValueError("net charge does not change with the offset")
+        return -intercept / slope
+
+    found = crossing(np.ones(offsets.size, dtype=bool))
+    if near is not None:
+        close = np.abs(offsets - found) <= near
+        if np.count_nonzero(close) >= 2:
+            found = crossing(close)
+    if not offsets.min() <= found <= offsets.max():
+        raise ValueError(f"zero net charge at {found!r} lies outside the swept offsets")
+    return float(found)
+
+
+# ----------------------------------------------------------------------------
+#  Counts and correction
+# ----------------------------------------------------------------------------
 
 def count_deviation(fast_edges, slow_edges, divide):
     """Largest deviation from divide of the fast edges in each slow cycle."""

@@ -189,6 +189,38 @@ def test_settling_missing_feedback_raises(position):
         lockfig.settling(ref, fb, T_REF, 20)
 
 
+@pytest.mark.parametrize("static", [6.9 * PS, -6.9 * PS])
+def test_settling_from_static_offset(static):
+    # settled exactly on the static offset, one cycle 3 ps beyond it
+    ref = reference(60)
+    errors = np.full(60, static)
+    errors[0] = static + 180 * PS
+    errors[50] = static + 3 * PS
+    start, worst, mean, spread = lockfig.settling(ref, ref + errors, T_REF, 20, static)
+    assert start == pytest.approx(180 * PS)
+    assert worst == pytest.approx(3 * PS)
+    assert mean == pytest.approx(0.15 * PS)
+
+    # taken from zero, the same record reads the offset as well
+    _, absolute, _, _ = lockfig.settling(ref, ref + errors, T_REF, 20)
+    assert absolute == pytest.approx(9.9 * PS if static > 0 else 6.9 * PS)
+
+
+def test_settling_static_sign_matters():
+    # an offset of +7 ps judged against -7 ps reads 14 ps, not 0
+    ref = reference(60)
+    errors = np.full(60, 7 * PS)
+    _, worst, _, _ = lockfig.settling(ref, ref + errors, T_REF, 20, -7 * PS)
+    assert worst == pytest.approx(14 * PS)
+
+
+@pytest.mark.parametrize("static", [float("nan"), "7p", T_REF / 2])
+def test_settling_garbled_static_raises(static):
+    ref = reference(60)
+    with pytest.raises(ValueError):
+        lockfig.settling(ref, ref + 5 * PS, T_REF, 20, static)
+
+
 def test_settling_short_record_raises():
     ref = reference(29)
     with pytest.raises(ValueError):
@@ -262,3 +294,67 @@ def test_correction_garbled():
         lockfig.correction([1e-3, np.nan], -985e6)
     with pytest.raises(ValueError):
         lockfig.correction([1e-3], "fast")
+
+
+# ----------------------------------------------------------------------------
+#  Static offset of the detector and pump
+# ----------------------------------------------------------------------------
+
+def test_charge_per_cycle_square_current():
+    # 60 uA for 100 ps in every 3.2 ns cycle is 6 fC a cycle
+    time = np.linspace(0, 20 * T_REF, 200001)
+    phase = np.mod(time - 0.5e-9, T_REF)
+    current = np.where(phase < 100 * PS, 60e-6, 0.0)
+    edges = 0.3e-9 + T_REF * np.arange(20)
+    charge = lockfig.charge_per_cycle(time, current, edges, 2, 10)
+    assert charge == pytest.approx(6e-15, rel=1e-3)
+    assert lockfig.charge_per_cycle(time, -current, edges, 2, 10) == pytest.approx(-6e-15, rel=1e-3)
+
+
+def test_charge_per_cycle_bad_input_raises():
+    time = np.linspace(0, 10 * T_REF, 1001)
+    current = np.zeros_like(time)
+    edges = 0.3e-9 + T_REF * np.arange(12)
+    with pytest.raises(ValueError):
+        lockfig.charge_per_cycle(time, current, edges, 2, 10)
+    with pytest.raises(ValueError):
+        lockfig.charge_per_cycle(time, current[:-1], edges[:5], 0, 2)
+    with pytest.raises(ValueError):
+        lockfig.charge_per_cycle(time, current, edges[:2], 0, 2)
+
+
+@pytest.mark.parametrize("slope", [-60e-6, 60e-6])
+def test_static_offset_known_crossing(slope):
+    # charge = slope * (offset - 6.9 ps), sampled unevenly
+    offsets = np.array([-40, -12, 3, 25, 61]) * PS
+    charges = slope * (offsets - 6.9 * PS)
+    assert lockfig.static_offset(offsets, charges) == pytest.approx(6.9 * PS, rel=1e-9)
+    assert lockfig.static_offset(offsets[::-1], charges[::-1]) == pytest.approx(6.9 * PS, rel=1e-9)
+
+
+def test_static_offset_outside_sweep_raises():
+    offsets = np.array([-40, -20, 0]) * PS
+    charges = -60e-6 * (offsets - 30 * PS)
+    with pytest.raises(ValueError):
+        lockfig.static_offset(offsets, charges)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([1e-12], [0.0]),
+    ([0.0, 1e-12], [1e-15]),
+    ([0.0, 1e-12], [1e-15, 1e-15]),
+    ([0.0, float("nan")], [1e-15, -1e-15]),
+])
+def test_static_offset_garbled_raises(offsets, charges):
+    with pytest.raises(ValueError):
+        lockfig.static_offset(offsets, charges)
+
+
+def test_static_offset_near_points_only():
+    # a bend far from zero must not move the crossing found near zero
+    offsets = np.array([-60, -20, 0, 20, 60]) * PS
+    charges = -60e-6 * (offsets - 4 * PS)
+    charges[0] += 2e-15
+    charges[-1] += 2e-15
+    assert lockfig.static_offset(offsets, charges, near=30 * PS) == pytest.approx(4 * PS, rel=1e-9)
+    assert abs(lockfig.static_offset(offsets, charges) - 4 * PS) > 1 * PS
