@@ -231,6 +231,8 @@ def settling_figures(static):
     if target:
         os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
         shutil.copyfile(data, target)
+        with open(target + ".offset", "w") as handle:
+            handle.write(f"{static:.6e}\n")
     return figures
 
 

@@ -25,6 +25,8 @@ def main():
     else:
         data = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "settle.dat")
     time_s, vectors = measure.read_wrdata(data)
+    with open(data + ".offset") as handle:
+        static = float(handle.read())
     level = 0.5 * (np.max(vectors[0]) + np.min(vectors[0]))
 
     # waveform columns: ref_ck, fb, vctrl
@@ -37,7 +39,8 @@ def main():
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True, dpi=100)
     top.plot(paired * 1e6, errors * 1e12, lw=0.8)
-    top.axhspan(-5, 5, color="0.85", lw=0)
+    # lock band about the detector and pump's static offset
+    top.axhspan(static * 1e12 - 5, static * 1e12 + 5, color="0.85", lw=0)
     top.set_ylabel("phase error (ps)")
     top.grid(True, lw=0.3)
     stride = max(1, time_s.size // 20000)

@@ -32,7 +32,7 @@ with its present status.
      - Icp 60 µA, R1 6 kΩ, C1 60 pF, C2 3 pF, R3 2 kΩ, C3 1 pF. The pump reference is vdd/2
        across ten rppd sections of R1's geometry, so Icp·R1 follows only the supply.
      - tests/test_loopcalc.py gives 2.63 MHz, 60.7 ° and 1.69 MHz unity gain on these values
-       (passing). The bias bench gives Icp·R1 = STATUS_ICPR1. The model bench that checks
+       (passing). The bias bench gives Icp·R1 = 0.360, 0.342 and 0.379 V at tt, ss_hot and ff_cold, which is 0.30·vdd at each (recorded in doc/blocks.md). The model bench that checks
        every band at every corner is not built yet.
    * - 2
      - The count clock fvco/96 reaches 85 to 88 MHz at ff_cold, above the 80 MHz limit of
@@ -52,19 +52,24 @@ with its present status.
      - Window vmid ± 0.225 V at every corner, AC-coupled varactors biased from a replica,
        window comparator that clears lock.
      - vco_bands prints every band at vmid and both window ends at every corner
-       (STATUS_BANDS). The pump sweep over the window and the model cold starts are not
+       (met at every corner, schematic). The pump sweep over the window and the model cold starts are not
        built yet.
    * - 5
      - A transistor loop that settles to 5 ps needs over 30 minutes a corner.
      - high
      - The two-run form: a settling run with the behavioural oscillator and dividers, and a
        0.4 µs transistor run started in lock with a 30 ps reference step.
-     - loop bench at every corner (STATUS_LOOP).
+     - loop bench at every corner (lock rows met at every corner, schematic). The transistor run stops 11 reference
+       cycles after the step, at 88 ns, and not at 0.4 µs, because the whole deck costs about
+       10 CPU-seconds a nanosecond; the 0.4 µs record for the model's agreement waits for the
+       model.
    * - 6
      - CI does not fit its time on 2 cores.
      - medium
      - CPU budgets per bench, faults aimed at short benches.
-     - Each command bench prints its CPU time (STATUS_CPU). A two-core CI run was not made.
+     - Each command bench prints its CPU time (about 200 s for vco_bands, 320 s for output and 3200 to 3400 s for loop a corner, so
+       the loop bench alone is well over its 20-minute budget). CI took 39 minutes on 8 cores.
+       A two-core CI run was not made, and would come close to the 120-minute limit.
    * - 7
      - Jitter shares do not follow from their sources.
      - medium
@@ -76,7 +81,7 @@ with its present status.
      - The post-divider applies div_sel through a latch that is open only while its retimed
        gate is closed.
      - output bench at every corner asserts reset at /2 and prints the narrowest clk_out
-       pulse (STATUS_OUTPUT).
+       pulse (0.818 of the half-period at ss_hot, met at every corner, schematic).
    * - 9
      - At a corner with low oscillator gain (490 MHz/V) the band width is 220 MHz, and the
        search can leave the target 117 MHz from mid-range, which puts vctrl outside the
@@ -86,14 +91,14 @@ with its present status.
        mostly from the supply-referenced rppd current, so the temperature drift of a band
        fell from over 100 MHz to about 10 MHz.
      - Project row band_reserve in vco_bands at every corner: W/2 − Δ/2 − 55 MHz less the
-       drift from −40 to 125 °C must stay positive (STATUS_RESERVE).
+       drift from −40 to 125 °C must stay positive (64.5, 68.3 and 70.3 MHz at tt, ss_hot and ff_cold, schematic).
    * - 10
      - No bench sees clk_out, so a dead /2 or /8 output passes every row.
      - high
      - A transistor output bench at every corner.
      - Project rows output_pulse, output_count and output_swing of the output bench, which
        runs /2, /4 and /8 from a 7.68 GHz tank stand-in into 100 fF, through divide changes
-       and a reset at /2 (STATUS_OUTPUT).
+       and a reset at /2 (met at every corner, schematic).
    * - 11
      - The keep rule of the search has the wrong sign. A faster band gives a lower count, so
        keeping a bit when the count is at least 190.4 moves the search away from the target,
@@ -109,7 +114,7 @@ with its present status.
      - high
      - vco_bands loads the tank with the biased first cml_div2 and its own load, the second
        stage, as in the product.
-     - vco_bands at every corner (STATUS_BANDS). The extracted core does not exist yet.
+     - vco_bands at every corner (met at every corner, schematic). The extracted core does not exist yet.
    * - 13
      - out_of_window comes from continuous-time comparators and can change close to a
        clk_logic edge, so the lock, lost and state registers can see different values.
@@ -126,15 +131,19 @@ with its present status.
      - The loop bench measures the static offset open loop at the locked control voltage, on
        copies of the settling run's own detector path, and takes the settling figures from
        it. The offset and the loop's mean from zero are printed beside them.
-     - loop bench at every corner (STATUS_STATIC). The static offset over the whole window
+     - loop bench at every corner (offset 7.2, 24.3 and −5.4 ps, settling figures 0.6, 1.3 and 0.6 ps at tt, ss_hot and
+       ff_cold). The static offset over the whole window
        and over mismatch waits for the pump bench.
 
 2 Open checks
 =============
 
-Findings 2, 3, 6, 7, 11 and 13 wait for parts that are not built yet (the logic, its flow,
-the model and the noise budget). Each is listed in signoff/pending, which CI prints. The
-fault that the plan assigns to bandwidth_low (R1 entered ten times too large) moves the
+Findings 2, 3, 7, 11 and 13 wait for parts that are not built yet (the logic, its flow, the
+model and the noise budget). Each is listed in signoff/pending, which CI prints. Finding 6
+stays open because the loop bench takes about 55 CPU-minutes a corner against its budget of
+20.
+
+The fault that the plan assigns to bandwidth_low (R1 entered ten times too large) moves the
 bandwidth up, not down, in the loop-analysis code (2.63 to 5.32 MHz, margin 60.7 to 9.1 °),
 so it will be caught by bandwidth_high and phase_margin once the model bench exists.
 
