@@ -84,6 +84,9 @@ doc/plots/lock_transient.png:
 
     make lock
 
+Its run reports the agreement row as not measured until the model's own step run exists,
+and make goes on to the plot regardless; the plot fails when the run left no data.
+
 The tests that CI runs (pytest, then `signoff run` on each configuration in signoff/, then the
 pending list):
 
