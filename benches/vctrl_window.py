@@ -2,13 +2,13 @@
 #  vctrl_window.py  window comparator testbench
 # ============================================================================
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from namlc.measure import crossings, read_wrdata  # noqa: E402
+from namlc.measure import crossings  # noqa: E402
+from namlc.spice import simulate  # noqa: E402
 
 OTHER_OUTPUTS = ["ib_cp", "ib_vco", "ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out", "ib_mux"]
 
@@ -61,22 +61,6 @@ def deck(title, source, body, control):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def simulate(name, text, outputs):
-    folder = os.environ["SIGNOFF_DIR"]
-    for output in outputs:
-        path = os.path.join(folder, output)
-        if os.path.exists(path):
-            os.remove(path)
-    with open(os.path.join(folder, f"{name}.sp"), "w") as stream:
-        stream.write(text)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name}.sp")
-    return [read_wrdata(os.path.join(folder, output)) for output in outputs]
 
 
 # ----------------------------------------------------------------------------
