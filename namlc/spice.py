@@ -1,24 +1,193 @@
 # ============================================================================
-#  spice.py  ngspice runs of the block benches
+#  spice.py  ngspice runs of every bench
 # ============================================================================
 
+import dataclasses
 import os
+import re
+import resource
 import subprocess
+import time
 
 from namlc.measure import read_wrdata
 
+WORKERS = 2
 
-def simulate(name, text, outputs):
-    folder = os.environ["SIGNOFF_DIR"]
-    for output in outputs:
-        path = os.path.join(folder, output)
+# A singular-matrix note that gmin stepping then clears is no failure, so
+# only these marks void a run.
+FAILURE_MARKS = [
+    re.compile(r"^\s*error\b", re.IGNORECASE),
+    re.compile(r"^\s*fatal\b", re.IGNORECASE),
+    re.compile(r"\bfailed!", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"\bnan\b.*\bencountered\b", re.IGNORECASE),
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Job:
+    name:    str
+    text:    str
+    outputs: tuple = ()
+    allowed: tuple = ()
+
+
+@dataclasses.dataclass
+class Result:
+    name:  str
+    data:  list
+    cpu_s: float
+    log:   str
+
+
+# ----------------------------------------------------------------------------
+#  Log check
+# ----------------------------------------------------------------------------
+
+def log_failures(text, allowed=()):
+    """Lines of an ngspice log that void the run, less those allowed."""
+    patterns = [re.compile(pattern) for pattern in allowed]
+    found = []
+    for line in text.splitlines():
+        if any(mark.search(line) for mark in FAILURE_MARKS):
+            if not any(pattern.search(line) for pattern in patterns):
+                found.append(line.strip())
+    return found
+
+
+def check_run(name, code, text, outputs, allowed=()):
+    """Raise SimulationError for a run that failed, in any way ngspice shows it."""
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exit code {code}")
+    found = log_failures(text, allowed)
+    if found:
+        raise SimulationError(f"{name}: {found[0]}")
+    for path in outputs:
+        if not os.path.isfile(path) or os.path.getsize(path) == 0:
+            raise SimulationError(f"{name}: no data in {os.path.basename(path)}")
+
+
+# ----------------------------------------------------------------------------
+#  Runs
+# ----------------------------------------------------------------------------
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SimulationError("SIGNOFF_DIR is not set")
+    os.makedirs(folder, exist_ok=True)
+    return folder
+
+
+def _start(job, folder):
+    outputs = [os.path.join(folder, output) for output in job.outputs]
+    for path in outputs:
         if os.path.exists(path):
             os.remove(path)
-    with open(os.path.join(folder, f"{name}.sp"), "w") as stream:
-        stream.write(text)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name}.sp")
-    return [read_wrdata(os.path.join(folder, output)) for output in outputs]
+    with open(os.path.join(folder, f"{job.name}.sp"), "w") as stream:
+        stream.write(job.text)
+    log = open(os.path.join(folder, f"{job.name}.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{job.name}.sp"], cwd=folder,
+                               stdout=log, stderr=subprocess.STDOUT)
+    log.close()
+    return job, process, outputs
+
+
+def _finish(started, folder, status, usage):
+    job, process, outputs = started
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with open(os.path.join(folder, f"{job.name}.log"), errors="replace") as stream:
+        text = stream.read()
+    check_run(job.name, process.returncode, text, outputs, job.allowed)
+    return Result(job.name, [read_wrdata(path) for path in outputs],
+                  usage.ru_utime + usage.ru_stime, text)
+
+
+def _kill(running):
+    for _, process, _ in running:
+        if process.poll() is None:
+            process.kill()
+        process.wait()
+
+
+def run_all(jobs, workers=WORKERS):
+    """Run jobs, workers at a time; return {name: Result} or raise on any failure."""
+    folder = run_folder()
+    names = [job.name for job in jobs]
+    if len(set(names)) != len(names):
+        raise SimulationError("two runs share a name")
+    pending = list(jobs)
+    running = []
+    results = {}
+    try:
+        while pending or running:
+            while pending and len(running) < max(1, workers):
+                running.append(_start(pending.pop(0), folder))
+            index, status, usage = _wait_any(running)
+            result = _finish(running.pop(index), folder, status, usage)
+            results[result.name] = result
+    except BaseException:
+        _kill(running)
+        raise
+    return results
+
+
+def _wait_any(running):
+    # Each child is reaped by its own pid, with its own CPU time, so that a
+    # child of another library is never reaped here.
+    while True:
+        for index, (_, process, _) in enumerate(running):
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                return index, status, usage
+        time.sleep(0.02)
+
+
+class Background:
+    """A run that goes on while the bench does other work."""
+
+    def __init__(self, job):
+        self.folder = run_folder()
+        self.started = _start(job, self.folder)
+
+    def wait(self):
+        _, process, _ = self.started
+        _, status, usage = os.wait4(process.pid, 0)
+        return _finish(self.started, self.folder, status, usage)
+
+    def kill(self):
+        _kill([self.started])
+
+
+def run(name, text, outputs=(), allowed=()):
+    """One run; returns its Result."""
+    return run_all([Job(name, text, tuple(outputs), tuple(allowed))], workers=1)[name]
+
+
+def simulate(name, text, outputs):
+    """One run; returns the data of each output file, as (time, vectors)."""
+    return run(name, text, outputs).data
+
+
+# ----------------------------------------------------------------------------
+#  CPU time
+# ----------------------------------------------------------------------------
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def report(figures):
+    """Print figures as name = value, with the bench's CPU time last."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")

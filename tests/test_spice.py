@@ -1,0 +1,100 @@
+# ============================================================================
+#  test_spice.py  ngspice runner and its log check
+# ============================================================================
+
+import pytest
+
+from namlc import spice
+
+RC_DECK = """runner test, rc step
+v1 a 0 pulse(0 1 1n 10p 10p 20n 40n)
+r1 a b 1k
+c1 b 0 1p
+.tran 10p 10n
+.control
+run
+wrdata rc.txt v(b)
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+# ----------------------------------------------------------------------------
+#  Log check
+# ----------------------------------------------------------------------------
+
+def test_log_failures_finds_each_mark():
+    text = "\n".join([
+        "Note: Starting dynamic gmin stepping",
+        "Error: measure  tx  when(WHEN) : out of interval",
+        " .meas tran tx when v(a)=2 rise=1 failed!",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+        "run simulation(s) aborted",
+        "fatal: something",
+        "wrdata: no such vector v(x)",
+    ])
+    assert len(spice.log_failures(text)) == 6
+
+
+def test_log_failures_passes_a_clean_log():
+    text = "Note: Starting dynamic gmin stepping\nWarning: singular matrix: check node x\n"
+    assert spice.log_failures(text) == []
+
+
+def test_allowed_pattern_excuses_only_its_line():
+    text = "Error: measure  tx  when(WHEN) : out of interval\nError: measure ty failed\n"
+    assert spice.log_failures(text, allowed=[r"measure  tx "]) == ["Error: measure ty failed"]
+
+
+def test_check_run_fails_on_exit_code_and_missing_data(tmp_path):
+    with pytest.raises(spice.SimulationError, match="exit code 1"):
+        spice.check_run("x", 1, "", [])
+    with pytest.raises(spice.SimulationError, match="no data"):
+        spice.check_run("x", 0, "", [str(tmp_path / "missing.txt")])
+
+
+# ----------------------------------------------------------------------------
+#  Runs
+# ----------------------------------------------------------------------------
+
+def test_rc_step_has_its_time_constant(folder):
+    result = spice.run("rc", RC_DECK, ["rc.txt"])
+    time, vectors = result.data[0]
+    value = vectors[0][abs(time - 2e-9).argmin()]
+    # one time constant after the edge: 1 - 1/e
+    assert value == pytest.approx(0.632, abs=0.01)
+    assert result.cpu_s > 0
+
+
+def test_failed_measure_fails_the_run(folder):
+    deck = RC_DECK.replace("run\n", "run\nmeas tran tx when v(b)=2 rise=1\n")
+    with pytest.raises(spice.SimulationError, match="measure"):
+        spice.run("bad", deck, ["rc.txt"])
+
+
+def test_garbled_deck_fails(folder):
+    with pytest.raises(spice.SimulationError):
+        spice.run("garbled", "title\nq1 a b\n.tran 1n 2n\n.control\nrun\nwrdata g.txt v(a)\n.endc\n.end\n",
+                  ["g.txt"])
+
+
+def test_run_all_keeps_every_result_and_stops_on_failure(folder):
+    jobs = [spice.Job(f"rc{index}", RC_DECK.replace("rc.txt", f"rc{index}.txt"),
+                      (f"rc{index}.txt",)) for index in range(3)]
+    results = spice.run_all(jobs, workers=2)
+    assert sorted(results) == ["rc0", "rc1", "rc2"]
+    jobs.append(spice.Job("broken", "title\n.end\n", ("none.txt",)))
+    with pytest.raises(spice.SimulationError, match="broken"):
+        spice.run_all(jobs, workers=2)
+
+
+def test_missing_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_DIR"):
+        spice.run("rc", RC_DECK, ["rc.txt"])
