@@ -4,13 +4,12 @@
 # ============================================================================
 
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from namlc import measure  # noqa: E402
+from namlc import measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 #  Settings
@@ -18,7 +17,6 @@ from namlc import measure  # noqa: E402
 
 HEADER      = os.environ["SIGNOFF_HEADER"]
 NETLIST     = os.environ["SIGNOFF_NETLIST"]
-RUN_DIR     = os.environ["SIGNOFF_DIR"]
 
 TANK_GHZ    = 8.4                      # gives 4.2 GHz and 2.1 GHz taps
 TANK_SWING  = 0.6                      # V peak per side
@@ -104,35 +102,25 @@ def converter(time, clock, output, supply, vdd):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     frequency = TANK_GHZ * 1e9
-    deck = os.path.join(RUN_DIR, "cml2cmos.sp")
-    data = os.path.join(RUN_DIR, "cml2cmos.txt")
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(header=HEADER, netlist=NETLIST, amplitude=TANK_SWING,
-                                 frequency=frequency, step=1 / frequency / STEPS,
-                                 stop=CYCLES / frequency, data=data))
-    if os.path.exists(data):
-        os.remove(data)
-    with open(os.path.join(RUN_DIR, "cml2cmos.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=RUN_DIR, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError("ngspice failed on the converter deck")
-
-    time, vectors = measure.read_wrdata(data)
     stop = CYCLES / frequency
+    deck = DECK.format(header=HEADER, netlist=NETLIST, amplitude=TANK_SWING,
+                       frequency=frequency, step=1 / frequency / STEPS, stop=stop,
+                       data="cml2cmos.txt")
+    time, vectors = spice.run("cml2cmos", deck, ["cml2cmos.txt"]).data[0]
     if time[-1] < 0.99 * stop:
-        raise RuntimeError(f"converter deck stopped at {time[-1]:.3e} s")
+        raise spice.SimulationError(f"converter deck stopped at {time[-1]:.3e} s")
     keep = time >= SETTLE * stop
     time = time[keep]
     vectors = {key: wave[keep] for key, wave in vectors.items()}
 
     feedback = converter(time, vectors[0] - vectors[1], vectors[4], vectors[6], vdd)
     output = converter(time, vectors[2] - vectors[3], vectors[5], vectors[7], vdd)
-    for tap, figures in (("2g1", feedback), ("4g2", output)):
-        for name, value in figures.items():
-            print(f"c2c_{tap}_{name} = {value:.4g}" if isinstance(value, float)
-                  else f"c2c_{tap}_{name} = {value}")
-        print(f"c2c_{tap}_power_mw = {figures['i_ma'] * vdd:.4g}")
+    figures = {}
+    for tap, converted in (("2g1", feedback), ("4g2", output)):
+        for name, value in converted.items():
+            figures[f"c2c_{tap}_{name}"] = value
+        figures[f"c2c_{tap}_power_mw"] = converted["i_ma"] * vdd
+    spice.report(figures)
 
 
 if __name__ == "__main__":

@@ -4,13 +4,12 @@
 # ============================================================================
 
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from namlc import measure  # noqa: E402
+from namlc import measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 #  Settings
@@ -18,7 +17,6 @@ from namlc import measure  # noqa: E402
 
 HEADER    = os.environ["SIGNOFF_HEADER"]
 NETLIST   = os.environ["SIGNOFF_NETLIST"]
-RUN_DIR   = os.environ["SIGNOFF_DIR"]
 
 TANK_SWING   = 0.6                     # V peak per side, low end of the tank
 TANK_HIGH    = 1.0                     # V peak per side, high end of the tank
@@ -91,25 +89,16 @@ def simulate(frequency_ghz, amplitude, state=(1, 1)):
     vdd = float(os.environ["SIGNOFF_VDD"])
     frequency = frequency_ghz * 1e9
     tag = f"div_{frequency_ghz:.2f}_{amplitude:.4f}_{state[0]}{state[1]}"
-    deck = os.path.join(RUN_DIR, tag + ".sp")
-    data = os.path.join(RUN_DIR, tag + ".txt")
+    data = tag + ".txt"
     master, slave = level(state[0], vdd), level(state[1], vdd)
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(
-            header=HEADER, netlist=NETLIST, amplitude=amplitude, frequency=frequency,
-            source_ohms=SOURCE_OHMS, step=1 / frequency / STEPS, stop=CYCLES / frequency,
-            data=data, m1_p=master[0], m1_n=master[1], q1_p=slave[0], q1_n=slave[1],
-            m2_p=master[0], m2_n=master[1], q2_p=slave[0], q2_n=slave[1]))
-    if os.path.exists(data):
-        os.remove(data)
-    with open(deck[:-3] + ".log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=RUN_DIR, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck}")
-    time, vectors = measure.read_wrdata(data)
+    deck = DECK.format(
+        header=HEADER, netlist=NETLIST, amplitude=amplitude, frequency=frequency,
+        source_ohms=SOURCE_OHMS, step=1 / frequency / STEPS, stop=CYCLES / frequency,
+        data=data, m1_p=master[0], m1_n=master[1], q1_p=slave[0], q1_n=slave[1],
+        m2_p=master[0], m2_n=master[1], q2_p=slave[0], q2_n=slave[1])
+    time, vectors = spice.run(tag, deck, [data]).data[0]
     if time[-1] < 0.99 * CYCLES / frequency:
-        raise RuntimeError(f"{deck} stopped at {time[-1]:.3e} s")
+        raise spice.SimulationError(f"{tag} stopped at {time[-1]:.3e} s")
     return evaluate(time, vectors, CYCLES / frequency)
 
 
@@ -153,39 +142,39 @@ def label(frequency_ghz):
 # ----------------------------------------------------------------------------
 
 def main():
-    figures = []
+    figures = {}
 
     # divide ratio, swing and current on the locked range and its margins
     for frequency_ghz in CHECK_GHZ:
         result = simulate(frequency_ghz, TANK_SWING)
         name = label(frequency_ghz)
-        figures += [
-            (f"div1_ok_{name}", int(result["div1"])),
-            (f"div2_ok_{name}", int(result["div2"])),
-            (f"swing1_v_{name}", result["swing1"]),
-            (f"swing2_v_{name}", result["swing2"]),
-            (f"cm1_v_{name}", result["cm1"]),
-            (f"cm2_v_{name}", result["cm2"]),
-            (f"i_div1_ma_{name}", result["current1"] * 1e3),
-            (f"i_div2_ma_{name}", result["current2"] * 1e3),
-        ]
+        figures.update({
+            f"div1_ok_{name}":   int(result["div1"]),
+            f"div2_ok_{name}":   int(result["div2"]),
+            f"swing1_v_{name}":  result["swing1"],
+            f"swing2_v_{name}":  result["swing2"],
+            f"cm1_v_{name}":     result["cm1"],
+            f"cm2_v_{name}":     result["cm2"],
+            f"i_div1_ma_{name}": result["current1"] * 1e3,
+            f"i_div2_ma_{name}": result["current2"] * 1e3,
+        })
 
     # current at the high end of the tank swing
     result = simulate(7.5, TANK_HIGH)
-    figures += [("div1_ok_7g5_swing_high", int(result["div1"])),
-                ("i_div1_ma_7g5_swing_high", result["current1"] * 1e3)]
+    figures["div1_ok_7g5_swing_high"] = int(result["div1"])
+    figures["i_div1_ma_7g5_swing_high"] = result["current1"] * 1e3
 
     # every power-up state of master and slave
     good = 0
     for state in START_STATES:
         result = simulate(7.5, TANK_SWING, state)
         good += int(result["div1"] and result["div2"])
-    figures.append(("powerup_states_ok", good))
+    figures["powerup_states_ok"] = good
 
     # coarse sweep, contiguous range around 7.5 GHz
     passing = {f: simulate(f, TANK_SWING)["div1"] for f in SWEEP_GHZ}
     if not passing[7.5]:
-        figures += [("div_fmin_ghz", 0.0), ("div_fmax_ghz", 0.0)]
+        figures.update(div_fmin_ghz=0.0, div_fmax_ghz=0.0)
     else:
         index = SWEEP_GHZ.index(7.5)
         low = high = index
@@ -193,13 +182,13 @@ def main():
             low -= 1
         while high < len(SWEEP_GHZ) - 1 and passing[SWEEP_GHZ[high + 1]]:
             high += 1
-        figures += [("div_fmin_ghz", SWEEP_GHZ[low]), ("div_fmax_ghz", SWEEP_GHZ[high])]
+        figures.update(div_fmin_ghz=SWEEP_GHZ[low], div_fmax_ghz=SWEEP_GHZ[high])
 
     # sensitivity, smallest swing per side that still divides
     for frequency_ghz in SENSE_GHZ:
         low, high = SENSE_LIMITS
         if not simulate(frequency_ghz, high)["div1"]:
-            figures.append((f"sense_mv_{label(frequency_ghz)}", high * 1e3 * 2))
+            figures[f"sense_mv_{label(frequency_ghz)}"] = high * 1e3 * 2
             continue
         for _ in range(SENSE_STEPS):
             middle = 0.5 * (low + high)
@@ -207,10 +196,9 @@ def main():
                 high = middle
             else:
                 low = middle
-        figures.append((f"sense_mv_{label(frequency_ghz)}", high * 1e3))
+        figures[f"sense_mv_{label(frequency_ghz)}"] = high * 1e3
 
-    for name, value in figures:
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    spice.report(figures)
 
 
 if __name__ == "__main__":

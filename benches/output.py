@@ -2,14 +2,13 @@
 #  output.py  fabric-clock output path through divide changes
 # ============================================================================
 import os
-import resource
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from namlc.measure import crossings, read_wrdata  # noqa: E402
+from namlc import spice  # noqa: E402
+from namlc.measure import crossings  # noqa: E402
 
 # ----------------------------------------------------------------------------
 #  Stimulus
@@ -26,13 +25,20 @@ EDGE = 100e-12             # logic output edge
 # clock cycles, which stays at least three cycles at every setting.
 LOGIC_CYCLE = 1.0e-9
 
+# The narrowest pulse after a tap change moves by about 1 % with the phase
+# of the request against the divided clocks. Every event therefore lies a
+# whole number of /8 cycles from a round time, which holds its phase while
+# the windows between events are resized.
+CYCLE_8 = 8 / FVCO
+
 # The first enable waits for the converters' AC coupling to settle from the
 # operating point, which the product does long before its output is enabled.
-ENABLE = 6.0e-9
-RESET = 13.5e-9
-WRITE_8 = 26.0e-9
-WRITE_2 = 42.5e-9
-STOP = 56.2e-9
+# The slicer's coupling settles within 4 ns at every corner.
+ENABLE  = 6.0e-9  - 1 * CYCLE_8
+RESET   = 13.5e-9 - 3 * CYCLE_8
+WRITE_8 = 26.0e-9 - 5 * CYCLE_8
+WRITE_2 = 42.5e-9 - 6 * CYCLE_8
+STOP    = 56.2e-9 - 7 * CYCLE_8
 
 # (time, out_en, div_sel1, div_sel0)
 EVENTS = [
@@ -48,14 +54,16 @@ EVENTS = [
     (WRITE_2 + 8 * LOGIC_CYCLE,    1, 0, 0),
 ]
 
-# Settled windows, each holding a whole number of output cycles and a half.
-# Each starts after the gate has reopened, which takes three ck8 cycles from
-# the request (3.1 ns with the /4 tap).
+# Settled windows, each holding a whole number of output cycles and a half,
+# and ending at least 0.3 ns before the next write. Each starts after the
+# gate has reopened, which takes three ck8 cycles from the request (3.1 ns
+# with the /4 tap). The narrowest pulse is read over the whole run, so the
+# windows need only be long enough to count a wrong divide.
 WINDOWS = [
-    ("div2_first", 2, 9.0e-9,  15.5),
-    ("div4",       4, 21.5e-9, 7.5),
-    ("div8",       8, 37.5e-9, 4.5),
-    ("div2_last",  2, 53.0e-9, 10.5),
+    ("div2_first", 2, ENABLE + 3.0e-9,   7.5),
+    ("div4",       4, RESET + 8.0e-9,    3.5),
+    ("div8",       8, WRITE_8 + 11.5e-9, 3.5),
+    ("div2_last",  2, WRITE_2 + 10.5e-9, 6.5),
 ]
 
 # The nominal half-period of a pulse is that of the fastest setting in force
@@ -245,22 +253,12 @@ def window_figures(time, clock, current, level, vdd):
 # ----------------------------------------------------------------------------
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    path = os.path.join(folder, "output.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
-
-    with open(os.path.join(folder, "output.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "output.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if done.returncode != 0:
-        sys.exit(f"ngspice failed with code {done.returncode}, see {folder}/output.log")
-
-    time, vectors = read_wrdata(os.path.join(folder, "output.txt"))
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    time, vectors = spice.run("output", text, ["output.txt"]).data[0]
     clock, current = vectors[0], vectors[1]
     if time[-1] < 0.99 * STOP:
-        raise ValueError(f"transient stopped at {time[-1]:.3e} s")
+        raise spice.SimulationError(f"transient stopped at {time[-1]:.3e} s")
     level = vdd / 2
 
     edges = pulse_edges(time, clock, level)
@@ -268,16 +266,18 @@ def main():
     reset_width = narrowest_pulse_between(edges, RESET - 1e-9, RESET + 4 * LOGIC_CYCLE + 2e-9)
     count_deviation, swing_pct, currents = window_figures(time, clock, current, level, vdd)
 
-    print(f"narrowest_pulse_ps = {width * 1e12:.2f}")
-    print(f"narrowest_pulse_at_ns = {at * 1e9:.3f}")
-    print(f"narrowest_pulse_ratio = {ratio:.3f}")
+    figures = {
+        "narrowest_pulse_ps":    width * 1e12,
+        "narrowest_pulse_at_ns": at * 1e9,
+        "narrowest_pulse_ratio": ratio,
+    }
     if reset_width is not None:
-        print(f"reset_narrowest_pulse_ps = {reset_width * 1e12:.2f}")
-    print(f"count_error = {count_deviation}")
-    print(f"swing_min_pct = {swing_pct:.1f}")
+        figures["reset_narrowest_pulse_ps"] = reset_width * 1e12
+    figures["count_error"] = count_deviation
+    figures["swing_min_pct"] = swing_pct
     for name in ("div2_first", "div4", "div8"):
-        print(f"supply_current_{name}_ma = {currents[name] * 1e3:.3f}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+        figures[f"supply_current_{name}_ma"] = currents[name] * 1e3
+    spice.report(figures)
 
 
 if __name__ == "__main__":

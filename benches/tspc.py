@@ -2,13 +2,13 @@
 #  tspc.py  TSPC divider testbench, one divider per call
 # ============================================================================
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from namlc.measure import crossings, cycle_counts, pulse_widths, read_wrdata  # noqa: E402
+from namlc import spice  # noqa: E402
+from namlc.measure import crossings, cycle_counts, pulse_widths  # noqa: E402
 
 # ----------------------------------------------------------------------------
 #  Dividers
@@ -44,7 +44,7 @@ WRONG_STATES = {
 #  Deck
 # ----------------------------------------------------------------------------
 
-def deck(cell, frequency, cycles, initial=None, probes=()):
+def deck(cell, frequency, cycles, data, initial=None, probes=()):
     period = 1.0 / frequency
     edge = min(0.1 * period, 60e-12)
     stop = cycles * period
@@ -87,7 +87,7 @@ def deck(cell, frequency, cycles, initial=None, probes=()):
         "",
         ".control",
         "run",
-        "wrdata wave.txt v(ck) v(out) i(vdut) " + " ".join(f"v(xdut.{node})" for node in probes),
+        f"wrdata {data} v(ck) v(out) i(vdut) " + " ".join(f"v(xdut.{node})" for node in probes),
         "quit",
         ".endc",
         ".end",
@@ -96,19 +96,9 @@ def deck(cell, frequency, cycles, initial=None, probes=()):
 
 
 def simulate(cell, frequency, cycles, initial=None, name="run", probes=()):
-    folder = os.environ["SIGNOFF_DIR"]
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as stream:
-        stream.write(deck(cell, frequency, cycles, initial, probes))
-    wave = os.path.join(folder, "wave.txt")
-    if os.path.exists(wave):
-        os.remove(wave)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name}.sp")
-    time, vectors = read_wrdata(wave)
+    data = f"{name}.txt"
+    result = spice.run(name, deck(cell, frequency, cycles, data, initial, probes), [data])
+    time, vectors = result.data[0]
     return time, vectors[0], vectors[1], -vectors[2], [vectors[3 + k] for k in range(len(probes))]
 
 
@@ -183,17 +173,17 @@ def settle_cycles(cell, ratio, frequency, initial, name):
 def main(which):
     divider = DIVIDERS[which]
     cell, ratio = divider["cell"], divider["ratio"]
-    figures = []
+    figures = {}
 
     # range ends
     for end in ("low", "high"):
         frequency = divider[end]
         result = run_point(cell, ratio, frequency, f"{end}_end")
-        figures.append((f"ratio_{end}", result["ratio"]))
+        figures[f"ratio_{end}"] = result["ratio"]
         if not result["divides"]:
             raise RuntimeError(f"{cell} does not divide by {ratio} at {frequency / 1e6:.1f} MHz")
-        figures.append((f"duty_{end}_pct", result["duty"]))
-        figures.append((f"current_{end}_ua", 1e6 * result["current"]))
+        figures[f"duty_{end}_pct"] = result["duty"]
+        figures[f"current_{end}_ua"] = 1e6 * result["current"]
 
     # coarse sweep upwards from the top of the range
     highest = None
@@ -204,20 +194,19 @@ def main(which):
         highest = frequency
     if highest is None:
         raise RuntimeError(f"{cell} fails at the top of its range")
-    figures.append(("fmax_ghz", highest / 1e9))
-    figures.append(("fmax_at_sweep_end", 1.0 if highest == SWEEP[-1] * divider["high"] else 0.0))
+    figures["fmax_ghz"] = highest / 1e9
+    figures["fmax_at_sweep_end"] = 1.0 if highest == SWEEP[-1] * divider["high"] else 0.0
 
     # power-up states outside the cycle
     if which == "div6":
         worst = 0
         for name, initial in WRONG_STATES.items():
             cycles = settle_cycles(cell, ratio, divider["high"], initial, name)
-            figures.append((f"settle_{name}_cycles", cycles))
+            figures[f"settle_{name}_cycles"] = cycles
             worst = max(worst, cycles)
-        figures.append(("settle_worst_cycles", worst))
+        figures["settle_worst_cycles"] = worst
 
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    spice.report(figures)
 
 
 if __name__ == "__main__":

@@ -63,9 +63,10 @@ def log_failures(text, allowed=()):
 
 def check_run(name, code, text, outputs, allowed=()):
     """Raise SimulationError for a run that failed, in any way ngspice shows it."""
-    if code != 0:
-        raise SimulationError(f"{name}: ngspice exit code {code}")
     found = log_failures(text, allowed)
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exit code {code}"
+                              + (f", {found[0]}" if found else ""))
     if found:
         raise SimulationError(f"{name}: {found[0]}")
     for path in outputs:
