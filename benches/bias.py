@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from namlc.measure import crossings  # noqa: E402
-from namlc.spice import simulate  # noqa: E402
+from namlc.spice import SimulationError, report, simulate  # noqa: E402
 
 OUTPUTS = ["ib_cp", "ib_vco", "ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out",
            "ib_mux", "ib_win"]
@@ -28,12 +28,21 @@ SETTLE_BAND = 5e-3
 RAMPS       = {"fast": 1e-6, "slow": 100e-6}
 START_BAND  = 0.05
 
+# oscillator core on ib_vco and vmid, as in the PLL, at its middle band
+CORE_BAND   = 4
+
 
 # ----------------------------------------------------------------------------
 #  Deck
 # ----------------------------------------------------------------------------
 
-def deck(title, supply, hold, body, control):
+def deck(title, supply, hold, body, control, core=False):
+    """Bias with a diode load on every output.
+
+    With core, ib_vco feeds the oscillator core instead, whose varactor
+    replica loads vmid as in the PLL. The core has its own supply, so that
+    the bias block's current stays apart.
+    """
     ports = " ".join(OUTPUTS)
     lines = [
         title,
@@ -49,7 +58,20 @@ def deck(title, supply, hold, body, control):
     ]
     for port in OUTPUTS:
         lines.append(f"vm_{port} {port} {port}_d 0")
+        if core and port == "ib_vco":
+            continue
         lines.append(f"xd_{port} {port}_d {port}_d 0 0 sg13_lv_nmos w=2u l=0.5u")
+    if core:
+        bits = [(CORE_BAND >> bit) & 1 for bit in range(3)]
+        lines += [
+            "",
+            "* oscillator core and coil, control voltage at mid-range",
+            "vcore   vddc  0 {vdd}",
+            "vctrl   vctrl 0 {vdd/2}",
+            *(f"vband{bit} band{bit} 0 {{vdd*{level}}}" for bit, level in enumerate(bits)),
+            "xcore vctrl vmid band0 band1 band2 ib_vco_d tank_p tank_n vddc 0 vco_core",
+            "xcoil tank_p tank_n 0 coil",
+        ]
     lines += ["", *body, "", ".control", *control, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -75,14 +97,14 @@ def operating_point():
         f"wrdata op_high.txt {probes}",
     ]
     body.insert(0, ".param holdlevel = 0")
-    text = deck("bias operating point", "{vdd}", "{holdlevel*vdd}", body, control)
+    text = deck("bias operating point", "{vdd}", "{holdlevel*vdd}", body, control, core=True)
     results = simulate("op", text, ["op_low.txt", "op_high.txt"])
 
     names = [*OUTPUTS, "vmid", "vwin_hi", "vwin_lo", "supply", "r1test"]
     points = []
     for _, vectors in results:
-        if len(vectors) < len(names):
-            raise RuntimeError("operating point: missing vectors")
+        if len(vectors) != len(names):
+            raise SimulationError(f"operating point: {len(vectors)} vectors, expected {len(names)}")
         points.append({name: float(vectors[k][-1]) for k, name in enumerate(names)})
     return points
 
@@ -106,13 +128,13 @@ def hold_settling(start, name):
     c1 = vectors[0]
     final = float(np.mean(c1[time >= HOLD_STOP - 50e-9]))
     if abs(c1[-1] - final) > 0.2 * SETTLE_BAND:
-        raise RuntimeError(f"{name}: C1 still moving at the end of the run")
+        raise SimulationError(f"{name}: C1 still moving at the end of the run")
     outside = np.nonzero(np.abs(c1 - final) > SETTLE_BAND)[0]
     if outside.size == 0 or time[outside[-1]] < HOLD_EDGE:
-        raise RuntimeError(f"{name}: C1 never left the settling band")
+        raise SimulationError(f"{name}: C1 never left the settling band")
     last = outside[-1]
     if last + 1 >= time.size:
-        raise RuntimeError(f"{name}: C1 does not settle")
+        raise SimulationError(f"{name}: C1 does not settle")
     band = final + np.sign(c1[last] - final) * SETTLE_BAND
     t0, t1, y0, y1 = time[last], time[last + 1], c1[last], c1[last + 1]
     leave = t0 + (band - y0) / (y1 - y0) * (t1 - t0)
@@ -137,12 +159,12 @@ def start_up(ramp, name, expected):
         current = vectors[index]
         target = expected[port]
         if abs(current[-1] - target) > START_BAND * target:
-            raise RuntimeError(f"{name}: {port} ends at {current[-1] * 1e6:.2f} uA, "
-                               f"expected {target * 1e6:.2f} uA")
+            raise SimulationError(f"{name}: {port} ends at {current[-1] * 1e6:.2f} uA, "
+                                  f"expected {target * 1e6:.2f} uA")
         near = crossings(time, current, (1 - START_BAND) * target, "rise")
         half = crossings(time, current, 0.5 * target, "rise")
         if near.size == 0 or half.size == 0:
-            raise RuntimeError(f"{name}: {port} never reaches its current")
+            raise SimulationError(f"{name}: {port} never reaches its current")
         times.append(near[-1])
         levels.append(float(np.interp(half[0], time, supply)))
     return max(times), max(levels)
@@ -155,41 +177,46 @@ def start_up(ramp, name, expected):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     low, high = operating_point()
-    figures = []
+    figures = {}
 
     for port in OUTPUTS:
-        figures.append((f"{port}_ua", 1e6 * low[port]))
+        figures[f"{port}_ua"] = 1e6 * low[port]
     for port in ("vmid", "vwin_hi", "vwin_lo"):
-        figures.append((f"{port}_v", low[port]))
-    figures.append(("vmid_hold_v", high["vmid"]))
+        figures[f"{port}_v"] = low[port]
+    figures["vmid_hold_v"] = high["vmid"]
+    figures["vmid_hold_delta_mv"] = 1e3 * abs(high["vmid"] - low["vmid"])
 
     r1 = low["r1test"] / R1_TEST
-    figures.append(("r1_kohm", r1 / 1e3))
-    figures.append(("icp_r1_v", (3 + TRIM_RESET) * low["ib_cp"] * r1))
+    figures["r1_kohm"] = r1 / 1e3
+    figures["icp_r1_v"] = (3 + TRIM_RESET) * low["ib_cp"] * r1
 
-    figures.append(("supply_ua", -1e6 * low["supply"]))
-    figures.append(("supply_hold_ua", -1e6 * high["supply"]))
-    figures.append(("power_uw", -1e6 * low["supply"] * vdd))
+    figures["supply_ua"] = -1e6 * low["supply"]
+    figures["supply_hold_ua"] = -1e6 * high["supply"]
+    figures["power_uw"] = -1e6 * low["supply"] * vdd
+    figures["power_hold_uw"] = -1e6 * high["supply"] * vdd
 
     finals = []
     for start, label in ((0.0, "zero"), (vdd, "vdd")):
         settle, final = hold_settling(f"{start:g}", f"hold_{label}")
-        figures.append((f"vmid_settle_from_{label}_us", 1e6 * settle))
+        figures[f"vmid_settle_from_{label}_us"] = 1e6 * settle
         # an ideal source behind the same 1.4 kOhm
         bound = HOLD_LOAD_R * HOLD_LOAD_C * np.log(abs(start - final) / SETTLE_BAND)
-        figures.append((f"vmid_settle_from_{label}_bound_us", 1e6 * bound))
+        figures[f"vmid_settle_from_{label}_bound_us"] = 1e6 * bound
         finals.append(final)
-    figures.append(("vmid_c1_final_v", finals[0]))
+    figures["vmid_c1_final_v"] = finals[0]
 
     expected = {"ib_vco": low["ib_vco"], "ib_cp": low["ib_cp"]}
     for label, ramp in RAMPS.items():
         ready, level = start_up(ramp, f"ramp_{label}", expected)
-        figures.append((f"startup_{label}_ramp_us", 1e6 * ready))
-        figures.append((f"startup_{label}_ramp_half_vdd_v", level))
+        figures[f"startup_{label}_ramp_us"] = 1e6 * ready
+        figures[f"startup_{label}_ramp_half_vdd_v"] = level
 
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    report(figures)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (SimulationError, ValueError, OSError, KeyError) as failure:
+        print(f"bias: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from namlc.measure import crossings  # noqa: E402
-from namlc.spice import simulate  # noqa: E402
+from namlc.spice import SimulationError, report, simulate  # noqa: E402
 
 OTHER_OUTPUTS = ["ib_cp", "ib_vco", "ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out", "ib_mux"]
 
@@ -86,7 +86,7 @@ def operating_point():
     results = simulate("op", text, files)
     _, first = results[0]
     if len(first) < 5:
-        raise RuntimeError("operating point: missing vectors")
+        raise SimulationError("operating point: missing vectors")
     point = {"vwin_hi": float(first[0][-1]), "vwin_lo": float(first[1][-1]),
              "vmid": float(first[2][-1]), "current": -float(first[3][-1])}
     point["cin"] = [float(vectors[0][-1]) for _, vectors in results[3:]]
@@ -118,16 +118,16 @@ def sweep(point):
     rises = crossings(time, out, half, "rise")
     falls = crossings(time, out, half, "fall")
     if rises.size != 2 or falls.size != 2:
-        raise RuntimeError(f"sweep: expected two rises and two falls, got {rises.size} "
+        raise SimulationError(f"sweep: expected two rises and two falls, got {rises.size} "
                            f"and {falls.size}")
     if out[0] > half or out[-1] > half:
-        raise RuntimeError("sweep: out_of_window set at vmid")
+        raise SimulationError("sweep: out_of_window set at vmid")
     at = lambda t: float(np.interp(t, time, vctrl))  # noqa: E731
     # order of events: leave below, return from below, leave above, return from above
     low_enter, low_leave = at(rises[0]), at(falls[0])
     high_enter, high_leave = at(rises[1]), at(falls[1])
     if not (low_enter < point["vmid"] < high_enter):
-        raise RuntimeError("sweep: thresholds on the wrong side of vmid")
+        raise SimulationError("sweep: thresholds on the wrong side of vmid")
     return {"low_fall": low_enter, "low_rise": low_leave,
             "high_rise": high_enter, "high_fall": high_leave}
 
@@ -153,7 +153,7 @@ def delay(point, side):
     rises = crossings(time, vectors[0], half, "rise")
     rises = rises[rises > STEP_TIME]
     if rises.size == 0:
-        raise RuntimeError(f"step {side}: out_of_window never rises")
+        raise SimulationError(f"step {side}: out_of_window never rises")
     return rises[0] - STEP_TIME
 
 
@@ -166,23 +166,25 @@ def main():
     edges = sweep(point)
     low = 0.5 * (edges["low_fall"] + edges["low_rise"])
     high = 0.5 * (edges["high_rise"] + edges["high_fall"])
-    figures = [
-        ("vwin_hi_v", point["vwin_hi"]),
-        ("vwin_lo_v", point["vwin_lo"]),
-        ("threshold_hi_v", high),
-        ("threshold_lo_v", low),
-        ("threshold_hi_error_mv", 1e3 * (high - point["vwin_hi"])),
-        ("threshold_lo_error_mv", 1e3 * (low - point["vwin_lo"])),
-        ("hysteresis_hi_mv", 1e3 * (edges["high_rise"] - edges["high_fall"])),
-        ("hysteresis_lo_mv", 1e3 * (edges["low_rise"] - edges["low_fall"])),
-        ("delay_hi_ns", 1e9 * delay(point, "high")),
-        ("delay_lo_ns", 1e9 * delay(point, "low")),
-        ("cin_max_ff", 1e15 * max(point["cin"])),
-        ("supply_ua", 1e6 * point["current"]),
-    ]
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    report({
+        "vwin_hi_v": point["vwin_hi"],
+        "vwin_lo_v": point["vwin_lo"],
+        "threshold_hi_v": high,
+        "threshold_lo_v": low,
+        "threshold_hi_error_mv": 1e3 * (high - point["vwin_hi"]),
+        "threshold_lo_error_mv": 1e3 * (low - point["vwin_lo"]),
+        "hysteresis_hi_mv": 1e3 * (edges["high_rise"] - edges["high_fall"]),
+        "hysteresis_lo_mv": 1e3 * (edges["low_rise"] - edges["low_fall"]),
+        "delay_hi_ns": 1e9 * delay(point, "high"),
+        "delay_lo_ns": 1e9 * delay(point, "low"),
+        "cin_max_ff": 1e15 * max(point["cin"]),
+        "supply_ua": 1e6 * point["current"],
+    })
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (SimulationError, ValueError, OSError, KeyError) as failure:
+        print(f"vctrl_window: {failure}", file=sys.stderr)
+        sys.exit(1)

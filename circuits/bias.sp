@@ -35,24 +35,26 @@ xmwin  ib_win     vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 * ----------------------------------------------------------------------------
 *  reference dividers
 * ----------------------------------------------------------------------------
-* unit section about 20 kOhm (w=1u l=77.6u)
+* unit section about 1 kOhm (w=2u l=7.6u), so vmid sees 4 kOhm
 * vwin taps at 5/16 and 11/16 of vdd, which is vmid -/+ 0.225 V at 1.2 V
-xrd1   vss     d1      vss rppd w=1u l=77.6u b=0
-xrd2   d1      d2      vss rppd w=1u l=77.6u b=0
-xrd3   d2      d3      vss rppd w=1u l=77.6u b=0
-xrd4   d3      d4      vss rppd w=1u l=77.6u b=0
-xrd5   d4      vwin_lo vss rppd w=1u l=77.6u b=0
-xrd6   vwin_lo d6      vss rppd w=1u l=77.6u b=0
-xrd7   d6      d7      vss rppd w=1u l=77.6u b=0
-xrd8   d7      vmid    vss rppd w=1u l=77.6u b=0
-xrd9   vmid    d9      vss rppd w=1u l=77.6u b=0
-xrd10  d9      d10     vss rppd w=1u l=77.6u b=0
-xrd11  d10     vwin_hi vss rppd w=1u l=77.6u b=0
-xrd12  vwin_hi d12     vss rppd w=1u l=77.6u b=0
-xrd13  d12     d13     vss rppd w=1u l=77.6u b=0
-xrd14  d13     d14     vss rppd w=1u l=77.6u b=0
-xrd15  d14     d15     vss rppd w=1u l=77.6u b=0
-xrd16  d15     vdd     vss rppd w=1u l=77.6u b=0
+* The varactor replica of the core draws 0.4 to 0.7 uA from vmid. The divider
+* is kept this low so that vmid moves by under 3 mV when hold falls.
+xrd1   vss     d1      vss rppd w=2u l=7.6u b=0
+xrd2   d1      d2      vss rppd w=2u l=7.6u b=0
+xrd3   d2      d3      vss rppd w=2u l=7.6u b=0
+xrd4   d3      d4      vss rppd w=2u l=7.6u b=0
+xrd5   d4      vwin_lo vss rppd w=2u l=7.6u b=0
+xrd6   vwin_lo d6      vss rppd w=2u l=7.6u b=0
+xrd7   d6      d7      vss rppd w=2u l=7.6u b=0
+xrd8   d7      vmid    vss rppd w=2u l=7.6u b=0
+xrd9   vmid    d9      vss rppd w=2u l=7.6u b=0
+xrd10  d9      d10     vss rppd w=2u l=7.6u b=0
+xrd11  d10     vwin_hi vss rppd w=2u l=7.6u b=0
+xrd12  vwin_hi d12     vss rppd w=2u l=7.6u b=0
+xrd13  d12     d13     vss rppd w=2u l=7.6u b=0
+xrd14  d13     d14     vss rppd w=2u l=7.6u b=0
+xrd15  d14     d15     vss rppd w=2u l=7.6u b=0
+xrd16  d15     vdd     vss rppd w=2u l=7.6u b=0
 
 * separate vdd/2 for the amplifiers, so the vmid load never moves it
 xrf1   vss     f1      vss rppd w=1u l=77.6u b=0
@@ -109,8 +111,8 @@ xmbt   bt    vbn   vss  vss sg13_lv_nmos w=16u l=2u ng=8      $ 40 uA tail
 xmbs   bts   hold  bt   vss sg13_lv_nmos w=4u  l=0.13u        $ enable
 xmb1   ba    vmid  bts  vss sg13_lv_nmos w=4u  l=1u ng=2
 xmb2   ga    vref  bts  vss sg13_lv_nmos w=4u  l=1u ng=2
-xmb3   ba    ba    vdd  vdd sg13_lv_pmos w=8u  l=1u ng=2
-xmb4   ga    ba    vdd  vdd sg13_lv_pmos w=8u  l=1u ng=2
+xmb3   ba    ba    vdd  vdd sg13_lv_pmos w=10u l=1u ng=2      $ VSG near xmbo's, offset under 1 mV
+xmb4   ga    ba    vdd  vdd sg13_lv_pmos w=10u l=1u ng=2
 xmbu   ga    hold  vdd  vdd sg13_lv_pmos w=1u  l=0.13u        $ off while hold is low
 xmbo   vmid  ga    vdd  vdd sg13_lv_pmos w=24u l=0.13u ng=12  $ C1 charge current plus the sink
 xmbk   bk    vbn   vss  vss sg13_lv_nmos w=40u l=1u ng=20     $ sink, 0.16 mA at tt

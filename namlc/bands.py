@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from namlc.measure import _vector, frequency
+from namlc.measure import _vector, crossings, frequency
 
 
 # ----------------------------------------------------------------------------
@@ -68,6 +68,44 @@ def oscillation(time, swing, settled, stop, min_swing, min_cycles):
 
 
 # ----------------------------------------------------------------------------
+#  Window comparator
+# ----------------------------------------------------------------------------
+
+def trip_points(sweep, out, level, centre):
+    """(low, high) control voltages where out_of_window trips, from a DC sweep.
+
+    out must be low at centre and high at both ends of the sweep, with one
+    crossing of level on each side of centre.
+    """
+    sweep = _vector(sweep, "sweep")
+    out = _vector(out, "out")
+    if sweep.size != out.size:
+        raise ValueError(f"sweep has {sweep.size} points, out has {out.size}")
+    if sweep.size < 3:
+        raise ValueError("a sweep needs at least three points")
+    order = np.argsort(sweep, kind="stable")
+    sweep, out = sweep[order], out[order]
+    if np.any(np.diff(sweep) <= 0):
+        raise ValueError("sweep repeats a point")
+    if not sweep[0] < centre < sweep[-1]:
+        raise ValueError(f"centre {centre!r} lies outside the sweep")
+    if out[0] < level or out[-1] < level:
+        raise ValueError("out_of_window is not set at both ends of the sweep")
+    if np.interp(centre, sweep, out) >= level:
+        raise ValueError("out_of_window is set at the centre")
+
+    falls = crossings(sweep, out, level, "fall")
+    rises = crossings(sweep, out, level, "rise")
+    if falls.size != 1 or rises.size != 1:
+        raise ValueError(f"out_of_window falls {falls.size} times and rises {rises.size} "
+                         "times, expected once each")
+    low, high = float(falls[0]), float(rises[0])
+    if not low < centre < high:
+        raise ValueError("trip points on the wrong side of the centre")
+    return low, high
+
+
+# ----------------------------------------------------------------------------
 #  Band edges and gain
 # ----------------------------------------------------------------------------
 
@@ -82,12 +120,13 @@ def widths(low, high):
     return np.abs(high - low)
 
 
-def gains(low, high, window):
-    """Oscillator gain of every band, hertz a volt, over vmid -+ window."""
+def gains(low, high, span):
+    """Oscillator gain of every band, hertz a volt, over the span (V) between
+    the control voltages at which low and high were read."""
     low, high = _pair(low, high)
-    if not window > 0:
-        raise ValueError(f"window must be positive, not {window!r}")
-    return (high - low) / (2 * window)
+    if not span > 0:
+        raise ValueError(f"span must be positive, not {span!r}")
+    return (high - low) / span
 
 
 def gain_sign(gains):

@@ -7,7 +7,7 @@ import pytest
 
 from namlc import bands
 
-WINDOW  = 0.225
+SPAN    = 0.45
 NOMINAL = 7.5e9
 SEARCH  = 55e6
 
@@ -49,12 +49,13 @@ def test_regular_plan():
 
 def test_gain_and_sign():
     low, _, high = table()
-    gains = bands.gains(low, high, WINDOW)
+    gains = bands.gains(low, high, SPAN)
 
     assert gains == pytest.approx(np.full(8, -300e6 / 0.45))
+    assert bands.gains(low, high, 2 * SPAN) == pytest.approx(gains / 2)
     assert bands.gain_sign(gains) == -1
     assert bands.gain_sign(-gains) == 1
-    assert bands.gains(high, low, WINDOW) == pytest.approx(-gains)
+    assert bands.gains(high, low, SPAN) == pytest.approx(-gains)
     assert bands.gain_spread(gains) == pytest.approx(1.0)
 
 
@@ -221,6 +222,59 @@ def test_oscillation_failures():
 
 
 # ----------------------------------------------------------------------------
+#  Window comparator trip points
+# ----------------------------------------------------------------------------
+
+def window_sweep(low=0.37, high=0.83, step=0.5e-3, vdd=1.2):
+    """out_of_window over a DC sweep of vctrl, with 2 mV wide transitions."""
+    sweep = np.arange(0.2, 1.0 + step / 2, step)
+    inside = 0.5 * (np.tanh((sweep - low) / 1e-3) - np.tanh((sweep - high) / 1e-3))
+    return sweep, vdd * (1 - inside)
+
+
+def test_trip_points_known_answer():
+    sweep, out = window_sweep()
+    assert bands.trip_points(sweep, out, 0.6, 0.6) == pytest.approx((0.37, 0.83), abs=0.1e-3)
+    sweep, out = window_sweep(0.355, 0.782, step=1e-3)
+    assert bands.trip_points(sweep, out, 0.6, 0.57) == pytest.approx((0.355, 0.782), abs=0.2e-3)
+
+
+def test_trip_points_either_sweep_direction():
+    sweep, out = window_sweep()
+    assert bands.trip_points(sweep[::-1], out[::-1], 0.6, 0.6) == pytest.approx((0.37, 0.83),
+                                                                                abs=0.1e-3)
+
+
+def test_trip_points_failures():
+    sweep, out = window_sweep()
+    with pytest.raises(ValueError, match="both ends"):
+        bands.trip_points(sweep, np.where(sweep > 0.9, 0.0, out), 0.6, 0.6)
+    with pytest.raises(ValueError, match="both ends"):
+        bands.trip_points(sweep, np.where(sweep < 0.3, 0.0, out), 0.6, 0.6)
+    with pytest.raises(ValueError, match="centre"):
+        bands.trip_points(sweep, np.full(sweep.size, 1.2), 0.6, 0.6)
+    with pytest.raises(ValueError, match="outside"):
+        bands.trip_points(sweep, out, 0.6, 1.1)
+
+    # a glitch inside the window
+    glitch = np.where(np.abs(sweep - 0.5) < 2e-3, 1.2, out)
+    with pytest.raises(ValueError, match="falls"):
+        bands.trip_points(sweep, glitch, 0.6, 0.7)
+
+    with pytest.raises(ValueError):
+        bands.trip_points(sweep[:-1], out, 0.6, 0.6)
+    with pytest.raises(ValueError, match="repeats"):
+        bands.trip_points(np.concatenate([sweep, sweep[:1]]), np.concatenate([out, out[:1]]),
+                          0.6, 0.6)
+    broken = out.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        bands.trip_points(sweep, broken, 0.6, 0.6)
+    with pytest.raises(ValueError):
+        bands.trip_points([], [], 0.6, 0.6)
+
+
+# ----------------------------------------------------------------------------
 #  Missing and garbled input
 # ----------------------------------------------------------------------------
 
@@ -244,6 +298,8 @@ def test_garbled_tables_raise():
             function(-low, high)
     with pytest.raises(ValueError):
         bands.gains(low, high, 0.0)
+    with pytest.raises(ValueError):
+        bands.gains(low, high, -SPAN)
     with pytest.raises(ValueError):
         bands.steps(mid[:1])
     with pytest.raises(ValueError):

@@ -2,9 +2,9 @@
 
 ## 1 Design
 
-The band reserve is the part of a band's width W over the control window (vmid ± 0.225 V) that is left after half
-the larger step Δ to a neighbouring band, the 55 MHz count error of the search and the drift of band 4 at vmid from
--40 to 125 C. The row needs reserve_mhz of 0 or more at every corner. The oscillator now takes its tail reference
+The band reserve is the part of a band's width W over the control window that is left after half the larger step Δ
+to a neighbouring band, the 55 MHz count error of the search and the drift of band 4 at vmid from -40 to 125 C. W is
+now taken between the window comparator's trip points (section 5); sections 2 to 4 used vmid ± 0.225 V. The row needs reserve_mhz of 0 or more at every corner. The oscillator now takes its tail reference
 from a current that holds nearly flat over temperature, and the bank unit is smaller than before while the varactor
 is larger, so that W exceeds Δ by at least 230 MHz at every corner.
 
@@ -86,3 +86,26 @@ settled to 2 % in 90, 113 and 74 ns (tt, ss_hot, ff_cold) against 43, 76 and 59 
 Its DC value did not change. Because ib_vco now follows vdd, it moves by about 1.6 % for a 20 mV supply step, which
 at 230 MHz per mA of core current is an estimated 7 MHz. The model, pump and loop benches were not rerun with the
 higher oscillator gain.
+
+## 5 Window between the trip points
+
+The window comparator trips at the bias divider's taps, vmid ± 3/16 of vdd, which is ± 0.214 V at 1.14 V and
+± 0.236 V at 1.26 V, while the bench had assumed ± 0.225 V about vdd/2. vmid itself sat 32 to 47 mV below vdd/2 with
+hold low (see the note on vmid and the varactor replica). The bench now finds both trip points from a DC sweep of the bias,
+core, filter and window comparator with hold low, runs each band at the locked vmid and at both trip points through
+the filter's R3 and C3, and takes W between the trip points. Its drift runs hold the varactor bias at its operating
+point (see the note on the settling of the open-loop runs). No circuit of the core was changed. The vco_bands bench on
+the schematic gives the figures below.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vmid, locked (V) | 0.5979 | 0.5683 | 0.6275 |
+| Trip points (V) | 0.3728, 0.8232 | 0.3553, 0.7823 | 0.3913, 0.8647 |
+| reserve_mhz | 66.1 | 55.9 | 69.4 |
+| W, narrowest band (MHz) | 338.2 | 331.4 | 329.0 |
+| Δ, largest step (MHz) | 95.2 | 114.5 | 77.3 |
+| drift of band 4 (MHz) | 9.0 | 9.6 | 7.5 |
+| cover (GHz) | 7.084 to 8.064 | 7.124 to 8.214 | 7.016 to 7.870 |
+| overlap_min_pct | 77.8 | 73.4 | 81.1 |
+| gain over bands (MHz/V) | 751 to 923 | 776 to 984 | 695 to 825 |
+| cpu_s | 159.6 | 151.3 | 193.7 |
