@@ -14,14 +14,16 @@ module pll_ctrl #(
     parameter int LOCK_WINDOW        = 64,
 
     // Search thresholds, in counts of the logic clock over the search window.
-    // The target is 192 and one count is fvco/192, about 39 MHz at 7.5 GHz.
-    // A bit is kept at a count of at most 192 plus half a band step (50 to
-    // 62 MHz, 1.3 to 1.6 counts). With a band width W of about 340 MHz and a
-    // step of up to 125 MHz, code 000 fails at a band 1 count of 200 or more
-    // (band 1 more than a step plus W/2, 295 MHz or 7.6 counts, below the
-    // target) and code 111 at a band 7 count of 187 or less (band 7 more than
-    // W/2, 170 MHz or 4.4 counts, above it).
-    parameter int KEEP_COUNT         = 194,
+    // One count is fvco/192, about 39 MHz at 7.5 GHz. A bit is kept at a
+    // count of at most 192 plus half a band step. The measured step of 77 to
+    // 114 MHz makes that 1.0 to 1.5 counts, and a whole count of at most 193
+    // stands for a true count below 194. With a band width W of about 340 MHz
+    // and a step of up to 125 MHz, code 000 fails at a band 1 count of 200 or
+    // more (band 1 more than a step plus W/2, 295 MHz or 7.6 counts, below
+    // the target) and code 111 at a band 7 count of 187 or less (band 7 more
+    // than W/2, 170 MHz or 4.4 counts, above it).
+    parameter int SEARCH_COUNT       = 192,
+    parameter int KEEP_COUNT         = 193,
     parameter int FAIL_BAND1_COUNT   = 200,
     parameter int FAIL_BAND7_COUNT   = 187,
 
@@ -191,6 +193,7 @@ module pll_ctrl #(
     sequencer #(
         .SETTLE_CYCLES      (SETTLE_CYCLES),
         .BAND_SETTLE_CYCLES (BAND_SETTLE_CYCLES),
+        .SEARCH_COUNT       (SEARCH_COUNT),
         .KEEP_COUNT         (KEEP_COUNT),
         .FAIL_BAND1_COUNT   (FAIL_BAND1_COUNT),
         .FAIL_BAND7_COUNT   (FAIL_BAND7_COUNT),

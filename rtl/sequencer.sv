@@ -5,7 +5,8 @@
 module sequencer #(
     parameter int SETTLE_CYCLES      = 48,
     parameter int BAND_SETTLE_CYCLES = 8,
-    parameter int KEEP_COUNT         = 194,
+    parameter int SEARCH_COUNT       = 192,
+    parameter int KEEP_COUNT         = 193,
     parameter int FAIL_BAND1_COUNT   = 200,
     parameter int FAIL_BAND7_COUNT   = 187,
     parameter int LOCK_COUNT         = 128,
@@ -50,6 +51,7 @@ module sequencer #(
 
     localparam logic [5:0] SETTLE_LAST      = 6'(SETTLE_CYCLES - 1);
     localparam logic [5:0] BAND_SETTLE_LAST = 6'(BAND_SETTLE_CYCLES - 1);
+    localparam logic [7:0] TARGET           = 8'(SEARCH_COUNT);
     localparam logic [7:0] KEEP             = 8'(KEEP_COUNT);
     localparam logic [7:0] FAIL_BAND1       = 8'(FAIL_BAND1_COUNT);
     localparam logic [7:0] FAIL_BAND7       = 8'(FAIL_BAND7_COUNT);
@@ -73,6 +75,11 @@ module sequencer #(
     logic            keep;
     logic [2:0]      step_bit;
     logic [2:0]      decided;
+    logic            paired;
+    logic [7:0]      even_count;
+    logic [7:0]      even_offset;
+    logic [7:0]      odd_offset;
+    logic [2:0]      chosen;
     logic            in_lock;
     logic            outside;
     logic            disturbed;
@@ -93,6 +100,30 @@ module sequencer #(
     assign keep     = window_count <= KEEP;
     assign step_bit = 3'b001 << step;
     assign decided  = keep ? band : band & ~step_bit;
+
+    // ------------------------------------------------------------------------
+    //  Final choice
+    // ------------------------------------------------------------------------
+
+    // A count carries up to one count of error, so the keep rule alone can
+    // end on a band further from the target than its neighbour. The last two
+    // codes are compared on their own counts instead, and a tie keeps the
+    // keep rule's result. Code 000 is never counted and is taken as decided.
+    function automatic logic [7:0] offset(input logic [7:0] count);
+        return (count >= TARGET) ? count - TARGET : TARGET - count;
+    endfunction
+
+    // xy0 counted in step 1 when y is set, else in step 2
+    assign paired      = band[2:1] != 2'b00;
+    assign even_count  = band[1] ? step_count[1] : step_count[2];
+    assign even_offset = offset(even_count);
+    assign odd_offset  = offset(window_count);
+
+    always_comb begin
+        chosen = decided;
+        if (paired && even_offset < odd_offset) chosen = band & 3'b110;
+        if (paired && odd_offset < even_offset) chosen = band;
+    end
 
     // Code 111 is judged on its own count and code 000 on band 1's count,
     // each taken from the step that latched it.
@@ -198,7 +229,7 @@ module sequencer #(
                             step_count[step] <= window_count;
                             measuring        <= 1'b0;
                             if (step == 2'd0) begin
-                                band    <= decided;
+                                band    <= chosen;
                                 judging <= 1'b1;
                             end else begin
                                 band <= decided | (step_bit >> 1);

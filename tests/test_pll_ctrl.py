@@ -55,7 +55,7 @@ def test_search_between_kept_and_rejected_band(testbench):
     assert figures["state"] == 3
 
 
-@pytest.mark.parametrize("band4, band", [(194, 4), (195, 2)])
+@pytest.mark.parametrize("band4, band", [(193, 4), (194, 2)])
 def test_keep_threshold_is_inclusive(testbench, band4, band):
     settings = {"c2": 190, "c3": 250, "c4": band4, "c5": 250, "c6": 250, "c7": 250}
     figures = run(testbench, run="search", **settings)
@@ -63,12 +63,37 @@ def test_keep_threshold_is_inclusive(testbench, band4, band):
     assert figures["band"] == band
 
 
+# even code from step 1 when bit 1 is kept, from step 2 otherwise
+@pytest.mark.parametrize("settings, band", [
+    ({"c4": 196, "c2": 192, "c3": 193}, 2),                     # even nearer, odd kept
+    ({"c4": 196, "c2": 189, "c3": 194}, 3),                     # odd nearer, odd dropped
+    ({"c4": 192, "c6": 200, "c5": 193}, 4),                     # even nearer, odd kept
+    ({"c4": 189, "c6": 200, "c5": 194}, 5),                     # odd nearer, odd dropped
+    ({"c4": 196, "c2": 191, "c3": 193}, 3),                     # tie, odd kept
+    ({"c4": 196, "c2": 190, "c3": 194}, 2),                     # tie, odd dropped
+])
+def test_final_choice_takes_the_nearer_count(testbench, settings, band):
+    figures = run(testbench, run="search", **settings)
+    assert figures["band"] == band
+    assert figures["cal_fail"] == 0
+    assert figures["lock"] == 1
+
+
+# band 0 is never counted, so band 1 is kept even when band 0 would count 192
+@pytest.mark.parametrize("band1, band", [(194, 0), (193, 1)])
+def test_code_000_left_to_the_keep_rule(testbench, band1, band):
+    figures = run(testbench, run="search", c0=192, c1=band1, c2=250, c4=250)
+    assert [figures[f"step{step}_code"] for step in (2, 1, 0)] == [4, 2, 1]
+    assert figures["band"] == band
+    assert figures["cal_fail"] == 0
+
+
 @pytest.mark.parametrize("settings, band, cal_fail", [
     (counts(159), 7, 1),                                        # band 7 counts 187
     (counts(160), 7, 0),                                        # band 7 counts 188
     (counts(196), 0, 1),                                        # band 1 counts 200
     (counts(195), 0, 0),                                        # band 1 counts 199
-    ({"c4": 180, "c6": 194, "c7": 240}, 6, 0),                  # bit 0 dropped far off
+    ({"c4": 180, "c6": 193, "c7": 240}, 6, 0),                  # bit 0 dropped far off
 ])
 def test_range_check_of_end_codes(testbench, settings, band, cal_fail):
     figures = run(testbench, run="search", **settings)
