@@ -3,16 +3,15 @@
 # ============================================================================
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from namlc.measure import crossings, pulse_widths, read_wrdata  # noqa: E402
+from namlc import spice  # noqa: E402
+from namlc.measure import crossings, pulse_widths  # noqa: E402
 
-RUN_DIR = Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
@@ -49,26 +48,9 @@ def deck_head(title):
             ""]
 
 
-def run_deck(name, lines):
-    deck = RUN_DIR / f"{name}.sp"
-    log = RUN_DIR / f"{name}.log"
-    deck.write_text("\n".join(lines) + "\n.end\n")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN_DIR,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise BenchFailure(f"{name}: ngspice exit code {result.returncode}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered \
-                or "timestep too small" in lowered:
-            raise BenchFailure(f"{name}: {line.strip()}")
-
-
-def wave_file(name):
-    time, vectors = read_wrdata(RUN_DIR / name)
-    return time, vectors
+def run_deck(name, lines, outputs):
+    """Run a deck; return the (time, vectors) of each output file."""
+    return spice.run(name, "\n".join(lines) + "\n.end\n", outputs).data
 
 
 # ----------------------------------------------------------------------------
@@ -115,13 +97,10 @@ def measure_currents():
               f"dc vout {low:.5f} {high + 1e-4:.5f} {WINDOW / 5:.5f}",
               f"wrdata currents.txt {names}",
               ".endc"]
-    run_deck("currents", lines)
-
-    _, resistors = wave_file("resistors.txt")
+    (_, resistors), (sweep, data) = run_deck("currents", lines, ["resistors.txt", "currents.txt"])
     r1 = -1 / resistors["i(vr1)"][0]
     r3 = -1 / resistors["i(vr3)"][0]
 
-    sweep, data = wave_file("currents.txt")
     if sweep.size != 11 or abs(sweep[0] - low) > 1e-4 or abs(sweep[-1] - high) > 1e-4:
         raise BenchFailure("currents: sweep does not span the window")
 
@@ -182,7 +161,17 @@ def path_lines(name, ref_period, fb_period, offset, start_voltage):
             f"xlf_{name} lf_{name} vc_{name} vm_{name} 0 hi vdd 0 loopfilter",
             f".ic v(lf_{name})={start_voltage:.4f} v(vc_{name})={start_voltage:.4f} "
             f"v(xlf_{name}.c1)={start_voltage:.4f} v(cp_{name})={start_voltage:.4f}",
+            armed(f"xpfd_{name}"),
             ""]
+
+
+def armed(instance):
+    """Detector state between two cycles. From its own operating point the
+    first pulse runs long and the pump then takes tens of ns to settle."""
+    high = ("au", "ad", "qu", "qd", "rstb")
+    low = ("aub", "adb", "upi", "dni", "rst")
+    return (".ic " + " ".join(f"v({instance}.{node})={VDD}" for node in high) + " "
+            + " ".join(f"v({instance}.{node})=0" for node in low))
 
 
 def run_paths(deck_name, paths, stop=24e-9):
@@ -200,8 +189,7 @@ def run_paths(deck_name, paths, stop=24e-9):
               f"tran 2p {stop:.3e} 0 5p",
               f"wrdata {deck_name}.txt {' '.join(saves)}",
               ".endc"]
-    run_deck(deck_name, lines)
-    return wave_file(f"{deck_name}.txt")
+    return run_deck(deck_name, lines, [f"{deck_name}.txt"])[0]
 
 
 def charge_per_cycle(time, data, name, cycles=4, first=2):
@@ -329,8 +317,7 @@ def measure_hold():
               "tran 1n 0.4u 0 2n",
               "wrdata hold.txt v(xlf_hold.c1) v(vc_hold) v(vmid_hold)",
               ".endc"]
-    run_deck("hold", lines)
-    time, data = wave_file("hold.txt")
+    time, data = run_deck("hold", lines, ["hold.txt"])[0]
     if abs(time[-1] - 0.4e-6) > 1e-9:
         raise BenchFailure("hold: run stopped early")
     if abs(data["v(xlf_hold.c1)"][0]) > 1e-3:
@@ -350,14 +337,14 @@ def main():
         figures, icp = measure_currents()
         figures.update(measure_hold())
         figures.update(measure_paths(icp))
-    except (BenchFailure, ValueError, KeyError) as failure:
+    except (BenchFailure, spice.SimulationError, ValueError, KeyError) as failure:
         print(f"pfd_pump: {failure}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         if not np.isfinite(value):
             print(f"pfd_pump: {name} is not finite", file=sys.stderr)
             return 1
-        print(f"{name} = {value:.4g}")
+    spice.report(figures)
     return 0
 
 

@@ -8,10 +8,14 @@
 *  Reference and cascode bias
 * ----------------------------------------------------------------------------
 
+* The units that set the up and down currents are 10u/2u (NMOS) and 24u/2u
+* (PMOS) for 10 uA, four times the area of a 5u/1u unit, so the two currents
+* match within about 1.5 % (one sigma). With 5u/1u units one mismatch sample
+* differed by 6 %.
 * bias branches, 10 uA each, mirrored from the reference below
-xm2  pd    ib_cp vss  vss sg13_lv_nmos w=5u   l=1u   ng=1
+xm2  pd    ib_cp vss  vss sg13_lv_nmos w=10u  l=2u   ng=2
 xm3  pd    pd    vdd  vdd sg13_lv_pmos w=12u  l=1u   ng=2
-xm4  vcp   ib_cp vss  vss sg13_lv_nmos w=5u   l=1u   ng=1
+xm4  vcp   ib_cp vss  vss sg13_lv_nmos w=10u  l=2u   ng=2
 xm5  vcn   pd    vdd  vdd sg13_lv_pmos w=12u  l=1u   ng=2
 
 * Cascode gates sit one unit VGS plus 150 mV (15 kOhm at 10 uA) from the
@@ -24,15 +28,15 @@ xr2  vdd   sp    vss  rppd w=1u l=58.1u b=0
 * ib_cp enters a cascoded diode, the low-voltage cascode reference, so the
 * sink copies it with no mirror in between
 xm10 ib_cp vcn   nr2  vss sg13_lv_nmos w=5u   l=0.5u ng=1
-xm12 nr2   ib_cp vss  vss sg13_lv_nmos w=5u   l=1u   ng=1
+xm12 nr2   ib_cp vss  vss sg13_lv_nmos w=10u  l=2u   ng=2
 
 * NMOS unit feeding the PMOS reference, so up and dn share one source
 xm13 vbp   vcn   nr4  vss sg13_lv_nmos w=5u   l=0.5u ng=1
-xm15 nr4   ib_cp vss  vss sg13_lv_nmos w=5u   l=1u   ng=1
+xm15 nr4   ib_cp vss  vss sg13_lv_nmos w=10u  l=2u   ng=2
 
 * PMOS low-voltage cascode reference
 xm16 vbp   vcp   pr2  vdd sg13_lv_pmos w=12u  l=0.5u ng=2
-xm18 pr2   vbp   vdd  vdd sg13_lv_pmos w=12u  l=1u   ng=2
+xm18 pr2   vbp   vdd  vdd sg13_lv_pmos w=24u  l=2u   ng=4
 
 xc1  vcn   vss   cap_cmim w=10u l=10u
 xc2  vdd   vcp   cap_cmim w=10u l=10u
@@ -100,10 +104,10 @@ xm63 gp2   on2   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * ----------------------------------------------------------------------------
 
 * mirror segments of 3, 1, 2 and 4 units (10 uA each)
-xm70 mn    gnf   vss  vss sg13_lv_nmos w=15u  l=1u   ng=3
-xm71 mn    gn0   vss  vss sg13_lv_nmos w=5u   l=1u   ng=1
-xm72 mn    gn1   vss  vss sg13_lv_nmos w=10u  l=1u   ng=2
-xm73 mn    gn2   vss  vss sg13_lv_nmos w=20u  l=1u   ng=4
+xm70 mn    gnf   vss  vss sg13_lv_nmos w=30u  l=2u   ng=6
+xm71 mn    gn0   vss  vss sg13_lv_nmos w=10u  l=2u   ng=2
+xm72 mn    gn1   vss  vss sg13_lv_nmos w=20u  l=2u   ng=4
+xm73 mn    gn2   vss  vss sg13_lv_nmos w=40u  l=2u   ng=8
 
 * The cascodes carry their current all the time and the switches steer it
 * to cp_out or to the dummy node, which the buffer holds at cp_out, so the
@@ -117,10 +121,10 @@ xm75 dum   dnb   cn   vss sg13_lv_nmos w=4u   l=0.13u ng=4
 *  Source
 * ----------------------------------------------------------------------------
 
-xm80 mp    gpf   vdd  vdd sg13_lv_pmos w=36u  l=1u   ng=6
-xm81 mp    gp0   vdd  vdd sg13_lv_pmos w=12u  l=1u   ng=2
-xm82 mp    gp1   vdd  vdd sg13_lv_pmos w=24u  l=1u   ng=4
-xm83 mp    gp2   vdd  vdd sg13_lv_pmos w=48u  l=1u   ng=8
+xm80 mp    gpf   vdd  vdd sg13_lv_pmos w=72u  l=2u   ng=12
+xm81 mp    gp0   vdd  vdd sg13_lv_pmos w=24u  l=2u   ng=4
+xm82 mp    gp1   vdd  vdd sg13_lv_pmos w=48u  l=2u   ng=8
+xm83 mp    gp2   vdd  vdd sg13_lv_pmos w=96u  l=2u   ng=16
 
 xm86 cpn   vcp   mp   vdd sg13_lv_pmos w=72u  l=0.5u ng=12
 xm84 cp_out upb  cpn  vdd sg13_lv_pmos w=8u   l=0.13u ng=4  $ 2x the nmos, same gm
@@ -134,7 +138,7 @@ xm85 dum   up    cpn  vdd sg13_lv_pmos w=8u   l=0.13u ng=4
 * parallel, because neither pair alone covers 0.345 to 0.795 V at 1.14 V.
 * 20 uA tails are enough: in lock the two dummy currents nearly cancel and
 * the dum capacitor carries the short one-sided intervals.
-xm90 tn    ib_cp vss  vss sg13_lv_nmos w=10u  l=1u   ng=2
+xm90 tn    ib_cp vss  vss sg13_lv_nmos w=20u  l=2u   ng=4
 xm91 a1    cp_out tn  vss sg13_lv_nmos w=4u   l=0.5u ng=2
 xm92 dum   dum   tn   vss sg13_lv_nmos w=4u   l=0.5u ng=2
 xm93 a1    a1    vdd  vdd sg13_lv_pmos w=6u   l=1u   ng=1

@@ -36,10 +36,12 @@ xm21 sd1  rst  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xm22 ad   fb   sd1  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xm23 ad   rst  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 
+* The feedback stack is wider than the reference stack. It sets qd falling
+* earlier by the amount that centres the static offset over the corners.
 xm24 qd   rstb vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xm25 qd   fb   sd2  vss sg13_lv_nmos w=2u   l=0.13u ng=1
-xm26 sd2  ad   sd3  vss sg13_lv_nmos w=2u   l=0.13u ng=1
-xm27 sd3  rstb vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xm25 qd   fb   sd2  vss sg13_lv_nmos w=2.9u  l=0.13u ng=1
+xm26 sd2  ad   sd3  vss sg13_lv_nmos w=2.9u  l=0.13u ng=1
+xm27 sd3  rstb vss  vss sg13_lv_nmos w=2.9u  l=0.13u ng=1
 
 xm28 adb  ad   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xm29 adb  ad   vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -73,6 +75,9 @@ xm57 rst  rstb vss  vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 *  Complementary outputs
 * ----------------------------------------------------------------------------
 
+* db falls through a strong NMOS, so the source pulse ends with the rise of
+* qd at every corner. A 0.5u pull-down made it end 26 ps later at ss_hot than
+* at ff_cold, which moved the static offset by the same amount.
 * The true output goes through an always-on transmission gate that matches
 * the second inverter of the complement. In pll_core up and upb drive the
 * sink switches and dn and dnb the source switches, so up and upb rise fast
@@ -93,7 +98,7 @@ xm71 da   qd   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1  $ dn falls fast
 xm72 dn   vdd  da   vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xm73 dn   vss  da   vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 xm74 db   qd   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xm75 db   qd   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm75 db   qd   vss  vss sg13_lv_nmos w=4u   l=0.13u ng=1  $ strong, see the note above
 xm76 dnb  db   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xm77 dnb  db   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
 

@@ -1,0 +1,153 @@
+# ============================================================================
+#  pumpfig.py  static offset and reference spur of the pump
+# ============================================================================
+
+import cmath
+import math
+
+import numpy as np
+
+from namlc import lockfig, measure
+
+
+# ----------------------------------------------------------------------------
+#  Charge and offset
+# ----------------------------------------------------------------------------
+
+def cycle_charges(time, current, starts, period):
+    """Charge of current over [start, start + period] for every start given."""
+    starts = measure._vector(starts, "starts")
+    if not period > 0:
+        raise ValueError(f"period must be positive, not {period!r}")
+    charges = []
+    for start in starts:
+        edges = np.array([start, start + period])
+        charges.append(lockfig.charge_per_cycle(time, current, edges, 0, 1))
+    return np.array(charges)
+
+
+def secant(offsets, charges, spread):
+    """Slope of net charge against offset between the first and last cycles,
+    or None where their offsets lie closer than spread."""
+    offsets = measure._vector(offsets, "offsets")
+    charges = measure._vector(charges, "charges")
+    if offsets.size != charges.size or offsets.size < 2:
+        raise ValueError("a slope needs two or more offset and charge pairs")
+    if abs(offsets[-1] - offsets[0]) < spread:
+        return None
+    return float((charges[-1] - charges[0]) / (offsets[-1] - offsets[0]))
+
+
+def zero_offset(offsets, charges, slope, reach):
+    """Offset of zero net charge, from the last cycle along slope.
+
+    The servo leaves its last cycle closest to the zero, so the step along
+    the slope is short, and it may be at most reach.
+    """
+    offsets = measure._vector(offsets, "offsets")
+    charges = measure._vector(charges, "charges")
+    if offsets.size != charges.size or offsets.size < 1:
+        raise ValueError("a zero needs offset and charge pairs")
+    slope = float(measure._vector([slope], "slope")[0])
+    if slope == 0:
+        raise ValueError("net charge does not change with the offset")
+    step = -charges[-1] / slope
+    if abs(step) > reach:
+        raise ValueError(f"the zero lies {step!r} beyond the last cycle")
+    return float(offsets[-1] + step)
+
+
+# ----------------------------------------------------------------------------
+#  Ripple and spur
+# ----------------------------------------------------------------------------
+
+def fundamental(time, wave, start, period):
+    """Complex Fourier coefficient at 1/period of wave over one period.
+
+    The trend is removed with the straight line through the values at both
+    ends, which leaves a periodic part untouched, and the wave is integrated
+    exactly as the straight segments between its samples.
+    """
+    time, wave = measure._wave_pair(time, wave)
+    if not period > 0:
+        raise ValueError(f"period must be positive, not {period!r}")
+    stop = start + period
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("the period runs past the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    grid = grid[np.concatenate([[True], np.diff(grid) > 0])]
+    if grid.size < 8:
+        raise ValueError("too few samples in the period")
+    values = np.interp(grid, time, wave)
+    values = values - values[0] - (values[-1] - values[0]) * (grid - start) / period
+
+    omega = 2 * math.pi / period
+    phase = np.exp(-1j * omega * (grid - start))
+    slope = np.diff(values) / np.diff(grid)
+
+    # integral of a straight segment times exp(-j omega t), segment by segment
+    def primitive(value, turn, rate):
+        return value * turn / (-1j * omega) + rate * turn / omega ** 2
+
+    total = np.sum(primitive(values[1:], phase[1:], slope) - primitive(values[:-1], phase[:-1], slope))
+    return complex(total / period)
+
+
+def amplitude(coefficient):
+    """Peak amplitude of the sinusoid whose Fourier coefficient is given."""
+    return 2 * abs(complex(coefficient))
+
+
+def interpolate(offsets, coefficients, offset):
+    """Coefficient at offset, on the straight line through two measured ones."""
+    offsets = measure._vector(offsets, "offsets")
+    if offsets.size != 2 or len(coefficients) != 2 or offsets[0] == offsets[1]:
+        raise ValueError("interpolation needs two distinct offsets and two coefficients")
+    first, second = (complex(value) for value in coefficients)
+    if not (cmath.isfinite(first) and cmath.isfinite(second)):
+        raise ValueError("a coefficient is not finite")
+    share = (offset - offsets[0]) / (offsets[1] - offsets[0])
+    return first + (second - first) * share
+
+
+def spur_dbc(gain, ripple, reference):
+    """Narrowband FM sideband of a ripple of peak ripple volts at reference
+    hertz on an oscillator of gain hertz a volt, in dBc."""
+    gain, ripple, reference = measure._vector([gain, ripple, reference], "spur inputs")
+    if not reference > 0 or not ripple > 0 or gain == 0:
+        raise ValueError("the spur needs a gain, a ripple and a reference frequency")
+    return float(20 * math.log10(abs(gain) * ripple / (2 * reference)))
+
+
+# ----------------------------------------------------------------------------
+#  Oscillator gain and worst case
+# ----------------------------------------------------------------------------
+
+def gain(voltages, frequencies):
+    """Slope in hertz a volt of the secant through two oscillator points."""
+    voltages = measure._vector(voltages, "voltages")
+    frequencies = measure._vector(frequencies, "frequencies")
+    if voltages.size != 2 or frequencies.size != 2 or voltages[0] == voltages[1]:
+        raise ValueError("the gain needs two points at distinct voltages")
+    if np.any(frequencies <= 0):
+        raise ValueError("a frequency is not positive")
+    return float((frequencies[1] - frequencies[0]) / (voltages[1] - voltages[0]))
+
+
+def worst(values):
+    """(index, value) of the value of largest magnitude, sign kept."""
+    values = measure._vector(values, "values")
+    if values.size == 0:
+        raise ValueError("no values")
+    index = int(np.argmax(np.abs(values)))
+    return index, float(values[index])
+
+
+def highest(values):
+    """(index, value) of the largest value."""
+    values = measure._vector(values, "values")
+    if values.size == 0:
+        raise ValueError("no values")
+    index = int(np.argmax(values))
+    return index, float(values[index])

@@ -38,9 +38,9 @@ Made by `make blocks` (benches/run_blocks.py on benches/blocks.toml) on 2026-12-
 
 | Corner | Result |
 |---|---|
-| tt | icp_up_low_ua=60.75, icp_dn_low_ua=60.03, mismatch_low_pct=1.188, icp_up_mid_ua=60.73, icp_dn_mid_ua=60.36, mismatch_mid_pct=0.6117, icp_up_high_ua=60.62, icp_dn_high_ua=60.43, mismatch_high_pct=0.3258, mismatch_max_pct=1.188, icp_up_trim000_ua=30.77, icp_dn_trim000_ua=30.84, icp_up_trim111_ua=99.24, icp_dn_trim111_ua=98.57, pump_off_na=15.72, r1_kohm=6.005, r3_kohm=1.999, hold_settle_c1_mv=0.02652, hold_settle_vctrl_mv=0.002752, static_phase_vmid_ps=6.224, pfd_gain_zero=1.32, pfd_gain_wide=1.308, reset_pulse_ps=167.8, reset_pulse_350_ps=167.7, reset_pulse_283_ps=167.8, fd_fast_ref_ua=23.02, fd_fast_fb_ua=-23.45, static_phase_low_ps=-2.599, static_phase_high_ps=-16.56, hold_leak_na=0.0048 and 1 more |
-| ss_hot | icp_up_low_ua=60.83, icp_dn_low_ua=59.85, mismatch_low_pct=1.627, icp_up_mid_ua=60.8, icp_dn_mid_ua=60.43, mismatch_mid_pct=0.6108, icp_up_high_ua=60.43, icp_dn_high_ua=60.51, mismatch_high_pct=-0.1382, mismatch_max_pct=1.627, icp_up_trim000_ua=30.97, icp_dn_trim000_ua=31.1, icp_up_trim111_ua=98.01, icp_dn_trim111_ua=97.6, pump_off_na=194.3, r1_kohm=6.726, r3_kohm=2.229, hold_settle_c1_mv=1.068, hold_settle_vctrl_mv=0.1443, static_phase_vmid_ps=18.54, pfd_gain_zero=1.084, pfd_gain_wide=1.075, reset_pulse_ps=233.5, reset_pulse_350_ps=233.3, reset_pulse_283_ps=233.6, fd_fast_ref_ua=19.15, fd_fast_fb_ua=-20.12, static_phase_low_ps=14.22, static_phase_high_ps=-13.72, hold_leak_na=1.327 and 1 more |
-| ff_cold | icp_up_low_ua=60.89, icp_dn_low_ua=60.13, mismatch_low_pct=1.248, icp_up_mid_ua=60.87, icp_dn_mid_ua=60.47, mismatch_mid_pct=0.6652, icp_up_high_ua=60.78, icp_dn_high_ua=60.55, mismatch_high_pct=0.389, mismatch_max_pct=1.248, icp_up_trim000_ua=30.79, icp_dn_trim000_ua=30.82, icp_up_trim111_ua=99.98, icp_dn_trim111_ua=99.01, pump_off_na=1.851, r1_kohm=5.365, r3_kohm=1.794, hold_settle_c1_mv=8.85e-06, hold_settle_vctrl_mv=3.223e-05, static_phase_vmid_ps=-2.402, pfd_gain_zero=1.587, pfd_gain_wide=1.575, reset_pulse_ps=124.6, reset_pulse_350_ps=124.6, reset_pulse_283_ps=124.6, fd_fast_ref_ua=27.42, fd_fast_fb_ua=-27.39, static_phase_low_ps=-7.923, static_phase_high_ps=-17.56, hold_leak_na=0.01024 and 1 more |
+| tt | icp_up_low_ua=60.686, icp_dn_low_ua=60.086, mismatch_low_pct=0.99376, icp_up_mid_ua=60.673, icp_dn_mid_ua=60.36, mismatch_mid_pct=0.51665, icp_up_high_ua=60.585, icp_dn_high_ua=60.414, mismatch_high_pct=0.28219, mismatch_max_pct=0.99376, icp_up_trim000_ua=30.649, icp_dn_trim000_ua=30.738, icp_up_trim111_ua=99.276, icp_dn_trim111_ua=98.858, pump_off_na=27.814, r1_kohm=6.0048, r3_kohm=1.9995, hold_settle_c1_mv=0.059118, hold_settle_vctrl_mv=0.0066642, static_phase_vmid_ps=2.5057, pfd_gain_zero=1.3694, pfd_gain_wide=1.3845, reset_pulse_ps=188.6, reset_pulse_350_ps=188.63, reset_pulse_283_ps=188.56, fd_fast_ref_ua=23.291, fd_fast_fb_ua=-23.409, static_phase_low_ps=-7.6613, static_phase_high_ps=-9.9584, hold_leak_na=0.0048008 and 2 more |
+| ss_hot | icp_up_low_ua=60.89, icp_dn_low_ua=60.096, mismatch_low_pct=1.3127, icp_up_mid_ua=60.867, icp_dn_mid_ua=60.595, mismatch_mid_pct=0.44709, icp_up_high_ua=60.526, icp_dn_high_ua=60.664, mismatch_high_pct=-0.22735, mismatch_max_pct=1.3127, icp_up_trim000_ua=30.941, icp_dn_trim000_ua=31.136, icp_up_trim111_ua=98.013, icp_dn_trim111_ua=97.828, pump_off_na=351.83, r1_kohm=6.7256, r3_kohm=2.2294, hold_settle_c1_mv=1.6659, hold_settle_vctrl_mv=0.24483, static_phase_vmid_ps=8.004, pfd_gain_zero=1.1234, pfd_gain_wide=1.1341, reset_pulse_ps=262.69, reset_pulse_350_ps=262.74, reset_pulse_283_ps=262.65, fd_fast_ref_ua=19.639, fd_fast_fb_ua=-19.99, static_phase_low_ps=-0.02874, static_phase_high_ps=-16.086, hold_leak_na=1.3277 and 2 more |
+| ff_cold | icp_up_low_ua=60.789, icp_dn_low_ua=60.151, mismatch_low_pct=1.0549, icp_up_mid_ua=60.776, icp_dn_mid_ua=60.432, mismatch_mid_pct=0.56732, icp_up_high_ua=60.712, icp_dn_high_ua=60.501, mismatch_high_pct=0.34855, mismatch_max_pct=1.0549, icp_up_trim000_ua=30.644, icp_dn_trim000_ua=30.717, icp_up_trim111_ua=100.09, icp_dn_trim111_ua=99.207, pump_off_na=3.0709, r1_kohm=5.3645, r3_kohm=1.7943, hold_settle_c1_mv=3.5e-06, hold_settle_vctrl_mv=3.084e-05, static_phase_vmid_ps=-2.8384, pfd_gain_zero=1.648, pfd_gain_wide=1.6736, reset_pulse_ps=139.64, reset_pulse_350_ps=139.65, reset_pulse_283_ps=139.63, fd_fast_ref_ua=27.606, fd_fast_fb_ua=-27.424, static_phase_low_ps=-10.077, static_phase_high_ps=-10.134, hold_leak_na=0.010236 and 2 more |
 
 ## vctrl_window
 

@@ -122,3 +122,89 @@ file. The offset at vmid and the worst offset over the window pull in opposite d
 lie between -16.6 and +6.2 ps, so the worst over the window would only fall with a positive shift, which would move the
 loop's lock point further from zero. Centring both needs a smaller spread across the window, which lies in the pump
 (section 5), and not a timing change in the detector.
+
+## 7 Window and mismatch on the pump bench
+
+From here on the figures come from the pump bench (benches/pump.py, schematic). It holds the transistor bias,
+reference buffer, detector, pump, filter and oscillator core in one ngspice session a sample, and servos the feedback
+edge at five points from vwin_lo to vwin_hi until the net filter charge a cycle is zero. The offset is the feedback
+edge less the buffered reference edge at the detector's inputs, as in the loop bench. The bias block then had its
+1 kOhm window divider, so the window at tt was 0.374 to 0.824 V. The table gives the files as they stood (the
+design of sections 1 and 2), without mismatch.
+
+| corner | offsets at the five points (ps) | worst |
+|---|---|---|
+| tt | -1.8 / +2.6 / +7.4 / -0.1 / -17.2 | 17.2 |
+| ss_hot | +17.1 / +21.6 / +22.7 / +14.0 / -8.6 | 22.7 |
+| ff_cold | -9.7 / -6.9 / -4.7 / -10.5 / -21.7 | 21.7 |
+
+Ten mismatch samples at ss_hot gave a worst of 46.4 ps (samples between 17.1 and 46.4 ps), so the 40 ps row failed
+with mismatch although every nominal figure met it. Runs with mismatch switched off block by block (mm_ok=0 on every
+other device, six samples each, ss_hot, vmid) put the spread in the pump: about 7.6 ps (one sigma) from its
+reference and bias devices, 3.8 ps from the four switches, 5.1 ps from the detector, and under 1.5 ps from the
+mirrors, the follower, the bias block and the reference buffer. The samples with the largest offsets had source and
+sink currents 5 to 6 % apart (for example 54.6 against 51.3 uA).
+
+## 8 Attempts on mismatch, window and corners
+
+| attempt | change | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 9 | pump current units at four times the area (below) | nominal 17.3, 10 samples 43.0 | nominal 21.9, 10 samples 38.3 | nominal 21.9, 10 samples 45.0 |
+| 10a | follower replaced by a proportional current balance loop | nominal 9.3 | nominal 26.1, 8 samples up to 122 | not run |
+| 10b | current balance loop with an integrator (PI) | operating points only | operating points only | operating points only |
+| 10c | follower at three times the current, longer loads | operating points only | nominal 25.4 | nominal 24.5 |
+| 11 | attempt 9, db pull-down 4u, feedback evaluate stack 2.9u | nominal 8.8, 10 samples 31.7 | nominal 13.5, 10 samples 31.9 | nominal 13.9, 10 samples 33.0 |
+
+Each figure is the worst offset over the five points, in ps. Attempts 9 and 10 ran on an earlier version of the
+bench, whose servo sampled the charge at 0.75 ns (see the note on the pump bench servo). Samples rerun on the final
+version agree within 0.6 ps.
+
+Attempt 9 drew the NMOS units that set the currents (the reference diode, the unit that feeds the PMOS reference, the
+bias branches and every mirror segment) as 10u/2u and the PMOS reference and segments as 24u/2u, four times the area
+of the 5u/1u and 12u/1u units with the same W/L. The source and sink currents of a sample then differed by about
+1.5 % (one sigma) rather than 3 %, and the worst at ss_hot fell from 46.4 to 38.3 ps. The high end of the window,
+-17 ps at tt and -22 ps at ff_cold without mismatch, then set the worst at those corners.
+
+Attempt 10 aimed at the window and at the mismatch together. The follower that holds dum at cp_out has a common-mode
+offset of about -45 mV/V (+10 mV at the low end, -10 mV at the high end at tt), because the input device on the
+diode side of each five-transistor pair sees its drain voltage move with the common mode. A run with an ideal
+follower gave 0.5 to 0.9 ps of offset a mV of dum offset, and -7.4 / +0.4 / +7.6 / +3.7 / -8.1 ps at tt, so the
+follower costs 9 ps at the high end. The proportional loop (two transconductors feeding the source reference, dum
+on a 1.2 pF capacitor) left dum 7 to 17 mV from cp_out, because the correction current needs an input error, and
+failed badly with mismatch. The integrating version held dum within 1 to 3 mV of cp_out on part of the window, but
+its two pairs share one output node, whose level (set by the device that draws on the source reference) left either
+the NMOS pair without headroom above 0.65 V or the PMOS pair below 0.45 V. A follower at three times the current with
+longer loads kept the same tilt. None of the three went into the block file.
+
+Attempt 11 attacked the spread over the corners, which at vmid was 22 ps at ss_hot against -4.4 ps at ff_cold with
+attempt 9. Single-point runs at vmid, ss_hot and ff_cold, gave the effect of each change, with attempt 9 in place.
+
+| change in the detector's output stages | ss_hot (ps) | ff_cold (ps) |
+|---|---|---|
+| none | +22.0 | -4.4 |
+| db pull-down 0.5u to 1u | +4.2 | -11.9 |
+| db pull-down 2u | -11.0 | -19.5 |
+| db pull-down 4u | -32.0 | -30.2 |
+| da pull-up 1u to 2u | +48.1 | +9.1 |
+| ua pull-down 0.5u to 1u | +46.9 | +6.2 |
+| ub pull-down 0.7u to 1.4u | +30.5 | -1.1 |
+| dnb pull-up 1u to 2u | +17.5 | -5.6 |
+| feedback evaluate stack 2u to 2.4u | +40.9 | +8.5 |
+| db 2u and feedback stack 2.5u | +12.0 | -5.5 |
+| db 2u and reference stack 2.5u | -36.1 | -33.0 |
+| db 4u and feedback stack 2.9u | +13.5 | -5.0 |
+
+The weak db pull-down made the end of the source pulse late by an amount that grew at the slow corner, and at 4u the
+spread between the corners nearly vanished. Every other change moved ss_hot by 1.5 to 2.7 times as much as ff_cold,
+so a wider feedback stack, the change with the smallest ratio, recentres the offset at the cost of some spread. With
+2.9u the five points read -7.7 / -2.9 / +3.1 / +2.0 / -8.8 ps at tt, +4.6 / +7.7 / +13.5 / +9.2 / -6.4 ps at ss_hot
+and -13.9 / -9.9 / -5.0 / -5.0 / -12.9 ps at ff_cold without mismatch. The reset pulse grew from 168 to 189 ps at tt,
+because qd drives the larger db gate. Attempts 9 and 11 are in the block files, and the sample figures of attempt 11
+come from `signoff sim signoff/namlc.toml pump --samples 10` at each corner. The largest sample reads 33.0 ps, at the
+high end of the window at ff_cold.
+
+## 9 Open
+
+The follower's common-mode offset still costs up to 9 ps at the high end of the window, the switch pairs 3.8 ps and
+the detector about 3 ps of mismatch (one sigma). A balance loop would remove the first and most of the current
+mismatch, but needs an output stage that folds both transconductors onto one node with room over the whole window.
