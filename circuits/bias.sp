@@ -70,8 +70,8 @@ xcref  vref    vss     cap_cmim w=10u l=10u                   $ 150 fF, quiets t
 * ----------------------------------------------------------------------------
 *  pump reference, vdd/2 over 60 kOhm
 * ----------------------------------------------------------------------------
-* R1 of the loop filter is rppd w=1u l=23.08u b=0 (6.0 kOhm at tt). The ten
-* sections below use exactly that geometry, so Icp*R1 follows only vdd.
+* The ten sections are rppd of R1's width and sheet, so Icp*R1 follows only
+* vdd. Their length stays at 6.0 kOhm a section, which sets Icp to 60 uA.
 xmcpt  cpt   vbn   vss  vss sg13_lv_nmos w=2u l=2u            $ 5 uA tail
 xmcp1  cpa   vx    cpt  vss sg13_lv_nmos w=4u l=1u ng=2
 xmcp2  gcp   vref  cpt  vss sg13_lv_nmos w=4u l=1u ng=2

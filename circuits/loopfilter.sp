@@ -8,22 +8,24 @@
 *  Zero and shunt
 * ----------------------------------------------------------------------------
 
-* R1 6 kOhm at tt: rppd w=1u, l=23.1u (the bias reference uses the same section)
-xr1  cp_out c1    vss rppd w=1u l=23.1u b=0
+* R1 5.15 kOhm at tt: rppd w=1u, l=19.8u. The bias reference keeps its sections
+* at l=23.08u of the same width, so Icp*R1 still follows only vdd, at 0.86 of the
+* plan, which holds the widest band under 4.5 MHz with the measured gains.
+xr1  cp_out c1    vss rppd w=1u l=19.8u b=0
 
-* C1 60 pF as twelve 5 pF plates, each under 75 um a side
-xc1a c1 vss cap_cmim w=57.7u l=57.7u
-xc1b c1 vss cap_cmim w=57.7u l=57.7u
-xc1c c1 vss cap_cmim w=57.7u l=57.7u
-xc1d c1 vss cap_cmim w=57.7u l=57.7u
-xc1e c1 vss cap_cmim w=57.7u l=57.7u
-xc1f c1 vss cap_cmim w=57.7u l=57.7u
-xc1g c1 vss cap_cmim w=57.7u l=57.7u
-xc1h c1 vss cap_cmim w=57.7u l=57.7u
-xc1i c1 vss cap_cmim w=57.7u l=57.7u
-xc1j c1 vss cap_cmim w=57.7u l=57.7u
-xc1k c1 vss cap_cmim w=57.7u l=57.7u
-xc1l c1 vss cap_cmim w=57.7u l=57.7u
+* C1 66 pF as twelve 5.5 pF plates, each under 75 um a side, zero at 0.47 MHz
+xc1a c1 vss cap_cmim w=60.5u l=60.5u
+xc1b c1 vss cap_cmim w=60.5u l=60.5u
+xc1c c1 vss cap_cmim w=60.5u l=60.5u
+xc1d c1 vss cap_cmim w=60.5u l=60.5u
+xc1e c1 vss cap_cmim w=60.5u l=60.5u
+xc1f c1 vss cap_cmim w=60.5u l=60.5u
+xc1g c1 vss cap_cmim w=60.5u l=60.5u
+xc1h c1 vss cap_cmim w=60.5u l=60.5u
+xc1i c1 vss cap_cmim w=60.5u l=60.5u
+xc1j c1 vss cap_cmim w=60.5u l=60.5u
+xc1k c1 vss cap_cmim w=60.5u l=60.5u
+xc1l c1 vss cap_cmim w=60.5u l=60.5u
 
 * C2 3 pF
 xc2  cp_out vss   cap_cmim w=44.7u l=44.7u
@@ -42,7 +44,7 @@ xc3  vctrl vss    cap_cmim w=23.05u l=23.05u
 *  Hold switches
 * ----------------------------------------------------------------------------
 
-* Transmission gates, below 1 kOhm at mid-rail and 1.14 V, 125 C. Off, their
+* Transmission gates, about 1.2 kOhm at mid-rail and 1.14 V, 125 C. Off, their
 * gates sit a full rail beyond both terminals, so only junction leakage remains.
 xm1  c1    hold   vmid vss sg13_lv_nmos w=6u  l=0.13u ng=3
 xm2  c1    holdb  vmid vdd sg13_lv_pmos w=12u l=0.13u ng=6

@@ -108,3 +108,26 @@ def bandwidth_hz(params):
     """-3 dB frequency of the closed loop relative to its low-frequency value N."""
     return _last_crossing(lambda f: np.abs(closed_loop_gain(params, f)) - 1 / math.sqrt(2),
                           "closed-loop bandwidth")
+
+
+# ----------------------------------------------------------------------------
+#  Sweep over bands and voltages
+# ----------------------------------------------------------------------------
+
+def sweep(points):
+    """Rows (band, vctrl, gain, bandwidth, margin) of (band, vctrl, LoopParams) points."""
+    rows = [(band, vctrl, params.kvco_hz_per_v, bandwidth_hz(params), phase_margin_deg(params))
+            for band, vctrl, params in points]
+    if not rows:
+        raise ValueError("no loop to analyse")
+    return rows
+
+
+def extremes(rows):
+    """Rows of the lowest and highest bandwidth and of the lowest margin."""
+    if not rows:
+        raise ValueError("no loop to analyse")
+    low = min(rows, key=lambda row: row[3])
+    high = max(rows, key=lambda row: row[3])
+    worst = min(rows, key=lambda row: row[4])
+    return low, high, worst

@@ -99,3 +99,29 @@ def test_garbled_parameters_raise(change):
     values = dataclasses.asdict(NOMINAL) | change
     with pytest.raises(ValueError):
         LoopParams(**values)
+
+
+# ----------------------------------------------------------------------------
+#  Sweep over bands and voltages
+# ----------------------------------------------------------------------------
+
+def sweep_points(gains):
+    return [(band, 0.5 + 0.1 * band, dataclasses.replace(NOMINAL, kvco_hz_per_v=gain))
+            for band, gain in enumerate(gains)]
+
+
+@pytest.mark.parametrize("gains", [(500e6, 1000e6, 750e6), (1000e6, 750e6, 500e6)])
+def test_extremes_in_either_order(gains):
+    rows = loopcalc.sweep(sweep_points(gains))
+    low, high, worst = loopcalc.extremes(rows)
+    assert low[2] == 500e6 and high[2] == 1000e6
+    assert low[3] < high[3]
+    assert worst[4] == min(row[4] for row in rows)
+    assert high[0] == gains.index(1000e6) and low[0] == gains.index(500e6)
+
+
+def test_sweep_of_nothing_fails():
+    with pytest.raises(ValueError):
+        loopcalc.sweep([])
+    with pytest.raises(ValueError):
+        loopcalc.extremes([])
