@@ -7,9 +7,10 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS  := tt ss_hot ff_cold
-OSDI     := build/osdi/vco_behav.osdi
+MODELS   := $(wildcard models/*.va)
+OSDI     := $(patsubst models/%.va,build/osdi/%.osdi,$(MODELS))
 
-.PHONY: all osdi lock test pytest signoff pending blocks clean
+.PHONY: all osdi lock test pytest signoff pending blocks clean rtl-lint synth cosim
 
 all: osdi
 
@@ -19,30 +20,68 @@ all: osdi
 
 osdi: $(OSDI)
 
-$(OSDI): models/vco_behav.va
+build/osdi/%.osdi: models/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
+#  Logic: lint, synthesis and the d_cosim library
+# ----------------------------------------------------------------------------
+
+RTL      := $(sort $(wildcard rtl/*.sv))
+COSIM    := build/cosim/pll_ctrl_cosim.so
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module pll_ctrl $(RTL)
+	verilator --lint-only -Wall --top-module pll_ctrl_cosim models/pll_ctrl_cosim.sv $(RTL)
+
+synth: build/synth/pll_ctrl.v
+	@awk '$$NF == "cells" { print "cells = " $$1; found = 1 } END { exit !found }' build/synth/stat.txt
+
+build/synth/pll_ctrl.v: flow/synth.tcl $(RTL)
+	mkdir -p $(dir $@)
+	rm -f $@ build/synth/stat.txt
+	yosys -q -l build/synth/yosys.log -c flow/synth.tcl
+
+cosim: $(COSIM)
+
+# vlnggen names the library after a .v source and writes ".so" for .sv
+# sources. It also exits 0 when Verilator fails, which is why the library is
+# checked before it is renamed. Each build has a folder of its own and ends
+# in a rename, so benches that start together never see half a library.
+$(COSIM): models/pll_ctrl_cosim.sv $(RTL)
+	mkdir -p $(dir $@)
+	work=$$(mktemp -d $(CURDIR)/$(dir $@)build.XXXXXX) && \
+	cd $$work && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1; \
+	test -f $$work/.so || { cat $$work/vlnggen.log; rm -rf $$work; exit 1; }; \
+	mv -f $$work/.so $(CURDIR)/$@ && rm -rf $$work
 
 # ----------------------------------------------------------------------------
 #  Main job: closed loop at the typical corner
 # ----------------------------------------------------------------------------
 
-# The run exits non-zero while the loop bench has a row with no figure yet
-# (agreement_pct), so its status is ignored here; the plot fails when the
-# run left no settling data.
+# The plot is drawn from whatever settling record and step responses the run
+# left, and make then returns the run's own status.
 lock: $(OSDI)
 	mkdir -p build/lock
-	rm -f build/lock/settle.dat build/lock/settle.dat.offset
-	-LOCK_PLOT_DATA=$(CURDIR)/build/lock/settle.dat $(SIGNOFF) sim signoff/namlc.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/lock/settle.dat
+	rm -f build/lock/settle.dat build/lock/settle.dat.offset build/lock/settle.dat.step
+	status=0; LOCK_PLOT_DATA=$(CURDIR)/build/lock/settle.dat \
+	  $(SIGNOFF) sim signoff/namlc.toml loop --corner tt || status=$$?; \
+	$(PYTHON) benches/plot_lock.py build/lock/settle.dat && exit $$status
 
 # ----------------------------------------------------------------------------
 #  Tests run by CI
 # ----------------------------------------------------------------------------
 
-test: $(OSDI)
+CPU_BUDGET_MIN := 130
+
+test: $(OSDI) $(COSIM)
+	$(MAKE) --no-print-directory rtl-lint synth
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@echo "---- CPU time of the benches ----"
+	$(PYTHON) -m namlc.cpu $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) \
+	    --budget-min $(CPU_BUDGET_MIN)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

@@ -2,15 +2,11 @@
 #  loop_decks.py  deck text for the loop bench
 # ============================================================================
 
-import numpy as np
-
-REF_HZ = 312.5e6
-DIVIDE = 24
-PRESCALE = 4
-EDGE_S = 50e-12
+REF_HZ     = 312.5e6
+DIVIDE     = 24
+PRESCALE   = 4
+EDGE_S     = 50e-12
 SOURCE_OHM = 50
-
-UNUSED_BIAS = ["ib_cp", "ib_div2", "ib_c2c_fb", "ib_c2c_out", "ib_mux", "ib_win"]
 
 
 def _head(title, header, netlist):
@@ -25,7 +21,7 @@ def _head(title, header, netlist):
 """
 
 
-def _bias_loads(names, indent=""):
+def _bias_loads(names):
     # Each ib_* user has a diode to vss, so an idle output gets one as well.
     return "".join(f"xmld_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=0.5u\n"
                    for name in names)
@@ -37,42 +33,80 @@ def _code(prefix, value, bits, vdd):
 
 
 # ----------------------------------------------------------------------------
-#  Open-loop oscillator
-# ----------------------------------------------------------------------------
-
-def open_loop(header, netlist, vdd, band, vctrl, stop, step, data):
-    """vco_core, coil and bias with the first CML stage as load."""
-    return _head(f"loop bench open-loop oscillator, band {band}, vctrl {vctrl:.3f} V",
-                 header, netlist) + f"""
-vsup   vdd 0 {vdd}
-vhold  hold 0 0
-vctrl  vctrl 0 {vctrl}
-{_code("band", band, 3, vdd)}
-xbias  hold ib_cp ib_vco ib_div1 ib_div2 ib_c2c_fb ib_c2c_out ib_mux ib_win
-+      vmid vwin_hi vwin_lo vdd 0 bias
-{_bias_loads(UNUSED_BIAS)}
-xcore  vctrl vmid band0 band1 band2 ib_vco tank_p tank_n vdd 0 vco_core
-xcoil  tank_p tank_n 0 coil
-xdiv1  tank_p tank_n ib_div1 div2_p div2_n vdd 0 cml_div2 scale=1
-
-* kick
-.ic v(tank_p)={vdd / 2 + 0.1} v(tank_n)={vdd / 2 - 0.1}
-
-.tran {step} {stop} 0 {step}
-.control
-save v(tank_p) v(tank_n) v(vmid)
-run
-wrdata {data} v(tank_p) v(tank_n) v(vmid)
-.endc
-.end
-"""
-
-
-# ----------------------------------------------------------------------------
 #  Settling run: behavioural oscillator and dividers
 # ----------------------------------------------------------------------------
 
-def settling(header, netlist, vdd, fit, vlock, phase0, first_count, ref_delay, stop, step, data):
+def settled_stop(level, first_edge, window, spread, drift, after, chunk, limit):
+    """Control lines that pause the settling run every chunk reference cycles.
+
+    At each pause the phase errors of the last 2 window cycles are read,
+    pairing the k-th reference and feedback edges. The run counts as settled
+    at the first pause where the last window errors lie within spread of
+    each other and their mean is within drift of the window before, and it
+    ends after more cycles past that pause, or at limit cycles.
+    """
+    period = 1 / REF_HZ
+    return f"""let period = {period:.9e}
+let pairs = {2 * window}
+let settled = 0
+let ended = 0
+let pause = {first_edge:.9e} + (pairs - 0.5) * period
+stop when time > $&pause
+run
+while ended = 0
+  let index = pairs - {2 * window} + 1
+  let older = 0
+  let newer = 0
+  let high = -1
+  let low = 1
+  while index <= pairs
+    meas tran lag trig v(ref_ck) val={level:.6f} rise=$&index targ v(fb) val={level:.6f} rise=$&index
+    if index > pairs - {window}
+      let newer = newer + lag
+      if lag > high
+        let high = lag
+      end
+      if lag < low
+        let low = lag
+      end
+    else
+      let older = older + lag
+    end
+    let index = index + 1
+  end
+  let width = high - low
+  let moved = abs(newer - older) / {window}
+  echo "settle check $&pairs cycles, spread $&width s, drift $&moved s"
+  if settled = 0
+    if width <= {spread:.4e}
+      if moved <= {drift:.4e}
+        let settled = pairs
+        echo "settle settled at $&settled cycles"
+      end
+    end
+  end
+  if settled > 0
+    if pairs >= settled + {after}
+      let ended = 1
+    end
+  end
+  if pairs >= {limit}
+    let ended = 1
+  end
+  if ended = 0
+    let pairs = pairs + {chunk}
+    let pause = {first_edge:.9e} + (pairs - 0.5) * period
+    delete all
+    stop when time > $&pause
+    resume
+  end
+end
+echo "settle ran $&pairs cycles"
+"""
+
+
+def settling(header, netlist, vdd, fit, vlock, phase0, first_count, ref_delay, stop, step,
+             data, check):
     period = 1 / REF_HZ
     f0, v0, k1, k2 = fit
     return _head("loop bench settling run, behavioural oscillator and dividers",
@@ -115,13 +149,12 @@ afb    [fb_d] [fb] fb_dac
 .model fb_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15
 +      t_rise={EDGE_S} t_fall={EDGE_S})
 
-.ic v(vctrl)={vlock} v(cp_out)={vlock} v(xlf.c1)={vlock}
+.ic v(vctrl)={vlock} v(cp_out)={vlock} v(xlf.c1)={vlock} v(xcp.dum)={vlock}
 
 .tran {step} {stop} 0 {step}
 .control
 save v(ref_ck) v(fb) v(vctrl)
-run
-wrdata {data} v(ref_ck) v(fb) v(vctrl)
+{check}wrdata {data} v(ref_ck) v(fb) v(vctrl)
 .endc
 .end
 """
@@ -138,6 +171,9 @@ def static_offset(header, netlist, vdd, vlock, fb_delays, stop, step, data):
     settling run's reference edge. Each feedback is an ideal edge of the
     settling run's shape, delayed from the reference source by its own
     amount, so the offsets straddle zero once the buffer's delay is taken off.
+    The pump's dummy node starts at the lock voltage, where its buffer holds
+    it once the switches run, because from its operating point near vdd the
+    buffer takes some 20 ns to bring it down.
     """
     period = 1 / REF_HZ
     lines = [_head("loop bench static offset of the detector and pump", header, netlist),
@@ -171,7 +207,7 @@ def static_offset(header, netlist, vdd, vlock, fb_delays, stop, step, data):
             f"cvco_{name} vctrl_{name} 0 0.2p"]
         saves += [f"v(ref_{name})", f"v(fb_{name})", f"i(vpump_{name})", f"i(vleak_{name})"]
         ics += [f"v(lf_{name})={vlock}", f"v(vctrl_{name})={vlock}", f"v(xlf_{name}.c1)={vlock}",
-                f"v(cp_{name})={vlock}"]
+                f"v(cp_{name})={vlock}", f"v(xcp_{name}.dum)={vlock}"]
     lines += ["", ".ic " + " ".join(ics), "",
               f".tran {step} {stop} 0 {step}",
               ".control",
@@ -187,42 +223,29 @@ def static_offset(header, netlist, vdd, vlock, fb_delays, stop, step, data):
 #  Transistor run: whole deck
 # ----------------------------------------------------------------------------
 
-def reference_pwl(vdd, delay, stop, step_at, step_s):
-    """Reference with real edges, every edge from step_at on delayed by step_s."""
-    period = 1 / REF_HZ
-    points = [(0.0, 0.0)]
-    level = 0.0
-    edge = delay
-    while edge < stop:
-        shift = step_s if edge >= step_at else 0.0
-        target = vdd if level == 0.0 else 0.0
-        points.append((edge + shift, level))
-        points.append((edge + shift + EDGE_S, target))
-        level = target
-        edge += period / 2
-    return " ".join(f"{time:.6e} {value:g}" for time, value in points)
-
-
-def transistor(pll_core, header, netlist, vdd, band, vlock, ref_delay, enable_at,
-               step_at, step_s, stop, step, data):
-    pwl = reference_pwl(vdd, ref_delay, stop, step_at, step_s)
-    return _head("loop bench transistor run, whole deck", header, netlist) + f"""
-* 10 nS from every node to ground gives the dynamic nodes of the TSPC
-* dividers a DC path, without which the operating point fails. It leaks
-* 6 nA from vctrl, which offsets the phase by 0.3 ps.
-.option rshunt=1e8
+def _whole(pll_core, header, netlist, vdd, band, title, reference, preset):
+    """The whole deck with its controls and the pump enabled, up to the analysis."""
+    return _head(title, header, netlist) + f"""
+* 100 nS from every node to ground gives the dynamic nodes of the TSPC
+* dividers a DC path, without which the operating point fails (10 nS
+* failed source stepping after small changes of the preset). It drags the
+* bias block, whose pump reference amplifier then takes some 20 ns to come
+* back and moves the oscillator by 25 MHz meanwhile, so the bias block's
+* nodes are held at their operating point without the shunt, and the shunt
+* is taken off at the first time point.
+.option rshunt=1e7
 
 .include {pll_core}
 
 vsup   vdd 0 {vdd}
 vhold  hold 0 0
 vholdb holdb 0 {vdd}
-ven    cp_en 0 pwl(0 0 {enable_at} 0 {enable_at + EDGE_S} {vdd})
+ven    cp_en 0 {vdd}
 {_code("band", band, 3, vdd)}
 {_code("trim", 0b011, 3, vdd)}
 {_code("div_sel", 0b01, 2, vdd)}
 vouten out_en 0 {vdd}
-vref   ref_src 0 pwl({pwl})
+{reference}
 rref   ref_src ref_in {SOURCE_OHM}
 
 xpll   ref_in band0 band1 band2 trim0 trim1 trim2 hold holdb cp_en
@@ -230,15 +253,126 @@ xpll   ref_in band0 band1 band2 trim0 trim1 trim2 hold holdb cp_en
 +      fb_ck vdd 0 pll_core
 cload  clk_out 0 100f
 
-* preset for the fitted lock voltage, with a kick to the tank
-.ic v(vctrl)={vlock} v(xpll.cp_out)={vlock} v(xpll.xlf.c1)={vlock}
-+   v(xpll.tank_p)={vdd / 2 + 0.1} v(xpll.tank_n)={vdd / 2 - 0.1}
+{preset}
+"""
 
-.tran {step} {stop} 0 {step}
+
+def _preset(vcp, vc1, tank, bias):
+    common, kick = tank
+    held = "".join(f"\n+   v({node})={volts:.6f}" for node, volts in bias.items())
+    return (f"* filter preset, tank started on the common mode found in the fit, and the\n"
+            f"* bias block held at its operating point without the shunt\n"
+            f".ic v(vctrl)={vcp:.6f} v(xpll.cp_out)={vcp:.6f} v(xpll.xlf.c1)={vc1:.6f}"
+            f" v(xpll.xcp.dum)={vcp:.6f}\n"
+            f"+   v(xpll.tank_p)={common + kick / 2:.6f} v(xpll.tank_n)={common - kick / 2:.6f}"
+            + held)
+
+
+def locked_run(pll_core, header, netlist, vdd, band, vlock, tank, bias, target, pump,
+               align_pairs, step_edge, cycles, step_s, step, data, klu=False):
+    """Whole deck started in lock, with one reference phase step.
+
+    The pump runs from the operating point and the reference rests low
+    until the first rising edge of the feedback, which it then follows at
+    once (one pulse at the start clears the detector if the operating point
+    left dn set). For align_pairs cycles the reference edge is then placed
+    from the last feedback edge and the buffer's measured delay, with the
+    phase error at which the pump (pump amperes a second of error, from the
+    detector's static run) brings cp_out level with C1. The last of those
+    edges meets the detector at target, the static offset, and the train
+    runs on from there. Every train edge from step_edge on comes step_s
+    late, and the run stops half a period after train edge step_edge +
+    cycles.
+    """
+    period = 1 / REF_HZ
+    width = period / 2 - EDGE_S
+    level = vdd / 2
+    limit = period / 4 - 2 * EDGE_S
+    stop = 12e-9 + (align_pairs + step_edge + cycles + 2) * period
+    vectors = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref_ck) v(fb_ck) v(vctrl)"
+    solver = ".option klu\n" if klu else ""
+    train = f"[ 0 {vdd} $&source {EDGE_S} {EDGE_S} {width:.6e} {period:.9e} ]"
+    reference = (f"vref   ref_src ref_one pulse(0 {vdd} 1 {EDGE_S} {EDGE_S} {width:.6e} "
+                 f"{period:.9e})\n"
+                 f"vone   ref_one 0 pulse(0 {vdd} 1 {EDGE_S} {EDGE_S} {width:.6e} 2)")
+    return _whole(pll_core, header, netlist, vdd, band, "loop bench transistor run, whole deck",
+                  reference, solver + _preset(vlock, vlock, tank, bias)) + f"""
+.tran {step} {stop:.6e} 0 {step}
 .control
-save v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref_ck) v(fb_ck) v(vctrl)
+save {vectors} v(xpll.cp_out) v(xpll.xlf.c1) v(xpll.dn)
+let period = {period:.9e}
+stop when time > 1e-12
 run
-wrdata {data} v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref_ck) v(fb_ck) v(vctrl)
+option rshunt=1e30
+delete all
+
+* A feedback that rests high at the operating point can leave the detector
+* with dn set, and one reference pulse then clears it.
+let last = length(time) - 1
+if v(xpll.dn)[last] > {level:.6f}
+  let source = time[last] + 10p
+  alter @vone[pulse] = [ 0 {vdd} $&source {EDGE_S} {EDGE_S} {width:.6e} 2 ]
+  echo "tran start: detector cleared"
+end
+
+* first rising edge of the feedback
+stop when v(fb_ck) < {vdd / 4:.6f}
+resume
+delete all
+stop when v(fb_ck) > {level:.6f}
+resume
+delete all
+let last = length(time) - 1
+let first = time[last]
+echo "tran start: first feedback edge at $&first s"
+let source = time[last] + 10p
+alter @vref[pulse] = {train}
+
+* Each pause reads how far cp_out sits from C1 and places the next edge so
+* that the pump closes the gap on C2 and C3 (about 4 pF with the varactor
+* node). The charge that the varactors took as the swing built comes back
+* this way, with no current left in R1 to pull vctrl afterwards.
+let pairs = 0
+while pairs < {align_pairs}
+  let pairs = pairs + 1
+  let pause = source + 0.75 * period
+  stop when time > $&pause
+  resume
+  delete all
+  let from = pause - 1n
+  meas tran refedge when v(xpll.ref_ck)={level:.6f} rise=last
+  meas tran fbedge when v(fb_ck)={level:.6f} rise=last
+  meas tran filter avg v(xpll.cp_out) from=$&from to=$&pause
+  meas tran held avg v(xpll.xlf.c1) from=$&from to=$&pause
+  let lag = fbedge - refedge
+  let short = 4p * (held - filter)
+  let want = {target:.6e}
+  if pairs < {align_pairs}
+    let want = {target:.6e} - short / {-pump:.6e}
+  end
+  if want > {target + limit:.6e}
+    let want = {target + limit:.6e}
+  end
+  if want < {target - limit:.6e}
+    let want = {target - limit:.6e}
+  end
+  let buffer = refedge - source
+  let source = fbedge + period - want - buffer
+  alter @vref[pulse] = {train}
+  echo "tran align $&pairs: phase error $&lag s, cp_out $&filter V, C1 $&held V, next $&want s"
+end
+
+* phase step
+let pause = source + ({step_edge} - 0.25) * period
+stop when time > $&pause
+resume
+delete all
+let source = source + {step_s:.6e}
+alter @vref[pulse] = {train}
+let pause = source + ({step_edge + cycles} + 0.5) * period
+stop when time > $&pause
+resume
+wrdata {data} {vectors}
 .endc
 .end
 """

@@ -144,14 +144,47 @@ def static_offset(offsets, charges, near=None):
     return float(found)
 
 
+def charge_slope(offsets, charges, at, near):
+    """Net charge a cycle per second of phase offset near at, in amperes.
+
+    A straight line is fitted through the points within near of at, which
+    must hold two or more.
+    """
+    offsets = measure._vector(offsets, "offsets")
+    charges = measure._vector(charges, "charges")
+    if offsets.size != charges.size:
+        raise ValueError("offsets and charges differ in length")
+    close = np.abs(offsets - float(at)) <= near
+    if np.count_nonzero(close) < 2:
+        raise ValueError(f"fewer than two offsets lie within {near!r} of {at!r}")
+    return float(np.polyfit(offsets[close], charges[close], 1)[0])
+
+
 # ----------------------------------------------------------------------------
 #  Counts and correction
 # ----------------------------------------------------------------------------
 
+def cycle_phases(fast_edges, slow_edges):
+    """Cycles of the fast edges in each slow cycle, interpolated between edges.
+
+    A slow edge that falls within a picosecond of a fast edge moves a plain
+    count by one either way, so the fast phase is read at each slow edge by
+    linear interpolation between the fast edges around it.
+    """
+    fast = measure._edges(fast_edges, "fast_edges", 2)
+    slow = measure._edges(slow_edges, "slow_edges", 2)
+    if slow[0] < fast[0] or slow[-1] >= fast[-1]:
+        raise ValueError("the slow edges run past the fast edges")
+    index = np.searchsorted(fast, slow, side="right") - 1
+    phase = index + (slow - fast[index]) / (fast[index + 1] - fast[index])
+    return np.diff(phase)
+
+
 def count_deviation(fast_edges, slow_edges, divide):
-    """Largest deviation from divide of the fast edges in each slow cycle."""
-    counts = measure.cycle_counts(fast_edges, slow_edges)
-    return int(np.max(np.abs(counts - divide))), counts
+    """(largest deviation from divide of the fast cycles in each slow cycle,
+    rounded to whole cycles, and the cycles themselves)."""
+    cycles = cycle_phases(fast_edges, slow_edges)
+    return int(np.max(np.abs(np.round(cycles) - divide))), cycles
 
 
 def correction(moved, gain):
@@ -167,3 +200,34 @@ def correction(moved, gain):
     gain = measure._vector([gain], "gain")[0]
     shift = float(float(np.mean(moved)) * gain)
     return (1 if shift < 0 else -1), shift
+
+
+# ----------------------------------------------------------------------------
+#  Step response and model agreement
+# ----------------------------------------------------------------------------
+
+def step_response(values, before):
+    """(response, drift) of a record of one value a reference cycle.
+
+    The first before values lie ahead of the step and form its baseline.
+    The response is every later value less the baseline's mean, and the
+    drift is the spread of the baseline, which must be small for the
+    record to be its own reference.
+    """
+    values = measure._vector(values, "values")
+    if before < 1 or values.size <= before:
+        raise ValueError(f"{values.size} values do not hold {before} before the step and more")
+    baseline = values[:before]
+    return values[before:] - float(np.mean(baseline)), float(np.max(baseline) - np.min(baseline))
+
+
+def agreement(model, transistor):
+    """Largest difference of two step responses, in percent of the transistors' largest value."""
+    model = measure._vector(model, "model")
+    transistor = measure._vector(transistor, "transistor")
+    if model.size == 0 or model.size != transistor.size:
+        raise ValueError(f"responses of {model.size} and {transistor.size} cycles do not pair")
+    scale = float(np.max(np.abs(transistor)))
+    if scale == 0:
+        raise ValueError("the transistor response is zero")
+    return 100 * float(np.max(np.abs(model - transistor))) / scale

@@ -236,8 +236,8 @@ def test_settling_short_record_raises():
 def edges_for(counts):
     """Reference edges and oscillator edges with counts[i] in cycle i."""
     slow = reference(len(counts) + 1, first=0.0)
-    fast = [T_REF * i + (np.arange(n) + 0.5) * T_REF / n for i, n in enumerate(counts)]
-    return np.concatenate(fast), slow
+    fast = [T_REF * i + (np.arange(n) + 0.5) * T_REF / n for i, n in enumerate(counts + [24])]
+    return np.concatenate([[-0.5 * T_REF / 24]] + fast), slow
 
 
 @pytest.mark.parametrize("counts, deviation", [
@@ -253,7 +253,29 @@ def test_count_deviation(counts, deviation):
     fast, slow = edges_for(counts)
     result, found = lockfig.count_deviation(fast, slow, 24)
     assert result == deviation
-    assert found.tolist() == counts
+    assert np.round(found).tolist() == counts
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.1 * PS, -0.1 * PS])
+def test_count_deviation_edges_on_a_fast_edge(offset):
+    # reference edges on the oscillator's edges, with a little jitter
+    period = T_REF / 24
+    fast = np.arange(-2, 24 * 12) * period
+    slow = T_REF * np.arange(11) + offset * (-1) ** np.arange(11)
+    result, found = lockfig.count_deviation(fast, slow, 24)
+    assert result == 0
+    assert np.max(np.abs(found - 24)) < 0.01
+
+
+@pytest.mark.parametrize("extra, deviation", [(1, 1), (-1, 1), (2, 2)])
+def test_count_deviation_slip_with_edges_on_fast_edges(extra, deviation):
+    counts = [24] * 5 + [24 + extra] + [24] * 5
+    fast = np.concatenate([T_REF * i + np.arange(n) * T_REF / n for i, n in enumerate(counts)]
+                          + [[T_REF * len(counts), T_REF * (len(counts) + 0.1)]])
+    slow = T_REF * np.arange(len(counts) + 1)
+    result, found = lockfig.count_deviation(fast, slow, 24)
+    assert result == deviation
+    assert found[5] == pytest.approx(24 + extra)
 
 
 def test_count_deviation_garbled():
@@ -264,6 +286,8 @@ def test_count_deviation_garbled():
         lockfig.count_deviation(fast[::-1], slow, 24)
     with pytest.raises(ValueError):
         lockfig.count_deviation(["x"], slow, 24)
+    with pytest.raises(ValueError):
+        lockfig.count_deviation(fast[5:], slow, 24)
 
 
 # ----------------------------------------------------------------------------
@@ -358,3 +382,103 @@ def test_static_offset_near_points_only():
     charges[-1] += 2e-15
     assert lockfig.static_offset(offsets, charges, near=30 * PS) == pytest.approx(4 * PS, rel=1e-9)
     assert abs(lockfig.static_offset(offsets, charges) - 4 * PS) > 1 * PS
+
+
+# ----------------------------------------------------------------------------
+#  Step response and agreement
+# ----------------------------------------------------------------------------
+
+# vctrl cycle means of a damped answer to a late reference, in volts
+ANSWER = -1e-3 * np.array([3.4, 3.0, 2.7, 2.5, 2.3, 2.2, 2.1, 2.0, 1.9, 1.9])
+
+
+def test_step_response_from_flat_baseline():
+    baseline = 0.6160 + 1e-5 * np.array([1, -1, 0, 2])
+    response, drift = lockfig.step_response(np.concatenate([baseline, 0.6160 + ANSWER]), 4)
+    assert response == pytest.approx(ANSWER - 0.5e-5, abs=1e-12)
+    assert drift == pytest.approx(3e-5)
+
+
+def test_step_response_sees_a_drifting_baseline():
+    record = np.concatenate([0.6 + 1e-3 * np.arange(4), 0.6 + ANSWER])
+    _, drift = lockfig.step_response(record, 4)
+    assert drift == pytest.approx(3e-3)
+
+
+@pytest.mark.parametrize("before", [0, 10, 11])
+def test_step_response_needs_both_sides(before):
+    with pytest.raises(ValueError):
+        lockfig.step_response(0.6 + ANSWER, before)
+
+
+def test_step_response_garbled():
+    with pytest.raises(ValueError):
+        lockfig.step_response([0.6, float("nan"), 0.6, 0.5], 2)
+    with pytest.raises(ValueError):
+        lockfig.step_response(["0.6", "x", "0.6", "0.5"], 2)
+
+
+def test_agreement_known_share():
+    # the model answers 10 % weaker in the first cycle only
+    model = ANSWER.copy()
+    model[0] *= 0.9
+    assert lockfig.agreement(model, ANSWER) == pytest.approx(10.0)
+    assert lockfig.agreement(ANSWER, ANSWER) == 0.0
+
+
+def test_agreement_catches_factor_two_and_sign():
+    assert lockfig.agreement(2 * ANSWER, ANSWER) == pytest.approx(100.0)
+    assert lockfig.agreement(ANSWER / 2, ANSWER) == pytest.approx(50.0)
+    assert lockfig.agreement(-ANSWER, ANSWER) == pytest.approx(200.0)
+
+
+def test_agreement_scales_by_the_transistors():
+    # the share is of the transistor response, so the order matters
+    late = np.concatenate([[0.0], ANSWER[:-1]])
+    assert lockfig.agreement(late, ANSWER) == pytest.approx(100.0)
+    assert lockfig.agreement(ANSWER, late) == pytest.approx(100.0)
+    assert lockfig.agreement(ANSWER, 0.5 * late) == pytest.approx(200.0)
+    assert lockfig.agreement(0.5 * late, ANSWER) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    (ANSWER[:9], ANSWER),
+    ([], []),
+    (ANSWER, np.zeros(10)),
+    (np.where(np.arange(10) == 3, np.nan, ANSWER), ANSWER),
+    (ANSWER, ["1e-3"] * 9 + ["bad"]),
+])
+def test_agreement_garbled(model, transistor):
+    with pytest.raises(ValueError):
+        lockfig.agreement(model, transistor)
+
+
+# ----------------------------------------------------------------------------
+#  Charge slope
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slope", [-70e-6, 55e-6])
+def test_charge_slope_known_line(slope):
+    offsets = np.arange(-40, 81, 20) * PS
+    charges = slope * (offsets - 7 * PS)
+    assert lockfig.charge_slope(offsets, charges, 7 * PS, 35 * PS) == pytest.approx(slope, rel=1e-9)
+    assert lockfig.charge_slope(offsets[::-1], charges[::-1], 7 * PS, 35 * PS) == pytest.approx(
+        slope, rel=1e-9)
+
+
+def test_charge_slope_uses_near_points_only():
+    # the far points bend away, as the detector's charge does
+    offsets = np.arange(-40, 81, 20) * PS
+    charges = -70e-6 * offsets
+    charges[-1] *= 2
+    assert lockfig.charge_slope(offsets, charges, 0.0, 25 * PS) == pytest.approx(-70e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([0.0, 20 * PS], [1e-15]),
+    ([0.0, 100 * PS], [1e-15, -1e-15]),
+    ([0.0, float("nan")], [1e-15, -1e-15]),
+])
+def test_charge_slope_garbled(offsets, charges):
+    with pytest.raises(ValueError):
+        lockfig.charge_slope(offsets, charges, 0.0, 35 * PS)

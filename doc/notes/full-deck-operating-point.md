@@ -3,7 +3,15 @@
 The operating point of pll_core failed dynamic gmin stepping, true gmin stepping and source stepping, and
 ngspice then spent over 13 CPU-minutes in its transient operating point without finishing. The dynamic
 nodes of the TSPC dividers have no DC path, and a divider's feedback loop has no stable DC state, so the
-matrix is near singular. The transistor run of the loop bench sets `.option rshunt=1e8`, which adds 10 nS
-from every node to ground. With the block versions of the first runs 1e9 was enough (2.4 s by dynamic gmin
-stepping); after later block changes only 1e8 converged, by source stepping in about 30 s. The shunt leaks
-6 nA from vctrl, which offsets the locked phase by about 0.3 ps.
+matrix is near singular. The transistor run of the loop bench sets `.option rshunt`, which adds a
+conductance from every node to ground. With the block versions of the first runs 1e9 was enough (2.4 s by
+dynamic gmin stepping); later only 1e8 converged, by source stepping in about 30 s, and after a change of
+the filter preset of 40 uV even 1e8 failed source stepping. With 1e7 the operating point converges by
+dynamic gmin stepping in about 5 s.
+
+The shunt is a bench aid for the operating point only, so the run removes it at the first time point with
+`option rshunt=1e30` in a paused transient. At 1e7 it pulls the bias block far enough that its pump
+reference amplifier took some 20 ns to recover after the removal, while the oscillator moved by 25 MHz and
+the pump current by 2 %. The run therefore holds vmid, vbias, the amplifier reference and the bias block's
+internal nodes (gcp, vx, vbn, vbp) at the values of an operating point without the shunt, taken from the
+oscillator fit's last run at the same corner, and any name that the deck lacks fails the run.

@@ -22,3 +22,11 @@ drifted from -32 ps to +65 ps before the step. The count stayed at 24 in every c
 not yet tested, is that the fit drives vctrl from an ideal source, while in the loop vctrl sits on C3 and
 carries about 35 mV peak to peak at the oscillator rate from the varactors. Driving vctrl in the fit
 through the loop filter's R3 and C3 would test this.
+
+The run was later rebuilt as one run of the whole deck that starts in lock and takes its baseline from its
+own cycles before the step, which needs neither the alignment pass nor the flat run (note "Transistor loop
+run started in lock").
+That run stops 64 ns in and costs 320 to 400 CPU-s. KLU and the default solver gave the same record to
+the last printed digit, at 5.4 and 5.8 CPU-s a nanosecond for the same 64 ns run side by side. The gain is
+small because device evaluation takes about 90 % of the transient time (37.4 of 41.9 s in a 6 ns run,
+against 2.6 s of factoring), and the run uses KLU.

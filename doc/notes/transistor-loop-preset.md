@@ -1,0 +1,80 @@
+# Transistor loop run started in lock
+
+The transistor run of the loop bench is one run of the whole deck that starts in lock, holds a flat
+baseline of four reference cycles, takes the 30 ps reference step and stops ten cycles later. The
+baseline is the run's own, so no second run without the step is needed. The first version ran the
+deck three times (an alignment pass and a stepped and a flat run to 88 ns), because the preset
+missed the lock frequency by about 20 MHz and the loop was still slewing vctrl by about 20 mV at the
+step.
+
+## 1 Cause of the 20 MHz
+
+The three candidates were measured on band 4 at 0.616 V at tt, with the vmid divider of that time.
+
+| Cause | Effect at tt |
+|---|---|
+| vctrl behind R3 and C3 with 35 mV of ripple at twice the oscillator frequency, against an ideal source | under 1 MHz at every time from 10 to 38 ns |
+| 10 nS from every node to ground (`rshunt`) in the whole deck, on the 80 kOhm vmid divider | vmid 13 mV and vbias 14 mV lower, 12 to 15 MHz lower |
+| The start kick, read 4 to 10 ns after it with the three-window extrapolation | fit 7 MHz above the oscillator at 28 ns |
+
+The ripple is not the cause, so the varactor control node needs no local decoupling and C3 keeps its
+value. Most of the offset came from the shunt, which the deck needs only for its operating point.
+The rest came from the fit. The kick forced tank_p and tank_n to vdd/2 ± 0.1 V at the operating
+point, 0.1 V below the oscillation's common mode, and drove 49 mA through the coil. When the swing
+built up, the coupling capacitors pushed that common-mode step onto the varactor gates, and vbias
+rose by 47 mV within 15 ns. The 0.25 uA replica removes such a charge with a time constant of about
+0.5 us, so every open-loop run read the oscillator about 30 MHz high and still drifting, and the
+extrapolation landed 7 MHz above the highest frequency that the run reached.
+
+Two effects of the old deck added to this. The pump was enabled 10 ns into the run, and an enabled
+pump sinks about 6 uA net for some 30 ns while the gate of its source mirror charges through its
+transmission gate, which is what slewed vctrl. The varactors also take 40 to 50 fC from the filter
+as the swing builds, which leaves cp_out about 9 mV low.
+
+## 2 Fixes
+
+- The fit drives vctrl through R3 and C3 as in the loop. Each fit run starts the tank at a common
+  mode that cancels the charge on vbias seen in the run before it (about a third of a common-mode
+  step reaches vbias), with a difference that drives about the orbit's peak current through the
+  coil. Frequencies are read in fixed windows and taken at vctrl less the remaining bias shift, and
+  the lock voltage is refined in the window of the locked run's baseline cycles.
+- The shunt is 100 nS for the operating point, which then converges by gmin stepping in about 5 s
+  (10 nS failed source stepping after small changes of the preset). The shunt drags the bias block,
+  whose pump reference amplifier then took some 20 ns to recover and moved the oscillator by 25 MHz,
+  so the bias block's nodes are held at the values of the fit's own operating point, which has no
+  shunt, and the shunt is removed at the first time point.
+- The pump runs from the operating point. The reference rests low until the first feedback edge,
+  which it then follows at once, and one early pulse clears the detector if the operating point left
+  dn set. Each of the next three reference edges is placed with the phase error at which the pump
+  closes the gap between cp_out and C1, which returns the varactors' charge to C2 and C3. The fourth
+  meets the detector at the static offset.
+- The pump's dummy node starts at the lock voltage in every deck. From its operating point near vdd
+  its buffer took about 20 ns to bring it down, and the static run's offset drifted from 109 to 23 ps
+  meanwhile.
+
+## 3 Result
+
+The figures below come from the loop bench (signoff sim at each corner, schematic). The drift figures
+cover the four baseline cycles, and the offset is the oscillator's distance from 24 reference cycles
+over them.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Phase drift before the step (ps) | 1.46 | 1.92 | 0.87 |
+| vctrl drift before the step (mV) | 0.12 | 0.07 | 0.17 |
+| Oscillator offset in the baseline (MHz) | 0.43 | 1.13 | -0.36 |
+| vctrl answer after ten cycles, transistors and model (mV) | 2.75, 2.34 | 2.42, 1.79 | 3.13, 2.93 |
+| agreement_pct | 14.8 | 26.2 | 8.1 |
+
+Runs of the same transistor deck without the step, from the same preset, checked the baseline. Over the
+ten cycles after the step time they stayed within 0.12 mV (tt) and 0.06 mV (ss_hot) of their baselines,
+against answers of 2.7 and 2.4 mV, so the run is its own baseline to about 4 % of the answer. Their phase
+drifted by 0.5 ps a cycle at ss_hot, from the 1.1 MHz offset. With that drift taken off, the transistors'
+phase answer at ss_hot (-30.0 to -25.3 ps) lies within 0.3 ps of the model's (-29.8 to -25.4 ps), while
+the model's vctrl answer is 25 % smaller. The model therefore reaches the same frequency correction with
+less vctrl, which points at its oscillator gain near its lock voltage (0.546 V in band 5, against 0.537 V
+for the transistors) being about 1.3 times the transistors' -916 MHz/V.
+
+The trial of a reference period taken from two feedback cycles at the end of the alignment made the
+offset worse (-3.1 MHz at ss_hot), because the oscillator is still 2 to 3 MHz fast in those cycles.
+The reference therefore stays at 312.5 MHz.
