@@ -26,12 +26,15 @@ HOLD_AMPS       = 20e-6
 # pump over the full swing, so the model has its compliance too
 PUMP_STEP_V     = 0.025
 
-# Detector: one copy at each feedback offset (feedback later is positive).
-# The pump's mirrors take four cycles to settle from the operating point.
-# A 20 ps step limit reads the gain within 2 % of a 10 ps one.
-DETECTOR_OFFSETS = (-40e-12, 20e-12, 80e-12)
-DETECTOR_FIRST   = 4
+# Detector: one copy at each feedback offset (feedback later is positive),
+# 30 ps either side of zero, where the slope is steepest and the crossing
+# lies at every corner. The pump's mirrors settle in three cycles once its
+# dummy node starts at vctrl. A 20 ps step limit reads the gain within 2 %
+# of a 10 ps one.
+DETECTOR_OFFSETS = (-30e-12, 0.0, 30e-12)
+DETECTOR_FIRST   = 3
 DETECTOR_CYCLES  = 2
+DETECTOR_SETTLED = 1e-12
 DETECTOR_STEP_S  = 20e-12
 
 # oscillator: one long run sets the start of the short ones
@@ -225,6 +228,11 @@ def detector_deck(header, netlist, vdd, vctrl):
     sources with real edges, so the offset at the detector is the offset of
     the sources. The pump drives the filter, held at vctrl, through an
     ammeter.
+
+    The pump's dummy node starts at vctrl, where its buffer holds it in
+    the loop. From its operating point near vdd the buffer takes some 20 ns
+    to bring it down, and the crossing meanwhile drifts by tens of
+    picoseconds, which once put the gain on the flat part of the curve.
     """
     period = _period()
     stop = (DETECTOR_FIRST + DETECTOR_CYCLES + 1.5) * period
@@ -254,7 +262,8 @@ def detector_deck(header, netlist, vdd, vctrl):
                   f"xlf_{name} lf_{name} vctrl_{name} vmid_{name} 0 high vdd 0 loopfilter"]
         saves += [f"v(up_{name})", f"v(dn_{name})", f"i(vpump_{name})"]
         ics += [f"v(lf_{name})={vctrl:.5f}", f"v(cp_{name})={vctrl:.5f}",
-                f"v(vctrl_{name})={vctrl:.5f}", f"v(xlf_{name}.c1)={vctrl:.5f}"]
+                f"v(vctrl_{name})={vctrl:.5f}", f"v(xlf_{name}.c1)={vctrl:.5f}",
+                f"v(xcp_{name}.dum)={vctrl:.5f}"]
     lines += ["", ".ic " + " ".join(ics),
               f".tran {DETECTOR_STEP_S} {stop:.6e} 0 {DETECTOR_STEP_S}",
               ".control",
@@ -270,7 +279,7 @@ def detector_deck(header, netlist, vdd, vctrl):
 
 
 def read_detector(result, vdd):
-    """Charge a cycle into the filter at every offset and the reset pulse."""
+    """Charge of each cycle into the filter at every offset, and the reset pulse."""
     time, vectors = result.data[0]
     period = _period()
     # The reference rises at period/2 + k period. The cycles are counted
@@ -280,11 +289,13 @@ def read_detector(result, vdd):
     charges, pulses = [], []
     for index, offset in enumerate(DETECTOR_OFFSETS):
         up, dn, current = (vectors[3 * index + column] for column in range(3))
-        charges.append(fit.cycle_charge(time, current, bounds))
-        short = dn if offset > 0 else up
-        widths, _ = measure.pulse_widths(time[time > bounds[0]], short[time > bounds[0]], vdd / 2)
+        charges.append([fit.cycle_charge(time, current, pair) for pair in zip(bounds, bounds[1:])])
+        # reset pulse: the time that up and dn are both high
+        both = np.minimum(up, dn)[time > bounds[0]]
+        widths, _ = measure.pulse_widths(time[time > bounds[0]], both, vdd / 2)
         pulses.append(float(np.mean(widths)))
-    return fit.detector(np.array(DETECTOR_OFFSETS), np.array(charges), np.array(pulses))
+    return fit.settled_detector(np.array(DETECTOR_OFFSETS), np.array(charges).T,
+                                np.array(pulses), DETECTOR_SETTLED)
 
 
 # ----------------------------------------------------------------------------

@@ -173,6 +173,27 @@ def detector(offsets, charges, pulses):
                 bracketed=bool(offsets[0] <= static <= offsets[-1]))
 
 
+def settled_detector(offsets, charges, pulses, settled):
+    """detector() of the mean charge over several cycles.
+
+    charges holds one row a cycle, one charge an offset. The crossing of
+    each cycle on its own must lie within settled (s) of every other,
+    because a pump whose nodes are still moving shifts the crossing from
+    cycle to cycle and places the gain on the wrong part of the curve.
+    """
+    offsets = measure._vector(offsets, "offsets")
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim != 2 or charges.shape[0] < 2 or charges.shape[1] != offsets.size:
+        raise ValueError("detector charges need two or more cycles of one charge an offset")
+    if not np.isfinite(charges).all():
+        raise ValueError("a detector charge is not finite")
+    crossings = [detector(offsets, row, pulses)["static_s"] for row in charges]
+    if np.ptp(crossings) > _positive(settled, "settled"):
+        raise ValueError(f"the detector's crossing moved by {np.ptp(crossings) * 1e12:.2f} ps"
+                         " between cycles, so its run has not settled")
+    return detector(offsets, np.mean(charges, axis=0), pulses)
+
+
 # ----------------------------------------------------------------------------
 #  Oscillator tuning curves
 # ----------------------------------------------------------------------------

@@ -135,6 +135,44 @@ def test_detector_wrong_sign_or_garbled_fails():
         fit.detector(offsets[:1], [1e-15], [150e-12])
 
 
+def detector_cycles(drift=0.0):
+    # charge (fC) = -0.07 x - 0.0003 x^2 + 0.35 with x in ps: zero at 5 ps,
+    # where it falls by 0.073 fC/ps; each later cycle adds drift (fC)
+    x = np.array([-30.0, 0.0, 30.0])
+    row = (-0.07 * x - 0.0003 * x ** 2 + 0.35 + 0.0003 * 25) * 1e-15
+    return x * 1e-12, np.array([row, row + drift * 1e-15])
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
+def test_settled_detector_recovers_the_slope(order):
+    offsets, charges = detector_cycles(drift=0.01)
+    found = fit.settled_detector(offsets[order], charges[:, order], [180e-12], 1e-12)
+    assert found["static_s"] == pytest.approx(5e-12 + 0.005e-15 / 73e-6, abs=0.02e-12)
+    assert found["gain"] == pytest.approx(73e-6, rel=0.005)
+    assert found["bracketed"]
+
+
+def test_settled_detector_refuses_a_moving_crossing():
+    # 0.15 fC a cycle moves the crossing by 2 ps, as a pump still settling does
+    offsets, charges = detector_cycles(drift=0.15)
+    with pytest.raises(ValueError, match="not settled"):
+        fit.settled_detector(offsets, charges, [180e-12], 1e-12)
+
+
+def test_settled_detector_garbled_fails():
+    offsets, charges = detector_cycles()
+    with pytest.raises(ValueError):
+        fit.settled_detector(offsets, charges[:1], [180e-12], 1e-12)
+    with pytest.raises(ValueError):
+        fit.settled_detector(offsets, charges[:, :2], [180e-12], 1e-12)
+    garbled = charges.copy()
+    garbled[1, 2] = np.nan
+    with pytest.raises(ValueError):
+        fit.settled_detector(offsets, garbled, [180e-12], 1e-12)
+    with pytest.raises(ValueError):
+        fit.settled_detector(offsets, -charges, [180e-12], 1e-12)
+
+
 # ----------------------------------------------------------------------------
 #  Oscillator
 # ----------------------------------------------------------------------------

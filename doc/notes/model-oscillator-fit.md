@@ -32,3 +32,21 @@ vmid comes out about 2 % high, which errs towards a wider loop. With vbias held 
 is estimated to sit about 10 MHz below the value to which a free run decays over some 300 ns (from the 400 ns run
 in the note on settling of the open-loop oscillator runs), so the model's bands are about that much lower than the
 locked loop's.
+
+## Check against settled runs at ss_hot
+
+When the model's step response missed the transistors' at ss_hot by 26 %, the model's band 5 was checked against
+settled transistor runs near its lock voltage. Each run held vbias at the fit's operating point (0.1950 V), started
+from the long run's tail and common mode, and lasted 30 ns, and its three windows from 24 to 30 ns agreed within
+0.1 MHz. The table below gives the last window.
+
+| vctrl (V) | 0.52 | 0.53 | 0.54 | 0.55 | 0.56 |
+|---|---|---|---|---|---|
+| Transistors, vbias held (GHz) | 7.5171 | 7.5077 | 7.4983 | 7.4890 | 7.4796 |
+| Model (GHz) | 7.5238 | 7.5145 | 7.5052 | 7.4958 | 7.4864 |
+
+The gain from 0.53 to 0.55 V is -936 MHz/V in both, so the tank model and the cubic hold the slope near vmid to
+0.1 %. The model's band lies 6.7 to 6.8 MHz above the settled runs, as the short runs read high near vmid, and it
+therefore locks about 7 mV higher (0.546 V against 0.538 V). That moves the gain at lock by under 0.5 %. The miss
+came from the detector's part of the fit instead (see the note on the detector gain near lock), and the oscillator
+runs were left as they are.

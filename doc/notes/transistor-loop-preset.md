@@ -54,26 +54,25 @@ as the swing builds, which leaves cp_out about 9 mV low.
 
 ## 3 Result
 
-The figures below come from the loop bench (signoff sim at each corner, schematic). The drift figures
-cover the four baseline cycles, and the offset is the oscillator's distance from 24 reference cycles
-over them.
+The figures below come from the loop bench (signoff sim at each corner, schematic), with R1 4.95 kOhm and
+C1 69 pF. The drift figures cover the four baseline cycles, and the offset is the oscillator's distance from
+24 reference cycles over them.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Phase drift before the step (ps) | 1.46 | 1.92 | 0.87 |
-| vctrl drift before the step (mV) | 0.12 | 0.07 | 0.17 |
-| Oscillator offset in the baseline (MHz) | 0.43 | 1.13 | -0.36 |
-| vctrl answer after ten cycles, transistors and model (mV) | 2.75, 2.34 | 2.42, 1.79 | 3.13, 2.93 |
-| agreement_pct | 14.8 | 26.2 | 8.1 |
+| Phase drift before the step (ps) | 1.55 | 1.96 | 0.89 |
+| vctrl drift before the step (mV) | 0.15 | 0.07 | 0.17 |
+| Oscillator offset in the baseline (MHz) | 0.57 | 1.17 | -0.34 |
+| vctrl answer after ten cycles, transistors and model (mV) | 2.72, 2.70 | 2.39, 2.18 | 3.05, 2.93 |
+| agreement_pct | 1.3 | 8.7 | 6.5 |
 
-Runs of the same transistor deck without the step, from the same preset, checked the baseline. Over the
-ten cycles after the step time they stayed within 0.12 mV (tt) and 0.06 mV (ss_hot) of their baselines,
-against answers of 2.7 and 2.4 mV, so the run is its own baseline to about 4 % of the answer. Their phase
-drifted by 0.5 ps a cycle at ss_hot, from the 1.1 MHz offset. With that drift taken off, the transistors'
-phase answer at ss_hot (-30.0 to -25.3 ps) lies within 0.3 ps of the model's (-29.8 to -25.4 ps), while
-the model's vctrl answer is 25 % smaller. The model therefore reaches the same frequency correction with
-less vctrl, which points at its oscillator gain near its lock voltage (0.546 V in band 5, against 0.537 V
-for the transistors) being about 1.3 times the transistors' -916 MHz/V.
+Runs of the same transistor deck without the step, from the same preset, checked the baseline (with
+R1 5.16 kOhm and C1 66 pF). Over the ten cycles after the step time they stayed within 0.12 mV (tt) and
+0.06 mV (ss_hot) of their baselines, against answers of 2.7 and 2.4 mV, so the run is its own baseline to
+about 4 % of the answer. Their phase drifted by 0.5 ps a cycle at ss_hot, from the 1.1 MHz offset. The
+first agreement figures, 14.8, 26.2 and 8.1 %, came from a model whose detector gain had been read before
+the pump settled; the note on the model's agreement with the transistor loop gives the attempts and the
+cause.
 
 The trial of a reference period taken from two feedback cycles at the end of the alignment made the
 offset worse (-3.1 MHz at ss_hot), because the oscillator is still 2 to 3 MHz fast in those cycles.

@@ -1,0 +1,43 @@
+# Model's agreement with the transistor loop
+
+## 1 Failure
+
+The row model_agreement holds the largest difference between the model's and the transistors' control-voltage
+answers to a 30 ps reference step, over the ten reference cycles after it, to 20 % of the transistors' largest value.
+The first runs of the loop bench (schematic, R1 5.16 kOhm, C1 66 pF) gave 14.8, 26.2 and 8.1 % at tt, ss_hot and
+ff_cold. After ten cycles the transistors' vctrl had moved by 2.75, 2.42 and 3.13 mV, the model's by 2.34, 1.79 and
+2.93 mV, so the model answered with too little vctrl, most at ss_hot, and the CI run failed on that row.
+
+## 2 Attempts
+
+| Attempt | Change or check | Result at ss_hot | Outcome |
+|---|---|---|---|
+| 1 | Transistor side: a second run of the same deck without the step, and the answer taken as the stepped run less the flat one, in place of the stepped run less its own baseline | 24.4 % | the baseline is not the cause; the run stays its own baseline (the flat run stayed within 0.06 mV of it) |
+| 2 | Transistor side: the reference period taken from two feedback cycles at the end of the alignment, to remove the 1.1 MHz offset of the baseline | offset -3.1 MHz, worse | dropped; the reference stays at 312.5 MHz |
+| 3 | Model side, check: band 5 of the model against settled transistor runs with vbias held, 0.52 to 0.56 V | slope -936 MHz/V in both, band 6.8 MHz high | not the cause; lock moves 7 mV and the gain under 0.5 % |
+| 4 | Model side: the detector's gain read at its settled crossing (dummy node started at vctrl, offsets -30, 0, +30 ps, crossing of each cycle within 1 ps) | 8.3 % | met; the gain at lock rose from 52.8 to 66.8 uA |
+
+Attempt 4 found the cause. The model bench's detector runs had left the pump's dummy node at its operating point near
+vdd, and the charge a cycle was read while it still fell, so the crossing came out at 35, 70 and 8 ps where the
+settled detector crosses near zero, and the slope was read on the flat part of the curve, 1.0 times the DC pump
+current at ss_hot instead of 1.3 (see the note on the detector gain near lock). The loop's vctrl answer to a phase
+step is set by the detector gain, so the model's answer was about 25 % short at ss_hot and 15 % short at tt.
+
+## 3 Result
+
+The figures below come from the loop bench (signoff sim at each corner: schematic transistor run, model run fitted
+at the corner), with the detector read at its settled crossing and R1 4.95 kOhm, C1 69 pF.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vctrl answer after ten cycles, transistors and model (mV) | 2.72, 2.70 | 2.39, 2.18 | 3.05, 2.93 |
+| Phase error in the last cycle, transistors and model (ps) | -27.5, -22.7 | -33.2, -24.3 | -22.6, -22.2 |
+| Lock voltage, transistors and model (V) | 0.592, 0.599 | 0.537, 0.546 | 0.567, 0.575 |
+| agreement_pct | 1.3 | 8.7 | 6.5 |
+
+The transistors' phase at ss_hot does not recover in the ten cycles because the baseline's oscillator sits 1.2 MHz
+above 24 reference cycles, which drifts the phase by about 0.5 ps a cycle (see the note on the transistor loop's
+preset). The vctrl answers, which the row compares, moved by at most 0.06 mV in the flat run of attempt 1, against an
+answer of 2.4 mV. The remaining 9 % at ss_hot was not traced further. One candidate, not checked, is that the model
+bench reads the detector's gain at its own crossing (5.1 ps at ss_hot) while the loop bench's static run puts the
+transistor loop's lock at 11.3 ps.
