@@ -8,24 +8,24 @@
 *  Zero and shunt
 * ----------------------------------------------------------------------------
 
-* R1 5.15 kOhm at tt: rppd w=1u, l=19.8u. The bias reference keeps its sections
-* at l=23.08u of the same width, so Icp*R1 still follows only vdd, at 0.86 of the
-* plan, which holds the widest band under 4.5 MHz with the measured gains.
-xr1  cp_out c1    vss rppd w=1u l=19.8u b=0
+* R1 4.95 kOhm at tt: rppd w=1u, l=19.0u. The bias reference keeps its sections
+* at l=23.08u of the same width, so Icp*R1 still follows only vdd, at 0.83 of the
+* plan, which centres the bands between 1.5 and 4.5 MHz with the measured gains.
+xr1  cp_out c1    vss rppd w=1u l=19.0u b=0
 
-* C1 66 pF as twelve 5.5 pF plates, each under 75 um a side, zero at 0.47 MHz
-xc1a c1 vss cap_cmim w=60.5u l=60.5u
-xc1b c1 vss cap_cmim w=60.5u l=60.5u
-xc1c c1 vss cap_cmim w=60.5u l=60.5u
-xc1d c1 vss cap_cmim w=60.5u l=60.5u
-xc1e c1 vss cap_cmim w=60.5u l=60.5u
-xc1f c1 vss cap_cmim w=60.5u l=60.5u
-xc1g c1 vss cap_cmim w=60.5u l=60.5u
-xc1h c1 vss cap_cmim w=60.5u l=60.5u
-xc1i c1 vss cap_cmim w=60.5u l=60.5u
-xc1j c1 vss cap_cmim w=60.5u l=60.5u
-xc1k c1 vss cap_cmim w=60.5u l=60.5u
-xc1l c1 vss cap_cmim w=60.5u l=60.5u
+* C1 69 pF as twelve 5.75 pF plates, each under 75 um a side, zero at 0.47 MHz
+xc1a c1 vss cap_cmim w=61.9u l=61.9u
+xc1b c1 vss cap_cmim w=61.9u l=61.9u
+xc1c c1 vss cap_cmim w=61.9u l=61.9u
+xc1d c1 vss cap_cmim w=61.9u l=61.9u
+xc1e c1 vss cap_cmim w=61.9u l=61.9u
+xc1f c1 vss cap_cmim w=61.9u l=61.9u
+xc1g c1 vss cap_cmim w=61.9u l=61.9u
+xc1h c1 vss cap_cmim w=61.9u l=61.9u
+xc1i c1 vss cap_cmim w=61.9u l=61.9u
+xc1j c1 vss cap_cmim w=61.9u l=61.9u
+xc1k c1 vss cap_cmim w=61.9u l=61.9u
+xc1l c1 vss cap_cmim w=61.9u l=61.9u
 
 * C2 3 pF
 xc2  cp_out vss   cap_cmim w=44.7u l=44.7u
