@@ -340,11 +340,11 @@ def main():
     except (BenchFailure, spice.SimulationError, ValueError, KeyError) as failure:
         print(f"pfd_pump: {failure}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"pfd_pump: {name} is not finite", file=sys.stderr)
-            return 1
-    spice.report(figures)
+    try:
+        spice.report(figures)
+    except ValueError as failure:
+        print(f"pfd_pump: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 

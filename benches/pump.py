@@ -358,11 +358,11 @@ def main():
                     "worst_point": worst_point,
                     "pump_cpu_s": result.cpu_s,
                     "osc_cpu_s": osc_cpu})
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"pump: {name} is not finite", file=sys.stderr)
-            return 1
-    spice.report(figures)
+    try:
+        spice.report(figures)
+    except ValueError as failure:
+        print(f"pump: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -48,25 +48,13 @@ def window_deck(header, netlist, vdd, sweep=True):
 
     vctrl follows cp_out through R3, so the sweep of cp_out moves vctrl.
     """
-    loads = "\n".join(f"xload_{port} {port} {port} 0 0 sg13_lv_nmos w=2u l=0.5u"
-                      for port in ("ib_cp", "ib_div1", "ib_div2", "ib_c2c_fb",
-                                   "ib_c2c_out", "ib_mux"))
-    bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if DRIFT_BAND >> bit & 1 else 0}"
-                     for bit in range(3))
     dc = (f"dc vcp {SWEEP_EDGE} {vdd - SWEEP_EDGE:.4f} {SWEEP_STEP}\n"
           "wrdata sweep.txt v(vctrl) v(out_of_window) v(vmid)")
     return f"""window comparator trip points and locked vmid
 .include {header}
 .include {netlist}
 
-vsup   vdd   0 {vdd}
-vhold  hold  0 0
-vholdb holdb 0 {vdd}
-{bits}
-
-xbias  hold ib_cp ib_vco ib_div1 ib_div2 ib_c2c_fb ib_c2c_out ib_mux ib_win
-+      vmid vwin_hi vwin_lo vdd 0 bias
-{loads}
+{osc.supply_and_bias(vdd, DRIFT_BAND, ("ib_cp", "ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out", "ib_mux"))}
 
 vcp    cp_out 0 {vdd / 2}
 xlf    cp_out vctrl vmid hold holdb vdd 0 loopfilter

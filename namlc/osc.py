@@ -32,6 +32,23 @@ class Point:
 #  Deck
 # ----------------------------------------------------------------------------
 
+def supply_and_bias(vdd, band, unused):
+    """Supply, hold low, band bits and the bias block, its unused outputs
+    loaded by a diode each, as the benches around the core share them."""
+    bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}"
+                     for bit in range(3))
+    loads = "\n".join(f"xload_{port} {port} {port} 0 0 sg13_lv_nmos w=2u l=0.5u"
+                      for port in unused)
+    return f"""vsup   vdd   0 {vdd}
+vhold  hold  0 0
+vholdb holdb 0 {vdd}
+{bits}
+
+xbias  hold ib_cp ib_vco ib_div1 ib_div2 ib_c2c_fb ib_c2c_out ib_mux ib_win
++      vmid vwin_hi vwin_lo vdd 0 bias
+{loads}"""
+
+
 def deck(point, header, netlist, vdd, data, stop=STOP_S, tank=None, probes=()):
     """Core, coil and bias, loaded by both CML stages as in the PLL.
 
@@ -43,23 +60,12 @@ def deck(point, header, netlist, vdd, data, stop=STOP_S, tank=None, probes=()):
     """
     step = 1 / (STEPS * F_NOMINAL)
     common, kick = (vdd / 2, 2 * KICK_V) if tank is None else tank
-    bits = "\n".join(f"vband{bit} band{bit} 0 {vdd if point.band >> bit & 1 else 0}"
-                     for bit in range(3))
-    loads = "\n".join(f"xload_{port} {port} {port} 0 0 sg13_lv_nmos w=2u l=0.5u"
-                      for port in UNUSED_BIAS)
     return f"""open-loop oscillator, band {point.band}, vctrl {point.vctrl:.4f} V
 .include {header}
 .include {netlist}
 .option method=trap
 
-vsup   vdd   0 {vdd}
-vhold  hold  0 0
-vholdb holdb 0 {vdd}
-{bits}
-
-xbias  hold ib_cp ib_vco ib_div1 ib_div2 ib_c2c_fb ib_c2c_out ib_mux ib_win
-+      vmid vwin_hi vwin_lo vdd 0 bias
-{loads}
+{supply_and_bias(vdd, point.band, UNUSED_BIAS)}
 
 vcp    cp_out 0 {point.vctrl}
 xlf    cp_out vctrl vmid hold holdb vdd 0 loopfilter

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import math
 import os
 import re
 import resource
@@ -188,7 +189,14 @@ def cpu_seconds():
 
 
 def report(figures):
-    """Print figures as name = value, with the bench's CPU time last."""
+    """Print figures as name = value, with the bench's CPU time last.
+
+    A figure that is not a finite number stops the report before any line
+    is printed, so a bench never hands signoff a nan or an inf.
+    """
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"figure {name} is not finite ({value})")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_seconds():.1f}")

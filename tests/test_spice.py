@@ -98,3 +98,18 @@ def test_missing_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(spice.SimulationError, match="SIGNOFF_DIR"):
         spice.run("rc", RC_DECK, ["rc.txt"])
+
+
+def test_report_prints_figures_then_cpu(capsys):
+    spice.report({"gain_ua": 86.17, "count": 0})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "gain_ua = 86.17"
+    assert lines[1] == "count = 0"
+    assert lines[2].startswith("cpu_s = ")
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
+def test_report_refuses_a_figure_that_is_not_finite(capsys, bad):
+    with pytest.raises(ValueError, match="late_ps"):
+        spice.report({"early_ps": 1.0, "late_ps": bad})
+    assert capsys.readouterr().out == ""
