@@ -24,9 +24,8 @@ EDGE = 100e-12
 # drives the sink in pll_core, so charges are multiplied by SENSE.
 SENSE = -1
 
-# R1 and R3 sections as drawn in loopfilter.sp
-R1_LENGTH = "23.1u"
-R3_LENGTH = "7.51u"
+# R1 and R3 are read from the loop filter's own lines in the netlist
+FILTER_RESISTORS = ("xr1", "xr3")
 
 
 class BenchFailure(Exception):
@@ -80,10 +79,14 @@ def measure_currents():
         lines += pump_lines(name, up, dn, trim, enable, f"o_{name}")
         lines += [f"vam_{name} out o_{name} 0"]
 
-    # R1 and R3 sections alone
-    lines += [f"xr1 r1a 0 0 rppd w=1u l={R1_LENGTH} b=0",
+    # R1 and R3 alone, as drawn in the loop filter
+    with open(NETLIST) as handle:
+        text = handle.read()
+    r1_device, r3_device = (spice.subcircuit_device(text, "loopfilter", name, "rppd")
+                            for name in FILTER_RESISTORS)
+    lines += [f"xr1 r1a 0 0 {r1_device}",
               "vr1 r1a 0 1",
-              f"xr3 r3a 0 0 rppd w=1u l={R3_LENGTH} b=0",
+              f"xr3 r3a 0 0 {r3_device}",
               "vr3 r3a 0 1"]
 
     low, high = VMID - WINDOW, VMID + WINDOW
@@ -337,7 +340,7 @@ def main():
         figures, icp = measure_currents()
         figures.update(measure_hold())
         figures.update(measure_paths(icp))
-    except (BenchFailure, spice.SimulationError, ValueError, KeyError) as failure:
+    except (BenchFailure, spice.SimulationError, ValueError, KeyError, OSError) as failure:
         print(f"pfd_pump: {failure}", file=sys.stderr)
         return 1
     try:

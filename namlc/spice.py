@@ -188,6 +188,29 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def subcircuit_device(netlist_text, subcircuit, name, model):
+    """Model and parameters of instance name inside a subcircuit of a netlist.
+
+    A bench that measures one device of a block alone reads it here, as it
+    is drawn, so the bench follows the block whenever the device changes.
+    The instance must appear once, with model as its fifth word (the
+    three-terminal form of the kit's resistors and capacitors).
+    """
+    inside = False
+    found = []
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", subcircuit]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].lower() == name.lower():
+            found.append(words)
+    if len(found) != 1 or len(found[0]) < 5 or found[0][4] != model:
+        raise ValueError(f"{subcircuit}: no single {model} instance {name} in the netlist")
+    return " ".join(found[0][4:])
+
+
 def report(figures):
     """Print figures as name = value, with the bench's CPU time last.
 

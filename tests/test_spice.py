@@ -113,3 +113,35 @@ def test_report_refuses_a_figure_that_is_not_finite(capsys, bad):
     with pytest.raises(ValueError, match="late_ps"):
         spice.report({"early_ps": 1.0, "late_ps": bad})
     assert capsys.readouterr().out == ""
+
+
+FILTER = """* two subcircuits that both hold an xr1
+.subckt bias a b vss
+xr1  a b vss rppd w=1u l=23.08u b=0
+.ends bias
+.subckt loopfilter cp_out vctrl vmid hold holdb vdd vss
+xr1  cp_out c1    vss rppd w=1u l=19.0u b=0
+xc1a c1 vss cap_cmim w=61.9u l=61.9u
+XR3  cp_out vctrl vss rppd w=1u l=7.51u b=0
+.ends loopfilter
+"""
+
+
+def test_subcircuit_device_reads_the_instance_of_its_own_block():
+    assert spice.subcircuit_device(FILTER, "loopfilter", "xr1", "rppd") == "rppd w=1u l=19.0u b=0"
+    assert spice.subcircuit_device(FILTER, "bias", "xr1", "rppd") == "rppd w=1u l=23.08u b=0"
+    assert spice.subcircuit_device(FILTER, "loopfilter", "xr3", "rppd") == "rppd w=1u l=7.51u b=0"
+
+
+@pytest.mark.parametrize("text, name, model", [
+    (FILTER, "xr9", "rppd"),                                   # missing
+    (FILTER, "xc1a", "rppd"),                                  # another model
+    (FILTER.replace(".ends loopfilter", "xr1 a b vss rppd w=1u l=1u\n.ends loopfilter"),
+     "xr1", "rppd"),                                           # twice
+    (FILTER.replace(".subckt loopfilter", ".subckt filter"), "xr1", "rppd"),  # no block
+    (FILTER.replace("xr1  cp_out c1    vss rppd w=1u l=19.0u b=0", "xr1 cp_out"),
+     "xr1", "rppd"),                                           # garbled
+])
+def test_subcircuit_device_refuses_a_missing_or_ambiguous_instance(text, name, model):
+    with pytest.raises(ValueError):
+        spice.subcircuit_device(text, "loopfilter", name, model)
