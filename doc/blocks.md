@@ -1,68 +1,68 @@
 # Block bench record
 
-Made by `make blocks` (benches/run_blocks.py on benches/blocks.toml) on 2026-12-20, schematic netlists at each corner. Each line is the bench's own printout.
+Made by `make blocks` (benches/run_blocks.py on benches/blocks.toml) on 2026-12-21, schematic netlists at each corner. Each line is the bench's own printout.
 
 ## tspc_div2
 
 | Corner | Result |
 |---|---|
-| tt | ratio_low=2, duty_low_pct=49.968, current_low_ua=1.0457, ratio_high=2, duty_high_pct=50.113, current_high_ua=62.839, fmax_ghz=6.3, fmax_at_sweep_end=0 |
-| ss_hot | ratio_low=2, duty_low_pct=49.97, current_low_ua=0.99485, ratio_high=2, duty_high_pct=50.19, current_high_ua=58.439, fmax_ghz=5.25, fmax_at_sweep_end=0 |
-| ff_cold | ratio_low=2, duty_low_pct=49.989, current_low_ua=1.1297, ratio_high=2, duty_high_pct=50.023, current_high_ua=67.315, fmax_ghz=8.4, fmax_at_sweep_end=0 |
+| tt | ratio_low=2, duty_low_pct=49.968, current_low_ua=1.0457, ratio_high=2, duty_high_pct=50.113, current_high_ua=62.839, fmax_ghz=6.3, fmax_at_sweep_end=0, cpu_s=15.2 |
+| ss_hot | ratio_low=2, duty_low_pct=49.97, current_low_ua=0.99485, ratio_high=2, duty_high_pct=50.19, current_high_ua=58.439, fmax_ghz=5.25, fmax_at_sweep_end=0, cpu_s=13.9 |
+| ff_cold | ratio_low=2, duty_low_pct=49.989, current_low_ua=1.1297, ratio_high=2, duty_high_pct=50.023, current_high_ua=67.315, fmax_ghz=8.4, fmax_at_sweep_end=0, cpu_s=17.8 |
 
 ## tspc_div4
 
 | Corner | Result |
 |---|---|
-| tt | ratio_low=4, duty_low_pct=49.85, current_low_ua=9.3256, ratio_high=4, duty_high_pct=49.854, current_high_ua=11.409, fmax_ghz=5.6, fmax_at_sweep_end=1 |
-| ss_hot | ratio_low=4, duty_low_pct=49.83, current_low_ua=8.7619, ratio_high=4, duty_high_pct=49.837, current_high_ua=10.851, fmax_ghz=4.2, fmax_at_sweep_end=0 |
-| ff_cold | ratio_low=4, duty_low_pct=49.905, current_low_ua=10.036, ratio_high=4, duty_high_pct=49.831, current_high_ua=12.31, fmax_ghz=5.6, fmax_at_sweep_end=1 |
+| tt | ratio_low=4, duty_low_pct=49.85, current_low_ua=9.3256, ratio_high=4, duty_high_pct=49.854, current_high_ua=11.409, fmax_ghz=5.6, fmax_at_sweep_end=1, cpu_s=55 |
+| ss_hot | ratio_low=4, duty_low_pct=49.83, current_low_ua=8.7619, ratio_high=4, duty_high_pct=49.837, current_high_ua=10.851, fmax_ghz=4.2, fmax_at_sweep_end=0, cpu_s=56.7 |
+| ff_cold | ratio_low=4, duty_low_pct=49.905, current_low_ua=10.036, ratio_high=4, duty_high_pct=49.831, current_high_ua=12.31, fmax_ghz=5.6, fmax_at_sweep_end=1, cpu_s=56.7 |
 
 ## tspc_div6
 
 | Corner | Result |
 |---|---|
-| tt | ratio_low=6, duty_low_pct=49.872, current_low_ua=77.754, ratio_high=6, duty_high_pct=49.836, current_high_ua=95.672, fmax_ghz=5.25, fmax_at_sweep_end=0, settle_state_00_h0_cycles=1, settle_state_00_h1_cycles=1, settle_all_low_cycles=0, settle_all_high_cycles=0, settle_state_10_x_cycles=0, settle_worst_cycles=1 |
-| ss_hot | ratio_low=6, duty_low_pct=49.806, current_low_ua=72.346, ratio_high=6, duty_high_pct=49.767, current_high_ua=89.009, fmax_ghz=3.675, fmax_at_sweep_end=0, settle_state_00_h0_cycles=1, settle_state_00_h1_cycles=1, settle_all_low_cycles=0, settle_all_high_cycles=0, settle_state_10_x_cycles=0, settle_worst_cycles=1 |
-| ff_cold | ratio_low=6, duty_low_pct=49.885, current_low_ua=83.941, ratio_high=6, duty_high_pct=49.869, current_high_ua=103.54, fmax_ghz=6.3, fmax_at_sweep_end=0, settle_state_00_h0_cycles=1, settle_state_00_h1_cycles=1, settle_all_low_cycles=0, settle_all_high_cycles=0, settle_state_10_x_cycles=0, settle_worst_cycles=1 |
+| tt | ratio_low=6, duty_low_pct=49.872, current_low_ua=77.754, ratio_high=6, duty_high_pct=49.836, current_high_ua=95.672, fmax_ghz=5.25, fmax_at_sweep_end=0, settle_state_00_h0_cycles=1, settle_state_00_h1_cycles=1, settle_all_low_cycles=0, settle_all_high_cycles=0, settle_state_10_x_cycles=0, settle_worst_cycles=1, cpu_s=92.9 |
+| ss_hot | ratio_low=6, duty_low_pct=49.806, current_low_ua=72.346, ratio_high=6, duty_high_pct=49.767, current_high_ua=89.009, fmax_ghz=3.675, fmax_at_sweep_end=0, settle_state_00_h0_cycles=1, settle_state_00_h1_cycles=1, settle_all_low_cycles=0, settle_all_high_cycles=0, settle_state_10_x_cycles=0, settle_worst_cycles=1, cpu_s=72.9 |
+| ff_cold | ratio_low=6, duty_low_pct=49.885, current_low_ua=83.941, ratio_high=6, duty_high_pct=49.869, current_high_ua=103.54, fmax_ghz=6.3, fmax_at_sweep_end=0, settle_state_00_h0_cycles=1, settle_state_00_h1_cycles=1, settle_all_low_cycles=0, settle_all_high_cycles=0, settle_state_10_x_cycles=0, settle_worst_cycles=1, cpu_s=85.3 |
 
 ## bias
 
 | Corner | Result |
 |---|---|
-| tt | ib_cp_ua=10.01, ib_vco_ua=20.224, ib_div1_ua=19.886, ib_div2_ua=19.886, ib_c2c_fb_ua=19.886, ib_c2c_out_ua=19.886, ib_mux_ua=19.886, ib_win_ua=19.886, vmid_v=0.60001, vwin_hi_v=0.82501, vwin_lo_v=0.37501, vmid_hold_v=0.6018, r1_kohm=5.9996, icp_r1_v=0.36035, supply_ua=196.21, supply_hold_ua=396.52, power_uw=235.45, vmid_settle_from_zero_us=0.41607, vmid_settle_from_zero_bound_us=0.4024, vmid_settle_from_vdd_us=0.45748, vmid_settle_from_vdd_bound_us=0.4019, vmid_c1_final_v=0.6018, startup_fast_ramp_us=0.98926, startup_fast_ramp_half_vdd_v=0.77484, startup_slow_ramp_us=95.092, startup_slow_ramp_half_vdd_v=0.62382 |
-| ss_hot | ib_cp_ua=8.4866, ib_vco_ua=18.173, ib_div1_ua=23.765, ib_div2_ua=23.765, ib_c2c_fb_ua=23.765, ib_c2c_out_ua=23.765, ib_mux_ua=23.765, ib_win_ua=23.765, vmid_v=0.57026, vwin_hi_v=0.78391, vwin_lo_v=0.35641, vmid_hold_v=0.57098, r1_kohm=6.7198, icp_r1_v=0.34217, supply_ua=217.18, supply_hold_ua=449.27, power_uw=247.59, vmid_settle_from_zero_us=0.41691, vmid_settle_from_zero_bound_us=0.39798, vmid_settle_from_vdd_us=0.42668, vmid_settle_from_vdd_bound_us=0.3977, vmid_c1_final_v=0.57098, startup_fast_ramp_us=1.0044, startup_fast_ramp_half_vdd_v=0.84025, startup_slow_ramp_us=95.086, startup_slow_ramp_half_vdd_v=0.63775 |
-| ff_cold | ib_cp_ua=11.793, ib_vco_ua=23.125, ib_div1_ua=18.482, ib_div2_ua=18.482, ib_c2c_fb_ua=18.482, ib_c2c_out_ua=18.482, ib_mux_ua=18.482, ib_win_ua=18.482, vmid_v=0.63001, vwin_hi_v=0.86625, vwin_lo_v=0.39376, vmid_hold_v=0.6313, r1_kohm=5.3599, icp_r1_v=0.37926, supply_ua=194.89, supply_hold_ua=384.37, power_uw=245.56, vmid_settle_from_zero_us=0.41695, vmid_settle_from_zero_bound_us=0.40642, vmid_settle_from_vdd_us=0.47607, vmid_settle_from_vdd_bound_us=0.40607, vmid_c1_final_v=0.6313, startup_fast_ramp_us=0.98347, startup_fast_ramp_half_vdd_v=0.73246, startup_slow_ramp_us=95.084, startup_slow_ramp_half_vdd_v=0.64122 |
+| tt | ib_cp_ua=10.01, ib_vco_ua=20.224, ib_div1_ua=19.886, ib_div2_ua=19.886, ib_c2c_fb_ua=19.886, ib_c2c_out_ua=19.886, ib_mux_ua=19.886, ib_win_ua=19.886, vmid_v=0.59791, vwin_hi_v=0.8237, vwin_lo_v=0.3737, vmid_hold_v=0.6007, vmid_hold_delta_mv=2.785, r1_kohm=5.9996, icp_r1_v=0.36035, supply_ua=266.46, supply_hold_ua=467.07, power_uw=319.75, power_hold_uw=560.48, vmid_settle_from_zero_us=0.40845, vmid_settle_from_zero_bound_us=0.40225, vmid_settle_from_vdd_us=0.42589, vmid_settle_from_vdd_bound_us=0.40205, vmid_c1_final_v=0.60071, startup_fast_ramp_us=0.98926, startup_fast_ramp_half_vdd_v=0.77484, startup_slow_ramp_us=95.092, startup_slow_ramp_half_vdd_v=0.62382, cpu_s=11.8 |
+| ss_hot | ib_cp_ua=8.4866, ib_vco_ua=18.173, ib_div1_ua=23.765, ib_div2_ua=23.765, ib_c2c_fb_ua=23.765, ib_c2c_out_ua=23.765, ib_mux_ua=23.765, ib_win_ua=23.765, vmid_v=0.56826, vwin_hi_v=0.78266, vwin_lo_v=0.35516, vmid_hold_v=0.56948, vmid_hold_delta_mv=1.225, r1_kohm=6.7198, icp_r1_v=0.34217, supply_ua=277.02, supply_hold_ua=509.19, power_uw=315.8, power_hold_uw=580.48, vmid_settle_from_zero_us=0.40904, vmid_settle_from_zero_bound_us=0.39777, vmid_settle_from_vdd_us=0.40844, vmid_settle_from_vdd_bound_us=0.39792, vmid_c1_final_v=0.56949, startup_fast_ramp_us=1.0045, startup_fast_ramp_half_vdd_v=0.84025, startup_slow_ramp_us=95.086, startup_slow_ramp_half_vdd_v=0.63775, cpu_s=11.3 |
+| ff_cold | ib_cp_ua=11.793, ib_vco_ua=23.125, ib_div1_ua=18.482, ib_div2_ua=18.482, ib_c2c_fb_ua=18.482, ib_c2c_out_ua=18.482, ib_mux_ua=18.482, ib_win_ua=18.482, vmid_v=0.62752, vwin_hi_v=0.8647, vwin_lo_v=0.3922, vmid_hold_v=0.63047, vmid_hold_delta_mv=2.9557, r1_kohm=5.3599, icp_r1_v=0.37926, supply_ua=277.1, supply_hold_ua=466.95, power_uw=349.15, power_hold_uw=588.35, vmid_settle_from_zero_us=0.40912, vmid_settle_from_zero_bound_us=0.40631, vmid_settle_from_vdd_us=0.43547, vmid_settle_from_vdd_bound_us=0.40618, vmid_c1_final_v=0.63049, startup_fast_ramp_us=0.98347, startup_fast_ramp_half_vdd_v=0.73246, startup_slow_ramp_us=95.084, startup_slow_ramp_half_vdd_v=0.64122, cpu_s=11.5 |
 
 ## pfd_pump
 
 | Corner | Result |
 |---|---|
-| tt | icp_up_low_ua=60.686, icp_dn_low_ua=60.086, mismatch_low_pct=0.99376, icp_up_mid_ua=60.673, icp_dn_mid_ua=60.36, mismatch_mid_pct=0.51665, icp_up_high_ua=60.585, icp_dn_high_ua=60.414, mismatch_high_pct=0.28219, mismatch_max_pct=0.99376, icp_up_trim000_ua=30.649, icp_dn_trim000_ua=30.738, icp_up_trim111_ua=99.276, icp_dn_trim111_ua=98.858, pump_off_na=27.814, r1_kohm=6.0048, r3_kohm=1.9995, hold_settle_c1_mv=0.059118, hold_settle_vctrl_mv=0.0066642, static_phase_vmid_ps=2.5057, pfd_gain_zero=1.3694, pfd_gain_wide=1.3845, reset_pulse_ps=188.6, reset_pulse_350_ps=188.63, reset_pulse_283_ps=188.56, fd_fast_ref_ua=23.291, fd_fast_fb_ua=-23.409, static_phase_low_ps=-7.6613, static_phase_high_ps=-9.9584, hold_leak_na=0.0048008 and 2 more |
-| ss_hot | icp_up_low_ua=60.89, icp_dn_low_ua=60.096, mismatch_low_pct=1.3127, icp_up_mid_ua=60.867, icp_dn_mid_ua=60.595, mismatch_mid_pct=0.44709, icp_up_high_ua=60.526, icp_dn_high_ua=60.664, mismatch_high_pct=-0.22735, mismatch_max_pct=1.3127, icp_up_trim000_ua=30.941, icp_dn_trim000_ua=31.136, icp_up_trim111_ua=98.013, icp_dn_trim111_ua=97.828, pump_off_na=351.83, r1_kohm=6.7256, r3_kohm=2.2294, hold_settle_c1_mv=1.6659, hold_settle_vctrl_mv=0.24483, static_phase_vmid_ps=8.004, pfd_gain_zero=1.1234, pfd_gain_wide=1.1341, reset_pulse_ps=262.69, reset_pulse_350_ps=262.74, reset_pulse_283_ps=262.65, fd_fast_ref_ua=19.639, fd_fast_fb_ua=-19.99, static_phase_low_ps=-0.02874, static_phase_high_ps=-16.086, hold_leak_na=1.3277 and 2 more |
-| ff_cold | icp_up_low_ua=60.789, icp_dn_low_ua=60.151, mismatch_low_pct=1.0549, icp_up_mid_ua=60.776, icp_dn_mid_ua=60.432, mismatch_mid_pct=0.56732, icp_up_high_ua=60.712, icp_dn_high_ua=60.501, mismatch_high_pct=0.34855, mismatch_max_pct=1.0549, icp_up_trim000_ua=30.644, icp_dn_trim000_ua=30.717, icp_up_trim111_ua=100.09, icp_dn_trim111_ua=99.207, pump_off_na=3.0709, r1_kohm=5.3645, r3_kohm=1.7943, hold_settle_c1_mv=3.5e-06, hold_settle_vctrl_mv=3.084e-05, static_phase_vmid_ps=-2.8384, pfd_gain_zero=1.648, pfd_gain_wide=1.6736, reset_pulse_ps=139.64, reset_pulse_350_ps=139.65, reset_pulse_283_ps=139.63, fd_fast_ref_ua=27.606, fd_fast_fb_ua=-27.424, static_phase_low_ps=-10.077, static_phase_high_ps=-10.134, hold_leak_na=0.010236 and 2 more |
+| tt | icp_up_low_ua=60.686, icp_dn_low_ua=60.086, mismatch_low_pct=0.99376, icp_up_mid_ua=60.673, icp_dn_mid_ua=60.36, mismatch_mid_pct=0.51665, icp_up_high_ua=60.585, icp_dn_high_ua=60.414, mismatch_high_pct=0.28219, mismatch_max_pct=0.99376, icp_up_trim000_ua=30.649, icp_dn_trim000_ua=30.738, icp_up_trim111_ua=99.276, icp_dn_trim111_ua=98.858, pump_off_na=27.814, r1_kohm=4.9515, r3_kohm=1.9995, hold_settle_c1_mv=0.086156, hold_settle_vctrl_mv=0.0098985, static_phase_vmid_ps=2.5056, pfd_gain_zero=1.3697, pfd_gain_wide=1.3847, reset_pulse_ps=188.6, reset_pulse_350_ps=188.63, reset_pulse_283_ps=188.56, fd_fast_ref_ua=23.295, fd_fast_fb_ua=-23.417, static_phase_low_ps=-7.6613, static_phase_high_ps=-9.9587, hold_leak_na=0.0048008 and 2 more |
+| ss_hot | icp_up_low_ua=60.89, icp_dn_low_ua=60.096, mismatch_low_pct=1.3127, icp_up_mid_ua=60.867, icp_dn_mid_ua=60.595, mismatch_mid_pct=0.44709, icp_up_high_ua=60.526, icp_dn_high_ua=60.664, mismatch_high_pct=-0.22735, mismatch_max_pct=1.3127, icp_up_trim000_ua=30.941, icp_dn_trim000_ua=31.136, icp_up_trim111_ua=98.013, icp_dn_trim111_ua=97.828, pump_off_na=351.83, r1_kohm=5.5432, r3_kohm=2.2294, hold_settle_c1_mv=2.0708, hold_settle_vctrl_mv=0.31052, static_phase_vmid_ps=8.0039, pfd_gain_zero=1.1236, pfd_gain_wide=1.1343, reset_pulse_ps=262.69, reset_pulse_350_ps=262.74, reset_pulse_283_ps=262.65, fd_fast_ref_ua=19.643, fd_fast_fb_ua=-19.997, static_phase_low_ps=-0.028876, static_phase_high_ps=-16.087, hold_leak_na=1.3277 and 2 more |
+| ff_cold | icp_up_low_ua=60.789, icp_dn_low_ua=60.151, mismatch_low_pct=1.0549, icp_up_mid_ua=60.776, icp_dn_mid_ua=60.432, mismatch_mid_pct=0.56732, icp_up_high_ua=60.712, icp_dn_high_ua=60.501, mismatch_high_pct=0.34855, mismatch_max_pct=1.0549, icp_up_trim000_ua=30.644, icp_dn_trim000_ua=30.717, icp_up_trim111_ua=100.09, icp_dn_trim111_ua=99.207, pump_off_na=3.0709, r1_kohm=4.4256, r3_kohm=1.7943, hold_settle_c1_mv=1.983e-05, hold_settle_vctrl_mv=3.18e-05, static_phase_vmid_ps=-2.8383, pfd_gain_zero=1.6483, pfd_gain_wide=1.6739, reset_pulse_ps=139.64, reset_pulse_350_ps=139.65, reset_pulse_283_ps=139.63, fd_fast_ref_ua=27.612, fd_fast_fb_ua=-27.434, static_phase_low_ps=-10.077, static_phase_high_ps=-10.134, hold_leak_na=0.010236 and 2 more |
 
 ## vctrl_window
 
 | Corner | Result |
 |---|---|
-| tt | vwin_hi_v=0.82501, vwin_lo_v=0.37501, threshold_hi_v=0.82475, threshold_lo_v=0.37417, threshold_hi_error_mv=-0.25782, threshold_lo_error_mv=-0.83852, hysteresis_hi_mv=2.9851, hysteresis_lo_mv=1.808, delay_hi_ns=12.766, delay_lo_ns=11.261, cin_max_ff=2.975, supply_ua=22.565 |
-| ss_hot | vwin_hi_v=0.78391, vwin_lo_v=0.35641, threshold_hi_v=0.78347, threshold_lo_v=0.35634, threshold_hi_error_mv=-0.4461, threshold_lo_error_mv=-0.076338, hysteresis_hi_mv=2.6095, hysteresis_lo_mv=1.6563, delay_hi_ns=12.804, delay_lo_ns=11.632, cin_max_ff=2.9217, supply_ua=23.67 |
-| ff_cold | vwin_hi_v=0.86625, vwin_lo_v=0.39376, threshold_hi_v=0.86617, threshold_lo_v=0.39288, threshold_hi_error_mv=-0.084137, threshold_lo_error_mv=-0.87341, hysteresis_hi_mv=2.8328, hysteresis_lo_mv=1.7485, delay_hi_ns=12.295, delay_lo_ns=10.562, cin_max_ff=3.0552, supply_ua=24.206 |
+| tt | vwin_hi_v=0.825, vwin_lo_v=0.375, threshold_hi_v=0.8247, threshold_lo_v=0.37414, threshold_hi_error_mv=-0.30292, threshold_lo_error_mv=-0.86012, hysteresis_hi_mv=2.8952, hysteresis_lo_mv=1.7631, delay_hi_ns=12.459, delay_lo_ns=10.975, cin_max_ff=2.9761, supply_ua=22.565, cpu_s=51.9 |
+| ss_hot | vwin_hi_v=0.78376, vwin_lo_v=0.35626, threshold_hi_v=0.78331, threshold_lo_v=0.35614, threshold_hi_error_mv=-0.44683, threshold_lo_error_mv=-0.12145, hysteresis_hi_mv=2.608, hysteresis_lo_mv=1.7464, delay_hi_ns=12.516, delay_lo_ns=11.365, cin_max_ff=2.9102, supply_ua=23.67, cpu_s=46.4 |
+| ff_cold | vwin_hi_v=0.86625, vwin_lo_v=0.39375, threshold_hi_v=0.86617, threshold_lo_v=0.39287, threshold_hi_error_mv=-0.083909, threshold_lo_error_mv=-0.87482, hysteresis_hi_mv=2.8326, hysteresis_lo_mv=1.7514, delay_hi_ns=11.982, delay_lo_ns=10.275, cin_max_ff=3.0568, supply_ua=24.206, cpu_s=42.2 |
 
 ## cml_div2
 
 | Corner | Result |
 |---|---|
-| tt | div1_ok_6g8=1, div2_ok_6g8=1, swing1_v_6g8=0.6662, swing2_v_6g8=0.603, cm1_v_6g8=0.8234, cm2_v_6g8=0.9598, i_div1_ma_6g8=2.957, i_div2_ma_6g8=1.306, div1_ok_7g5=1, div2_ok_7g5=1, swing1_v_7g5=0.6429, swing2_v_7g5=0.5544, cm1_v_7g5=0.8262, cm2_v_7g5=0.9753, i_div1_ma_7g5=2.937, i_div2_ma_7g5=1.22, div1_ok_8g4=1, div2_ok_8g4=1, swing1_v_8g4=0.6082, swing2_v_8g4=0.4873, cm1_v_8g4=0.8308, cm2_v_8g4=0.9928, i_div1_ma_8g4=2.905, i_div2_ma_8g4=1.123, div1_ok_7g5_swing_high=1, i_div1_ma_7g5_swing_high=3.439, powerup_states_ok=4, div_fmin_ghz=5, div_fmax_ghz=11, sense_mv_5g0=183.1 and 4 more |
-| ss_hot | div1_ok_6g8=1, div2_ok_6g8=1, swing1_v_6g8=0.5053, swing2_v_6g8=0.4541, cm1_v_6g8=0.8138, cm2_v_6g8=0.921, i_div1_ma_6g8=2.324, i_div2_ma_6g8=1.07, div1_ok_7g5=1, div2_ok_7g5=1, swing1_v_7g5=0.4813, swing2_v_7g5=0.4211, cm1_v_7g5=0.8167, cm2_v_7g5=0.9305, i_div1_ma_7g5=2.304, i_div2_ma_7g5=1.021, div1_ok_8g4=1, div2_ok_8g4=1, swing1_v_8g4=0.4491, swing2_v_8g4=0.3769, cm1_v_8g4=0.821, cm2_v_8g4=0.9413, i_div1_ma_8g4=2.276, i_div2_ma_8g4=0.967, div1_ok_7g5_swing_high=1, i_div1_ma_7g5_swing_high=2.624, powerup_states_ok=4, div_fmin_ghz=5, div_fmax_ghz=11, sense_mv_5g0=219.4 and 4 more |
-| ff_cold | div1_ok_6g8=1, div2_ok_6g8=1, swing1_v_6g8=0.7668, swing2_v_6g8=0.6775, cm1_v_6g8=0.8631, cm2_v_6g8=1.011, i_div1_ma_6g8=3.447, i_div2_ma_6g8=1.507, div1_ok_7g5=1, div2_ok_7g5=1, swing1_v_7g5=0.7443, swing2_v_7g5=0.6295, cm1_v_7g5=0.8652, cm2_v_7g5=1.029, i_div1_ma_7g5=3.429, i_div2_ma_7g5=1.398, div1_ok_8g4=1, div2_ok_8g4=1, swing1_v_8g4=0.7118, swing2_v_8g4=0.5633, cm1_v_8g4=0.8691, cm2_v_8g4=1.049, i_div1_ma_8g4=3.399, i_div2_ma_8g4=1.275, div1_ok_7g5_swing_high=1, i_div1_ma_7g5_swing_high=4.158, powerup_states_ok=4, div_fmin_ghz=5, div_fmax_ghz=11, sense_mv_5g0=183.1 and 4 more |
+| tt | div1_ok_6g8=1, div2_ok_6g8=1, swing1_v_6g8=0.66619, swing2_v_6g8=0.60301, cm1_v_6g8=0.8234, cm2_v_6g8=0.95982, i_div1_ma_6g8=2.9573, i_div2_ma_6g8=1.3063, div1_ok_7g5=1, div2_ok_7g5=1, swing1_v_7g5=0.64288, swing2_v_7g5=0.55435, cm1_v_7g5=0.82616, cm2_v_7g5=0.97529, i_div1_ma_7g5=2.9375, i_div2_ma_7g5=1.2201, div1_ok_8g4=1, div2_ok_8g4=1, swing1_v_8g4=0.60818, swing2_v_8g4=0.48733, cm1_v_8g4=0.83078, cm2_v_8g4=0.99282, i_div1_ma_8g4=2.905, i_div2_ma_8g4=1.1228, div1_ok_7g5_swing_high=1, i_div1_ma_7g5_swing_high=3.4387, powerup_states_ok=4, div_fmin_ghz=5, div_fmax_ghz=11, sense_mv_5g0=183.12 and 5 more |
+| ss_hot | div1_ok_6g8=1, div2_ok_6g8=1, swing1_v_6g8=0.50529, swing2_v_6g8=0.45411, cm1_v_6g8=0.8138, cm2_v_6g8=0.92096, i_div1_ma_6g8=2.3241, i_div2_ma_6g8=1.0697, div1_ok_7g5=1, div2_ok_7g5=1, swing1_v_7g5=0.48135, swing2_v_7g5=0.42108, cm1_v_7g5=0.81675, cm2_v_7g5=0.93054, i_div1_ma_7g5=2.3042, i_div2_ma_7g5=1.0212, div1_ok_8g4=1, div2_ok_8g4=1, swing1_v_8g4=0.44913, swing2_v_8g4=0.37694, cm1_v_8g4=0.821, cm2_v_8g4=0.94128, i_div1_ma_8g4=2.2759, i_div2_ma_8g4=0.96705, div1_ok_7g5_swing_high=1, i_div1_ma_7g5_swing_high=2.6239, powerup_states_ok=4, div_fmin_ghz=5, div_fmax_ghz=11, sense_mv_5g0=219.38 and 5 more |
+| ff_cold | div1_ok_6g8=1, div2_ok_6g8=1, swing1_v_6g8=0.76675, swing2_v_6g8=0.67749, cm1_v_6g8=0.86305, cm2_v_6g8=1.011, i_div1_ma_6g8=3.4468, i_div2_ma_6g8=1.507, div1_ok_7g5=1, div2_ok_7g5=1, swing1_v_7g5=0.74427, swing2_v_7g5=0.62948, cm1_v_7g5=0.86525, cm2_v_7g5=1.0285, i_div1_ma_7g5=3.4287, i_div2_ma_7g5=1.3985, div1_ok_8g4=1, div2_ok_8g4=1, swing1_v_8g4=0.71182, swing2_v_8g4=0.56331, cm1_v_8g4=0.86911, cm2_v_8g4=1.0486, i_div1_ma_8g4=3.3988, i_div2_ma_8g4=1.2746, div1_ok_7g5_swing_high=1, i_div1_ma_7g5_swing_high=4.1577, powerup_states_ok=4, div_fmin_ghz=5, div_fmax_ghz=11, sense_mv_5g0=183.12 and 5 more |
 
 ## cml2cmos
 
 | Corner | Result |
 |---|---|
-| tt | c2c_2g1_duty_pct=49.54, c2c_2g1_high_v=1.242, c2c_2g1_low_v=-0.02984, c2c_2g1_every_cycle=1, c2c_2g1_i_ma=0.609, c2c_2g1_power_mw=0.7308, c2c_4g2_duty_pct=50, c2c_4g2_high_v=1.233, c2c_4g2_low_v=-0.0254, c2c_4g2_every_cycle=1, c2c_4g2_i_ma=0.7121, c2c_4g2_power_mw=0.8545 |
-| ss_hot | c2c_2g1_duty_pct=49.95, c2c_2g1_high_v=1.179, c2c_2g1_low_v=-0.03108, c2c_2g1_every_cycle=1, c2c_2g1_i_ma=0.5562, c2c_2g1_power_mw=0.634, c2c_4g2_duty_pct=50.68, c2c_4g2_high_v=1.136, c2c_4g2_low_v=0.004733, c2c_4g2_every_cycle=1, c2c_4g2_i_ma=0.6057, c2c_4g2_power_mw=0.6905 |
-| ff_cold | c2c_2g1_duty_pct=49.16, c2c_2g1_high_v=1.296, c2c_2g1_low_v=-0.02511, c2c_2g1_every_cycle=1, c2c_2g1_i_ma=0.6744, c2c_2g1_power_mw=0.8497, c2c_4g2_duty_pct=50.86, c2c_4g2_high_v=1.293, c2c_4g2_low_v=-0.02499, c2c_4g2_every_cycle=1, c2c_4g2_i_ma=0.8215, c2c_4g2_power_mw=1.035 |
+| tt | c2c_2g1_duty_pct=49.536, c2c_2g1_high_v=1.2419, c2c_2g1_low_v=-0.029844, c2c_2g1_every_cycle=1, c2c_2g1_i_ma=0.60903, c2c_2g1_power_mw=0.73083, c2c_4g2_duty_pct=50, c2c_4g2_high_v=1.2334, c2c_4g2_low_v=-0.0254, c2c_4g2_every_cycle=1, c2c_4g2_i_ma=0.71208, c2c_4g2_power_mw=0.8545, cpu_s=5.9 |
+| ss_hot | c2c_2g1_duty_pct=49.946, c2c_2g1_high_v=1.1789, c2c_2g1_low_v=-0.031084, c2c_2g1_every_cycle=1, c2c_2g1_i_ma=0.55617, c2c_2g1_power_mw=0.63404, c2c_4g2_duty_pct=50.679, c2c_4g2_high_v=1.1361, c2c_4g2_low_v=0.0047325, c2c_4g2_every_cycle=1, c2c_4g2_i_ma=0.60574, c2c_4g2_power_mw=0.69054, cpu_s=5.5 |
+| ff_cold | c2c_2g1_duty_pct=49.16, c2c_2g1_high_v=1.2957, c2c_2g1_low_v=-0.025109, c2c_2g1_every_cycle=1, c2c_2g1_i_ma=0.67437, c2c_2g1_power_mw=0.84971, c2c_4g2_duty_pct=50.857, c2c_4g2_high_v=1.2933, c2c_4g2_low_v=-0.02499, c2c_4g2_every_cycle=1, c2c_4g2_i_ma=0.82154, c2c_4g2_power_mw=1.0351, cpu_s=4.8 |
 
