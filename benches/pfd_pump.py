@@ -340,12 +340,8 @@ def main():
         figures, icp = measure_currents()
         figures.update(measure_hold())
         figures.update(measure_paths(icp))
-    except (BenchFailure, spice.SimulationError, ValueError, KeyError, OSError) as failure:
-        print(f"pfd_pump: {failure}", file=sys.stderr)
-        return 1
-    try:
         spice.report(figures)
-    except ValueError as failure:
+    except (BenchFailure, spice.SimulationError, ValueError, KeyError, OSError) as failure:
         print(f"pfd_pump: {failure}", file=sys.stderr)
         return 1
     return 0
