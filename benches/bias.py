@@ -13,7 +13,10 @@ from namlc.spice import SimulationError, report, simulate  # noqa: E402
 OUTPUTS = ["ib_cp", "ib_vco", "ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out",
            "ib_mux", "ib_win"]
 
-# R1 of the loop filter, the same geometry as the pump reference sections
+# One section of the pump reference's resistor (r1_kohm, icp_r1_v). The loop
+# filter's R1 shares its width and sheet but is shorter (l=19.0u), so these
+# figures show how Icp times a resistor of that sheet follows the supply, not
+# the filter's own Icp*R1; the detector-path block bench reads R1 as drawn.
 R1_GEOMETRY = "w=1u l=23.08u b=0"
 R1_TEST     = 10e-6
 TRIM_RESET  = 3
