@@ -73,7 +73,7 @@ lock: $(OSDI)
 #  Tests run by CI
 # ----------------------------------------------------------------------------
 
-CPU_BUDGET_MIN := 130
+CPU_BUDGET_MIN := 150
 
 test: $(OSDI) $(COSIM)
 	$(MAKE) --no-print-directory rtl-lint synth
