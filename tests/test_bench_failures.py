@@ -84,3 +84,14 @@ def test_bench_fails_without_its_cells(kit, cases, arguments):
 def test_bench_fails_on_a_truncated_line(kit, cases):
     done, logs = run_bench(kit, ["benches/tspc.py", "div2"], cases / "netlist_truncated.spice")
     assert_failed(done, logs, "xdut.xmn")
+
+
+@pytest.mark.parametrize("netlist, cause", [
+    ("tests/cases/netlist_no_cells.spice", "subcircuit vco_core"),
+    ("circuits/vco_core.sp", "unknown subckt"),
+])
+def test_varactor_bench_fails_without_its_cells(kit, netlist, cause):
+    done, logs = run_bench(kit, ["benches/varactor.py"], ROOT / netlist)
+    assert done.returncode != 0
+    assert FIGURE.findall(done.stdout) == []
+    assert cause in done.stderr + logs
