@@ -46,7 +46,8 @@ quit
         raise spice.SimulationError(f"op: {len(vectors)} vectors, expected 4")
     vmid, vbias, tank_p, tank_n = (float(vectors[k][-1]) for k in range(4))
     if not 0 < vbias < vmid < vdd:
-        raise spice.SimulationError(f"op: vbias {vbias:.4f} V and vmid {vmid:.4f} V are out of order")
+        raise spice.SimulationError(f"op: vbias {vbias:.4f} V and vmid {vmid:.4f} V "
+                                    "are out of order")
     return vmid, vbias, 0.5 * (tank_p + tank_n)
 
 
@@ -65,8 +66,7 @@ def ac_deck(header, cells, elements, levels, vbias, common, vdd):
     lines += [f"vctl_{label} ctl_{label} 0 {level:.6f}" for label, level in levels.items()]
     probes = {}
 
-    # varactor alone, one side, and both branches of coupling capacitor,
-    # gate resistor and varactor
+    # varactor alone and its branches
     # Each is run twice. As drawn, the kit's quasi-static model has no channel
     # resistance behind the gate, so Qv reads in the thousands. With rfmode=1
     # the kit's model adds the non-quasi-static channel and gate resistance.
@@ -143,11 +143,11 @@ def main():
     figures = {"vmid_v": vmid, "vbias_v": vbias,
                "vctrl_low_v": levels["low"], "vctrl_high_v": levels["high"]}
     for variant in ("", "rf_"):
-        for part, prefix in (("device", "cv"), ("branch", "cv_branch")):
+        for part, suffix in (("device", ""), ("branch", "_branch")):
             for label in LEVELS:
                 capacitance, quality = parts[f"{part}_{variant}{label}"]
-                figures[f"{prefix}_{variant}{label}_ff"] = capacitance * 1e15
-                figures[f"q{prefix[1:]}_{variant}{label}"] = quality
+                figures[f"cv{suffix}_{variant}{label}_ff"] = capacitance * 1e15
+                figures[f"qv{suffix}_{variant}{label}"] = quality
     for unit in UNITS:
         for state in ("off", "on"):
             capacitance, quality = parts[f"bank{unit}_{state}"]

@@ -119,7 +119,8 @@ def bank_unit(elements, unit):
     nodes = (f"bank{unit}_p", f"bank{unit}_n")
     for side, node in zip(("p", "n"), nodes):
         netlist.find(elements, "cap_cmim", (f"tank_{side}", node), f"Cm of unit {unit} {side}")
-        netlist.find(elements, "rppd", (node, f"bandb{unit}", None), f"bias resistor of unit {unit} {side}")
+        netlist.find(elements, "rppd", (node, f"bandb{unit}", None),
+                     f"bias resistor of unit {unit} {side}")
     netlist.find(elements, "sg13_lv_nmos", (nodes[0], f"sw{unit}", nodes[1], None),
                  f"switch of unit {unit}")
     return netlist.touching(elements, nodes)
