@@ -121,8 +121,9 @@ def note(text):
 #  Oscillator fit
 # ----------------------------------------------------------------------------
 
-def fit_oscillator():
-    """(band, curve (f0, v0, k1, k2), lock voltage, start, figures, CPU s).
+def fit_oscillator(target=F_TARGET):
+    """(band, curve (f0, v0, k1, k2), lock voltage, start, figures, CPU s)
+    for an oscillator locked at target.
 
     start holds the tank's start (common mode, difference) and the bias
     block's operating point, {node in the whole deck: volts}.
@@ -146,7 +147,7 @@ def fit_oscillator():
     if band_step <= 0:
         raise ValueError(f"band {high_band} is not below band {low_band}")
     guesses = {band: heard[low_band] - (band - low_band) * band_step for band in range(8)}
-    band = min(guesses, key=lambda code: abs(guesses[code] - F_TARGET))
+    band = min(guesses, key=lambda code: abs(guesses[code] - target))
     note(f"probes: band {low_band} {heard[low_band] / 1e9:.4f} GHz, band {high_band} "
          f"{heard[high_band] / 1e9:.4f} GHz, chose band {band}; swing {swing:.3f} V, "
          f"bias shift {shift * 1e3:.1f} mV")
@@ -162,7 +163,7 @@ def fit_oscillator():
     common += float(np.mean(shifts)) / BIAS_SHARE
     note("fit " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in zip(seen, heard))
          + f", bias shift {np.mean(shifts) * 1e3:.1f} mV")
-    first = lock_voltage((f0, VMID, k1, k2))
+    first = lock_voltage((f0, VMID, k1, k2), target)
 
     # refine at the lock voltage, in the window that the locked run sees
     point = osc.Point(band, first)
@@ -175,7 +176,7 @@ def fit_oscillator():
     seen = first - shift
     f0 += heard_lock - (f0 + k1 * (seen - VMID) + k2 * (seen - VMID) ** 2)
     curve = (f0, VMID, k1, k2)
-    vlock = lock_voltage(curve)
+    vlock = lock_voltage(curve, target)
     tank = (common + shift / BIAS_SHARE, KICK_PER_SWING * swing)
     note(f"lock: {first:.4f} V {heard_lock / 1e9:.5f} GHz with bias shift {shift * 1e3:.2f} mV, "
          f"refined to {vlock:.4f} V; tank starts at {tank[0]:.4f} V common, {tank[1]:.4f} V apart")
@@ -186,9 +187,9 @@ def fit_oscillator():
     return band, curve, vlock, (tank, bias), figures, cpu
 
 
-def lock_voltage(curve):
+def lock_voltage(curve, target=F_TARGET):
     f0, v0, k1, k2 = curve
-    roots = np.roots([k2, k1, f0 - F_TARGET]) if k2 != 0 else np.array([(F_TARGET - f0) / k1])
+    roots = np.roots([k2, k1, f0 - target]) if k2 != 0 else np.array([(target - f0) / k1])
     roots = np.real(roots[np.isreal(roots)])
     if roots.size == 0:
         raise ValueError("the fitted band does not reach the target frequency")

@@ -4,8 +4,12 @@
 
 yosys -import
 
+# The power bench maps to the typical library in its own run folder, so
+# both can be given in the environment.
 set library $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 set output  build/synth
+if {[info exists ::env(SYNTH_LIBERTY)]} { set library $::env(SYNTH_LIBERTY) }
+if {[info exists ::env(SYNTH_OUTPUT)]}  { set output  $::env(SYNTH_OUTPUT) }
 
 # ----------------------------------------------------------------------------
 #  Read and map
