@@ -50,6 +50,7 @@ def run_bench(kit, arguments, netlist):
                        SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_CORNER="tt",
+                       SIGNOFF_PROCESS="tt",
                        SIGNOFF_VDD="1.2",
                        SIGNOFF_TEMP="27",
                        SPICE_USERINIT_DIR=str(init))
@@ -75,6 +76,7 @@ def assert_failed(done, logs, cause):
     ["benches/cml_div2.py"],
     ["benches/cml2cmos.py"],
     ["benches/output.py"],
+    ["benches/power.py"],
 ])
 def test_bench_fails_without_its_cells(kit, cases, arguments):
     done, logs = run_bench(kit, arguments, cases / "netlist_no_cells.spice")
