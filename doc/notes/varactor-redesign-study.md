@@ -5,7 +5,8 @@
 No inversion-mode PMOS of the kit meets a Qv of 15 at vmid and keeps the tuning range, and the
 SVaricap is out. The one device found that does is an inversion-mode NMOS with its bulk on the
 substrate, L = 0.18 um, in single fingers of 1 um with its gate on the tank side. On the RF model
-it gives a Qv of 15.5 to 18.7 at vmid and 23 to 79 at the window ends over tt, ss_hot and ff_cold.
+it gives a Qv of 15.5 to 18.7 at vmid (16.7 to 20.0 finger by finger) and 28 to 79 at the window
+ends over tt, ss_hot and ff_cold.
 It turns the oscillator gain positive, so the loop's polarity and the replica's current source
 must change with it. It has not been run in the core, so it is a candidate and not a fix.
 
@@ -76,9 +77,10 @@ at vmid -/+ 3/16 vdd.
 | ff_cold |           | RF            | 305 / 220 / 133       | 31.5 / 15.5 / 65.8 |
 | ff_cold |           | RF by finger  | 235 / 163 / 89        | 38.0 / 16.7 / 78.7 |
 
-Cv at vmid lies within 10 fF of the middle of the two ends at every corner, so the replica keeps
+Cv at vmid lies within 12 fF of the middle of the two ends at every corner, so the replica keeps
 the step at vmid. With 0.25 uA in the replica the step fell 0.1 V low (Cv at vmid 96 fF between
-206 and 85 fF at tt). The device ratio is 2.2 to 2.6, enough for the branch of section 2.
+206 and 85 fF at tt). The device ratio is 2.1 to 2.6 on the RF model, enough for the branch of section 2. On the
+quasi-static model it is only 1.8, so a band plan on that model would understate the tuning.
 
 Swapping the NMOS so that its gate is on vctrl and its source and drain on the tank side keeps
 the gain negative and the present sink, but the junctions add loss and fixed capacitance. In
