@@ -1,0 +1,103 @@
+# ============================================================================
+#  test_fingers.py  merge of parallel transistor fingers
+# ============================================================================
+
+import pytest
+
+from namlc import fingers
+
+
+def _devices(text):
+    return [line.split() for line in text.splitlines() if "mos " in line]
+
+
+def _value(words, key):
+    for word in words:
+        if word.startswith(key + "="):
+            return fingers._si(word.split("=", 1)[1])
+    raise KeyError(key)
+
+
+# ----------------------------------------------------------------------------
+#  Known answers
+# ----------------------------------------------------------------------------
+
+def test_three_fingers_one_flipped():
+    text = """.subckt core a b s vss
+X0 a b s vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=2u l=0.13u pre_layout=0
+X1 a b s vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=2u l=0.13u pre_layout=0
+X2 s b a vss sg13_lv_nmos ad=5p pd=10u as=3p ps=8u w=2u l=0.13u pre_layout=0
+C0 a vss 1f
+.ends core
+"""
+    merged, counts = fingers.merge(text)
+    assert counts == (3, 1)
+    (device,) = _devices(merged)
+    assert device[:6] == ["X0", "a", "b", "s", "vss", "sg13_lv_nmos"]
+    assert _value(device, "w") == pytest.approx(6e-6)
+    assert _value(device, "ng") == 3
+    # the flipped finger's source lies on a, so its as adds to ad
+    assert _value(device, "ad") == pytest.approx(1e-12 + 1e-12 + 3e-12)
+    assert _value(device, "as") == pytest.approx(2e-12 + 2e-12 + 5e-12)
+    assert _value(device, "pd") == pytest.approx(16e-6)
+    assert _value(device, "ps") == pytest.approx(22e-6)
+    assert "C0 a vss 1f" in merged
+    assert "pre_layout=0" in " ".join(device)
+
+
+def test_multi_finger_devices_add_their_counts():
+    text = ("X0 d g s b sg13_lv_pmos w=8u l=0.5u ng=4\n"
+            "X1 d g s b sg13_lv_pmos w=2u l=0.5u\n")
+    merged, counts = fingers.merge(text)
+    assert counts == (2, 1)
+    (device,) = _devices(merged)
+    assert _value(device, "w") == pytest.approx(10e-6)
+    assert _value(device, "ng") == 5
+
+
+@pytest.mark.parametrize("second", [
+    "X1 d h s b sg13_lv_nmos w=2u l=0.13u",     # gate
+    "X1 d g s b sg13_lv_nmos w=2u l=0.26u",     # length
+    "X1 d g s b sg13_lv_nmos w=4u l=0.13u",     # finger width
+    "X1 d g s b sg13_lv_pmos w=2u l=0.13u",     # model
+    "X1 d g t b sg13_lv_nmos w=2u l=0.13u",     # source
+    "X1 d g s b sg13_lv_nmos w=2u l=0.13u rfmode=1",
+])
+def test_unlike_fingers_stay_apart(second):
+    text = "X0 d g s b sg13_lv_nmos w=2u l=0.13u\n" + second + "\n"
+    merged, counts = fingers.merge(text)
+    assert counts == (2, 2)
+    assert len(_devices(merged)) == 2
+
+
+def test_other_elements_pass_through():
+    text = ("X6 tank_n gate_n cap_cmim l=19u w=19u\n"
+            "X30 bank2_p bandb2 vss rppd l=40u w=0.5u b=0\n"
+            "Rfloat0 n1 0 1e15\n")
+    merged, counts = fingers.merge(text)
+    assert counts == (0, 0)
+    assert merged == text
+
+
+# ----------------------------------------------------------------------------
+#  Garbled input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", [
+    "X0 d g s b sg13_lv_nmos w=2u l=0.13u nonsense\n",
+    "X0 d g s b sg13_lv_nmos l=0.13u\n",
+    "X0 d g s b sg13_lv_nmos w=2u l=0.13u w=3u\n",
+    "X0 d g s b sg13_lv_nmos w=two l=0.13u\n",
+    "X0 d g s b sg13_lv_nmos w=2u l=0.13u ng=0\n",
+    "X0 d g s b sg13_lv_nmos w=2u\n+ l=0.13u\n",
+])
+def test_garbled_lines_raise(text):
+    with pytest.raises(ValueError):
+        fingers.merge(text)
+
+
+def test_command_line_refuses_a_netlist_without_transistors(tmp_path):
+    source = tmp_path / "empty.spice"
+    source.write_text("* nothing\n.subckt core a\n.ends core\n")
+    with pytest.raises(SystemExit):
+        fingers.main(["fingers", str(source), str(tmp_path / "out.spice")])
