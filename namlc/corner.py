@@ -7,7 +7,7 @@ import os
 
 import numpy as np
 
-from namlc import behav, fit, measure, osc, spice
+from namlc import behav, fit, measure, noise, osc, spice
 
 TRIM       = behav.TRIM_RESET
 SOURCE_OHM = 50
@@ -44,6 +44,9 @@ SHORT_S        = 6.5e-9
 SHORT_WINDOW   = (5.0e-9, 6.5e-9)
 REFERENCE_BAND = 4
 REFERENCE_AT   = (0.0, 0.5, 1.0)
+
+# bias points of the cycle that the noise budget reads from each band
+CYCLE_POINTS   = 16
 
 
 def _head(title, header, netlist):
@@ -310,7 +313,8 @@ class Reading:
     vmid:  float
 
 
-def _osc_text(point, header, netlist, vdd, data, stop, vbias, start=None, probes=False):
+def _osc_text(point, header, netlist, vdd, data, stop, vbias, start=None, tail=False,
+              **options):
     """osc.deck with the varactor bias held, and started near its
     oscillating state when start (tail, tank common mode) is given.
 
@@ -320,13 +324,13 @@ def _osc_text(point, header, netlist, vdd, data, stop, vbias, start=None, probes
     oscillating values with a time constant of about 7 ns, which holds the
     frequency 8 to 15 MHz low at 10 ns. Started from a long run's values,
     a run read at 5 to 6.5 ns is 0 to 8 MHz high, most near vmid, where the
-    varactor charge kicks vctrl against R3 hardest.
+    varactor charge kicks vctrl against R3 hardest. options go to osc.deck.
     """
-    text = osc.deck(point, header, netlist, vdd, data, stop=stop)
+    text = osc.deck(point, header, netlist, vdd, data, stop=stop, **options)
     anchor = f"wrdata {data} v(tank_p) v(tank_n) v(vctrl) v(vmid)"
     if anchor not in text or "\n.tran " not in text:
         raise spice.SimulationError("the oscillator deck no longer has the lines this bench extends")
-    if probes:
+    if tail:
         text = text.replace(anchor, anchor + " v(xcore.tail)")
     lines = [f"vbias_held xcore.vbias 0 {vbias:.6f}"]
     if start is not None:
@@ -365,7 +369,7 @@ def measure_oscillator(bias, vdd, header, netlist, workers=spice.WORKERS):
     anchor = osc.Point(REFERENCE_BAND, vmid)
     long_name = "fit_osc_long"
     job = spice.Job(long_name, _osc_text(anchor, header, netlist, vdd, f"{long_name}.txt", LONG_S,
-                                         bias["vbias"], probes=True), (f"{long_name}.txt",))
+                                         bias["vbias"], tail=True), (f"{long_name}.txt",))
     result = spice.run_all([job], 1)[long_name]
     long_reading = _reading(anchor, result, LONG_WINDOW)
     time, vectors = result.data[0]
@@ -374,17 +378,25 @@ def measure_oscillator(bias, vdd, header, netlist, workers=spice.WORKERS):
              float(np.mean(0.5 * (vectors[0][late] + vectors[1][late]))))
     cpu = result.cpu_s
 
+    # the core's supply current is read for the noise budget's power
     points, checks = oscillator_points(bias, vdd)
     jobs = [spice.Job(f"fit_{point.name}", _osc_text(point, header, netlist, vdd,
                                                      f"fit_{point.name}.txt", SHORT_S, bias["vbias"],
-                                                     start), (f"fit_{point.name}.txt",))
+                                                     start, core_supply=True,
+                                                     probes=("i(vcore_supply)",)),
+                      (f"fit_{point.name}.txt",))
             for point in points + checks]
     results = spice.run_all(jobs, workers)
     cpu += sum(result.cpu_s for result in results.values())
     readings = {point: _reading(point, results[f"fit_{point.name}"], SHORT_WINDOW)
                 for point in points + checks}
+    cycles = {}
+    for point in points[:8]:
+        time, vectors = results[f"fit_{point.name}"].data[0]
+        cycles[point.band] = noise.cycle(time, vectors[0], vectors[1], vectors[5], SHORT_WINDOW,
+                                         CYCLE_POINTS)
     return dict(long=long_reading, start=start, points=[readings[point] for point in points],
-                checks=[readings[point] for point in checks], cpu_s=cpu)
+                checks=[readings[point] for point in checks], cycles=cycles, cpu_s=cpu)
 
 
 # ----------------------------------------------------------------------------
@@ -393,9 +405,13 @@ def measure_oscillator(bias, vdd, header, netlist, workers=spice.WORKERS):
 
 @dataclasses.dataclass(frozen=True)
 class Corner:
-    model:   behav.Model
-    figures: dict
-    cpu_s:   float
+    """The model, its figures, and what the noise budget takes from the
+    oscillator runs: the start (tail, tank common mode) and varactor bias
+    of the short runs, and each band's cycle at vmid."""
+    model:      behav.Model
+    figures:    dict
+    cpu_s:      float
+    oscillator: dict = dataclasses.field(default_factory=dict)
 
 
 def measure_corner(workers=spice.WORKERS):
@@ -465,4 +481,5 @@ def measure_corner(workers=spice.WORKERS):
     }
     for reading in oscillator["points"][:8]:
         figures[f"band{reading.band}_vmid_ghz"] = reading.hz / 1e9
-    return Corner(model, figures, cpu)
+    state = dict(start=oscillator["start"], vbias=bias["vbias"], cycles=oscillator["cycles"])
+    return Corner(model, figures, cpu, state)

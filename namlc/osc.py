@@ -49,7 +49,8 @@ xbias  hold ib_cp ib_vco ib_div1 ib_div2 ib_c2c_fb ib_c2c_out ib_mux ib_win
 {loads}"""
 
 
-def deck(point, header, netlist, vdd, data, stop=STOP_S, tank=None, probes=()):
+def deck(point, header, netlist, vdd, data, stop=STOP_S, tank=None, probes=(), steps=STEPS,
+         core_supply=False, frequency=F_NOMINAL):
     """Core, coil and bias, loaded by both CML stages as in the PLL.
 
     vctrl is driven as in the locked loop: a source holds cp_out, and the
@@ -57,8 +58,13 @@ def deck(point, header, netlist, vdd, data, stop=STOP_S, tank=None, probes=()):
     so vmid is what the locked loop sees. tank gives the (common mode,
     difference) of tank_p and tank_n at the start, by default vdd/2 and
     twice KICK_V. probes are written after the deck's own five vectors.
+    With core_supply the core draws its supply through vcore_supply, whose
+    current a probe can read. The step is a steps-th of a cycle at
+    frequency.
     """
-    step = 1 / (STEPS * F_NOMINAL)
+    step = 1 / (steps * frequency)
+    supply = "vdd_core" if core_supply else "vdd"
+    ammeter = "vcore_supply vdd vdd_core 0\n" if core_supply else ""
     common, kick = (vdd / 2, 2 * KICK_V) if tank is None else tank
     return f"""open-loop oscillator, band {point.band}, vctrl {point.vctrl:.4f} V
 .include {header}
@@ -70,7 +76,7 @@ def deck(point, header, netlist, vdd, data, stop=STOP_S, tank=None, probes=()):
 vcp    cp_out 0 {point.vctrl}
 xlf    cp_out vctrl vmid hold holdb vdd 0 loopfilter
 
-xcore  vctrl vmid band0 band1 band2 ib_vco tank_p tank_n vdd 0 vco_core
+{ammeter}xcore  vctrl vmid band0 band1 band2 ib_vco tank_p tank_n {supply} 0 vco_core
 xcoil  tank_p tank_n 0 coil
 xdiv1  tank_p tank_n ib_div1 div2_p div2_n vdd 0 cml_div2 scale=1
 xdiv2  div2_p div2_n ib_div2 div4_p div4_n vdd 0 cml_div2 scale=0.67

@@ -33,10 +33,13 @@ class SimulationError(RuntimeError):
 
 @dataclasses.dataclass
 class Job:
+    """A deck; outputs are wrdata files read into the Result, files are
+    other outputs that must exist and are left to the caller."""
     name:    str
     text:    str
     outputs: tuple = ()
     allowed: tuple = ()
+    files:   tuple = ()
 
 
 @dataclasses.dataclass
@@ -89,7 +92,7 @@ def run_folder():
 
 def _start(job, folder):
     outputs = [os.path.join(folder, output) for output in job.outputs]
-    for path in outputs:
+    for path in outputs + [os.path.join(folder, name) for name in job.files]:
         if os.path.exists(path):
             os.remove(path)
     with open(os.path.join(folder, f"{job.name}.sp"), "w") as stream:
@@ -106,7 +109,8 @@ def _finish(started, folder, status, usage):
     process.returncode = os.waitstatus_to_exitcode(status)
     with open(os.path.join(folder, f"{job.name}.log"), errors="replace") as stream:
         text = stream.read()
-    check_run(job.name, process.returncode, text, outputs, job.allowed)
+    check_run(job.name, process.returncode, text,
+              outputs + [os.path.join(folder, name) for name in job.files], job.allowed)
     return Result(job.name, [read_wrdata(path) for path in outputs],
                   usage.ru_utime + usage.ru_stime, text)
 
