@@ -12,7 +12,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from namlc import behav, corner, fit, loopcalc, spice  # noqa: E402
+from namlc import behav, corner, fit, loopcalc, noise_runs, spice  # noqa: E402
 
 LIBRARY    = os.path.join(ROOT, "build", "cosim", "pll_ctrl_cosim.so")
 REFERENCES = (305e6, 312.5e6, 320e6)
@@ -155,19 +155,27 @@ def lock_figures(name, hz):
 #  Main
 # ----------------------------------------------------------------------------
 
+ESTIMATE = ("note: jitter_rms_ps and every jitter_ and osc_ figure are estimates from simulated"
+            " sensitivities (charge kicks on the core) and device noise (.noise at bias points),"
+            " shaped by the model's loop; ngspice devices are silent in transient")
+
+
 def main():
     build_library()
     measured = corner.measure_corner()
     model = measured.model
     figures = dict(loop_figures(model))
 
+    # the two kicked oscillator runs are the longest, so they start first
+    noise_plan = noise_runs.plan(measured, os.environ["SIGNOFF_HEADER"],
+                                 os.environ["SIGNOFF_NETLIST"], model.vdd)
     names = {}
     jobs = []
     for hz in REFERENCES:
         name, job = lock_job(model, hz)
         names[hz] = name
         jobs.append(job)
-    spice.run_all(jobs)
+    results = spice.run_all(noise_plan.jobs[:2] + jobs + noise_plan.jobs[2:])
     locks = {}
     for hz in REFERENCES:
         locks.update(lock_figures(names[hz], hz))
@@ -178,6 +186,14 @@ def main():
     figures.update(locks)
     figures.update(measured.figures)
     figures["measure_cpu_s"] = measured.cpu_s
+
+    budget, plot = noise_runs.budget(noise_plan, results, measured, loop_points(model), model.vdd)
+    figures.update(budget)
+    figures["noise_cpu_s"] = sum(results[job.name].cpu_s for job in noise_plan.jobs)
+    target = os.environ.get("NOISE_PLOT_DATA")
+    if target:
+        noise_runs.write_plot(target, plot)
+    print(ESTIMATE)
     spice.report(figures)
 
 
