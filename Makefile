@@ -10,7 +10,7 @@ CORNERS  := tt ss_hot ff_cold
 MODELS   := $(wildcard models/*.va)
 OSDI     := $(patsubst models/%.va,build/osdi/%.osdi,$(MODELS))
 
-.PHONY: all osdi lock test pytest signoff pending blocks clean rtl-lint synth cosim
+.PHONY: all osdi lock noise test pytest signoff pending blocks clean rtl-lint synth cosim
 
 all: osdi
 
@@ -68,6 +68,19 @@ lock: $(OSDI)
 	status=0; LOCK_PLOT_DATA=$(CURDIR)/build/lock/settle.dat \
 	  $(SIGNOFF) sim signoff/namlc.toml loop --corner tt || status=$$?; \
 	$(PYTHON) benches/plot_lock.py build/lock/settle.dat && exit $$status
+
+# ----------------------------------------------------------------------------
+#  Noise budget at the typical corner
+# ----------------------------------------------------------------------------
+
+# The model bench writes the phase noise of its worst band by source, which
+# doc/plots/phase_noise.png shows; make then returns the run's own status.
+noise: $(OSDI) $(COSIM)
+	mkdir -p build/noise
+	rm -f build/noise/phase_noise.dat
+	status=0; NOISE_PLOT_DATA=$(CURDIR)/build/noise/phase_noise.dat \
+	  $(SIGNOFF) sim signoff/namlc.toml model --corner tt || status=$$?; \
+	$(PYTHON) benches/plot_noise.py build/noise/phase_noise.dat && exit $$status
 
 # ----------------------------------------------------------------------------
 #  Tests run by CI
