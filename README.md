@@ -137,6 +137,16 @@ The plot shows the settling run's phase error with the 5 ps band about the stati
 the transistor run's and the model's answers of the control voltage to the 30 ps step. make
 draws it from whatever the run left and then returns the run's own status.
 
+The noise budget runs inside the model bench at every corner. Its run at the typical corner
+also writes doc/plots/phase_noise.png, the phase noise of the worst band by source, closed loop
+and free-running:
+
+    make noise
+
+The jitter and the oscillator figures are estimates from simulated sensitivities (charge kicks
+on the core) and device noise (.noise at bias points of the cycle and at the locked bias),
+because ngspice's devices are silent in transient.
+
 The tests that CI runs (lint and synthesis of the logic, pytest, then `signoff run` on each
 configuration in signoff/, the CPU table and the pending list):
 
