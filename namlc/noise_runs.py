@@ -407,7 +407,10 @@ def budget(run_plan, results, measured, points, vdd):
         kvco = -float(model.gain(band, model.vmid_free))
         oscillators[band] = oscillator(band, cycle, devices, isf, kicks, kvco, vdd)
 
-    # locked sources
+    # Locked sources. The pump's switches pass its mirrors' noise only while
+    # both are on in the reset pulse, so white noise scales by that share of
+    # the reference period and flicker, slow against the reference, by its
+    # square.
     loop = read_loop(folder)
     duty = model.reset_s * REF_HZ
     white, flicker = noise.white_flicker(*loop["pump"])
