@@ -13,7 +13,6 @@
 
 xmb    ib    ib    vss   vss  sg13_lv_nmos w=2u   l=0.5u  ng=1    $ 20 uA diode, mirror unit
 xmt    tail  ib    vss   vss  sg13_lv_nmos w=200u l=0.5u  ng=100  $ 100 units, 2 mA, triode at DC
-cw_tail tail vss 10f
 
 * ----------------------------------------------------------------------------
 *  Cross-coupled pairs
@@ -23,8 +22,6 @@ xmn_p  tank_p tank_n tail vss sg13_lv_nmos w=56u  l=0.13u ng=28  $ wide for head
 xmn_n  tank_n tank_p tail vss sg13_lv_nmos w=56u  l=0.13u ng=28
 xmp_p  tank_p tank_n vdd  vdd sg13_lv_pmos w=112u l=0.13u ng=56  $ 2 x NMOS width, symmetric swing
 xmp_n  tank_n tank_p vdd  vdd sg13_lv_pmos w=112u l=0.13u ng=56
-cw_tank_p tank_p vss 8f
-cw_tank_n tank_n vss 8f
 
 * ----------------------------------------------------------------------------
 *  Varactors
@@ -35,7 +32,6 @@ cw_tank_n tank_n vss 8f
 xmr    vbias vbias vmid  vmid sg13_lv_pmos w=1u   l=0.5u  ng=1    $ varactor finger density, 0.25 uA
 xms    vbias ib    vss   vss  sg13_lv_nmos w=0.5u l=10u   ng=1    $ 1/80 of the ib diode, light on vmid
 xcbias vbias vss   cap_cmim w=30u l=30u                     $ 1.35 pF, holds vbias while the swing builds
-cw_vbias vbias vss 2f
 
 xcc_p  tank_p gate_p cap_cmim w=19u l=19u                        $ 540 fF, 1.4 x the varactor
 xcc_n  tank_n gate_n cap_cmim w=19u l=19u
@@ -43,9 +39,6 @@ xrg_p  gate_p vbias vss rppd w=0.5u l=6u b=0                     $ 3 kOhm, settl
 xrg_n  gate_n vbias vss rppd w=0.5u l=6u b=0
 xmv_p  vctrl gate_p vctrl vctrl sg13_lv_pmos w=66u l=0.5u ng=33  $ 33 um2, 400 fF in inversion
 xmv_n  vctrl gate_n vctrl vctrl sg13_lv_pmos w=66u l=0.5u ng=33
-cw_gate_p gate_p vss 3f
-cw_gate_n gate_n vss 3f
-cw_vctrl vctrl vss 5f
 
 * ----------------------------------------------------------------------------
 *  Band bank

@@ -1,0 +1,626 @@
+# ============================================================================
+#  vco_core.py  drawn oscillator core from the kit's cells
+# ============================================================================
+
+# klayout -zz -r layout/vco_core.py -rd gds=OUT.gds [-rd png=OUT.png]
+# with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout. The core is mirrored
+# about x = 0: tank_p and its devices on the left, tank_n on the right.
+
+import pya
+
+# ----------------------------------------------------------------------------
+#  Devices of circuits/vco_core.sp
+# ----------------------------------------------------------------------------
+
+# A transistor with pieces > 1 is drawn as that many equal rows in parallel.
+# name     kit cell   w (um)  l (um)  ng    pieces
+MOS = {
+    "mb":   ("nmos",    2,     0.5,    1,    1),
+    "mt":   ("nmos",    200,   0.5,    100,  4),
+    "mn":   ("nmos",    56,    0.13,   28,   1),
+    "mp":   ("pmos",    112,   0.13,   56,   2),
+    "mr":   ("pmos",    1,     0.5,    1,    1),
+    "ms":   ("nmos",    0.5,   10,     1,    1),
+    "mv":   ("pmos",    66,    0.5,    33,   3),
+    "ib1":  ("nmos",    1,     0.13,   1,    1),
+    "ib2":  ("pmos",    2,     0.13,   1,    1),
+    "ib3":  ("nmos",    2,     0.13,   1,    1),
+    "ib4":  ("pmos",    4,     0.13,   1,    1),
+    "ms0":  ("nmos",    60,    0.13,   30,   1),
+    "ms1":  ("nmos",    120,   0.13,   60,   2),
+    "ms2":  ("nmos",    240,   0.13,   120,  4),
+}
+
+# name     w (um)  l (um)
+CAP = {
+    "cbias": (30,    30),
+    "cc":    (19,    19),
+    "cm0":   (7,     3.6),
+    "cm1":   (7,     7.2),
+    "cm2":   (14,    7.2),
+}
+RES = {
+    "rg":    (0.5,   6),
+    "rs":    (0.5,   40),
+}
+
+# ----------------------------------------------------------------------------
+#  Floor plan (um)
+# ----------------------------------------------------------------------------
+
+HALF      = 30.2            # half width of the cell
+BUS       = (12.8, 15.2)    # tank bus on TopMetal1, right side
+VDD_TRUNK = (27.0, 28.4)    # Metal4 at both edges
+VSS_TRUNK = (28.8, 30.2)    # Metal3 at both edges
+CAP_X     = 14.0            # centre of the bank capacitors
+CC_X      = 12.0            # centre of the coupling capacitors
+RES_X     = 22.75           # first pull resistor, then every RES_PITCH outwards
+RES_PITCH = 1.5
+
+# ----------------------------------------------------------------------------
+#  Layers and cuts
+# ----------------------------------------------------------------------------
+
+LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+         1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+CUT = {0: (6, 0), 1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+# cut above metal n: size, space, margin inside both metals
+CUT_RULE = {0: (0.16, 0.20, 0.07), 1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05),
+            3: (0.19, 0.29, 0.05), 4: (0.19, 0.29, 0.05), 5: (0.42, 0.42, 0.42)}
+LABEL = 25
+GRID = 0.005
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("vco_core")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(x0, y0, x1, y1):
+    return pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+
+
+def rect(layer, x0, y0, x1, y1, side=1):
+    top.shapes(layout.layer(*LAYER[layer])).insert(box(side * x0, y0, side * x1, y1))
+
+
+def cuts(level, x0, y0, x1, y1):
+    """Fill the box with the cuts above metal level (0: contacts)."""
+    size, space, margin = CUT_RULE[level]
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    pitch = size + space
+    nx = int((x1 - x0 - 2 * margin + space) / pitch + 1e-6)
+    ny = int((y1 - y0 - 2 * margin + space) / pitch + 1e-6)
+    if nx < 1 or ny < 1:
+        raise ValueError(f"no room for a cut {level} in ({x0}, {y0}; {x1}, {y1})")
+    left = snap((x0 + x1 - nx * pitch + space) / 2)
+    bottom = snap((y0 + y1 - ny * pitch + space) / 2)
+    shapes = top.shapes(layout.layer(*CUT[level]))
+    for i in range(nx):
+        for j in range(ny):
+            shapes.insert(box(left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size))
+
+
+def stack(x0, y0, x1, y1, low, high, side=1, wide=None):
+    """Metals low..high over one box with the cuts between them. wide is the
+    box of Metal5 and TopMetal1, since a TopVia1 needs 1.26 um."""
+    def area(level):
+        return wide if wide and level >= 5 else (x0, y0, x1, y1)
+
+    for level in range(low, high + 1):
+        x0_, y0_, x1_, y1_ = area(level)
+        short = 0.15 / max(x1_ - x0_, 0.01) - (y1_ - y0_)
+        if 1 < level < 6 and short > 0:
+            # minimum area of the thin metals
+            rect(level, x0_, y0_ - short / 2, x1_, y1_ + short / 2, side=side)
+        rect(level, *area(level), side=side)
+        if level < high:
+            a, b = area(level), area(level + 1)
+            inner = (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
+            cuts(level, side * inner[0], inner[1], side * inner[2], inner[3])
+
+
+def label(text, level, x, y):
+    top.shapes(layout.layer(LAYER[level][0], LABEL)).insert(pya.DText(text, snap(x), snap(y)))
+
+
+def place(cell, x, y, side=1, flip=False, turn=False):
+    """Insert a kit cell with its origin at (x, y) on the right side, upside
+    down for flip, a quarter turn for turn, mirrored about x = 0 for side -1."""
+    trans = pya.DTrans(1 if turn else 0, flip, snap(x), snap(y))
+    if side < 0:
+        trans = pya.DTrans.M90 * trans
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+
+def kit(name, **params):
+    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+
+
+# ----------------------------------------------------------------------------
+#  Transistor rows
+# ----------------------------------------------------------------------------
+
+GAP_S = 0.26    # Activ edge to source bar
+GAP_D = 0.76    # Activ edge to drain bar, over the gate strap
+STRAP = (0.18, 0.50)
+
+
+class Row:
+    """One kit transistor with its source strips joined by a bar below, its
+    gate fingers joined by a poly strap above and its drain strips joined by a
+    bar above the strap. Coordinates are for the right side; side -1 mirrors
+    them about x = 0. pads are the source strips over which the strap is
+    contacted, at adds contacts at local x where no strip is near."""
+
+    def __init__(self, name, x, y, side=1, flip=False, sbar=0.5, dbar=0.5, pads=(0,), at=()):
+        model, w, l, ng, pieces = MOS[name]
+        w, ng = w / pieces, ng // pieces
+        self.cell = kit(model, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+        self.w, self.x, self.y, self.side, self.flip = w / ng, x, y, side, flip
+        wf = self.w
+        metal = pya.Region(self.cell.begin_shapes_rec(layout.layer(*LAYER[1]))).merged()
+        strips = sorted((p.bbox().to_dtype(layout.dbu) for p in metal.each()), key=lambda b: b.left)
+        strips = [b for b in strips if b.height() >= wf - 0.01]
+        poly = pya.Region(self.cell.begin_shapes_rec(layout.layer(*LAYER["poly"]))).merged()
+        fingers = sorted((p.bbox().to_dtype(layout.dbu) for p in poly.each()), key=lambda b: b.left)
+        activ = pya.Region(self.cell.begin_shapes_rec(layout.layer(*LAYER["activ"]))).bbox()
+        self.width = activ.width() * layout.dbu
+        self.centres = [(b.left + b.right) / 2 for b in strips]
+        place(self.cell, x, y, side, flip)
+
+        source, drain = strips[0::2], strips[1::2]
+        for b in source:
+            self.local(1, b.left, -GAP_S - sbar / 2, b.right, 0)
+        for b in drain:
+            self.local(1, b.left, wf, b.right, wf + GAP_D + dbar / 2)
+        self.sbar = self.widened(source[0].left, -GAP_S - sbar, source[-1].right, -GAP_S)
+        self.dbar = self.widened(drain[0].left, wf + GAP_D, drain[-1].right, wf + GAP_D + dbar)
+        self.local(1, *self.sbar)
+        self.local(1, *self.dbar)
+
+        # gate strap, contacted over source strips
+        spots = [self.centres[i] for i in pads] + list(at)
+        left = min([fingers[0].left] + [c - 0.15 for c in spots])
+        right = max([fingers[-1].right] + [c + 0.15 for c in spots])
+        self.local("poly", left, wf + STRAP[0], right, wf + STRAP[1])
+        self.pads = []
+        for c in spots:
+            self.local("cont", c - 0.08, wf + 0.26, c + 0.08, wf + 0.42)
+            self.local(1, c - 0.15, wf + 0.19, c + 0.15, wf + 0.49)
+            self.pads.append(self.world(c - 0.15, wf + 0.19, c + 0.15, wf + 0.49))
+
+    @staticmethod
+    def widened(u0, v0, u1, v1):
+        grow = max(0.0, (0.30 - (u1 - u0)) / 2)
+        return (u0 - grow, v0, u1 + grow, v1)
+
+    def world(self, u0, v0, u1, v1):
+        """Right-side box of a local box."""
+        ys = [self.y - v0, self.y - v1] if self.flip else [self.y + v0, self.y + v1]
+        return (self.x + u0, min(ys), self.x + u1, max(ys))
+
+    def local(self, layer, u0, v0, u1, v1):
+        rect(layer, *self.world(u0, v0, u1, v1), side=self.side)
+
+    def bar(self, which):
+        return self.world(*(self.sbar if which == "s" else self.dbar))
+
+    def strip(self, index):
+        return self.x + self.centres[index]
+
+    def strap_line(self, level=2):
+        """A metal line over all pads, with cuts down to them."""
+        first, last = self.pads[0], self.pads[-1]
+        rect(level, first[0], first[1], last[2], last[3], side=self.side)
+        for pad in self.pads:
+            cuts(1, self.side * pad[0], pad[1], self.side * pad[2], pad[3])
+        return (first[0], first[1], last[2], last[3])
+
+
+def tap(kind, x0, y0, x1, y1, side=1):
+    """A kit tap strip over the box, with Metal1 over all of it."""
+    cell = kit(kind, w=f"{x1 - x0:g}u", l=f"{y1 - y0:g}u")
+    place(cell, x0, y0, side)
+    rect(1, x0, y0, x1, y1, side=side)
+
+
+def both(draw):
+    for side in (1, -1):
+        draw(side)
+
+
+def cap_extent(name):
+    """(x extent, y extent, turned) of a capacitor, turned when it is wide."""
+    w, l = CAP[name]
+    return (l, w, True) if w > 9 else (w, l, False)
+
+
+def capacitor(name, x, y, side=1):
+    """cap_cmim centred at (x, y); returns its Metal5 plate box."""
+    w, l = CAP[name]
+    dx, dy, turned = cap_extent(name)
+    cell = kit("cmim", w=f"{w:g}u", l=f"{l:g}u")
+    if turned:
+        place(cell, x + dx / 2, y - dy / 2, side, turn=True)
+    else:
+        place(cell, x - dx / 2, y - dy / 2, side)
+    return (x - dx / 2 - 0.6, y - dy / 2 - 0.6, x + dx / 2 + 0.6, y + dy / 2 + 0.6)
+
+
+def resistor(name, x, y, side=1):
+    """Straight rppd with its body from y up; returns (bottom pin, top pin)."""
+    w, l = RES[name]
+    place(kit("rppd", w=f"{w:g}u", l=f"{l:g}u", b=0), x - w / 2, y, side)
+    return ((x - w / 2 + 0.02, y - 0.43, x + w / 2 - 0.02, y + 0.04),
+            (x - w / 2 + 0.02, y + l - 0.04, x + w / 2 - 0.02, y + l + 0.43))
+
+
+def tank_stack(bar, side):
+    """Drain bar up to the tank bus."""
+    centre = (bar[1] + bar[3]) / 2
+    stack(BUS[0], bar[1], BUS[1], bar[3], 1, 6, side, wide=(BUS[0], centre - 0.8, BUS[1], centre + 0.8))
+
+
+# ----------------------------------------------------------------------------
+#  Cross-coupled pairs
+# ----------------------------------------------------------------------------
+
+PAIR_X = 1.2
+PAIR_PADS = range(0, 29, 4)
+
+# vdd rail with its well tap
+stack(-HALF, -1.4, HALF, 0, 1, 2)
+tap("ntap1", -26, -1.2, 26, -0.2)
+
+y_a = -1.9 - GAP_S
+pmos_a = [Row("mp", PAIR_X, y_a, side, flip=True, dbar=0.8, pads=PAIR_PADS) for side in (1, -1)]
+wf = pmos_a[0].w
+y_b = y_a - 2 * (wf + GAP_D) - 0.8
+pmos_b = [Row("mp", PAIR_X, y_b, side, dbar=0.8, pads=PAIR_PADS) for side in (1, -1)]
+rect("nwell", -26.5, y_b - 0.4, 26.5, 0.1)
+
+y_n = pmos_b[0].bar("s")[1] - 0.3 - 0.8 - wf - GAP_D
+nmos = [Row("mn", PAIR_X, y_n, side, dbar=0.8, pads=PAIR_PADS) for side in (1, -1)]
+
+for row in pmos_a + pmos_b + nmos:
+    row.strap_line()
+
+for i, side in enumerate((1, -1)):
+    # sources of the lower PMOS row up to the rail, outside the row
+    outer = PAIR_X + pmos_b[i].width + 0.35
+    for row in (pmos_a[i], pmos_b[i]):
+        bar = row.bar("s")
+        rect(1, bar[2] - 0.1, bar[1], outer + 0.6, bar[3], side)
+    rect(1, outer, pmos_b[i].bar("s")[1], outer + 0.6, -1.0, side)
+
+    # drains to the tank bus
+    tank_stack(pmos_b[i].bar("d"), side)
+    tank_stack(nmos[i].bar("d"), side)
+
+    # gate line over the inner pads
+    line = PAIR_X + pmos_a[i].centres[0]
+    bottom, upper = nmos[i].pads[0], pmos_a[i].pads[0]
+    rect(3, line - 0.15, bottom[1], line + 0.15, upper[3], side)
+    for row in (pmos_a[i], pmos_b[i], nmos[i]):
+        pad = row.pads[0]
+        cuts(2, side * pad[0], pad[1], side * pad[2], pad[3])
+
+# Each gate line crosses over to the other side's bus on Metal5: the right
+# (tank_p) line at the shared PMOS drain bar, the left one at the NMOS drain bar.
+for side, bar in ((1, pmos_b[1].bar("d")), (-1, nmos[0].bar("d"))):
+    line = PAIR_X + pmos_a[0].centres[0]
+    centre = (bar[1] + bar[3]) / 2
+    stack(line - 0.15, centre - 0.15, line + 0.15, centre + 0.15, 3, 5, side)
+    rect(5, line - 0.15, centre - 0.3, -BUS[0], centre + 0.3, side)
+
+# ----------------------------------------------------------------------------
+#  Tail source and mirror diode
+# ----------------------------------------------------------------------------
+
+TAIL_X = 2.0
+y_t1 = nmos[0].bar("s")[1] - wf - GAP_D
+tail_1 = [Row("mt", TAIL_X, y_t1, side, pads=()) for side in (1, -1)]
+y_t2 = tail_1[0].bar("s")[1] - GAP_S
+tail_2 = [Row("mt", TAIL_X, y_t2, side, flip=True, pads=()) for side in (1, -1)]
+diode = Row("mb", -0.59, y_t1, pads=(0,))
+
+# one strap for both rows, contacted at the diode and at the centre of row 2
+for row in (tail_1[0], tail_2[0]):
+    strap = row.world(0, row.w + STRAP[0], 0, row.w + STRAP[1])
+    rect("poly", -TAIL_X - 0.5, strap[1], TAIL_X + 0.5, strap[3])
+pad = diode.pads[0]
+bar = diode.bar("d")
+rect(1, pad[0], pad[1], bar[2], bar[3])
+centre = tail_2[0].world(0, wf + 0.19, 0, wf + 0.49)
+rect("cont", -0.08, centre[1] + 0.07, 0.08, centre[3] - 0.07)
+rect(1, -0.15, centre[1], 0.15, centre[3])
+ib_pad = (-0.15, centre[1], 0.15, centre[3])
+stack(*ib_pad, 1, 4)
+rect(3, -0.15, ib_pad[1], 0.15, bar[3])
+stack(-0.15, bar[1], 0.15, bar[3], 1, 3)
+
+for i, side in enumerate((1, -1)):
+    # lower drain bar up to the tail node
+    for strip in (3, 11, 19):
+        x = tail_1[i].strip(strip)
+        lower, upper = tail_2[i].bar("d"), tail_1[i].bar("d")
+        rect(2, x - 0.15, lower[1], x + 0.15, upper[3], side)
+        for bar in (lower, upper):
+            cuts(1, side * (x - 0.15), bar[1], side * (x + 0.15), bar[3])
+
+# both halves of the tail node meet on the lower drain bars, and the diode's
+# source on the shared source bar
+lower = tail_2[0].bar("d")
+rect(1, -lower[0], lower[1], lower[0], lower[3])
+shared = tail_1[0].bar("s")
+rect(1, -shared[0], shared[1], shared[0], shared[3])
+
+y_vss = tail_2[0].bar("d")[1] - 0.4
+stack(-HALF, y_vss - 1.3, HALF, y_vss, 1, 2)
+tap("ptap1", -24.5, y_vss - 0.95, 24.5, y_vss - 0.35)
+for side in (1, -1):
+    shared = tail_1[0].bar("s")
+    outer = TAIL_X + tail_1[0].width + 0.35
+    rect(1, shared[2] - 0.1, shared[1], outer + 0.6, shared[3], side)
+    rect(1, outer, y_vss - 0.5, outer + 0.6, shared[3], side)
+
+# ----------------------------------------------------------------------------
+#  Band bank
+# ----------------------------------------------------------------------------
+
+# Switch drains go to the left plate (bank_p), sources to the right (bank_n).
+# Rows alternate upside down so that neighbours share their bars.
+SWITCH_PADS = range(0, 29, 4)
+GATE_STRIP  = (4, 8, 12)       # switch strip under each unit's gate line
+SWITCH_W    = 2.0              # finger width of the switches
+SHARED_S    = 2 * GAP_S + 0.5
+SHARED_D    = 2 * (SWITCH_W + GAP_D) + 0.5
+
+
+def switch_places(count, top_y):
+    """[(y, upside down)] of a unit's rows from the top of its drain bar, and
+    the bottom of the lowest bar."""
+    y, places = top_y - 0.5 - GAP_D - SWITCH_W, []
+    for r in range(count):
+        places.append((y, r % 2 == 1))
+        bottom = y - GAP_S - 0.5 if r % 2 == 0 else y - SWITCH_W - GAP_D - 0.5
+        y -= SHARED_S if r % 2 == 0 else SHARED_D
+    return places, bottom
+
+
+y_unit = y_vss - 1.3 - 1.2
+units = []
+for unit in range(3):
+    name = f"ms{unit}"
+    count = MOS[name][4]
+    _, dy, _ = cap_extent(f"cm{unit}")
+    _, bottom = switch_places(count, 0.0)
+    height = max(-bottom, dy + 1.2)
+    centre = y_unit - height / 2
+    places, _ = switch_places(count, centre - bottom / 2)
+    probe = kit("nmos", w=f"{SWITCH_W:g}u", l="0.13u", ng=MOS[name][3] // count)
+    width = pya.Region(probe.begin_shapes_rec(layout.layer(*LAYER["activ"]))).bbox().width() * layout.dbu
+    rows = [Row(name, -width / 2, y, flip=flip, pads=SWITCH_PADS) for y, flip in places]
+    plates = {side: capacitor(f"cm{unit}", CAP_X, centre, side) for side in (1, -1)}
+    inner = plates[1][0]
+    for row in rows:
+        row.strap_line()
+        pad = row.pads[GATE_STRIP[unit] // 4]
+        cuts(2, pad[0], pad[1], pad[2], pad[3])
+        drain, source = row.bar("d"), row.bar("s")
+        stack(drain[0], drain[1], drain[0] + 1.0, drain[3], 1, 5)
+        rect(5, -inner - 0.3, drain[1], drain[0] + 1.0, drain[3])
+        stack(source[2] - 1.0, source[1], source[2], source[3], 1, 5)
+        rect(5, source[2] - 1.0, source[1], inner + 0.3, source[3])
+    units.append((rows, plates, centre))
+    y_unit = centre - height / 2 - 1.0
+    if unit == 1:
+        # substrate tie within reach of every switch
+        tap("ptap1", -7.5, y_unit - 0.9, 7.5, y_unit - 0.3)
+        stack(-7.5, y_unit - 0.9, 7.5, y_unit - 0.3, 1, 2)
+        rect(2, -HALF, y_unit - 0.9, HALF, y_unit - 0.3)
+        for side in (1, -1):
+            stack(VSS_TRUNK[0], y_unit - 0.9, VSS_TRUNK[1], y_unit - 0.3, 2, 3, side)
+        y_unit -= 1.2
+y_bank = y_unit
+
+# pull resistors from each plate to the inverted band line
+y_res = units[0][2]
+res_pins = []
+for unit, (rows, plates, centre) in enumerate(units):
+    x = RES_X + unit * RES_PITCH
+    pins = {}
+    for side in (1, -1):
+        low, high = resistor("rs", x, y_res - RES["rs"][1], side)
+        pins[side] = low
+        stack(*high, 1, 5, side)
+        rect(5, plates[1][2] - 0.3, centre - 0.25, x + 0.25, centre + 0.25, side)
+        rect(5, x - 0.25, centre - 0.25, x + 0.25, high[3], side)
+    res_pins.append(pins)
+
+# ----------------------------------------------------------------------------
+#  Band inverters
+# ----------------------------------------------------------------------------
+
+# Each unit's second inverter sits under its switch gate line, the first one
+# mirrored across the axis. P rows hang from the vdd rail, N rows stand on vss.
+y_top = y_bank - 0.5
+tap("ntap1", -7.5, y_top - 1.0, 7.5, y_top)
+y_p = y_top - 1.2 - GAP_S - 0.5 + 0.3
+y_nrow = y_p - (4 + GAP_D + 0.5) - 0.6 - (2 + GAP_D + 0.5)
+rect("nwell", -8.0, y_p - 4.5, 8.0, y_top + 0.3)
+y_nvss = y_nrow - GAP_S - 0.5 + 0.3
+tap("ptap1", -7.5, y_nvss - 1.1, 7.5, y_nvss - 0.5)
+rect(1, -HALF, y_top - 1.2, HALF, y_top)
+rect(1, -HALF, y_nvss - 1.4, HALF, y_nvss)
+
+BANDB = [y_nvss - 1.4 - 0.6 - 0.8 * unit for unit in range(3)]
+BAND = [BANDB[-1] - 0.8 - 0.8 * unit for unit in range(3)]
+for unit in range(3):
+    line = units[unit][0][0].strip(GATE_STRIP[unit])
+    for stage, x in ((1, -line), (2, line)):
+        p = Row(f"ib{2 * stage}", x - 0.66, y_p, flip=True)
+        n = Row(f"ib{2 * stage - 1}", x - 0.66, y_nrow)
+        drains = (n.bar("d")[1], p.bar("d")[3])
+        rect(1, x - 0.15, drains[0], x + 0.15, drains[1])
+        gate = x - 0.51
+        rect(2, gate - 0.15, n.pads[0][1], gate + 0.15, p.pads[0][3])
+        for row in (n, p):
+            cuts(1, *row.pads[0])
+        if stage == 1:
+            # output down to the inverted band line, input down to its port
+            rect(2, x - 0.15, BANDB[unit] - 0.15, x + 0.15, drains[1] - 0.3)
+            cuts(1, x - 0.15, drains[1] - 0.6, x + 0.15, drains[1] - 0.3)
+            cuts(2, x - 0.15, BANDB[unit] - 0.15, x + 0.15, BANDB[unit] + 0.15)
+            rect(2, gate - 0.15, BAND[unit] - 0.15, gate + 0.15, n.pads[0][1])
+            rect(2, gate - 0.15, BAND[unit] - 0.15, HALF, BAND[unit] + 0.15)
+            label(f"band{unit}", 2, HALF - 0.3, BAND[unit])
+        else:
+            # gate from the inverted band line, output up the switch gate line
+            rect(2, gate - 0.15, BANDB[unit] - 0.15, gate + 0.15, n.pads[0][1])
+            cuts(2, gate - 0.15, BANDB[unit] - 0.15, gate + 0.15, BANDB[unit] + 0.15)
+            stack(x - 0.15, drains[1] - 0.6, x + 0.15, drains[1] - 0.3, 1, 3)
+            pad = units[unit][0][0].pads[GATE_STRIP[unit] // 4]
+            rect(3, x - 0.15, drains[1] - 0.6, x + 0.15, pad[3])
+
+for unit, pins in enumerate(res_pins):
+    x = RES_X + unit * RES_PITCH
+    rect(3, -x - 0.25, BANDB[unit] - 0.15, x + 0.25, BANDB[unit] + 0.15)
+    for side in (1, -1):
+        stack(*pins[side], 1, 3, side)
+        rect(3, x - 0.2, BANDB[unit] - 0.15, x + 0.2, pins[side][3], side)
+
+# ----------------------------------------------------------------------------
+#  Coupling capacitors, varactors and gate resistors
+# ----------------------------------------------------------------------------
+
+VARACTOR_PADS = range(0, 11, 2)
+cc_top = BAND[-1] - 1.0
+cc_centre = cc_top - 0.6 - CAP["cc"][1] / 2
+for side in (1, -1):
+    capacitor("cc", CC_X, cc_centre, side)
+    rect(6, BUS[0], cc_centre, BUS[1], 0, side)
+
+var_top = cc_centre - CAP["cc"][1] / 2 - 0.6 - 0.5
+places, var_bottom = switch_places(MOS["mv"][4], var_top)
+probe = kit("pmos", w="22u", l="0.5u", ng=11)
+var_width = pya.Region(probe.begin_shapes_rec(layout.layer(*LAYER["activ"]))).bbox().width() * layout.dbu
+var_x = CC_X - var_width / 2
+for side in (1, -1):
+    rows = [Row("mv", var_x, y, side, flip=flip, pads=VARACTOR_PADS) for y, flip in places]
+    for row in rows:
+        row.strap_line()
+        for pad in row.pads[1::2]:
+            stack(*pad, 2, 5, side)
+        for which in "sd":
+            bar = row.bar(which)
+            rect(1, var_x - 0.9, bar[1], var_x + var_width + 0.9, bar[3], side)
+    tap("ntap1", var_x, var_bottom - 1.5, var_x + var_width, var_bottom - 0.5, side)
+    rect(1, var_x - 0.9, var_bottom - 1.5, var_x + var_width + 0.9, var_bottom - 0.5, side)
+    for x in (var_x - 0.9, var_x + var_width + 0.4):
+        rect(1, x, var_bottom - 1.5, x + 0.5, var_top, side)
+    rect("nwell", var_x - 1.4, var_bottom - 1.8, var_x + var_width + 1.4, var_top + 0.1, side)
+    rect(5, 2.9, var_bottom - 0.3, var_x + var_width + 0.3, cc_centre, side)
+
+y_vctrl = var_bottom - 1.0
+rect(2, -(var_x - 0.4), y_vctrl - 0.2, var_x - 0.4, y_vctrl + 0.2)
+for side in (1, -1):
+    cuts(1, side * (var_x - 0.9), y_vctrl - 0.2, side * (var_x - 0.4), y_vctrl + 0.2)
+label("vctrl", 2, 0, y_vctrl)
+
+y_rg = var_bottom + 1.0
+for side in (1, -1):
+    low, high = resistor("rg", 3.5, y_rg, side)
+    stack(*high, 1, 5, side)
+    stack(*low, 1, 3, side)
+rect(3, -3.75, y_rg - 0.43, 3.75, y_rg - 0.13)
+
+# ----------------------------------------------------------------------------
+#  Varactor bias
+# ----------------------------------------------------------------------------
+
+y_ms = var_bottom - 7.0
+probe = kit("nmos", w="0.5u", l="10u", ng=1)
+ms_width = pya.Region(probe.begin_shapes_rec(layout.layer(*LAYER["activ"]))).bbox().width() * layout.dbu
+sink = Row("ms", -ms_width / 2, y_ms, pads=(), at=(ms_width / 2,))
+replica = Row("mr", 7.5, y_ms, pads=(0,))
+
+# replica and sink drains meet on one bar
+bar = sink.bar("d")
+rect(1, 0.85, bar[1], replica.bar("d")[2], bar[3])
+pad = replica.pads[0]
+rect(1, pad[0], pad[1], replica.bar("d")[2], replica.bar("d")[3])
+stack(0.85, bar[1], 1.15, bar[3], 1, 3)
+
+# replica well and source on vmid
+tap("ntap1", 9.6, y_ms, 10.6, y_ms + 1.0)
+source = replica.bar("s")
+rect(1, source[0], source[1], 10.6, source[3])
+rect(1, 10.1, source[1], 10.6, y_ms + 1.0)
+rect("nwell", 6.4, y_ms - 0.9, 11.0, y_ms + 1.7)
+label("vmid", 1, 10.1, y_ms + 0.5)
+
+# sink gate on ib, source down to its rail
+pad = sink.pads[0]
+stack(*pad, 1, 4)
+y_bias_vss = y_ms - 1.4
+source = sink.bar("s")
+rect(1, -ms_width / 2 - 1.2, source[1], source[2], source[3])
+rect(1, -ms_width / 2 - 1.2, y_bias_vss - 0.5, -ms_width / 2 - 0.7, source[3])
+rect(1, -HALF, y_bias_vss - 1.3, HALF, y_bias_vss)
+tap("ptap1", -7.0, y_bias_vss - 0.95, 7.0, y_bias_vss - 0.35)
+
+# ib from the mirror diode down the axis
+rect(4, -0.15, pad[1], 0.15, ib_pad[3])
+label("ib", 4, 0, (pad[1] + ib_pad[3]) / 2)
+
+# hold capacitor, its top plate up to the vbias line
+cb_centre = y_bias_vss - 1.3 - 1.0 - 0.6 - CAP["cbias"][1] / 2
+plate = capacitor("cbias", 0, cb_centre)
+landing = plate[3] + 0.8
+stack(0.4, landing, 1.6, landing + 1.2, 3, 6, wide=(-0.2, landing - 0.2, 2.2, landing + 1.4))
+rect(6, -0.2, cb_centre + CAP["cbias"][1] / 2 - 1.0, 2.2, landing + 1.4)
+rect(3, 0.85, landing, 1.15, y_rg - 0.13)
+y_bottom = plate[1]
+
+# ----------------------------------------------------------------------------
+#  Supply trunks
+# ----------------------------------------------------------------------------
+
+for side in (1, -1):
+    rect(4, VDD_TRUNK[0], y_bottom, VDD_TRUNK[1], 0, side)
+    rect(3, VSS_TRUNK[0], y_bottom, VSS_TRUNK[1], 0, side)
+    stack(VDD_TRUNK[0], -1.4, VDD_TRUNK[1], 0, 2, 4, side)
+    stack(VDD_TRUNK[0], y_top - 1.2, VDD_TRUNK[1], y_top, 1, 4, side)
+    stack(VSS_TRUNK[0], y_vss - 1.3, VSS_TRUNK[1], y_vss, 2, 3, side)
+    stack(VSS_TRUNK[0], y_nvss - 1.4, VSS_TRUNK[1], y_nvss, 1, 3, side)
+    stack(VSS_TRUNK[0], y_bias_vss - 1.3, VSS_TRUNK[1], y_bias_vss, 1, 3, side)
+    rect(5, plate[2] - 0.3, cb_centre - 1.0, VSS_TRUNK[1], cb_centre + 1.0, side)
+    stack(VSS_TRUNK[0], cb_centre - 1.0, VSS_TRUNK[1], cb_centre + 1.0, 3, 5, side)
+
+label("vdd", 2, 0, -0.7)
+label("vss", 2, 0, y_vss - 0.65)
+label("tank_p", 6, -(BUS[0] + BUS[1]) / 2, -0.7)
+label("tank_n", 6, (BUS[0] + BUS[1]) / 2, -0.7)
+
+# ----------------------------------------------------------------------------
+#  Output
+# ----------------------------------------------------------------------------
+
+layout.write(globals().get("gds", "build/layout/vco_core.gds"))
+print(f"vco_core: {2 * HALF:.1f} x {-y_bottom:.1f} um")
+
+if "png" in globals():
+    import os
+    view = pya.LayoutView()
+    view.load_layout(globals().get("gds", "build/layout/vco_core.gds"))
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 600, 1400)
