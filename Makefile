@@ -10,7 +10,7 @@ CORNERS  := tt ss_hot ff_cold
 MODELS   := $(wildcard models/*.va)
 OSDI     := $(patsubst models/%.va,build/osdi/%.osdi,$(MODELS))
 
-.PHONY: all osdi lock test pytest signoff pending blocks clean rtl-lint synth cosim
+.PHONY: all osdi lock test pytest signoff pending blocks clean rtl-lint synth cosim layout layout-plot
 
 all: osdi
 
@@ -57,6 +57,25 @@ $(COSIM): models/pll_ctrl_cosim.sv $(RTL)
 	mv -f $$work/.so $(CURDIR)/$@ && rm -rf $$work
 
 # ----------------------------------------------------------------------------
+#  Drawn oscillator core
+# ----------------------------------------------------------------------------
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT      := KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r
+
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) $< -rd gds=$@
+
+layout-plot: doc/plots/vco_core_layout.png
+
+doc/plots/vco_core_layout.png: layout/vco_core.py
+	mkdir -p build/layout $(dir $@)
+	$(KLAYOUT) $< -rd gds=build/layout/vco_core.gds -rd png=$@
+
+# ----------------------------------------------------------------------------
 #  Main job: closed loop at the typical corner
 # ----------------------------------------------------------------------------
 
@@ -75,7 +94,7 @@ lock: $(OSDI)
 
 CPU_BUDGET_MIN := 130
 
-test: $(OSDI) $(COSIM)
+test: $(OSDI) $(COSIM) layout
 	$(MAKE) --no-print-directory rtl-lint synth
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done

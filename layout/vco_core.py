@@ -61,7 +61,7 @@ RES_PITCH = 1.5
 #  Layers and cuts
 # ----------------------------------------------------------------------------
 
-LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
          1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 CUT = {0: (6, 0), 1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 # cut above metal n: size, space, margin inside both metals
@@ -138,8 +138,24 @@ def place(cell, x, y, side=1, flip=False, turn=False):
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
 
+CELLS = {}
+
+
 def kit(name, **params):
-    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    """One cell for each kit device and set of parameters."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in CELLS:
+        CELLS[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    return CELLS[key]
+
+
+def piece(name):
+    """Kit cell of one row of a transistor, its finger width and its length
+    along the row."""
+    model, w, l, ng, pieces = MOS[name]
+    cell = kit(model, w=f"{w / pieces:g}u", l=f"{l:g}u", ng=ng // pieces)
+    activ = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYER["activ"]))).bbox()
+    return cell, w / ng, activ.width() * layout.dbu
 
 
 # ----------------------------------------------------------------------------
@@ -152,40 +168,41 @@ STRAP = (0.18, 0.50)
 
 
 class Row:
-    """One kit transistor with its source strips joined by a bar below, its
-    gate fingers joined by a poly strap above and its drain strips joined by a
-    bar above the strap. Coordinates are for the right side; side -1 mirrors
-    them about x = 0. pads are the source strips over which the strap is
-    contacted, at adds contacts at local x where no strip is near."""
+    """One kit transistor whose gate fingers are joined by a poly strap above
+    it. The strips on the strap's side (drains, or sources for gate "s") cross
+    it to a bar beyond, the others meet in a bar below. Coordinates are for the
+    right side; side -1 mirrors them about x = 0. pads picks the strips below
+    over which the strap is contacted (a step or indices), at adds contacts at
+    local x where no strip is near."""
 
-    def __init__(self, name, x, y, side=1, flip=False, sbar=0.5, dbar=0.5, pads=(0,), at=()):
-        model, w, l, ng, pieces = MOS[name]
-        w, ng = w / pieces, ng // pieces
-        self.cell = kit(model, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
-        self.w, self.x, self.y, self.side, self.flip = w / ng, x, y, side, flip
-        wf = self.w
+    def __init__(self, name, x, y, side=1, flip=False, sbar=0.5, dbar=0.5, pads=(0,), at=(), gate="d"):
+        self.cell, wf, self.width = piece(name)
+        self.w, self.x, self.y, self.side, self.flip = wf, x, y, side, flip
         metal = pya.Region(self.cell.begin_shapes_rec(layout.layer(*LAYER[1]))).merged()
         strips = sorted((p.bbox().to_dtype(layout.dbu) for p in metal.each()), key=lambda b: b.left)
         strips = [b for b in strips if b.height() >= wf - 0.01]
         poly = pya.Region(self.cell.begin_shapes_rec(layout.layer(*LAYER["poly"]))).merged()
         fingers = sorted((p.bbox().to_dtype(layout.dbu) for p in poly.each()), key=lambda b: b.left)
-        activ = pya.Region(self.cell.begin_shapes_rec(layout.layer(*LAYER["activ"]))).bbox()
-        self.width = activ.width() * layout.dbu
         self.centres = [(b.left + b.right) / 2 for b in strips]
         place(self.cell, x, y, side, flip)
 
         source, drain = strips[0::2], strips[1::2]
-        for b in source:
-            self.local(1, b.left, -GAP_S - sbar / 2, b.right, 0)
-        for b in drain:
-            self.local(1, b.left, wf, b.right, wf + GAP_D + dbar / 2)
-        self.sbar = self.widened(source[0].left, -GAP_S - sbar, source[-1].right, -GAP_S)
-        self.dbar = self.widened(drain[0].left, wf + GAP_D, drain[-1].right, wf + GAP_D + dbar)
-        self.local(1, *self.sbar)
-        self.local(1, *self.dbar)
+        clear, cross = (source, drain) if gate == "d" else (drain, source)
+        low, high = (sbar, dbar) if gate == "d" else (dbar, sbar)
+        for b in clear:
+            self.local(1, b.left, -GAP_S - low / 2, b.right, 0)
+        for b in cross:
+            self.local(1, b.left, wf, b.right, wf + GAP_D + high / 2)
+        below = self.widened(clear[0].left, -GAP_S - low, clear[-1].right, -GAP_S)
+        above = self.widened(cross[0].left, wf + GAP_D, cross[-1].right, wf + GAP_D + high)
+        self.sbar, self.dbar = (below, above) if gate == "d" else (above, below)
+        self.local(1, *below)
+        self.local(1, *above)
 
-        # gate strap, contacted over source strips
-        spots = [self.centres[i] for i in pads] + list(at)
+        # gate strap, contacted over the strips below
+        if isinstance(pads, int):
+            pads = range(0, len(clear), pads)
+        spots = [(clear[i].left + clear[i].right) / 2 for i in pads] + list(at)
         left = min([fingers[0].left] + [c - 0.15 for c in spots])
         right = max([fingers[-1].right] + [c + 0.15 for c in spots])
         self.local("poly", left, wf + STRAP[0], right, wf + STRAP[1])
@@ -230,11 +247,6 @@ def tap(kind, x0, y0, x1, y1, side=1):
     rect(1, x0, y0, x1, y1, side=side)
 
 
-def both(draw):
-    for side in (1, -1):
-        draw(side)
-
-
 def cap_extent(name):
     """(x extent, y extent, turned) of a capacitor, turned when it is wide."""
     w, l = CAP[name]
@@ -272,21 +284,22 @@ def tank_stack(bar, side):
 # ----------------------------------------------------------------------------
 
 PAIR_X = 1.2
-PAIR_PADS = range(0, 29, 4)
 
 # vdd rail with its well tap
 stack(-HALF, -1.4, HALF, 0, 1, 2)
 tap("ntap1", -26, -1.2, 26, -0.2)
 
-y_a = -1.9 - GAP_S
-pmos_a = [Row("mp", PAIR_X, y_a, side, flip=True, dbar=0.8, pads=PAIR_PADS) for side in (1, -1)]
-wf = pmos_a[0].w
-y_b = y_a - 2 * (wf + GAP_D) - 0.8
-pmos_b = [Row("mp", PAIR_X, y_b, side, dbar=0.8, pads=PAIR_PADS) for side in (1, -1)]
-rect("nwell", -26.5, y_b - 0.4, 26.5, 0.1)
+# The pair's gate straps lie on the source side, so that a gate couples to
+# vdd or the tail rather than to the other tank node.
+wf = piece("mp")[1]
+y_a = -1.4 - 0.5 - GAP_D - wf
+pmos_a = [Row("mp", PAIR_X, y_a, side, dbar=0.8, pads=2, gate="s") for side in (1, -1)]
+y_b = y_a - 2 * GAP_S - 0.8
+pmos_b = [Row("mp", PAIR_X, y_b, side, flip=True, dbar=0.8, pads=2, gate="s") for side in (1, -1)]
+rect("nwell", -26.5, y_b - wf - 0.4, 26.5, 0.1)
 
-y_n = pmos_b[0].bar("s")[1] - 0.3 - 0.8 - wf - GAP_D
-nmos = [Row("mn", PAIR_X, y_n, side, dbar=0.8, pads=PAIR_PADS) for side in (1, -1)]
+y_n = pmos_b[0].bar("s")[1] - 0.3 - 0.8 - GAP_S
+nmos = [Row("mn", PAIR_X, y_n, side, flip=True, dbar=0.8, pads=2, gate="s") for side in (1, -1)]
 
 for row in pmos_a + pmos_b + nmos:
     row.strap_line()
@@ -304,7 +317,7 @@ for i, side in enumerate((1, -1)):
     tank_stack(nmos[i].bar("d"), side)
 
     # gate line over the inner pads
-    line = PAIR_X + pmos_a[i].centres[0]
+    line = (pmos_a[i].pads[0][0] + pmos_a[i].pads[0][2]) / 2
     bottom, upper = nmos[i].pads[0], pmos_a[i].pads[0]
     rect(3, line - 0.15, bottom[1], line + 0.15, upper[3], side)
     for row in (pmos_a[i], pmos_b[i], nmos[i]):
@@ -314,7 +327,7 @@ for i, side in enumerate((1, -1)):
 # Each gate line crosses over to the other side's bus on Metal5: the right
 # (tank_p) line at the shared PMOS drain bar, the left one at the NMOS drain bar.
 for side, bar in ((1, pmos_b[1].bar("d")), (-1, nmos[0].bar("d"))):
-    line = PAIR_X + pmos_a[0].centres[0]
+    line = (pmos_a[0].pads[0][0] + pmos_a[0].pads[0][2]) / 2
     centre = (bar[1] + bar[3]) / 2
     stack(line - 0.15, centre - 0.15, line + 0.15, centre + 0.15, 3, 5, side)
     rect(5, line - 0.15, centre - 0.3, -BUS[0], centre + 0.3, side)
@@ -324,7 +337,7 @@ for side, bar in ((1, pmos_b[1].bar("d")), (-1, nmos[0].bar("d"))):
 # ----------------------------------------------------------------------------
 
 TAIL_X = 2.0
-y_t1 = nmos[0].bar("s")[1] - wf - GAP_D
+y_t1 = nmos[0].bar("s")[1] - piece("mt")[1] - GAP_D
 tail_1 = [Row("mt", TAIL_X, y_t1, side, pads=()) for side in (1, -1)]
 y_t2 = tail_1[0].bar("s")[1] - GAP_S
 tail_2 = [Row("mt", TAIL_X, y_t2, side, flip=True, pads=()) for side in (1, -1)]
@@ -337,7 +350,7 @@ for row in (tail_1[0], tail_2[0]):
 pad = diode.pads[0]
 bar = diode.bar("d")
 rect(1, pad[0], pad[1], bar[2], bar[3])
-centre = tail_2[0].world(0, wf + 0.19, 0, wf + 0.49)
+centre = tail_2[0].world(0, tail_2[0].w + 0.19, 0, tail_2[0].w + 0.49)
 rect("cont", -0.08, centre[1] + 0.07, 0.08, centre[3] - 0.07)
 rect(1, -0.15, centre[1], 0.15, centre[3])
 ib_pad = (-0.15, centre[1], 0.15, centre[3])
@@ -376,21 +389,19 @@ for side in (1, -1):
 
 # Switch drains go to the left plate (bank_p), sources to the right (bank_n).
 # Rows alternate upside down so that neighbours share their bars.
-SWITCH_PADS = range(0, 29, 4)
 GATE_STRIP  = (4, 8, 12)       # switch strip under each unit's gate line
-SWITCH_W    = 2.0              # finger width of the switches
-SHARED_S    = 2 * GAP_S + 0.5
-SHARED_D    = 2 * (SWITCH_W + GAP_D) + 0.5
 
 
-def switch_places(count, top_y):
-    """[(y, upside down)] of a unit's rows from the top of its drain bar, and
-    the bottom of the lowest bar."""
-    y, places = top_y - 0.5 - GAP_D - SWITCH_W, []
-    for r in range(count):
+def row_places(name, top_y):
+    """[(y, upside down)] of a transistor's rows, 0.5 um bars shared by
+    neighbours, from the top of the first drain bar; and the lowest bar's
+    bottom."""
+    finger = piece(name)[1]
+    y, places = top_y - 0.5 - GAP_D - finger, []
+    for r in range(MOS[name][4]):
         places.append((y, r % 2 == 1))
-        bottom = y - GAP_S - 0.5 if r % 2 == 0 else y - SWITCH_W - GAP_D - 0.5
-        y -= SHARED_S if r % 2 == 0 else SHARED_D
+        bottom = y - GAP_S - 0.5 if r % 2 == 0 else y - finger - GAP_D - 0.5
+        y -= 2 * GAP_S + 0.5 if r % 2 == 0 else 2 * (finger + GAP_D) + 0.5
     return places, bottom
 
 
@@ -398,15 +409,13 @@ y_unit = y_vss - 1.3 - 1.2
 units = []
 for unit in range(3):
     name = f"ms{unit}"
-    count = MOS[name][4]
     _, dy, _ = cap_extent(f"cm{unit}")
-    _, bottom = switch_places(count, 0.0)
+    _, bottom = row_places(name, 0.0)
     height = max(-bottom, dy + 1.2)
     centre = y_unit - height / 2
-    places, _ = switch_places(count, centre - bottom / 2)
-    probe = kit("nmos", w=f"{SWITCH_W:g}u", l="0.13u", ng=MOS[name][3] // count)
-    width = pya.Region(probe.begin_shapes_rec(layout.layer(*LAYER["activ"]))).bbox().width() * layout.dbu
-    rows = [Row(name, -width / 2, y, flip=flip, pads=SWITCH_PADS) for y, flip in places]
+    places, _ = row_places(name, centre - bottom / 2)
+    width = piece(name)[2]
+    rows = [Row(name, -width / 2, y, flip=flip, pads=2) for y, flip in places]
     plates = {side: capacitor(f"cm{unit}", CAP_X, centre, side) for side in (1, -1)}
     inner = plates[1][0]
     for row in rows:
@@ -452,9 +461,11 @@ for unit, (rows, plates, centre) in enumerate(units):
 # mirrored across the axis. P rows hang from the vdd rail, N rows stand on vss.
 y_top = y_bank - 0.5
 tap("ntap1", -7.5, y_top - 1.0, 7.5, y_top)
+p_finger = max(piece("ib2")[1], piece("ib4")[1])
+n_finger = max(piece("ib1")[1], piece("ib3")[1])
 y_p = y_top - 1.2 - GAP_S - 0.5 + 0.3
-y_nrow = y_p - (4 + GAP_D + 0.5) - 0.6 - (2 + GAP_D + 0.5)
-rect("nwell", -8.0, y_p - 4.5, 8.0, y_top + 0.3)
+y_nrow = y_p - (p_finger + GAP_D + 0.5) - 0.6 - (n_finger + GAP_D + 0.5)
+rect("nwell", -8.0, y_p - p_finger - 0.5, 8.0, y_top + 0.3)
 y_nvss = y_nrow - GAP_S - 0.5 + 0.3
 tap("ptap1", -7.5, y_nvss - 1.1, 7.5, y_nvss - 0.5)
 rect(1, -HALF, y_top - 1.2, HALF, y_top)
@@ -500,7 +511,6 @@ for unit, pins in enumerate(res_pins):
 #  Coupling capacitors, varactors and gate resistors
 # ----------------------------------------------------------------------------
 
-VARACTOR_PADS = range(0, 11, 2)
 cc_top = BAND[-1] - 1.0
 cc_centre = cc_top - 0.6 - CAP["cc"][1] / 2
 for side in (1, -1):
@@ -508,12 +518,11 @@ for side in (1, -1):
     rect(6, BUS[0], cc_centre, BUS[1], 0, side)
 
 var_top = cc_centre - CAP["cc"][1] / 2 - 0.6 - 0.5
-places, var_bottom = switch_places(MOS["mv"][4], var_top)
-probe = kit("pmos", w="22u", l="0.5u", ng=11)
-var_width = pya.Region(probe.begin_shapes_rec(layout.layer(*LAYER["activ"]))).bbox().width() * layout.dbu
+places, var_bottom = row_places("mv", var_top)
+var_width = piece("mv")[2]
 var_x = CC_X - var_width / 2
 for side in (1, -1):
-    rows = [Row("mv", var_x, y, side, flip=flip, pads=VARACTOR_PADS) for y, flip in places]
+    rows = [Row("mv", var_x, y, side, flip=flip, pads=1) for y, flip in places]
     for row in rows:
         row.strap_line()
         for pad in row.pads[1::2]:
@@ -546,10 +555,10 @@ rect(3, -3.75, y_rg - 0.43, 3.75, y_rg - 0.13)
 # ----------------------------------------------------------------------------
 
 y_ms = var_bottom - 7.0
-probe = kit("nmos", w="0.5u", l="10u", ng=1)
-ms_width = pya.Region(probe.begin_shapes_rec(layout.layer(*LAYER["activ"]))).bbox().width() * layout.dbu
+ms_width = piece("ms")[2]
 sink = Row("ms", -ms_width / 2, y_ms, pads=(), at=(ms_width / 2,))
-replica = Row("mr", 7.5, y_ms, pads=(0,))
+replica = Row("mr", ms_width / 2 + 2.2, y_ms, pads=(0,))
+well_tap = replica.x + replica.width + 0.9
 
 # replica and sink drains meet on one bar
 bar = sink.bar("d")
@@ -559,12 +568,12 @@ rect(1, pad[0], pad[1], replica.bar("d")[2], replica.bar("d")[3])
 stack(0.85, bar[1], 1.15, bar[3], 1, 3)
 
 # replica well and source on vmid
-tap("ntap1", 9.6, y_ms, 10.6, y_ms + 1.0)
+tap("ntap1", well_tap, y_ms, well_tap + 1.0, y_ms + 1.0)
 source = replica.bar("s")
-rect(1, source[0], source[1], 10.6, source[3])
-rect(1, 10.1, source[1], 10.6, y_ms + 1.0)
-rect("nwell", 6.4, y_ms - 0.9, 11.0, y_ms + 1.7)
-label("vmid", 1, 10.1, y_ms + 0.5)
+rect(1, source[0], source[1], well_tap + 1.0, source[3])
+rect(1, well_tap + 0.5, source[1], well_tap + 1.0, y_ms + 1.0)
+rect("nwell", replica.x - 1.1, y_ms - 0.9, well_tap + 1.4, y_ms + replica.w + 0.7)
+label("vmid", 1, well_tap + 0.5, y_ms + 0.5)
 
 # sink gate on ib, source down to its rail
 pad = sink.pads[0]
@@ -613,7 +622,9 @@ label("tank_n", 6, (BUS[0] + BUS[1]) / 2, -0.7)
 #  Output
 # ----------------------------------------------------------------------------
 
-layout.write(globals().get("gds", "build/layout/vco_core.gds"))
+options = pya.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(globals().get("gds", "build/layout/vco_core.gds"), options)
 print(f"vco_core: {2 * HALF:.1f} x {-y_bottom:.1f} um")
 
 if "png" in globals():
@@ -623,4 +634,4 @@ if "png" in globals():
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 600, 1400)
+    view.save_image(png, 420, 1000)
