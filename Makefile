@@ -69,6 +69,15 @@ build/layout/vco_core.gds: layout/vco_core.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) $< -rd gds=$@
 
+# Magic writes each finger as a device of its own, some 560 for the core, which
+# made every bench that holds it about ten times slower. The benches simulate
+# the same netlist with its equal fingers merged into one instance each (m).
+extracted: build/extracted/vco_core_merged.spice
+
+build/extracted/vco_core_merged.spice: build/layout/vco_core.gds circuits/vco_core.sp namlc/fingers.py
+	$(SIGNOFF) extract -D merged= signoff/vco_core.toml vco_core
+	$(PYTHON) -m namlc.fingers build/extracted/vco_core.spice $@
+
 layout-plot: doc/plots/vco_core_layout.png
 
 doc/plots/vco_core_layout.png: layout/vco_core.py
@@ -107,7 +116,7 @@ noise: $(OSDI) $(COSIM)
 
 CPU_BUDGET_MIN := 150
 
-test: $(OSDI) $(COSIM) layout
+test: $(OSDI) $(COSIM) layout extracted
 	$(MAKE) --no-print-directory rtl-lint synth
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
