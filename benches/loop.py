@@ -40,7 +40,7 @@ PROBE_WINDOW = (6e-9, 10e-9)
 # leak away through the replica. Each run therefore starts the tank at a
 # common mode that cancels the charge seen in the run before it, about a
 # third of a step in that common mode reaching the bias. The coil current
-# that the operating point drives through the coil's 4.1 Ohm is set close
+# that the operating point drives through the coil's 3.9 Ohm is set close
 # to the orbit's peak, at 1/Q of the swing.
 BIAS_SHARE     = 0.33
 KICK_PER_SWING = 0.087
