@@ -15,5 +15,5 @@ The merge now joins only fingers on the same nets with exactly the same paramete
 set to their count, after putting drain and source in name order and swapping their junction figures with
 them. The model multiplies such an instance exactly: the same AC run reads 411.45 fF for both netlists, equal
 to five digits, and the operating point is the same. 559 transistors become 37 instances, and the core-alone
-band bench takes 22 to 24 CPU-s a corner. signoff's own check of the extracted netlist (LVS against the
-schematic and its share of Magic's capacitance) runs on the merged file.
+band bench takes 22 to 24 CPU-s a corner. Both configurations name the merged file as the cell's own extracted
+netlist, which signoff requires to match the schematic and to hold at least half of Magic's capacitance.
