@@ -78,8 +78,8 @@ def test_unreadable_or_missing_block_raises(text):
 def test_parts_of_the_schematic(schematic):
     assert names(varactor.varactor(schematic, "p")) == ["xmv_p"]
     assert names(varactor.varactor(schematic, "n")) == ["xmv_n"]
-    assert names(varactor.branch(schematic)) == ["cw_gate_n", "cw_gate_p", "xcc_n", "xcc_p",
-                                                 "xmv_n", "xmv_p", "xrg_n", "xrg_p"]
+    assert names(varactor.branch(schematic)) == ["xcc_n", "xcc_p", "xmv_n", "xmv_p",
+                                                 "xrg_n", "xrg_p"]
     assert names(varactor.bank_unit(schematic, 2)) == ["xcm2_n", "xcm2_p", "xms2",
                                                        "xrs2_n", "xrs2_p"]
 
