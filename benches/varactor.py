@@ -153,6 +153,8 @@ def main():
             capacitance, quality = parts[f"bank{unit}_{state}"]
             figures[f"ca{unit}_{state}_ff"] = capacitance * 1e15
             figures[f"qa{unit}_{state}"] = quality
+    figures["qa_on_min"] = min(figures[f"qa{unit}_on"] for unit in UNITS)
+    figures["qv_branch_rf_min"] = min(figures[f"qv_branch_rf_{label}"] for label in LEVELS)
     spice.report(figures)
 
 
