@@ -124,8 +124,8 @@ CPU seconds by bench and corner:
 ## 3 Use
 
 The project needs the sign-off command `signoff`, installed on the design machines, together
-with ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+with ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenSTA, KLayout, Magic and the
+IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every miss is listed in signoff/pending, which CI prints.
 
 The main job runs the closed loop at the typical corner (the loop bench at tt), prints its
@@ -152,6 +152,12 @@ configuration in signoff/, the CPU table and the pending list):
 
     make test
 
+The oscillator core is drawn by layout/vco_core.py from the kit's parameterised cells. `make
+layout` writes build/layout/vco_core.gds, `make extracted` has signoff extract it (Magic,
+capacitance only) and merges its equal transistor fingers into one instance each, which both
+configurations simulate, and `make layout-plot` draws doc/plots/vco_core_layout.png. The GDS
+and the netlists stay in build/.
+
 Other targets: `make blocks` runs every block bench of benches/blocks.toml at the three
 corners and writes doc/blocks.md; `make rtl-lint`, `make synth` and `make cosim` build the
 logic's lint, netlist and d_cosim library on their own.
@@ -161,6 +167,7 @@ logic's lint, netlist and d_cosim library on their own.
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, pll_core.sp with instances only |
+| layout/ | drawing script of the oscillator core |
 | rtl/ | control logic, one SystemVerilog module a file (top pll_ctrl) |
 | flow/ | Yosys synthesis script |
 | models/ | behavioural oscillators (Verilog-A, compiled by OpenVAF) and the d_cosim wrapper of the logic |
