@@ -158,6 +158,14 @@ def piece(name):
     return cell, w / ng, activ.width() * layout.dbu
 
 
+def strips(name):
+    """Source and drain strips of one row, left to right, in the cell's um."""
+    cell, finger, _ = piece(name)
+    metal = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYER[1]))).merged()
+    found = sorted((p.bbox().to_dtype(layout.dbu) for p in metal.each()), key=lambda b: b.left)
+    return [b for b in found if b.height() >= finger - 0.01]
+
+
 # ----------------------------------------------------------------------------
 #  Transistor rows
 # ----------------------------------------------------------------------------
@@ -178,15 +186,13 @@ class Row:
     def __init__(self, name, x, y, side=1, flip=False, sbar=0.5, dbar=0.5, pads=(0,), at=(), gate="d"):
         self.cell, wf, self.width = piece(name)
         self.w, self.x, self.y, self.side, self.flip = wf, x, y, side, flip
-        metal = pya.Region(self.cell.begin_shapes_rec(layout.layer(*LAYER[1]))).merged()
-        strips = sorted((p.bbox().to_dtype(layout.dbu) for p in metal.each()), key=lambda b: b.left)
-        strips = [b for b in strips if b.height() >= wf - 0.01]
+        found = strips(name)
         poly = pya.Region(self.cell.begin_shapes_rec(layout.layer(*LAYER["poly"]))).merged()
         fingers = sorted((p.bbox().to_dtype(layout.dbu) for p in poly.each()), key=lambda b: b.left)
-        self.centres = [(b.left + b.right) / 2 for b in strips]
+        self.centres = [(b.left + b.right) / 2 for b in found]
         place(self.cell, x, y, side, flip)
 
-        source, drain = strips[0::2], strips[1::2]
+        source, drain = found[0::2], found[1::2]
         clear, cross = (source, drain) if gate == "d" else (drain, source)
         low, high = (sbar, dbar) if gate == "d" else (dbar, sbar)
         for b in clear:
@@ -476,11 +482,12 @@ BAND = [BANDB[-1] - 0.8 - 0.8 * unit for unit in range(3)]
 for unit in range(3):
     line = units[unit][0][0].strip(GATE_STRIP[unit])
     for stage, x in ((1, -line), (2, line)):
-        p = Row(f"ib{2 * stage}", x - 0.66, y_p, flip=True)
-        n = Row(f"ib{2 * stage - 1}", x - 0.66, y_nrow)
+        source, drain = [(b.left + b.right) / 2 for b in strips(f"ib{2 * stage}")]
+        p = Row(f"ib{2 * stage}", x - drain, y_p, flip=True)
+        n = Row(f"ib{2 * stage - 1}", x - drain, y_nrow)
         drains = (n.bar("d")[1], p.bar("d")[3])
         rect(1, x - 0.15, drains[0], x + 0.15, drains[1])
-        gate = x - 0.51
+        gate = x - drain + source
         rect(2, gate - 0.15, n.pads[0][1], gate + 0.15, p.pads[0][3])
         for row in (n, p):
             cuts(1, *row.pads[0])
