@@ -7,5 +7,11 @@ phase error of 13.07 ps in 205 CPU s. On the schematic core every sample runs. T
 tank nodes joined as a load on vctrl, and the extracted core brings its 559 finger transistors, each with its own
 mismatch, and its wiring capacitance to that node.
 
+The nominal run without mismatch stops at the same instant, on the branch of vleak. The same run on the same
+netlist with the fingers of each device merged into one instance (wiring capacitors unchanged) completes, with a
+static phase error of 9.13 ps and a reference spur of -93.1 dBc. Giving the one varactor finger that Magic credits
+with the whole vctrl diffusion (as of 118.7 µm², ps of 669.5 µm) the area of its neighbours did not help, so the
+finger-by-finger transistors themselves, not the wiring, bring the failure.
+
 This is not mended yet, so the pump rows are not measured while the core's layout key stands in
 signoff/namlc.toml.
