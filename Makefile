@@ -71,12 +71,14 @@ build/layout/vco_core.gds: layout/vco_core.py
 
 # Magic writes each finger as a device of its own, some 560 for the core, which
 # made every bench that holds it about ten times slower. The benches simulate
-# the same netlist with its equal fingers merged into one instance each (m).
+# the same netlist with its equal fingers merged into one instance each (m),
+# and with the resistor bodies that Magic leaves floating folded onto their
+# nets (table written by the layout script).
 extracted: build/extracted/vco_core_merged.spice
 
 build/extracted/vco_core_merged.spice: build/layout/vco_core.gds circuits/vco_core.sp namlc/fingers.py
 	$(SIGNOFF) extract -D merged= signoff/vco_core.toml vco_core
-	$(PYTHON) -m namlc.fingers build/extracted/vco_core.spice $@
+	$(PYTHON) -m namlc.fingers build/extracted/vco_core.spice $@ build/layout/vco_core.bodies
 
 layout-plot: doc/plots/vco_core_layout.png
 

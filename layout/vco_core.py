@@ -265,10 +265,18 @@ def capacitor(name, x, y, side=1):
     return (x - dx / 2 - 0.6, y - dy / 2 - 0.6, x + dx / 2 + 0.6, y + dy / 2 + 0.6)
 
 
-def resistor(name, x, y, side=1):
-    """Straight rppd with its body from y up; returns (bottom pin, top pin)."""
+# Magic extracts every rppd body as a node of its own that only capacitors
+# reach. The table of bodies lets the finger merge move that capacitance onto
+# the two nets of the resistor instead of leaving a floating node.
+BODIES = []
+
+
+def resistor(name, x, y, nets, side=1):
+    """Straight rppd with its body from y up, between the two named nets;
+    returns (bottom pin, top pin)."""
     w, l = RES[name]
     place(kit("rppd", w=f"{w:g}u", l=f"{l:g}u", b=0), x - w / 2, y, side)
+    BODIES.append((snap(min(side * (x - w / 2), side * (x + w / 2))), snap(y), *nets))
     return ((x - w / 2 + 0.02, y - 0.43, x + w / 2 - 0.02, y + 0.04),
             (x - w / 2 + 0.02, y + l - 0.04, x + w / 2 - 0.02, y + l + 0.43))
 
@@ -446,7 +454,8 @@ for unit, (rows, plates, centre) in enumerate(units):
     x = RES_X + unit * RES_PITCH
     pins = {}
     for side in (1, -1):
-        low, high = resistor("rs", x, y_res - RES["rs"][1], side)
+        nets = (f"bank{unit}_{'n' if side > 0 else 'p'}", f"bandb{unit}")
+        low, high = resistor("rs", x, y_res - RES["rs"][1], nets, side)
         pins[side] = low
         stack(*high, 1, 5, side)
         rect(5, plates[1][2] - 0.3, centre - 0.25, x + 0.25, centre + 0.25, side)
@@ -545,7 +554,7 @@ label("vctrl", 2, 0, y_vctrl)
 
 y_rg = var_bottom + 1.0
 for side in (1, -1):
-    low, high = resistor("rg", 3.5, y_rg, side)
+    low, high = resistor("rg", 3.5, y_rg, ("gate_n" if side > 0 else "gate_p", "vbias"), side)
     stack(*high, 1, 5, side)
     stack(*low, 1, 3, side)
 rect(3, -3.75, y_rg - 0.43, 3.75, y_rg - 0.13)
@@ -624,13 +633,19 @@ label("tank_n", 6, (BUS[0] + BUS[1]) / 2, -0.7)
 
 options = pya.SaveLayoutOptions()
 options.gds2_write_timestamps = False
-layout.write(globals().get("gds", "build/layout/vco_core.gds"), options)
+gds_path = globals().get("gds", "build/layout/vco_core.gds")
+layout.write(gds_path, options)
+
+# resistor bodies: lower left corner (um) and the two nets
+with open(gds_path.rsplit(".", 1)[0] + ".bodies", "w") as table:
+    for x, y, first, second in BODIES:
+        table.write(f"{x:g} {y:g} {first} {second}\n")
 print(f"vco_core: {2 * HALF:.1f} x {-y_bottom:.1f} um")
 
 if "png" in globals():
     import os
     view = pya.LayoutView()
-    view.load_layout(globals().get("gds", "build/layout/vco_core.gds"))
+    view.load_layout(gds_path)
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()

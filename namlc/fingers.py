@@ -9,8 +9,13 @@ the core's 40 transistors come out as some 560. Fingers on the same nets
 with exactly the same parameters become one instance with m set to their
 count, which the kit's models multiply exactly. Fingers are not summed into
 one wider device with ng, because the models then give different junction
-and fringe capacitance (65 fF less on the core's tank at tt). Capacitors,
-resistors and every other line pass through unchanged.
+and fringe capacitance (65 fF less on the core's tank at tt).
+
+Magic also leaves the body of every rppd as a node that only capacitors
+reach, which signoff ties to ground through 1e15 Ohm. Given the layout's
+table of bodies, each body's capacitors are split equally onto the two nets
+of its resistor and the tie is dropped. Every other line passes through
+unchanged.
 """
 
 import re
@@ -59,6 +64,77 @@ def _canonical(nets, parameters):
 
 
 # ----------------------------------------------------------------------------
+#  Resistor bodies
+# ----------------------------------------------------------------------------
+
+def body_node(x, y):
+    """Name that signoff gives a net by the lower left corner of its first
+    shape, such as net_22_5_n66_2 at (22.5, -66.2)."""
+    def word(value):
+        return f"{round(value, 3):.9g}".replace("-", "n").replace(".", "_")
+    return f"net_{word(x)}_{word(y)}"
+
+
+def read_bodies(text):
+    """{body node: (net, net)} from lines of x, y (um) and the two nets."""
+    bodies = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 4:
+            raise ValueError(f"body table line {number}: expected x y net net, got {line!r}")
+        try:
+            x, y = float(words[0]), float(words[1])
+        except ValueError:
+            raise ValueError(f"body table line {number}: cannot read {line!r}") from None
+        bodies[body_node(x, y)] = (words[2], words[3])
+    if not bodies:
+        raise ValueError("the body table is empty")
+    return bodies
+
+
+def _farads(words):
+    try:
+        return float(words[3])
+    except (IndexError, ValueError):
+        raise ValueError(f"{words[0]}: cannot read the value of {' '.join(words)!r}") from None
+
+
+def fold_bodies(text, bodies):
+    """The netlist with each body's capacitors split onto its resistor's
+    nets and its ground tie dropped, and the number of bodies folded."""
+    lines = text.splitlines()
+    resistors = {frozenset(line.split()[1:3]) for line in lines
+                 if len(line.split()) > 4 and line.split()[0][0] in "xX" and line.split()[4].lower() == "rppd"}
+    seen = set()
+    out = []
+    for line in lines:
+        words = line.split()
+        touched = [node for node in words[1:3] if node in bodies]
+        if not touched:
+            out.append(line)
+            continue
+        seen.update(touched)
+        if words[0][0] in "rR" and words[2] == "0" and len(touched) == 1:
+            continue
+        if words[0][0] not in "cC" or len(words) != 4:
+            raise ValueError(f"{words[0]}: a resistor body should meet only capacitors, not {line!r}")
+        ends = [bodies.get(node, (node,)) for node in words[1:3]]
+        share = _farads(words) / (len(ends[0]) * len(ends[1]))
+        parts = [(a, b) for a in ends[0] for b in ends[1] if a != b]
+        for index, (a, b) in enumerate(parts):
+            out.append(f"{words[0]}{'abcd'[index]} {a} {b} {share:.6g}")
+
+    for node, nets in bodies.items():
+        if node not in seen:
+            raise ValueError(f"no node {node} in the netlist: the body table does not fit this extraction")
+        if frozenset(nets) not in resistors:
+            raise ValueError(f"{node}: no rppd between {nets[0]} and {nets[1]}")
+    return "\n".join(out) + "\n", len(seen)
+
+
+# ----------------------------------------------------------------------------
 #  Merge
 # ----------------------------------------------------------------------------
 
@@ -99,10 +175,14 @@ def merge(text):
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: python3 -m namlc.fingers EXTRACTED MERGED")
+    if len(argv) not in (3, 4):
+        raise SystemExit("usage: python3 -m namlc.fingers EXTRACTED MERGED [BODIES]")
     with open(argv[1]) as handle:
         text = handle.read()
+    if len(argv) == 4:
+        with open(argv[3]) as handle:
+            text, folded = fold_bodies(text, read_bodies(handle.read()))
+        print(f"{argv[1]}: {folded} resistor bodies folded onto their nets")
     merged, (before, after) = merge(text)
     if before == 0:
         raise SystemExit(f"{argv[1]}: no transistors found")

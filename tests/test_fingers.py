@@ -116,3 +116,82 @@ def test_command_line_refuses_a_netlist_without_transistors(tmp_path):
     source.write_text("* nothing\n.subckt core a\n.ends core\n")
     with pytest.raises(SystemExit):
         fingers.main(["fingers", str(source), str(tmp_path / "out.spice")])
+
+
+# ----------------------------------------------------------------------------
+#  Resistor bodies
+# ----------------------------------------------------------------------------
+
+NETLIST = """.subckt core bank bandb gate vbias vss
+X1 bank bandb vss rppd l=40u w=0.5u b=0
+X2 gate vbias vss rppd l=6u w=0.5u b=0
+Cw0 net_22_5_n66_2 vss 4e-15
+Cw1 bandb net_22_5_n66_2 6e-17
+Cw2 gate vss 1e-15
+Cw3 net_22_5_n66_2 net_n3_75_n105_9 8e-16
+Cw4 net_n3_75_n105_9 vss 1e-15
+Rfloat0 net_22_5_n66_2 0 1e15
+Rfloat1 net_n3_75_n105_9 0 1e15
+.ends core
+"""
+TABLE = "22.5 -66.2 bank bandb\n-3.75 -105.9 gate vbias\n"
+
+
+def _capacitors(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("C"):
+            key = frozenset(words[1:3])
+            found[key] = found.get(key, 0.0) + float(words[3])
+    return found
+
+
+def test_body_node_names():
+    assert fingers.body_node(22.5, -66.2) == "net_22_5_n66_2"
+    assert fingers.body_node(-23, -66.2) == "net_n23_n66_2"
+    assert fingers.body_node(3.25, -105.9) == "net_3_25_n105_9"
+
+
+def test_body_capacitance_split_onto_both_nets():
+    folded, count = fingers.fold_bodies(NETLIST, fingers.read_bodies(TABLE))
+    assert count == 2
+    assert "net_" not in folded and "Rfloat" not in folded
+    caps = _capacitors(folded)
+    # 4 fF to vss splits into 2 fF from each end of the resistor
+    assert caps[frozenset(("bank", "vss"))] == pytest.approx(2e-15)
+    assert caps[frozenset(("bandb", "vss"))] == pytest.approx(2e-15)
+    # to its own net only the half on the other end remains
+    assert caps[frozenset(("bandb", "bank"))] == pytest.approx(3e-17)
+    # body to body falls into quarters
+    for pair in (("bank", "gate"), ("bank", "vbias"), ("bandb", "gate"), ("bandb", "vbias")):
+        assert caps[frozenset(pair)] == pytest.approx(2e-16)
+    assert caps[frozenset(("gate", "vss"))] == pytest.approx(1.5e-15)
+    assert caps[frozenset(("vbias", "vss"))] == pytest.approx(0.5e-15)
+
+
+def test_body_missing_from_the_netlist_raises():
+    with pytest.raises(ValueError, match="net_24_n66_2"):
+        fingers.fold_bodies(NETLIST, fingers.read_bodies(TABLE + "24 -66.2 bank bandb\n"))
+
+
+def test_body_without_its_resistor_raises():
+    with pytest.raises(ValueError, match="no rppd"):
+        fingers.fold_bodies(NETLIST, fingers.read_bodies("22.5 -66.2 bank vbias\n-3.75 -105.9 gate vbias\n"))
+
+
+def test_body_on_a_device_raises():
+    text = NETLIST.replace(".ends", "X3 net_22_5_n66_2 vss vss rppd l=6u w=0.5u b=0\n.ends")
+    with pytest.raises(ValueError, match="only capacitors"):
+        fingers.fold_bodies(text, fingers.read_bodies(TABLE))
+
+
+@pytest.mark.parametrize("table", ["", "22.5 -66.2 bank\n", "x -66.2 bank bandb\n"])
+def test_garbled_body_table_raises(table):
+    with pytest.raises(ValueError):
+        fingers.read_bodies(table)
+
+
+def test_garbled_body_capacitor_raises():
+    with pytest.raises(ValueError):
+        fingers.fold_bodies(NETLIST.replace("4e-15", "4q"), fingers.read_bodies(TABLE))
