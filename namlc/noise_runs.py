@@ -23,7 +23,7 @@ KICK_SPACING   = 7
 KICK_SETTLE_S  = 2e-9
 KICK_CHARGE    = 3e-15
 KICK_EDGE_S    = 1e-12
-KICK_STEPS     = 100
+KICK_STEPS     = 50
 HARMONICS      = 4
 GOLDEN         = (math.sqrt(5) - 1) / 2
 

@@ -13,7 +13,9 @@ from the mean of the two runs, which the kicks leave where an unkicked run would
 
 Three findings follow from the runs at tt:
 - 100 steps a cycle gives the ISF's rms within 0.3 % and its mean within 0.5 fs a kick of 200 steps a cycle, at
-  half the CPU time, so the kicked runs use 100 steps.
+  half the CPU time. The model bench at tt on the extracted core then gave a jitter of 0.4283 ps with 100 steps and
+  0.4278 ps with 50, the figure of merit within 0.01 dB and the 1 MHz level within 0.11 dB, so the kicked runs use
+  50 steps, which cut the noise budget's CPU time by a quarter.
 - The amplitude's recovery turns into phase, so the ISF peaks about 45 degrees away from the zero crossing of
   tank_p - tank_n. The cross-coupled devices, which conduct near the peaks, then see a sensitivity whose mean over
   their conduction is far from zero. The PMOS pair's flicker then sets the oscillator's flicker corner near
