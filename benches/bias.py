@@ -8,16 +8,13 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from namlc.measure import crossings  # noqa: E402
-from namlc.spice import SimulationError, report, simulate  # noqa: E402
+from namlc.spice import SimulationError, report, simulate, subcircuit_device  # noqa: E402
 
 OUTPUTS = ["ib_cp", "ib_vco", "ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out",
            "ib_mux", "ib_win"]
 
-# One section of the pump reference's resistor (r1_kohm, icp_r1_v). The loop
-# filter's R1 shares its width and sheet but is shorter (l=19.0u), so these
-# figures show how Icp times a resistor of that sheet follows the supply, not
-# the filter's own Icp*R1; the detector-path block bench reads R1 as drawn.
-R1_GEOMETRY = "w=1u l=23.08u b=0"
+# The loop filter's R1, as drawn in its netlist, under a small test current
+# (r1_kohm, icp_r1_v), so Icp*R1 is the loop's own product.
 R1_TEST     = 10e-6
 TRIM_RESET  = 3
 
@@ -83,13 +80,20 @@ def deck(title, supply, hold, body, control, core=False):
 #  Operating point
 # ----------------------------------------------------------------------------
 
+def filter_r1():
+    """Geometry of the loop filter's R1 from the netlist under test."""
+    with open(os.environ["SIGNOFF_NETLIST"]) as stream:
+        device = subcircuit_device(stream.read(), "loopfilter", "xr1", "rppd")
+    return device.split(None, 1)[1]
+
+
 def operating_point():
     currents = " ".join(f"i(vm_{port})" for port in OUTPUTS)
     probes = f"{currents} v(vmid) v(vwin_hi) v(vwin_lo) i(vsupply) v(r1test)"
     body = [
         "* R1 geometry under a small test current",
         f"itest 0 r1test {R1_TEST:.6e}",
-        f"xr1test r1test 0 0 rppd {R1_GEOMETRY}",
+        f"xr1test r1test 0 0 rppd {filter_r1()}",
     ]
     control = [
         "op",
