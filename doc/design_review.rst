@@ -12,8 +12,9 @@ namlc design review
 The plan was reviewed before design work by readers who had only the specification and the
 plan. Findings 1 to 8 were shown with a failing case and fixed in the plan before any block was
 designed. A second reading of the plan added findings 9 to 13, finding 14 came up in the first
-closed loop, and findings 15 to 25 came from the review of that loop and from the benches that
-followed it. The table gives each failing case, its severity, the fix or the reason for none,
+closed loop, findings 15 to 25 came from the review of that loop and from the benches that
+followed it, and findings 26 to 31 came with the drawn core, the noise budget and the power
+bench. The table gives each failing case, its severity, the fix or the reason for none,
 and the test or run that covers it with its present status. Figures marked CI come from the
 ``make test`` run recorded in the README, section 2; the others name their own run.
 
@@ -33,7 +34,7 @@ and the test or run that covers it with its present status. Figures marked CI co
      - Icp 60 µA from vdd/2 across ten rppd sections of R1's width and sheet, so Icp·R1
        follows only the supply. R1 and C1 re-centred on the measured gains (finding 19).
      - Model bench, every band over its locked span at every corner (CI: bandwidth
-       1.60 to 4.27 MHz, margin at least 54.2 °, model). tests/test_loopcalc.py
+       1.52 to 3.82 MHz, margin at least 53.3 °, model). tests/test_loopcalc.py
        holds the analysis to the plan's 2.63 MHz and 60.7 °.
    * - 2
      - The count clock fvco/96 reaches 85 to 88 MHz at ff_cold, above the 80 MHz limit of
@@ -64,29 +65,30 @@ and the test or run that covers it with its present status. Figures marked CI co
      - high
      - The two-run form: a settling run with the behavioural oscillator and dividers, and a
        transistor run of the whole deck started in lock with a 30 ps reference step.
-     - Loop bench at every corner (CI: lock rows met, settling error 1.40 ps at
+     - Loop bench at every corner (CI: lock rows met, settling error 1.03 ps at
        worst, count 0 and sign +1 at every corner). The transistor run is about 64 ns: four
        baseline cycles, the step and ten cycles after it.
    * - 6
      - CI does not fit its time on 2 cores.
      - medium
-     - CPU budgets per bench, faults aimed at short benches, and a budget of 130
+     - CPU budgets per bench, faults aimed at short benches, and a budget of 150
        CPU-minutes for ``make test``.
      - Every bench prints cpu_s; ``make test`` prints the table and the sum (CI:
-       105.2 CPU-minutes). A two-core CI run was not made.
+       142.2 CPU-minutes). A two-core CI run was not made.
    * - 7
      - Jitter shares do not follow from their sources.
      - medium
      - Budget re-split to 0.38 ps.
      - Noise budget of the model bench at every corner, an estimate from simulated
-       sensitivities and device noise on the schematic core. Its ``make noise`` run at tt
-       gives 0.44 ps on the worst band (band 2): varactor bias 345 fs, R1 147 fs, PMOS pair
-       of the core 128 fs, pump and detector 106 fs, R3 105 fs, reference 104 fs, NMOS
-       pair 42 fs, coil 32 fs, reference buffer 5 fs. ss_hot gives 0.53 ps and ff_cold
-       0.45 ps, where the PMOS pair's flicker rises to 293 fs. The varactor bias lies
-       outside the plan's split (doc/notes/varactor-bias-noise.md). Dividers are not
-       estimated. tests/test_noise.py holds the integration to a white source through a
-       first-order loop.
+       sensitivities and device noise on the extracted core (CI). tt gives
+       0.428 ps on the worst band (band 1): varactor bias 342 fs,
+       R1 139 fs, PMOS pair of the core 116 fs, reference 103 fs,
+       pump and detector 101 fs, R3 98 fs, NMOS pair 42 fs, coil
+       31 fs, reference buffer 5 fs. ss_hot gives 0.513 ps and ff_cold
+       0.430 ps, where the PMOS pair's flicker rises to 257 fs. The varactor
+       bias lies outside the plan's split (finding 30). Dividers are not estimated.
+       tests/test_noise.py holds the integration to a white source through a first-order
+       loop.
    * - 8
      - Reset at /2 swaps the tap before the retimed gate closes, so a runt reaches clk_out.
      - medium
@@ -101,8 +103,8 @@ and the test or run that covers it with its present status. Figures marked CI co
      - high
      - Band width raised toward 340 MHz, band step about 100 MHz, ib_vco mostly from the
        supply-referenced rppd current.
-     - Project row band_reserve in vco_bands at every corner (CI: 55.9 MHz at worst,
-       schematic).
+     - Project row band_reserve in vco_bands at every corner (CI: 57.0 MHz at worst,
+       extracted core).
    * - 10
      - No bench sees clk_out, so a dead /2 or /8 output passes every row.
      - high
@@ -119,7 +121,7 @@ and the test or run that covers it with its present status. Figures marked CI co
      - vco_bands without the first divider reads every band about 80 MHz high.
      - high
      - vco_bands loads the tank with both CML stages, as in the product.
-     - vco_bands at every corner (CI, schematic). The extracted core does not exist yet.
+     - vco_bands at every corner on the extracted core (CI).
    * - 13
      - out_of_window is asynchronous and can change close to a clk_logic edge.
      - medium
@@ -143,8 +145,8 @@ and the test or run that covers it with its present status. Figures marked CI co
      - One transistor run started in lock replaces the alignment pass and the stepped and
        flat pair; the settling run stops 20 cycles after a settled test by count; a shorter
        static-offset run; KLU on the whole deck.
-     - Loop bench prints each part's CPU (CI: 919 to 953 CPU-s a corner). ``make test``
-       prints the sum against 130 CPU-minutes.
+     - Loop bench prints each part's CPU (CI: 1014 to 1076 CPU-s a corner). ``make test``
+       prints the sum against 150 CPU-minutes.
    * - 16
      - vmid sagged from 0.60 to about 0.56 V under the varactor replica once hold fell, so
        every band moved by about 40 MHz between the search and the locked loop.
@@ -152,7 +154,7 @@ and the test or run that covers it with its present status. Figures marked CI co
      - The vmid divider sections are about 1 kΩ, so vmid sees 4 kΩ, and the hold buffer's
        offset was trimmed (doc/notes/vmid-replica-load.md).
      - Project row vmid_hold_step in the bias bench, at most 5 mV (CI: 2.96 mV at
-       worst, schematic).
+       worst, extracted core as load).
    * - 17
      - The oscillator fit and the whole deck disagreed by about 20 MHz, so the preset did not
        land in lock and the loop slewed through the step.
@@ -162,7 +164,7 @@ and the test or run that covers it with its present status. Figures marked CI co
        enabled late. The fit drives vctrl through R3 and C3, cancels the bias charge, and the
        deck uses the shunt for its operating point only (doc/notes/transistor-loop-preset.md).
      - Loop bench prints the phase drift over the baseline cycles before the step (CI:
-       1.96 ps at worst, under 10 ps).
+       1.91 ps at worst, under 10 ps).
    * - 18
      - vco_bands and band_reserve assumed a window of vmid ± 0.225 V, while the comparator
        trips at vmid ± 0.1875·vdd (± 0.214 V at 1.14 V).
@@ -187,7 +189,7 @@ and the test or run that covers it with its present status. Figures marked CI co
        feedback evaluate stack 2.9u (doc/notes/static-phase-error-attempts.md, attempts 9
        to 11).
      - Pump bench rows static_phase_error and ref_spur, ten mismatch samples at every corner
-       (CI: 33.0 ps and −88.7 dBc at worst, schematic).
+       (CI: 25.6 ps and −91.3 dBc at worst, extracted core).
    * - 21
      - Each bench carried its own ngspice runner and log check, so a failed run could pass
        one bench and fail another.
@@ -211,17 +213,21 @@ and the test or run that covers it with its present status. Figures marked CI co
      - medium
      - signoff/vco_core.toml includes the locked limits, lists the core with an empty layout
        and runs vco_bands on the core alone.
-     - signoff/vco_core.toml in CI; its row core_overlap stands in signoff/pending until the
-       core is drawn (schematic 72.8 % at worst).
+     - signoff/vco_core.toml in CI on the drawn core: DRC clean in the kit's deck, LVS
+       matched, core_overlap on the extracted core alone
+       (CI: 77.5 % at worst), faults bank_drain_open (caught by LVS)
+       and bank_unit_swapped (caught by core_overlap).
    * - 24
      - The start of oscillation charges the varactor bias by 25 to 50 mV, which the replica
        removes with a time constant of 0.3 to 0.5 µs, so the band runs 20 to 30 MHz high for
        the first microsecond after start-up.
      - medium
-     - None in the circuit yet. The benches hold the bias or cancel the charge in their
-       open-loop runs (doc/notes/vco-open-loop-settling.md). The settle state of the
-       sequencer lasts 0.6 µs, so the first search window still sees part of it.
-     - Listed in signoff/pending as vco_bias_settling.
+     - None in the circuit. A 600 ns run of band 4 at tt put the excess at 12.6 MHz when
+       the 0.6 µs settle state ends and at 2.0 MHz averaged over the first search window,
+       well inside the band reserve. A replica at four times the current settles in 114 ns
+       but loads vmid by 5 mV (doc/notes/vco-varactor-bias-settling.md).
+     - The open-loop benches hold the bias or cancel the charge
+       (doc/notes/vco-open-loop-settling.md). ss_hot and ff_cold were not run.
    * - 25
      - The model bench read the detector's gain while the pump's dummy node was still
        falling from vdd, so the crossing came out at 35, 70 and 8 ps and the gain on the flat
@@ -231,21 +237,71 @@ and the test or run that covers it with its present status. Figures marked CI co
      - The detector runs start the dummy node at vctrl, read offsets of −30, 0 and +30 ps,
        and refuse a crossing that moves by more than 1 ps between the two cycles read
        (doc/notes/detector-gain-near-lock.md, doc/notes/model-agreement.md).
-     - Loop bench row model_agreement at every corner (CI: 8.7 % at worst, model
-       against schematic). tests/test_fit.py (slope and crossing in both orders, a moving
+     - Loop bench row model_agreement at every corner (CI: 6.6 % at worst, model
+       against transistors). tests/test_fit.py (slope and crossing in both orders, a moving
        crossing refused, garbled input).
+   * - 26
+     - The varactors are simulated on the kit's quasi-static model, which has no resistance
+       in series with the channel. On the kit's RF model the varactor branch has a Q of 4.0
+       to 4.4 at 7.5 GHz (about 2 for one 33-finger instance), so the bands, the swing and
+       the phase noise of every oscillator bench are optimistic.
+     - high
+     - Not fixed. A study found no PMOS that keeps the tuning range with a Q of 15, and an
+       NMOS at 0.18 um (Q 15.5 to 18.7) needs the loop polarity reversed and a new replica
+       (doc/notes/varactor-channel-loss.md, doc/notes/varactor-redesign-study.md).
+     - Project row varactor_q in the varactor bench on the extracted core
+       (CI: 3.99 at worst), listed in signoff/pending.
+   * - 27
+     - Extraction cut the band step by about 30 % (capacitance between the drain and source
+       strips of each bank switch bridges the open switch) and lowered every band, so
+       band_cover_high failed at ff_cold with the 1 nH coil.
+     - high
+     - Coil at 0.958 nH (doc/notes/extracted-band-plan.md). The coverage margins are 146
+       and 150 MHz against 196 and 190 MHz on the schematic, because larger steps would
+       take the band reserve below the schematic's.
+     - vco_bands on the extracted core at every corner
+       (CI: coverage at least from 7.174 to
+       7.830 GHz).
+       The coverage margin is listed in signoff/pending.
+   * - 28
+     - Magic writes every finger as its own transistor (559 for the core's 40), which made
+       every bench holding the core 3 to 17 times slower. Summing the fingers into one
+       device with ng moved the tank capacitance by 65 fF.
+     - high
+     - The benches simulate the extraction with equal fingers merged into one instance
+       with m, which the kit's model multiplies exactly (411.45 fF either way in an AC run
+       of the core at tt) (doc/notes/extracted-core-fingers.md).
+     - tests/test_fingers.py. The core-alone band bench took 35 to 40 CPU-s a corner in CI.
+   * - 29
+     - Each rppd body extracted as a floating net holding its capacitance, and with those
+       nets the pump bench stopped with a time step too small in 4 of 10 samples at tt.
+     - high
+     - The merge step of ``make extracted`` folds each body's capacitors equally onto its
+       resistor's two nets (doc/notes/vco-extracted-resistor-bodies.md). The extraction's
+       own handling is listed in signoff/pending as a tool item.
+     - Pump bench, ten samples at every corner (CI).
+   * - 30
+     - The varactor bias (replica node vbias behind 3 kOhm) is the largest jitter source
+       and has no share in the plan's budget.
+     - medium
+     - Not changed; the jitter row and its stretch hold (doc/notes/varactor-bias-noise.md).
+       A larger replica at the same current density would lower it and also shorten the
+       start-up settling of finding 24.
+     - Noise budget of the model bench
+       (CI: 0.513 ps at worst, at ss_hot, of which the
+       varactor bias gives 410 fs).
+   * - 31
+     - The logic takes 0.99 mW in OpenSTA on the typical library against its 0.3 mW
+       budget, 0.75 mW of it in the clock pins of its 184 flip-flops.
+     - low
+     - Not changed; the supply row has over 20 mW of margin. Clock gating of the registers
+       that hold in lock would lower it (doc/notes/logic-clock-power.md).
+     - Power bench at tt (CI: 0.99 mW of 12.69 mW).
 
 2 Open checks
 =============
 
-The flow's timing of finding 2 waits for the flow. Finding 24 has no fix in the circuit yet.
-Each is listed in signoff/pending, which CI prints, with the rows not yet built (power and the
-flow's three rows) and the drawn core. The jitter row is met at every corner, but its largest
-source, the varactor bias, has no share in the plan's budget of finding 7 and is not changed
-yet.
-
-The plan assigns band_overlap to the fault of two bank bits crossed. With the measured band
-widths (316 to 345 MHz) and unit steps (up to 115 MHz), crossing bits 0 and 1 gives steps of
-two units that still overlap by about 34 to 44 %, so band_overlap alone would not catch it.
-This is an estimate from the vco_bands figures, not a run of the fault. The fault waits for
-the drawn core and a band row that sees the band order.
+The flow's timing of finding 2 and the three flow rows wait for the flow. The varactor's
+loss on the kit's RF model (finding 26) stands as the project row varactor_q, and the
+coverage margin of finding 27 as a weak spot. Each is listed in signoff/pending, which CI
+prints, with the output's first pulse before out_en and the tool item of finding 29.
