@@ -257,6 +257,39 @@ cload  clk_out 0 100f
 """
 
 
+def start_on_feedback(dn, vdd, width, train, label):
+    """Control lines that take the first time point, drop the operating-point
+    shunt, clear the detector if dn rests set, and start the reference train
+    (vref, with its one-pulse source vone) on the first rising feedback edge."""
+    level = vdd / 2
+    return f"""stop when time > 1e-12
+run
+option rshunt=1e30
+delete all
+
+* A feedback that rests high at the operating point can leave the detector
+* with dn set, and one reference pulse then clears it.
+let last = length(time) - 1
+if v({dn})[last] > {level:.6f}
+  let source = time[last] + 10p
+  alter @vone[pulse] = [ 0 {vdd} $&source {EDGE_S} {EDGE_S} {width:.6e} 2 ]
+  echo "{label} start: detector cleared"
+end
+
+* first rising edge of the feedback
+stop when v(fb_ck) < {vdd / 4:.6f}
+resume
+delete all
+stop when v(fb_ck) > {level:.6f}
+resume
+delete all
+let last = length(time) - 1
+let first = time[last]
+echo "{label} start: first feedback edge at $&first s"
+let source = time[last] + 10p
+alter @vref[pulse] = {train}"""
+
+
 def _preset(vcp, vc1, tank, bias):
     common, kick = tank
     held = "".join(f"\n+   v({node})={volts:.6f}" for node, volts in bias.items())
@@ -301,32 +334,7 @@ def locked_run(pll_core, header, netlist, vdd, band, vlock, tank, bias, target, 
 .control
 save {vectors} v(xpll.cp_out) v(xpll.xlf.c1) v(xpll.dn)
 let period = {period:.9e}
-stop when time > 1e-12
-run
-option rshunt=1e30
-delete all
-
-* A feedback that rests high at the operating point can leave the detector
-* with dn set, and one reference pulse then clears it.
-let last = length(time) - 1
-if v(xpll.dn)[last] > {level:.6f}
-  let source = time[last] + 10p
-  alter @vone[pulse] = [ 0 {vdd} $&source {EDGE_S} {EDGE_S} {width:.6e} 2 ]
-  echo "tran start: detector cleared"
-end
-
-* first rising edge of the feedback
-stop when v(fb_ck) < {vdd / 4:.6f}
-resume
-delete all
-stop when v(fb_ck) > {level:.6f}
-resume
-delete all
-let last = length(time) - 1
-let first = time[last]
-echo "tran start: first feedback edge at $&first s"
-let source = time[last] + 10p
-alter @vref[pulse] = {train}
+{start_on_feedback("xpll.dn", vdd, width, train, "tran")}
 
 * Each pause reads how far cp_out sits from C1 and places the next edge so
 * that the pump closes the gap on C2 and C3 (about 4 pF with the varactor

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from namlc import lockfig, measure, power, spice  # noqa: E402
 import loop  # noqa: E402
+import loop_decks as decks  # noqa: E402
 
 HEADER   = os.environ["SIGNOFF_HEADER"]
 NETLIST  = os.environ["SIGNOFF_NETLIST"]
@@ -30,7 +31,7 @@ OUT_DIVIDE = 4
 F_VCO      = DIVIDE * REF_HZ
 T_REF      = 1 / REF_HZ
 STEP       = 1 / (50 * F_VCO)
-EDGE_S     = 50e-12
+EDGE_S     = decks.EDGE_S
 SOURCE_OHM = 50
 LOAD       = "100f"
 DIV_SEL    = 0b01
@@ -129,11 +130,6 @@ report_power -digits 5
 #  Analog deck
 # ----------------------------------------------------------------------------
 
-def _code(prefix, value, bits):
-    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {VDD if value >> bit & 1 else 0}"
-                     for bit in range(bits))
-
-
 def deck(band, vlock, tank, bias, data):
     """The whole deck, one supply a block, started in lock at F_VCO.
 
@@ -185,9 +181,7 @@ def deck(band, vlock, tank, bias, data):
 vhold  hold 0 0
 vholdb holdb 0 {VDD}
 ven    cp_en 0 {VDD}
-{_code("band", band, 3)}
-{_code("trim", TRIM, 3)}
-{_code("div_sel", DIV_SEL, 2)}
+{decks._code("band", band, 3, VDD)}{decks._code("trim", TRIM, 3, VDD)}{decks._code("div_sel", DIV_SEL, 2, VDD)}
 vouten out_en 0 {VDD}
 vref   ref_src ref_one pulse(0 {VDD} 1 {EDGE_S} {EDGE_S} {width:.6e} {period:.9e})
 vone   ref_one 0 pulse(0 {VDD} 1 {EDGE_S} {EDGE_S} {width:.6e} 2)
@@ -204,30 +198,7 @@ cload  clk_out 0 {LOAD}
 .tran {STEP:.6e} {STOP_S:.6e} 0 {STEP:.6e}
 .control
 save {waves} v(dn) {currents}
-stop when time > 1e-12
-run
-option rshunt=1e30
-delete all
-
-* A feedback that rests high at the operating point can leave the detector
-* with dn set, and one reference pulse then clears it.
-let last = length(time) - 1
-if v(dn)[last] > {level:.6f}
-  let source = time[last] + 10p
-  alter @vone[pulse] = [ 0 {VDD} $&source {EDGE_S} {EDGE_S} {width:.6e} 2 ]
-  echo "power start: detector cleared"
-end
-
-* first rising edge of the feedback
-stop when v(fb_ck) < {VDD / 4:.6f}
-resume
-delete all
-stop when v(fb_ck) > {level:.6f}
-resume
-delete all
-let last = length(time) - 1
-let source = time[last] + 10p
-alter @vref[pulse] = {train}
+{decks.start_on_feedback("dn", VDD, width, train, "power")}
 
 * buffer delay
 let pause = source + 0.75 * {period:.9e}

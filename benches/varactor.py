@@ -73,19 +73,10 @@ def ac_deck(header, cells, elements, levels, vbias, common, vdd):
     variants = {"": elements, "rf_": netlist.with_parameter(elements, TRANSISTORS, "rfmode", 1)}
     for variant, parts in variants.items():
         for label in levels:
-            tag = f"device_{variant}{label}"
-            source, probes[tag] = varactor.gate_drive(tag, vbias)
-            lines.append(source)
-            lines += netlist.copy(varactor.varactor(parts, "p"),
-                                  {"gate_p": f"g_{tag}", "vctrl": f"ctl_{label}"}, tag)
-        for label in levels:
-            tag = f"branch_{variant}{label}"
-            sources, probes[tag] = varactor.tank_drive(tag, common)
-            lines += sources
-            lines += netlist.copy(varactor.branch(parts),
-                                  {"tank_p": f"tp_{tag}", "tank_n": f"tn_{tag}",
-                                   "gate_p": f"gp_{tag}", "gate_n": f"gn_{tag}",
-                                   "vbias": "nbias", "vctrl": f"ctl_{label}", "vss": "0"}, tag)
+            part_lines, part_probes = varactor.varactor_and_branch(
+                parts, f"{variant}{label}", label, vbias, common)
+            lines += part_lines
+            probes.update(part_probes)
 
     # bank units, switch off with its nodes at vdd, and on
     for unit in UNITS:

@@ -106,18 +106,10 @@ def ac_deck(header, elements, levels, vbias, common, window):
     for form, parts in variants.items():
         labels = levels if form != "rfx" else window
         for label in labels:
-            tag = f"device_{form}_{label}"
-            source, probes[tag] = varactor.gate_drive(tag, vbias)
-            lines.append(source)
-            lines += netlist.copy(varactor.varactor(parts, "p"),
-                                  {"gate_p": f"g_{tag}", "vctrl": f"ctl_{label}"}, tag)
-            tag = f"branch_{form}_{label}"
-            sources, probes[tag] = varactor.tank_drive(tag, common)
-            lines += sources
-            lines += netlist.copy(varactor.branch(parts),
-                                  {"tank_p": f"tp_{tag}", "tank_n": f"tn_{tag}",
-                                   "gate_p": f"gp_{tag}", "gate_n": f"gn_{tag}",
-                                   "vbias": "nbias", "vctrl": f"ctl_{label}", "vss": "0"}, tag)
+            part_lines, part_probes = varactor.varactor_and_branch(
+                parts, f"{form}_{label}", label, vbias, common)
+            lines += part_lines
+            probes.update(part_probes)
     body = "\n".join(lines)
     return f"""candidate varactor at {FREQUENCY / 1e9:g} GHz
 .include {header}

@@ -105,12 +105,12 @@ def fold_bodies(text, bodies):
     """The netlist with each body's capacitors split onto its resistor's
     nets and its ground tie dropped, and the number of bodies folded."""
     lines = text.splitlines()
-    resistors = {frozenset(line.split()[1:3]) for line in lines
-                 if len(line.split()) > 4 and line.split()[0][0] in "xX" and line.split()[4].lower() == "rppd"}
+    rows = [line.split() for line in lines]
+    resistors = {frozenset(words[1:3]) for words in rows
+                 if len(words) > 4 and words[0][0] in "xX" and words[4].lower() == "rppd"}
     seen = set()
     out = []
-    for line in lines:
-        words = line.split()
+    for line, words in zip(lines, rows):
         touched = [node for node in words[1:3] if node in bodies]
         if not touched:
             out.append(line)

@@ -114,6 +114,26 @@ def branch(elements):
     return netlist.touching(elements, ("gate_p", "gate_n"))
 
 
+def varactor_and_branch(elements, suffix, label, vbias, common):
+    """(lines, {tag: admittance}) of side p's varactor driven at its gate and
+    of both branches driven across the tank, at control node ctl_LABEL, with
+    the bias node nbias and tags device_SUFFIX and branch_SUFFIX."""
+    lines, probes = [], {}
+    tag = f"device_{suffix}"
+    source, probes[tag] = gate_drive(tag, vbias)
+    lines.append(source)
+    lines += netlist.copy(varactor(elements, "p"),
+                          {"gate_p": f"g_{tag}", "vctrl": f"ctl_{label}"}, tag)
+    tag = f"branch_{suffix}"
+    sources, probes[tag] = tank_drive(tag, common)
+    lines += sources
+    lines += netlist.copy(branch(elements),
+                          {"tank_p": f"tp_{tag}", "tank_n": f"tn_{tag}",
+                           "gate_p": f"gp_{tag}", "gate_n": f"gn_{tag}",
+                           "vbias": "nbias", "vctrl": f"ctl_{label}", "vss": "0"}, tag)
+    return lines, probes
+
+
 def bank_unit(elements, unit):
     """Both halves of bank unit, every element on its switch nodes."""
     nodes = (f"bank{unit}_p", f"bank{unit}_n")
