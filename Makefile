@@ -10,7 +10,7 @@ CORNERS  := tt ss_hot ff_cold
 MODELS   := $(wildcard models/*.va)
 OSDI     := $(patsubst models/%.va,build/osdi/%.osdi,$(MODELS))
 
-.PHONY: all osdi lock noise test pytest signoff pending blocks clean rtl-lint synth cosim layout layout-plot extracted
+.PHONY: all osdi lock noise tuning datasheet test pytest signoff pending blocks clean rtl-lint synth cosim layout layout-plot extracted
 
 all: osdi
 
@@ -111,6 +111,20 @@ noise: $(OSDI) $(COSIM)
 	status=0; NOISE_PLOT_DATA=$(CURDIR)/build/noise/phase_noise.dat \
 	  $(SIGNOFF) sim signoff/namlc.toml model --corner tt || status=$$?; \
 	$(PYTHON) benches/plot_noise.py build/noise/phase_noise.dat && exit $$status
+
+# ----------------------------------------------------------------------------
+#  Tuning curves at the typical corner
+# ----------------------------------------------------------------------------
+
+# The band bench writes the frequency of every band at the window's trip
+# points and at vmid, which doc/plots/tuning_curves.png shows. Its run folder
+# is its own, so a full run's results in build/signoff stay for make datasheet.
+tuning: $(OSDI) build/extracted/vco_core_merged.spice
+	mkdir -p build/tuning
+	rm -f build/tuning/tuning.dat
+	status=0; TUNING_PLOT_DATA=$(CURDIR)/build/tuning/tuning.dat \
+	  $(SIGNOFF) sim signoff/namlc.toml vco_bands --corner tt --out build/tuning/run || status=$$?; \
+	$(PYTHON) benches/plot_tuning.py build/tuning/tuning.dat && exit $$status
 
 # ----------------------------------------------------------------------------
 #  Tests run by CI

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from namlc import bands, osc, spice  # noqa: E402
+from namlc import bands, osc, spice, tuning  # noqa: E402
 
 BANDS        = range(8)
 # Every band run is read over the same late window. The three-window
@@ -227,6 +227,13 @@ def pll():
     figures["step_max_mhz"] = float(max(steps)) / 1e6
     figures["drift_mhz"] = abs(drift) / 1e6
     figures["reserve_mhz"] = bands.reserve(widths, steps, SEARCH_ERROR, drift) / 1e6
+
+    # points of make tuning
+    target = os.environ.get("TUNING_PLOT_DATA")
+    if target:
+        points = [(band, level, f[f"band{band}_{label}"])
+                  for band in BANDS for label, level in levels.items()]
+        tuning.write(target, {"trip_lo_v": vlo, "vmid_v": vmid, "trip_hi_v": vhi}, points)
     spice.report(figures)
 
 
