@@ -127,6 +127,18 @@ tuning: $(OSDI) build/extracted/vco_core_merged.spice
 	$(PYTHON) benches/plot_tuning.py build/tuning/tuning.dat && exit $$status
 
 # ----------------------------------------------------------------------------
+#  Datasheet tables from a signoff run
+# ----------------------------------------------------------------------------
+
+# RUN holds the namlc and vco_core folders of one run of both configurations.
+# The commit is taken from the clone that holds RUN, and must be given as
+# COMMIT where git cannot tell it.
+RUN ?= build/signoff
+
+datasheet:
+	$(PYTHON) -m namlc.datasheet $(RUN) $(if $(COMMIT),--commit $(COMMIT))
+
+# ----------------------------------------------------------------------------
 #  Tests run by CI
 # ----------------------------------------------------------------------------
 

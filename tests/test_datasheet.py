@@ -1,0 +1,174 @@
+# ============================================================================
+#  test_datasheet.py  datasheet fragments from a signoff run
+# ============================================================================
+
+import shutil
+
+import pytest
+
+from namlc import datasheet
+
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+ROWS = [
+    {"name": "band_cover_low", "figure": "vco_bands.cover_low_ghz", "max": 7.32, "unit": "GHz",
+     "about": "Lowest frequency", "specification": True},
+    {"name": "band_overlap", "figure": "vco_bands.overlap_min_pct", "min": 25, "unit": "%",
+     "about": "Smallest overlap", "specification": True},
+    {"name": "ref_spur", "figure": "pump.ref_spur_dbc", "max": -42, "unit": "dBc",
+     "about": "Reference spur", "specification": True},
+    {"name": "flow_route_violations", "figure": "flow.route_violations", "max": 0,
+     "about": "Violations", "specification": True},
+]
+
+
+@pytest.fixture
+def run(cases):
+    return datasheet.Run(cases / "datasheet_run", "abc1234")
+
+
+def cells(run, name):
+    for line in datasheet.spec_rows(run, "namlc", ROWS, CORNERS):
+        if line[0].startswith(f"``{name}``"):
+            return line
+    raise AssertionError(f"no row {name}")
+
+
+def test_row_values_land_in_their_corners(run):
+    line = cells(run, "band_cover_low")
+    assert line[1] == "\u2264 7.32"
+    assert line[2:5] == ["7.100", "7.200", "7.300"]
+    assert line[5] == "met"
+    assert line[7] == "``vco_bands.cover_low_ghz``"
+
+
+def test_worst_sample_against_the_limit(run):
+    # worst first at tt and ff_cold, last at ss_hot
+    assert cells(run, "ref_spur")[2:5] == ["\u221291.20", "\u221292.40", "\u221293.60"]
+    assert cells(run, "band_overlap")[2:5] == ["60.50", "40.50", "50.50"]
+
+
+def test_pending_row_without_values(run):
+    line = cells(run, "flow_route_violations")
+    assert line[2:5] == ["", "", ""]
+    assert line[5] == "not run, pending"
+
+
+def test_missing_row_raises(run):
+    row = dict(ROWS[0], name="band_cover_high", figure="vco_bands.cover_high_ghz")
+    with pytest.raises(datasheet.MissingFigure):
+        datasheet.spec_rows(run, "namlc", [row], CORNERS)
+
+
+def test_missing_figure_raises(run):
+    assert run.figure("vco_bands", "trip_hi_v", "tt") == 0.825
+    with pytest.raises(datasheet.MissingFigure):
+        run.figure("vco_bands", "cover_high_ghz", "tt")
+
+
+def test_band_gain_falls_with_vctrl(run):
+    # 7.9 GHz at 0.375 V to 7.6 GHz at 0.825 V
+    assert run.figure("vco_bands", "band0_vlo_ghz", "tt") == 7.9
+    assert datasheet.band_gain(run, 0, "tt") == pytest.approx(-0.3e9 / 0.45)
+    with pytest.raises(datasheet.MissingFigure):
+        datasheet.band_gain(run, 1, "tt")
+
+
+def test_missing_log_raises(run):
+    with pytest.raises(FileNotFoundError):
+        run.figure("vco_bands", "cover_low_ghz", "ss_hot")
+
+
+def test_missing_report_raises(cases, tmp_path):
+    shutil.copytree(cases / "datasheet_run", tmp_path / "run")
+    (tmp_path / "run" / "vco_core" / "report.json").unlink()
+    with pytest.raises(FileNotFoundError):
+        datasheet.Run(tmp_path / "run", "abc1234")
+
+
+@pytest.mark.parametrize("name", ["datasheet_values_garbled.csv", "datasheet_values_nan.csv",
+                                  "datasheet_values_twice.csv", "datasheet_values_no_where.csv"])
+def test_bad_values_raise(cases, name):
+    with pytest.raises(ValueError):
+        datasheet.read_values(cases / name)
+
+
+@pytest.mark.parametrize("name", ["datasheet_log_garbled.log", "datasheet_log_twice.log"])
+def test_bad_log_raises(cases, name):
+    with pytest.raises(ValueError):
+        datasheet.read_figures(cases / name)
+
+
+def test_band_figures_all_or_none(run):
+    assert datasheet.band_loop_figures(run, ["tt"]) is None
+    # band 7 is missing at ss_hot
+    with pytest.raises(datasheet.MissingFigure):
+        datasheet.band_loop_figures(run, ["tt", "ss_hot"])
+
+
+def test_commit_is_demanded_outside_a_clone(cases, tmp_path):
+    shutil.copytree(cases / "datasheet_run", tmp_path / "run")
+    with pytest.raises(ValueError, match="COMMIT"):
+        datasheet.run_commit(tmp_path / "run")
+    assert datasheet.run_commit(tmp_path / "run", "abc1234") == "abc1234"
+
+
+def test_pending_list(cases):
+    assert datasheet.read_pending(cases / "datasheet_pending") == [
+        ("rows whose bench is not built yet", "namlc:spec:flow_route_violations",
+         "the flow is not built yet"),
+        ("the tool", "rppd_body_extraction", "tool: the extraction leaves each rppd body floating"),
+    ]
+    with pytest.raises(ValueError):
+        datasheet.read_pending(cases / "datasheet_pending_no_reason")
+
+
+def test_faults_and_core(run):
+    lines = datasheet.faults(run)
+    assert any("caught by spec:bandwidth_high" in line for line in lines)
+    assert any("caught by lvs:vco_core" in line for line in lines)
+    assert "     - 9000" in datasheet.core(run)
+
+
+def test_number_format():
+    assert datasheet.number(7.83) == "7.830"
+    assert datasheet.number(-91.8296) == "\u221291.83"
+    assert datasheet.number(116.0) == "116"
+    assert datasheet.number(7725.46, 3) == "7725"
+
+
+def with_flow(cases, tmp_path, log):
+    shutil.copytree(cases / "datasheet_run", tmp_path / "run")
+    folder = tmp_path / "run" / "namlc" / "spec" / "flow" / "tt"
+    folder.mkdir(parents=True)
+    shutil.copy(cases / log, folder / "command.log")
+    return datasheet.Run(tmp_path / "run", "abc1234")
+
+
+def test_flow_power(run, cases, tmp_path):
+    assert datasheet.flow_power(run) is None
+    assert datasheet.flow_power(with_flow(cases, tmp_path, "datasheet_flow_good.log")) == 0.84
+
+
+@pytest.mark.parametrize("log, failure", [("datasheet_flow_garbled.log", ValueError),
+                                          ("datasheet_flow_no_power.log", datasheet.MissingFigure)])
+def test_flow_power_present_but_bad(cases, tmp_path, log, failure):
+    with pytest.raises(failure):
+        datasheet.flow_power(with_flow(cases, tmp_path, log))
+
+
+def test_instances(cases):
+    assert datasheet.instances(cases / "datasheet_top.sp") == {"inv": 2, "div": 1}
+
+
+def test_source_table_follows_the_configuration():
+    _, benches, cells, corners = datasheet.read_config("namlc")
+    datasheet.check_sources(benches, cells)
+    assert corners == CORNERS
+
+    moved = dict(benches, pump=dict(benches["pump"], cell=["pfd", "chargepump"]))
+    with pytest.raises(ValueError):
+        datasheet.check_sources(moved, cells)
+    with pytest.raises(ValueError):
+        datasheet.check_sources(benches, [])
+    with pytest.raises(ValueError):
+        datasheet.check_sources(dict(benches, sweep={"name": "sweep"}), cells)
