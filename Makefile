@@ -96,7 +96,7 @@ lock: $(OSDI)
 	mkdir -p build/lock
 	rm -f build/lock/settle.dat build/lock/settle.dat.offset build/lock/settle.dat.step
 	status=0; LOCK_PLOT_DATA=$(CURDIR)/build/lock/settle.dat \
-	  $(SIGNOFF) sim signoff/namlc.toml loop --corner tt || status=$$?; \
+	  $(SIGNOFF) sim signoff/namlc.toml loop --corner tt --out build/lock/run || status=$$?; \
 	$(PYTHON) benches/plot_lock.py build/lock/settle.dat && exit $$status
 
 # ----------------------------------------------------------------------------
@@ -109,7 +109,7 @@ noise: $(OSDI) $(COSIM)
 	mkdir -p build/noise
 	rm -f build/noise/phase_noise.dat
 	status=0; NOISE_PLOT_DATA=$(CURDIR)/build/noise/phase_noise.dat \
-	  $(SIGNOFF) sim signoff/namlc.toml model --corner tt || status=$$?; \
+	  $(SIGNOFF) sim signoff/namlc.toml model --corner tt --out build/noise/run || status=$$?; \
 	$(PYTHON) benches/plot_noise.py build/noise/phase_noise.dat && exit $$status
 
 # ----------------------------------------------------------------------------
@@ -142,7 +142,7 @@ datasheet:
 #  Tests run by CI
 # ----------------------------------------------------------------------------
 
-CPU_BUDGET_MIN := 150
+CPU_BUDGET_MIN := 160
 
 test: $(OSDI) $(COSIM) layout extracted
 	$(MAKE) --no-print-directory rtl-lint synth

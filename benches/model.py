@@ -79,10 +79,13 @@ def loop_figures(model):
     figures["gain_spread"] = max(gains) / min(gains)
     figures["kvco_sign"] = -1
     for band in range(8):
-        inside = [row[1] for row in rows if row[0] == band]
+        inside = [row for row in rows if row[0] == band]
         if inside:
-            figures[f"band{band}_lock_lo_v"] = min(inside)
-            figures[f"band{band}_lock_hi_v"] = max(inside)
+            figures[f"band{band}_lock_lo_v"] = min(row[1] for row in inside)
+            figures[f"band{band}_lock_hi_v"] = max(row[1] for row in inside)
+            figures[f"band{band}_bandwidth_min_mhz"] = min(row[3] for row in inside) / 1e6
+            figures[f"band{band}_bandwidth_max_mhz"] = max(row[3] for row in inside) / 1e6
+            figures[f"band{band}_phase_margin_min_deg"] = min(row[4] for row in inside)
     return figures
 
 

@@ -530,19 +530,25 @@ def oscillator(run, corners):
 # ----------------------------------------------------------------------------
 
 def band_loop_figures(run, corners):
-    """Each band's bandwidth and margin where the model bench prints them.
+    """Each band's bandwidth range and smallest margin where the model bench prints them.
 
-    None when no corner prints them; a partial set is an error.
+    None when no corner prints them. A band that never locks at a corner has no
+    lock span and no figures there; a band with a span must have all three.
     """
-    names = [f"band{band}_{what}" for band in BANDS
-             for what in ("bandwidth_mhz", "phase_margin_deg")]
-    present = [[name in run.bench("model", corner) for name in names] for corner in corners]
-    if not any(any(row) for row in present):
-        return None
-    if not all(all(row) for row in present):
-        raise MissingFigure("model run prints some bands' bandwidth or margin and not others")
-    return {(corner, name): run.figure("model", name, corner) for corner in corners
-            for name in names}
+    names = ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_min_deg")
+    found = {}
+    for corner in corners:
+        figures = run.bench("model", corner)
+        for band in BANDS:
+            have = [f"band{band}_{name}" in figures for name in names]
+            locks = f"band{band}_lock_lo_v" in figures
+            if any(have) and not (all(have) and locks):
+                raise MissingFigure(f"model run at {corner} prints part of band {band}'s loop")
+            if all(have):
+                for name in names:
+                    found[(corner, f"band{band}_{name}")] = run.figure(
+                        "model", f"band{band}_{name}", corner)
+    return found or None
 
 
 def loop(run, corners):
@@ -558,15 +564,23 @@ def loop(run, corners):
                            for c in corners)
         row = [band, *spans, ghz, jitter]
         if per_band:
-            row.append(", ".join(number(per_band[(c, f"band{band}_bandwidth_mhz")], 3)
-                                 for c in corners))
-            row.append(", ".join(number(per_band[(c, f"band{band}_phase_margin_deg")], 3)
-                                 for c in corners))
+            def span(c):
+                if (c, f"band{band}_bandwidth_min_mhz") not in per_band:
+                    return "–"
+                return " to ".join(number(per_band[(c, f"band{band}_bandwidth_{end}_mhz")], 3)
+                                   for end in ("min", "max"))
+
+            def margin(c):
+                key = (c, f"band{band}_phase_margin_min_deg")
+                return number(per_band[key], 3) if key in per_band else "–"
+
+            row.append(", ".join(span(c) for c in corners))
+            row.append(", ".join(margin(c) for c in corners))
         rows.append(row)
     header = ["Band", *[f"Locked span, {c} (V)" for c in corners],
               "vmid frequency of the fit (GHz)", "Jitter estimate (ps)"]
     if per_band:
-        header += ["Bandwidth (MHz)", "Phase margin (°)"]
+        header += ["Bandwidth over the span (MHz)", "Smallest phase margin (°)"]
     lines += table(f"The model bench fits a behavioural oscillator to each band at the corner "
                    f"and analyses the loop over the span of vctrl in which the band can lock. "
                    f"Cells with three values hold {', '.join(corners)}.", header, rows)

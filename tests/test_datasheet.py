@@ -100,9 +100,20 @@ def test_bad_log_raises(cases, name):
 
 def test_band_figures_all_or_none(run):
     assert datasheet.band_loop_figures(run, ["tt"]) is None
-    # band 7 is missing at ss_hot
+    # band 7 has its bandwidth and no margin at ss_hot
     with pytest.raises(datasheet.MissingFigure):
         datasheet.band_loop_figures(run, ["tt", "ss_hot"])
+
+
+def test_band_figures_land_on_their_band(cases, tmp_path):
+    shutil.copytree(cases / "datasheet_run", tmp_path / "run")
+    log = tmp_path / "run" / "namlc" / "spec" / "model" / "ss_hot" / "command.log"
+    log.write_text(log.read_text() + "band7_phase_margin_min_deg = 55.0\n")
+    figures = datasheet.band_loop_figures(datasheet.Run(tmp_path / "run", "abc1234"), ["ss_hot"])
+    assert figures[("ss_hot", "band6_phase_margin_min_deg")] == pytest.approx(66.5)
+    assert figures[("ss_hot", "band7_phase_margin_min_deg")] == pytest.approx(55.0)
+    assert figures[("ss_hot", "band2_bandwidth_min_mhz")] == pytest.approx(2.2)
+    assert figures[("ss_hot", "band2_bandwidth_max_mhz")] == pytest.approx(3.2)
 
 
 def test_commit_is_demanded_outside_a_clone(cases, tmp_path):

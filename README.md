@@ -259,8 +259,9 @@ and the netlists stay in build/.
 of every band against vctrl with the target range and the window's trip points. `make
 datasheet RUN=build/signoff` writes the tables of doc/datasheet.rst (doc/datasheet/*.rst) from
 the namlc and vco_core folders of a run of both configurations. The commit is taken from the
-clone that holds the run, and must be given as `COMMIT=...` where git cannot tell it. Run it
-before `make lock` or `make noise`, because their runs empty build/signoff/namlc first.
+clone that holds the run, and must be given as `COMMIT=...` where git cannot tell it. `make
+lock`, `make noise` and `make tuning` keep their runs in build/lock, build/noise and
+build/tuning, so they leave a full run's folders alone.
 
 Other targets: `make blocks` runs every block bench of benches/blocks.toml at the three
 corners and writes doc/blocks.md; `make rtl-lint`, `make synth` and `make cosim` build the
