@@ -10,7 +10,7 @@ CORNERS  := tt ss_hot ff_cold
 MODELS   := $(wildcard models/*.va)
 OSDI     := $(patsubst models/%.va,build/osdi/%.osdi,$(MODELS))
 
-.PHONY: all osdi lock noise test pytest signoff pending blocks clean rtl-lint synth cosim layout layout-plot extracted
+.PHONY: all osdi lock noise test pytest signoff pending blocks clean rtl-lint synth cosim flow layout layout-plot extracted
 
 all: osdi
 
@@ -55,6 +55,10 @@ $(COSIM): models/pll_ctrl_cosim.sv $(RTL)
 	cd $$work && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1; \
 	test -f $$work/.so || { cat $$work/vlnggen.log; rm -rf $$work; exit 1; }; \
 	mv -f $$work/.so $(CURDIR)/$@ && rm -rf $$work
+
+# The stock OpenROAD flow to a routed design, timed at slow and fast
+flow: $(OSDI)
+	$(SIGNOFF) sim signoff/namlc.toml flow --corner tt
 
 # ----------------------------------------------------------------------------
 #  Drawn oscillator core

@@ -262,7 +262,7 @@ logic's lint, netlist and d_cosim library on their own.
 | circuits/ | one subcircuit a block, pll_core.sp with instances only |
 | layout/ | drawing script of the oscillator core |
 | rtl/ | control logic, one SystemVerilog module a file (top pll_ctrl) |
-| flow/ | Yosys synthesis script |
+| flow/ | Yosys synthesis script, and the stock OpenROAD flow's settings, constraints and hooks |
 | models/ | behavioural oscillators (Verilog-A, compiled by OpenVAF) and the d_cosim wrapper of the logic |
 | benches/ | command benches of signoff and the block benches |
 | namlc/ | measurement, fitting, loop analysis, behavioural loop and CPU table |
