@@ -855,6 +855,38 @@ def summary(run, corners):
 
 
 # ----------------------------------------------------------------------------
+#  Results table of the README
+# ----------------------------------------------------------------------------
+
+README_START = "<!-- results: written by make datasheet (namlc/datasheet.py) -->"
+README_END = "<!-- end of results -->"
+
+
+def results_markdown(run, tables):
+    """The specification rows as a Markdown table, with the sentence naming the run."""
+    corners = tables[0][2]
+    lines = [" ".join(summary(run, corners)).strip(), "",
+             "| Row | Limit | " + " | ".join(corners) + " | Status | Source |",
+             "|---|---|" + "---|" * len(corners) + "---|---|"]
+    for config, rows, _ in tables:
+        for cells in spec_rows(run, config, rows, corners):
+            text = [str(cell).replace("``", "`") or "\u2013" for cell in cells[:-1]]
+            lines.append("| " + " | ".join(cell.replace("|", "/") for cell in text) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def replace_results(readme, table):
+    """README text with the part between the two markers replaced by table."""
+    if readme.count(README_START) != 1 or readme.count(README_END) != 1:
+        raise ValueError("README must hold each results marker exactly once")
+    head, rest = readme.split(README_START)
+    _, tail = rest.split(README_END)
+    if README_END in head:
+        raise ValueError("README's results markers are in the wrong order")
+    return f"{head}{README_START}\n{table}{README_END}{tail}"
+
+
+# ----------------------------------------------------------------------------
 #  Main
 # ----------------------------------------------------------------------------
 
@@ -875,7 +907,10 @@ def generate(run, root=ROOT):
         "faults.rst":        faults(run, root),
         "pending.rst":       pending(root / "signoff" / "pending"),
     }
-    return {name: fragment(run, body) for name, body in parts.items()}
+    texts = {name: fragment(run, body) for name, body in parts.items()}
+    texts["README.md"] = results_markdown(run, [("namlc", rows, corners),
+                                                ("vco_core", core_rows, core_corners)])
+    return texts
 
 
 def main(argv=None):
@@ -892,10 +927,17 @@ def main(argv=None):
     except (OSError, ValueError, LookupError) as failure:
         print(f"datasheet: {failure}", file=sys.stderr)
         return 1
+    try:
+        readme_path = ROOT / "README.md"
+        readme = replace_results(readme_path.read_text(), texts.pop("README.md"))
+    except (OSError, ValueError) as failure:
+        print(f"datasheet: {failure}", file=sys.stderr)
+        return 1
     os.makedirs(options.out, exist_ok=True)
     for name, text in texts.items():
         with open(os.path.join(options.out, name), "w") as stream:
             stream.write(text)
+    readme_path.write_text(readme)
     print(f"wrote {len(texts)} fragments to {options.out} from {options.run} at {run.commit}")
     return 0
 

@@ -183,3 +183,30 @@ def test_source_table_follows_the_configuration():
         datasheet.check_sources(benches, [])
     with pytest.raises(ValueError):
         datasheet.check_sources(dict(benches, sweep={"name": "sweep"}), cells)
+
+
+def test_results_table_replaces_only_between_markers():
+    readme = (f"# top\n\n{datasheet.README_START}\nold table\n{datasheet.README_END}\n"
+              "after\n")
+    text = datasheet.replace_results(readme, "| new |\n")
+    assert text == (f"# top\n\n{datasheet.README_START}\n| new |\n{datasheet.README_END}\n"
+                    "after\n")
+
+
+@pytest.mark.parametrize("readme", [
+    "no markers at all\n",
+    f"{datasheet.README_START}\nonly the start\n",
+    f"{datasheet.README_END}\nend first\n{datasheet.README_START}\n",
+    f"{datasheet.README_START}\n{datasheet.README_START}\n{datasheet.README_END}\n",
+])
+def test_results_table_needs_both_markers_in_order(readme):
+    with pytest.raises(ValueError):
+        datasheet.replace_results(readme, "| new |\n")
+
+
+def test_results_table_keeps_corner_columns(run):
+    text = datasheet.results_markdown(run, [("namlc", ROWS[:1], CORNERS)])
+    line = [row for row in text.splitlines() if row.startswith("| `band_cover_low`")][0]
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    assert cells[1:5] == ["\u2264 7.32", "7.100", "7.200", "7.300"]
+    assert cells[5] == "met"
