@@ -849,7 +849,7 @@ def summary(run, corners):
                 if run.reports[name]["checks"].get("lock", {}).get("status") == "n/a"]
     if unlocked:
         text += (f" The comparison with the locked limits was not applicable in the "
-                 f"{' and '.join(unlocked)} run, because the locked folder was not beside "
+                 f"{' and '.join(unlocked)} run{'s' if len(unlocked) > 1 else ''}, because the locked folder was not beside "
                  f"the project, so the limits used are the project's copies.")
     return [text, ""]
 

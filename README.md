@@ -33,190 +33,61 @@ logic is SystemVerilog in rtl/.
 
 ## 2 Results
 
-Every figure below comes from one run of `make test` (its `signoff run signoff/namlc.toml`
-and `signoff run signoff/vco_core.toml`) on commit ebfec8d, 2026-12-21, at the corners tt
-(1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C) and ff_cold (ff, 1.26 V, −40 °C). The oscillator
-core is simulated from its extracted layout (capacitance only) in every bench that holds it,
-and the other blocks from their schematics. The last column names the bench and what it
-simulates. The model is the behavioural loop fitted to the blocks measured at the corner.
-Rows with ten samples give the worst over the mismatch samples. The commits after it changed
-the documentation and the bias bench's r1_kohm and icp_r1_v, which no row reads.
+The table below gives every row of the specification and the project's own rows, with the
+figure at each corner, from one run of `make test`: tt is 1.2 V and 27 °C, ss_hot is ss
+devices at 1.14 V and 125 °C with the passives at their worst case, and ff_cold is ff devices
+at 1.26 V and −40 °C with the passives at their best case. The oscillator core is simulated
+from its extracted layout (capacitance only) in every bench that holds it, and the other
+blocks from their schematics. The model rows come from the behavioural loop fitted to the
+blocks measured at the corner. Rows with mismatch samples give the worst sample.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|
-| Band coverage, low end (GHz) | ≤ 7.32 | 7.174 | 7.174 | 7.147 | vco_bands, extracted core |
-| Band coverage, high end (GHz) | ≥ 7.68 | 7.939 | 8.005 | 7.830 | vco_bands, extracted core |
-| Smallest adjacent band overlap (%) | ≥ 25 | 81.9 | 77.9 | 84.7 | vco_bands, extracted core |
-| Core alone: smallest band overlap (%), vco_core configuration | ≥ 25 | 81.8 | 77.5 | 85.2 | vco_bands on the extracted core alone |
-| Smallest closed-loop bandwidth, every band (MHz) | ≥ 1.5 | 2.04 | 1.80 | 1.52 | model: loop analysis on blocks measured at the corner |
-| Largest closed-loop bandwidth, every band (MHz) | ≤ 4.5 | 3.82 | 3.33 | 3.69 | model: loop analysis on blocks measured at the corner |
-| Smallest phase margin, every band (°) | ≥ 50 | 60.0 | 60.1 | 53.3 | model: loop analysis on blocks measured at the corner |
-| Random jitter, 10 kHz to 100 MHz, worst band, estimate (ps) | ≤ 1.5 | 0.428 | 0.513 | 0.430 | model: noise budget on the extracted core and schematic blocks |
-| Random jitter, stretch goal (ps) | ≤ 1.1 | 0.428 | 0.513 | 0.430 | model: same figure |
-| Lock time from reset at 305, 312.5, 320 MHz, worst (µs) | ≤ 15 | 9.80 | 10.20 | 9.67 | model: behavioural loop with the logic's search |
-| Static phase error over the window, worst of 10 samples (ps) | ≤ 40 | 14.4 | 25.6 | 16.6 | pump, schematic blocks and extracted core, mismatch |
-| Reference spur, worst of 10 samples (dBc) | ≤ −42 | −91.6 | −92.0 | −91.3 | pump, schematic blocks and extracted core, mismatch |
-| Supply power at 7.68 GHz with the /4 output (mW) | ≤ 36 | 12.69 | – | – | power: whole deck with the extracted core, logic from OpenSTA |
-| Settling run, largest phase error over the last 20 cycles (ps) | ≤ 5 | 0.43 | 0.74 | 1.03 | loop settling run, schematic blocks with the model's oscillator |
-| Settling run, phase error at the start (ps) | ≥ 100 | 180.1 | 144.1 | 206.7 | loop settling run |
-| Transistor run, count deviation from 24 (cycles) | 0 | 0 | 0 | 0 | loop transistor run, extracted core and schematic blocks |
-| Transistor run, correction sign | +1 | +1 | +1 | +1 | loop transistor run, extracted core and schematic blocks |
-| Model against transistors, vctrl answer to a 30 ps step (%) | ≤ 20 | 6.4 | 6.6 | 6.3 | loop: model run against transistor run |
-| Logic bench, failed checks | 0 | 0 | – | – | logic: RTL in d_cosim around the model fitted at tt |
-| Logic bench, checks made | ≥ 20 | 116 | – | – | logic: RTL in d_cosim around the model fitted at tt |
-| Logic bench, cal_fail raised where no band reaches | ≥ 1 | 1 | – | – | logic: RTL in d_cosim around the model fitted at tt |
-| Outputs unknown after reset | 0 | 0 | – | – | logic: Icarus reset test of the RTL |
-| Band reserve after drift, project row (MHz) | ≥ 0 | 66.4 | 57.0 | 70.2 | vco_bands, extracted core |
-| vmid step when hold falls, project row (mV) | ≤ 5 | 2.79 | 1.23 | 2.96 | bias, extracted core as load |
-| Bank unit Q with its switch on, smallest, project row | ≥ 40 | 96.5 | 64.4 | 126.6 | varactor, extracted core |
-| Varactor branch Q on the kit's RF model, smallest, project row (pending) | ≥ 10 | 4.04 | 4.38 | 3.99 | varactor, extracted core |
-| Fabric clock, narrowest pulse over half-period, project row | ≥ 0.8 | 0.980 | 0.818 | 0.978 | output, schematic |
-| Fabric clock, count deviation at /2, /4, /8, project row | 0 | 0 | 0 | 0 | output, schematic |
-| Fabric clock, smallest swing (% of vdd), project row | ≥ 90 | 109.4 | 105.5 | 109.1 | output, schematic |
+<!-- results: written by make datasheet (namlc/datasheet.py) -->
+Every generated figure comes from one run of ``signoff run`` on signoff/namlc.toml and signoff/vco_core.toml at commit 40ea4b1, which ended SIGNOFF OPEN for namlc and SIGNOFF PASS for vco_core. The corners are tt, ss_hot, ff_cold. The comparison with the locked limits was not applicable in the namlc and vco_core runs, because the locked folder was not beside the project, so the limits used are the project's copies.
 
-The clone lay outside the project's shared folder, so signoff's comparison with the locked
-limits was not applicable in that run; the limits in signoff/ are the locked ones. The run
-ended SIGNOFF OPEN for namlc and SIGNOFF PASS for vco_core. Every row above passed except
-the project row varactor_q, and it stands in signoff/pending with the three flow rows, which
-are not built yet. The jitter is an estimate from simulated sensitivities and device noise,
-because ngspice's devices are silent in transient. The lock rows of the loop bench read the
-settling from the detector and pump's static offset at the lock voltage (doc/design_review.rst,
-finding 14).
+| Row | Limit | tt | ss_hot | ff_cold | Status | Source |
+|---|---|---|---|---|---|---|
+| `band_cover_low`: Lowest frequency of the contiguous coverage of the eight bands (GHz) | ≤ 7.32 | 7.174 | 7.174 | 7.147 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
+| `band_cover_high`: Highest frequency of the contiguous coverage of the eight bands (GHz) | ≥ 7.68 | 7.939 | 8.005 | 7.830 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
+| `band_overlap`: Smallest overlap of adjacent bands, as a share of the narrower band (%) | ≥ 25 | 81.90 | 77.92 | 84.75 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
+| `bandwidth_low`: Smallest closed-loop bandwidth over every band, pump trim at reset (MHz) | ≥ 1.5 | 2.036 | 1.799 | 1.521 | met | model fitted at the corner |
+| `bandwidth_high`: Largest closed-loop bandwidth over every band, pump trim at reset (MHz) | ≤ 4.5 | 3.820 | 3.334 | 3.694 | met | model fitted at the corner |
+| `phase_margin`: Smallest phase margin over every band, pump trim at reset (deg) | ≥ 50 | 60.00 | 60.07 | 53.31 | met | model fitted at the corner |
+| `jitter`: Integrated random jitter, 10 kHz to 100 MHz, estimate from the noise budget (ps) | ≤ 1.5 | 0.4278 | 0.5126 | 0.4295 | met | model fitted at the corner |
+| `jitter_stretch`: Integrated random jitter, stretch goal (ps) | ≤ 1.1 (stretch) | 0.4278 | 0.5126 | 0.4295 | met, stretch | model fitted at the corner |
+| `lock_time`: Lock time from release of reset to within 5 ps, band search included (us) | ≤ 15 | 9.798 | 10.20 | 9.673 | met | model fitted at the corner |
+| `ref_spur`: Reference spur from the detector and pump ripple and the VCO gain (dBc), worst of 10 samples | ≤ −42 | −91.57 | −91.95 | −91.26 | met | schematic, with the extracted layout (core) |
+| `static_phase_error`: Static phase error before trim, worst over the control-voltage window (ps), worst of 10 samples | ≤ 40 | 14.42 | 25.55 | 16.57 | met | schematic, with the extracted layout (core) |
+| `power`: Supply power with the VCO at 7.68 GHz and the divide-by-4 output (mW) | ≤ 36 | 12.69 | – | – | met | schematic, with the extracted layout (core), logic from OpenSTA |
+| `lock_tt`: Settling run, largest phase error over the last 20 reference cycles (ps) | ≤ 5 | 0.4322 | – | – | met | model oscillator and dividers, schematic detector, pump, filter and bias |
+| `lock_tt_count`: Transistor run, largest deviation from 24 oscillator cycles a reference cycle | ≤ 0 | 0 | – | – | met | schematic with the extracted layout (core), whole deck |
+| `lock_tt_sign`: Transistor run, +1 when the control voltage corrects the phase step | ≥ 1 | 1 | – | – | met | schematic with the extracted layout (core), whole deck |
+| `lock_corners`: Settling run, largest phase error over the last 20 reference cycles (ps) | ≤ 5 | 0.4322 | 0.7370 | 1.031 | met | model oscillator and dividers, schematic detector, pump, filter and bias |
+| `lock_count`: Transistor run, largest deviation from 24 oscillator cycles a reference cycle | ≤ 0 | 0 | 0 | 0 | met | schematic with the extracted layout (core), whole deck |
+| `lock_sign`: Transistor run, +1 when the control voltage corrects the phase step | ≥ 1 | 1 | 1 | 1 | met | schematic with the extracted layout (core), whole deck |
+| `lock_start_error`: Settling run, phase error at its start (ps) | ≥ 100 | 180.1 | 144.1 | 206.7 | met | model oscillator and dividers, schematic detector, pump, filter and bias |
+| `model_agreement`: Largest difference of model and transistor phase-step responses, share of the step (%) | ≤ 20 | 6.400 | 6.560 | 6.297 | met | model against the whole deck with the extracted layout (core) |
+| `logic_failures`: Failed self-checks of the logic bench closed around the model | ≤ 0 | 0 | – | – | met | RTL around the model fitted at tt |
+| `logic_checks`: Self-checks performed by the logic bench | ≥ 20 | 116 | – | – | met | RTL around the model fitted at tt |
+| `logic_cal_fail`: The case where calibration cannot succeed raises its status flag | ≥ 1 | 1 | – | – | met | RTL around the model fitted at tt |
+| `logic_reset`: Outputs unknown after reset in the Icarus reset test | ≤ 0 | 0 | – | – | met | RTL around the model fitted at tt |
+| `flow_setup_slack`: Worst setup slack at the slow and fast corners, 5% derate (ns) | ≥ 0 | – | – | – | not run, pending | routed logic |
+| `flow_hold_slack`: Worst hold slack at the slow and fast corners, 5% derate (ns) | ≥ 0 | – | – | – | not run, pending | routed logic |
+| `flow_route_violations`: Violations left after detailed routing | ≤ 0 | – | – | – | not run, pending | routed logic |
+| `band_reserve`, project row: Band width between the window comparator's trip points, left beyond the search error after drift from -40 to 125 C (MHz) | ≥ 0 | 66.43 | 57.05 | 70.15 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
+| `bank_q_on`, project row: Smallest Q at 7.5 GHz of a bank unit with its switch on, so the bank keeps the tank's Q | ≥ 40 | 96.46 | 64.40 | 126.6 | met | extracted layout (core) |
+| `varactor_q`, project row: Smallest Q at 7.5 GHz of the varactor branch on the kit's RF model, over the window | ≥ 10 | 4.042 | 4.375 | 3.989 | not met, pending | extracted layout (core) |
+| `vmid_hold_step`, project row: Step of vmid when hold falls, with the varactor replica of the core as load (mV) | ≤ 5 | 2.785 | 1.225 | 2.956 | met | schematic, with the extracted layout (core) as load |
+| `output_pulse`, project row: Narrowest fabric-clock pulse over the nominal half-period, through divide changes and reset | ≥ 0.8 | 0.9798 | 0.8182 | 0.9784 | met | schematic |
+| `output_count`, project row: Largest deviation of the fabric-clock cycle count from fvco/N in settled windows at /2, /4 and /8 (cycles) | ≤ 0 | 0 | 0 | 0 | met | schematic |
+| `output_swing`, project row: Smallest fabric-clock swing into 100 fF in the settled windows, as a share of vdd (%) | ≥ 90 | 109.4 | 105.5 | 109.1 | met | schematic |
+| `core_overlap`: Smallest overlap of adjacent bands of the extracted core, as a share of a band (%) | ≥ 25 | 81.76 | 77.49 | 85.20 | met | extracted layout (core alone) |
+<!-- end of results -->
 
-The loop bench's own figures are given below.
-
-| Loop figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Band chosen | 4 | 5 | 3 |
-| Fitted oscillator gain at lock (MHz/V) | −819 | −810 | −784 |
-| Static offset of the detector and pump at the lock voltage (ps) | 2.39 | 9.92 | −6.61 |
-| Settling run, mean phase error over the last 20 cycles, from the static offset (ps) | 0.26 | −0.71 | 0.99 |
-| Transistor run, phase drift over the four cycles before the step (ps) | 1.41 | 1.91 | 0.93 |
-| Transistor run length (ns) | 63.7 | 64.3 | 63.1 |
-| CPU time of the loop bench (s) | 1076 | 1014 | 1033 |
-
-The transistor run starts in lock from a preset, runs four baseline cycles, then a 30 ps
-reference step and ten reference cycles after it, at 50 steps an oscillator cycle.
-model_agreement compares the control voltage's answer to that step in the transistor run and
-in the model's own run of the same step, each less its baseline before the step, as a share of
-the transistors' largest value. doc/plots/lock_transient.png was drawn by `make lock` at tt.
-
-### Drawn oscillator core
-
-The core is drawn by layout/vco_core.py from the kit's parameterised cells and checked by
-`signoff run signoff/vco_core.toml` in the same run: no DRC error in the kit's deck, LVS
-matched (42 devices, 10 ports), 8994 µm² (60.4 × 148.8 µm) and 503 fF of wiring
-capacitance. The coil stays a pi model outside the drawn cell, now 0.958 nH, which centres
-the bands of the extracted core (doc/notes/extracted-band-plan.md). doc/plots/vco_core_layout.png
-shows the layout.
-
-The varactor bench gives the varactors' and the bank's figures at 7.5 GHz from Y11, at vmid
-and at the window's ends (vmid ∓ 3/16 vdd), on the extracted core. The quasi-static rows use
-the kit's default transistor model, which the band benches use. The RF rows use its RF model,
-whose channel loss sets the pending row varactor_q.
-
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Varactor Cv at low end, vmid, high end (fF) | 107, 275, 358 | 110, 241, 330 | 108, 306, 380 |
-| Varactor Qv, quasi-static model | 7725, 3011, 2310 | 7486, 3428, 2501 | 7680, 2701, 2173 |
-| Varactor branch Cv as the tank sees it (fF) | 107, 194, 225 | 111, 185, 223 | 105, 198, 222 |
-| Varactor branch Qv, quasi-static model | 24.4, 66.4, 90.5 | 27.5, 61.6, 87.9 | 22.6, 71.0, 92.4 |
-| Varactor branch Qv, RF model | 10.45, 4.04, 5.58 | 9.86, 4.38, 4.39 | 10.59, 3.99, 7.14 |
-| Bank units 0, 1, 2: Ca with the switch off (fF) | 23.7, 45.9, 90.4 | 25.2, 48.8, 96.2 | 22.2, 42.9, 84.5 |
-| Bank units 0, 1, 2: capacitance with the switch on (fF) | 39.3, 77.5, 154.0 | 43.1, 85.1, 169.1 | 35.5, 69.9, 138.8 |
-| Bank units 0, 1, 2: Q with the switch on | 97, 98, 96 | 65, 65, 64 | 128, 129, 127 |
-
-### Noise and power
-
-The noise budget of the model bench takes the oscillator's impulse sensitivity from 20 charge
-kicks in one transient of the extracted core at the lock band, the device noise from .noise at
-eight bias points of each band's cycle, and the pump, filter and reference buffer from .noise
-at the locked bias. The reference follows the architecture's table. The budget shapes each by the model's
-closed loop at every band and integrates from 10 kHz to 100 MHz. The table gives each source at
-the worst band of each corner, and the oscillator's figure of merit over the eight bands, with
-the whole oscillator (varactor bias included) and with the tank's own sources.
-
-| Noise figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Worst band, jitter (band, ps) | 1, 0.428 | 2, 0.513 | 0, 0.430 |
-| Varactor bias (vbias) (fs) | 342 | 410 | 303 |
-| R1 (fs) | 139 | 183 | 71 |
-| Core PMOS pair (fs) | 116 | 107 | 257 |
-| Pump and detector (fs) | 101 | 135 | 60 |
-| R3 (fs) | 98 | 130 | 48 |
-| Reference (fs) | 103 | 102 | 99 |
-| Core NMOS pair (fs) | 42 | 48 | 60 |
-| Coil series resistance (fs) | 31 | 39 | 39 |
-| Reference buffer (fs) | 5 | 7 | 2 |
-| Figure of merit at 1 MHz, whole / tank (dBc/Hz) | 169.0 to 169.9 / 180.2 to 180.9 | 170.6 to 171.6 / 182.8 to 182.9 | 167.9 to 168.7 / 177.4 to 177.9 |
-| Figure of merit at 200 kHz, whole / tank (dBc/Hz) | 160.0 to 160.9 / 175.1 to 176.1 | 159.7 to 160.7 / 179.5 to 179.6 | 160.3 to 161.0 / 171.6 to 172.2 |
-| Leeson fit: 1/f² level at 1 MHz (dBc/Hz), flicker corner (kHz) | −109.2, 1179 | −108.9, 399 | −109.2, 2350 |
-| Core power (mW) | 2.11 to 2.16 | 1.70 to 1.75 | 2.64 to 2.67 |
-
-The power bench runs the whole transistor deck with the extracted core, locked at a 320 MHz
-reference (the oscillator at 7.681 GHz in band 1), the output at divide-by-4 into 100 fF,
-averaged over 8 whole reference cycles, and adds the logic's power from OpenSTA on
-the Yosys netlist of the RTL made in the same run (typical library, clk_logic at 80 MHz,
-clk_window at 40 MHz, 0.1 transitions a logic cycle on the inputs). Its shares at tt:
-
-| Block | Power (mW) |
-|---|---:|
-| vco_core | 2.115 |
-| cml_div2, both stages | 5.276 |
-| cml2cmos, both | 1.490 |
-| outdrv | 1.003 |
-| outmux | 0.583 |
-| postdiv | 0.367 |
-| bias | 0.319 |
-| chargepump | 0.180 |
-| pfd | 0.117 |
-| tspc_div6 | 0.104 |
-| tspc_div2, both | 0.075 |
-| vctrl_window | 0.027 |
-| refbuf | 0.026 |
-| tspc_div4, both | 0.023 |
-| loopfilter | 0.000 |
-| Analog total | 11.70 |
-| Logic (OpenSTA) | 0.99 |
-| supply_power_mw | 12.69 |
-
-The logic bench runs the RTL (Verilator through ngspice's d_cosim) around the behavioural loop
-fitted at tt, in 20 self-checking cases: cold starts at 305, 312.5 and 320 MHz, reset
-released mid-search, band override, trim write, div_sel changes, reference stopped and
-restored, a frequency jump out of the band, and references that no band reaches. Yosys maps
-the logic to 858 cells of the kit's standard-cell library; the placed and routed flow is
-not built yet.
-
-Four faults are planted in copies of the project and caught in the same run: r1_tenfold (R1
-ten times too large) by bandwidth_high, search_keep (the search's keep comparison reversed) by
-logic_failures, bank_drain_open (a bank switch's drain left unconnected in the layout) by LVS,
-and bank_unit_swapped (bank unit 1 entered with unit 2's capacitor in the schematic and the
-layout alike) by core_overlap.
-
-### CPU time
-
-`make test` prints the CPU time of every bench, corner, sample and fault. The run above took
-142.2 CPU-minutes against a budget of 150, and 23 minutes on 8 cores.
-
-CPU seconds by bench and corner:
-
-| Bench | tt | ss_hot | ff_cold | Sum |
-|---|---:|---:|---:|---:|
-| bias | 12 | 12 | 12 | 36 |
-| logic | 201 | – | – | 201 |
-| loop | 1076 | 1014 | 1033 | 3123 |
-| model | 318 | 317 | 319 | 955 |
-| output | 167 | 158 | 157 | 482 |
-| power | 410 | – | – | 410 |
-| pump (10 samples a corner) | 443 | 456 | 470 | 1369 |
-| varactor | 1 | 1 | 2 | 4 |
-| vco_bands | 230 | 229 | 230 | 688 |
-| fault r1_tenfold | 285 | 272 | 273 | 830 |
-| fault search_keep | 209 | – | – | 209 |
-| vco_bands, core alone (vco_core) | 37 | 35 | 40 | 112 |
-| vco_core fault bank_drain_open | – | – | – | 0 |
-| vco_core fault bank_unit_swapped | 37 | 36 | 38 | 111 |
-| All | | | | 8529 |
+The datasheet (doc/datasheet.rst) gives the design for an integrator: ports, registers and
+operating sequence, and the oscillator, loop, noise, power and drawn core in detail, with the
+faults, the design review, the corner crossings (doc/crossings.md) and the open items. Its
+tables are generated from the same run. The jitter is an estimate from simulated sensitivities
+and device noise, because ngspice's devices are silent in transient.
 
 ## 3 Use
 
