@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from namlc import spice  # noqa: E402
-from namlc.measure import crossings  # noqa: E402
+from namlc.measure import crossings, edges_before  # noqa: E402
 
 # ----------------------------------------------------------------------------
 #  Stimulus
@@ -261,6 +261,9 @@ def main():
         raise spice.SimulationError(f"transient stopped at {time[-1]:.3e} s")
     level = vdd / 2
 
+    # The gate's clamp holds clk_out low until the first enable.
+    startup_edges = edges_before(time, clock, level, ENABLE, idle="low")
+
     edges = pulse_edges(time, clock, level)
     width, ratio, at = narrowest_pulse(edges)
     reset_width = narrowest_pulse_between(edges, RESET - 1e-9, RESET + 4 * LOGIC_CYCLE + 2e-9)
@@ -273,6 +276,7 @@ def main():
     }
     if reset_width is not None:
         figures["reset_narrowest_pulse_ps"] = reset_width * 1e12
+    figures["startup_edges"] = startup_edges
     figures["count_error"] = count_deviation
     figures["swing_min_pct"] = swing_pct
     for name in ("div2_first", "div4", "div8"):

@@ -304,4 +304,4 @@ and the test or run that covers it with its present status. Figures marked CI co
 The flow's timing of finding 2 and the three flow rows wait for the flow. The varactor's
 loss on the kit's RF model (finding 26) stands as the project row varactor_q, and the
 coverage margin of finding 27 as a weak spot. Each is listed in signoff/pending, which CI
-prints, with the output's first pulse before out_en and the tool item of finding 29.
+prints, with the tool item of finding 29.

@@ -205,6 +205,30 @@ def pulse_widths(time, wave, level):
     return high, low
 
 
+def edges_before(time, wave, level, stop, idle="low"):
+    """Crossings of level from the first sample until stop.
+
+    A wave that starts on the far side of level from its idle level has
+    already left it, and that counts as one edge more.
+    """
+    if idle not in ("low", "high"):
+        raise ValueError(f"idle must be 'low' or 'high', not {idle!r}")
+    time, wave = _wave_pair(time, wave)
+    stop = float(stop)
+    if not np.isfinite(stop):
+        raise ValueError("stop is NaN or infinite")
+    if not time[0] < stop <= time[-1]:
+        raise ValueError(f"stop {stop:.4e} s lies outside the record "
+                         f"({time[0]:.4e} to {time[-1]:.4e} s)")
+    edges = np.concatenate([crossings(time, wave, level, "rise"),
+                            crossings(time, wave, level, "fall")])
+    count = int(np.count_nonzero(edges <= stop))
+    started_high = wave[0] >= level
+    if started_high != (idle == "high"):
+        count += 1
+    return count
+
+
 # ----------------------------------------------------------------------------
 #  Worst case
 # ----------------------------------------------------------------------------

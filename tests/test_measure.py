@@ -91,6 +91,52 @@ def test_crossings_reject_bad_input(time, wave, edge):
 
 
 # ----------------------------------------------------------------------------
+#  Edges before an enable
+# ----------------------------------------------------------------------------
+
+def test_edges_before_counts_each_crossing():
+    time = np.linspace(0, 10e-9, 10001)
+    wave = pulse(time, 2e-9, 0.4e-9, 20e-12, delay=1e-9)
+
+    # pulses at 1, 3, 5, 7 and 9 ns, each a rise and a fall
+    assert measure.edges_before(time, wave, 0.6, 4.0e-9) == 4
+    assert measure.edges_before(time, wave, 0.6, 5.2e-9) == 5
+    assert measure.edges_before(time, wave, 0.6, 0.9e-9) == 0
+
+
+def test_edges_before_counts_a_high_start():
+    time = np.linspace(0, 5e-9, 5001)
+    falls_once = np.where(time < 0.7e-9, 1.14, 0.0)
+    rises_once = 1.14 - falls_once
+
+    assert measure.edges_before(time, falls_once, 0.57, 4e-9) == 2
+    assert measure.edges_before(time, rises_once, 0.57, 4e-9) == 1
+    assert measure.edges_before(time, falls_once, 0.57, 4e-9, idle="high") == 1
+    assert measure.edges_before(time, rises_once, 0.57, 4e-9, idle="high") == 2
+
+
+def test_edges_before_quiet_wave():
+    time = np.linspace(0, 5e-9, 501)
+    assert measure.edges_before(time, np.full(time.size, 0.02), 0.6, 5e-9) == 0
+    assert measure.edges_before(time, np.full(time.size, 1.18), 0.6, 5e-9) == 1
+
+
+@pytest.mark.parametrize("time, wave, stop, idle", [
+    ([0, 1, 2], [0, 1, 0], 1.5, "rising"),
+    ([0, 1, 2], [0, 1], 1.5, "low"),
+    ([0, 1, 2], [0, np.nan, 1], 1.5, "low"),
+    ([0, 2, 1], [0, 1, 0], 1.5, "low"),
+    ([0, 1, 2], [0, 1, 0], 2.5, "low"),
+    ([0, 1, 2], [0, 1, 0], 0.0, "low"),
+    ([0, 1, 2], [0, 1, 0], np.nan, "low"),
+    ([], [], 1.0, "low"),
+])
+def test_edges_before_rejects_bad_input(time, wave, stop, idle):
+    with pytest.raises(ValueError):
+        measure.edges_before(time, wave, 0.5, stop, idle)
+
+
+# ----------------------------------------------------------------------------
 #  Edge sequences
 # ----------------------------------------------------------------------------
 
