@@ -29,16 +29,16 @@ xmp_n  tank_n tank_p vdd  vdd sg13_lv_pmos w=112u l=0.13u ng=56
 
 * The replica sits at vmid and holds the gates one threshold below it, so the
 * C-V step of the varactors stays at vmid over process and temperature.
-xmr    vbias vbias vmid  vmid sg13_lv_pmos w=1u   l=0.5u  ng=1    $ varactor finger density, 0.25 uA
+xmr    vbias vbias vmid  vmid sg13_lv_pmos w=0.36u l=0.18u ng=1   $ varactor current per square, 0.25 uA
 xms    vbias ib    vss   vss  sg13_lv_nmos w=0.5u l=10u   ng=1    $ 1/80 of the ib diode, light on vmid
 xcbias vbias vss   cap_cmim w=30u l=30u                     $ 1.35 pF, holds vbias while the swing builds
 
-xcc_p  tank_p gate_p cap_cmim w=19u l=19u                        $ 540 fF, 1.4 x the varactor
-xcc_n  tank_n gate_n cap_cmim w=19u l=19u
-xrg_p  gate_p vbias vss rppd w=0.5u l=6u b=0                     $ 3 kOhm, settles in 3 ns
+xcc_p  tank_p gate_p cap_cmim w=56u l=20u                        $ 1.7 pF, 4 x the varactor
+xcc_n  tank_n gate_n cap_cmim w=56u l=20u
+xrg_p  gate_p vbias vss rppd w=0.5u l=6u b=0                     $ 3 kOhm, settles in 5 ns
 xrg_n  gate_n vbias vss rppd w=0.5u l=6u b=0
-xmv_p  vctrl gate_p vctrl vctrl sg13_lv_pmos w=66u l=0.5u ng=33  $ 33 um2, 400 fF in inversion
-xmv_n  vctrl gate_n vctrl vctrl sg13_lv_pmos w=66u l=0.5u ng=33
+xmv_p  vctrl gate_p vctrl vctrl sg13_lv_pmos w=1u l=0.18u ng=1 m=240  $ short channel for Q, 450 fF in inversion
+xmv_n  vctrl gate_n vctrl vctrl sg13_lv_pmos w=1u l=0.18u ng=1 m=240
 
 * ----------------------------------------------------------------------------
 *  Band bank

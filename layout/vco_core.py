@@ -19,9 +19,9 @@ MOS = {
     "mt":   ("nmos",    200,   0.5,    100,  4),
     "mn":   ("nmos",    56,    0.13,   28,   1),
     "mp":   ("pmos",    112,   0.13,   56,   2),
-    "mr":   ("pmos",    1,     0.5,    1,    1),
+    "mr":   ("pmos",    0.36,  0.18,   1,    1),
     "ms":   ("nmos",    0.5,   10,     1,    1),
-    "mv":   ("pmos",    66,    0.5,    33,   3),
+    "mv":   ("pmos",    240,   0.18,   240,  12),
     "ib1":  ("nmos",    1,     0.13,   1,    1),
     "ib2":  ("pmos",    2,     0.13,   1,    1),
     "ib3":  ("nmos",    2,     0.13,   1,    1),
@@ -34,7 +34,7 @@ MOS = {
 # name     w (um)  l (um)
 CAP = {
     "cbias": (30,    30),
-    "cc":    (19,    19),
+    "cc":    (56,    20),
     "cm0":   (7,     3.6),
     "cm1":   (7,     7.2),
     "cm2":   (14,    7.2),
@@ -528,12 +528,14 @@ for unit, pins in enumerate(res_pins):
 # ----------------------------------------------------------------------------
 
 cc_top = BAND[-1] - 1.0
-cc_centre = cc_top - 0.6 - CAP["cc"][1] / 2
+cc_centre = cc_top - 0.6 - cap_extent("cc")[1] / 2
 for side in (1, -1):
     capacitor("cc", CC_X, cc_centre, side)
     rect(6, BUS[0], cc_centre, BUS[1], 0, side)
 
-var_top = cc_centre - CAP["cc"][1] / 2 - 0.6 - 0.5
+# well taps above and below the rows, since the rows are taller than the
+# 20 um that a tie may lie from any PMOS diffusion (LU.a)
+var_top = cc_centre - cap_extent("cc")[1] / 2 - 0.6 - 2.1
 places, var_bottom = row_places("mv", var_top)
 var_width = piece("mv")[2]
 var_x = CC_X - var_width / 2
@@ -548,9 +550,11 @@ for side in (1, -1):
             rect(1, var_x - 0.9, bar[1], var_x + var_width + 0.9, bar[3], side)
     tap("ntap1", var_x, var_bottom - 1.5, var_x + var_width, var_bottom - 0.5, side)
     rect(1, var_x - 0.9, var_bottom - 1.5, var_x + var_width + 0.9, var_bottom - 0.5, side)
+    tap("ntap1", var_x, var_top + 0.3, var_x + var_width, var_top + 1.3, side)
+    rect(1, var_x - 0.9, var_top, var_x + var_width + 0.9, var_top + 1.3, side)
     for x in (var_x - 0.9, var_x + var_width + 0.4):
         rect(1, x, var_bottom - 1.5, x + 0.5, var_top, side)
-    rect("nwell", var_x - 1.4, var_bottom - 1.8, var_x + var_width + 1.4, var_top + 0.1, side)
+    rect("nwell", var_x - 1.4, var_bottom - 1.8, var_x + var_width + 1.4, var_top + 1.6, side)
     rect(5, 2.9, var_bottom - 0.3, var_x + var_width + 0.3, cc_centre, side)
 
 y_vctrl = var_bottom - 1.0
