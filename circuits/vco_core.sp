@@ -60,20 +60,20 @@ xib2_4 sw2    bandb2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * The unit Cm is 7 x 3.6 um, below the usual 7 um square, to hold the band step
 * under 115 MHz at every corner. A larger step eats the reserve of the search.
-xcm0_p tank_p bank0_p cap_cmim w=7u l=3.6u                       $ unit Cm 38 fF, 100 MHz step
-xcm0_n tank_n bank0_n cap_cmim w=7u l=3.6u
+xcm0_p tank_p bank0_p cap_cmim w=7u l=4.3u                       $ unit Cm 38 fF, 100 MHz step
+xcm0_n tank_n bank0_n cap_cmim w=7u l=4.3u
 xms0   bank0_p sw0 bank0_n vss sg13_lv_nmos w=60u l=0.13u ng=30  $ Cd 32 fF, 11 Ohm on
 xrs0_p bank0_p bandb0 vss rppd w=0.5u l=40u b=0                  $ 20 kOhm, off node Q above 100
 xrs0_n bank0_n bandb0 vss rppd w=0.5u l=40u b=0
 
-xcm1_p tank_p bank1_p cap_cmim w=7u l=7.2u
-xcm1_n tank_n bank1_n cap_cmim w=7u l=7.2u
+xcm1_p tank_p bank1_p cap_cmim w=7u l=8.6u
+xcm1_n tank_n bank1_n cap_cmim w=7u l=8.6u
 xms1   bank1_p sw1 bank1_n vss sg13_lv_nmos w=120u l=0.13u ng=60
 xrs1_p bank1_p bandb1 vss rppd w=0.5u l=40u b=0
 xrs1_n bank1_n bandb1 vss rppd w=0.5u l=40u b=0
 
-xcm2_p tank_p bank2_p cap_cmim w=14u l=7.2u
-xcm2_n tank_n bank2_n cap_cmim w=14u l=7.2u
+xcm2_p tank_p bank2_p cap_cmim w=14u l=8.6u
+xcm2_n tank_n bank2_n cap_cmim w=14u l=8.6u
 xms2   bank2_p sw2 bank2_n vss sg13_lv_nmos w=240u l=0.13u ng=120
 xrs2_p bank2_p bandb2 vss rppd w=0.5u l=40u b=0
 xrs2_n bank2_n bandb2 vss rppd w=0.5u l=40u b=0
