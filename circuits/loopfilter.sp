@@ -8,12 +8,12 @@
 *  Zero and shunt
 * ----------------------------------------------------------------------------
 
-* R1 4.95 kOhm at tt: rppd w=1u, l=19.0u. The bias reference keeps its sections
-* at l=23.08u of the same width, so Icp*R1 still follows only vdd, at 0.83 of the
+* R1 6.4 kOhm at tt: rppd w=1u, l=24.5u. The bias reference keeps its sections
+* at l=23.08u of the same width, so Icp*R1 still follows only vdd, at 1.07 of the
 * plan, which centres the bands between 1.5 and 4.5 MHz with the measured gains.
-xr1  cp_out c1    vss rppd w=1u l=19.0u b=0
+xr1  cp_out c1    vss rppd w=1u l=24.5u b=0
 
-* C1 69 pF as twelve 5.75 pF plates, each under 75 um a side, zero at 0.47 MHz
+* C1 69 pF as twelve 5.75 pF plates, each under 75 um a side, zero at 0.36 MHz
 xc1a c1 vss cap_cmim w=61.9u l=61.9u
 xc1b c1 vss cap_cmim w=61.9u l=61.9u
 xc1c c1 vss cap_cmim w=61.9u l=61.9u

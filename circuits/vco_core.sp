@@ -33,11 +33,11 @@ xmr    vbias vbias vmid  vmid sg13_lv_pmos w=0.36u l=0.18u ng=1   $ varactor cur
 xms    vbias ib    vss   vss  sg13_lv_nmos w=0.5u l=10u   ng=1    $ 1/80 of the ib diode, light on vmid
 xcbias vbias vss   cap_cmim w=30u l=30u                     $ 1.35 pF, holds vbias while the swing builds
 
-xcc_p  tank_p gate_p cap_cmim w=56u l=20u                        $ 1.7 pF, 4 x the varactor
+xcc_p  tank_p gate_p cap_cmim w=56u l=20u                        $ 1.7 pF, 4 x the varactor's top
 xcc_n  tank_n gate_n cap_cmim w=56u l=20u
-xrg_p  gate_p vbias vss rppd w=0.5u l=6u b=0                     $ 3 kOhm, settles in 5 ns
+xrg_p  gate_p vbias vss rppd w=0.5u l=6u b=0                     $ 3 kOhm, settles in 6 ns
 xrg_n  gate_n vbias vss rppd w=0.5u l=6u b=0
-xmv_p  vctrl gate_p vctrl vctrl sg13_lv_pmos w=1u l=0.18u ng=1 m=240  $ short channel for Q, 450 fF in inversion
+xmv_p  vctrl gate_p vctrl vctrl sg13_lv_pmos w=1u l=0.18u ng=1 m=240  $ short channel for Q, 390 fF in inversion
 xmv_n  vctrl gate_n vctrl vctrl sg13_lv_pmos w=1u l=0.18u ng=1 m=240
 
 * ----------------------------------------------------------------------------
@@ -58,9 +58,9 @@ xib2_2 bandb2 band2  vdd vdd sg13_lv_pmos w=2u l=0.13u
 xib2_3 sw2    bandb2 vss vss sg13_lv_nmos w=2u l=0.13u
 xib2_4 sw2    bandb2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* The unit Cm is 7 x 3.6 um, below the usual 7 um square, to hold the band step
+* The unit Cm is 7 x 4.3 um, below the usual 7 um square, to hold the band step
 * under 115 MHz at every corner. A larger step eats the reserve of the search.
-xcm0_p tank_p bank0_p cap_cmim w=7u l=4.3u                       $ unit Cm 38 fF, 100 MHz step
+xcm0_p tank_p bank0_p cap_cmim w=7u l=4.3u                       $ unit Cm 45 fF, 75 MHz step
 xcm0_n tank_n bank0_n cap_cmim w=7u l=4.3u
 xms0   bank0_p sw0 bank0_n vss sg13_lv_nmos w=60u l=0.13u ng=30  $ Cd 32 fF, 11 Ohm on
 xrs0_p bank0_p bandb0 vss rppd w=0.5u l=40u b=0                  $ 20 kOhm, off node Q above 100
