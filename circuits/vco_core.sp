@@ -31,7 +31,9 @@ xmp_n  tank_n tank_p vdd  vdd sg13_lv_pmos w=112u l=0.13u ng=56
 * C-V step of the varactors stays at vmid over process and temperature.
 xmr    vbias vbias vmid  vmid sg13_lv_pmos w=0.36u l=0.18u ng=1   $ varactor current per square, 0.25 uA
 xms    vbias ib    vss   vss  sg13_lv_nmos w=0.5u l=10u   ng=1    $ 1/80 of the ib diode, light on vmid
-xcbias vbias vss   cap_cmim w=30u l=30u                     $ 1.35 pF, holds vbias while the swing builds
+* The 1.7 pF couplers pass most of a tank common-mode step to the gates. With
+* 5.4 pF on vbias only about a third of it reaches the varactor bias.
+xcbias vbias vss   cap_cmim w=72u l=50u                     $ 5.4 pF, holds vbias while the swing builds
 
 xcc_p  tank_p gate_p cap_cmim w=56u l=20u                        $ 1.7 pF, 4 x the varactor's top
 xcc_n  tank_n gate_n cap_cmim w=56u l=20u

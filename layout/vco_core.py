@@ -33,7 +33,7 @@ MOS = {
 
 # name     w (um)  l (um)
 CAP = {
-    "cbias": (30,    30),
+    "cbias": (72,    50),
     "cc":    (56,    20),
     "cm0":   (7,     4.3),
     "cm1":   (7,     8.6),
@@ -610,11 +610,11 @@ rect(4, -0.15, pad[1], 0.15, ib_pad[3])
 label("ib", 4, 0, (pad[1] + ib_pad[3]) / 2)
 
 # hold capacitor, its top plate up to the vbias line
-cb_centre = y_bias_vss - 1.3 - 1.0 - 0.6 - CAP["cbias"][1] / 2
+cb_centre = y_bias_vss - 1.3 - 1.0 - 0.6 - cap_extent("cbias")[1] / 2
 plate = capacitor("cbias", 0, cb_centre)
 landing = plate[3] + 0.8
 stack(0.4, landing, 1.6, landing + 1.2, 3, 6, wide=(-0.2, landing - 0.2, 2.2, landing + 1.4))
-rect(6, -0.2, cb_centre + CAP["cbias"][1] / 2 - 1.0, 2.2, landing + 1.4)
+rect(6, -0.2, cb_centre + cap_extent("cbias")[1] / 2 - 1.0, 2.2, landing + 1.4)
 rect(3, 0.85, landing, 1.15, y_rg - 0.13)
 y_bottom = plate[1]
 
