@@ -8,8 +8,8 @@
 *  Zero and shunt
 * ----------------------------------------------------------------------------
 
-* R1 6.4 kOhm at tt: rppd w=1u, l=24.5u. The bias reference keeps its sections
-* at l=23.08u of the same width, so Icp*R1 still follows only vdd, at 1.07 of the
+* R1 6.36 kOhm at tt: rppd w=1u, l=24.5u. The bias reference keeps its sections
+* at l=23.08u of the same width, so Icp*R1 still follows only vdd, at 1.06 of the
 * plan, which centres the bands between 1.5 and 4.5 MHz with the measured gains.
 xr1  cp_out c1    vss rppd w=1u l=24.5u b=0
 

@@ -55,16 +55,22 @@ core (make layout extracted) and every other block on its schematic. core_overla
 | phase_margin (deg) | ≥ 50 | 57.6 | 57.3 | 59.1 | model |
 | lock_time (us) | ≤ 15 | 9.96 | 10.79 | 10.24 | model |
 | jitter, jitter_stretch (ps) | ≤ 1.5, ≤ 1.1 | 0.338 | 0.395 | 0.337 | model |
-| static_phase_error (ps) | ≤ 40 | 14.3 | not run | not run | pump, 10 samples |
-| ref_spur (dBc) | ≤ −42 | −95.6 | not run | not run | pump, 10 samples |
-| lock_tt, lock_corners (ps) | ≤ 5 | 0.565 | not run | not run | loop, commit 2d6a39a |
-| lock_sign | ≥ 1 | 1 | not run | not run | loop, commit 2d6a39a |
-| lock_start_error (ps) | ≥ 100 | 181.1 | not run | not run | loop, commit 2d6a39a |
-| model_agreement (%) | ≤ 20 | 2.80 | not run | not run | loop, commit 2d6a39a |
+| static_phase_error (ps) | ≤ 40 | 14.3 | 25.6 | 16.6 | pump, 10 samples |
+| ref_spur (dBc) | ≤ −42 | −95.6 | −95.1 | −94.1 | pump, 10 samples |
+| lock_tt, lock_corners (ps) | ≤ 5 | 0.565 | 2.33 | 1.71 | loop |
+| lock_sign | ≥ 1 | 1 | 1 | 1 | loop |
+| lock_start_error (ps) | ≥ 100 | 181.1 | 142.0 | 209.8 | loop |
+| model_agreement (%) | ≤ 20 | 2.80 | 1.42 | 9.52 | loop |
+| Supply power (mW) | ≤ 36 | 12.61 | not run | not run | power |
 
-Commit 08e5bf9 differs from 2d6a39a only in a fault patch. The vco_core configuration ended SIGNOFF PASS on 08e5bf9
-(DRC, LVS, core_overlap, and both faults caught). The varactor figures are on the RF model, the oscillator figures on
-the kit's quasi-static model (section 4).
+The loop at tt was first run alone on 2d6a39a, which differs from 08e5bf9 only in a fault patch. The pump figures at
+ss_hot and ff_cold, the loop at ss_hot and ff_cold and the power come from the clean run that
+`signoff run -j 2 signoff/namlc.toml --only faults` makes before its faults, on 7c8bbf7, whose circuits equal those
+of 08e5bf9. That run repeated the model, vco_bands and pump figures above exactly, and then stopped at its 60 minute
+limit on two cores (section 5). The loop bench at ff_cold finished after that stop, so its figures are read from the
+bench's own output and were not judged by signoff. The vco_core configuration ended SIGNOFF PASS on 08e5bf9 (DRC, LVS, core_overlap,
+and both faults caught). The varactor figures are on the RF model, the oscillator figures on the kit's quasi-static
+model (section 4).
 
 The band plan of the extracted core is given below (vco_bands, 08e5bf9).
 
@@ -125,6 +131,8 @@ and a band bench on the RF model is needed before the coil is fixed.
 
 ## 5 Not run
 
-- pump and loop at ss_hot and ff_cold.
-- power, which holds the core and the filter.
+- The faults of the namlc configuration were not judged. `signoff run -j 2 signoff/namlc.toml --only faults` ran
+  out of its 60 minutes in the clean run. The patched runs themselves failed their rows as intended (bandwidth_high
+  at 6.19 MHz at ff_cold for r1_tenfold, and logic_failures for search_keep).
+- The output and logic benches.
 - The NMOS candidates of the redesign study, since the PMOS met every row.
