@@ -27,8 +27,8 @@ The larger branch adds about 150 fF to each side of the tank, so the coil was br
 and the bank units grew by 1.2 so that the coverage keeps its margin. The oscillator gain fitted at lock fell from
 819 to 625 MHz/V at tt (loop bench), and the model bench now reads 413 to 701 MHz/V over every lock span, so R1 rose
 by 1.29 to keep the loop bandwidth centred between 1.5 and 4.5 MHz. C1 and C2 are unchanged, and the zero moved from
-0.47 to 0.36 MHz. The bias capacitor grew so that only about a third of a
-tank common-mode step reaches the varactor bias, as with the old couplers (section 3, attempt 6).
+0.47 to 0.36 MHz. The bias capacitor grew so that only about a third of a tank common-mode step reaches the
+varactor bias, as with the old couplers (section 3, attempt 6).
 
 The layout gained a second well tap strip above the varactor rows, because the rows are taller than the 20 um that a
 well tie may lie from any PMOS diffusion (LU.a). The fault patches of the core and of the filter's R1 were
@@ -61,16 +61,16 @@ core (make layout extracted) and every other block on its schematic. core_overla
 | lock_sign | ≥ 1 | 1 | 1 | 1 | loop |
 | lock_start_error (ps) | ≥ 100 | 181.1 | 142.0 | 209.8 | loop |
 | model_agreement (%) | ≤ 20 | 2.80 | 1.42 | 9.52 | loop |
-| Supply power (mW) | ≤ 36 | 12.61 | not run | not run | power |
+| Supply power (mW) | ≤ 36 | 12.61 | – | – | power, tt only |
 
 The loop at tt was first run alone on 2d6a39a, which differs from 08e5bf9 only in a fault patch. The pump figures at
 ss_hot and ff_cold, the loop at ss_hot and ff_cold and the power come from the clean run that
 `signoff run -j 2 signoff/namlc.toml --only faults` makes before its faults, on 7c8bbf7, whose circuits equal those
 of 08e5bf9. That run repeated the model, vco_bands and pump figures above exactly, and then stopped at its 60 minute
 limit on two cores (section 5). The loop bench at ff_cold finished after that stop, so its figures are read from the
-bench's own output and were not judged by signoff. The vco_core configuration ended SIGNOFF PASS on 08e5bf9 (DRC, LVS, core_overlap,
-and both faults caught). The varactor figures are on the RF model, the oscillator figures on the kit's quasi-static
-model (section 4).
+bench's own output and were not judged by signoff. The vco_core configuration ended SIGNOFF PASS on 08e5bf9 (DRC,
+LVS, core_overlap, and both faults caught). The varactor figures are on the RF model, the oscillator figures on the
+kit's quasi-static model (section 4).
 
 The band plan of the extracted core is given below (vco_bands, 08e5bf9).
 
@@ -126,8 +126,8 @@ model. The old device read nearly the same capacitance on both, within 21 fF a b
 does not. On the extracted core at tt the branch reads 256, 335 and 372 fF quasi-static against 333, 449 and 504 fF
 on the RF model (window low, vmid and high), so the RF model adds 77 to 132 fF a side and about half as much again
 of tuning. If the RF model holds, a hand estimate on the tank's 1.1 pF a side puts the bands some 250 to 450 MHz
-lower than vco_bands reads, which is more than the coverage margin of 142 MHz. The band plan is therefore only as good as the quasi-static model at this length,
-and a band bench on the RF model is needed before the coil is fixed.
+lower than vco_bands reads, which is more than the coverage margin of 142 MHz. The band plan is therefore only as
+good as the quasi-static model at this length, and a band bench on the RF model is needed before the coil is fixed.
 
 ## 5 Not run
 
