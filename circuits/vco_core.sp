@@ -29,16 +29,18 @@ xmp_n  tank_n tank_p vdd  vdd sg13_lv_pmos w=112u l=0.13u ng=56
 
 * The replica sits at vmid and holds the gates one threshold below it, so the
 * C-V step of the varactors stays at vmid over process and temperature.
-xmr    vbias vbias vmid  vmid sg13_lv_pmos w=1u   l=0.5u  ng=1    $ varactor finger density, 0.25 uA
+xmr    vbias vbias vmid  vmid sg13_lv_pmos w=0.36u l=0.18u ng=1   $ varactor current per square, 0.25 uA
 xms    vbias ib    vss   vss  sg13_lv_nmos w=0.5u l=10u   ng=1    $ 1/80 of the ib diode, light on vmid
-xcbias vbias vss   cap_cmim w=30u l=30u                     $ 1.35 pF, holds vbias while the swing builds
+* The 1.7 pF couplers pass most of a tank common-mode step to the gates. With
+* 5.4 pF on vbias only about a third of it reaches the varactor bias.
+xcbias vbias vss   cap_cmim w=72u l=50u                     $ 5.4 pF, holds vbias while the swing builds
 
-xcc_p  tank_p gate_p cap_cmim w=19u l=19u                        $ 540 fF, 1.4 x the varactor
-xcc_n  tank_n gate_n cap_cmim w=19u l=19u
-xrg_p  gate_p vbias vss rppd w=0.5u l=6u b=0                     $ 3 kOhm, settles in 3 ns
+xcc_p  tank_p gate_p cap_cmim w=56u l=20u                        $ 1.7 pF, 4 x the varactor's top
+xcc_n  tank_n gate_n cap_cmim w=56u l=20u
+xrg_p  gate_p vbias vss rppd w=0.5u l=6u b=0                     $ 3 kOhm, settles in 6 ns
 xrg_n  gate_n vbias vss rppd w=0.5u l=6u b=0
-xmv_p  vctrl gate_p vctrl vctrl sg13_lv_pmos w=66u l=0.5u ng=33  $ 33 um2, 400 fF in inversion
-xmv_n  vctrl gate_n vctrl vctrl sg13_lv_pmos w=66u l=0.5u ng=33
+xmv_p  vctrl gate_p vctrl vctrl sg13_lv_pmos w=1u l=0.18u ng=1 m=240  $ short channel for Q, 390 fF in inversion
+xmv_n  vctrl gate_n vctrl vctrl sg13_lv_pmos w=1u l=0.18u ng=1 m=240
 
 * ----------------------------------------------------------------------------
 *  Band bank
@@ -58,22 +60,22 @@ xib2_2 bandb2 band2  vdd vdd sg13_lv_pmos w=2u l=0.13u
 xib2_3 sw2    bandb2 vss vss sg13_lv_nmos w=2u l=0.13u
 xib2_4 sw2    bandb2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* The unit Cm is 7 x 3.6 um, below the usual 7 um square, to hold the band step
+* The unit Cm is 7 x 4.3 um, below the usual 7 um square, to hold the band step
 * under 115 MHz at every corner. A larger step eats the reserve of the search.
-xcm0_p tank_p bank0_p cap_cmim w=7u l=3.6u                       $ unit Cm 38 fF, 100 MHz step
-xcm0_n tank_n bank0_n cap_cmim w=7u l=3.6u
+xcm0_p tank_p bank0_p cap_cmim w=7u l=4.3u                       $ unit Cm 45 fF, 75 MHz step
+xcm0_n tank_n bank0_n cap_cmim w=7u l=4.3u
 xms0   bank0_p sw0 bank0_n vss sg13_lv_nmos w=60u l=0.13u ng=30  $ Cd 32 fF, 11 Ohm on
 xrs0_p bank0_p bandb0 vss rppd w=0.5u l=40u b=0                  $ 20 kOhm, off node Q above 100
 xrs0_n bank0_n bandb0 vss rppd w=0.5u l=40u b=0
 
-xcm1_p tank_p bank1_p cap_cmim w=7u l=7.2u
-xcm1_n tank_n bank1_n cap_cmim w=7u l=7.2u
+xcm1_p tank_p bank1_p cap_cmim w=7u l=8.6u
+xcm1_n tank_n bank1_n cap_cmim w=7u l=8.6u
 xms1   bank1_p sw1 bank1_n vss sg13_lv_nmos w=120u l=0.13u ng=60
 xrs1_p bank1_p bandb1 vss rppd w=0.5u l=40u b=0
 xrs1_n bank1_n bandb1 vss rppd w=0.5u l=40u b=0
 
-xcm2_p tank_p bank2_p cap_cmim w=14u l=7.2u
-xcm2_n tank_n bank2_n cap_cmim w=14u l=7.2u
+xcm2_p tank_p bank2_p cap_cmim w=14u l=8.6u
+xcm2_n tank_n bank2_n cap_cmim w=14u l=8.6u
 xms2   bank2_p sw2 bank2_n vss sg13_lv_nmos w=240u l=0.13u ng=120
 xrs2_p bank2_p bandb2 vss rppd w=0.5u l=40u b=0
 xrs2_n bank2_n bandb2 vss rppd w=0.5u l=40u b=0
