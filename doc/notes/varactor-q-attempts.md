@@ -136,3 +136,19 @@ good as the quasi-static model at this length, and a band bench on the RF model 
   at 6.19 MHz at ff_cold for r1_tenfold, and logic_failures for search_keep).
 - The output and logic benches.
 - The NMOS candidates of the redesign study, since the PMOS met every row.
+
+## 6 Band plan on the RF model
+
+The core-alone band bench was run at tt on the same extracted layout twice, once as committed and once with
+rfmode=1 on both varactor instances of circuits/vco_core.sp, which the extraction carries onto every drawn finger
+(`signoff sim signoff/vco_core.toml vco_bands --corner tt`, 49 CPU-s). The transient ran on the RF form without
+trouble.
+
+| Form | Coverage (GHz) | Narrowest band (MHz) | Gain (MHz/V) | core_overlap (%) |
+|---|---|---|---|---|
+| quasi-static (committed) | 7.291 to 8.058 | 245 | 544 to 633 | 72.8 |
+| RF, rfmode=1 | 6.946 to 7.761 | 344 | 764 to 881 | 83.1 |
+
+The RF form puts the bands 300 to 345 MHz lower with a gain 40 % higher, in line with the estimate of section 4. The
+full band bench runs about 130 MHz below the core alone, so on the RF form it would miss 7.68 GHz at the high end.
+The coil and R1 stay centred on the quasi-static model, and the item stands in signoff/pending as band_cover_margin.
