@@ -10,7 +10,7 @@ CORNERS  := tt ss_hot ff_cold
 MODELS   := $(wildcard models/*.va)
 OSDI     := $(patsubst models/%.va,build/osdi/%.osdi,$(MODELS))
 
-.PHONY: all osdi lock noise test pytest signoff pending blocks clean rtl-lint synth cosim layout layout-plot extracted
+.PHONY: all osdi lock noise test pytest signoff pending blocks crossings clean rtl-lint synth cosim layout layout-plot extracted
 
 all: osdi
 
@@ -137,6 +137,17 @@ pytest:
 
 blocks: $(OSDI)
 	$(PYTHON) benches/run_blocks.py benches/blocks.toml $(CORNERS) > doc/blocks.md
+
+# ----------------------------------------------------------------------------
+#  Short benches at the crossings CI does not run, kept in doc/crossings.md
+# ----------------------------------------------------------------------------
+
+# Misses and failed runs are written into the record, and make then returns
+# the runner's own status.
+crossings: $(OSDI) $(COSIM) layout extracted
+	mkdir -p build/crossings
+	status=0; $(PYTHON) benches/run_crossings.py build/crossings || status=$$?; \
+	$(PYTHON) benches/crossings_doc.py build/crossings/runs.json doc/crossings.md && exit $$status
 
 clean:
 	rm -rf build

@@ -12,7 +12,11 @@ import time
 
 from namlc.measure import read_wrdata
 
-WORKERS = 2
+# A runner that starts several benches at once sets NAMLC_NGSPICE_JOBS=1, so
+# the machine's share of ngspice runs holds across them.
+WORKERS = int(os.environ.get("NAMLC_NGSPICE_JOBS", "2"))
+if WORKERS < 1:
+    raise ValueError(f"NAMLC_NGSPICE_JOBS must be at least 1, not {WORKERS}")
 
 # A singular-matrix note that gmin stepping then clears is no failure, so
 # only these marks void a run.

@@ -1,0 +1,434 @@
+# ============================================================================
+#  crossings.py  record of the benches run at the crossings
+# ============================================================================
+
+import csv
+import dataclasses
+import json
+import math
+import pathlib
+import re
+import tomllib
+
+from namlc import cpu
+
+
+class RecordError(ValueError):
+    pass
+
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ROW_LINE    = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+STATUSES    = ("met", "missed", "not measured")
+CSV_HEADER  = ["row", "where", "value", "unit", "netlist"]
+
+
+@dataclasses.dataclass
+class Row:
+    name:   str
+    status: str
+    detail: str
+
+
+@dataclasses.dataclass
+class Run:
+    crossing: str
+    bench:    str
+    commit:   str
+    date:     str
+    status:   int
+    failure:  str
+    figures:  dict
+    rows:     list
+    values:   dict
+    sources:  dict
+    cpu_s:    float
+
+
+# ----------------------------------------------------------------------------
+#  signoff's printout
+# ----------------------------------------------------------------------------
+
+def headlines(text, bench, crossing):
+    """The text after 'BENCH CROSSING:' of each run (one a sample)."""
+    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(crossing)}(?:_sample_\d+)?: (.*)$",
+                         re.MULTILINE)
+    found = pattern.findall(text)
+    if not found:
+        raise RecordError(f"{bench} at {crossing}: signoff printed no result line")
+    return found
+
+
+def failure(lines):
+    """The first line that is no list of figures, or "" if every run printed them."""
+    for line in lines:
+        if not re.match(r"^[A-Za-z_]\w*=\S", line):
+            return line
+    return ""
+
+
+def rows(text):
+    """The rows judged in a printout, in order."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        match = ROW_LINE.match(line)
+        if not match:
+            raise RecordError(f"unread row line: {line!r}")
+        name, status, detail = match.groups()
+        if not status.startswith(STATUSES):
+            raise RecordError(f"row {name}: unknown status {status!r}")
+        found.append(Row(name, status, detail))
+    return found
+
+
+def verdict(status):
+    if status.startswith("met"):
+        return "met"
+    if status.startswith("missed"):
+        return "MISSED"
+    return "FAILED"
+
+
+# ----------------------------------------------------------------------------
+#  Run folder
+# ----------------------------------------------------------------------------
+
+def figures(text, where="log"):
+    """Figures a bench printed as name = value; a name given twice is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise RecordError(f"{where}: figure {name} is not a number ({word!r})") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{where}: figure {name} is not finite")
+        if name in found:
+            raise RecordError(f"{where}: figure {name} printed twice")
+        found[name] = value
+    if not found:
+        raise RecordError(f"{where}: no figures")
+    return found
+
+
+def values(path):
+    """{row: (value, unit, netlist)} from signoff's values.csv of one crossing."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    with open(path, newline="") as stream:
+        table = list(csv.reader(stream))
+    if not table or table[0] != CSV_HEADER:
+        raise RecordError(f"{path}: header is not {','.join(CSV_HEADER)}")
+    found = {}
+    for line in table[1:]:
+        if len(line) != len(CSV_HEADER):
+            raise RecordError(f"{path}: ragged line {line}")
+        row, _, value, unit, netlist = line
+        try:
+            number = float(value)
+        except ValueError:
+            raise RecordError(f"{path}: row {row} has no number ({value!r})") from None
+        if not math.isfinite(number):
+            raise RecordError(f"{path}: row {row} is not finite")
+        found[row] = (number, unit, netlist)
+    return found
+
+
+def sources(folder):
+    """{cell: "extracted" or "schematic"} from the netlists signoff wrote for a run."""
+    folder = pathlib.Path(folder)
+    found = {}
+    for path in sorted(folder.glob("*.spice")):
+        if path.name.endswith(".schematic.spice"):
+            found[path.name[:-len(".schematic.spice")]] = "schematic"
+        else:
+            found[path.stem] = "extracted"
+    if not found:
+        raise RecordError(f"{folder}: no netlists")
+    return found
+
+
+def read_run(entry, root="."):
+    """One entry of the runner's record, with what its folder holds."""
+    try:
+        crossing, bench, folder = entry["crossing"], entry["bench"], entry["folder"]
+        status, commit, date = int(entry["status"]), entry["commit"], entry["date"]
+        printout = pathlib.Path(root, entry["stdout"])
+    except (KeyError, TypeError, ValueError) as missing:
+        raise RecordError(f"run entry {entry!r}: {missing}") from None
+    if not printout.is_file():
+        raise RecordError(f"{printout}: missing")
+    text = printout.read_text(errors="replace")
+    folder = pathlib.Path(root, folder)
+
+    reason = failure(headlines(text, bench, crossing))
+    logs = sorted((folder / "spec" / bench).glob(f"{crossing}*/command.log"))
+    found, cpu_s = {}, float("nan")
+    if not reason:
+        if not logs:
+            raise RecordError(f"{folder}: no command log of {bench}")
+        cpu_s = 0.0
+        for log in logs:
+            text_log = log.read_text(errors="replace")
+            found = figures(text_log, str(log))
+            try:
+                cpu_s += cpu.cpu_of_log(text_log, str(log))
+            except ValueError as garbled:
+                raise RecordError(str(garbled)) from None
+    elif status == 0:
+        raise RecordError(f"{bench} at {crossing}: failed ({reason}) but signoff exited 0")
+
+    judged = rows(text)
+    csv_path = folder / "spec" / "values.csv"
+    return Run(crossing, bench, commit, date, status, reason, found, judged,
+               values(csv_path) if judged and not reason else {},
+               sources(folder / "netlists"), cpu_s)
+
+
+def read_record(path):
+    """Crossing names and runs of the runner's runs.json."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    try:
+        record = json.loads(path.read_text())
+        crossings, entries = record["crossings"], record["runs"]
+    except (json.JSONDecodeError, KeyError, TypeError) as garbled:
+        raise RecordError(f"{path}: {garbled}") from None
+    if not entries:
+        raise RecordError(f"{path}: no runs")
+    return crossings, [read_run(entry) for entry in entries]
+
+
+# ----------------------------------------------------------------------------
+#  Limits and corners
+# ----------------------------------------------------------------------------
+
+def configuration(path):
+    """A configuration with its includes, lists joined."""
+    path = pathlib.Path(path)
+    with open(path, "rb") as stream:
+        top = tomllib.load(stream)
+    merged = {}
+    includes = top.pop("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        for key, value in configuration(include).items():
+            merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
+    for key, value in top.items():
+        merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
+    return merged
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    parts = []
+    if "min" in spec:
+        parts.append(f"≥ {spec['min']:g}{unit}")
+    if "max" in spec:
+        parts.append(f"≤ {spec['max']:g}{unit}")
+    if not parts:
+        raise RecordError(f"row {spec.get('name')}: no limit")
+    text = " and ".join(parts)
+    return text + " (stretch)" if spec.get("stretch") else text
+
+
+# ----------------------------------------------------------------------------
+#  Block benches
+# ----------------------------------------------------------------------------
+
+# Block benches have no rows. Their own checks stop them, and these figures
+# say how far each block is from its limit of operation.
+BLOCK_FIGURES = {
+    "tspc_div2":    ("fmax_ghz", "duty_high_pct", "current_high_ua"),
+    "tspc_div4":    ("fmax_ghz", "duty_high_pct", "current_high_ua"),
+    "tspc_div6":    ("fmax_ghz", "duty_high_pct", "current_high_ua", "settle_worst_cycles"),
+    "pfd_pump":     ("mismatch_max_pct", "pump_off_na", "reset_pulse_ps", "static_phase_low_ps",
+                     "static_phase_vmid_ps", "static_phase_high_ps", "hold_leak_na"),
+    "vctrl_window": ("threshold_hi_error_mv", "threshold_lo_error_mv", "hysteresis_hi_mv",
+                     "hysteresis_lo_mv", "delay_hi_ns", "delay_lo_ns"),
+    "cml_div2":     ("swing1_v_7g5", "swing2_v_7g5", "div_fmin_ghz", "div_fmax_ghz",
+                     "sense_mv_7g5", "powerup_states_ok"),
+    "cml2cmos":     ("c2c_2g1_duty_pct", "c2c_4g2_duty_pct", "c2c_4g2_high_v", "c2c_4g2_low_v"),
+}
+
+# Flags the benches print as working counts rather than stop on.
+BLOCK_FLAGS = (
+    (re.compile(r"^div\d_ok_"), 1),
+    (re.compile(r"_every_cycle$"), 1),
+    (re.compile(r"^powerup_states_ok$"), 4),
+)
+
+
+def flags_down(found):
+    """Flag figures below their working value, as 'name = value'."""
+    down = []
+    for name, value in found.items():
+        for pattern, working in BLOCK_FLAGS:
+            if pattern.search(name) and value != working:
+                down.append(f"{name} = {value:g} (works at {working})")
+    return down
+
+
+def block_result(run):
+    if run.failure:
+        return "FAILED", run.failure
+    missing = [name for name in BLOCK_FIGURES[run.bench] if name not in run.figures]
+    if missing:
+        raise RecordError(f"{run.bench} at {run.crossing}: no {', '.join(missing)}")
+    down = flags_down(run.figures)
+    if down:
+        return "MISSED", "; ".join(down)
+    if run.status != 0:
+        raise RecordError(f"{run.bench} at {run.crossing}: signoff exited {run.status} "
+                          "on a run with figures")
+    return "pass", ""
+
+
+# ----------------------------------------------------------------------------
+#  Rendering
+# ----------------------------------------------------------------------------
+
+def netlist_text(found):
+    extracted = sorted(cell for cell, kind in found.items() if kind == "extracted")
+    if not extracted:
+        return "schematic"
+    return f"extracted {', '.join(extracted)}, schematic of the rest"
+
+
+def cell(text):
+    return str(text).replace("|", "/").replace("\n", " ")
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def fed_rows(limits, bench):
+    return [spec for spec in limits.get("spec", []) if spec["figure"].split(".")[0] == bench]
+
+
+def row_lines(run, specs):
+    """Table lines of the rows a run fed, each with signoff's verdict."""
+    judged = {row.name: row for row in run.rows}
+    run_name = f"{run.commit} {run.bench} {run.crossing}"
+    lines = []
+    for spec in specs:
+        row = judged.get(spec["name"])
+        if row is None:
+            raise RecordError(f"{run.bench} at {run.crossing}: row {spec['name']} not judged")
+        mark = verdict(row.status)
+        if mark == "FAILED":
+            figure = cell(run.failure or row.detail)
+        else:
+            if spec["name"] not in run.values:
+                raise RecordError(f"{run.bench} at {run.crossing}: no value of {spec['name']}")
+            value, unit, _ = run.values[spec["name"]]
+            figure = f"{number(value)} {unit}".strip()
+        lines.append(f"| {run.crossing} | {spec['name']} | {limit_text(spec)} | {figure} | "
+                     f"{mark} | {netlist_text(run.sources)} | {run_name} |")
+    return lines
+
+
+def render(crossings, runs, corners, limits, notes):
+    """The record as Markdown; notes are paragraphs of what was not run."""
+    benches = list(dict.fromkeys(run.bench for run in runs))
+    by_bench = {bench: [run for run in runs if run.bench == bench] for bench in benches}
+    system = [bench for bench in benches if fed_rows(limits, bench)]
+    blocks = [bench for bench in benches if bench in BLOCK_FIGURES and bench not in system]
+    other = [bench for bench in benches if bench not in system and bench not in blocks]
+    if other:
+        raise RecordError(f"benches with neither rows nor block figures: {', '.join(other)}")
+    for bench in benches:
+        seen = [run.crossing for run in by_bench[bench]]
+        if sorted(seen) != sorted(crossings):
+            raise RecordError(f"{bench}: runs at {', '.join(seen)}, not at every crossing")
+
+    out = ["# namlc crossings record", "",
+           "Generated by `make crossings` (benches/run_crossings.py runs the benches, "
+           "benches/crossings_doc.py writes this file), so it is not edited by hand.", "",
+           "Each block's shortest bench was run once through `signoff sim` at four crossings "
+           "of process, supply, temperature and passives that the specification's ranges "
+           "allow and that the three signoff corners leave out. The configurations "
+           "benches/crossings.toml and benches/crossings_blocks.toml take the project's cells, "
+           "benches and SPICE settings and add these corners, so the locked limits and the "
+           "configurations of CI are not touched. Rows are judged by signoff itself, against "
+           "the limits of the locked file and of the project's configuration. Block benches "
+           "feed no row, so a block passes when its bench completes its own checks and its "
+           "working flags hold.", ""]
+
+    out += ["## 1 Crossings", "", "The crossings are defined in the table below.", "",
+            "| Crossing | Devices | Supply (V) | Temperature (°C) | res | cap | hbt |",
+            "|---|---|---:|---:|---|---|---|"]
+    for name in crossings:
+        corner = corners[name]
+        out.append(f"| {name} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']:g} | "
+                   f"{corner.get('res', '')} | {corner.get('cap', '')} | {corner.get('hbt', '')} |")
+    out.append("")
+
+    summary = []
+    out += ["## 2 Rows", ""]
+    for index, bench in enumerate(system, 1):
+        specs = fed_rows(limits, bench)
+        out += [f"### 2.{index} {bench}", "",
+                f"The {bench} bench feeds the rows below. The run column gives the commit, "
+                "bench and crossing of each figure.", "",
+                "| Crossing | Row | Limit | Figure | Verdict | Netlists | Run |",
+                "|---|---|---|---|---|---|---|"]
+        for run in by_bench[bench]:
+            lines = row_lines(run, specs)
+            out += lines
+            for line in lines:
+                fields = [field.strip() for field in line.strip("|").split("|")]
+                if fields[4] != "met":
+                    summary.append(f"{bench} at {run.crossing}: {fields[1]} {fields[4]} "
+                                   f"({fields[3]}, limit {fields[2]})")
+        out.append("")
+
+    out += ["## 3 Block benches", ""]
+    for index, bench in enumerate(blocks, 1):
+        names = BLOCK_FIGURES[bench]
+        out += [f"### 3.{index} {bench}", "",
+                f"The {bench} bench gave the figures below, on the schematic netlists.", "",
+                "| Crossing | Result | " + " | ".join(names) + " | Run |",
+                "|---|---|" + "---:|" * len(names) + "---|"]
+        for run in by_bench[bench]:
+            result, reason = block_result(run)
+            if run.failure:
+                numbers = [""] * len(names)
+            else:
+                numbers = [number(run.figures[name]) for name in names]
+            text = result + (f": {cell(reason)}" if reason else "")
+            out.append(f"| {run.crossing} | {text} | " + " | ".join(numbers)
+                       + f" | {run.commit} {run.bench} {run.crossing} |")
+            if result != "pass":
+                summary.append(f"{bench} at {run.crossing}: {text}")
+        out.append("")
+
+    out += ["## 4 Misses and failures", ""]
+    if summary:
+        out += ["The runs below missed a row or failed.", ""]
+        out += [f"- {cell(line)}" for line in summary]
+    else:
+        out.append("Every row was met and every block bench passed at every crossing.")
+    out.append("")
+
+    out += ["## 5 CPU time", "",
+            "Each bench's own CPU time with its ngspice runs, in seconds, is given below.", "",
+            "| Bench | " + " | ".join(crossings) + " |",
+            "|---|" + "---:|" * len(crossings)]
+    for bench in benches:
+        by_crossing = {run.crossing: run for run in by_bench[bench]}
+        out.append(f"| {bench} | " + " | ".join(
+            "failed" if by_crossing[name].failure else f"{by_crossing[name].cpu_s:.0f}"
+            for name in crossings) + " |")
+    out.append("")
+
+    out += ["## 6 Not run", ""] + [paragraph + "\n" for paragraph in notes]
+    return "\n".join(out).rstrip() + "\n"

@@ -1,0 +1,285 @@
+# ============================================================================
+#  test_crossings.py  record of the benches at the crossings
+# ============================================================================
+
+import json
+import shutil
+
+import pytest
+
+from namlc import crossings
+
+BANDS_ROWS = [
+    {"name": "band_cover_low", "figure": "vco_bands.cover_low_ghz", "max": 7.32, "unit": "GHz"},
+    {"name": "band_cover_high", "figure": "vco_bands.cover_high_ghz", "min": 7.68, "unit": "GHz"},
+    {"name": "band_overlap", "figure": "vco_bands.overlap_min_pct", "min": 25, "unit": "%"},
+    {"name": "band_reserve", "figure": "vco_bands.reserve_mhz", "min": 0, "unit": "MHz"},
+]
+CORNERS = {"ss_cold": {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs",
+                       "hbt": "wcs"},
+           "ff_hot": {"process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs",
+                      "hbt": "bcs"}}
+
+
+@pytest.fixture
+def case(cases):
+    return cases / "crossings"
+
+
+def make_run(root, case, crossing, bench, stem, status, csv=None, log=None,
+             netlists=("vco_core.spice", "bias.schematic.spice")):
+    """A run folder as signoff sim leaves it, and its entry in the runner's record."""
+    folder = root / crossing / bench
+    for name in netlists:
+        (folder / "netlists").mkdir(parents=True, exist_ok=True)
+        (folder / "netlists" / name).write_text("* netlist\n")
+    if log:
+        logs = folder / "spec" / bench / crossing
+        logs.mkdir(parents=True)
+        shutil.copy(case / log, logs / "command.log")
+    if csv:
+        (folder / "spec").mkdir(parents=True, exist_ok=True)
+        shutil.copy(case / csv, folder / "spec" / "values.csv")
+    stdout = root / crossing / f"{bench}.stdout"
+    text = (case / stem).read_text().replace("ss_cold", crossing)
+    stdout.write_text(text)
+    return {"crossing": crossing, "bench": bench, "config": "benches/crossings.toml",
+            "commit": "abc1234", "date": "2026-12-21", "command": "signoff sim", "status": status,
+            "folder": str(folder), "stdout": str(stdout), "wall_s": 1.0}
+
+
+# ----------------------------------------------------------------------------
+#  signoff's printout
+# ----------------------------------------------------------------------------
+
+def test_headline_of_a_run_and_of_a_sample(case):
+    text = (case / "bands_missed.stdout").read_text()
+    assert crossings.headlines(text, "vco_bands", "ss_cold")[0].startswith("cover_low_ghz=7.1555")
+    text = (case / "pump_sample.stdout").read_text()
+    assert crossings.headlines(text, "pump", "ss_cold")[0].startswith("static_phase_error_ps=12.5")
+
+
+def test_headline_of_another_crossing_is_not_taken(case):
+    text = (case / "bands_missed.stdout").read_text()
+    with pytest.raises(crossings.RecordError):
+        crossings.headlines(text, "vco_bands", "ff_hot")
+    with pytest.raises(crossings.RecordError):
+        crossings.headlines("", "vco_bands", "ss_cold")
+
+
+def test_failure_is_the_line_without_figures(case):
+    assert crossings.failure(["a=1, b=2"]) == ""
+    text = (case / "bands_failed.stdout").read_text()
+    reason = crossings.failure(crossings.headlines(text, "vco_bands", "ss_cold"))
+    assert "timestep too small" in reason
+    assert crossings.failure(["a=1", "the command of bench x exited with 1"]).startswith("the command")
+
+
+def test_rows_and_their_verdicts(case):
+    found = crossings.rows((case / "bands_missed.stdout").read_text())
+    assert [row.name for row in found] == ["band_cover_low", "band_cover_high", "band_overlap",
+                                           "band_reserve"]
+    assert [crossings.verdict(row.status) for row in found] == ["met", "met", "MISSED", "met"]
+    failed = crossings.rows((case / "bands_failed.stdout").read_text())
+    assert {crossings.verdict(row.status) for row in failed} == {"FAILED"}
+
+
+@pytest.mark.parametrize("stem", ["row_unknown_status.stdout", "row_garbled.stdout"])
+def test_unread_row_line_fails(case, stem):
+    with pytest.raises(crossings.RecordError):
+        crossings.rows((case / stem).read_text())
+
+
+# ----------------------------------------------------------------------------
+#  Run folder
+# ----------------------------------------------------------------------------
+
+def test_figures_of_a_log(case):
+    found = crossings.figures((case / "bands_missed.log").read_text())
+    assert found["cover_low_ghz"] == 7.15545
+    assert found["overlap_min_pct"] == 20.5
+    assert found["cpu_s"] == 177.5
+
+
+@pytest.mark.parametrize("stem", ["figures_garbled.log", "figures_twice.log", "figures_nan.log"])
+def test_garbled_figures_fail(case, stem):
+    with pytest.raises(crossings.RecordError):
+        crossings.figures((case / stem).read_text())
+
+
+def test_no_figures_fail():
+    with pytest.raises(crossings.RecordError):
+        crossings.figures("note: nothing printed\n")
+
+
+def test_values_of_the_rows(case):
+    found = crossings.values(case / "bands_missed.csv")
+    assert found["band_cover_high"] == (8.02082, "GHz", "schematic")
+    assert found["band_overlap"][0] == 20.5
+
+
+@pytest.mark.parametrize("stem", ["values_header.csv", "values_ragged.csv", "values_word.csv",
+                                  "absent.csv"])
+def test_garbled_or_missing_values_fail(case, stem):
+    with pytest.raises(crossings.RecordError):
+        crossings.values(case / stem)
+
+
+def test_sources_tell_extracted_from_schematic(tmp_path):
+    (tmp_path / "vco_core.spice").write_text("")
+    (tmp_path / "bias.schematic.spice").write_text("")
+    assert crossings.sources(tmp_path) == {"vco_core": "extracted", "bias": "schematic"}
+    assert crossings.netlist_text({"bias": "schematic"}) == "schematic"
+    assert crossings.netlist_text(crossings.sources(tmp_path)).startswith("extracted vco_core")
+    with pytest.raises(crossings.RecordError):
+        crossings.sources(tmp_path / "none")
+
+
+def test_run_with_a_missed_row(case, tmp_path):
+    entry = make_run(tmp_path, case, "ss_cold", "vco_bands", "bands_missed.stdout", 1,
+                     "bands_missed.csv", "bands_missed.log")
+    run = crossings.read_run(entry)
+    assert run.failure == ""
+    assert run.cpu_s == 177.5
+    assert run.figures["cover_high_ghz"] == 8.02082
+    lines = crossings.row_lines(run, BANDS_ROWS)
+    assert "| band_overlap | ≥ 25 % | 20.5 % | MISSED |" in lines[2]
+    assert "| band_cover_low | ≤ 7.32 GHz | 7.155 GHz | met |" in lines[0]
+    assert lines[0].endswith("| extracted vco_core, schematic of the rest | abc1234 vco_bands ss_cold |")
+
+
+def test_failed_run_is_written_as_failed(case, tmp_path):
+    entry = make_run(tmp_path, case, "ss_cold", "vco_bands", "bands_failed.stdout", 1)
+    run = crossings.read_run(entry)
+    assert "timestep too small" in run.failure
+    lines = crossings.row_lines(run, BANDS_ROWS)
+    assert all("| FAILED |" in line and "timestep too small" in line for line in lines)
+
+
+def test_failed_run_that_signoff_passed_fails(case, tmp_path):
+    entry = make_run(tmp_path, case, "ss_cold", "vco_bands", "bands_failed.stdout", 0)
+    with pytest.raises(crossings.RecordError):
+        crossings.read_run(entry)
+
+
+def test_run_without_its_log_or_printout_fails(case, tmp_path):
+    entry = make_run(tmp_path, case, "ss_cold", "vco_bands", "bands_missed.stdout", 1,
+                     "bands_missed.csv")
+    with pytest.raises(crossings.RecordError):
+        crossings.read_run(entry)
+    entry = make_run(tmp_path, case, "ff_hot", "vco_bands", "bands_missed.stdout", 1,
+                     "bands_missed.csv", "bands_missed.log")
+    (tmp_path / "ff_hot" / "vco_bands.stdout").unlink()
+    with pytest.raises(crossings.RecordError):
+        crossings.read_run(entry)
+
+
+def test_row_not_judged_fails(case, tmp_path):
+    entry = make_run(tmp_path, case, "ss_cold", "vco_bands", "bands_missed.stdout", 1,
+                     "bands_missed.csv", "bands_missed.log")
+    run = crossings.read_run(entry)
+    extra = {"name": "band_extra", "figure": "vco_bands.extra", "min": 1}
+    with pytest.raises(crossings.RecordError):
+        crossings.row_lines(run, BANDS_ROWS + [extra])
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"crossings": ["ss_cold"]}',
+                                  '{"crossings": ["ss_cold"], "runs": []}'])
+def test_garbled_record_fails(tmp_path, text):
+    path = tmp_path / "runs.json"
+    path.write_text(text)
+    with pytest.raises(crossings.RecordError):
+        crossings.read_record(path)
+    with pytest.raises(crossings.RecordError):
+        crossings.read_record(tmp_path / "absent.json")
+
+
+def test_record_entry_without_status_fails(case, tmp_path):
+    entry = make_run(tmp_path, case, "ss_cold", "vco_bands", "bands_missed.stdout", 1,
+                     "bands_missed.csv", "bands_missed.log")
+    del entry["status"]
+    with pytest.raises(crossings.RecordError):
+        crossings.read_run(entry)
+
+
+# ----------------------------------------------------------------------------
+#  Limits and block flags
+# ----------------------------------------------------------------------------
+
+def test_limit_text():
+    assert crossings.limit_text({"min": 25, "unit": "%"}) == "≥ 25 %"
+    assert crossings.limit_text({"max": -42, "unit": "dBc"}) == "≤ -42 dBc"
+    assert crossings.limit_text({"max": 1.1, "stretch": True}) == "≤ 1.1 (stretch)"
+    with pytest.raises(crossings.RecordError):
+        crossings.limit_text({"name": "open"})
+
+
+def test_configuration_joins_includes(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text('kind = "models"\n[[spec]]\nname = "a"\nfigure = "b.c"\nmin = 1\n')
+    (tmp_path / "corners.toml").write_text('[[corner]]\nname = "ss_cold"\n')
+    (tmp_path / "top.toml").write_text('include = ["limits.toml", "corners.toml"]\n'
+                                       '[[spec]]\nname = "d"\nfigure = "b.e"\nmax = 2\n')
+    merged = crossings.configuration(tmp_path / "top.toml")
+    assert [spec["name"] for spec in merged["spec"]] == ["a", "d"]
+    assert merged["corner"] == [{"name": "ss_cold"}]
+    assert merged["kind"] == "models"
+
+
+def test_flags_down(case):
+    found = crossings.figures((case / "divider_down.log").read_text())
+    down = crossings.flags_down(found)
+    assert any(line.startswith("div1_ok_7g5 = 0") for line in down)
+    assert any(line.startswith("powerup_states_ok = 3") for line in down)
+    assert not any("div2_ok" in line or "every_cycle" in line for line in down)
+
+
+def test_block_with_a_flag_down_is_missed(case, tmp_path):
+    entry = make_run(tmp_path, case, "ff_hot", "cml_div2", "divider_down.stdout", 0,
+                     log="divider_down.log", netlists=("cml_div2.schematic.spice",))
+    result, reason = crossings.block_result(crossings.read_run(entry))
+    assert result == "MISSED"
+    assert "div1_ok_7g5" in reason
+
+
+def test_block_without_its_figures_fails(case, tmp_path):
+    entry = make_run(tmp_path, case, "ff_hot", "cml_div2", "divider_down.stdout", 0,
+                     log="bands_missed.log", netlists=("cml_div2.schematic.spice",))
+    with pytest.raises(crossings.RecordError):
+        crossings.block_result(crossings.read_run(entry))
+
+
+# ----------------------------------------------------------------------------
+#  Rendering
+# ----------------------------------------------------------------------------
+
+def test_render_lists_misses_and_failures(case, tmp_path):
+    entries = [make_run(tmp_path, case, "ss_cold", "vco_bands", "bands_missed.stdout", 1,
+                        "bands_missed.csv", "bands_missed.log"),
+               make_run(tmp_path, case, "ff_hot", "vco_bands", "bands_failed.stdout", 1),
+               make_run(tmp_path, case, "ss_cold", "cml_div2", "divider_down.stdout", 0,
+                        log="divider_down.log", netlists=("cml_div2.schematic.spice",))]
+    failed = make_run(tmp_path, case, "ff_hot", "cml_div2", "bands_failed.stdout", 1)
+    text = (case / "bands_failed.stdout").read_text().replace("vco_bands", "cml_div2")
+    (tmp_path / "ff_hot" / "cml_div2.stdout").write_text(text.replace("ss_cold", "ff_hot"))
+    entries.append(failed)
+    record = tmp_path / "runs.json"
+    record.write_text(json.dumps({"crossings": ["ss_cold", "ff_hot"], "runs": entries}))
+
+    names, runs = crossings.read_record(record)
+    text = crossings.render(names, runs, CORNERS, {"spec": BANDS_ROWS}, ["Nothing else."])
+    summary = text.split("## 4 Misses and failures")[1].split("## 5")[0]
+    assert "vco_bands at ss_cold: band_overlap MISSED" in summary
+    assert "vco_bands at ff_hot: band_cover_low FAILED" in summary
+    assert "cml_div2 at ss_cold: MISSED" in summary
+    assert "cml_div2 at ff_hot: FAILED" in summary
+    assert "| ss_cold | ss | 1.14 | -40 | wcs | wcs | wcs |" in text
+    assert "| vco_bands | 178 | failed |" in text
+
+
+def test_render_without_every_crossing_fails(case, tmp_path):
+    entry = make_run(tmp_path, case, "ss_cold", "vco_bands", "bands_missed.stdout", 1,
+                     "bands_missed.csv", "bands_missed.log")
+    run = crossings.read_run(entry)
+    with pytest.raises(crossings.RecordError):
+        crossings.render(["ss_cold", "ff_hot"], [run], CORNERS, {"spec": BANDS_ROWS}, [])
