@@ -19,8 +19,8 @@ xrl_p  vdd   o_p  vss  rppd  w=2u  l={rload_l}  b=0                    $ 500 Ohm
 xrl_n  vdd   o_n  vss  rppd  w=2u  l={rload_l}  b=0
 xmd_p  o_n   d_p  track vss sg13_lv_nmos w=12u l=0.13u ng=6             $ about 50 uA/um at half the latch current
 xmd_n  o_p   d_n  track vss sg13_lv_nmos w=12u l=0.13u ng=6
-xmh_p  o_n   o_p  hold  vss sg13_lv_nmos w=8u  l=0.13u ng=4             $ regenerates in hold at ss_hot
-xmh_n  o_p   o_n  hold  vss sg13_lv_nmos w=8u  l=0.13u ng=4
+xmh_p  o_n   o_p  hold  vss sg13_lv_nmos w=12u l=0.13u ng=6             $ regenerates in hold at ss, 125 C, low rppd
+xmh_n  o_p   o_n  hold  vss sg13_lv_nmos w=12u l=0.13u ng=6
 
 * clocked current sinks
 xmc_t  track ck   vss  vss sg13_lv_nmos w={20u*scale} l=0.13u ng=10     $ 20 x the ib diode at the clock's bias
