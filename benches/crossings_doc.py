@@ -8,15 +8,20 @@ import tomllib
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from namlc import crossings  # noqa: E402
 
-CONFIG  = "benches/crossings.toml"
 CORNERS = "benches/crossings_corners.toml"
+
+ABOUT = {
+    "pump":           "Each crossing takes two mismatch samples, the fewest that signoff "
+                      "judges, and the figure is the worse of the two.",
+    "vco_bands_core": "This is the oscillator core's own configuration, the core alone on "
+                      "its extracted netlist.",
+}
 
 NOT_RUN = [
     "The loop bench (whole transistor deck and settling run) and the power bench (its row "
     "holds at the typical corner alone) were not run at the crossings. The logic bench has "
-    "no corner. The oscillator core's own configuration (core_overlap on the core alone) was "
-    "not run, because the vco_bands bench above holds the same extracted core with its bias "
-    "and window.",
+    "no corner. The bias block bench of blocks.toml was left out, because the bias bench of "
+    "the system configuration runs the same script and feeds a row.",
 ]
 
 
@@ -27,7 +32,9 @@ def main(record, target):
     missing = [name for name in names if name not in corners]
     if missing:
         raise crossings.RecordError(f"crossings not in {CORNERS}: {', '.join(missing)}")
-    text = crossings.render(names, runs, corners, crossings.configuration(CONFIG), NOT_RUN)
+    limits = {config: crossings.configuration(config)
+              for config in sorted({run.config for run in runs})}
+    text = crossings.render(names, runs, corners, limits, ABOUT, NOT_RUN)
     with open(target, "w") as stream:
         stream.write(text)
 

@@ -14,25 +14,28 @@ from concurrent.futures import ThreadPoolExecutor
 
 SYSTEM  = "benches/crossings.toml"
 BLOCKS  = "benches/crossings_blocks.toml"
+CORE    = "benches/crossings_core.toml"
 CORNERS = "benches/crossings_corners.toml"
 
 # Longest first, so the two slots finish close together. The pump's rows
-# take mismatch samples, and one sample is the fewest that still has them
-# judged.
+# take mismatch samples. signoff takes 0, which leaves the rows unjudged, or
+# 2 and more, so the pump runs two.
+# (configuration, bench, folder name, options)
 RUNS = [
-    (SYSTEM, "output", ()),
-    (SYSTEM, "model", ()),
-    (SYSTEM, "vco_bands", ()),
-    (SYSTEM, "pump", ("--samples", "1")),
-    (BLOCKS, "cml_div2", ()),
-    (BLOCKS, "pfd_pump", ()),
-    (BLOCKS, "tspc_div6", ()),
-    (BLOCKS, "tspc_div4", ()),
-    (BLOCKS, "vctrl_window", ()),
-    (SYSTEM, "varactor", ()),
-    (BLOCKS, "tspc_div2", ()),
-    (SYSTEM, "bias", ()),
-    (BLOCKS, "cml2cmos", ()),
+    (SYSTEM, "output",       "output",         ()),
+    (SYSTEM, "model",        "model",          ()),
+    (SYSTEM, "vco_bands",    "vco_bands",      ()),
+    (CORE,   "vco_bands",    "vco_bands_core", ()),
+    (SYSTEM, "pump",         "pump",           ("--samples", "2")),
+    (BLOCKS, "cml_div2",     "cml_div2",       ()),
+    (BLOCKS, "pfd_pump",     "pfd_pump",       ()),
+    (BLOCKS, "tspc_div6",    "tspc_div6",      ()),
+    (BLOCKS, "tspc_div4",    "tspc_div4",      ()),
+    (BLOCKS, "vctrl_window", "vctrl_window",   ()),
+    (SYSTEM, "varactor",     "varactor",       ()),
+    (BLOCKS, "tspc_div2",    "tspc_div2",      ()),
+    (SYSTEM, "bias",         "bias",           ()),
+    (BLOCKS, "cml2cmos",     "cml2cmos",       ()),
 ]
 
 # Each bench is held to one ngspice run at a time, so two benches at once
@@ -53,8 +56,8 @@ def commit():
     return head + ("+changes" if dirty else "")
 
 
-def run(out, crossing, config, bench, options, revision, lock):
-    folder = out / crossing / bench
+def run(out, crossing, config, bench, label, options, revision, lock):
+    folder = out / crossing / label
     command = ["signoff", "sim", config, bench, "--corner", crossing, "--out", str(folder),
                *options]
     with lock:
@@ -62,9 +65,10 @@ def run(out, crossing, config, bench, options, revision, lock):
     started = time.monotonic()
     done = subprocess.run(command, capture_output=True, text=True,
                           env=dict(os.environ, NAMLC_NGSPICE_JOBS="1"))
-    stdout = out / crossing / f"{bench}.stdout"
+    stdout = out / crossing / f"{label}.stdout"
     stdout.write_text(done.stdout + done.stderr)
-    return {"crossing": crossing, "bench": bench, "config": config, "commit": revision,
+    return {"crossing": crossing, "bench": bench, "label": label, "config": config,
+            "commit": revision,
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
             "command": " ".join(command), "status": done.returncode,
             "folder": str(folder), "stdout": str(stdout),
@@ -78,10 +82,10 @@ def main(out, only=None):
     """
     out = pathlib.Path(out)
     crossings = crossing_names()
-    plan = [(crossing, config, bench, options)
-            for config, bench, options in RUNS for crossing in crossings
-            if only is None or bench in only]
-    if only and len({entry[2] for entry in plan}) != len(set(only)):
+    plan = [(crossing, config, bench, label, options)
+            for config, bench, label, options in RUNS for crossing in crossings
+            if only is None or label in only]
+    if only and len({entry[3] for entry in plan}) != len(set(only)):
         raise SystemExit(f"unknown bench among {' '.join(only)}")
     for crossing in crossings:
         (out / crossing).mkdir(parents=True, exist_ok=True)
@@ -95,12 +99,12 @@ def main(out, only=None):
     record = out / "runs.json"
     kept = []
     if only and record.is_file():
-        rerun = {(entry["crossing"], entry["bench"]) for entry in fresh}
+        rerun = {(entry["crossing"], entry["label"]) for entry in fresh}
         kept = [entry for entry in json.loads(record.read_text())["runs"]
-                if (entry["crossing"], entry["bench"]) not in rerun]
-    order = {(crossing, bench): index for index, (crossing, (_, bench, _))
-             in enumerate((crossing, run_entry) for run_entry in RUNS for crossing in crossings)}
-    runs = sorted(kept + fresh, key=lambda entry: order.get((entry["crossing"], entry["bench"]),
+                if (entry["crossing"], entry["label"]) not in rerun]
+    order = {(crossing, label): index for index, (crossing, label)
+             in enumerate((crossing, entry[2]) for entry in RUNS for crossing in crossings)}
+    runs = sorted(kept + fresh, key=lambda entry: order.get((entry["crossing"], entry["label"]),
                                                            len(order)))
     record.write_text(json.dumps({"crossings": crossings, "runs": runs}, indent=1) + "\n")
     return sum(entry["status"] != 0 for entry in fresh)

@@ -29,18 +29,32 @@ class Row:
     status: str
     detail: str
 
+    def figure(self):
+        """Value and unit that signoff judged, the worst over the samples."""
+        match = re.match(r"^(\S+) ?([^(]*?) \((?:at most|at least)[^)]*\) at ", self.detail)
+        if not match:
+            raise RecordError(f"row {self.name}: no figure in {self.detail!r}")
+        try:
+            value = float(match[1])
+        except ValueError:
+            raise RecordError(f"row {self.name}: figure {match[1]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise RecordError(f"row {self.name}: figure is not finite")
+        return value, match[2]
+
 
 @dataclasses.dataclass
 class Run:
     crossing: str
     bench:    str
+    label:    str
+    config:   str
     commit:   str
     date:     str
     status:   int
     failure:  str
     figures:  dict
     rows:     list
-    values:   dict
     sources:  dict
     cpu_s:    float
 
@@ -159,6 +173,7 @@ def read_run(entry, root="."):
     """One entry of the runner's record, with what its folder holds."""
     try:
         crossing, bench, folder = entry["crossing"], entry["bench"], entry["folder"]
+        label, config = entry["label"], entry["config"]
         status, commit, date = int(entry["status"]), entry["commit"], entry["date"]
         printout = pathlib.Path(root, entry["stdout"])
     except (KeyError, TypeError, ValueError) as missing:
@@ -186,9 +201,14 @@ def read_run(entry, root="."):
         raise RecordError(f"{bench} at {crossing}: failed ({reason}) but signoff exited 0")
 
     judged = rows(text)
-    csv_path = folder / "spec" / "values.csv"
-    return Run(crossing, bench, commit, date, status, reason, found, judged,
-               values(csv_path) if judged and not reason else {},
+    if judged and not reason:
+        # signoff's table of the judged rows must agree with its printout
+        table = values(folder / "spec" / "values.csv")
+        missing = [row.name for row in judged if verdict(row.status) != "FAILED"
+                   and row.name not in table]
+        if missing:
+            raise RecordError(f"{folder}: values.csv lacks {', '.join(missing)}")
+    return Run(crossing, bench, label, config, commit, date, status, reason, found, judged,
                sources(folder / "netlists"), cpu_s)
 
 
@@ -249,8 +269,9 @@ BLOCK_FIGURES = {
     "tspc_div2":    ("fmax_ghz", "duty_high_pct", "current_high_ua"),
     "tspc_div4":    ("fmax_ghz", "duty_high_pct", "current_high_ua"),
     "tspc_div6":    ("fmax_ghz", "duty_high_pct", "current_high_ua", "settle_worst_cycles"),
-    "pfd_pump":     ("mismatch_max_pct", "pump_off_na", "reset_pulse_ps", "static_phase_low_ps",
-                     "static_phase_vmid_ps", "static_phase_high_ps", "hold_leak_na"),
+    "pfd_pump":     ("mismatch_max_pct", "pump_off_na", "hold_leak_na", "hold_settle_c1_mv",
+                     "reset_pulse_ps", "static_phase_low_ps", "static_phase_vmid_ps",
+                     "static_phase_high_ps"),
     "vctrl_window": ("threshold_hi_error_mv", "threshold_lo_error_mv", "hysteresis_hi_mv",
                      "hysteresis_lo_mv", "delay_hi_ns", "delay_lo_ns"),
     "cml_div2":     ("swing1_v_7g5", "swing2_v_7g5", "div_fmin_ghz", "div_fmax_ghz",
@@ -279,7 +300,7 @@ def flags_down(found):
 def block_result(run):
     if run.failure:
         return "FAILED", run.failure
-    missing = [name for name in BLOCK_FIGURES[run.bench] if name not in run.figures]
+    missing = [name for name in BLOCK_FIGURES[run.label] if name not in run.figures]
     if missing:
         raise RecordError(f"{run.bench} at {run.crossing}: no {', '.join(missing)}")
     down = flags_down(run.figures)
@@ -317,7 +338,7 @@ def fed_rows(limits, bench):
 def row_lines(run, specs):
     """Table lines of the rows a run fed, each with signoff's verdict."""
     judged = {row.name: row for row in run.rows}
-    run_name = f"{run.commit} {run.bench} {run.crossing}"
+    run_name = f"{run.commit} {run.label} {run.crossing}"
     lines = []
     for spec in specs:
         row = judged.get(spec["name"])
@@ -327,28 +348,36 @@ def row_lines(run, specs):
         if mark == "FAILED":
             figure = cell(run.failure or row.detail)
         else:
-            if spec["name"] not in run.values:
-                raise RecordError(f"{run.bench} at {run.crossing}: no value of {spec['name']}")
-            value, unit, _ = run.values[spec["name"]]
+            value, unit = row.figure()
             figure = f"{number(value)} {unit}".strip()
         lines.append(f"| {run.crossing} | {spec['name']} | {limit_text(spec)} | {figure} | "
                      f"{mark} | {netlist_text(run.sources)} | {run_name} |")
     return lines
 
 
-def render(crossings, runs, corners, limits, notes):
-    """The record as Markdown; notes are paragraphs of what was not run."""
-    benches = list(dict.fromkeys(run.bench for run in runs))
-    by_bench = {bench: [run for run in runs if run.bench == bench] for bench in benches}
-    system = [bench for bench in benches if fed_rows(limits, bench)]
-    blocks = [bench for bench in benches if bench in BLOCK_FIGURES and bench not in system]
-    other = [bench for bench in benches if bench not in system and bench not in blocks]
+def render(crossings, runs, corners, limits, about, notes):
+    """The record as Markdown.
+
+    limits holds each configuration with its includes, about a sentence on
+    some runs by their folder name, notes the paragraphs on what was not run.
+    """
+    labels = list(dict.fromkeys(run.label for run in runs))
+    by_label = {label: [run for run in runs if run.label == label] for label in labels}
+    specs = {}
+    for label in labels:
+        run = by_label[label][0]
+        if run.config not in limits:
+            raise RecordError(f"{label}: no limits of {run.config}")
+        specs[label] = fed_rows(limits[run.config], run.bench)
+    system = [label for label in labels if specs[label]]
+    blocks = [label for label in labels if label in BLOCK_FIGURES and not specs[label]]
+    other = [label for label in labels if label not in system and label not in blocks]
     if other:
         raise RecordError(f"benches with neither rows nor block figures: {', '.join(other)}")
-    for bench in benches:
-        seen = [run.crossing for run in by_bench[bench]]
+    for label in labels:
+        seen = [run.crossing for run in by_label[label]]
         if sorted(seen) != sorted(crossings):
-            raise RecordError(f"{bench}: runs at {', '.join(seen)}, not at every crossing")
+            raise RecordError(f"{label}: runs at {', '.join(seen)}, not at every crossing")
 
     out = ["# namlc crossings record", "",
            "Generated by `make crossings` (benches/run_crossings.py runs the benches, "
@@ -356,10 +385,10 @@ def render(crossings, runs, corners, limits, notes):
            "Each block's shortest bench was run once through `signoff sim` at four crossings "
            "of process, supply, temperature and passives that the specification's ranges "
            "allow and that the three signoff corners leave out. The configurations "
-           "benches/crossings.toml and benches/crossings_blocks.toml take the project's cells, "
-           "benches and SPICE settings and add these corners, so the locked limits and the "
+           f"{', '.join(sorted(limits))} take the project's cells, benches and SPICE settings "
+           "from the project's own and add these corners, so the locked limits and the "
            "configurations of CI are not touched. Rows are judged by signoff itself, against "
-           "the limits of the locked file and of the project's configuration. Block benches "
+           "the limits of the locked files and of the project's configuration. Block benches "
            "feed no row, so a block passes when its bench completes its own checks and its "
            "working flags hold.", ""]
 
@@ -374,31 +403,33 @@ def render(crossings, runs, corners, limits, notes):
 
     summary = []
     out += ["## 2 Rows", ""]
-    for index, bench in enumerate(system, 1):
-        specs = fed_rows(limits, bench)
-        out += [f"### 2.{index} {bench}", "",
-                f"The {bench} bench feeds the rows below. The run column gives the commit, "
-                "bench and crossing of each figure.", "",
+    for index, label in enumerate(system, 1):
+        bench = by_label[label][0].bench
+        extra = f" {about[label]}" if label in about else ""
+        out += [f"### 2.{index} {label}", "",
+                f"The {bench} bench of {by_label[label][0].config} feeds the rows below.{extra} "
+                "The run column names the commit, bench and crossing of each figure.", "",
                 "| Crossing | Row | Limit | Figure | Verdict | Netlists | Run |",
                 "|---|---|---|---|---|---|---|"]
-        for run in by_bench[bench]:
-            lines = row_lines(run, specs)
+        for run in by_label[label]:
+            lines = row_lines(run, specs[label])
             out += lines
             for line in lines:
                 fields = [field.strip() for field in line.strip("|").split("|")]
                 if fields[4] != "met":
-                    summary.append(f"{bench} at {run.crossing}: {fields[1]} {fields[4]} "
+                    summary.append(f"{label} at {run.crossing}: {fields[1]} {fields[4]} "
                                    f"({fields[3]}, limit {fields[2]})")
         out.append("")
 
     out += ["## 3 Block benches", ""]
-    for index, bench in enumerate(blocks, 1):
-        names = BLOCK_FIGURES[bench]
-        out += [f"### 3.{index} {bench}", "",
-                f"The {bench} bench gave the figures below, on the schematic netlists.", "",
+    for index, label in enumerate(blocks, 1):
+        names = BLOCK_FIGURES[label]
+        extra = f" {about[label]}" if label in about else ""
+        out += [f"### 3.{index} {label}", "",
+                f"The {label} bench gave the figures below, on the schematic netlists.{extra}", "",
                 "| Crossing | Result | " + " | ".join(names) + " | Run |",
                 "|---|---|" + "---:|" * len(names) + "---|"]
-        for run in by_bench[bench]:
+        for run in by_label[label]:
             result, reason = block_result(run)
             if run.failure:
                 numbers = [""] * len(names)
@@ -406,9 +437,9 @@ def render(crossings, runs, corners, limits, notes):
                 numbers = [number(run.figures[name]) for name in names]
             text = result + (f": {cell(reason)}" if reason else "")
             out.append(f"| {run.crossing} | {text} | " + " | ".join(numbers)
-                       + f" | {run.commit} {run.bench} {run.crossing} |")
+                       + f" | {run.commit} {run.label} {run.crossing} |")
             if result != "pass":
-                summary.append(f"{bench} at {run.crossing}: {text}")
+                summary.append(f"{label} at {run.crossing}: {text}")
         out.append("")
 
     out += ["## 4 Misses and failures", ""]
@@ -423,9 +454,9 @@ def render(crossings, runs, corners, limits, notes):
             "Each bench's own CPU time with its ngspice runs, in seconds, is given below.", "",
             "| Bench | " + " | ".join(crossings) + " |",
             "|---|" + "---:|" * len(crossings)]
-    for bench in benches:
-        by_crossing = {run.crossing: run for run in by_bench[bench]}
-        out.append(f"| {bench} | " + " | ".join(
+    for label in labels:
+        by_crossing = {run.crossing: run for run in by_label[label]}
+        out.append(f"| {label} | " + " | ".join(
             "failed" if by_crossing[name].failure else f"{by_crossing[name].cpu_s:.0f}"
             for name in crossings) + " |")
     out.append("")

@@ -15,6 +15,7 @@ BANDS_ROWS = [
     {"name": "band_overlap", "figure": "vco_bands.overlap_min_pct", "min": 25, "unit": "%"},
     {"name": "band_reserve", "figure": "vco_bands.reserve_mhz", "min": 0, "unit": "MHz"},
 ]
+LIMITS = {"benches/crossings.toml": {"spec": BANDS_ROWS}}
 CORNERS = {"ss_cold": {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs",
                        "hbt": "wcs"},
            "ff_hot": {"process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs",
@@ -43,7 +44,7 @@ def make_run(root, case, crossing, bench, stem, status, csv=None, log=None,
     stdout = root / crossing / f"{bench}.stdout"
     text = (case / stem).read_text().replace("ss_cold", crossing)
     stdout.write_text(text)
-    return {"crossing": crossing, "bench": bench, "config": "benches/crossings.toml",
+    return {"crossing": crossing, "bench": bench, "label": bench, "config": "benches/crossings.toml",
             "commit": "abc1234", "date": "2026-12-21", "command": "signoff sim", "status": status,
             "folder": str(folder), "stdout": str(stdout), "wall_s": 1.0}
 
@@ -55,8 +56,10 @@ def make_run(root, case, crossing, bench, stem, status, csv=None, log=None,
 def test_headline_of_a_run_and_of_a_sample(case):
     text = (case / "bands_missed.stdout").read_text()
     assert crossings.headlines(text, "vco_bands", "ss_cold")[0].startswith("cover_low_ghz=7.1555")
-    text = (case / "pump_sample.stdout").read_text()
-    assert crossings.headlines(text, "pump", "ss_cold")[0].startswith("static_phase_error_ps=12.5")
+    text = (case / "pump_samples.stdout").read_text()
+    found = crossings.headlines(text, "pump", "ss_cold")
+    assert [line.split(",")[0] for line in found] == ["static_phase_error_ps=12.5",
+                                                     "static_phase_error_ps=25.25"]
 
 
 def test_headline_of_another_crossing_is_not_taken(case):
@@ -82,6 +85,21 @@ def test_rows_and_their_verdicts(case):
     assert [crossings.verdict(row.status) for row in found] == ["met", "met", "MISSED", "met"]
     failed = crossings.rows((case / "bands_failed.stdout").read_text())
     assert {crossings.verdict(row.status) for row in failed} == {"FAILED"}
+
+
+def test_row_figure_is_the_judged_value(case):
+    found = crossings.rows((case / "pump_samples.stdout").read_text())
+    assert found[0].figure() == (-55.1, "dBc")
+    assert found[1].figure() == (25.25, "ps")
+    unitless = crossings.Row("output_pulse", "missed on the schematic", "0.7955 (at least 0.8) at ss_bcs")
+    assert unitless.figure() == (0.7955, "")
+
+
+@pytest.mark.parametrize("detail", ["", "fast ps (at most 40) at ss_cold", "nan ps (at most 40) at ss_cold",
+                                    "12 ps at ss_cold"])
+def test_row_without_a_figure_fails(detail):
+    with pytest.raises(crossings.RecordError):
+        crossings.Row("static_phase_error", "met on the schematic", detail).figure()
 
 
 @pytest.mark.parametrize("stem", ["row_unknown_status.stdout", "row_garbled.stdout"])
@@ -170,6 +188,13 @@ def test_run_without_its_log_or_printout_fails(case, tmp_path):
     entry = make_run(tmp_path, case, "ff_hot", "vco_bands", "bands_missed.stdout", 1,
                      "bands_missed.csv", "bands_missed.log")
     (tmp_path / "ff_hot" / "vco_bands.stdout").unlink()
+    with pytest.raises(crossings.RecordError):
+        crossings.read_run(entry)
+
+
+def test_values_table_without_a_judged_row_fails(case, tmp_path):
+    entry = make_run(tmp_path, case, "ss_cold", "vco_bands", "bands_missed.stdout", 1,
+                     "values_short.csv", "bands_missed.log")
     with pytest.raises(crossings.RecordError):
         crossings.read_run(entry)
 
@@ -267,7 +292,7 @@ def test_render_lists_misses_and_failures(case, tmp_path):
     record.write_text(json.dumps({"crossings": ["ss_cold", "ff_hot"], "runs": entries}))
 
     names, runs = crossings.read_record(record)
-    text = crossings.render(names, runs, CORNERS, {"spec": BANDS_ROWS}, ["Nothing else."])
+    text = crossings.render(names, runs, CORNERS, LIMITS, {"cml_div2": "Note."}, ["Nothing else."])
     summary = text.split("## 4 Misses and failures")[1].split("## 5")[0]
     assert "vco_bands at ss_cold: band_overlap MISSED" in summary
     assert "vco_bands at ff_hot: band_cover_low FAILED" in summary
@@ -282,4 +307,4 @@ def test_render_without_every_crossing_fails(case, tmp_path):
                      "bands_missed.csv", "bands_missed.log")
     run = crossings.read_run(entry)
     with pytest.raises(crossings.RecordError):
-        crossings.render(["ss_cold", "ff_hot"], [run], CORNERS, {"spec": BANDS_ROWS}, [])
+        crossings.render(["ss_cold", "ff_hot"], [run], CORNERS, LIMITS, {}, [])

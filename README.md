@@ -252,7 +252,9 @@ configurations simulate, and `make layout-plot` draws doc/plots/vco_core_layout.
 and the netlists stay in build/.
 
 Other targets: `make blocks` runs every block bench of benches/blocks.toml at the three
-corners and writes doc/blocks.md; `make rtl-lint`, `make synth` and `make cosim` build the
+corners and writes doc/blocks.md; `make crossings` runs each block's shortest bench at four
+crossings of supply, temperature and passives that CI does not run (benches/crossings.toml and
+benches/crossings_blocks.toml, outside signoff/) and writes doc/crossings.md; `make rtl-lint`, `make synth` and `make cosim` build the
 logic's lint, netlist and d_cosim library on their own.
 
 ## 4 Layout of the repository
