@@ -64,9 +64,10 @@ class Run:
 # ----------------------------------------------------------------------------
 
 def headlines(text, bench, crossing):
-    """The text after 'BENCH CROSSING:' of each run (one a sample)."""
-    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(crossing)}(?:_sample_\d+)?: (.*)$",
-                         re.MULTILINE)
+    """The text after 'BENCH CROSSING:' of each run, of each sample, or of the
+    samples together ('BENCH CROSSING mismatch:')."""
+    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(crossing)}(?:_sample_\d+| mismatch)?: "
+                         r"(.*)$", re.MULTILINE)
     found = pattern.findall(text)
     if not found:
         raise RecordError(f"{bench} at {crossing}: signoff printed no result line")
@@ -320,7 +321,15 @@ def netlist_text(found):
     extracted = sorted(cell for cell, kind in found.items() if kind == "extracted")
     if not extracted:
         return "schematic"
+    if len(extracted) == len(found):
+        return f"extracted {', '.join(extracted)}"
     return f"extracted {', '.join(extracted)}, schematic of the rest"
+
+
+def reason_text(reason):
+    """A failure as signoff gave it, less the log path and the bench's repeated name."""
+    text = re.sub(r";? ?see \S+command\.log\S*$", "", reason)
+    return re.sub(r"(\w+): \1: ", r"\1: ", text).strip()
 
 
 def cell(text):
@@ -346,7 +355,7 @@ def row_lines(run, specs):
             raise RecordError(f"{run.bench} at {run.crossing}: row {spec['name']} not judged")
         mark = verdict(row.status)
         if mark == "FAILED":
-            figure = cell(run.failure or row.detail)
+            figure = "not measured"
         else:
             value, unit = row.figure()
             figure = f"{number(value)} {unit}".strip()
@@ -414,6 +423,9 @@ def render(crossings, runs, corners, limits, about, notes):
         for run in by_label[label]:
             lines = row_lines(run, specs[label])
             out += lines
+            if run.failure:
+                summary.append(f"{label} at {run.crossing}: FAILED, {reason_text(run.failure)}")
+                continue
             for line in lines:
                 fields = [field.strip() for field in line.strip("|").split("|")]
                 if fields[4] != "met":
@@ -426,7 +438,8 @@ def render(crossings, runs, corners, limits, about, notes):
         names = BLOCK_FIGURES[label]
         extra = f" {about[label]}" if label in about else ""
         out += [f"### 3.{index} {label}", "",
-                f"The {label} bench gave the figures below, on the schematic netlists.{extra}", "",
+                f"The {label} bench gave the figures below, on the "
+                f"{netlist_text(by_label[label][0].sources)} netlists.{extra}", "",
                 "| Crossing | Result | " + " | ".join(names) + " | Run |",
                 "|---|---|" + "---:|" * len(names) + "---|"]
         for run in by_label[label]:
@@ -435,7 +448,7 @@ def render(crossings, runs, corners, limits, about, notes):
                 numbers = [""] * len(names)
             else:
                 numbers = [number(run.figures[name]) for name in names]
-            text = result + (f": {cell(reason)}" if reason else "")
+            text = result + (f": {cell(reason_text(reason))}" if reason else "")
             out.append(f"| {run.crossing} | {text} | " + " | ".join(numbers)
                        + f" | {run.commit} {run.label} {run.crossing} |")
             if result != "pass":

@@ -58,8 +58,8 @@ def test_headline_of_a_run_and_of_a_sample(case):
     assert crossings.headlines(text, "vco_bands", "ss_cold")[0].startswith("cover_low_ghz=7.1555")
     text = (case / "pump_samples.stdout").read_text()
     found = crossings.headlines(text, "pump", "ss_cold")
-    assert [line.split(",")[0] for line in found] == ["static_phase_error_ps=12.5",
-                                                     "static_phase_error_ps=25.25"]
+    assert [line.split(",")[0] for line in found] == ["static_phase_error_ps=12.5..25.25(sigma 9.02)"]
+    assert crossings.failure(found) == ""
 
 
 def test_headline_of_another_crossing_is_not_taken(case):
@@ -68,6 +68,13 @@ def test_headline_of_another_crossing_is_not_taken(case):
         crossings.headlines(text, "vco_bands", "ff_hot")
     with pytest.raises(crossings.RecordError):
         crossings.headlines("", "vco_bands", "ss_cold")
+
+
+def test_failed_samples_are_one_failure(case):
+    text = (case / "pump_failed.stdout").read_text()
+    reason = crossings.failure(crossings.headlines(text, "pump", "ss_cold"))
+    assert reason.startswith("1 of 2 runs failed") and "Timestep too small" in reason
+    assert {crossings.verdict(row.status) for row in crossings.rows(text)} == {"FAILED"}
 
 
 def test_failure_is_the_line_without_figures(case):
@@ -148,7 +155,8 @@ def test_sources_tell_extracted_from_schematic(tmp_path):
     (tmp_path / "bias.schematic.spice").write_text("")
     assert crossings.sources(tmp_path) == {"vco_core": "extracted", "bias": "schematic"}
     assert crossings.netlist_text({"bias": "schematic"}) == "schematic"
-    assert crossings.netlist_text(crossings.sources(tmp_path)).startswith("extracted vco_core")
+    assert crossings.netlist_text(crossings.sources(tmp_path)) == "extracted vco_core, schematic of the rest"
+    assert crossings.netlist_text({"vco_core": "extracted"}) == "extracted vco_core"
     with pytest.raises(crossings.RecordError):
         crossings.sources(tmp_path / "none")
 
@@ -171,7 +179,9 @@ def test_failed_run_is_written_as_failed(case, tmp_path):
     run = crossings.read_run(entry)
     assert "timestep too small" in run.failure
     lines = crossings.row_lines(run, BANDS_ROWS)
-    assert all("| FAILED |" in line and "timestep too small" in line for line in lines)
+    assert all("| not measured | FAILED |" in line for line in lines)
+    assert crossings.reason_text(run.failure) == ("the command of bench vco_bands exited with 1: "
+                                                  "band3_vlo: timestep too small")
 
 
 def test_failed_run_that_signoff_passed_fails(case, tmp_path):
@@ -295,7 +305,7 @@ def test_render_lists_misses_and_failures(case, tmp_path):
     text = crossings.render(names, runs, CORNERS, LIMITS, {"cml_div2": "Note."}, ["Nothing else."])
     summary = text.split("## 4 Misses and failures")[1].split("## 5")[0]
     assert "vco_bands at ss_cold: band_overlap MISSED" in summary
-    assert "vco_bands at ff_hot: band_cover_low FAILED" in summary
+    assert "vco_bands at ff_hot: FAILED, the command of bench vco_bands exited with 1" in summary
     assert "cml_div2 at ss_cold: MISSED" in summary
     assert "cml_div2 at ff_hot: FAILED" in summary
     assert "| ss_cold | ss | 1.14 | -40 | wcs | wcs | wcs |" in text
@@ -308,3 +318,19 @@ def test_render_without_every_crossing_fails(case, tmp_path):
     run = crossings.read_run(entry)
     with pytest.raises(crossings.RecordError):
         crossings.render(["ss_cold", "ff_hot"], [run], CORNERS, LIMITS, {}, [])
+
+
+def test_samples_add_their_cpu_and_give_the_worst(case, tmp_path):
+    entry = make_run(tmp_path, case, "ss_cold", "pump", "pump_samples.stdout", 0, "pump_samples.csv")
+    for sample in (1, 2):
+        folder = tmp_path / "ss_cold" / "pump" / "spec" / "pump" / f"ss_cold_sample_{sample}"
+        folder.mkdir(parents=True)
+        shutil.copy(case / f"pump_sample_{sample}.log", folder / "command.log")
+    run = crossings.read_run(entry)
+    assert run.cpu_s == pytest.approx(89.1)
+    specs = [{"name": "ref_spur", "figure": "pump.ref_spur_dbc", "max": -42, "unit": "dBc"},
+             {"name": "static_phase_error", "figure": "pump.static_phase_error_ps", "max": 40,
+              "unit": "ps"}]
+    lines = crossings.row_lines(run, specs)
+    assert "| -55.1 dBc | met |" in lines[0]
+    assert "| 25.25 ps | met |" in lines[1]
