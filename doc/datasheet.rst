@@ -296,12 +296,13 @@ The following was not run, or not in the form that the row's name suggests:
   and the transistor run is the whole deck with the extracted core, started in lock, for ten
   reference cycles after a 30 ps step. A transistor run from a cold start was not made.
 - Every oscillator bench simulates the varactors on the kit's default quasi-static transistor
-  model, which hides the varactor's channel loss. On the kit's RF model the varactor branch has a Q near 4, so the
-  bands, the swing and the phase noise in this datasheet are optimistic (project row
-  varactor_q, listed in section 15).
+  model. The varactor bench reads the branch on the kit's RF model too (project row
+  varactor_q). On the RF model the short-channel varactor adds capacitance, and the core alone
+  at tt then covers 6.946 to 7.761 GHz against 7.291 to 8.058 GHz quasi-static, so the band
+  plan rests on the quasi-static form (band_cover_margin, section 15).
 - The jitter and the phase noise are estimates from simulated sensitivities and device noise,
   because ngspice's devices are silent in transient. The dividers' noise is not estimated.
-- The logic's OpenROAD flow is not built, so the slack and routing rows were not run.
+- The loop and power benches were not run at the crossings of section 13.
 - Mismatch is simulated in the pump bench alone, with ten fixed-seed samples a corner.
 - Power is given at tt alone, as the specification states it.
 - The CI time was measured on 8 cores. A run on 2 cores was not made.
@@ -404,10 +405,11 @@ every run: two in the circuits, one in the logic and one in the layout.
 The plan was reviewed before design work, and the findings of that review, of the first closed
 loop and of the benches that followed are kept with their failing case, severity, fix and
 covering run in doc/design_review.rst. Most findings were fixed in the plan or the circuits and
-are covered by a row or a test. Four remain open or accepted: the varactor's loss on the kit's
-RF model (finding 26), the smaller coverage margin after extraction (finding 27), the varactor
-bias as the largest jitter source (finding 30) and the logic's power above its budget
-(finding 31). The first two are listed in section 15.
+are covered by a row or a test. The varactor's loss on the kit's RF model (finding 26) is
+fixed by a short-channel varactor. Open or accepted are the band plan on the RF model
+(finding 32), the misses at the crossings (finding 35), the varactor bias as the largest
+jitter source (finding 30) and the logic's power above its budget (finding 31). The first two
+are listed in section 15.
 
 13 Crossings
 ============
@@ -420,11 +422,17 @@ in doc/crossings.md.
 =============
 
 The logic is synthesised by Yosys to the kit's standard cells (``make synth``). The flow bench
-places and routes it with the kit's stock OpenROAD flow and times it at the slow and fast
-corners with a 5 % derate, with every clock at 12.5 ns. Its figures (flow.setup_slack_ns,
-flow.hold_slack_ns and flow.route_violations) are rows of section 5, and the routed logic's
-power is given in section 9. Where the run holds no flow bench, those rows read not run and
-stand in section 15.
+runs the RTL through the kit's stock OpenROAD flow (flow/config.mk, flow/constraints.sdc) with
+clk_logic at 12.5 ns and clk_window at 20 ns in asynchronous groups. The SPI pins,
+out_of_window and rst_n are asynchronous inputs bounded to the first stage of their
+synchronisers, and the SPI port has no clock of its own because clk_logic oversamples it.
+After routing, OpenSTA loads the slow and the fast corner one at a time with a 5 % derate,
+early and late, on the routed netlist and the flow's parasitics (one extraction at nominal,
+used at both corners). Its figures (flow.setup_slack_ns, flow.hold_slack_ns and
+flow.route_violations) are rows of section 5, and the routed logic's power is given in
+section 9.
+
+.. include:: datasheet/flow.rst
 
 15 Open items
 =============

@@ -43,7 +43,8 @@ and the test or run that covers it with its present status. Figures marked CI co
      - The window clock is fvco/192 and only times windows; the logic counts its own clock.
      - Logic bench, case fast_320 (curves raised until band 0 reaches 8.4 GHz at a 320 MHz
        reference): window clock at most 40.6 MHz, logic clock at most 80 MHz, model. The
-       flow's timing at 80 MHz is not built yet.
+       flow bench times the routed logic with clk_logic at 12.5 ns and clk_window at
+       20 ns (release run: setup slack SETUP_SLACK ns, hold slack HOLD_SLACK ns).
    * - 3
      - cal_fail judged on a rejected band's count sets cal_fail on a band that would lock.
      - high
@@ -246,23 +247,23 @@ and the test or run that covers it with its present status. Figures marked CI co
        to 4.4 at 7.5 GHz (about 2 for one 33-finger instance), so the bands, the swing and
        the phase noise of every oscillator bench are optimistic.
      - high
-     - Not fixed. A study found no PMOS that keeps the tuning range with a Q of 15, and an
-       NMOS at 0.18 um (Q 15.5 to 18.7) needs the loop polarity reversed and a new replica
-       (doc/notes/varactor-channel-loss.md, doc/notes/varactor-redesign-study.md).
+     - Fixed. The varactor is an inversion-mode PMOS at L 0.18 um in 240 single fingers of
+       1 um a side, with a 1.68 pF coupling capacitor, a replica at the same L and a 5.4 pF
+       bias capacitor. The bank units grew by 1.2, the coil fell to 0.812 nH and R1 rose to
+       6.36 kOhm to keep the bands and the loop centred (doc/notes/varactor-q-attempts.md,
+       six recorded attempts).
      - Project row varactor_q in the varactor bench on the extracted core
-       (CI: 3.99 at worst), listed in signoff/pending.
+       (release run: VQ_WORST at worst).
    * - 27
      - Extraction cut the band step by about 30 % (capacitance between the drain and source
        strips of each bank switch bridges the open switch) and lowered every band, so
        band_cover_high failed at ff_cold with the 1 nH coil.
      - high
-     - Coil at 0.958 nH (doc/notes/extracted-band-plan.md). The coverage margins are 146
-       and 150 MHz against 196 and 190 MHz on the schematic, because larger steps would
-       take the band reserve below the schematic's.
+     - Coil at 0.958 nH (doc/notes/extracted-band-plan.md), then 0.812 nH with the varactor
+       of finding 26. The coverage margins are 142 and 153 MHz at the worst corners.
      - vco_bands on the extracted core at every corner
-       (CI: coverage at least from 7.174 to
-       7.830 GHz).
-       The coverage margin is listed in signoff/pending.
+       (release run: coverage at least from COVER_LO to COVER_HI GHz).
+       The coverage margin is listed in signoff/pending with finding 32.
    * - 28
      - Magic writes every finger as its own transistor (559 for the core's 40), which made
        every bench holding the core 3 to 17 times slower. Summing the fingers into one
@@ -297,11 +298,43 @@ and the test or run that covers it with its present status. Figures marked CI co
      - Not changed; the supply row has over 20 mW of margin. Clock gating of the registers
        that hold in lock would lower it (doc/notes/logic-clock-power.md).
      - Power bench at tt (CI: 0.99 mW of 12.69 mW).
+   * - 32
+     - The band plan follows the varactor's quasi-static model, as every oscillator bench
+       runs it. With rfmode=1 on the varactors, the core alone at tt covers 6.946 to
+       7.761 GHz against 7.291 to 8.058 GHz, 300 to 345 MHz lower with a gain 40 % higher,
+       which would leave 7.68 GHz uncovered.
+     - high
+     - Open. Which form the plan should follow is not settled, because the RF form's
+       extra capacitance may overlap the extracted wiring (doc/notes/varactor-q-attempts.md,
+       section 6).
+     - Core-alone band bench at tt on both forms (schematic change in a scratch copy).
+       Listed in signoff/pending as band_cover_margin.
+   * - 33
+     - The post-divider's gate, hold and retiming latches could start in either state at the
+       operating point, so clk_out moved once before the first out_en at ss_hot and
+       ff_cold.
+     - high
+     - Each latch keeps only its closed level without its input, with a small leak towards
+       it, and the hold latch's keeper is 1.2 um (doc/notes/postdiv-start-state.md).
+     - Project row output_startup in the output bench at every corner
+       (release run: 0 edges).
+   * - 34
+     - At ss devices, 125 °C and the passives' best case, the second CML divider stage's hold
+       loop fell below a gain of one, so it stopped dividing.
+     - high
+     - Hold pair widened from 8 to 12 um (doc/notes/cml-div2-hold-pair-low-rppd.md).
+     - cml_div2 block bench at the crossings (doc/crossings.md) and the three corners
+       (doc/blocks.md).
+   * - 35
+     - The crossings outside CI show misses that the three corners do not: CROSSING_MISSES.
+     - high
+     - Open (doc/notes/output-path-ss-cold.md, doc/notes/band-cover-ss-bcs.md,
+       doc/notes/pump-bench-timestep-crossings.md).
+     - ``make crossings`` (doc/crossings.md). Listed in signoff/pending.
 
 2 Open checks
 =============
 
-The flow's timing of finding 2 and the three flow rows wait for the flow. The varactor's
-loss on the kit's RF model (finding 26) stands as the project row varactor_q, and the
-coverage margin of finding 27 as a weak spot. Each is listed in signoff/pending, which CI
-prints, with the tool item of finding 29.
+The band plan on the RF varactor model (finding 32) and the misses at the crossings
+(finding 35) are open, with the post-divider's hold timing as a weak spot. Each is listed in
+signoff/pending, which CI prints, with the tool item of finding 29.

@@ -798,6 +798,32 @@ def core(run):
                  ["Figure", "Value"], rows, [40, 60])
 
 
+def flow(run):
+    """The flow bench's timing at each corner, routing and size."""
+    if not run.has_bench("flow"):
+        return ["The run holds no flow bench, so the routed logic's figures are not given.", ""]
+    folders = sorted(path.name for path in (run.folder / "namlc" / "spec" / "flow").iterdir())
+    if len(folders) != 1:
+        raise ValueError(f"flow run: expected one run folder, found {folders}")
+    where = folders[0]
+
+    def value(name, digits=4):
+        return number(run.figure("flow", name, where), digits)
+
+    rows = [
+        ["Setup slack, slow / fast (ns)",
+         f"{value('setup_slack_slow_ns')} / {value('setup_slack_fast_ns')}"],
+        ["Hold slack, slow / fast (ns)",
+         f"{value('hold_slack_slow_ns')} / {value('hold_slack_fast_ns')}"],
+        ["Violations after detailed routing", value("route_violations")],
+        ["Standard cells, fillers excluded", value("cells")],
+        ["Cell area (µm²)", value("area_um2", 5)],
+        ["Power at the constraints' clocks, typical library (mW)", value("power_mw", 3)],
+    ]
+    return table("The routed logic's figures from the flow bench are given below.",
+                 ["Figure", "Value"], rows, [60, 40])
+
+
 def fault_slip(path):
     """First paragraph of a fault patch, less its opening sentence."""
     with open(path) as stream:
@@ -904,6 +930,7 @@ def generate(run, root=ROOT):
         "noise.rst":         noise(run, corners),
         "power.rst":         power(run, corners, root),
         "core.rst":          core(run),
+        "flow.rst":          flow(run),
         "faults.rst":        faults(run, root),
         "pending.rst":       pending(root / "signoff" / "pending"),
     }

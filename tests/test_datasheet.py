@@ -210,3 +210,24 @@ def test_results_table_keeps_corner_columns(run):
     cells = [cell.strip() for cell in line.strip("|").split("|")]
     assert cells[1:5] == ["\u2264 7.32", "7.100", "7.200", "7.300"]
     assert cells[5] == "met"
+
+
+def test_flow_fragment_absent_says_so(run):
+    assert not run.has_bench("flow")
+    assert "no flow bench" in datasheet.flow(run)[0]
+
+
+def test_flow_fragment_reads_both_corners(cases, tmp_path):
+    shutil.copytree(cases / "datasheet_run", tmp_path / "run")
+    folder = tmp_path / "run" / "namlc" / "spec" / "flow" / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text(
+        "setup_slack_slow_ns = 1.5\nsetup_slack_fast_ns = 1.8\nhold_slack_slow_ns = 0.25\n"
+        "hold_slack_fast_ns = 0.10\nsetup_slack_ns = 1.5\nhold_slack_ns = 0.10\n"
+        "route_violations = 0\ncells = 1040\narea_um2 = 18190.0\npower_mw = 1.52\n")
+    text = "\n".join(datasheet.flow(datasheet.Run(tmp_path / "run", "abc1234")))
+    assert "1.500 / 1.800" in text
+    assert "0.2500 / 0.1000" in text
+    (folder / "command.log").write_text("setup_slack_slow_ns = 1.5\n")
+    with pytest.raises(datasheet.MissingFigure):
+        datasheet.flow(datasheet.Run(tmp_path / "run", "abc1234"))
