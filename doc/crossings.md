@@ -23,18 +23,22 @@ The output bench of benches/crossings.toml feeds the rows below. The run column 
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | output_pulse | ≥ 0.8 | 0.8654 | met | schematic | a5f8035558 output ss_cold |
-| ss_cold | output_count | ≤ 0 cycles | 7 cycles | MISSED | schematic | a5f8035558 output ss_cold |
-| ss_cold | output_swing | ≥ 90 % | 5.94e-12 % | MISSED | schematic | a5f8035558 output ss_cold |
-| ff_hot | output_pulse | ≥ 0.8 | 0.9489 | met | schematic | a5f8035558 output ff_hot |
-| ff_hot | output_count | ≤ 0 cycles | 0 cycles | met | schematic | a5f8035558 output ff_hot |
-| ff_hot | output_swing | ≥ 90 % | 107.4 % | met | schematic | a5f8035558 output ff_hot |
-| ss_bcs | output_pulse | ≥ 0.8 | 0.8484 | met | schematic | a5f8035558 output ss_bcs |
-| ss_bcs | output_count | ≤ 0 cycles | 0 cycles | met | schematic | a5f8035558 output ss_bcs |
-| ss_bcs | output_swing | ≥ 90 % | 105.1 % | met | schematic | a5f8035558 output ss_bcs |
-| ff_wcs | output_pulse | ≥ 0.8 | 0.5524 | MISSED | schematic | a5f8035558 output ff_wcs |
-| ff_wcs | output_count | ≤ 0 cycles | 0 cycles | met | schematic | a5f8035558 output ff_wcs |
-| ff_wcs | output_swing | ≥ 90 % | 109 % | met | schematic | a5f8035558 output ff_wcs |
+| ss_cold | output_pulse | ≥ 0.8 | 0.8583 | met | schematic | 5c97e8b8f0 output ss_cold |
+| ss_cold | output_startup | ≤ 0 edges | 0 edges | met | schematic | 5c97e8b8f0 output ss_cold |
+| ss_cold | output_count | ≤ 0 cycles | 7 cycles | MISSED | schematic | 5c97e8b8f0 output ss_cold |
+| ss_cold | output_swing | ≥ 90 % | 6.605e-12 % | MISSED | schematic | 5c97e8b8f0 output ss_cold |
+| ff_hot | output_pulse | ≥ 0.8 | 0.9482 | met | schematic | 5c97e8b8f0 output ff_hot |
+| ff_hot | output_startup | ≤ 0 edges | 0 edges | met | schematic | 5c97e8b8f0 output ff_hot |
+| ff_hot | output_count | ≤ 0 cycles | 0 cycles | met | schematic | 5c97e8b8f0 output ff_hot |
+| ff_hot | output_swing | ≥ 90 % | 107.5 % | met | schematic | 5c97e8b8f0 output ff_hot |
+| ss_bcs | output_pulse | ≥ 0.8 | 0.8299 | met | schematic | 5c97e8b8f0 output ss_bcs |
+| ss_bcs | output_startup | ≤ 0 edges | 0 edges | met | schematic | 5c97e8b8f0 output ss_bcs |
+| ss_bcs | output_count | ≤ 0 cycles | 0 cycles | met | schematic | 5c97e8b8f0 output ss_bcs |
+| ss_bcs | output_swing | ≥ 90 % | 104.8 % | met | schematic | 5c97e8b8f0 output ss_bcs |
+| ff_wcs | output_pulse | ≥ 0.8 | 0.9769 | met | schematic | 5c97e8b8f0 output ff_wcs |
+| ff_wcs | output_startup | ≤ 0 edges | 0 edges | met | schematic | 5c97e8b8f0 output ff_wcs |
+| ff_wcs | output_count | ≤ 0 cycles | 0 cycles | met | schematic | 5c97e8b8f0 output ff_wcs |
+| ff_wcs | output_swing | ≥ 90 % | 109.1 % | met | schematic | 5c97e8b8f0 output ff_wcs |
 
 ### 2.2 model
 
@@ -42,30 +46,30 @@ The model bench of benches/crossings.toml feeds the rows below. The run column n
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | bandwidth_low | ≥ 1.5 MHz | 2.092 MHz | met | extracted vco_core, schematic of the rest | a5f8035558 model ss_cold |
-| ss_cold | bandwidth_high | ≤ 4.5 MHz | 3.564 MHz | met | extracted vco_core, schematic of the rest | a5f8035558 model ss_cold |
-| ss_cold | phase_margin | ≥ 50 deg | 59.49 deg | met | extracted vco_core, schematic of the rest | a5f8035558 model ss_cold |
-| ss_cold | jitter | ≤ 1.5 ps | 0.4385 ps | met | extracted vco_core, schematic of the rest | a5f8035558 model ss_cold |
-| ss_cold | jitter_stretch | ≤ 1.1 ps (stretch) | 0.4385 ps | met | extracted vco_core, schematic of the rest | a5f8035558 model ss_cold |
-| ss_cold | lock_time | ≤ 15 us | 10.1 us | met | extracted vco_core, schematic of the rest | a5f8035558 model ss_cold |
-| ff_hot | bandwidth_low | ≥ 1.5 MHz | 1.664 MHz | met | extracted vco_core, schematic of the rest | a5f8035558 model ff_hot |
-| ff_hot | bandwidth_high | ≤ 4.5 MHz | 3.217 MHz | met | extracted vco_core, schematic of the rest | a5f8035558 model ff_hot |
-| ff_hot | phase_margin | ≥ 50 deg | 55.56 deg | met | extracted vco_core, schematic of the rest | a5f8035558 model ff_hot |
-| ff_hot | jitter | ≤ 1.5 ps | 0.5061 ps | met | extracted vco_core, schematic of the rest | a5f8035558 model ff_hot |
-| ff_hot | jitter_stretch | ≤ 1.1 ps (stretch) | 0.5061 ps | met | extracted vco_core, schematic of the rest | a5f8035558 model ff_hot |
-| ff_hot | lock_time | ≤ 15 us | 9.781 us | met | extracted vco_core, schematic of the rest | a5f8035558 model ff_hot |
-| ss_bcs | bandwidth_low | ≥ 1.5 MHz | 1.769 MHz | met | extracted vco_core, schematic of the rest | a5f8035558 model ss_bcs |
-| ss_bcs | bandwidth_high | ≤ 4.5 MHz | 2.868 MHz | met | extracted vco_core, schematic of the rest | a5f8035558 model ss_bcs |
-| ss_bcs | phase_margin | ≥ 50 deg | 56.52 deg | met | extracted vco_core, schematic of the rest | a5f8035558 model ss_bcs |
-| ss_bcs | jitter | ≤ 1.5 ps | 0.4956 ps | met | extracted vco_core, schematic of the rest | a5f8035558 model ss_bcs |
-| ss_bcs | jitter_stretch | ≤ 1.1 ps (stretch) | 0.4956 ps | met | extracted vco_core, schematic of the rest | a5f8035558 model ss_bcs |
-| ss_bcs | lock_time | ≤ 15 us | 16 us | MISSED | extracted vco_core, schematic of the rest | a5f8035558 model ss_bcs |
-| ff_wcs | bandwidth_low | ≥ 1.5 MHz | 1.856 MHz | met | extracted vco_core, schematic of the rest | a5f8035558 model ff_wcs |
-| ff_wcs | bandwidth_high | ≤ 4.5 MHz | 4.36 MHz | met | extracted vco_core, schematic of the rest | a5f8035558 model ff_wcs |
-| ff_wcs | phase_margin | ≥ 50 deg | 57.22 deg | met | extracted vco_core, schematic of the rest | a5f8035558 model ff_wcs |
-| ff_wcs | jitter | ≤ 1.5 ps | 0.411 ps | met | extracted vco_core, schematic of the rest | a5f8035558 model ff_wcs |
-| ff_wcs | jitter_stretch | ≤ 1.1 ps (stretch) | 0.411 ps | met | extracted vco_core, schematic of the rest | a5f8035558 model ff_wcs |
-| ff_wcs | lock_time | ≤ 15 us | 10.38 us | met | extracted vco_core, schematic of the rest | a5f8035558 model ff_wcs |
+| ss_cold | bandwidth_low | ≥ 1.5 MHz | 2.113 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_cold |
+| ss_cold | bandwidth_high | ≤ 4.5 MHz | 3.432 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_cold |
+| ss_cold | phase_margin | ≥ 50 deg | 56.74 deg | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_cold |
+| ss_cold | jitter | ≤ 1.5 ps | 0.3204 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_cold |
+| ss_cold | jitter_stretch | ≤ 1.1 ps (stretch) | 0.3204 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_cold |
+| ss_cold | lock_time | ≤ 15 us | 10.95 us | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_cold |
+| ff_hot | bandwidth_low | ≥ 1.5 MHz | 1.959 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_hot |
+| ff_hot | bandwidth_high | ≤ 4.5 MHz | 3.208 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_hot |
+| ff_hot | phase_margin | ≥ 50 deg | 59.58 deg | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_hot |
+| ff_hot | jitter | ≤ 1.5 ps | 0.3847 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_hot |
+| ff_hot | jitter_stretch | ≤ 1.1 ps (stretch) | 0.3847 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_hot |
+| ff_hot | lock_time | ≤ 15 us | 10.15 us | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_hot |
+| ss_bcs | bandwidth_low | ≥ 1.5 MHz | 1.957 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_bcs |
+| ss_bcs | bandwidth_high | ≤ 4.5 MHz | 2.844 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_bcs |
+| ss_bcs | phase_margin | ≥ 50 deg | 59.64 deg | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_bcs |
+| ss_bcs | jitter | ≤ 1.5 ps | 0.3679 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_bcs |
+| ss_bcs | jitter_stretch | ≤ 1.1 ps (stretch) | 0.3679 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_bcs |
+| ss_bcs | lock_time | ≤ 15 us | 16 us | MISSED | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_bcs |
+| ff_wcs | bandwidth_low | ≥ 1.5 MHz | 2.57 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_wcs |
+| ff_wcs | bandwidth_high | ≤ 4.5 MHz | 4.06 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_wcs |
+| ff_wcs | phase_margin | ≥ 50 deg | 53.89 deg | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_wcs |
+| ff_wcs | jitter | ≤ 1.5 ps | 0.3432 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_wcs |
+| ff_wcs | jitter_stretch | ≤ 1.1 ps (stretch) | 0.3432 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_wcs |
+| ff_wcs | lock_time | ≤ 15 us | 10.84 us | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_wcs |
 
 ### 2.3 vco_bands
 
@@ -73,22 +77,22 @@ The vco_bands bench of benches/crossings.toml feeds the rows below. The run colu
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | band_cover_low | ≤ 7.32 GHz | 7.154 GHz | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ss_cold |
-| ss_cold | band_cover_high | ≥ 7.68 GHz | 8.019 GHz | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ss_cold |
-| ss_cold | band_overlap | ≥ 25 % | 80.42 % | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ss_cold |
-| ss_cold | band_reserve | ≥ 0 MHz | 74.86 MHz | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ss_cold |
-| ff_hot | band_cover_low | ≤ 7.32 GHz | 7.213 GHz | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ff_hot |
-| ff_hot | band_cover_high | ≥ 7.68 GHz | 7.879 GHz | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ff_hot |
-| ff_hot | band_overlap | ≥ 25 % | 82.53 % | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ff_hot |
-| ff_hot | band_reserve | ≥ 0 MHz | 55.09 MHz | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ff_hot |
-| ss_bcs | band_cover_low | ≤ 7.32 GHz | 7.4 GHz | MISSED | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ss_bcs |
-| ss_bcs | band_cover_high | ≥ 7.68 GHz | 8.11 GHz | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ss_bcs |
-| ss_bcs | band_overlap | ≥ 25 % | 82.03 % | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ss_bcs |
-| ss_bcs | band_reserve | ≥ 0 MHz | 63.89 MHz | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ss_bcs |
-| ff_wcs | band_cover_low | ≤ 7.32 GHz | 6.973 GHz | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ff_wcs |
-| ff_wcs | band_cover_high | ≥ 7.68 GHz | 7.796 GHz | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ff_wcs |
-| ff_wcs | band_overlap | ≥ 25 % | 81.99 % | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ff_wcs |
-| ff_wcs | band_reserve | ≥ 0 MHz | 78.49 MHz | met | extracted vco_core, schematic of the rest | a5f8035558 vco_bands ff_wcs |
+| ss_cold | band_cover_low | ≤ 7.32 GHz | 7.145 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_cold |
+| ss_cold | band_cover_high | ≥ 7.68 GHz | 7.97 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_cold |
+| ss_cold | band_overlap | ≥ 25 % | 70.27 % | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_cold |
+| ss_cold | band_reserve | ≥ 0 MHz | 32.27 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_cold |
+| ff_hot | band_cover_low | ≤ 7.32 GHz | 7.227 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_hot |
+| ff_hot | band_cover_high | ≥ 7.68 GHz | 7.874 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_hot |
+| ff_hot | band_overlap | ≥ 25 % | 74.63 % | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_hot |
+| ff_hot | band_reserve | ≥ 0 MHz | 23.71 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_hot |
+| ss_bcs | band_cover_low | ≤ 7.32 GHz | 7.378 GHz | MISSED | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_bcs |
+| ss_bcs | band_cover_high | ≥ 7.68 GHz | 8.062 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_bcs |
+| ss_bcs | band_overlap | ≥ 25 % | 73.9 % | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_bcs |
+| ss_bcs | band_reserve | ≥ 0 MHz | 28.88 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_bcs |
+| ff_wcs | band_cover_low | ≤ 7.32 GHz | 6.997 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_wcs |
+| ff_wcs | band_cover_high | ≥ 7.68 GHz | 7.79 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_wcs |
+| ff_wcs | band_overlap | ≥ 25 % | 72.72 % | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_wcs |
+| ff_wcs | band_reserve | ≥ 0 MHz | 26.59 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_wcs |
 
 ### 2.4 vco_bands_core
 
@@ -96,10 +100,10 @@ The vco_bands bench of benches/crossings_core.toml feeds the rows below. This is
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | core_overlap | ≥ 25 % | 79.63 % | met | extracted vco_core | a5f8035558 vco_bands_core ss_cold |
-| ff_hot | core_overlap | ≥ 25 % | 82.76 % | met | extracted vco_core | a5f8035558 vco_bands_core ff_hot |
-| ss_bcs | core_overlap | ≥ 25 % | 82.11 % | met | extracted vco_core | a5f8035558 vco_bands_core ss_bcs |
-| ff_wcs | core_overlap | ≥ 25 % | 81.58 % | met | extracted vco_core | a5f8035558 vco_bands_core ff_wcs |
+| ss_cold | core_overlap | ≥ 25 % | 68.89 % | met | extracted vco_core | 5c97e8b8f0 vco_bands_core ss_cold |
+| ff_hot | core_overlap | ≥ 25 % | 74.9 % | met | extracted vco_core | 5c97e8b8f0 vco_bands_core ff_hot |
+| ss_bcs | core_overlap | ≥ 25 % | 74.15 % | met | extracted vco_core | 5c97e8b8f0 vco_bands_core ss_bcs |
+| ff_wcs | core_overlap | ≥ 25 % | 72.14 % | met | extracted vco_core | 5c97e8b8f0 vco_bands_core ff_wcs |
 
 ### 2.5 pump
 
@@ -107,14 +111,14 @@ The pump bench of benches/crossings.toml feeds the rows below. Each crossing tak
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | ref_spur | ≤ -42 dBc | not measured | FAILED | extracted vco_core, schematic of the rest | a5f8035558 pump ss_cold |
-| ss_cold | static_phase_error | ≤ 40 ps | not measured | FAILED | extracted vco_core, schematic of the rest | a5f8035558 pump ss_cold |
-| ff_hot | ref_spur | ≤ -42 dBc | not measured | FAILED | extracted vco_core, schematic of the rest | a5f8035558 pump ff_hot |
-| ff_hot | static_phase_error | ≤ 40 ps | not measured | FAILED | extracted vco_core, schematic of the rest | a5f8035558 pump ff_hot |
-| ss_bcs | ref_spur | ≤ -42 dBc | not measured | FAILED | extracted vco_core, schematic of the rest | a5f8035558 pump ss_bcs |
-| ss_bcs | static_phase_error | ≤ 40 ps | not measured | FAILED | extracted vco_core, schematic of the rest | a5f8035558 pump ss_bcs |
-| ff_wcs | ref_spur | ≤ -42 dBc | -96.04 dBc | met | extracted vco_core, schematic of the rest | a5f8035558 pump ff_wcs |
-| ff_wcs | static_phase_error | ≤ 40 ps | 16.99 ps | met | extracted vco_core, schematic of the rest | a5f8035558 pump ff_wcs |
+| ss_cold | ref_spur | ≤ -42 dBc | -95.61 dBc | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ss_cold |
+| ss_cold | static_phase_error | ≤ 40 ps | 41.74 ps | MISSED | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ss_cold |
+| ff_hot | ref_spur | ≤ -42 dBc | not measured | FAILED | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ff_hot |
+| ff_hot | static_phase_error | ≤ 40 ps | not measured | FAILED | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ff_hot |
+| ss_bcs | ref_spur | ≤ -42 dBc | -91.12 dBc | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ss_bcs |
+| ss_bcs | static_phase_error | ≤ 40 ps | 27.19 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ss_bcs |
+| ff_wcs | ref_spur | ≤ -42 dBc | -100 dBc | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ff_wcs |
+| ff_wcs | static_phase_error | ≤ 40 ps | 16.99 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ff_wcs |
 
 ### 2.6 varactor
 
@@ -122,14 +126,14 @@ The varactor bench of benches/crossings.toml feeds the rows below. The run colum
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | bank_q_on | ≥ 40 | 83.51 | met | extracted vco_core, schematic of the rest | c9d10c5c31 varactor ss_cold |
-| ss_cold | varactor_q | ≥ 10 | 3.913 | MISSED | extracted vco_core, schematic of the rest | c9d10c5c31 varactor ss_cold |
-| ff_hot | bank_q_on | ≥ 40 | 84.73 | met | extracted vco_core, schematic of the rest | c9d10c5c31 varactor ff_hot |
-| ff_hot | varactor_q | ≥ 10 | 4.451 | MISSED | extracted vco_core, schematic of the rest | c9d10c5c31 varactor ff_hot |
-| ss_bcs | bank_q_on | ≥ 40 | 78.38 | met | extracted vco_core, schematic of the rest | c9d10c5c31 varactor ss_bcs |
-| ss_bcs | varactor_q | ≥ 10 | 4.456 | MISSED | extracted vco_core, schematic of the rest | c9d10c5c31 varactor ss_bcs |
-| ff_wcs | bank_q_on | ≥ 40 | 103.9 | met | extracted vco_core, schematic of the rest | c9d10c5c31 varactor ff_wcs |
-| ff_wcs | varactor_q | ≥ 10 | 3.807 | MISSED | extracted vco_core, schematic of the rest | c9d10c5c31 varactor ff_wcs |
+| ss_cold | bank_q_on | ≥ 40 | 70.04 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ss_cold |
+| ss_cold | varactor_q | ≥ 10 | 16 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ss_cold |
+| ff_hot | bank_q_on | ≥ 40 | 71.1 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ff_hot |
+| ff_hot | varactor_q | ≥ 10 | 19.36 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ff_hot |
+| ss_bcs | bank_q_on | ≥ 40 | 65.83 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ss_bcs |
+| ss_bcs | varactor_q | ≥ 10 | 18.1 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ss_bcs |
+| ff_wcs | bank_q_on | ≥ 40 | 87.14 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ff_wcs |
+| ff_wcs | varactor_q | ≥ 10 | 18.92 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ff_wcs |
 
 ### 2.7 bias
 
@@ -137,10 +141,10 @@ The bias bench of benches/crossings.toml feeds the rows below. The run column na
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | vmid_hold_step | ≤ 5 mV | 0.4972 mV | met | extracted vco_core, schematic of the rest | c9d10c5c31 bias ss_cold |
-| ff_hot | vmid_hold_step | ≤ 5 mV | 4.149 mV | met | extracted vco_core, schematic of the rest | c9d10c5c31 bias ff_hot |
-| ss_bcs | vmid_hold_step | ≤ 5 mV | 0.3052 mV | met | extracted vco_core, schematic of the rest | c9d10c5c31 bias ss_bcs |
-| ff_wcs | vmid_hold_step | ≤ 5 mV | 2.917 mV | met | extracted vco_core, schematic of the rest | c9d10c5c31 bias ff_wcs |
+| ss_cold | vmid_hold_step | ≤ 5 mV | 0.1761 mV | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 bias ss_cold |
+| ff_hot | vmid_hold_step | ≤ 5 mV | 4.116 mV | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 bias ff_hot |
+| ss_bcs | vmid_hold_step | ≤ 5 mV | not measured | FAILED | extracted vco_core, schematic of the rest | 5c97e8b8f0 bias ss_bcs |
+| ff_wcs | vmid_hold_step | ≤ 5 mV | 2.866 mV | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 bias ff_wcs |
 
 ## 3 Block benches
 
@@ -226,17 +230,12 @@ The cml2cmos bench gave the figures below, on the schematic netlists.
 The runs below missed a row or failed.
 
 - output at ss_cold: output_count MISSED (7 cycles, limit ≤ 0 cycles)
-- output at ss_cold: output_swing MISSED (5.94e-12 %, limit ≥ 90 %)
-- output at ff_wcs: output_pulse MISSED (0.5524, limit ≥ 0.8)
+- output at ss_cold: output_swing MISSED (6.605e-12 %, limit ≥ 90 %)
 - model at ss_bcs: lock_time MISSED (16 us, limit ≤ 15 us)
-- vco_bands at ss_bcs: band_cover_low MISSED (7.4 GHz, limit ≤ 7.32 GHz)
-- pump at ss_cold: FAILED, 2 of 2 runs failed: the command of bench pump exited with 1: pump: ngspice exit code 1, doAnalyses: TRAN:  Timestep too small; time = 1.13015e-08, timestep = 2.5e-22: trouble with node "vleak#branch"
-- pump at ff_hot: FAILED, 1 of 2 runs failed: the command of bench pump exited with 1: pump: OSDI(debug) n.xcore.x238.nr1: WARNING: V(i1,c) voltage is greater than specified by vmdoAnalyses: TRAN:  Timestep too small; time = 6.575e-09, timestep = 2.5e-22: trouble with node "xbias.vbn"
-- pump at ss_bcs: FAILED, 1 of 2 runs failed: the command of bench pump exited with 1: pump: ngspice exit code 1, doAnalyses: TRAN:  Timestep too small; time = 3.375e-09, timestep = 2.5e-22: trouble with node "vleak#branch"
-- varactor at ss_cold: varactor_q MISSED (3.913, limit ≥ 10)
-- varactor at ff_hot: varactor_q MISSED (4.451, limit ≥ 10)
-- varactor at ss_bcs: varactor_q MISSED (4.456, limit ≥ 10)
-- varactor at ff_wcs: varactor_q MISSED (3.807, limit ≥ 10)
+- vco_bands at ss_bcs: band_cover_low MISSED (7.378 GHz, limit ≤ 7.32 GHz)
+- pump at ss_cold: static_phase_error MISSED (41.74 ps, limit ≤ 40 ps)
+- pump at ff_hot: FAILED, 1 of 2 runs failed: the command of bench pump exited with 1: pump: doAnalyses: TRAN:  Timestep too small; time = 6.575e-09, timestep = 2.5e-22: trouble with node "xbias.vbn"
+- bias at ss_bcs: vmid_hold_step FAILED (not measured, limit ≤ 5 mV)
 
 ## 5 CPU time
 
@@ -244,11 +243,11 @@ Each bench's own CPU time with its ngspice runs, in seconds, is given below.
 
 | Bench | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---:|---:|---:|---:|
-| output | 159 | 154 | 134 | 130 |
-| model | 281 | 273 | 280 | 284 |
-| vco_bands | 212 | 203 | 209 | 214 |
-| vco_bands_core | 50 | 46 | 48 | 49 |
-| pump | failed | failed | failed | 104 |
+| output | 162 | 155 | 162 | 160 |
+| model | 258 | 250 | 268 | 272 |
+| vco_bands | 189 | 183 | 176 | 159 |
+| vco_bands_core | 36 | 36 | 36 | 34 |
+| pump | 74 | failed | 65 | 67 |
 | cml_div2 | 190 | 191 | 210 | 203 |
 | pfd_pump | 383 | 339 | 409 | 430 |
 | tspc_div6 | 80 | 85 | 65 | 74 |
@@ -256,7 +255,7 @@ Each bench's own CPU time with its ngspice runs, in seconds, is given below.
 | vctrl_window | 37 | 36 | 37 | 44 |
 | varactor | 1 | 1 | 1 | 1 |
 | tspc_div2 | 13 | 13 | 12 | 15 |
-| bias | 10 | 9 | 10 | 9 |
+| bias | 9 | 9 | 8 | 9 |
 | cml2cmos | 5 | 5 | 6 | 5 |
 
 ## 6 Not run
