@@ -414,9 +414,19 @@ are listed in section 15.
 13 Crossings
 ============
 
-The crossings of the specification's ranges (slow and cold, fast and hot at low supply,
-passives against transistors) are run once per block outside CI, and their results are kept
-in doc/crossings.md.
+Each block's shortest bench is run once outside CI (``make crossings``) at four crossings of
+the specification's ranges: ss devices at −40 °C and ff devices at 125 °C, both at 1.14 V,
+and ss and ff devices against the passives' opposite case. The record with every figure and
+the commit of each run is doc/crossings.md. The block benches pass at every crossing, and the
+band, model, varactor, bias and output rows hold at ff_hot and ff_wcs. The misses are listed
+below, and each stands in section 15.
+
+- ss_cold (ss, −40 °C, 1.14 V, passives worst case): the /2 fabric clock stops, and the
+  static phase error reaches 41.7 ps against 40 in one of two samples.
+- ss_bcs (ss, 125 °C, 1.14 V, passives best case): the coverage starts at 7.378 GHz, so the
+  model cannot lock at a 305 MHz reference.
+- ff_hot (ff, 125 °C, 1.14 V, passives best case): one of two pump samples stops on
+  convergence, so its spur and static phase error are not measured.
 
 14 Logic flow
 =============

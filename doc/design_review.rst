@@ -44,7 +44,7 @@ and the test or run that covers it with its present status. Figures marked CI co
      - Logic bench, case fast_320 (curves raised until band 0 reaches 8.4 GHz at a 320 MHz
        reference): window clock at most 40.6 MHz, logic clock at most 80 MHz, model. The
        flow bench times the routed logic with clk_logic at 12.5 ns and clk_window at
-       20 ns (release run: setup slack SETUP_SLACK ns, hold slack HOLD_SLACK ns).
+       20 ns (release run: setup slack 1.534 ns, hold slack 0.1025 ns).
    * - 3
      - cal_fail judged on a rejected band's count sets cal_fail on a band that would lock.
      - high
@@ -178,7 +178,8 @@ and the test or run that covers it with its present status. Figures marked CI co
        to 1.4 times the pump current) put the widest band above 4.5 MHz.
      - high
      - R1 4.95 kΩ and C1 69 pF after five recorded attempts
-       (doc/notes/loop-bandwidth-attempts.md). The gain spread over bands (1.9 to 2.8:1)
+       (doc/notes/loop-bandwidth-attempts.md), then R1 6.36 kΩ for the lower gain of the
+       short-channel varactor (finding 26). The gain spread over bands (1.9 to 2.8:1)
        exceeds the plan's 1.6:1, but every band keeps 1.5 to 4.5 MHz and 50 °, so the pump
        is not scaled by the band code.
      - Model bench rows bandwidth_low, bandwidth_high and phase_margin at every corner (CI).
@@ -253,7 +254,7 @@ and the test or run that covers it with its present status. Figures marked CI co
        6.36 kOhm to keep the bands and the loop centred (doc/notes/varactor-q-attempts.md,
        six recorded attempts).
      - Project row varactor_q in the varactor bench on the extracted core
-       (release run: VQ_WORST at worst).
+       (release run: 17.52 at worst).
    * - 27
      - Extraction cut the band step by about 30 % (capacitance between the drain and source
        strips of each bank switch bridges the open switch) and lowered every band, so
@@ -262,7 +263,7 @@ and the test or run that covers it with its present status. Figures marked CI co
      - Coil at 0.958 nH (doc/notes/extracted-band-plan.md), then 0.812 nH with the varactor
        of finding 26. The coverage margins are 142 and 153 MHz at the worst corners.
      - vco_bands on the extracted core at every corner
-       (release run: coverage at least from COVER_LO to COVER_HI GHz).
+       (release run: coverage at least from 7.178 to 7.832 GHz).
        The coverage margin is listed in signoff/pending with finding 32.
    * - 28
      - Magic writes every finger as its own transistor (559 for the core's 40), which made
@@ -326,7 +327,7 @@ and the test or run that covers it with its present status. Figures marked CI co
      - cml_div2 block bench at the crossings (doc/crossings.md) and the three corners
        (doc/blocks.md).
    * - 35
-     - The crossings outside CI show misses that the three corners do not: CROSSING_MISSES.
+     - The crossings outside CI show misses that the three corners do not: the /2 fabric clock stops at ss devices, −40 °C and 1.14 V with the passives at their worst case; the coverage starts at 7.378 GHz at ss devices, 125 °C and 1.14 V with the passives at their best case, so 305 MHz does not lock there; the static phase error reaches 41.7 ps at ss and −40 °C; and one pump sample stops on convergence at ff and 125 °C.
      - high
      - Open (doc/notes/output-path-ss-cold.md, doc/notes/band-cover-ss-bcs.md,
        doc/notes/pump-bench-timestep-crossings.md).

@@ -864,7 +864,11 @@ def pending(path):
 def summary(run, corners):
     verdicts = " and ".join(f"SIGNOFF {run.reports[name]['verdict']} for {name}"
                             for name in CONFIGS)
-    text = (f"Every generated figure comes from one run of ``signoff run`` on "
+    releases = {bool(run.reports[name].get("release")) for name in CONFIGS}
+    if len(releases) != 1:
+        raise ValueError("one configuration was run with --release and the other without")
+    command = "signoff run --release" if releases.pop() else "signoff run"
+    text = (f"Every generated figure comes from one run of ``{command}`` on "
             f"signoff/namlc.toml and signoff/vco_core.toml at commit {run.commit}, which ended "
             f"{verdicts}. The corners are {', '.join(corners)}.")
     for name in CONFIGS:

@@ -231,3 +231,12 @@ def test_flow_fragment_reads_both_corners(cases, tmp_path):
     (folder / "command.log").write_text("setup_slack_slow_ns = 1.5\n")
     with pytest.raises(datasheet.MissingFigure):
         datasheet.flow(datasheet.Run(tmp_path / "run", "abc1234"))
+
+
+def test_summary_names_a_release_run(run):
+    for report in run.reports.values():
+        report["release"] = True
+    assert "signoff run --release" in datasheet.summary(run, CORNERS)[0]
+    run.reports["vco_core"]["release"] = False
+    with pytest.raises(ValueError):
+        datasheet.summary(run, CORNERS)

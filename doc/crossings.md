@@ -141,10 +141,10 @@ The bias bench of benches/crossings.toml feeds the rows below. The run column na
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | vmid_hold_step | ≤ 5 mV | 0.1761 mV | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 bias ss_cold |
-| ff_hot | vmid_hold_step | ≤ 5 mV | 4.116 mV | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 bias ff_hot |
-| ss_bcs | vmid_hold_step | ≤ 5 mV | not measured | FAILED | extracted vco_core, schematic of the rest | 5c97e8b8f0 bias ss_bcs |
-| ff_wcs | vmid_hold_step | ≤ 5 mV | 2.866 mV | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 bias ff_wcs |
+| ss_cold | vmid_hold_step | ≤ 5 mV | 0.1761 mV | met | extracted vco_core, schematic of the rest | 07aea64ed7 bias ss_cold |
+| ff_hot | vmid_hold_step | ≤ 5 mV | 4.116 mV | met | extracted vco_core, schematic of the rest | 07aea64ed7 bias ff_hot |
+| ss_bcs | vmid_hold_step | ≤ 5 mV | 0.07973 mV | met | extracted vco_core, schematic of the rest | 07aea64ed7 bias ss_bcs |
+| ff_wcs | vmid_hold_step | ≤ 5 mV | 2.866 mV | met | extracted vco_core, schematic of the rest | 07aea64ed7 bias ff_wcs |
 
 ## 3 Block benches
 
@@ -235,7 +235,6 @@ The runs below missed a row or failed.
 - vco_bands at ss_bcs: band_cover_low MISSED (7.378 GHz, limit ≤ 7.32 GHz)
 - pump at ss_cold: static_phase_error MISSED (41.74 ps, limit ≤ 40 ps)
 - pump at ff_hot: FAILED, 1 of 2 runs failed: the command of bench pump exited with 1: pump: doAnalyses: TRAN:  Timestep too small; time = 6.575e-09, timestep = 2.5e-22: trouble with node "xbias.vbn"
-- bias at ss_bcs: vmid_hold_step FAILED (not measured, limit ≤ 5 mV)
 
 ## 5 CPU time
 
@@ -255,7 +254,7 @@ Each bench's own CPU time with its ngspice runs, in seconds, is given below.
 | vctrl_window | 37 | 36 | 37 | 44 |
 | varactor | 1 | 1 | 1 | 1 |
 | tspc_div2 | 13 | 13 | 12 | 15 |
-| bias | 9 | 9 | 8 | 9 |
+| bias | 11 | 11 | 11 | 11 |
 | cml2cmos | 5 | 5 | 6 | 5 |
 
 ## 6 Not run
