@@ -5,19 +5,17 @@
 import csv
 import dataclasses
 import json
-import math
 import pathlib
 import re
 import tomllib
 
-from namlc import cpu
+from namlc import cpu, spice
 
 
 class RecordError(ValueError):
     pass
 
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ROW_LINE    = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 STATUSES    = ("met", "missed", "not measured")
 CSV_HEADER  = ["row", "where", "value", "unit", "netlist"]
@@ -35,11 +33,9 @@ class Row:
         if not match:
             raise RecordError(f"row {self.name}: no figure in {self.detail!r}")
         try:
-            value = float(match[1])
-        except ValueError:
-            raise RecordError(f"row {self.name}: figure {match[1]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RecordError(f"row {self.name}: figure is not finite")
+            value = spice.finite_number(match[1], f"row {self.name}: figure")
+        except ValueError as garbled:
+            raise RecordError(str(garbled)) from None
         return value, match[2]
 
 
@@ -112,21 +108,10 @@ def verdict(status):
 
 def figures(text, where="log"):
     """Figures a bench printed as name = value; a name given twice is an error."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise RecordError(f"{where}: figure {name} is not a number ({word!r})") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{where}: figure {name} is not finite")
-        if name in found:
-            raise RecordError(f"{where}: figure {name} printed twice")
-        found[name] = value
+    try:
+        found = spice.read_figures(text, where)
+    except ValueError as garbled:
+        raise RecordError(str(garbled)) from None
     if not found:
         raise RecordError(f"{where}: no figures")
     return found
@@ -147,11 +132,9 @@ def values(path):
             raise RecordError(f"{path}: ragged line {line}")
         row, _, value, unit, netlist = line
         try:
-            number = float(value)
-        except ValueError:
-            raise RecordError(f"{path}: row {row} has no number ({value!r})") from None
-        if not math.isfinite(number):
-            raise RecordError(f"{path}: row {row} is not finite")
+            number = spice.finite_number(value, f"{path}: row {row}")
+        except ValueError as garbled:
+            raise RecordError(str(garbled)) from None
         found[row] = (number, unit, netlist)
     return found
 

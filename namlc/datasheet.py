@@ -6,7 +6,6 @@ import argparse
 import csv
 import hashlib
 import json
-import math
 import os
 import pathlib
 import re
@@ -14,12 +13,11 @@ import subprocess
 import sys
 import tomllib
 
-from namlc import bands
+from namlc import bands, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIGS = ("namlc", "vco_core")
 BANDS = range(8)
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 
 # Where each bench's figures come from. A source that names the extracted
@@ -84,16 +82,6 @@ def read_report(path):
     return report
 
 
-def finite(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{where}: {text!r} is not finite")
-    return value
-
-
 def read_values(path):
     """{row: {corner: [values, one a sample]}} of spec/values.csv."""
     rows = {}
@@ -113,24 +101,15 @@ def read_values(path):
             corner = sample.group(1) if sample else line["where"]
             if not re.fullmatch(r"\w+", corner):
                 raise ValueError(f"{where}: corner {line['where']!r} not understood")
-            value = finite(line["value"], where)
+            value = spice.finite_number(line["value"], where)
             rows.setdefault(line["row"], {}).setdefault(corner, []).append(value)
     return rows
 
 
 def read_figures(path):
     """{name: value} of the 'name = number' lines of a bench log."""
-    figures = {}
     with open(path) as stream:
-        for index, line in enumerate(stream, start=1):
-            found = FIGURE_LINE.match(line.strip())
-            if not found:
-                continue
-            name = found.group(1)
-            if name in figures:
-                raise ValueError(f"{path}:{index}: {name} printed twice")
-            figures[name] = finite(found.group(2), f"{path}:{index}")
-    return figures
+        return spice.read_figures(stream.read(), str(path))
 
 
 class Run:
@@ -785,7 +764,7 @@ def core(run):
     for name in ("vco_core.area_um2", "vco_core.wiring_fF"):
         if name not in figures:
             raise MissingFigure(f"vco_core run: no figure {name}")
-        finite(figures[name], f"vco_core run: {name}")
+        spice.finite_number(figures[name], f"vco_core run: {name}")
     drc = check_item(report, "drc", "vco_core")
     lvs = check_item(report, "lvs", "vco_core")
     rows = [

@@ -5,6 +5,8 @@
 import math
 import re
 
+from namlc import spice
+
 SLACK      = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 SIZE       = re.compile(r"^design cells (\S+) area (\S+)\s*$", re.MULTILINE)
 PROBLEM    = re.compile(r"^(Error|Warning)\b.*$", re.MULTILINE)
@@ -13,16 +15,6 @@ LOG_COUNT  = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\
 LOG_ERROR  = re.compile(r"^\[ERROR\b.*$", re.MULTILINE)
 VIOLATION  = re.compile(r"^\s*violation type:", re.MULTILINE)
 DRC_DETAIL = re.compile(r"^\s*(violation type:|srcs:|bbox\s*=)")
-
-
-def _finite(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{what} is not a number ({text!r})") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{what} is not finite ({text!r})")
-    return value
 
 
 # ----------------------------------------------------------------------------
@@ -41,7 +33,7 @@ def worst_slack(text, side):
     found = [value for kind, value in SLACK.findall(text) if kind == side]
     if len(found) != 1:
         raise ValueError(f"{len(found)} 'worst slack {side}' lines, expected one")
-    return _finite(found[0], f"worst slack {side}")
+    return spice.finite_number(found[0], f"worst slack {side}")
 
 
 def worst(slacks):
@@ -63,7 +55,7 @@ def design_size(text):
     count, area = found[0]
     if not re.fullmatch(r"\d+", count) or int(count) == 0:
         raise ValueError(f"cell count {count!r} is not a positive whole number")
-    area = _finite(area, "area")
+    area = spice.finite_number(area, "area")
     if area <= 0:
         raise ValueError(f"area {area} is not positive")
     return int(count), area

@@ -219,6 +219,38 @@ def subcircuit_device(netlist_text, subcircuit, name, model):
     return " ".join(found[0][4:])
 
 
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
+
+
+def finite_number(text, where):
+    """float of text, which must be a finite number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_figures(text, where="log"):
+    """{name: value} of the 'name = number' lines of a bench's output.
+
+    Every such line must hold one finite number, and a name printed twice
+    is an error.
+    """
+    figures = {}
+    for index, line in enumerate(text.splitlines(), start=1):
+        found = FIGURE_LINE.match(line.strip())
+        if not found:
+            continue
+        name = found.group(1)
+        if name in figures:
+            raise ValueError(f"{where}:{index}: {name} printed twice")
+        figures[name] = finite_number(found.group(2), f"{where}:{index}")
+    return figures
+
+
 def report(figures):
     """Print figures as name = value, with the bench's CPU time last.
 
