@@ -6,9 +6,10 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
-CORNERS  := tt ss_hot ff_cold
+CORNERS  := tt ss_hot ff_cold ss_cold
 MODELS   := $(wildcard models/*.va)
 OSDI     := $(patsubst models/%.va,build/osdi/%.osdi,$(MODELS))
+EXTRACTED := build/extracted/vco_core_merged.spice
 
 .PHONY: all osdi lock noise tuning datasheet test pytest signoff pending blocks crossings clean rtl-lint synth cosim flow layout layout-plot extracted
 
@@ -78,9 +79,9 @@ build/layout/vco_core.gds: layout/vco_core.py
 # the same netlist with its equal fingers merged into one instance each (m),
 # and with the resistor bodies that Magic leaves floating folded onto their
 # nets (table written by the layout script).
-extracted: build/extracted/vco_core_merged.spice
+extracted: $(EXTRACTED)
 
-build/extracted/vco_core_merged.spice: build/layout/vco_core.gds circuits/vco_core.sp namlc/fingers.py
+$(EXTRACTED): build/layout/vco_core.gds circuits/vco_core.sp namlc/fingers.py
 	$(SIGNOFF) extract -D merged= signoff/vco_core.toml vco_core
 	$(PYTHON) -m namlc.fingers build/extracted/vco_core.spice $@ build/layout/vco_core.bodies
 
@@ -96,7 +97,7 @@ doc/plots/vco_core_layout.png: layout/vco_core.py
 
 # The plot is drawn from whatever settling record and step responses the run
 # left, and make then returns the run's own status.
-lock: $(OSDI)
+lock: $(OSDI) $(COSIM) $(EXTRACTED)
 	mkdir -p build/lock
 	rm -f build/lock/settle.dat build/lock/settle.dat.offset build/lock/settle.dat.step
 	status=0; LOCK_PLOT_DATA=$(CURDIR)/build/lock/settle.dat \
@@ -109,7 +110,7 @@ lock: $(OSDI)
 
 # The model bench writes the phase noise of its worst band by source, which
 # doc/plots/phase_noise.png shows; make then returns the run's own status.
-noise: $(OSDI) $(COSIM)
+noise: $(OSDI) $(COSIM) $(EXTRACTED)
 	mkdir -p build/noise
 	rm -f build/noise/phase_noise.dat
 	status=0; NOISE_PLOT_DATA=$(CURDIR)/build/noise/phase_noise.dat \
@@ -123,7 +124,7 @@ noise: $(OSDI) $(COSIM)
 # The band bench writes the frequency of every band at the window's trip
 # points and at vmid, which doc/plots/tuning_curves.png shows. Its run folder
 # is its own, so a full run's results in build/signoff stay for make datasheet.
-tuning: $(OSDI) build/extracted/vco_core_merged.spice
+tuning: $(OSDI) $(EXTRACTED)
 	mkdir -p build/tuning
 	rm -f build/tuning/tuning.dat
 	status=0; TUNING_PLOT_DATA=$(CURDIR)/build/tuning/tuning.dat \
@@ -146,9 +147,9 @@ datasheet:
 #  Tests run by CI
 # ----------------------------------------------------------------------------
 
-CPU_BUDGET_MIN := 160
+CPU_BUDGET_MIN := 190
 
-test: $(OSDI) $(COSIM) layout extracted
+test: $(OSDI) $(COSIM) $(EXTRACTED)
 	$(MAKE) --no-print-directory rtl-lint synth
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
@@ -174,7 +175,7 @@ blocks: $(OSDI)
 
 # Misses and failed runs are written into the record, and make then returns
 # the runner's own status.
-crossings: $(OSDI) $(COSIM) layout extracted
+crossings: $(OSDI) $(COSIM) $(EXTRACTED)
 	mkdir -p build/crossings
 	status=0; $(PYTHON) benches/run_crossings.py build/crossings || status=$$?; \
 	$(PYTHON) benches/crossings_doc.py build/crossings/runs.json doc/crossings.md && exit $$status
