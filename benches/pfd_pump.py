@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from namlc import spice  # noqa: E402
+from namlc import pumpfig, spice  # noqa: E402
 from namlc.measure import crossings, pulse_widths  # noqa: E402
 
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -266,6 +266,9 @@ def measure_paths(icp):
     figures["static_phase_vmid_ps"] = static_mid / picoseconds
     figures["pfd_gain_zero"] = slope_near / icp
     figures["pfd_gain_wide"] = slope_wide / icp
+
+    # A dead zone shows as a flat step between two neighbouring offsets.
+    figures["pfd_gain_min"] = pumpfig.least_slope(offsets, totals) / icp
 
     zero = mid_offsets.index(0)
     figures["reset_pulse_ps"] = 0.5 * (high_width(time, data, f"up_m{zero}") +

@@ -30,7 +30,7 @@ LEAD_S        = 0.5e-9
 # control window
 POINTS        = 5
 CYCLES        = 4
-FIRST_CYCLES  = 7
+FIRST_CYCLES  = 6
 RELEASE_AT    = 1.0e-9
 SWITCH_S      = 50e-12
 R1_PROBE_V    = 0.1
@@ -40,8 +40,13 @@ START_DELAY   = 90e-12
 SERVO_S_PER_C = 8e-12 / 1e-15
 SAMPLE_AT     = 2.4e-9
 SAMPLE_S      = 150e-12
-SPREAD_S      = 1e-12
 REACH_S       = 10e-12
+
+# The charge of one cycle scatters by up to 0.2 fC at ss_cold, so a secant is
+# read only across 10 ps of offset, and the zero is the mean of the last two
+# cycles.
+SPREAD_S      = 10e-12
+ZERO_CYCLES   = 2
 
 # detector gain over Icp near zero, used where the servo starts at its zero
 DETECTOR_GAIN = 1.2
@@ -51,12 +56,15 @@ MAX_STEP      = 200e-12
 # Band 0 holds the least bank capacitance, so the varactors make the largest
 # share of its tank and it has the steepest gain of all bands. Its slope is
 # read across vmid, where the varactor C-V step lies. The varactor bias is
-# still settling at 4.5 ns, but both points move together, so the slope
-# reads within 3 % of a 20 ns run.
+# still settling at 3.3 ns, but both points move together. The spur lies
+# some 50 dB under its limit, so a few percent of gain do not matter.
 OSC_BAND      = 0
 OSC_SPAN_V    = 0.05
-OSC_STOP      = 4.5e-9
-OSC_WINDOWS   = ((1.5e-9, 2.5e-9), (2.5e-9, 3.5e-9), (3.5e-9, 4.5e-9))
+OSC_STOP      = 3.3e-9
+OSC_WINDOWS   = ((0.9e-9, 1.7e-9), (1.7e-9, 2.5e-9), (2.5e-9, 3.3e-9))
+
+# 25 steps a cycle shift both frequencies by about 0.5 %, and the gain with them.
+OSC_STEPS     = 25
 
 UNUSED_BIAS = ("ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out", "ib_mux", "ib_win")
 SAVED = ("v(ref_ck)", "v(fb)", "v(vctrl)", "v(cp_out)", "i(vpump)", "i(vleak)",
@@ -122,8 +130,10 @@ def pump_deck():
 .include {HEADER}
 .include {NETLIST}
 * The net charge is a small difference of two pulses, so the truncation
-* error is held seven times tighter than by default.
-.option method=trap trtol=1 klu
+* error is held seven times tighter than by default. The 1 TOhm shunt on every
+* node keeps the matrix regular where the kit's rppd model leaves an internal
+* node of a core resistor without conductance (ff_hot). It carries 1 pA.
+.option method=trap trtol=1 klu rshunt=1e12
 
 vsup   vdd    0 {VDD}
 vhold  hold   0 0
@@ -232,12 +242,15 @@ def single(edges, start, stop, name):
     return float(found[0])
 
 
-def servo_cycles(time, vectors, count):
-    """Offset, net charge and vctrl coefficient of each of the last count cycles."""
+def servo_cycles(time, vectors, count=None):
+    """Offset, net charge and vctrl coefficient of each of the last count
+    cycles, or of every servo cycle of the run."""
     ref = measure.crossings(time, vectors["v(ref_ck)"], VDD / 2, "rise")
     fb = measure.crossings(time, vectors["v(fb)"], VDD / 2, "rise")
     last = int(round((time[-1] - SWITCH_S - window(0)) / T_REF))
-    if count > last - 1:
+    if count is None:
+        count = last - 1
+    if count < ZERO_CYCLES or count > last - 1:
         raise BenchFailure(f"a run of {last} cycles holds no {count} servo cycles")
     starts = np.array([window(index) for index in range(last - count, last)])
     charges = pumpfig.cycle_charges(time, vectors["i(vpump)"] + vectors["i(vleak)"], starts, T_REF)
@@ -251,13 +264,13 @@ def point_figures(time, vectors):
     """Offset at zero net charge, ripple there, voltage, detector slope and
     pump currents of one point's run.
 
-    The last cycle lies closest to the zero, and the rest of the way is taken
+    The last cycles lie closest to the zero, and the rest of the way is taken
     along the secant from the first servo cycle, or along the nominal
-    detector gain where the servo started at the zero. Both cycles lie on the
-    side from which the servo approaches, so the secant does not span the bend
-    of the detector's characteristic at zero offset.
+    detector gain where the servo moved less than SPREAD_S. Both ends of the
+    secant lie on the side from which the servo approaches, so it does not
+    span the bend of the detector's characteristic at zero offset.
     """
-    starts, offsets, charges, coefficients = servo_cycles(time, vectors, CYCLES - 1)
+    starts, offsets, charges, coefficients = servo_cycles(time, vectors)
     sink, source = (abs(pumpfig.cycle_charges(time, vectors[name], starts[-1:], T_REF)[0]) / T_REF
                     for name in ("@n.xcp.xm76.nsg13_lv_nmos[ids]", "@n.xcp.xm86.nsg13_lv_pmos[ids]"))
 
@@ -267,9 +280,9 @@ def point_figures(time, vectors):
     # up drives the sink, so the charge falls as the feedback lags
     if slope >= 0:
         raise BenchFailure("charge does not fall as the feedback lags")
-    zero = pumpfig.zero_offset(offsets, charges, slope, REACH_S)
+    zero = pumpfig.mean_zero(offsets[-ZERO_CYCLES:], charges[-ZERO_CYCLES:], slope, REACH_S)
 
-    if abs(offsets[-1] - offsets[-2]) >= SPREAD_S:
+    if abs(offsets[-1] - offsets[-2]) >= 1e-12:
         coefficient = pumpfig.interpolate(offsets[-2:], coefficients[-2:], zero)
     else:
         coefficient = coefficients[-1]
@@ -300,7 +313,7 @@ def probe_r1(log):
 def oscillator_gain(vmid):
     points = [osc.Point(OSC_BAND, round(vmid + side * OSC_SPAN_V, 4)) for side in (-1, 1)]
     jobs = [spice.Job(point.name, osc.deck(point, HEADER, NETLIST, VDD, f"{point.name}.txt",
-                                           stop=OSC_STOP), (f"{point.name}.txt",))
+                                           stop=OSC_STOP, steps=OSC_STEPS), (f"{point.name}.txt",))
             for point in points]
     results = spice.run_all(jobs)
     cpu = sum(result.cpu_s for result in results.values())

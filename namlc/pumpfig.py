@@ -57,6 +57,43 @@ def zero_offset(offsets, charges, slope, reach):
     return float(offsets[-1] + step)
 
 
+def mean_zero(offsets, charges, slope, reach):
+    """Offset of zero net charge, the mean of the zeros read from every cycle
+    given along slope.
+
+    The charge of one cycle scatters by a few tenths of a fC at the slow
+    corners, so the mean of two or more cycles reads the zero closer than
+    the last cycle alone. No cycle may lie farther than reach from it.
+    """
+    offsets = measure._vector(offsets, "offsets")
+    charges = measure._vector(charges, "charges")
+    if offsets.size != charges.size or offsets.size < 1:
+        raise ValueError("a zero needs offset and charge pairs")
+    slope = float(measure._vector([slope], "slope")[0])
+    if slope == 0:
+        raise ValueError("net charge does not change with the offset")
+    steps = -charges / slope
+    if np.any(np.abs(steps) > reach):
+        raise ValueError(f"the zero lies {float(np.max(np.abs(steps)))!r} beyond a cycle")
+    return float(np.mean(offsets + steps))
+
+
+def least_slope(offsets, charges):
+    """Smallest slope of net charge against offset between neighbouring
+    offsets, the sign taken so that the detector's own sense is positive."""
+    offsets = measure._vector(offsets, "offsets")
+    charges = measure._vector(charges, "charges")
+    if offsets.size != charges.size or offsets.size < 2:
+        raise ValueError("a slope needs two or more offset and charge pairs")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("two charges share one offset")
+    slopes = np.diff(charges) / np.diff(offsets)
+    sense = 1.0 if charges[-1] >= charges[0] else -1.0
+    return float(np.min(sense * slopes))
+
+
 # ----------------------------------------------------------------------------
 #  Ripple and spur
 # ----------------------------------------------------------------------------

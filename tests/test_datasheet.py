@@ -9,6 +9,7 @@ import pytest
 from namlc import datasheet
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
+SIGNOFF_CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
 ROWS = [
     {"name": "band_cover_low", "figure": "vco_bands.cover_low_ghz", "max": 7.32, "unit": "GHz",
      "about": "Lowest frequency", "specification": True},
@@ -174,7 +175,7 @@ def test_instances(cases):
 def test_source_table_follows_the_configuration():
     _, benches, cells, corners = datasheet.read_config("namlc")
     datasheet.check_sources(benches, cells)
-    assert corners == CORNERS
+    assert corners == SIGNOFF_CORNERS
 
     moved = dict(benches, pump=dict(benches["pump"], cell=["pfd", "chargepump"]))
     with pytest.raises(ValueError):

@@ -183,3 +183,68 @@ def test_worst_of_nothing_fails():
         pumpfig.worst([])
     with pytest.raises(ValueError):
         pumpfig.highest([float("nan"), -80.0])
+
+
+# ----------------------------------------------------------------------------
+#  Mean zero and least slope
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("zero", [-12 * PS, 0.0, 26 * PS])
+def test_mean_zero_on_a_known_line(zero):
+    offsets = zero + np.array([6, 2.5]) * PS
+    charges = -0.06 * FC / PS * (offsets - zero)
+    assert pumpfig.mean_zero(offsets, charges, -0.06 * FC / PS, 10 * PS) == pytest.approx(zero, abs=1e-16)
+
+
+def test_mean_zero_averages_the_scatter():
+    # 0.15 fC of opposite scatter on two cycles cancels in the mean
+    offsets = np.array([8.5, 8.4]) * PS
+    charges = -0.06 * FC / PS * (offsets - 11 * PS) + np.array([0.15, -0.15]) * FC
+    found = pumpfig.mean_zero(offsets, charges, -0.06 * FC / PS, 10 * PS)
+    assert found == pytest.approx(11 * PS, abs=1e-16)
+    # the last cycle alone reads 2.5 ps off
+    assert abs(pumpfig.zero_offset(offsets, charges, -0.06 * FC / PS, 10 * PS) - found) > 2 * PS
+
+
+def test_mean_zero_out_of_reach_fails():
+    offsets = np.array([30, 12]) * PS
+    charges = -0.06 * FC / PS * offsets
+    with pytest.raises(ValueError):
+        pumpfig.mean_zero(offsets, charges, -0.06 * FC / PS, 20 * PS)
+
+
+@pytest.mark.parametrize("offsets, charges", [([], []), ([1e-12], [1e-15, 2e-15]),
+                                              ([1e-12, np.nan], [1e-15, 0.0])])
+def test_mean_zero_garbled_fails(offsets, charges):
+    with pytest.raises(ValueError):
+        pumpfig.mean_zero(offsets, charges, -0.06 * FC / PS, 10 * PS)
+
+
+def test_least_slope_finds_a_dead_zone():
+    # 60 uA outside +-3 ps and a flat step between -3 and 0 ps
+    offsets = np.array([-10, -3, 0, 3, 10]) * PS
+    charges = np.array([-0.42, 0.0, 0.0, 0.18, 0.60]) * FC
+    assert pumpfig.least_slope(offsets, charges) == pytest.approx(0.0, abs=1e-12)
+    # in any order, and with the falling sense of the pump bench
+    order = [3, 0, 4, 2, 1]
+    assert pumpfig.least_slope(offsets[order], -charges[order]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_least_slope_of_a_steady_detector():
+    offsets = np.array([-10, -3, 0, 3, 10]) * PS
+    charges = np.array([-0.6, -0.18, 0.0, 0.21, 0.70]) * FC
+    assert pumpfig.least_slope(offsets, charges) == pytest.approx(60e-6, rel=1e-9)
+    assert pumpfig.least_slope(offsets[::-1], charges[::-1]) == pytest.approx(60e-6, rel=1e-9)
+
+
+def test_least_slope_of_a_reversed_step_is_negative():
+    offsets = np.array([-10, 0, 10]) * PS
+    charges = np.array([-0.6, 0.1, 0.0]) * FC
+    assert pumpfig.least_slope(offsets, charges) == pytest.approx(-10e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets, charges", [([1e-12], [1e-15]), ([1e-12, 1e-12], [0.0, 1e-15]),
+                                              ([0.0, 1e-12], [0.0]), ([0.0, np.inf], [0.0, 1e-15])])
+def test_least_slope_garbled_fails(offsets, charges):
+    with pytest.raises(ValueError):
+        pumpfig.least_slope(offsets, charges)
