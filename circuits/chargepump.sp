@@ -138,11 +138,16 @@ xm85 dum   up    cpn  vdd sg13_lv_pmos w=8u   l=0.13u ng=4
 * parallel, because neither pair alone covers 0.345 to 0.795 V at 1.14 V.
 * 20 uA tails are enough: in lock the two dummy currents nearly cancel and
 * the dum capacitor carries the short one-sided intervals.
+* At the top of the window the NMOS pair works alone and xm94 keeps only
+* vdd - cp_out across it. With 6u loads dum sat 14 mV under cp_out at 0.78 V,
+* 1.14 V and 125 C, worth about 12 ps of static offset. Longer loads did not
+* help. Six times wider ones lower VSG and the saturation voltage of xm94 and
+* recover about half of it.
 xm90 tn    ib_cp vss  vss sg13_lv_nmos w=20u  l=2u   ng=4
 xm91 a1    cp_out tn  vss sg13_lv_nmos w=4u   l=0.5u ng=2
 xm92 dum   dum   tn   vss sg13_lv_nmos w=4u   l=0.5u ng=2
-xm93 a1    a1    vdd  vdd sg13_lv_pmos w=6u   l=1u   ng=1
-xm94 dum   a1    vdd  vdd sg13_lv_pmos w=6u   l=1u   ng=1
+xm93 a1    a1    vdd  vdd sg13_lv_pmos w=36u  l=1u   ng=6  $ wide, see above
+xm94 dum   a1    vdd  vdd sg13_lv_pmos w=36u  l=1u   ng=6
 
 xm95 tp    pd    vdd  vdd sg13_lv_pmos w=24u  l=1u   ng=4
 xm96 b1    cp_out tp  vdd sg13_lv_pmos w=8u   l=0.5u ng=2

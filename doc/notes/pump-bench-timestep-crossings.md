@@ -3,16 +3,29 @@
 The pump bench, run with two mismatch samples at each crossing, stopped with "timestep too small" in ngspice at
 ss_cold (both samples, at 11.3 ns, node vleak#branch), at ss_bcs (second sample, at 3.4 ns, vleak#branch) and at
 ff_hot (first sample, at 6.6 ns, xbias.vbn, after a warning of the kit's resistor model in the core's rppd). It ran
-at ff_wcs (static phase error 8.4 and 17.0 ps, reference spur -96.0 dBc). Both ref_spur and static_phase_error are
-therefore unmeasured at three crossings, and are written as failures in the crossings record.
+at ff_wcs (static phase error 8.4 and 17.0 ps, reference spur -96.0 dBc). Both ref_spur and static_phase_error were
+therefore unmeasured at three crossings. ss_cold has since become a signoff corner, where the ten samples ran on a
+later version of the bench.
 
-Every failed sample stopped in the last of its five runs, at the top of the control window (vctrl preset to
-0.782 V, 0.36 V below the supply). At ss_bcs it stopped at 3.38 ns, just after the feedback edge fell, with the
-buffered reference overshooting to 1.19 V. vleak is the bench's zero-volt source between vmid and the loop
-filter's reference. All three crossings run at 1.14 V, as does ss_hot, where the ten samples of CI run. The pfd_pump block bench, which holds the same detector, pump and
-filter without the core as a load, ran at every crossing.
+## 1 Cause at ff_hot
 
-## Fix
+Ten samples at ff_hot on the design before the change to the detector's dnb stage stopped in four cases (samples 1,
+4, 6 and 9), each exactly at 3.375 ns plus a whole number of reference cycles, in different runs of the five. That
+instant is a breakpoint of the bench's feedback gate source, where it starts to rise again after the ramp has
+wrapped. Nothing moves in the circuit then (the bias nodes were constant to five digits over the 250 ps before), and
+raising the Newton iteration limit did not help. Just before the stop ngspice reported a singular matrix at the
+internal node of the kit's rppd model in one core resistor (x353, the 40u/0.5u bias resistor from bank0_p to bandb0),
+which sits at the supply when band 0 is off. The node named with the stop, xbias.vbn, is only the first that failed
+the convergence test. The same run passed with Gear integration, without KLU, with the default truncation tolerance,
+or with the gate's breakpoint moved by 20 ps, so the failure is a numerical one in the bench's session and not an
+instability of the circuit.
 
-Not found yet. The next step is to rerun one failing sample alone with the bench's run files kept and see whether
-the preset switches or the core's rppd at the window's edge set the step.
+## 2 Fix
+
+The pump bench now sets rshunt=1e12, a 1 TOhm conductance from every node to ground, which keeps the matrix regular
+at that resistor node. It carries 1 pA a volt, some 10^-6 of the charge of a cycle. Sample 1 at ff_hot, rerun alone
+with the shunt, passed its first run.
+
+## 3 Results
+
+RESULTS

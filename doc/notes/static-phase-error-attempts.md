@@ -208,3 +208,24 @@ high end of the window at ff_cold.
 The follower's common-mode offset still costs up to 9 ps at the high end of the window, the switch pairs 3.8 ps and
 the detector about 3 ps of mismatch (one sigma). A balance loop would remove the first and most of the current
 mismatch, but needs an output stage that folds both transconductors onto one node with room over the whole window.
+
+## 10 Slow, cold corner
+
+The corner of ss devices, 1.14 V and -40 C (ss_cold) moved every offset late. Ten samples on the pump bench gave 18.0
+to 41.7 ps, each worst at vmid, and one sample stopped on the bench's slope check, which the scatter of single-cycle
+charges at that corner had fooled (see the note on the pump bench slope). The offset at vmid without mismatch read
++26.1 ps, against +2.8 ps at tt and -4.8 ps at ff_cold. Both switch pairs break before they make once the gates are
+judged against the switch thresholds, and at ss_cold the source pair stays off for about 80 ps as it turns on.
+
+The dnb pull-up (xm76) is now 2u, which ends the source pulse earlier at the slow corner and brings ss_cold to
++15.6 ps at vmid (see the note on the static offset at ss_cold for the values tried). Narrowing the ua pull-down
+(xm61) had about the same effect on both corners. The figures below come from the pump bench with the new detector,
+schematic detector and pump, extracted core.
+
+RESULTS10
+
+The top of the window at 1.14 V and 125 C now sets the negative side. Without mismatch, ff_hot reads -22.2 ps at the
+fourth point and -36.0 ps at the top (0.782 V). A run with the dummy-node follower replaced by an ideal unity-gain
+source (a diagnostic only) moved the top to -24.3 ps, so the follower's offset there, 14 mV below cp_out at 0.78 V,
+costs about 12 ps. Longer input devices (8u/2u NMOS, 16u/2u PMOS) or longer loads did not move it, nor did a smaller
+R2 (more headroom for the PMOS cascode).
