@@ -10,7 +10,7 @@ later version of the bench.
 ## 1 Cause at ff_hot
 
 Ten samples at ff_hot on the design before the change to the detector's dnb stage stopped in four cases (samples 1,
-4, 6 and 9), each exactly at 3.375 ns plus a whole number of reference cycles, in different runs of the five. That
+4, 6 and 9), each exactly at 3.375 ns plus a whole number of reference cycles, in the first or a later run of the five. That
 instant is a breakpoint of the bench's feedback gate source, where it starts to rise again after the ramp has
 wrapped. Nothing moves in the circuit then (the bias nodes were constant to five digits over the 250 ps before), and
 raising the Newton iteration limit did not help. Just before the stop ngspice reported a singular matrix at the
@@ -18,7 +18,8 @@ internal node of the kit's rppd model in one core resistor (x353, the 40u/0.5u b
 which sits at the supply when band 0 is off. The node named with the stop, xbias.vbn, is only the first that failed
 the convergence test. The same run passed with Gear integration, without KLU, with the default truncation tolerance,
 or with the gate's breakpoint moved by 20 ps, so the failure is a numerical one in the bench's session and not an
-instability of the circuit.
+instability of the circuit. The stop at ss_bcs, at 3.4 ns, lay at the same
+breakpoint.
 
 ## 2 Fix
 
@@ -28,4 +29,16 @@ with the shunt, passed its first run.
 
 ## 3 Results
 
-RESULTS
+With the shunt and the present detector and pump, every run of the crossings completed. The table gives the
+figures of `signoff sim benches/crossings.toml pump --corner C --samples 2` (schematic detector and pump, extracted
+core).
+
+| Crossing | Samples measured | Worst static phase error | Highest reference spur |
+|---|---|---|---|
+| ff_hot | 2 of 2 | 30.3 ps | -99.9 dBc |
+| ss_bcs | 2 of 2 | 18.0 ps | -95.9 dBc |
+| ff_wcs | 2 of 2 | 20.6 ps | -107.4 dBc |
+
+Ten samples at ff_hot (`--samples 10`), of which four had stopped before, all measured, with offsets from -35.9 to
+-17.1 ps and the highest spur at -98.5 dBc. The top of the window sets every one of them, so ff_hot keeps the least
+margin of all corners and crossings (see the note on the follower offset).

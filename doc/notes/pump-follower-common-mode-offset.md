@@ -12,3 +12,31 @@ trimming the source reference, was tried twice. As a proportional loop it needs 
 current, so dum stayed 7 to 17 mV off. As an integrator it held dum within 1 to 3 mV, but the two transconductors
 share one output node, and no level of that node leaves both of them headroom over the whole window. The follower
 stays as drawn, and the offset at the high end is the largest systematic term left.
+
+## Wider PMOS loads
+
+At 1.14 V the high end of the window (0.78 V) became the worst point of every late-negative corner once the
+detector's dnb stage was changed for ss_cold. Without mismatch, ff_hot read -22.2 ps at the fourth point and -36.0 ps
+at the top, and dum sat 14 mV under cp_out there. With an ideal follower (a diagnostic only) the top read -24.3 ps. The
+table gives the top of the window at ff_hot for the changes tried, from the pump bench's own path with fixed feedback
+delays (schematic, no mismatch).
+
+| Change to the follower | ff_hot, top of window |
+|---|---|
+| none | -36.0 ps |
+| ideal unity-gain source (diagnostic) | -24.3 ps |
+| input pairs 8u/2u (NMOS) and 16u/2u (PMOS) | -36.4 ps |
+| as above, with loads at l=2u | -35.2 ps |
+| both tails doubled | -41.8 ps |
+| both tails halved | -35.1 ps |
+| PMOS tail doubled | -36.0 ps |
+| PMOS loads (xm93, xm94) 18u | -31.4 ps |
+| PMOS loads 36u | -29.5 ps |
+| PMOS loads 36u, NMOS loads (xm98, xm99) 18u | -35.2 ps |
+| PMOS loads 36u, NMOS loads 1.5u | -27.8 ps |
+
+Longer devices did not help, so the loss is not the loads' output conductance. Wider PMOS loads lower their VSG and
+saturation voltage, and xm94, which keeps only vdd - cp_out across it at the top, stays further in saturation. The
+PMOS loads are now 36u, which moved the top of the window to -29.5 ps at ff_hot and from -21.5 to -11.9 ps at ss_hot,
+and left ss_cold at vmid (+16.3 ps) and ff_cold at the low end (-17.7 ps) where they were. Narrower NMOS loads gained
+another 1.7 ps at ff_hot but were not taken, because smaller devices match worse.

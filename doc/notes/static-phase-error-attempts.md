@@ -219,13 +219,19 @@ judged against the switch thresholds, and at ss_cold the source pair stays off f
 
 The dnb pull-up (xm76) is now 2u, which ends the source pulse earlier at the slow corner and brings ss_cold to
 +15.6 ps at vmid (see the note on the static offset at ss_cold for the values tried). Narrowing the ua pull-down
-(xm61) had about the same effect on both corners. The figures below come from the pump bench with the new detector,
-schematic detector and pump, extracted core.
+(xm61) had about the same effect on both corners. With that change alone the top of the window at 1.14 V and 125 C set the negative side. Without mismatch, ff_hot read
+-22.2 ps at the fourth point and -36.0 ps at the top (0.782 V), and a run with the dummy-node follower replaced by an
+ideal unity-gain source (a diagnostic only) moved the top to -24.3 ps. A smaller R2 (more headroom for the PMOS
+cascode) moved it by 0.9 ps. The follower's PMOS loads are now six times wider, which brought the top to -29.5 ps (see
+the note on the follower offset). The figures below come from the pump bench with both changes (schematic detector
+and pump, extracted core).
 
-RESULTS10
-
-The top of the window at 1.14 V and 125 C now sets the negative side. Without mismatch, ff_hot reads -22.2 ps at the
-fourth point and -36.0 ps at the top (0.782 V). A run with the dummy-node follower replaced by an ideal unity-gain
-source (a diagnostic only) moved the top to -24.3 ps, so the follower's offset there, 14 mV below cp_out at 0.78 V,
-costs about 12 ps. Longer input devices (8u/2u NMOS, 16u/2u PMOS) or longer loads did not move it, nor did a smaller
-R2 (more headroom for the PMOS cascode).
+| Corner | Samples measured | Offsets of the samples | Worst static phase error | Highest reference spur |
+|---|---|---|---|---|
+| tt | 10 of 10 | -19.0 to +8.4 ps | 19.0 ps | -100.1 dBc |
+| ss_hot | 10 of 10 | -20.3 to +17.7 ps | 20.3 ps | -99.2 dBc |
+| ff_cold | 10 of 10 | -21.2 to -9.2 ps | 21.2 ps | -99.5 dBc |
+| ss_cold | 10 of 10 | +8.4 to +30.8 ps | 30.8 ps | -94.8 dBc |
+| ff_hot (crossing, 2 samples) | 2 of 2 | -30.3 to -17.1 ps | 30.3 ps | -99.9 dBc |
+| ss_bcs (crossing, 2 samples) | 2 of 2 | -18.0 to +16.4 ps | 18.0 ps | -95.9 dBc |
+| ff_wcs (crossing, 2 samples) | 2 of 2 | -20.6 to -13.7 ps | 20.6 ps | -107.4 dBc |
