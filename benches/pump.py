@@ -63,7 +63,7 @@ OSC_SPAN_V    = 0.05
 OSC_STOP      = 3.3e-9
 OSC_WINDOWS   = ((0.9e-9, 1.7e-9), (1.7e-9, 2.5e-9), (2.5e-9, 3.3e-9))
 
-# 25 steps a cycle shift both frequencies by about 0.5 %, and the gain with them.
+# 25 steps a cycle read both frequencies 0.4 % and the gain 1 to 2 % low.
 OSC_STEPS     = 25
 
 UNUSED_BIAS = ("ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out", "ib_mux", "ib_win")

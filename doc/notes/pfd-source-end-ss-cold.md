@@ -21,9 +21,9 @@ at vmid without mismatch, with the 1u pull-up described below.
 | Sink off (output off to dummy on) | about 15 ps | about 30 ps |
 | Source off (output off to dummy on) | about 15 ps | about 30 ps |
 
-The end of the source pulse is set by dnb rising, which came through a 1u PMOS (xm76). With the threshold of the PMOS
-switches near the bottom of the swing, that rise slowed most at ss and -40 C, and the source kept delivering charge
-after the sink had stopped.
+The end of the source pulse is set by dnb rising, which came through a 1u PMOS (xm76). That edge slowed more at ss
+and -40 C than at the other corners, so the source pulse ended late there compared with the sink's, and a stronger
+pull-up moves ss_cold about twice as far as ff_cold (section 2).
 
 ## 2 Fix
 

@@ -44,3 +44,15 @@ value near zero.
 
 Rerun on the recorded waveforms of sample 6, the new reading gives 12.4, 17.9, 22.0, 16.7 and 6.9 ps over the five
 points.
+
+## 3 Dead zone on the block bench
+
+The table gives the figures of the pfd_pump block bench on the present detector and pump (`signoff sim
+benches/blocks.toml pfd_pump --corner C`, schematic, no mismatch). pfd_gain_min stays within 3 % of pfd_gain_zero at
+every corner, so the characteristic has no flat step between -10 and +10 ps.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| pfd_gain_min | 1.42 | 1.17 | 1.69 | 1.18 |
+| pfd_gain_zero | 1.44 | 1.18 | 1.73 | 1.20 |
+| reset_pulse_ps | 188.6 | 262.7 | 139.7 | 255.4 |
