@@ -18,9 +18,7 @@ OUTPUTS = ["ib_cp", "ib_vco", "ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out",
 R1_TEST     = 10e-6
 TRIM_RESET  = 3
 
-# C1 and the filter's hold switch at its largest
-HOLD_LOAD_R = 1.4e3
-HOLD_LOAD_C = 60e-12
+# loop filter and varactor replica on vmid, hold rising at HOLD_EDGE
 HOLD_EDGE   = 20e-9
 HOLD_STOP   = 1.5e-6
 SETTLE_BAND = 5e-3
@@ -36,12 +34,16 @@ CORE_BAND   = 4
 #  Deck
 # ----------------------------------------------------------------------------
 
-def deck(title, supply, hold, body, control, core=False):
+def deck(title, supply, hold, body, control, core=False, loop_filter=False):
     """Bias with a diode load on every output.
 
     With core, ib_vco feeds the oscillator core instead, whose varactor
     replica loads vmid as in the PLL. The core has its own supply, so that
-    the bias block's current stays apart.
+    the bias block's current stays apart. With loop_filter, the loop filter hangs
+    on vmid through its hold switches and drives the core's control node, and
+    the core's tank ends are tied, so that it draws its DC current without
+    oscillating through a long transient. The replica's current depends only
+    on ib.
     """
     ports = " ".join(OUTPUTS)
     lines = [
@@ -65,13 +67,22 @@ def deck(title, supply, hold, body, control, core=False):
         bits = [(CORE_BAND >> bit) & 1 for bit in range(3)]
         lines += [
             "",
-            "* oscillator core and coil, control voltage at mid-range",
+            "* oscillator core",
             "vcore   vddc  0 {vdd}",
-            "vctrl   vctrl 0 {vdd/2}",
             *(f"vband{bit} band{bit} 0 {{vdd*{level}}}" for bit, level in enumerate(bits)),
             "xcore vctrl vmid band0 band1 band2 ib_vco_d tank_p tank_n vddc 0 vco_core",
-            "xcoil tank_p tank_n 0 coil",
         ]
+        if loop_filter:
+            lines += [
+                "vtie tank_p tank_n 0",
+                "",
+                "* loop filter with its hold switches, holdb from a kit inverter",
+                "xlf cp_out vctrl vmid hold holdb vdd 0 loopfilter",
+                "xhp holdb hold vddc vddc sg13_lv_pmos w=2u l=0.13u",
+                "xhn holdb hold 0 0 sg13_lv_nmos w=1u l=0.13u",
+            ]
+        else:
+            lines += ["xcoil tank_p tank_n 0 coil", "vctrl vctrl 0 {vdd/2}"]
     lines += ["", *body, "", ".control", *control, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -120,32 +131,36 @@ def operating_point():
 #  vmid onto C1 with hold high
 # ----------------------------------------------------------------------------
 
+def settling(time, wave, start, stop, band, node):
+    """Time from start until wave stays within band of its mean near stop."""
+    final = float(np.mean(wave[time >= stop - 50e-9]))
+    if abs(wave[-1] - final) > 0.2 * band:
+        raise SimulationError(f"{node} still moving at the end of the run")
+    outside = np.nonzero(np.abs(wave - final) > band)[0]
+    if outside.size == 0 or time[outside[-1]] < start:
+        raise SimulationError(f"{node} never left the settling band")
+    last = outside[-1]
+    if last + 1 >= time.size:
+        raise SimulationError(f"{node} does not settle")
+    edge = final + np.sign(wave[last] - final) * band
+    t0, t1, y0, y1 = time[last], time[last + 1], wave[last], wave[last + 1]
+    leave = t0 + (edge - y0) / (y1 - y0) * (t1 - t0)
+    return leave - start, final
+
+
 def hold_settling(start, name):
+    """C1 and vctrl of the loop filter, all filter nodes at start, onto vmid."""
     body = [
-        "* C1 through the hold switch",
-        f"rload vmid c1 {HOLD_LOAD_R:g}",
-        f"cload c1 0 {HOLD_LOAD_C:g}",
-        f".ic v(c1)={start}",
+        f".ic v(xlf.c1)={start} v(cp_out)={start} v(vctrl)={start}",
         f".tran 1n {HOLD_STOP:.6e} 0 2n",
     ]
     hold = f"pwl(0 0 {HOLD_EDGE:.6e} 0 {HOLD_EDGE + 100e-12:.6e} {{vdd}})"
-    control = ["run", "wrdata hold.txt v(c1) v(vmid)"]
-    [(time, vectors)] = simulate(name, deck(f"bias hold from {start}", "{vdd}", hold, body,
-                                            control), ["hold.txt"])
-    c1 = vectors[0]
-    final = float(np.mean(c1[time >= HOLD_STOP - 50e-9]))
-    if abs(c1[-1] - final) > 0.2 * SETTLE_BAND:
-        raise SimulationError(f"{name}: C1 still moving at the end of the run")
-    outside = np.nonzero(np.abs(c1 - final) > SETTLE_BAND)[0]
-    if outside.size == 0 or time[outside[-1]] < HOLD_EDGE:
-        raise SimulationError(f"{name}: C1 never left the settling band")
-    last = outside[-1]
-    if last + 1 >= time.size:
-        raise SimulationError(f"{name}: C1 does not settle")
-    band = final + np.sign(c1[last] - final) * SETTLE_BAND
-    t0, t1, y0, y1 = time[last], time[last + 1], c1[last], c1[last + 1]
-    leave = t0 + (band - y0) / (y1 - y0) * (t1 - t0)
-    return leave - HOLD_EDGE, final
+    control = ["run", "wrdata hold.txt v(xlf.c1) v(vctrl) v(vmid)"]
+    text = deck(f"bias hold from {start}", "{vdd}", hold, body, control, core=True, loop_filter=True)
+    [(time, vectors)] = simulate(name, text, ["hold.txt"])
+    c1 = settling(time, vectors[0], HOLD_EDGE, HOLD_STOP, SETTLE_BAND, f"{name}: C1")
+    vctrl = settling(time, vectors[1], HOLD_EDGE, HOLD_STOP, SETTLE_BAND, f"{name}: vctrl")
+    return c1, vctrl
 
 
 # ----------------------------------------------------------------------------
@@ -157,12 +172,12 @@ def start_up(ramp, name, expected):
     step = min(ramp / 200, 20e-9)
     supply = f"pwl(0 0 {ramp:.6e} {{vdd}})"
     body = [f".tran {step:.3e} {stop:.6e} 0 {step:.3e}"]
-    control = ["run", "wrdata ramp.txt i(vm_ib_vco) i(vm_ib_cp) v(vdd)"]
+    control = ["run", "wrdata ramp.txt i(vm_ib_vco) i(vm_ib_cp) i(vm_ib_div1) v(vdd)"]
     [(time, vectors)] = simulate(name, deck(f"bias start-up {name}", supply, "0", body,
                                             control), ["ramp.txt"])
-    supply = vectors[2]
+    supply = vectors[3]
     times, levels = [], []
-    for index, port in ((0, "ib_vco"), (1, "ib_cp")):
+    for index, port in ((0, "ib_vco"), (1, "ib_cp"), (2, "ib_div1")):
         current = vectors[index]
         target = expected[port]
         if abs(current[-1] - target) > START_BAND * target:
@@ -204,15 +219,13 @@ def main():
 
     finals = []
     for start, label in ((0.0, "zero"), (vdd, "vdd")):
-        settle, final = hold_settling(f"{start:g}", f"hold_{label}")
+        (settle, final), (settle_vctrl, _) = hold_settling(f"{start:g}", f"hold_{label}")
         figures[f"vmid_settle_from_{label}_us"] = 1e6 * settle
-        # an ideal source behind the same 1.4 kOhm
-        bound = HOLD_LOAD_R * HOLD_LOAD_C * np.log(abs(start - final) / SETTLE_BAND)
-        figures[f"vmid_settle_from_{label}_bound_us"] = 1e6 * bound
+        figures[f"vctrl_settle_from_{label}_us"] = 1e6 * settle_vctrl
         finals.append(final)
     figures["vmid_c1_final_v"] = finals[0]
 
-    expected = {"ib_vco": low["ib_vco"], "ib_cp": low["ib_cp"]}
+    expected = {port: low[port] for port in ("ib_vco", "ib_cp", "ib_div1")}
     for label, ramp in RAMPS.items():
         ready, level = start_up(ramp, f"ramp_{label}", expected)
         figures[f"startup_{label}_ramp_us"] = 1e6 * ready

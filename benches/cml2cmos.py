@@ -36,6 +36,7 @@ cml2cmos testbench
 vdd    vdd    0 {{vdd}}
 vddf   vddf   0 {{vdd}}
 vddo   vddo   0 {{vdd}}
+vddb   vddb   0 {{vdd}}
 
 * oscillator tank through the source resistance
 vsp    sp     0 dc {{vdd/2}} sin({{vdd/2}} {amplitude} {frequency} 0 0 0)
@@ -43,11 +44,14 @@ vsn    sn     0 dc {{vdd/2}} sin({{vdd/2}} {amplitude} {frequency} 0 0 180)
 rsp    sp     tank_p 50
 rsn    sn     tank_n 50
 
-* bias currents into the blocks' diodes
-ib1    vdd    ib1    20u
-ib2    vdd    ib2    20u
-ibf    vdd    ibf    20u
-ibo    vdd    ibo    20u
+* bias block, unused outputs into their users' diodes
+xbias  0 ib_cp ib_vco ib1 ib2 ibfb ibob ib_mux ib_win vmid vwin_hi vwin_lo vddb 0 bias
+xdcp   ib_cp  ib_cp  0 0 sg13_lv_nmos w=1u l=0.26u
+xdvco  ib_vco ib_vco 0 0 sg13_lv_nmos w=1u l=0.26u
+xdwin  ib_win ib_win 0 0 sg13_lv_nmos w=1u l=0.26u
+xdmux  ib_mux ib_mux 0 0 sg13_lv_nmos w=1u l=0.26u
+vif    ibfb   ibf    0
+vio    ibob   ibo    0
 
 * divider chain as the clock source
 x1     tank_p tank_n ib1 div2_p div2_n vdd 0 cml_div2 scale=1
@@ -64,7 +68,7 @@ cout   ck_out 0 10f
 .tran {step} {stop} 0 {step}
 .control
 run
-wrdata {data} v(div4_p) v(div4_n) v(div2_p) v(div2_n) v(ck_fb) v(ck_out) i(vddf) i(vddo)
+wrdata {data} v(div4_p) v(div4_n) v(div2_p) v(div2_n) v(ck_fb) v(ck_out) i(vddf) i(vddo) i(vif) i(vio) v(xfb.amp) v(xout.amp)
 .endc
 .end
 """
@@ -74,7 +78,7 @@ wrdata {data} v(div4_p) v(div4_n) v(div2_p) v(div2_n) v(ck_fb) v(ck_out) i(vddf)
 #  Figures of one converter
 # ----------------------------------------------------------------------------
 
-def converter(time, clock, output, supply, vdd):
+def converter(time, clock, output, supply, amplifier, reference, vdd):
     edges_in = measure.crossings(time, clock, 0.0)
     if edges_in.size < 4:
         raise RuntimeError("converter input has too few edges")
@@ -96,6 +100,8 @@ def converter(time, clock, output, supply, vdd):
         "low_v": float(np.min(output[window])),
         "every_cycle": every_cycle,
         "i_ma": -float(np.mean(supply[window])) * 1e3,
+        "ib_ua": float(np.mean(reference[window])) * 1e6,
+        "amp_swing_v": float(np.ptp(amplifier[window])),
     }
 
 
@@ -113,8 +119,10 @@ def main():
     time = time[keep]
     vectors = {key: wave[keep] for key, wave in vectors.items()}
 
-    feedback = converter(time, vectors[0] - vectors[1], vectors[4], vectors[6], vdd)
-    output = converter(time, vectors[2] - vectors[3], vectors[5], vectors[7], vdd)
+    feedback = converter(time, vectors[0] - vectors[1], vectors[4], vectors[6], vectors[10],
+                         vectors[8], vdd)
+    output = converter(time, vectors[2] - vectors[3], vectors[5], vectors[7], vectors[11],
+                       vectors[9], vdd)
     figures = {}
     for tap, converted in (("2g1", feedback), ("4g2", output)):
         for name, value in converted.items():

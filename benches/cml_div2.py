@@ -45,6 +45,8 @@ cml_div2 chain testbench
 vdd   vdd   0 {{vdd}}
 vdd1  vdd1  0 {{vdd}}
 vdd2  vdd2  0 {{vdd}}
+vddm  vddm  0 {{vdd}}
+vddb  vddb  0 {{vdd}}
 
 * oscillator tank, its common mode and swing through the source resistance
 vsp   sp    0 dc {{vdd/2}} sin({{vdd/2}} {amplitude} {frequency} 0 0 0)
@@ -52,16 +54,21 @@ vsn   sn    0 dc {{vdd/2}} sin({{vdd/2}} {amplitude} {frequency} 0 0 180)
 rsp   sp    tank_p {source_ohms}
 rsn   sn    tank_n {source_ohms}
 
-* bias currents into the blocks' diodes
-ib1   vdd   ib1    20u
-ib2   vdd   ib2    20u
-ibc   vdd   ibc    20u
-ibm   vdd   ibm    20u
+* bias block, unused outputs into their users' diodes
+xbias 0 ib_cp ib_vco ib1b ib2b ibcb ib_c2c_out ibmb ib_win vmid vwin_hi vwin_lo vddb 0 bias
+xdcp  ib_cp  ib_cp  0 0 sg13_lv_nmos w=1u l=0.26u
+xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=1u l=0.26u
+xdwin ib_win ib_win 0 0 sg13_lv_nmos w=1u l=0.26u
+xdout ib_c2c_out ib_c2c_out 0 0 sg13_lv_nmos w=1u l=0.26u
+vi1   ib1b  ib1    0
+vi2   ib2b  ib2    0
+vic   ibcb  ibc    0
+vim   ibmb  ibm    0
 
 * divider chain with its real loads
 x1    tank_p tank_n ib1 div2_p div2_n vdd1 0 cml_div2 scale=1
 x2    div2_p div2_n ib2 div4_p div4_n vdd2 0 cml_div2 scale=0.67
-xmux  div2_p div2_n div4_p div4_n vdd ibm mux_p mux_n vdd 0 outmux
+xmux  div2_p div2_n div4_p div4_n vdd ibm mux_p mux_n vddm 0 outmux
 xc2c  div4_p div4_n ibc div4_ck vdd 0 cml2cmos
 ctspc div4_ck 0 6f
 
@@ -71,7 +78,7 @@ ctspc div4_ck 0 6f
 .tran {step} {stop} 0 {step}
 .control
 run
-wrdata {data} v(tank_p) v(tank_n) v(div2_p) v(div2_n) v(div4_p) v(div4_n) i(vdd1) i(vdd2)
+wrdata {data} v(tank_p) v(tank_n) v(div2_p) v(div2_n) v(div4_p) v(div4_n) i(vdd1) i(vdd2) v(mux_p) v(mux_n) i(vddm) i(vi1) i(vi2) i(vim)
 .endc
 .end
 """
@@ -130,6 +137,11 @@ def evaluate(time, vectors, stop):
         "low1": np.min(vectors[2][keep]),
         "current1": -np.mean(vectors[6][keep]),
         "current2": -np.mean(vectors[7][keep]),
+        "swing_mux": np.ptp(vectors[8][keep]),
+        "current_mux": -np.mean(vectors[10][keep]),
+        "ib1": np.mean(vectors[11][keep]),
+        "ib2": np.mean(vectors[12][keep]),
+        "ib_mux": np.mean(vectors[13][keep]),
     }
 
 
@@ -157,7 +169,12 @@ def main():
             f"cm2_v_{name}":     result["cm2"],
             f"i_div1_ma_{name}": result["current1"] * 1e3,
             f"i_div2_ma_{name}": result["current2"] * 1e3,
+            f"swing_mux_v_{name}": result["swing_mux"],
+            f"i_mux_ma_{name}":  result["current_mux"] * 1e3,
         })
+        if frequency_ghz == 7.5:
+            figures.update(ib_div1_ua=result["ib1"] * 1e6, ib_div2_ua=result["ib2"] * 1e6,
+                           ib_mux_ua=result["ib_mux"] * 1e6)
 
     # current at the high end of the tank swing
     result = simulate(7.5, TANK_HIGH)

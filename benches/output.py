@@ -153,8 +153,12 @@ cfb   fb 0 5f
 * ----------------------------------------------------------------------------
 *  Output path
 * ----------------------------------------------------------------------------
-xmux  div2_p div2_n div4_p div4_n sel_tap ib_mux mux_p mux_n vdd 0 outmux
-xc2c  mux_p mux_n ib_c2c_out ck vdd 0 cml2cmos
+vm_mux vdd vdd_mux 0
+vm_c2c vdd vdd_c2c 0
+xmux  div2_p div2_n div4_p div4_n sel_tap ib_mux_in mux_p mux_n vdd_mux 0 outmux
+xc2c  mux_p mux_n ib_c2c_in ck vdd_c2c 0 cml2cmos
+vi_mux ib_mux ib_mux_in 0
+vi_c2c ib_c2c_out ib_c2c_in 0
 xdiv8 ck ck8 vdd 0 tspc_div2
 xpost ck ck8 div_sel0 div_sel1 out_en out sel_tap vdd 0 postdiv
 xdrv  out clk_out vdd 0 outdrv
@@ -169,7 +173,7 @@ cload clk_out 0 100f
 set wr_singlescale
 set wr_vecnames
 tran {step:.4e} {STOP:.4e} 0 {step:.4e}
-wrdata output.txt v(clk_out) i(vdd) v(sel_tap) v(ck) v(ck8) v(out)
+wrdata output.txt v(clk_out) i(vdd) v(sel_tap) v(ck) v(ck8) v(out) i(vm_mux) i(vm_c2c) i(vi_mux) i(vi_c2c) v(mux_p) v(xc2c.amp)
 .endc
 .end
 """
@@ -248,6 +252,22 @@ def window_figures(time, clock, current, level, vdd):
     return count_deviation, 100.0 * swing_min / vdd, currents
 
 
+def stage_figures(time, vectors, window):
+    """Tail current, reference current and swing of the selector and the converter."""
+    name, divide, start, cycles = window
+    span = (time >= start) & (time <= start + cycles * divide / FVCO)
+    if np.count_nonzero(span) < 10:
+        raise ValueError(f"{name}: too few samples for the stage figures")
+    return {
+        "mux_i_ma":     1e3 * float(np.mean(vectors[6][span])),
+        "c2c_i_ma":     1e3 * float(np.mean(vectors[7][span])),
+        "ib_mux_ua":    1e6 * float(np.mean(vectors[8][span])),
+        "ib_c2c_out_ua": 1e6 * float(np.mean(vectors[9][span])),
+        "mux_swing_v":  float(np.ptp(vectors[10][span])),
+        "c2c_amp_swing_v": float(np.ptp(vectors[11][span])),
+    }
+
+
 # ----------------------------------------------------------------------------
 #  Run
 # ----------------------------------------------------------------------------
@@ -281,6 +301,9 @@ def main():
     figures["swing_min_pct"] = swing_pct
     for name in ("div2_first", "div4", "div8"):
         figures[f"supply_current_{name}_ma"] = currents[name] * 1e3
+
+    # selector and converter at the /2 tap
+    figures.update(stage_figures(time, vectors, WINDOWS[0]))
     spice.report(figures)
 
 

@@ -1,5 +1,5 @@
 * ============================================================================
-*  bias.sp  beta-multiplier bias, pump reference and vmid
+*  bias.sp  beta multiplier, resistor references and vmid
 * ============================================================================
 
 .subckt bias hold ib_cp ib_vco ib_div1 ib_div2 ib_c2c_fb ib_c2c_out ib_mux ib_win
@@ -23,13 +23,8 @@ xms2   s    vbn  vss  vss  sg13_lv_nmos w=4u   l=1u           $ sinks well above
 xms3   vbp  s    vss  vss  sg13_lv_nmos w=1u   l=1u
 
 * ----------------------------------------------------------------------------
-*  20 uA outputs from the beta multiplier
+*  window comparator current from the beta multiplier, 20 uA
 * ----------------------------------------------------------------------------
-xmdv1  ib_div1    vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xmdv2  ib_div2    vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xmcfb  ib_c2c_fb  vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xmcou  ib_c2c_out vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-xmmux  ib_mux     vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 xmwin  ib_win     vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 
 * ----------------------------------------------------------------------------
@@ -93,6 +88,39 @@ xrr9   r8    r9    vss rppd w=1u l=23.08u b=0
 xrr10  r9    vss   vss rppd w=1u l=23.08u b=0
 
 * ----------------------------------------------------------------------------
+*  CML reference, vdd/2 over 60 kOhm of the loads' rppd
+* ----------------------------------------------------------------------------
+* The CML and converter loads are rppd 2 um wide. The ten sections here have
+* the same width and sheet, so every stage's swing I*Rload is vdd/2 times a
+* resistor ratio and holds over mobility, temperature and the resistor corner.
+* The loop is the pump reference's and starts with it from the beta tail.
+xmlt   lt    vbn   vss  vss sg13_lv_nmos w=2u l=2u            $ 5 uA tail
+xmll1  lla   vy    lt   vss sg13_lv_nmos w=4u l=1u ng=2
+xmll2  gml   vref  lt   vss sg13_lv_nmos w=4u l=1u ng=2
+xmll3  lla   lla   vdd  vdd sg13_lv_pmos w=2u l=1u
+xmll4  gml   lla   vdd  vdd sg13_lv_pmos w=2u l=1u
+xmlx   vy    gml   vdd  vdd sg13_lv_pmos w=8u l=2u ng=2       $ pass device, unit PMOS, 10 uA
+xcml   gml   cy    cap_cmim w=26u l=26u                       $ Miller, splits the vy pole
+xrcy   cy    vy    vss rppd w=1u l=38.6u b=0                  $ 10 kOhm, moves the zero into the LHP
+xrl1   vy    l1    vss rppd w=2u l=46.24u b=0                 $ 6 kOhm a section
+xrl2   l1    l2    vss rppd w=2u l=46.24u b=0
+xrl3   l2    l3    vss rppd w=2u l=46.24u b=0
+xrl4   l3    l4    vss rppd w=2u l=46.24u b=0
+xrl5   l4    l5    vss rppd w=2u l=46.24u b=0
+xrl6   l5    l6    vss rppd w=2u l=46.24u b=0
+xrl7   l6    l7    vss rppd w=2u l=46.24u b=0
+xrl8   l7    l8    vss rppd w=2u l=46.24u b=0
+xrl9   l8    l9    vss rppd w=2u l=46.24u b=0
+xrl10  l9    vss   vss rppd w=2u l=46.24u b=0
+
+* 20 uA outputs, two pass units each
+xmdv1  ib_div1    gml vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xmdv2  ib_div2    gml vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xmcfb  ib_c2c_fb  gml vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xmcou  ib_c2c_out gml vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xmmux  ib_mux     gml vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+
+* ----------------------------------------------------------------------------
 *  oscillator tail reference, 20 uA
 * ----------------------------------------------------------------------------
 * Most of ib_vco copies the pump reference, which is flat in temperature, and
@@ -124,7 +152,8 @@ xcmid  vmid  vss   cap_cmim w=52u l=52u                       $ 4 pF, filters di
 * ----------------------------------------------------------------------------
 *  wire loads
 * ----------------------------------------------------------------------------
-cw_vbp   vbp   vss 20f                                        $ gate line across nine mirrors
+cw_vbp   vbp   vss 10f                                        $ gate line across four mirrors
+cw_gml   gml   vss 20f                                        $ gate line across six mirrors
 cw_vbn   vbn   vss 10f
 cw_vmid  vmid  vss 30f                                        $ runs to the filter and the core
 cw_gcp   gcp   vss 5f

@@ -5,27 +5,31 @@
 .subckt outmux a_p a_n b_p b_n sel ib y_p y_n vdd vss
 
 * tail reference
-xmb    ib     ib     vss    vss sg13_lv_nmos w=1u   l=0.26u ng=1   $ 20 uA diode, mirror unit
-
-* The selected pair's tail gate is switched to ib and the other one to vss.
+* The 20 uA is steered into the diode of the selected tail, whose switch is a
+* PMOS with the ib node above it. A transmission gate passing the diode's
+* 0.6 V had both devices at threshold at ss, -40 C and 1.14 V, and after a tap
+* change the selected tail took over 6 ns to come back to its current.
+* The other tail's gate is held at vss.
 * A steering pair in series with one tail left the tail at 0.1 V at ss_hot,
 * because the divider outputs sit only about 0.83 V above vss there.
 xmi_p  selb   sel    vdd    vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xmi_n  selb   sel    vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmga_n ib     sel    bias_a vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xmga_p ib     selb   bias_a vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xmgb_n ib     selb   bias_b vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xmgb_p ib     sel    bias_b vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xmsa   bias_a selb   ib     vdd sg13_lv_pmos w=2u   l=0.13u ng=2   $ on while sel is high
+xmsb   bias_b sel    ib     vdd sg13_lv_pmos w=2u   l=0.13u ng=2
+xmda   bias_a bias_a vss    vss sg13_lv_nmos w=1u   l=0.26u ng=1   $ 20 uA diode, mirror unit
+xmdb   bias_b bias_b vss    vss sg13_lv_nmos w=1u   l=0.26u ng=1
 xmoa   bias_a selb   vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmob   bias_b sel    vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * tails
-xmt_a  src_a  bias_a vss    vss sg13_lv_nmos w=25u  l=0.26u ng=10  $ 25 x the diode, 0.5 mA
-xmt_b  src_b  bias_b vss    vss sg13_lv_nmos w=25u  l=0.26u ng=10
+xmt_a  src_a  bias_a vss    vss sg13_lv_nmos w=35u  l=0.26u ng=14  $ 35 x the diode, 0.7 mA
+xmt_b  src_b  bias_b vss    vss sg13_lv_nmos w=35u  l=0.26u ng=14
 
 * shared loads
-xrl_p  vdd    y_p    vss    rppd w=2u l=5.9u b=0                   $ 800 Ohm, 0.4 V swing at 0.5 mA
-xrl_n  vdd    y_n    vss    rppd w=2u l=5.9u b=0
+* The converter's slicer needs 0.3 V each side of its trip point at ss,
+* -40 C and 1.14 V, which a 0.33 V selector swing did not give at 3.84 GHz.
+xrl_p  vdd    y_p    vss    rppd w=2u l=7.5u b=0                   $ 1 kOhm, 0.5 V swing at 3.84 GHz
+xrl_n  vdd    y_n    vss    rppd w=2u l=7.5u b=0
 
 * a pair, /2 tap
 xma_p  y_n    a_p    src_a  vss sg13_lv_nmos w=6u   l=0.13u ng=6   $ 1 um fingers against gate resistance

@@ -174,7 +174,7 @@ def test_instances(cases):
 def test_source_table_follows_the_configuration():
     _, benches, cells, corners = datasheet.read_config("namlc")
     datasheet.check_sources(benches, cells)
-    assert corners == CORNERS
+    assert corners == [*CORNERS, "ss_cold"]
 
     moved = dict(benches, pump=dict(benches["pump"], cell=["pfd", "chargepump"]))
     with pytest.raises(ValueError):
