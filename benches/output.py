@@ -150,6 +150,11 @@ cfb   fb 0 5f
 * point under a balanced clock, so each output pair starts apart.
 .ic v(div2_p)={vdd:.3f} v(div2_n)={vdd - 0.4:.3f} v(div4_p)={vdd:.3f} v(div4_n)={vdd - 0.4:.3f}
 
+* The operating point failed now and then at ss_cold on the selector's tail
+* gates, which float while their switches are both near off. A 1 TOhm shunt
+* on every node lets it converge and moves no current that the bench reads.
+.option rshunt=1e12
+
 * ----------------------------------------------------------------------------
 *  Output path
 * ----------------------------------------------------------------------------

@@ -16,14 +16,16 @@ xmi_p  selb   sel    vdd    vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xmi_n  selb   sel    vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmsa   bias_a selb   ib     vdd sg13_lv_pmos w=2u   l=0.13u ng=2   $ on while sel is high
 xmsb   bias_b sel    ib     vdd sg13_lv_pmos w=2u   l=0.13u ng=2
-xmda   bias_a bias_a vss    vss sg13_lv_nmos w=1u   l=0.26u ng=1   $ 20 uA diode, mirror unit
-xmdb   bias_b bias_b vss    vss sg13_lv_nmos w=1u   l=0.26u ng=1
+xmda   bias_a bias_a vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ 20 uA diode, mirror unit
+xmdb   bias_b bias_b vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmoa   bias_a selb   vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmob   bias_b sel    vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * tails
-xmt_a  src_a  bias_a vss    vss sg13_lv_nmos w=35u  l=0.26u ng=14  $ 35 x the diode, 0.7 mA
-xmt_b  src_b  bias_b vss    vss sg13_lv_nmos w=35u  l=0.26u ng=14
+* Minimum length keeps the gate the selected diode charges after a tap change
+* small, so the selector's output is back within about 1 ns.
+xmt_a  src_a  bias_a vss    vss sg13_lv_nmos w=17.5u l=0.13u ng=7  $ 35 x the diode, 0.7 mA
+xmt_b  src_b  bias_b vss    vss sg13_lv_nmos w=17.5u l=0.13u ng=7
 
 * shared loads
 * The converter's slicer needs 0.3 V each side of its trip point at ss,

@@ -21,8 +21,10 @@ replica device. The coil is a differential pi model with a Q of 11 at 7.5 GHz an
 outside the drawn core. The detector is built of precharged dynamic flip-flops and drives a
 wide-swing cascode pump with a three-bit current trim into an on-chip third-order passive
 filter. Two CML divide-by-2 stages and a TSPC divide-by-6 close the loop. The output path taps
-the CML stages, adds a TSPC divide-by-2 for /8 and ends in a tapered inverter driver. A beta
-multiplier with start-up biases every block. Every analog block is a hand-written SPICE
+the CML stages, adds a TSPC divide-by-2 for /8 and ends in a tapered inverter driver. The pump,
+the CML stages and the converters take their currents from vdd/2 across rppd, so Icp·R1 and every
+CML swing follow only the supply and a resistor ratio, and a beta multiplier with start-up biases
+the rest. Every analog block is a hand-written SPICE
 subcircuit on the kit's devices.
 
 The control logic (pll_ctrl) is synthesised SystemVerilog clocked at a quarter of the
@@ -42,7 +44,7 @@ The signal paths are shown below. Blocks in capitals are transistor circuits in 
     window cmp  vctrl ─► VCTRL_WINDOW ─► out_of_window ─► two-flop synchroniser ─► logic
     logic       pll_ctrl: sequencer, window counter, reference watchdog, registers, serial port
                 ─► band[2:0], trim[2:0], hold, cp_en, div_sel[1:0], out_en, lock
-    bias        BIAS (beta multiplier with start-up, pump reference vdd/2 over rppd, vmid) ─► every block
+    bias        BIAS (beta multiplier with start-up, pump and CML references vdd/2 over rppd, vmid) ─► every block
 
 2 Ports
 =======

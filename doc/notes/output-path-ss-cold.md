@@ -20,6 +20,15 @@ bench, fed from the divider with a 0.6 V tank and ideal 20 uA, still passes at s
 
 ## Fix
 
-None yet. The bias block's current spread at low temperature and wcs resistors is the larger part, and that block
-is not changed here. The converter would need a slicer that does not rely on two devices near threshold, or more
-swing at its input.
+The CML stages, the selector and both converters now take their reference currents from a second resistor
+reference in the bias block: vdd/2 across 60 kOhm of rppd 2 um wide, through an OTA and a PMOS pass device, with
+the pump reference's loop and compensation. The loads of these stages are rppd of the same width and sheet, so
+each swing I*Rload is vdd/2 times a resistor ratio. The bias bench gives 19.95 uA at tt, 16.89 uA at ss_hot,
+23.53 uA at ff_cold and 17.35 uA at ss_cold (schematic), against 19.89, 23.77, 18.48 and 12.62 uA from the beta
+multiplier. The beta multiplier still feeds the window comparator, the amplifier tails and 3 uA of ib_vco.
+
+That current alone did not restart the /2 clock at ss_cold (output_count 7). Three further changes were needed,
+each in its own note: the converter's slicer and amplifier were resized for the slicer's dead zone at ss and
+-40 C, the selector's loads went from 800 Ohm to 1 kOhm and its tails from 25 to 35 units (swing 0.49 V against
+0.33 V at 3.84 GHz), and the selector's tail is now switched by steering the reference current, because its
+transmission gate sat at threshold and the /2 tail came back too slowly after a tap change.

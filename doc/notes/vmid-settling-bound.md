@@ -5,3 +5,10 @@ which is 0.40 us even from an ideal source. The 0.4 us figure therefore holds on
 somewhat below 1.4 kOhm. The bias bench prints this ideal bound beside the simulated settling time
 (0.42 us from 0 V, 0.43 to 0.48 us from vdd, where the class-A sink limits the slew), so the share of
 the buffer is visible. The loop filter's switches should stay at or below about 1.3 kOhm.
+
+The hold case of the bias bench now loads vmid with the loop filter itself (its hold switches, C1, C2, R1, R3
+and C3) and with the core's varactor replica, whose tank ends are tied so that the core does not oscillate
+through the 1.5 us run. All filter nodes start at 0 V or at vdd. The ideal bound is no longer printed, and the
+settling of vctrl is printed beside that of C1. At tt (schematic) C1 settles within 5 mV in 0.21 us from 0 V and
+0.30 us from vdd, and vctrl in 0.09 and 0.18 us, because the switches are below 1.4 kOhm there and C1 also charges
+through R1 and the vctrl switch.
