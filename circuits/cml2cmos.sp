@@ -34,7 +34,7 @@ cw_amp_n amp_n vss  2f
 * loaded by more than its own width.
 xcc    amp   slice  cap_cmim w=9u l=9u                             $ 120 fF, 0.85 of the swing passes
 xrs    slice n1     vss   rppd w=0.5u l=40u b=0                    $ 20 kOhm, corner well below 1.7 GHz
-xm1_n  n1    slice  vss   vss sg13_lv_nmos w=5u   l=0.13u ng=10    $ drives the driver at fan-out 1.2
+xm1_n  n1    slice  vss   vss sg13_lv_nmos w=5.5u l=0.13u ng=11    $ drives the driver at fan-out 1.2
 xm1_p  n1    slice  vdd   vdd sg13_lv_pmos w=10u  l=0.13u ng=20
 
 * same slicer on amp_n, so both amplifier outputs carry the same load
