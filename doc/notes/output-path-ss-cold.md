@@ -26,6 +26,10 @@ the pump reference's loop and compensation. The loads of these stages are rppd o
 each swing I*Rload is vdd/2 times a resistor ratio. The bias bench gives 19.95 uA at tt, 16.89 uA at ss_hot,
 23.53 uA at ff_cold and 17.35 uA at ss_cold (schematic), against 19.89, 23.77, 18.48 and 12.62 uA from the beta
 multiplier. The beta multiplier still feeds the window comparator, the amplifier tails and 3 uA of ib_vco.
+In a private deck of the bias block alone (schematic), a 50 mV step of the supply moved ib_div1 to its new
+value with an overshoot of 14 to 21 % of the step and no ringing at all seven corners, settled within about
+100 ns. The reference starts with the pump reference from the beta multiplier's tail, and the bias bench now
+checks ib_div1 as well as ib_vco and ib_cp after its fast and slow supply ramps.
 
 That current alone did not restart the /2 clock at ss_cold (output_count 7). Three further changes were needed,
 each in its own note: the converter's slicer and amplifier were resized for the slicer's dead zone at ss and
