@@ -151,7 +151,7 @@ xreqn    out_en match_t match_8 reqb vdd vss postdiv_nand3
 xreqi    reqb req vdd vss postdiv_inv
 
 * clock select
-xsel_ck  ck   s8b   ck_g  vdd vss postdiv_nand2 wn=4u wp=4.2u ng=4    $ fan-out of 3, PMOS set for 50 % at ss_hot
+xsel_ck  ck   s8b   ck_g  vdd vss postdiv_nand2 wn=4u wp=3.8u ng=4    $ fan-out of 3, PMOS set for the converter's ck at ss_hot and ss_cold
 xsel_ck8 ck8  s8    ck8_g vdd vss postdiv_nand2 wn=4u wp=3.6u ng=4
 xsel     ck_g ck8_g ckx   vdd vss postdiv_nand2 wn=3u wp=2.7u ng=3    $ pass gate and outdrv only
 

@@ -17,7 +17,12 @@ schematic):
 | slicer NMOS 5.5 um, driver 6 um and 12 um | 51.8 % | 45.8 % | 47.2 % | 86 ps | 0.664 |
 | slicer NMOS 5 um, driver 4 um and 8 um | | | | 98 ps | 0.753 |
 
-No converter size met output_pulse at both ss_hot and ss_cold. The first pulse depends on where the gate opens
-against ck and on how far the slow driver chain has settled before it, so the fix belongs in the post-divider's
-gate timing or the driver, which were not changed here. The slicer is kept at 5.5 um, which meets every output
-row at ss_cold.
+No converter size met output_pulse at both ss_hot and ss_cold. The first pulse depends on how far the slow driver
+chain has settled before it, and a longer high phase of out lengthens it. The new ck is a fuller swing (0.01 to
+1.14 V at ss_hot against 0.06 to 1.07 V) with sharper edges, and the ck select NAND, whose PMOS was set for the
+old ck, now shortened the high phase of out by 6 % of the period at ss_hot.
+
+The PMOS of the ck select NAND in the post-divider went from 4.2 um to 3.8 um, which slows the rise of ck_g and
+lengthens the high phase of out. With 3.4 um out reached 52.8 % and clk_out 66.7 % at ss_hot, and the lows became
+the narrow pulses (output_pulse 0.639). With 3.8 um out is at 48.4 % and clk_out at 55.0 % at ss_hot, and the
+first pulse is 110 ps (output_pulse 0.846).
