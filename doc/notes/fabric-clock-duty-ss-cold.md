@@ -20,4 +20,5 @@ at its own. A wider slicer NMOS lowers its trip point and lengthens the high pha
 
 From 7 um the mean of n1 sits so far below the driver's trip that ck no longer falls low enough for the /8
 divider. The slicer NMOS is now 5.5 um. The window between a short high pulse and a stopped clock is narrow at
-ss_cold, because the clock path after the converter has a duty gain near ten there.
+ss_cold, because the clock path after the converter has a duty gain near ten there. With the post-divider's ck
+select NAND later set for ss_hot (PMOS 3.8 um), output_pulse at ss_cold is 0.803, met with little margin.

@@ -1,6 +1,6 @@
 # Fabric clock dead at /2 at ss, -40 C, 1.14 V
 
-At the crossing ss_cold (ss devices, 1.14 V, -40 C, passives at wcs) the output bench counts 7 cycles wrong and
+At ss_cold (ss devices, 1.14 V, -40 C, passives at wcs) the output bench counts 7 cycles wrong and
 reads a swing of 0 % in its settled windows (output_count and output_swing missed). The /4 and /8 windows work. With
 the /2 tap selected (3.84 GHz) the converter's output ck only moves between 0.40 and 0.73 V, so neither the post-
 divider nor the /8 divider is clocked, and clk_out stops.
@@ -31,8 +31,10 @@ value with an overshoot of 14 to 21 % of the step and no ringing at all seven co
 100 ns. The reference starts with the pump reference from the beta multiplier's tail, and the bias bench now
 checks ib_div1 as well as ib_vco and ib_cp after its fast and slow supply ramps.
 
-That current alone did not restart the /2 clock at ss_cold (output_count 7). Three further changes were needed,
-each in its own note: the converter's slicer and amplifier were resized for the slicer's dead zone at ss and
--40 C, the selector's loads went from 800 Ohm to 1 kOhm and its tails from 25 to 35 units (swing 0.49 V against
-0.33 V at 3.84 GHz), and the selector's tail is now switched by steering the reference current, because its
-transmission gate sat at threshold and the /2 tail came back too slowly after a tap change.
+That current alone did not restart the /2 clock at ss_cold (output_count 7). Further changes were needed, each
+in its own note: the converter's slicer and amplifier were resized for the slicer's dead zone at ss and -40 C,
+the selector's loads went from 800 Ohm to 1 kOhm and its tails from 25 to 35 units (swing 0.49 V against 0.33 V
+at 3.84 GHz), the selector's tail is now switched by steering the reference current, because its transmission
+gate sat at threshold and the /2 tail came back too slowly after a tap change, and the slicer NMOS and the
+post-divider's ck select NAND set the clock's duty cycle for ss_cold and ss_hot. The output bench now meets all
+four output rows at ss_cold (output_pulse 0.803, schematic).
