@@ -9,6 +9,14 @@ the buffer is visible. The loop filter's switches should stay at or below about 
 The hold case of the bias bench now loads vmid with the loop filter itself (its hold switches, C1, C2, R1, R3
 and C3) and with the core's varactor replica, whose tank ends are tied so that the core does not oscillate
 through the 1.5 us run. All filter nodes start at 0 V or at vdd. The ideal bound is no longer printed, and the
-settling of vctrl is printed beside that of C1. At tt (schematic) C1 settles within 5 mV in 0.21 us from 0 V and
-0.30 us from vdd, and vctrl in 0.09 and 0.18 us, because the switches are below 1.4 kOhm there and C1 also charges
-through R1 and the vctrl switch.
+settling of vctrl is printed beside that of C1. The bias bench gives these times to within 5 mV (schematic).
+
+| Corner | C1 from 0 V (us) | C1 from vdd (us) | vctrl from 0 V (us) | vctrl from vdd (us) |
+|---|---|---|---|---|
+| tt | 0.21 | 0.30 | 0.09 | 0.18 |
+| ss_hot | 0.34 | 0.40 | 0.17 | 0.23 |
+| ff_cold | 0.11 | 0.20 | 0.04 | 0.19 |
+| ss_cold | 0.99 | 1.14 | 0.76 | 0.95 |
+
+At ss_cold the transmission gates pass mid-rail with both devices near threshold, so C1 settles in 1.14 us, which
+is beyond the 0.6 us that the lock-time budget gives the settle step. This is not changed here.
