@@ -21,4 +21,5 @@ The third inverter did not regenerate, because each inverter has the same dead z
 the amplifier's bandwidth as much as it raises its swing. The fix raises the amplifier's tail to 40 units of
 the bias diode (0.8 mA at tt), gives it loads of 1.6 kOhm in rppd 2 um wide (the sheet and width of the bias
 reference), widens the slicer to 5 um and 10 um with a 120 fF coupling capacitor, and widens the driver to 6 um
-and 12 um for the flops and gates on ck (about 35 fF). Each converter draws about 0.3 mA more than before.
+and 12 um for the flops and gates on ck (about 35 fF). The slicer NMOS later went to 5.5 um to set the duty
+cycle of ck at ss_cold. Each converter draws about 0.3 mA more than before.

@@ -1,7 +1,7 @@
 # First fabric-clock pulse after a gate opening at ss_hot
 
-With the resized converter and selector, the output bench at ss_hot reads a narrowest pulse of 0.66 of the half
-period (output_pulse missed), against 0.82 on the previous design. The narrow pulse is the first high pulse of
+With the resized converter and selector, the output bench at ss_hot read a narrowest pulse of 0.66 of the half
+period (output_pulse missed), against 0.82 on the previous design. The narrow pulse was the first high pulse of
 clk_out after the clock gate opens, at 7.7 ns and again at 47.0 ns (86 to 88 ps). The settled /2 clock has highs
 of 115 to 123 ps and lows of 137 to 143 ps there, and count, swing and start-up are met.
 
