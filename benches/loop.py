@@ -69,6 +69,11 @@ SETTLE_OFFSET_S   = 260e-12
 SETTLE_LAST       = 20
 SETTLE_MAX_STEP   = 200e-12
 
+# A time point every GRID_STEP over the GRID_SPAN after each reference
+# source edge covers the buffer, detector and pump edges near lock.
+SETTLE_GRID_STEP  = 10e-12
+SETTLE_GRID_SPAN  = 640e-12
+
 # The run counts as settled once its last 20 cycles lie within SPREAD and
 # their mean has moved by at most DRIFT from the 20 before, and the figures
 # cover the AFTER cycles that follow. It is judged every CHUNK cycles.
@@ -82,9 +87,10 @@ SETTLE_CHUNK  = 10
 # ----------------------------------------------------------------------------
 
 # The feedback delays straddle the reference buffer's delay (60 to 110 ps
-# over the corners) by about 60 ps either way. The offset read over the
-# cycle from edge STATIC_FIRST must agree with the cycle before it.
-STATIC_DELAYS  = (40e-12, 70e-12, 100e-12, 130e-12, 160e-12)
+# over the corners), so the offsets hold the crossing (-7 to +27 ps) with
+# two points within STATIC_NEAR of it at every corner. The offset read over
+# the cycle from edge STATIC_FIRST must agree with the cycle before it.
+STATIC_DELAYS  = (40e-12, 70e-12, 100e-12, 130e-12)
 STATIC_NEAR    = 35e-12
 STATIC_STOP    = 21e-9
 STATIC_STEP    = 10e-12
@@ -102,10 +108,19 @@ STATIC_SETTLED = 0.5e-12
 # charge that the varactors took from the filter as the swing built. KLU
 # gives the same records as the default solver, 7 % sooner.
 ALIGN_PAIRS   = 4
-TRAN_PRE      = 4
+TRAN_PRE      = 2
 TRAN_CYCLES   = 10
 TRAN_STEP_S   = 30e-12
 TRAN_KLU      = True
+
+# The step's answer is read against the same deck run without the step,
+# because the start leaves slow drift (the pump's dummy node sits some
+# 60 mV above cp_out at ss_cold after the wait for the first feedback edge
+# and takes over 50 ns to come back). Both runs are one deck up to the
+# pause ahead of the step, so the records before it must agree. The last
+# cycle mean before the step ends on the step edge, so it is left out.
+FLAT_VCTRL_V  = 1e-6
+FLAT_PHASE_S  = 0.01e-12
 
 # The model's step comes after MODEL_STEP_EDGE reference cycles of its own
 # run, and its response is read against its own run without the step.
@@ -212,8 +227,9 @@ def settling_job(curve, vlock):
     stop = SETTLE_REF_DELAY + (SETTLE_LIMIT + 1) * T_REF
     check = decks.settled_stop(VMID, SETTLE_REF_DELAY, SETTLE_LAST, SETTLE_SPREAD, SETTLE_DRIFT,
                                SETTLE_AFTER, SETTLE_CHUNK, SETTLE_LIMIT)
+    grid = decks.time_grid(SETTLE_REF_DELAY, SETTLE_GRID_SPAN, SETTLE_GRID_STEP, T_REF)
     deck = decks.settling(HEADER, NETLIST, VDD, curve, vlock, phase0, first_count,
-                          SETTLE_REF_DELAY, stop, SETTLE_MAX_STEP, "settle.dat", check)
+                          SETTLE_REF_DELAY, stop, SETTLE_MAX_STEP, "settle.dat", check, grid)
     return spice.Job("settle", deck, ("settle.dat",))
 
 
@@ -274,24 +290,43 @@ def static_run(vlock):
 # ----------------------------------------------------------------------------
 
 def transistor_run(band, vlock, start, static, pump):
-    """The locked run with its step, on the whole deck."""
+    """The locked run with its step and the same run without it, on the
+    whole deck, two at once."""
     tank, bias = start
-    deck = decks.locked_run(PLL_CORE, HEADER, NETLIST, VDD, band, vlock, tank, bias, static, pump,
-                            ALIGN_PAIRS, TRAN_PRE, TRAN_CYCLES, TRAN_STEP_S, STEP,
-                            "tran.dat", TRAN_KLU)
-    result = spice.run("tran", deck, ["tran.dat"])
+    steps = {"tran": TRAN_STEP_S, "tran_flat": 0.0}
+    jobs = [spice.Job(name, decks.locked_run(PLL_CORE, HEADER, NETLIST, VDD, band, vlock, tank,
+                                             bias, static, pump, ALIGN_PAIRS, TRAN_PRE,
+                                             TRAN_CYCLES, step_s, STEP, f"{name}.dat",
+                                             TRAN_KLU),
+                      (f"{name}.dat",))
+            for name, step_s in steps.items()]
+    results = spice.run_all(jobs, workers=2)
+    records = {name: locked_record(results[name], step_s, name)
+               for name, step_s in steps.items()}
+
+    record, flat = records["tran"], records["tran_flat"]
+    record["moved"] = lockfig.flat_response(record["means"], flat["means"], TRAN_PRE,
+                                            TRAN_PRE - 1, FLAT_VCTRL_V)
+    record["phase"] = lockfig.flat_response(record["errors"], flat["errors"], TRAN_PRE,
+                                            TRAN_PRE, FLAT_PHASE_S)
+    return record, sum(result.cpu_s for result in results.values())
+
+
+def locked_record(result, step_s, what):
+    """Records of one locked run (see step_record), with its counts."""
     if "IC on non-existent node" in result.log:
-        raise ValueError("transistor run: a preset names a node that the deck does not have")
+        raise ValueError(f"{what}: a preset names a node that the deck does not have")
     time_s, vectors = result.data[0]
     first = re.findall(r"^tran start: first feedback edge at (\S+) s", result.log, re.MULTILINE)
     filter_v = re.findall(r"^tran align \d+: .* cp_out (\S+) V, C1 (\S+) V", result.log,
                           re.MULTILINE)
     if len(first) != 1 or len(filter_v) != ALIGN_PAIRS:
-        raise ValueError("transistor run: the log lacks the alignment lines")
-    note("\n".join(line for line in result.log.splitlines() if line.startswith("tran ")))
+        raise ValueError(f"{what}: the log lacks the alignment lines")
+    note("\n".join(f"{what}: {line}" for line in result.log.splitlines()
+                   if line.startswith("tran ")))
 
     record = step_record(time_s, vectors[2], vectors[3], vectors[4], float(first[0]),
-                         ALIGN_PAIRS, "transistor run")
+                         ALIGN_PAIRS, step_s, what)
     tank_edges = measure.crossings(time_s, vectors[0] - vectors[1], 0.0, "rise")
     record["count_error"], record["counts"] = lockfig.count_deviation(
         tank_edges, record["after"], decks.DIVIDE)
@@ -299,15 +334,17 @@ def transistor_run(band, vlock, start, static, pump):
     record["filter_mv"] = (float(filter_v[-1][0]) - float(filter_v[-1][1])) * 1e3
     record["offset_hz"] = float(np.mean(lockfig.cycle_phases(tank_edges, record["before"]))
                                 / decks.DIVIDE - 1) * F_TARGET
-    return record, result.cpu_s
+    return record
 
 
-def step_record(time_s, ref_wave, fb_wave, vctrl, start, early, what):
+def step_record(time_s, ref_wave, fb_wave, vctrl, start, early, step_s, what):
     """Phase error and vctrl of the cycles around the step of a run.
 
     The reference edges after start, less the first early ones, form the
-    train. Its first TRAN_PRE cycles are the baseline, and the edge after
-    them is the first late one.
+    train. Its first TRAN_PRE cycles come before the step, and the edge
+    after them is the first one step_s late. errors holds the phase error
+    at each edge and means the mean vctrl of each cycle; the drifts are
+    the spreads of both before the step.
     """
     ref = measure.crossings(time_s, ref_wave, VMID, "rise")
     ref = ref[ref > start][early:]
@@ -316,15 +353,15 @@ def step_record(time_s, ref_wave, fb_wave, vctrl, start, early, what):
     if ref.size < step_edge + TRAN_CYCLES + 1:
         raise ValueError(f"{what}: {ref.size} reference edges, too few around the step")
     late = ref[step_edge] - ref[step_edge - 1] - T_REF
-    if abs(late - TRAN_STEP_S) > 5e-12:
+    if abs(late - step_s) > 5e-12:
         raise ValueError(f"{what}: the step edge is {late * 1e12:.1f} ps late, "
-                         f"not {TRAN_STEP_S * 1e12:.0f} ps")
+                         f"not {step_s * 1e12:.0f} ps")
     edges = ref[:step_edge + TRAN_CYCLES + 1]
     errors = lockfig.paired_errors(edges, fb, T_REF)
-    phase, phase_drift = lockfig.step_response(errors, TRAN_PRE)
+    _, phase_drift = lockfig.step_response(errors, TRAN_PRE)
     means = lockfig.cycle_means(time_s, vctrl, edges)
-    moved, vctrl_drift = lockfig.step_response(means, TRAN_PRE)
-    return {"phase": phase, "phase_drift": phase_drift, "moved": moved,
+    _, vctrl_drift = lockfig.step_response(means, TRAN_PRE)
+    return {"errors": errors, "means": means, "phase_drift": phase_drift,
             "vctrl_drift": vctrl_drift, "after": ref[step_edge:step_edge + TRAN_CYCLES + 1],
             "before": ref[:step_edge],
             "baseline_v": float(np.mean(means[:TRAN_PRE])),
@@ -403,15 +440,19 @@ def main():
     figures.update(fit_figures)
     figures["fit_cpu_s"] = fit_cpu
 
-    # the settling run goes on beside the static and transistor runs
+    # The settling run goes on beside the static run and the model's fit,
+    # and the two transistor runs go on together after it.
     settle = spice.Background(settling_job(curve, vlock))
     try:
         static, pump, static_cpu = static_run(vlock)
-        record, tran_cpu = transistor_run(band, vlock, start, static, pump)
+        before = spice.cpu_seconds()
+        model = fit.corner_model(band, workers=1)
+        figures["model_fit_cpu_s"] = spice.cpu_seconds() - before
     except BaseException:
         settle.kill()
         raise
     settle_result = settle.wait()
+    record, tran_cpu = transistor_run(band, vlock, start, static, pump)
 
     figures["settle_offset_ps"] = static * 1e12
     figures["static_cpu_s"] = static_cpu
@@ -440,9 +481,6 @@ def main():
 
     # The phase errors are printed but not compared, because the 30 ps step
     # dominates them. The control voltage carries the loop's answer.
-    before = spice.cpu_seconds()
-    model = fit.corner_model()
-    figures["model_fit_cpu_s"] = spice.cpu_seconds() - before
     answer, model_cpu = model_runs(model, band)
     note("model vctrl step response (mV): "
          + " ".join(f"{value * 1e3:.3f}" for value in answer["moved"]))

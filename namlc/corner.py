@@ -353,20 +353,33 @@ def _reading(point, result, window):
     return Reading(point.band, point.vctrl, hz, float(np.mean(vectors[3][inside])))
 
 
-def oscillator_points(bias, vdd):
+def oscillator_points(bias, vdd, band=None):
     """Points of the short runs: every band at vmid, the reference band
-    across the window, and bands 0 and 7 where they reach the lock range."""
+    across the window, and bands 0 and 7 where they reach the lock range.
+
+    With band given, only the reference band's points and that band at
+    vmid are run, with no checks, for a model that stays in that band.
+    """
     vmid = bias["vmid_free"]
     low, high = bias["window"]
-    points = [osc.Point(band, vmid) for band in range(8)]
-    points += [osc.Point(REFERENCE_BAND, vmid + share * edge)
-               for share in REFERENCE_AT[1:] for edge in (low, high)]
+    reference = [osc.Point(REFERENCE_BAND, vmid + share * edge)
+                 for share in REFERENCE_AT[1:] for edge in (low, high)]
+    if band is not None:
+        if band not in range(8):
+            raise ValueError(f"band {band!r} is not one of 0 to 7")
+        centres = sorted({band, REFERENCE_BAND})
+        return [osc.Point(code, vmid) for code in centres] + reference, []
+    points = [osc.Point(code, vmid) for code in range(8)] + reference
     checks = [osc.Point(0, vmid + high), osc.Point(7, vmid + low)]
     return points, checks
 
 
-def measure_oscillator(bias, vdd, header, netlist, workers=spice.WORKERS):
-    """Long run, short runs and checks; returns readings and CPU seconds."""
+def measure_oscillator(bias, vdd, header, netlist, workers=spice.WORKERS, band=None):
+    """Long run, short runs and checks; returns readings and CPU seconds.
+
+    With band given, the short runs are those of oscillator_points for that
+    band, and no cycle of the noise budget is read.
+    """
     vmid = bias["vmid_free"]
     anchor = osc.Point(REFERENCE_BAND, vmid)
     long_name = "fit_osc_long"
@@ -381,7 +394,7 @@ def measure_oscillator(bias, vdd, header, netlist, workers=spice.WORKERS):
     cpu = result.cpu_s
 
     # the core's supply current is read for the noise budget's power
-    points, checks = oscillator_points(bias, vdd)
+    points, checks = oscillator_points(bias, vdd, band)
     jobs = [spice.Job(f"fit_{point.name}", _osc_text(point, header, netlist, vdd,
                                                      f"fit_{point.name}.txt", SHORT_S, bias["vbias"],
                                                      start, core_supply=True,
@@ -393,12 +406,29 @@ def measure_oscillator(bias, vdd, header, netlist, workers=spice.WORKERS):
     readings = {point: _reading(point, results[f"fit_{point.name}"], SHORT_WINDOW)
                 for point in points + checks}
     cycles = {}
-    for point in points[:8]:
-        time, vectors = results[f"fit_{point.name}"].data[0]
-        cycles[point.band] = noise.cycle(time, vectors[0], vectors[1], vectors[5], SHORT_WINDOW,
-                                         CYCLE_POINTS)
+    if band is None:
+        for point in points[:8]:
+            time, vectors = results[f"fit_{point.name}"].data[0]
+            cycles[point.band] = noise.cycle(time, vectors[0], vectors[1], vectors[5],
+                                             SHORT_WINDOW, CYCLE_POINTS)
     return dict(long=long_reading, start=start, points=[readings[point] for point in points],
                 checks=[readings[point] for point in checks], cycles=cycles, cpu_s=cpu)
+
+
+def band_centres(points, vmid, band=None):
+    """Frequency at vmid of each of the eight bands.
+
+    With band given, every band takes that band's frequency, since a model
+    fitted for one band never leaves it.
+    """
+    centres = {reading.band: reading.hz for reading in points if reading.vctrl == vmid}
+    wanted = range(8) if band is None else (band,)
+    missing = [code for code in wanted if code not in centres]
+    if missing:
+        raise ValueError(f"no run of band {missing[0]} at vmid")
+    if band is not None:
+        return [centres[band]] * 8
+    return [centres[code] for code in range(8)]
 
 
 # ----------------------------------------------------------------------------
@@ -416,8 +446,13 @@ class Corner:
     oscillator: dict = dataclasses.field(default_factory=dict)
 
 
-def measure_corner(workers=spice.WORKERS):
-    """Measure every block at the signoff corner and fit the model to it."""
+def measure_corner(workers=spice.WORKERS, band=None):
+    """Measure every block at the signoff corner and fit the model to it.
+
+    With band given, the oscillator is measured in that band and the
+    reference band only, and every band of the model holds that band's
+    curve (see oscillator_points), for a loop run that stays in the band.
+    """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -435,19 +470,19 @@ def measure_corner(workers=spice.WORKERS):
     passive = read_filter(blocks["fit_filter"])
     volts, source, sink = read_pump(blocks["fit_pump"], vdd)
     detector = read_detector(blocks["fit_detector"], vdd)
-    oscillator = measure_oscillator(bias, vdd, header, netlist, workers)
+    oscillator = measure_oscillator(bias, vdd, header, netlist, workers, band)
     cpu = (first["fit_bias"].cpu_s + sum(result.cpu_s for result in blocks.values())
            + oscillator["cpu_s"])
 
     # tuning curves from the tank model
     vmid = bias["vmid_free"]
-    centre = [reading.hz for reading in oscillator["points"][:8]]
+    centre = band_centres(oscillator["points"], vmid, band)
     reference = [(reading.vctrl - vmid, reading.hz) for reading in oscillator["points"]
                  if reading.band == REFERENCE_BAND]
     frequency = fit.tank_curves(*zip(*reference), centre)
     curves, curve_error = fit.band_curves(frequency, bias["window"])
-    check_error = max(abs(float(frequency(reading.band, reading.vctrl - vmid)) - reading.hz)
-                      for reading in oscillator["checks"])
+    check_error = max((abs(float(frequency(reading.band, reading.vctrl - vmid)) - reading.hz)
+                       for reading in oscillator["checks"]), default=None)
     short = next(reading for reading in oscillator["points"]
                  if reading.band == REFERENCE_BAND and reading.vctrl == vmid)
 
@@ -478,10 +513,12 @@ def measure_corner(workers=spice.WORKERS):
         "detector_bracketed": int(detector["bracketed"]),
         "osc_long_ghz": oscillator["long"].hz / 1e9,
         "osc_short_error_mhz": (short.hz - oscillator["long"].hz) / 1e6,
-        "tank_check_error_mhz": check_error / 1e6,
         "curve_fit_error_mhz": curve_error / 1e6,
     }
-    for reading in oscillator["points"][:8]:
-        figures[f"band{reading.band}_vmid_ghz"] = reading.hz / 1e9
+    if check_error is not None:
+        figures["tank_check_error_mhz"] = check_error / 1e6
+    for reading in oscillator["points"]:
+        if reading.vctrl == vmid:
+            figures[f"band{reading.band}_vmid_ghz"] = reading.hz / 1e9
     state = dict(start=oscillator["start"], vbias=bias["vbias"], cycles=oscillator["cycles"])
     return Corner(model, figures, cpu, state)

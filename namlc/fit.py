@@ -258,7 +258,8 @@ def lock_span(curve, window, low_hz, high_hz, points=201):
     return grid[(hz >= low_hz) & (hz <= high_hz)]
 
 
-def corner_model():
-    """The behavioural model measured at the signoff corner of this run."""
-    from namlc import corner
-    return corner.measure_corner().model
+def corner_model(band=None, workers=None):
+    """The behavioural model measured at the signoff corner of this run,
+    for one band only when band is given (see corner.measure_corner)."""
+    from namlc import corner, spice
+    return corner.measure_corner(spice.WORKERS if workers is None else workers, band).model

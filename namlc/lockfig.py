@@ -221,6 +221,29 @@ def step_response(values, before):
     return values[before:] - float(np.mean(baseline)), float(np.max(baseline) - np.min(baseline))
 
 
+def flat_response(stepped, flat, before, same, tolerance):
+    """Response of a run to its step, read against the same run without it.
+
+    Both records hold one value a reference cycle. The response is every
+    value of the stepped run from index before on, less the flat run's.
+    The first same values (same <= before) come before the step can reach
+    them and must agree within tolerance, because only then is the flat
+    run the stepped run's own baseline, slow drift of the start included.
+    """
+    stepped = measure._vector(stepped, "stepped")
+    flat = measure._vector(flat, "flat")
+    if stepped.size != flat.size:
+        raise ValueError(f"records of {stepped.size} and {flat.size} cycles do not pair")
+    if before < 1 or stepped.size <= before:
+        raise ValueError(f"{stepped.size} values do not hold {before} before the step and more")
+    if not 1 <= same <= before:
+        raise ValueError(f"{same} values to compare do not lie among the {before} before the step")
+    apart = float(np.max(np.abs(stepped[:same] - flat[:same])))
+    if not apart <= tolerance:
+        raise ValueError(f"the runs differ by {apart!r} before the step, over {tolerance!r}")
+    return stepped[before:] - flat[before:]
+
+
 def agreement(model, transistor):
     """Largest difference of two step responses, in percent of the transistors' largest value."""
     model = measure._vector(model, "model")

@@ -482,3 +482,55 @@ def test_charge_slope_uses_near_points_only():
 def test_charge_slope_garbled(offsets, charges):
     with pytest.raises(ValueError):
         lockfig.charge_slope(offsets, charges, 0.0, 35 * PS)
+
+
+# ----------------------------------------------------------------------------
+#  Response against the run without the step
+# ----------------------------------------------------------------------------
+
+def test_flat_response_removes_the_drift_of_the_start():
+    drift = 1e-3 * np.exp(-np.arange(12) / 15.0)
+    answer = np.concatenate([[0.0, 0.0], 0.3e-3 * np.arange(1, 11)])
+    response = lockfig.flat_response(drift + answer, drift, 2, 2, 1e-6)
+    assert response == pytest.approx(0.3e-3 * np.arange(1, 11), abs=1e-12)
+
+
+def test_flat_response_sign_follows_the_stepped_run():
+    flat = np.full(6, 0.56)
+    stepped = flat + np.array([0, 0, 2e-3, 1e-3, 4e-3, 3e-3])
+    assert lockfig.flat_response(stepped, flat, 2, 2, 1e-6) == pytest.approx([2e-3, 1e-3, 4e-3, 3e-3])
+    assert lockfig.flat_response(flat, stepped, 2, 2, 1e-6) == pytest.approx([-2e-3, -1e-3, -4e-3,
+                                                                            -3e-3])
+
+
+@pytest.mark.parametrize("position", [0, 1])
+def test_flat_response_refuses_runs_apart_before_the_step(position):
+    flat = np.full(6, 0.56)
+    stepped = flat.copy()
+    stepped[position] += 1e-4
+    with pytest.raises(ValueError, match="before the step"):
+        lockfig.flat_response(stepped, flat, 2, 2, 5e-5)
+    assert lockfig.flat_response(stepped, flat, 2, 2, 2e-4).size == 4
+
+
+def test_flat_response_leaves_out_the_cycle_that_the_step_ends():
+    flat = np.full(6, 0.56)
+    stepped = flat + np.array([0, 7e-5, 2e-3, 1e-3, 4e-3, 3e-3])
+    with pytest.raises(ValueError, match="before the step"):
+        lockfig.flat_response(stepped, flat, 2, 2, 1e-6)
+    assert lockfig.flat_response(stepped, flat, 2, 1, 1e-6) == pytest.approx([2e-3, 1e-3, 4e-3,
+                                                                              3e-3])
+
+
+@pytest.mark.parametrize("stepped, flat, before, same", [
+    (np.zeros(6), np.zeros(5), 2, 2),
+    (np.zeros(6), np.zeros(6), 0, 0),
+    (np.zeros(6), np.zeros(6), 6, 2),
+    (np.zeros(6), np.zeros(6), 2, 0),
+    (np.zeros(6), np.zeros(6), 2, 3),
+    ([0, 0, np.nan, 0], np.zeros(4), 2, 2),
+    ([], [], 1, 1),
+])
+def test_flat_response_garbled(stepped, flat, before, same):
+    with pytest.raises(ValueError):
+        lockfig.flat_response(stepped, flat, before, same, 1e-6)
