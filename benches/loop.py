@@ -69,11 +69,6 @@ SETTLE_OFFSET_S   = 260e-12
 SETTLE_LAST       = 20
 SETTLE_MAX_STEP   = 200e-12
 
-# A time point every GRID_STEP over the GRID_SPAN after each reference
-# source edge covers the buffer, detector and pump edges near lock.
-SETTLE_GRID_STEP  = 10e-12
-SETTLE_GRID_SPAN  = 640e-12
-
 # The run counts as settled once its last 20 cycles lie within SPREAD and
 # their mean has moved by at most DRIFT from the 20 before, and the figures
 # cover the AFTER cycles that follow. It is judged every CHUNK cycles.
@@ -227,9 +222,8 @@ def settling_job(curve, vlock):
     stop = SETTLE_REF_DELAY + (SETTLE_LIMIT + 1) * T_REF
     check = decks.settled_stop(VMID, SETTLE_REF_DELAY, SETTLE_LAST, SETTLE_SPREAD, SETTLE_DRIFT,
                                SETTLE_AFTER, SETTLE_CHUNK, SETTLE_LIMIT)
-    grid = decks.time_grid(SETTLE_REF_DELAY, SETTLE_GRID_SPAN, SETTLE_GRID_STEP, T_REF)
     deck = decks.settling(HEADER, NETLIST, VDD, curve, vlock, phase0, first_count,
-                          SETTLE_REF_DELAY, stop, SETTLE_MAX_STEP, "settle.dat", check, grid)
+                          SETTLE_REF_DELAY, stop, SETTLE_MAX_STEP, "settle.dat", check)
     return spice.Job("settle", deck, ("settle.dat",))
 
 

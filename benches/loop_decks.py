@@ -105,22 +105,8 @@ echo "settle ran $&pairs cycles"
 """
 
 
-def time_grid(first, span, step, period):
-    """Sources that place a time point every step over span after each
-    reference edge, from first on, and nowhere else.
-
-    Each pulse has its edges and top step long, so it marks four points.
-    """
-    if not (step > 0 and span >= 4 * step and period > span):
-        raise ValueError(f"a grid of {step!r} s over {span!r} s does not fit a {period!r} s cycle")
-    count = round(span / (4 * step))
-    return "\n".join(f"vgrid{index} grid{index} 0 pulse(0 1 {first + 4 * index * step:.6e} "
-                     f"{step:.3e} {step:.3e} {step:.3e} {period:.9e})"
-                     for index in range(count))
-
-
 def settling(header, netlist, vdd, fit, vlock, phase0, first_count, ref_delay, stop, step,
-             data, check, grid):
+             data, check):
     period = 1 / REF_HZ
     f0, v0, k1, k2 = fit
     return _head("loop bench settling run, behavioural oscillator and dividers",
@@ -162,12 +148,6 @@ adiv   osc_d fb_d div6
 afb    [fb_d] [fb] fb_dac
 .model fb_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15
 +      t_rise={EDGE_S} t_fall={EDGE_S})
-
-* The detector's net charge a cycle, and with it the lock point, moves by
-* 2 to 4 ps with the pattern of time points that the oscillator model and
-* the step limit leave. Fine time points through the detector's and pump's
-* edges read it within 0.5 ps of a 10 ps step, as the static run does.
-{grid}
 
 .ic v(vctrl)={vlock} v(cp_out)={vlock} v(xlf.c1)={vlock} v(xcp.dum)={vlock}
 
