@@ -11,7 +11,7 @@ the offset at the lock voltage below 5 ps without widening its spread over the c
 
 The offset is a static phase error, which the specification bounds separately (40 ps over the window).
 Judged from zero, the lock rows would hold every loop to a 5 ps static error. The loop bench therefore
-measures the detector and pump's static offset itself, open loop at the locked control voltage: seven
+measures the detector and pump's static offset itself, open loop at the locked control voltage: four
 copies of the settling run's detector path, each with its own reference buffer and a feedback edge of the
 settling run's shape at its own delay, give the net charge a cycle against the phase offset, and the zero
 of that line is the static offset. The settling figures are taken from it. A first version drove all

@@ -41,3 +41,41 @@ preset). The vctrl answers, which the row compares, moved by at most 0.06 mV in 
 answer of 2.4 mV. The remaining 9 % at ss_hot was not traced further. One candidate, not checked, is that the model
 bench reads the detector's gain at its own crossing (5.1 ps at ss_hot) while the loop bench's static run puts the
 transistor loop's lock at 11.3 ps.
+
+## 4 The ss_cold corner
+
+At ss_cold the row read 61.8 % on the release design. The transistors' vctrl moved by 1.43 to 5.93 mV over
+the ten cycles after the step and the model's by 0.17 to 2.27 mV, and the transistor run drifted by 1.62 mV
+over its four baseline cycles. The drift came from the start of the run: the pump's dummy node rises by about
+75 mV above cp_out while the detector idles before the first feedback edge, and over the next 50 ns it adds
+about 4 fC a cycle to the filter (see the note on the pump's dummy node at ss_cold). A baseline of the run's
+own cycles cannot take a drift that decays over the step's ten cycles off the answer.
+
+The transistor run is now read against the same deck run without the step, as attempt 1 above did. Both
+runs go on at once after the settling run, and they must agree to within 1 uV and 0.01 ps before the step.
+The baseline is two cycles long. The model's fit in the loop bench measures the oscillator in the loop's
+band and the reference band only, beside the settling run.
+
+On the design with the detector's wider dnb pull-up and the bias block's vdd/2 reference for the CML tails,
+the transistors' answer at ss_cold read 0.21 to 2.92 mV against the model's 0.17 to 2.34 mV, so the row
+read 20.9 %, still above the limit (loop bench, signoff sim at ss_cold, schematic). The transistors answer
+with about 1.25 times the model's vctrl from the first cycle on. Two parts were found but not separated:
+
+| Part | Figure at ss_cold |
+|---|---|
+| Slope of the static run's charge near its offset (points at -5.6 and +24.4 ps), against the model's detector gain at its crossing | 72.8 against 67.3 uA |
+| Dummy node above cp_out over the step's cycles in the transistor run (private rerun, release design), against 3 to 6 mV below it in a detector that pulses from the start | 40 to 60 mV |
+
+The model's gain is read with the feedback through a reference buffer and the static run's with an ideal
+feedback edge, while pll_core drives the detector from the divide-by-6. Neither part was changed, so
+model_agreement at ss_cold stays open at 20.9 %.
+
+The figures below come from the loop bench on the same design (signoff sim at each corner, schematic
+transistor runs, model fitted at the corner), with the answer read against the run without the step.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| vctrl answer after ten cycles, transistors and model (mV) | 3.11, 3.03 | SSHOT_V | FFCOLD_V | 2.92, 2.34 |
+| vctrl drift over the baseline cycles (mV) | 0.15 | SSHOT_D | FFCOLD_D | 0.52 |
+| agreement_pct | 2.6 | SSHOT_A | FFCOLD_A | 20.9 |
+

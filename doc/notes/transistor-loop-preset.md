@@ -1,11 +1,12 @@
 # Transistor loop run started in lock
 
-The transistor run of the loop bench is one run of the whole deck that starts in lock, holds a flat
-baseline of four reference cycles, takes the 30 ps reference step and stops ten cycles later. The
-baseline is the run's own, so no second run without the step is needed. The first version ran the
-deck three times (an alignment pass and a stepped and a flat run to 88 ns), because the preset
-missed the lock frequency by about 20 MHz and the loop was still slewing vctrl by about 20 mV at the
-step.
+The transistor run of the loop bench is a run of the whole deck that starts in lock, holds two
+reference cycles, takes the 30 ps reference step and stops ten cycles later. The same deck without the
+step runs beside it and serves as its baseline, because at ss_cold the start leaves a drift that a
+baseline of the run's own cycles cannot remove (see the note on the pump's dummy node at ss_cold). At
+the other corners a baseline of four of its own cycles was enough. The first version ran the deck three
+times (an alignment pass and a stepped and a flat run to 88 ns), because the preset missed the lock
+frequency by about 20 MHz and the loop was still slewing vctrl by about 20 mV at the step.
 
 ## 1 Cause of the 20 MHz
 
