@@ -82,7 +82,7 @@ SETTLE_CHUNK  = 10
 # ----------------------------------------------------------------------------
 
 # The feedback delays straddle the reference buffer's delay (60 to 110 ps
-# over the corners), so the offsets hold the crossing (-7 to +27 ps) with
+# over the corners), so the offsets hold the crossing (-15 to +17 ps) with
 # two points within STATIC_NEAR of it at every corner. The offset read over
 # the cycle from edge STATIC_FIRST must agree with the cycle before it.
 STATIC_DELAYS  = (40e-12, 70e-12, 100e-12, 130e-12)

@@ -75,7 +75,7 @@ transistor runs, model fitted at the corner), with the answer read against the r
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| vctrl answer after ten cycles, transistors and model (mV) | 3.11, 3.03 | SSHOT_V | FFCOLD_V | 2.92, 2.34 |
-| vctrl drift over the baseline cycles (mV) | 0.15 | SSHOT_D | FFCOLD_D | 0.52 |
-| agreement_pct | 2.6 | SSHOT_A | FFCOLD_A | 20.9 |
+| vctrl answer after ten cycles, transistors and model (mV) | 3.11, 3.03 | 2.69, 2.47 | 3.35, 3.50 | 2.92, 2.34 |
+| vctrl drift over the baseline cycles (mV) | 0.15 | 0.04 | 0.02 | 0.52 |
+| agreement_pct | 2.6 | 8.0 | 4.6 | 20.9 |
 

@@ -78,3 +78,12 @@ cause.
 The trial of a reference period taken from two feedback cycles at the end of the alignment made the
 offset worse (-3.1 MHz at ss_hot), because the oscillator is still 2 to 3 MHz fast in those cycles.
 The reference therefore stays at 312.5 MHz.
+
+## 4 Cost of the run without the step
+
+The stepped and flat runs go on together, each 57 ns long. They cost 633 to 685 CPU-s together over the four
+corners (loop bench, signoff sim at tt, ss_hot, ff_cold and ss_cold, schematic), against 388 CPU-s for the
+single 68 ns run at ss_cold before. The model's fit in the loop bench fell from 146 to 64 to 91 CPU-s and the
+static run from 66 to 42 to 57 CPU-s, so the bench as a whole costs 1029 to 1228 CPU-s a corner. At tt,
+ss_hot and ff_cold the baseline drifted by 0.02 to 0.15 mV, and there a baseline of the run's own cycles would
+do at half the cost.
