@@ -67,15 +67,17 @@ with about 1.25 times the model's vctrl from the first cycle on. Two parts were 
 | Dummy node above cp_out over the step's cycles in the transistor run (private rerun, release design), against 3 to 6 mV below it in a detector that pulses from the start | 40 to 60 mV |
 
 The model's gain is read with the feedback through a reference buffer and the static run's with an ideal
-feedback edge, while pll_core drives the detector from the divide-by-6. Neither part was changed, so
-model_agreement at ss_cold stays open at 20.9 %.
+feedback edge, while pll_core drives the detector from the divide-by-6. Neither part was changed. With the
+follower's loads widened to 36u as well, the row read 20.4 % at ss_cold (0.21 to 2.92 mV against 0.17 to
+2.34 mV), so model_agreement at ss_cold stays open.
 
-The figures below come from the loop bench on the same design (signoff sim at each corner, schematic
-transistor runs, model fitted at the corner), with the answer read against the run without the step.
+The figures below come from the loop bench (signoff sim at each corner, schematic transistor runs, model
+fitted at the corner), with the answer read against the run without the step. The tt, ss_hot and ff_cold
+columns come from the design before the follower's wider loads, the ss_cold column from the design with them.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | vctrl answer after ten cycles, transistors and model (mV) | 3.11, 3.03 | 2.69, 2.47 | 3.35, 3.50 | 2.92, 2.34 |
-| vctrl drift over the baseline cycles (mV) | 0.15 | 0.04 | 0.02 | 0.52 |
-| agreement_pct | 2.6 | 8.0 | 4.6 | 20.9 |
+| vctrl drift over the baseline cycles (mV) | 0.15 | 0.04 | 0.02 | 0.51 |
+| agreement_pct | 2.6 | 8.0 | 4.6 | 20.4 |
 

@@ -4,7 +4,8 @@ At ss_cold the settling run holds its phase steadily away from the static offset
 so settle_error_ps misses its 5 ps limit although the loop has settled. On the release design the run held
 22.0 ps against a static offset of 27.0 ps (error 5.10 ps). With the detector's wider dnb pull-up the static
 offset fell to 16.2 ps and the settling run held 9.2 ps (error 7.61 ps), flat within 0.2 ps from cycle 190
-to 230.
+to 230. With the follower's wider loads and the bias block's vdd/2 reference as well, the offset read 17.1 ps
+and the error 8.05 ps (loop bench, signoff sim at ss_cold, schematic).
 
 ## 1 Which offset is right
 
