@@ -1,11 +1,12 @@
 # Transistor loop run started in lock
 
-The transistor run of the loop bench is one run of the whole deck that starts in lock, holds a flat
-baseline of four reference cycles, takes the 30 ps reference step and stops ten cycles later. The
-baseline is the run's own, so no second run without the step is needed. The first version ran the
-deck three times (an alignment pass and a stepped and a flat run to 88 ns), because the preset
-missed the lock frequency by about 20 MHz and the loop was still slewing vctrl by about 20 mV at the
-step.
+The transistor run of the loop bench is a run of the whole deck that starts in lock, holds two
+reference cycles, takes the 30 ps reference step and stops ten cycles later. The same deck without the
+step runs beside it and serves as its baseline, because at ss_cold the start leaves a drift that a
+baseline of the run's own cycles cannot remove (see the note on the pump's dummy node at ss_cold). At
+the other corners a baseline of four of its own cycles was enough. The first version ran the deck three
+times (an alignment pass and a stepped and a flat run to 88 ns), because the preset missed the lock
+frequency by about 20 MHz and the loop was still slewing vctrl by about 20 mV at the step.
 
 ## 1 Cause of the 20 MHz
 
@@ -77,3 +78,12 @@ cause.
 The trial of a reference period taken from two feedback cycles at the end of the alignment made the
 offset worse (-3.1 MHz at ss_hot), because the oscillator is still 2 to 3 MHz fast in those cycles.
 The reference therefore stays at 312.5 MHz.
+
+## 4 Cost of the run without the step
+
+The stepped and flat runs go on together, each 57 ns long. They cost 633 to 685 CPU-s together over the four
+corners (loop bench, signoff sim at tt, ss_hot, ff_cold and ss_cold, schematic), against 388 CPU-s for the
+single 68 ns run at ss_cold before. The model's fit in the loop bench fell from 146 to 64 to 91 CPU-s and the
+static run from 66 to 42 to 57 CPU-s, so the bench as a whole costs 1029 to 1228 CPU-s a corner. At tt,
+ss_hot and ff_cold the baseline drifted by 0.02 to 0.15 mV, and there a baseline of the run's own cycles would
+do at half the cost.
