@@ -405,13 +405,13 @@ def oscillator(run, corners):
         rows.append([band, *cells])
     lines += table("Each band's frequency is given below in GHz at the window comparator's low "
                    "trip point, at vmid and at the high trip point, from the vco_bands bench "
-                   "on the extracted core.", ["Band", *corners], rows, [8, 30, 30, 30])
+                   "on the extracted core.", ["Band", *corners], rows, [8] + [30] * len(corners))
 
     rows = [[band, *[number(band_gain(run, band, corner) / 1e6, 3) for corner in corners]]
             for band in BANDS]
     lines += table("The oscillator gain of each band over the window (MHz/V) follows from the "
                    "same runs, as the frequency change between the trip points over their "
-                   "distance.", ["Band", *corners], rows, [10, 30, 30, 30])
+                   "distance.", ["Band", *corners], rows, [10] + [30] * len(corners))
 
     plan = [
         ("Window trip points (V)", lambda c: ", ".join(
