@@ -333,6 +333,82 @@ and the test or run that covers it with its present status. Figures marked CI co
        doc/notes/pump-bench-timestep-crossings.md).
      - ``make crossings`` (doc/crossings.md). Listed in signoff/pending.
 
+Review of the built design
+--------------------------
+
+With every row met at tt, ss_hot and ff_cold, the built design was read again as at a PLL
+design review, and runs were made at the corner crossings and on a fresh clone. The findings
+below were fixed in this release or are open. Each names its failing case, its fix and the run
+that covers it. ss_cold (ss devices, 1.14 V, −40 °C, passives at their worst case) became the
+fourth signoff corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - At ss_cold the /2 fabric clock stops (output bench: count error 7 cycles, swing 0 %).
+       The beta-multiplier currents fall to 12.6 µA against 20, since they go as
+       1/(µ·R²), and the converter's self-biased slicer sits at its threshold with no gain
+       at 3.84 GHz.
+     - high
+     - The CML stages, the selector and both converters take their currents from a second
+       reference, vdd/2 across 60 kΩ of rppd 2 µm wide, the loads' width and sheet, so
+       each swing I·R is vdd/2 times a resistor ratio (17.0 to 23.5 µA over the corners).
+       Converter amplifier at 40 units with 1.6 kΩ loads, slicer 5.5 and 10 µm with
+       120 fF coupling, selector loads 1 kΩ with a steered tail, post-divider select
+       NAND at 3.8 µm (doc/notes/output-path-ss-cold.md and the notes it names).
+     - Output rows at the four corners in CI and at the three crossings
+       (doc/crossings.md). Block benches print each tail current and swing
+       (doc/blocks.md). output_pulse at ss_cold has little margin and is listed as a
+       weak spot.
+   * - R8
+     - ``make lock`` and ``make noise`` fail on a fresh clone, because neither builds the
+       drawn core and its extraction.
+     - medium
+     - lock, noise, tuning, test and crossings depend on the merged extracted netlist,
+       the compiled models and the logic's d_cosim library.
+     - ``make lock`` on a fresh clone with an empty HOME (README, section 3).
+   * - R9
+     - At ss_cold the pump bench gives static phase errors of 18.0 to 41.7 ps over ten
+       samples, and sample 6 stops on "charge does not fall as the feedback lags". One
+       sample at ff devices, 125 °C and 1.14 V stops on "timestep too small".
+     - high
+     - Sample 6 was a bench fault. Its slope was read between two cycles 1.5 ps apart,
+       while one cycle's charge scatters by up to 0.33 fC at ss_cold. Fixed delays show a
+       steady slope of 60 to 100 µA with no dead zone. The slope is now read over at least
+       10 ps of offset. The late offset at ss_cold came from the end of the source pulse,
+       so the dnb pull-up went from 1 to 2 µm, and the follower's loads from 6 to 36 µm
+       halve its offset at the top of the window. The ff_hot stop was a singular rppd
+       node at a source breakpoint, cured by rshunt=1e12 in the bench
+       (doc/notes/pump-bench-charge-scatter.md, doc/notes/pfd-source-end-ss-cold.md,
+       doc/notes/pump-bench-timestep-crossings.md).
+     - Pump rows with ten samples at the four corners in CI, two samples at the
+       crossings in ``make crossings``. The pfd_pump block bench prints pfd_gain_min,
+       the least detector slope near zero offset over the pump current.
+   * - R11
+     - At ss_cold the settling run ends 5.10 ps from the static offset of 27.0 ps and
+       model_agreement reads 61.8 %. The transistors' vctrl moves 1.4 to 5.9 mV over the
+       ten cycles after the step and the model's 0.17 to 2.3 mV.
+     - high
+     - R11_FIX
+     - R11_COVER
+   * - R14
+     - The bias bench's hold case loads vmid with an ideal 1.4 kΩ and 60 pF in place of
+       C1, while the product's vmid carries the loop filter through its hold switches and
+       the core's varactor replica.
+     - medium
+     - The case loads vmid with the loop filter subcircuit and the core, whose tank ends
+       are tied. It prints the settling of C1 and of vctrl.
+     - Row vmid_hold_step in CI at the four corners. At ss_cold C1 takes 0.99 to 1.14 µs
+       to settle within 5 mV, beyond the 0.6 µs settle state, and is listed as a weak
+       spot (doc/notes/vmid-settling-bound.md).
+
 2 Open checks
 =============
 
