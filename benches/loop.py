@@ -77,6 +77,19 @@ SETTLE_DRIFT  = 0.25e-12
 SETTLE_AFTER  = 20
 SETTLE_CHUNK  = 10
 
+# The detector's net charge at ss_cold depends on where the time points fall
+# through its edges, by 2 to 4 ps of offset at a 200 ps step limit. Once the
+# coarse run has settled, a time point every 10 ps over 640 ps from each
+# reference source edge therefore takes over, and the test above starts
+# again on cycles that all have them. The markers also run every
+# MARK_EVERY-th cycle from the start, a quarter period after the edge,
+# because a pulse source can only be altered into placing points from its
+# next point on. Bursts on the edges every 20 cycles kept the coarse run's
+# spread near 2 ps at ss_cold, above the test's 1 ps.
+MARK_COUNT   = 16
+MARK_SPACING = 40e-12
+MARK_EVERY   = 20
+
 # ----------------------------------------------------------------------------
 #  Static offset
 # ----------------------------------------------------------------------------
@@ -220,10 +233,11 @@ def settling_job(curve, vlock):
     phase0 = (decks.PRESCALE * SETTLE_FIRST_EDGE
               - (SETTLE_REF_DELAY + SETTLE_OFFSET_S) * F_TARGET)
     stop = SETTLE_REF_DELAY + (SETTLE_LIMIT + 1) * T_REF
+    marks, switch = decks.fine_marks(SETTLE_REF_DELAY, MARK_COUNT, MARK_SPACING, MARK_EVERY)
     check = decks.settled_stop(VMID, SETTLE_REF_DELAY, SETTLE_LAST, SETTLE_SPREAD, SETTLE_DRIFT,
-                               SETTLE_AFTER, SETTLE_CHUNK, SETTLE_LIMIT)
+                               SETTLE_AFTER, SETTLE_CHUNK, SETTLE_LIMIT, (switch, MARK_EVERY))
     deck = decks.settling(HEADER, NETLIST, VDD, curve, vlock, phase0, first_count,
-                          SETTLE_REF_DELAY, stop, SETTLE_MAX_STEP, "settle.dat", check)
+                          SETTLE_REF_DELAY, stop, SETTLE_MAX_STEP, "settle.dat", check, marks)
     return spice.Job("settle", deck, ("settle.dat",))
 
 
@@ -234,6 +248,7 @@ def settling_figures(result, static):
     ref = measure.crossings(time_s, vectors[0], VMID, "rise")
     fb = measure.crossings(time_s, vectors[1], VMID, "rise")
     start, worst, mean, spread = lockfig.settling(ref, fb, T_REF, SETTLE_LAST, static)
+    fine = lockfig.fine_cycles(result.log, ref.size, SETTLE_LAST)
 
     target = os.environ.get("LOCK_PLOT_DATA")
     if target:
@@ -243,7 +258,7 @@ def settling_figures(result, static):
             handle.write(f"{static:.6e}\n")
     return {"settle_start_ps": start * 1e12, "settle_error_ps": worst * 1e12,
             "settle_mean_ps": mean * 1e12, "settle_spread_ps": spread * 1e12,
-            "settle_cycles": ref.size}
+            "settle_cycles": ref.size, "settle_fine_cycles": fine}
 
 
 # ----------------------------------------------------------------------------

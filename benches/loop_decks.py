@@ -36,7 +36,7 @@ def _code(prefix, value, bits, vdd):
 #  Settling run: behavioural oscillator and dividers
 # ----------------------------------------------------------------------------
 
-def settled_stop(level, first_edge, window, spread, drift, after, chunk, limit):
+def settled_stop(level, first_edge, window, spread, drift, after, chunk, limit, fine=None):
     """Control lines that pause the settling run every chunk reference cycles.
 
     At each pause the phase errors of the last 2 window cycles are read,
@@ -44,11 +44,19 @@ def settled_stop(level, first_edge, window, spread, drift, after, chunk, limit):
     at the first pause where the last window errors lie within spread of
     each other and their mean is within drift of the window before, and it
     ends after more cycles past that pause, or at limit cycles.
+
+    fine, when given, is (control lines, wait). The first pause that meets
+    the test then runs those lines instead, which turn on fine time points,
+    and the test starts again with both windows at least wait cycles past
+    that pause.
     """
     period = 1 / REF_HZ
+    switch, wait = fine if fine else ("", 0)
     return f"""let period = {period:.9e}
 let pairs = {2 * window}
 let settled = 0
+let phase = {0 if fine else 1}
+let fine = 0
 let ended = 0
 let pause = {first_edge:.9e} + (pairs - 0.5) * period
 stop when time > $&pause
@@ -77,11 +85,23 @@ while ended = 0
   let width = high - low
   let moved = abs(newer - older) / {window}
   echo "settle check $&pairs cycles, spread $&width s, drift $&moved s"
+  let judged = 1
+  if pairs - {2 * window} < fine
+    let judged = 0
+  end
   if settled = 0
-    if width <= {spread:.4e}
-      if moved <= {drift:.4e}
-        let settled = pairs
-        echo "settle settled at $&settled cycles"
+    if judged = 1
+      if width <= {spread:.4e}
+        if moved <= {drift:.4e}
+          if phase = 0
+{switch}            let phase = 1
+            let fine = pairs + {wait}
+            echo "settle fine from $&fine cycles"
+          else
+            let settled = pairs
+            echo "settle settled at $&settled cycles"
+          end
+        end
       end
     end
   end
@@ -105,8 +125,33 @@ echo "settle ran $&pairs cycles"
 """
 
 
+def fine_marks(ref_delay, count, spacing, every):
+    """Marker sources for the settling run's fine time points, and the control
+    lines that turn them on.
+
+    Each of count pulse sources places four time points spacing/4 apart,
+    the sources side by side from each reference source edge once switched.
+    A pulse source only sets its next time point when it reaches the one
+    before, so the markers run from the start, every every-th cycle and a
+    quarter period after the edge, where the detector is quiet. The switch
+    moves them onto the edges at one cycle, from their next burst on.
+    """
+    period = 1 / REF_HZ
+    step = spacing / 4
+    lines, switch = [], []
+    for index in range(count):
+        delay = ref_delay + index * spacing
+        shape = f"{step:.3e} {step:.3e} {step:.3e}"
+        lines += [f"vmark{index} mark{index} 0 pulse(0 1 {delay + period / 4:.6e} {shape} "
+                  f"{every * period:.9e})",
+                  f"rmark{index} mark{index} 0 1meg"]
+        switch.append(f"            alter @vmark{index}[pulse] = [ 0 1 {delay:.6e} {shape} "
+                      f"{period:.9e} ]\n")
+    return "\n".join(lines) + "\n", "".join(switch)
+
+
 def settling(header, netlist, vdd, fit, vlock, phase0, first_count, ref_delay, stop, step,
-             data, check):
+             data, check, marks=""):
     period = 1 / REF_HZ
     f0, v0, k1, k2 = fit
     return _head("loop bench settling run, behavioural oscillator and dividers",
@@ -149,6 +194,8 @@ afb    [fb_d] [fb] fb_dac
 .model fb_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15
 +      t_rise={EDGE_S} t_fall={EDGE_S})
 
+* time-point markers, no load on the loop
+{marks}
 .ic v(vctrl)={vlock} v(cp_out)={vlock} v(xlf.c1)={vlock} v(xcp.dum)={vlock}
 
 .tran {step} {stop} 0 {step}

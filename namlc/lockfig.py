@@ -2,6 +2,8 @@
 #  lockfig.py  lock, settling and correction figures
 # ============================================================================
 
+import re
+
 import numpy as np
 
 from namlc import measure
@@ -93,6 +95,23 @@ def settling(ref_edges, fb_edges, ref_period, last, static=0.0):
     mean = float(np.mean(tail))
     return (float(abs(start)), float(np.max(np.abs(tail))), mean,
             float(np.max(np.abs(tail - mean))))
+
+
+def fine_cycles(log, cycles, last):
+    """Cycles at the end of a settling run of cycles reference cycles that
+    ran on fine time points, from the run's "settle fine from N cycles" line.
+    The last cycles that the figures read must all be among them."""
+    found = re.findall(r"^settle fine from (\S+) cycles", str(log), re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"the settling run's log has {len(found)} fine-phase lines, not one")
+    try:
+        start = int(round(float(found[0])))
+    except ValueError:
+        raise ValueError(f"garbled fine-phase line {found[0]!r}") from None
+    fine = int(cycles) - start
+    if fine < last:
+        raise ValueError(f"only {fine} of the last {last} settling cycles ran on fine time points")
+    return fine
 
 
 # ----------------------------------------------------------------------------

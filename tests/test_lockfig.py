@@ -534,3 +534,33 @@ def test_flat_response_leaves_out_the_cycle_that_the_step_ends():
 def test_flat_response_garbled(stepped, flat, before, same):
     with pytest.raises(ValueError):
         lockfig.flat_response(stepped, flat, before, same, 1e-6)
+
+
+# ----------------------------------------------------------------------------
+#  Fine phase of the settling run
+# ----------------------------------------------------------------------------
+
+LOG = "settle check 180 cycles, spread 4e-13 s, drift 1e-13 s\nsettle fine from 200 cycles\n"
+
+
+def test_fine_cycles_counts_the_tail():
+    assert lockfig.fine_cycles(LOG, 290, 20) == 90
+    assert lockfig.fine_cycles(LOG.replace("200", "2.000000e+02"), 250, 20) == 50
+
+
+def test_fine_cycles_too_short_a_tail():
+    with pytest.raises(ValueError):
+        lockfig.fine_cycles(LOG, 219, 20)
+    assert lockfig.fine_cycles(LOG, 220, 20) == 20
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "settle check 180 cycles\n",
+    LOG + LOG,
+    LOG.replace("200", "2x0"),
+    None,
+])
+def test_fine_cycles_missing_or_garbled(log):
+    with pytest.raises(ValueError):
+        lockfig.fine_cycles(log, 290, 20)

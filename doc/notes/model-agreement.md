@@ -81,3 +81,6 @@ columns come from the design before the follower's wider loads, the ss_cold colu
 | vctrl drift over the baseline cycles (mV) | 0.15 | 0.04 | 0.02 | 0.51 |
 | agreement_pct | 2.6 | 8.0 | 4.6 | 20.4 |
 
+The settling run's fine tail leaves the transistor and model runs as they were. With it the row read 20.4 % at
+ss_cold and 3.4 % at tt (loop bench, signoff sim, schematic, design with the follower's wider loads).
+

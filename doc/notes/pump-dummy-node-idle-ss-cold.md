@@ -28,3 +28,9 @@ and the crossing moved by 1.2 ps, most of it from cp_out drifting by 23 mV open 
 
 The pump is not changed here. A dummy node that the follower holds through an idle interval at ss_cold, or a
 transistor run whose start avoids the idle interval, would remove the effect from the loop bench.
+
+On the design with the follower's wider loads the first feedback edge comes 4.76 ns after the start at ss_cold
+and 1.07 ns at tt (loop bench, signoff sim, schematic), and vctrl drifts by 0.51 mV over the baseline cycles at
+ss_cold against 0.12 mV at tt. A start that keeps the detector pulsing through that wait was not tried, because
+the reference cannot pulse before the divider gives a feedback edge without leaving the detector's up output
+set. The loop bench keeps reading the step against the same deck run without the step.

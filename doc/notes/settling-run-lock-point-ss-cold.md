@@ -38,9 +38,33 @@ points were taken out again. A settling run read from a static offset of its own
 either, because the oscillator model's points fall differently in the two decks (14.2 ps open loop against
 9.2 ps closed).
 
-## 3 State
+## 3 Fine tail
 
-lock_corners at ss_cold stays open. Fine time points through the detector's edges over the last 40 cycles
-only, after a coarse acquisition, are the next thing to try, since the lock point then moves by a few
-picoseconds at most. The loop took about 90 cycles to creep the last 7 ps in the run above (cycles 100 to
-190), so such a window would have to start some 100 cycles before the end.
+The settling run now keeps its coarse acquisition at the 200 ps step limit and switches to fine time points
+once it has settled. Sixteen pulse sources each mark four points 10 ps apart, together one point every 10 ps
+over the 640 ps from each reference source edge. A pulse source that is altered during a run only places new
+points from its next pending point on, so the markers run from the start every 20th cycle, a quarter period
+after the edge where the detector is quiet, and the switch moves them onto the edges at every cycle. The
+settling test then starts again on windows that lie wholly in the fine part, and the run still stops by count.
+The bench fails if the last 20 cycles did not all run on fine points.
+
+A first version placed the coarse bursts on the edges. At ss_cold its coarse run then held a spread near 2 ps
+against the test's 1 ps and would not have settled, so the bursts were moved to the quiet quarter.
+
+The figures below come from the loop bench (signoff sim, schematic, design with the follower's wider loads).
+Both pairs of runs used the same netlists.
+
+| Corner | Coarse settled (cycles) | Fine cycles | Run ended (cycles) | settle_offset_ps | settle_mean_ps | settle_error_ps | settle_cpu_s | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold, coarse only | 210 | 0 | 230 | 17.08 | -8.05 | 8.05 | 174 | 1088 |
+| ss_cold, fine tail | 240 | 110 | 370 | 17.08 | -0.80 | 0.93 | 361 | 1204 |
+| tt, coarse only | 410 | 0 | 430 | -5.51 | 0.87 | 0.95 | 317 | 1174 |
+| tt, fine tail | 400 | 80 | 500 | -5.51 | 1.69 | 1.74 | 417 | 1277 |
+
+At ss_cold the fine tail moved the lock point by about 9 ps onto the static offset, and the loop took 90 fine
+cycles to settle there. The fine cycles cost about 1.5 CPU-s each against 0.75 CPU-s for the coarse ones.
+
+## 4 State
+
+lock_corners meets its limit at ss_cold and tt with the fine tail. The settling run costs about 100 to 190
+CPU-s more a corner than before. At tt the fine tail moved the lock point by 0.8 ps.
