@@ -78,14 +78,14 @@ SETTLE_AFTER  = 20
 SETTLE_CHUNK  = 10
 
 # The detector's net charge at ss_cold depends on where the time points fall
-# through its edges, by 2 to 4 ps of offset at a 200 ps step limit. Once the
-# coarse run has settled, a time point every 10 ps over 640 ps from each
-# reference source edge therefore takes over, and the test above starts
-# again on cycles that all have them. The markers also run every
-# MARK_EVERY-th cycle from the start, a quarter period after the edge,
-# because a pulse source can only be altered into placing points from its
-# next point on. Bursts on the edges every 20 cycles kept the coarse run's
-# spread near 2 ps at ss_cold, above the test's 1 ps.
+# through its edges, and at a 200 ps step limit the loop held 8 ps off the
+# static offset. Once the coarse run has settled, a time point every 10 ps
+# over 640 ps from each reference source edge therefore takes over, and the
+# test above starts again on cycles that all have them. The markers also
+# run every MARK_EVERY-th cycle from the start, a quarter period after the
+# edge, because a pulse source can only be altered into placing points from
+# its next point on. Bursts on the edges every 20 cycles kept the coarse
+# run's spread near 2 ps at ss_cold, above the test's 1 ps.
 MARK_COUNT   = 16
 MARK_SPACING = 40e-12
 MARK_EVERY   = 20

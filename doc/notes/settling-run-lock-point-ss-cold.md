@@ -52,7 +52,7 @@ A first version placed the coarse bursts on the edges. At ss_cold its coarse run
 against the test's 1 ps and would not have settled, so the bursts were moved to the quiet quarter.
 
 The figures below come from the loop bench (signoff sim, schematic, design with the follower's wider loads).
-Both pairs of runs used the same netlists.
+The coarse-only and fine-tail runs at a corner used the same netlists.
 
 | Corner | Coarse settled (cycles) | Fine cycles | Run ended (cycles) | settle_offset_ps | settle_mean_ps | settle_error_ps | settle_cpu_s | cpu_s |
 |---|---|---|---|---|---|---|---|---|
@@ -60,6 +60,7 @@ Both pairs of runs used the same netlists.
 | ss_cold, fine tail | 240 | 110 | 370 | 17.08 | -0.80 | 0.93 | 361 | 1204 |
 | tt, coarse only | 410 | 0 | 430 | -5.51 | 0.87 | 0.95 | 317 | 1174 |
 | tt, fine tail | 400 | 80 | 500 | -5.51 | 1.69 | 1.74 | 417 | 1277 |
+| ss_hot, fine tail | 350 | 110 | 480 | 3.41 | 0.66 | 0.73 | 440 | 1291 |
 
 At ss_cold the fine tail moved the lock point by about 9 ps onto the static offset, and the loop took 90 fine
 cycles to settle there. The fine cycles cost about 1.5 CPU-s each against 0.75 CPU-s for the coarse ones.
