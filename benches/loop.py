@@ -53,8 +53,8 @@ FIT_WINDOW     = (6e-9, 12e-9)
 # from it (see decks.locked_run), under the whole deck's names.
 LOCK_STOP   = 24e-9
 LOCK_WINDOW = (12e-9, 24e-9)
-BIAS_NODES  = ("vmid", "xcore.vbias", "xbias.vref", "xbias.gcp", "xbias.vx", "xbias.vbn",
-               "xbias.vbp")
+BIAS_NODES  = ("vmid", "xcore.vbias", "xbias.vref", "xbias.gcp", "xbias.vx", "xbias.gml",
+               "xbias.vy", "xbias.vbn", "xbias.vbp")
 
 # ----------------------------------------------------------------------------
 #  Settling run

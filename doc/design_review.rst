@@ -329,9 +329,12 @@ and the test or run that covers it with its present status. Figures marked CI co
    * - 35
      - The crossings outside CI show misses that the three corners do not: the /2 fabric clock stops at ss devices, −40 °C and 1.14 V with the passives at their worst case; the coverage starts at 7.378 GHz at ss devices, 125 °C and 1.14 V with the passives at their best case, so 305 MHz does not lock there; the static phase error reaches 41.7 ps at ss and −40 °C; and one pump sample stops on convergence at ff and 125 °C.
      - high
-     - Open (doc/notes/output-path-ss-cold.md, doc/notes/band-cover-ss-bcs.md,
-       doc/notes/pump-bench-timestep-crossings.md).
-     - ``make crossings`` (doc/crossings.md). Listed in signoff/pending.
+     - The /2 output and the pump rows at ss_cold and the stop at ff devices and 125 °C
+       are mended (R1 and R9 below), and ss_cold is a signoff corner. The coverage at ss
+       devices and 125 °C with the passives' best case is open
+       (doc/notes/band-cover-ss-bcs.md).
+     - ``make crossings`` (doc/crossings.md). The coverage miss is listed in
+       signoff/pending.
 
 Review of the built design
 --------------------------
@@ -396,8 +399,19 @@ fourth signoff corner.
        model_agreement reads 61.8 %. The transistors' vctrl moves 1.4 to 5.9 mV over the
        ten cycles after the step and the model's 0.17 to 2.3 mV.
      - high
-     - R11_FIX
-     - R11_COVER
+     - The settling run's lock point moved with its time points at ss_cold, by up to 19 ps
+       between a 10 ps and a 200 ps step limit, while the static run had converged. The
+       run now ends on time points every 10 ps over the 640 ps after each reference edge
+       once its coarse part has settled, and is judged on those cycles alone. The
+       transistor run drifted at ss_cold, because the pump's dummy node rises 75 mV above
+       cp_out while the detector idles before the first feedback edge. Its answer is now
+       read against the same whole-deck run without the step
+       (doc/notes/settling-run-lock-point-ss-cold.md, doc/notes/model-agreement.md,
+       section 4).
+     - Loop rows at the four corners in CI. model_agreement at ss_cold went from 61.8 to
+       20.4 % and stays open in signoff/pending with that figure, after three recorded
+       attempts. The transistors still answer with about 1.25 times the model's vctrl
+       there, and the dummy node's offset is listed as a weak spot.
    * - R14
      - The bias bench's hold case loads vmid with an ideal 1.4 kΩ and 60 pF in place of
        C1, while the product's vmid carries the loop filter through its hold switches and
@@ -412,6 +426,9 @@ fourth signoff corner.
 2 Open checks
 =============
 
-The band plan on the RF varactor model (finding 32) and the misses at the crossings
-(finding 35) are open, with the post-divider's hold timing as a weak spot. Each is listed in
-signoff/pending, which CI prints, with the tool item of finding 29.
+The band plan on the RF varactor model (finding 32) and the coverage at ss devices, 125 °C and
+the passives' best case (finding 35) are open. model_agreement at ss_cold (R11) stays unmet
+at 20.4 % after three recorded attempts. The weak spots are the post-divider's hold timing,
+output_pulse and the hold settling of C1 at ss_cold, the pump's dummy node after an idle
+interval at ss_cold and the static phase error at ff devices, 125 °C and 1.14 V. Each is
+listed in signoff/pending, which CI prints, with the tool item of finding 29.

@@ -35,8 +35,9 @@ logic is SystemVerilog in rtl/.
 
 The table below gives every row of the specification and the project's own rows, with the
 figure at each corner, from one run of `make test`: tt is 1.2 V and 27 °C, ss_hot is ss
-devices at 1.14 V and 125 °C with the passives at their worst case, and ff_cold is ff devices
-at 1.26 V and −40 °C with the passives at their best case. The oscillator core is simulated
+devices at 1.14 V and 125 °C with the passives at their worst case, ff_cold is ff devices
+at 1.26 V and −40 °C with the passives at their best case, and ss_cold is ss devices at
+1.14 V and −40 °C with the passives at their worst case, the corner of least headroom. The oscillator core is simulated
 from its extracted layout (capacitance only) in every bench that holds it, and the other
 blocks from their schematics. The model rows come from the behavioural loop fitted to the
 blocks measured at the corner. Rows with mismatch samples give the worst sample.
@@ -145,8 +146,8 @@ clone that holds the run, and must be given as `COMMIT=...` where git cannot tel
 lock`, `make noise` and `make tuning` keep their runs in build/lock, build/noise and
 build/tuning, so they leave a full run's folders alone.
 
-Other targets: `make blocks` runs every block bench of benches/blocks.toml at the three
-corners and writes doc/blocks.md; `make crossings` runs each block's shortest bench at four
+Other targets: `make blocks` runs every block bench of benches/blocks.toml at the four
+corners and writes doc/blocks.md; `make crossings` runs each block's shortest bench at three
 crossings of supply, temperature and passives that CI does not run (benches/crossings.toml and
 benches/crossings_blocks.toml, outside signoff/) and writes doc/crossings.md; `make rtl-lint`, `make synth` and `make cosim` build the
 logic's lint, netlist and d_cosim library on their own.
