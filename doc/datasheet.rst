@@ -307,7 +307,7 @@ The following was not run, or not in the form that the row's name suggests:
 - The loop and power benches were not run at the crossings of section 13.
 - Mismatch is simulated in the pump bench alone, with ten fixed-seed samples a corner.
 - Power is given at tt alone, as the specification states it.
-- The CI time was measured on 8 cores. A run on 2 cores was not made.
+- The CI time is given for a whole run confined to 2 cores in the README, section 3.
 - The blocks other than the core are not drawn, and wire resistance is not extracted.
 
 6 Oscillator
@@ -408,10 +408,13 @@ The plan was reviewed before design work, and the findings of that review, of th
 loop and of the benches that followed are kept with their failing case, severity, fix and
 covering run in doc/design_review.rst. Most findings were fixed in the plan or the circuits and
 are covered by a row or a test. The varactor's loss on the kit's RF model (finding 26) is
-fixed by a short-channel varactor. Open or accepted are the band plan on the RF model
-(finding 32), the misses at the crossings (finding 35), the varactor bias as the largest
-jitter source (finding 30) and the logic's power above its budget (finding 31). The first two
-are listed in section 15.
+fixed by a short-channel varactor. The review of the built design made ss_cold a signoff
+corner and fixed the CML bias (R1), the detector's offset and the pump bench at ss_cold (R9),
+the settling run's lock point at ss_cold (R11), the bias bench's hold load (R14) and the make
+targets on a fresh clone (R8). Open or accepted are the band plan on the RF model (finding 32),
+the coverage at ss devices, 125 °C and the passives' best case (finding 35), model_agreement at
+ss_cold (R11), the varactor bias as the largest jitter source (finding 30) and the logic's
+power above its budget (finding 31). The open rows and weak spots are listed in section 15.
 
 13 Crossings
 ============

@@ -15,3 +15,14 @@ reference amplifier took some 20 ns to recover after the removal, while the osci
 the pump current by 2 %. The run therefore holds vmid, vbias, the amplifier reference and the bias block's
 internal nodes (gcp, vx, vbn, vbp) at the values of an operating point without the shunt, taken from the
 oscillator fit's last run at the same corner, and any name that the deck lacks fails the run.
+
+## The CML reference's amplifier
+
+With the CML stages, the selector and the converters moved onto a second vdd/2 reference in the bias block, the
+loop bench's transistor run at ff_cold failed dynamic gmin stepping, true gmin stepping and source stepping again,
+and ngspice went on in its transient operating point for over 15 minutes without finishing (two runs, one in a CI
+run). The new reference has its own amplifier and pass device (gml, vy), which the 100 nS shunt drags as it dragged
+the pump reference, and they were not among the held nodes. The run now holds gml and vy with the other nodes of the
+bias block, from the same operating point of the oscillator fit. A copy of the failing ff_cold deck with the two
+nodes held, at the values of an operating point of the bias block alone, converged by dynamic gmin stepping in about
+6 s.
