@@ -38,25 +38,6 @@ def secant(offsets, charges, spread):
     return float((charges[-1] - charges[0]) / (offsets[-1] - offsets[0]))
 
 
-def zero_offset(offsets, charges, slope, reach):
-    """Offset of zero net charge, from the last cycle along slope.
-
-    The servo leaves its last cycle closest to the zero, so the step along
-    the slope is short, and it may be at most reach.
-    """
-    offsets = measure._vector(offsets, "offsets")
-    charges = measure._vector(charges, "charges")
-    if offsets.size != charges.size or offsets.size < 1:
-        raise ValueError("a zero needs offset and charge pairs")
-    slope = float(measure._vector([slope], "slope")[0])
-    if slope == 0:
-        raise ValueError("net charge does not change with the offset")
-    step = -charges[-1] / slope
-    if abs(step) > reach:
-        raise ValueError(f"the zero lies {step!r} beyond the last cycle")
-    return float(offsets[-1] + step)
-
-
 def mean_zero(offsets, charges, slope, reach):
     """Offset of zero net charge, the mean of the zeros read from every cycle
     given along slope.

@@ -40,7 +40,7 @@ def test_servo_cycles_on_a_known_line(zero, slope):
     charges = slope * (offsets - zero)
     found = pumpfig.secant(offsets, charges, 1 * PS)
     assert found == pytest.approx(slope, rel=1e-9)
-    assert pumpfig.zero_offset(offsets, charges, found, 5 * PS) == pytest.approx(zero, abs=1e-16)
+    assert pumpfig.mean_zero(offsets, charges, found, 15 * PS) == pytest.approx(zero, abs=1e-16)
 
 
 def test_zero_from_the_fallback_slope():
@@ -48,14 +48,14 @@ def test_zero_from_the_fallback_slope():
     offsets = np.array([3.01, 3.0, 2.995]) * PS
     assert pumpfig.secant(offsets, np.zeros(3), 1 * PS) is None
     charges = -0.08 * FC / PS * (offsets - 2.9 * PS)
-    assert pumpfig.zero_offset(offsets, charges, -0.08 * FC / PS, 5 * PS) == pytest.approx(2.9 * PS)
+    assert pumpfig.mean_zero(offsets, charges, -0.08 * FC / PS, 5 * PS) == pytest.approx(2.9 * PS)
 
 
-def test_zero_too_far_from_the_last_cycle():
+def test_zero_too_far_from_a_cycle():
     offsets = np.array([30, 20, 15]) * PS
     charges = -0.08 * FC / PS * offsets
     with pytest.raises(ValueError):
-        pumpfig.zero_offset(offsets, charges, -0.08 * FC / PS, 5 * PS)
+        pumpfig.mean_zero(offsets, charges, -0.08 * FC / PS, 5 * PS)
 
 
 @pytest.mark.parametrize("offsets, charges", [
@@ -68,12 +68,12 @@ def test_garbled_charges_fail(offsets, charges):
     with pytest.raises(ValueError):
         pumpfig.secant(offsets, charges, 1e-12)
     with pytest.raises(ValueError):
-        pumpfig.zero_offset(offsets, charges, -0.08e-3, 5e-12)
+        pumpfig.mean_zero(offsets, charges, -0.08e-3, 5e-12)
 
 
 def test_zero_with_flat_slope_fails():
     with pytest.raises(ValueError):
-        pumpfig.zero_offset([1e-12, 2e-12], [0.1e-15, 0.1e-15], 0.0, 5e-12)
+        pumpfig.mean_zero([1e-12, 2e-12], [0.1e-15, 0.1e-15], 0.0, 5e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -203,7 +203,7 @@ def test_mean_zero_averages_the_scatter():
     found = pumpfig.mean_zero(offsets, charges, -0.06 * FC / PS, 10 * PS)
     assert found == pytest.approx(11 * PS, abs=1e-16)
     # the last cycle alone reads 2.5 ps off
-    assert abs(pumpfig.zero_offset(offsets, charges, -0.06 * FC / PS, 10 * PS) - found) > 2 * PS
+    assert abs(pumpfig.mean_zero(offsets[-1:], charges[-1:], -0.06 * FC / PS, 10 * PS) - found) > 2 * PS
 
 
 def test_mean_zero_out_of_reach_fails():
