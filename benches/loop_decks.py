@@ -273,14 +273,15 @@ def static_offset(header, netlist, vdd, vlock, fb_delays, stop, step, data):
 def _whole(pll_core, header, netlist, vdd, band, title, reference, preset):
     """The whole deck with its controls and the pump enabled, up to the analysis."""
     return _head(title, header, netlist) + f"""
-* 100 nS from every node to ground gives the dynamic nodes of the TSPC
-* dividers a DC path, without which the operating point fails (10 nS
-* failed source stepping after small changes of the preset). It drags the
-* bias block, whose pump reference amplifier then takes some 20 ns to come
-* back and moves the oscillator by 25 MHz meanwhile, so the bias block's
-* nodes are held at their operating point without the shunt, and the shunt
-* is taken off at the first time point.
-.option rshunt=1e7
+* 330 nS from every node to ground gives the dynamic nodes of the TSPC
+* dividers a DC path, without which the operating point fails. 100 nS
+* failed at tt or ff_cold, depending on which of the bias references'
+* nodes were held. The shunt drags the bias block, whose reference
+* amplifiers then take some 20 ns to come back and move the oscillator by
+* 25 MHz meanwhile, so the bias block's nodes are held at their operating
+* point without the shunt, and the shunt is taken off at the first time
+* point.
+.option rshunt=3e6
 
 .include {pll_core}
 

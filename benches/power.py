@@ -161,10 +161,10 @@ def deck(band, vlock, tank, bias, data):
 .option method=trap
 .option klu
 
-* Operating point aid, as in the loop bench's whole deck: 100 nS from every
+* Operating point aid, as in the loop bench's whole deck: 330 nS from every
 * node to ground, removed at the first time point, with the bias block held
 * at its operating point without the shunt.
-.option rshunt=1e7
+.option rshunt=3e6
 
 * ----------------------------------------------------------------------------
 *  Blocks of pll_core, each on its own supply

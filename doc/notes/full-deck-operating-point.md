@@ -26,3 +26,21 @@ the pump reference, and they were not among the held nodes. The run now holds gm
 bias block, from the same operating point of the oscillator fit. A copy of the failing ff_cold deck with the two
 nodes held, at the values of an operating point of the bias block alone, converged by dynamic gmin stepping in about
 6 s.
+
+The CI run that followed failed in the same way at tt, in the loop bench's transistor run and in the power bench,
+while ss_hot, ff_cold and ss_cold converged. Copies of the failing decks, cut to the operating point and the first
+time point, gave the results below (schematic, CI run's folders).
+
+| Deck | tt | ff_cold | ss_hot | ss_cold |
+|---|---|---|---|---|
+| 100 nS, gml and vy held | fails | converges | converges | converges |
+| 100 nS, neither held | converges | fails | not run | not run |
+| 100 nS, gml held | fails | converges | not run | not run |
+| 100 nS, vy held | converges | fails | not run | not run |
+| 100 nS, gml and vy as nodesets | fails | not run | not run | not run |
+| 10 nS, gml and vy held | fails | not run | not run | not run |
+| 100 nS, gmin 1e-10 | fails | converges | not run | not run |
+| 330 nS, gml and vy held | converges | converges | converges | converges |
+| power bench at tt, 330 nS | converges | | | |
+
+Both whole decks now set rshunt=3e6 with gml and vy held.
