@@ -205,4 +205,6 @@ if __name__ == "__main__":
         main()
     except (spice.SimulationError, ValueError, OSError) as failure:
         note(f"model bench failed: {failure}")
+        # A fault can stop this bench, and CI's CPU table still needs its time.
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         sys.exit(1)
