@@ -39,8 +39,10 @@ RUNS = [
 ]
 
 # Each bench is held to one ngspice run at a time, so two benches at once
-# keep to the machine's two.
-SLOTS = 2
+# keep to a two-core machine. CROSSINGS_SLOTS sets more on a larger one.
+SLOTS = int(os.environ.get("CROSSINGS_SLOTS", "2"))
+if SLOTS < 1:
+    raise ValueError(f"CROSSINGS_SLOTS must be at least 1, not {SLOTS}")
 
 
 def crossing_names():
