@@ -305,9 +305,11 @@ The following was not run, or not in the form that the row's name suggests:
 - The jitter and the phase noise are estimates from simulated sensitivities and device noise,
   because ngspice's devices are silent in transient. The dividers' noise is not estimated.
 - The loop and power benches were not run at the crossings of section 13.
+- The transistor run of the loop bench at ss_cold starts far from its locked state, so
+  model_agreement there (51.0 %) measures the start as much as the loop (section 15).
 - Mismatch is simulated in the pump bench alone, with ten fixed-seed samples a corner.
 - Power is given at tt alone, as the specification states it.
-- The CI time is given for a whole run confined to 2 cores in the README, section 3.
+- The CI time was measured on 8 cores. No whole run confined to 2 cores was finished.
 - The blocks other than the core are not drawn, and wire resistance is not extracted.
 
 6 Oscillator

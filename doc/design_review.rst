@@ -408,10 +408,12 @@ fourth signoff corner.
        read against the same whole-deck run without the step
        (doc/notes/settling-run-lock-point-ss-cold.md, doc/notes/model-agreement.md,
        section 4).
-     - Loop rows at the four corners in CI. model_agreement at ss_cold went from 61.8 to
-       20.4 % and stays open in signoff/pending with that figure, after three recorded
-       attempts. The transistors still answer with about 1.25 times the model's vctrl
-       there, and the dummy node's offset is listed as a weak spot.
+     - Loop rows at the four corners in CI (lock_corners 0.93 ps at ss_cold).
+       model_agreement at ss_cold went from 61.8 to 20.4 %, and read 51.0 % in the CI
+       run after the whole deck's operating point was given larger shunts, which start
+       the transistor run 5.6 mV of vctrl from lock. It stays open in signoff/pending
+       after three recorded attempts, and the dummy node's offset is listed as a weak
+       spot.
    * - R14
      - The bias bench's hold case loads vmid with an ideal 1.4 kΩ and 60 pF in place of
        C1, while the product's vmid carries the loop filter through its hold switches and

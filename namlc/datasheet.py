@@ -530,17 +530,34 @@ def band_loop_figures(run, corners):
     return found or None
 
 
+def lock_span(run, band, corner):
+    """A band's locked span of vctrl at a corner, or a dash where the model
+    bench printed none because the band never reaches the target there."""
+    figures = run.bench("model", corner)
+    names = [f"band{band}_lock_{end}_v" for end in ("lo", "hi")]
+    if not any(name in figures for name in names):
+        return "\u2013"
+    return " to ".join(fixed(run.figure("model", name, corner), 3) for name in names)
+
+
+def band_jitter(run, band, corner):
+    """A band's jitter estimate at a corner, or a dash where the band never
+    locks there, which must then have no lock span either."""
+    name = f"jitter_band{band}_ps"
+    if name not in run.bench("model", corner) and lock_span(run, band, corner) == "\u2013":
+        return "\u2013"
+    return number(run.figure("model", name, corner), 3)
+
+
 def loop(run, corners):
     lines = []
     per_band = band_loop_figures(run, corners)
 
     rows = []
     for band in BANDS:
-        spans = [" to ".join(fixed(run.figure("model", f"band{band}_lock_{end}_v", c), 3)
-                             for end in ("lo", "hi")) for c in corners]
+        spans = [lock_span(run, band, c) for c in corners]
         ghz = ", ".join(fixed(run.figure("model", f"band{band}_vmid_ghz", c), 3) for c in corners)
-        jitter = ", ".join(number(run.figure("model", f"jitter_band{band}_ps", c), 3)
-                           for c in corners)
+        jitter = ", ".join(band_jitter(run, band, c) for c in corners)
         row = [band, *spans, ghz, jitter]
         if per_band:
             def span(c):

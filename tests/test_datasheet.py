@@ -117,6 +117,29 @@ def test_band_figures_land_on_their_band(cases, tmp_path):
     assert figures[("ss_hot", "band2_bandwidth_max_mhz")] == pytest.approx(3.2)
 
 
+def test_lock_span_of_a_band_that_never_locks(cases, tmp_path):
+    shutil.copytree(cases / "datasheet_run", tmp_path / "run")
+    log = tmp_path / "run" / "namlc" / "spec" / "model" / "ss_hot" / "command.log"
+    text = log.read_text()
+    run = datasheet.Run(tmp_path / "run", "abc1234")
+    assert datasheet.lock_span(run, 7, "ss_hot") == "0.470 to 0.870"
+    assert datasheet.lock_span(run, 0, "ss_hot") == "0.400 to 0.800"
+
+    log.write_text(text.replace("band0_lock_lo_v = 0.40\n", "").replace("band0_lock_hi_v = 0.80\n", ""))
+    run = datasheet.Run(tmp_path / "run", "abc1234")
+    assert datasheet.lock_span(run, 0, "ss_hot") == "\u2013"
+    assert datasheet.band_jitter(run, 0, "ss_hot") == "\u2013"
+    # a band with a span must have its jitter
+    with pytest.raises(datasheet.MissingFigure):
+        datasheet.band_jitter(run, 7, "ss_hot")
+
+    # one end without the other is a garbled run
+    log.write_text(text.replace("band0_lock_hi_v = 0.80\n", ""))
+    run = datasheet.Run(tmp_path / "run", "abc1234")
+    with pytest.raises(datasheet.MissingFigure):
+        datasheet.lock_span(run, 0, "ss_hot")
+
+
 def test_commit_is_demanded_outside_a_clone(cases, tmp_path):
     shutil.copytree(cases / "datasheet_run", tmp_path / "run")
     with pytest.raises(ValueError, match="COMMIT"):

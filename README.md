@@ -43,57 +43,58 @@ blocks from their schematics. The model rows come from the behavioural loop fitt
 blocks measured at the corner. Rows with mismatch samples give the worst sample.
 
 <!-- results: written by make datasheet (namlc/datasheet.py) -->
-Every generated figure comes from one run of ``signoff run --release`` on signoff/namlc.toml and signoff/vco_core.toml at commit 5c97e8b, which ended SIGNOFF PASS for namlc and SIGNOFF PASS for vco_core. The corners are tt, ss_hot, ff_cold.
+Every generated figure comes from one run of ``signoff run`` on signoff/namlc.toml and signoff/vco_core.toml at commit 31495c8, which ended SIGNOFF OPEN for namlc and SIGNOFF PASS for vco_core. The corners are tt, ss_hot, ff_cold, ss_cold.
 
-| Row | Limit | tt | ss_hot | ff_cold | Status | Source |
-|---|---|---|---|---|---|---|
-| `band_cover_low`: Lowest frequency of the contiguous coverage of the eight bands (GHz) | ≤ 7.32 | 7.178 | 7.160 | 7.173 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
-| `band_cover_high`: Highest frequency of the contiguous coverage of the eight bands (GHz) | ≥ 7.68 | 7.912 | 7.965 | 7.832 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
-| `band_overlap`: Smallest overlap of adjacent bands, as a share of the narrower band (%) | ≥ 25 | 73.05 | 67.23 | 77.87 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
-| `bandwidth_low`: Smallest closed-loop bandwidth over every band, pump trim at reset (MHz) | ≥ 1.5 | 2.335 | 1.911 | 2.324 | met | model fitted at the corner |
-| `bandwidth_high`: Largest closed-loop bandwidth over every band, pump trim at reset (MHz) | ≤ 4.5 | 3.697 | 3.221 | 3.594 | met | model fitted at the corner |
-| `phase_margin`: Smallest phase margin over every band, pump trim at reset (deg) | ≥ 50 | 57.61 | 57.34 | 59.15 | met | model fitted at the corner |
-| `jitter`: Integrated random jitter, 10 kHz to 100 MHz, estimate from the noise budget (ps) | ≤ 1.5 | 0.3376 | 0.3954 | 0.3378 | met | model fitted at the corner |
-| `jitter_stretch`: Integrated random jitter, stretch goal (ps) | ≤ 1.1 (stretch) | 0.3376 | 0.3954 | 0.3378 | met, stretch | model fitted at the corner |
-| `lock_time`: Lock time from release of reset to within 5 ps, band search included (us) | ≤ 15 | 10.40 | 10.84 | 9.892 | met | model fitted at the corner |
-| `ref_spur`: Reference spur from the detector and pump ripple and the VCO gain (dBc), worst of 10 samples | ≤ −42 | −95.58 | −94.98 | −94.10 | met | schematic, with the extracted layout (core) |
-| `static_phase_error`: Static phase error before trim, worst over the control-voltage window (ps), worst of 10 samples | ≤ 40 | 14.33 | 25.58 | 16.58 | met | schematic, with the extracted layout (core) |
-| `power`: Supply power with the VCO at 7.68 GHz and the divide-by-4 output (mW) | ≤ 36 | 12.76 | – | – | met | schematic, with the extracted layout (core), logic from OpenSTA |
-| `lock_tt`: Settling run, largest phase error over the last 20 reference cycles (ps) | ≤ 5 | 0.1982 | – | – | met | model oscillator and dividers, schematic detector, pump, filter and bias |
-| `lock_tt_count`: Transistor run, largest deviation from 24 oscillator cycles a reference cycle | ≤ 0 | 0 | – | – | met | schematic with the extracted layout (core), whole deck |
-| `lock_tt_sign`: Transistor run, +1 when the control voltage corrects the phase step | ≥ 1 | 1 | – | – | met | schematic with the extracted layout (core), whole deck |
-| `lock_corners`: Settling run, largest phase error over the last 20 reference cycles (ps) | ≤ 5 | 0.1982 | 0.5741 | 1.491 | met | model oscillator and dividers, schematic detector, pump, filter and bias |
-| `lock_count`: Transistor run, largest deviation from 24 oscillator cycles a reference cycle | ≤ 0 | 0 | 0 | 0 | met | schematic with the extracted layout (core), whole deck |
-| `lock_sign`: Transistor run, +1 when the control voltage corrects the phase step | ≥ 1 | 1 | 1 | 1 | met | schematic with the extracted layout (core), whole deck |
-| `lock_start_error`: Settling run, phase error at its start (ps) | ≥ 100 | 181.2 | 142.0 | 209.9 | met | model oscillator and dividers, schematic detector, pump, filter and bias |
-| `model_agreement`: Largest difference of model and transistor phase-step responses, share of the step (%) | ≤ 20 | 2.709 | 1.930 | 9.008 | met | model against the whole deck with the extracted layout (core) |
-| `logic_failures`: Failed self-checks of the logic bench closed around the model | ≤ 0 | 0 | – | – | met | RTL around the model fitted at tt |
-| `logic_checks`: Self-checks performed by the logic bench | ≥ 20 | 116 | – | – | met | RTL around the model fitted at tt |
-| `logic_cal_fail`: The case where calibration cannot succeed raises its status flag | ≥ 1 | 1 | – | – | met | RTL around the model fitted at tt |
-| `logic_reset`: Outputs unknown after reset in the Icarus reset test | ≤ 0 | 0 | – | – | met | RTL around the model fitted at tt |
-| `flow_setup_slack`: Worst setup slack at the slow and fast corners, 5% derate (ns) | ≥ 0 | 1.534 | – | – | met | routed logic |
-| `flow_hold_slack`: Worst hold slack at the slow and fast corners, 5% derate (ns) | ≥ 0 | 0.1025 | – | – | met | routed logic |
-| `flow_route_violations`: Violations left after detailed routing | ≤ 0 | 0 | – | – | met | routed logic |
-| `band_reserve`, project row: Band width between the window comparator's trip points, left beyond the search error after drift from -40 to 125 C (MHz) | ≥ 0 | 31.10 | 20.28 | 34.48 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
-| `bank_q_on`, project row: Smallest Q at 7.5 GHz of a bank unit with its switch on, so the bank keeps the tank's Q | ≥ 40 | 80.92 | 54.02 | 106.2 | met | extracted layout (core) |
-| `varactor_q`, project row: Smallest Q at 7.5 GHz of the varactor branch on the kit's RF model, over the window | ≥ 10 | 18.46 | 17.52 | 20.11 | met | extracted layout (core) |
-| `vmid_hold_step`, project row: Step of vmid when hold falls, with the varactor replica of the core as load (mV) | ≤ 5 | 2.588 | 1.006 | 2.879 | met | schematic, with the extracted layout (core) as load |
-| `output_pulse`, project row: Narrowest fabric-clock pulse over the nominal half-period, through divide changes and reset | ≥ 0.8 | 0.9775 | 0.8205 | 0.9773 | met | schematic |
-| `output_startup`, project row: Fabric-clock crossings of vdd/2 from the operating point to the first out_en, a start above it counting as one (edges) | ≤ 0 | 0 | 0 | 0 | met | schematic |
-| `output_count`, project row: Largest deviation of the fabric-clock cycle count from fvco/N in settled windows at /2, /4 and /8 (cycles) | ≤ 0 | 0 | 0 | 0 | met | schematic |
-| `output_swing`, project row: Smallest fabric-clock swing into 100 fF in the settled windows, as a share of vdd (%) | ≥ 90 | 109.4 | 104.5 | 109.1 | met | schematic |
-| `core_overlap`: Smallest overlap of adjacent bands of the extracted core, as a share of a band (%) | ≥ 25 | 72.77 | 66.50 | 78.41 | met | extracted layout (core alone) |
+| Row | Limit | tt | ss_hot | ff_cold | ss_cold | Status | Source |
+|---|---|---|---|---|---|---|---|
+| `band_cover_low`: Lowest frequency of the contiguous coverage of the eight bands (GHz) | ≤ 7.32 | 7.178 | 7.161 | 7.172 | 7.143 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
+| `band_cover_high`: Highest frequency of the contiguous coverage of the eight bands (GHz) | ≥ 7.68 | 7.912 | 7.967 | 7.831 | 7.968 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
+| `band_overlap`: Smallest overlap of adjacent bands, as a share of the narrower band (%) | ≥ 25 | 73.05 | 67.25 | 77.88 | 70.26 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
+| `bandwidth_low`: Smallest closed-loop bandwidth over every band, pump trim at reset (MHz) | ≥ 1.5 | 2.351 | 2.011 | 2.438 | 2.172 | met | model fitted at the corner |
+| `bandwidth_high`: Largest closed-loop bandwidth over every band, pump trim at reset (MHz) | ≤ 4.5 | 3.720 | 3.382 | 3.780 | 3.531 | met | model fitted at the corner |
+| `phase_margin`: Smallest phase margin over every band, pump trim at reset (deg) | ≥ 50 | 57.54 | 56.71 | 58.81 | 56.36 | met | model fitted at the corner |
+| `jitter`: Integrated random jitter, 10 kHz to 100 MHz, estimate from the noise budget (ps) | ≤ 1.5 | 0.3361 | 0.3816 | 0.3245 | 0.3143 | met | model fitted at the corner |
+| `jitter_stretch`: Integrated random jitter, stretch goal (ps) | ≤ 1.1 (stretch) | 0.3361 | 0.3816 | 0.3245 | 0.3143 | met, stretch | model fitted at the corner |
+| `lock_time`: Lock time from release of reset to within 5 ps, band search included (us) | ≤ 15 | 10.42 | 11.01 | 10.18 | 10.83 | met | model fitted at the corner |
+| `ref_spur`: Reference spur from the detector and pump ripple and the VCO gain (dBc), worst of 10 samples | ≤ −42 | −98.28 | −97.43 | −99.10 | −97.68 | met | schematic, with the extracted layout (core) |
+| `static_phase_error`: Static phase error before trim, worst over the control-voltage window (ps), worst of 10 samples | ≤ 40 | 19.49 | 20.80 | 22.93 | 27.14 | met | schematic, with the extracted layout (core) |
+| `power`: Supply power with the VCO at 7.68 GHz and the divide-by-4 output (mW) | ≤ 36 | 13.63 | – | – | – | met | schematic, with the extracted layout (core), logic from OpenSTA |
+| `lock_tt`: Settling run, largest phase error over the last 20 reference cycles (ps) | ≤ 5 | 1.737 | – | – | – | met | model oscillator and dividers, schematic detector, pump, filter and bias |
+| `lock_tt_count`: Transistor run, largest deviation from 24 oscillator cycles a reference cycle | ≤ 0 | 0 | – | – | – | met | schematic with the extracted layout (core), whole deck |
+| `lock_tt_sign`: Transistor run, +1 when the control voltage corrects the phase step | ≥ 1 | 1 | – | – | – | met | schematic with the extracted layout (core), whole deck |
+| `lock_corners`: Settling run, largest phase error over the last 20 reference cycles (ps) | ≤ 5 | 1.737 | 0.7263 | 2.092 | 0.9296 | met | model oscillator and dividers, schematic detector, pump, filter and bias |
+| `lock_count`: Transistor run, largest deviation from 24 oscillator cycles a reference cycle | ≤ 0 | 0 | 0 | 0 | 0 | met | schematic with the extracted layout (core), whole deck |
+| `lock_sign`: Transistor run, +1 when the control voltage corrects the phase step | ≥ 1 | 1 | 1 | 1 | 1 | met | schematic with the extracted layout (core), whole deck |
+| `lock_start_error`: Settling run, phase error at its start (ps) | ≥ 100 | 188.1 | 150.6 | 214.6 | 140.0 | met | model oscillator and dividers, schematic detector, pump, filter and bias |
+| `model_agreement`: Largest difference of model and transistor phase-step responses, share of the step (%) | ≤ 20 | 3.556 | 11.16 | 2.127 | 51.02 | not met, pending | model against the whole deck with the extracted layout (core) |
+| `logic_failures`: Failed self-checks of the logic bench closed around the model | ≤ 0 | 0 | – | – | – | met | RTL around the model fitted at tt |
+| `logic_checks`: Self-checks performed by the logic bench | ≥ 20 | 116 | – | – | – | met | RTL around the model fitted at tt |
+| `logic_cal_fail`: The case where calibration cannot succeed raises its status flag | ≥ 1 | 1 | – | – | – | met | RTL around the model fitted at tt |
+| `logic_reset`: Outputs unknown after reset in the Icarus reset test | ≤ 0 | 0 | – | – | – | met | RTL around the model fitted at tt |
+| `flow_setup_slack`: Worst setup slack at the slow and fast corners, 5% derate (ns) | ≥ 0 | 1.534 | – | – | – | met | routed logic |
+| `flow_hold_slack`: Worst hold slack at the slow and fast corners, 5% derate (ns) | ≥ 0 | 0.1025 | – | – | – | met | routed logic |
+| `flow_route_violations`: Violations left after detailed routing | ≤ 0 | 0 | – | – | – | met | routed logic |
+| `band_reserve`, project row: Band width between the window comparator's trip points, left beyond the search error after drift from -40 to 125 C (MHz) | ≥ 0 | 28.69 | 21.48 | 32.84 | 33.11 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
+| `bank_q_on`, project row: Smallest Q at 7.5 GHz of a bank unit with its switch on, so the bank keeps the tank's Q | ≥ 40 | 80.92 | 54.02 | 106.2 | 70.04 | met | extracted layout (core) |
+| `varactor_q`, project row: Smallest Q at 7.5 GHz of the varactor branch on the kit's RF model, over the window | ≥ 10 | 18.46 | 17.52 | 20.11 | 16.00 | met | extracted layout (core) |
+| `vmid_hold_step`, project row: Step of vmid when hold falls, with the varactor replica of the core as load (mV) | ≤ 5 | 2.588 | 1.006 | 2.879 | 0.1761 | met | schematic, with the extracted layout (core) as load |
+| `output_pulse`, project row: Narrowest fabric-clock pulse over the nominal half-period, through divide changes and reset | ≥ 0.8 | 0.9813 | 0.8456 | 0.9793 | 0.8032 | met | schematic |
+| `output_startup`, project row: Fabric-clock crossings of vdd/2 from the operating point to the first out_en, a start above it counting as one (edges) | ≤ 0 | 0 | 0 | 0 | 0 | met | schematic |
+| `output_count`, project row: Largest deviation of the fabric-clock cycle count from fvco/N in settled windows at /2, /4 and /8 (cycles) | ≤ 0 | 0 | 0 | 0 | 0 | met | schematic |
+| `output_swing`, project row: Smallest fabric-clock swing into 100 fF in the settled windows, as a share of vdd (%) | ≥ 90 | 109.3 | 104.4 | 109.1 | 109.9 | met | schematic |
+| `core_overlap`: Smallest overlap of adjacent bands of the extracted core, as a share of a band (%) | ≥ 25 | 72.77 | 66.50 | 78.41 | 68.89 | met | extracted layout (core alone) |
 <!-- end of results -->
 
-The release check, `signoff run --release` on signoff/namlc.toml and signoff/vco_core.toml,
-was run once on commit 5c97e8b and ended SIGNOFF PASS for both. Every row of both
-configurations is met, and no row, cell or fault of the specification is pending. The
-commits after it changed the documentation, the crossings record and one bench option
-(vmid's step taken as printed in mV), not a circuit. signoff/pending still lists the
-project's own weak spots and the misses at the crossings outside CI (the band plan on the
-kit's RF varactor model, the post-divider's hold timing, the /2 output at ss and −40 °C, the
-coverage at ss and 125 °C with the passives' best case, and two pump cases), and one tool
-item.
+The table comes from `.ci/run` on a clean clone of commit 31495c8 with an empty HOME on 8
+cores. It exited 0 after 1158 s with SIGNOFF OPEN for namlc (spec 33 of 34, faults 1 of 2,
+lock 2 of 2) and SIGNOFF PASS for vco_core, 689 tests passed, and the benches took 131.8
+CPU-minutes against a budget of 190. Every row is met at every corner but one:
+model_agreement at ss_cold reads 51.0 % against 20 in that run (20.4 % at best, on the design
+before the whole deck's operating point was given larger shunts), after three recorded attempts.
+The R1 fault moves bandwidth_high at tt, ss_hot and ff_cold but stops the model bench at
+ss_cold, so signoff does not count it as caught there. Both stand in signoff/pending, which
+also lists the project's weak spots, the coverage miss at one crossing outside CI and one tool
+item. No release check was run on this design.
 
 The datasheet (doc/datasheet.rst) gives the design for an integrator: ports, registers and
 operating sequence, and the oscillator, loop, noise, power and drawn core in detail, with the
@@ -131,6 +132,13 @@ The tests that CI runs (lint and synthesis of the logic, pytest, then `signoff r
 configuration in signoff/, the CPU table and the pending list):
 
     make test
+
+On 8 cores a whole `.ci/run` takes about 20 minutes (1158 s on 31495c8) and its benches about
+132 CPU-minutes, so a 2-core machine needs at least 66 minutes for the benches alone. A whole
+run confined to two cores (`taskset -c 0,1`) was started twice during this work and stopped
+both times unfinished, because the 8-core runs beside it found the whole deck's operating
+point failing, first at ff_cold and then at tt, and the benches changed. No 2-core run of the
+final commit was made, so the 2-core time is not measured.
 
 The oscillator core is drawn by layout/vco_core.py from the kit's parameterised cells. `make
 layout` writes build/layout/vco_core.gds, `make extracted` has signoff extract it (Magic,
