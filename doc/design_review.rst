@@ -376,7 +376,9 @@ fourth signoff corner.
      - medium
      - lock, noise, tuning, test and crossings depend on the merged extracted netlist,
        the compiled models and the logic's d_cosim library.
-     - ``make lock`` on a fresh clone with an empty HOME (README, section 3).
+     - ``make lock`` on a fresh clone of 31495c8 with an empty HOME: exit 0 after
+       1502 s, settle error 1.74 ps and agreement 3.6 % at tt (schematic blocks,
+       extracted core).
    * - R9
      - At ss_cold the pump bench gives static phase errors of 18.0 to 41.7 ps over ten
        samples, and sample 6 stops on "charge does not fall as the feedback lags". One
