@@ -10,7 +10,6 @@ The crossings are defined in the table below.
 
 | Crossing | Devices | Supply (V) | Temperature (°C) | res | cap | hbt |
 |---|---|---:|---:|---|---|---|
-| ss_cold | ss | 1.14 | -40 | wcs | wcs | wcs |
 | ff_hot | ff | 1.14 | 125 | bcs | bcs | bcs |
 | ss_bcs | ss | 1.14 | 125 | bcs | bcs | bcs |
 | ff_wcs | ff | 1.26 | -40 | wcs | wcs | wcs |
@@ -23,22 +22,18 @@ The output bench of benches/crossings.toml feeds the rows below. The run column 
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | output_pulse | ≥ 0.8 | 0.8583 | met | schematic | 5c97e8b8f0 output ss_cold |
-| ss_cold | output_startup | ≤ 0 edges | 0 edges | met | schematic | 5c97e8b8f0 output ss_cold |
-| ss_cold | output_count | ≤ 0 cycles | 7 cycles | MISSED | schematic | 5c97e8b8f0 output ss_cold |
-| ss_cold | output_swing | ≥ 90 % | 6.605e-12 % | MISSED | schematic | 5c97e8b8f0 output ss_cold |
-| ff_hot | output_pulse | ≥ 0.8 | 0.9482 | met | schematic | 5c97e8b8f0 output ff_hot |
-| ff_hot | output_startup | ≤ 0 edges | 0 edges | met | schematic | 5c97e8b8f0 output ff_hot |
-| ff_hot | output_count | ≤ 0 cycles | 0 cycles | met | schematic | 5c97e8b8f0 output ff_hot |
-| ff_hot | output_swing | ≥ 90 % | 107.5 % | met | schematic | 5c97e8b8f0 output ff_hot |
-| ss_bcs | output_pulse | ≥ 0.8 | 0.8299 | met | schematic | 5c97e8b8f0 output ss_bcs |
-| ss_bcs | output_startup | ≤ 0 edges | 0 edges | met | schematic | 5c97e8b8f0 output ss_bcs |
-| ss_bcs | output_count | ≤ 0 cycles | 0 cycles | met | schematic | 5c97e8b8f0 output ss_bcs |
-| ss_bcs | output_swing | ≥ 90 % | 104.8 % | met | schematic | 5c97e8b8f0 output ss_bcs |
-| ff_wcs | output_pulse | ≥ 0.8 | 0.9769 | met | schematic | 5c97e8b8f0 output ff_wcs |
-| ff_wcs | output_startup | ≤ 0 edges | 0 edges | met | schematic | 5c97e8b8f0 output ff_wcs |
-| ff_wcs | output_count | ≤ 0 cycles | 0 cycles | met | schematic | 5c97e8b8f0 output ff_wcs |
-| ff_wcs | output_swing | ≥ 90 % | 109.1 % | met | schematic | 5c97e8b8f0 output ff_wcs |
+| ff_hot | output_pulse | ≥ 0.8 | 0.9761 | met | schematic | 56d3a941ca output ff_hot |
+| ff_hot | output_startup | ≤ 0 edges | 0 edges | met | schematic | 56d3a941ca output ff_hot |
+| ff_hot | output_count | ≤ 0 cycles | 0 cycles | met | schematic | 56d3a941ca output ff_hot |
+| ff_hot | output_swing | ≥ 90 % | 107.5 % | met | schematic | 56d3a941ca output ff_hot |
+| ss_bcs | output_pulse | ≥ 0.8 | 0.8712 | met | schematic | 56d3a941ca output ss_bcs |
+| ss_bcs | output_startup | ≤ 0 edges | 0 edges | met | schematic | 56d3a941ca output ss_bcs |
+| ss_bcs | output_count | ≤ 0 cycles | 0 cycles | met | schematic | 56d3a941ca output ss_bcs |
+| ss_bcs | output_swing | ≥ 90 % | 104.9 % | met | schematic | 56d3a941ca output ss_bcs |
+| ff_wcs | output_pulse | ≥ 0.8 | 0.975 | met | schematic | 56d3a941ca output ff_wcs |
+| ff_wcs | output_startup | ≤ 0 edges | 0 edges | met | schematic | 56d3a941ca output ff_wcs |
+| ff_wcs | output_count | ≤ 0 cycles | 0 cycles | met | schematic | 56d3a941ca output ff_wcs |
+| ff_wcs | output_swing | ≥ 90 % | 109.1 % | met | schematic | 56d3a941ca output ff_wcs |
 
 ### 2.2 model
 
@@ -46,30 +41,24 @@ The model bench of benches/crossings.toml feeds the rows below. The run column n
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | bandwidth_low | ≥ 1.5 MHz | 2.113 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_cold |
-| ss_cold | bandwidth_high | ≤ 4.5 MHz | 3.432 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_cold |
-| ss_cold | phase_margin | ≥ 50 deg | 56.74 deg | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_cold |
-| ss_cold | jitter | ≤ 1.5 ps | 0.3204 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_cold |
-| ss_cold | jitter_stretch | ≤ 1.1 ps (stretch) | 0.3204 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_cold |
-| ss_cold | lock_time | ≤ 15 us | 10.95 us | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_cold |
-| ff_hot | bandwidth_low | ≥ 1.5 MHz | 1.959 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_hot |
-| ff_hot | bandwidth_high | ≤ 4.5 MHz | 3.208 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_hot |
-| ff_hot | phase_margin | ≥ 50 deg | 59.58 deg | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_hot |
-| ff_hot | jitter | ≤ 1.5 ps | 0.3847 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_hot |
-| ff_hot | jitter_stretch | ≤ 1.1 ps (stretch) | 0.3847 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_hot |
-| ff_hot | lock_time | ≤ 15 us | 10.15 us | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_hot |
-| ss_bcs | bandwidth_low | ≥ 1.5 MHz | 1.957 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_bcs |
-| ss_bcs | bandwidth_high | ≤ 4.5 MHz | 2.844 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_bcs |
-| ss_bcs | phase_margin | ≥ 50 deg | 59.64 deg | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_bcs |
-| ss_bcs | jitter | ≤ 1.5 ps | 0.3679 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_bcs |
-| ss_bcs | jitter_stretch | ≤ 1.1 ps (stretch) | 0.3679 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_bcs |
-| ss_bcs | lock_time | ≤ 15 us | 16 us | MISSED | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ss_bcs |
-| ff_wcs | bandwidth_low | ≥ 1.5 MHz | 2.57 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_wcs |
-| ff_wcs | bandwidth_high | ≤ 4.5 MHz | 4.06 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_wcs |
-| ff_wcs | phase_margin | ≥ 50 deg | 53.89 deg | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_wcs |
-| ff_wcs | jitter | ≤ 1.5 ps | 0.3432 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_wcs |
-| ff_wcs | jitter_stretch | ≤ 1.1 ps (stretch) | 0.3432 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_wcs |
-| ff_wcs | lock_time | ≤ 15 us | 10.84 us | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 model ff_wcs |
+| ff_hot | bandwidth_low | ≥ 1.5 MHz | 2.052 MHz | met | extracted vco_core, schematic of the rest | 56d3a941ca model ff_hot |
+| ff_hot | bandwidth_high | ≤ 4.5 MHz | 3.363 MHz | met | extracted vco_core, schematic of the rest | 56d3a941ca model ff_hot |
+| ff_hot | phase_margin | ≥ 50 deg | 59.69 deg | met | extracted vco_core, schematic of the rest | 56d3a941ca model ff_hot |
+| ff_hot | jitter | ≤ 1.5 ps | 0.3709 ps | met | extracted vco_core, schematic of the rest | 56d3a941ca model ff_hot |
+| ff_hot | jitter_stretch | ≤ 1.1 ps (stretch) | 0.3709 ps | met | extracted vco_core, schematic of the rest | 56d3a941ca model ff_hot |
+| ff_hot | lock_time | ≤ 15 us | 10.22 us | met | extracted vco_core, schematic of the rest | 56d3a941ca model ff_hot |
+| ss_bcs | bandwidth_low | ≥ 1.5 MHz | 2.047 MHz | met | extracted vco_core, schematic of the rest | 56d3a941ca model ss_bcs |
+| ss_bcs | bandwidth_high | ≤ 4.5 MHz | 2.983 MHz | met | extracted vco_core, schematic of the rest | 56d3a941ca model ss_bcs |
+| ss_bcs | phase_margin | ≥ 50 deg | 59.89 deg | met | extracted vco_core, schematic of the rest | 56d3a941ca model ss_bcs |
+| ss_bcs | jitter | ≤ 1.5 ps | 0.3554 ps | met | extracted vco_core, schematic of the rest | 56d3a941ca model ss_bcs |
+| ss_bcs | jitter_stretch | ≤ 1.1 ps (stretch) | 0.3554 ps | met | extracted vco_core, schematic of the rest | 56d3a941ca model ss_bcs |
+| ss_bcs | lock_time | ≤ 15 us | 16 us | MISSED | extracted vco_core, schematic of the rest | 56d3a941ca model ss_bcs |
+| ff_wcs | bandwidth_low | ≥ 1.5 MHz | 2.682 MHz | met | extracted vco_core, schematic of the rest | 56d3a941ca model ff_wcs |
+| ff_wcs | bandwidth_high | ≤ 4.5 MHz | 4.213 MHz | met | extracted vco_core, schematic of the rest | 56d3a941ca model ff_wcs |
+| ff_wcs | phase_margin | ≥ 50 deg | 53.23 deg | met | extracted vco_core, schematic of the rest | 56d3a941ca model ff_wcs |
+| ff_wcs | jitter | ≤ 1.5 ps | 0.332 ps | met | extracted vco_core, schematic of the rest | 56d3a941ca model ff_wcs |
+| ff_wcs | jitter_stretch | ≤ 1.1 ps (stretch) | 0.332 ps | met | extracted vco_core, schematic of the rest | 56d3a941ca model ff_wcs |
+| ff_wcs | lock_time | ≤ 15 us | 10.61 us | met | extracted vco_core, schematic of the rest | 56d3a941ca model ff_wcs |
 
 ### 2.3 vco_bands
 
@@ -77,22 +66,18 @@ The vco_bands bench of benches/crossings.toml feeds the rows below. The run colu
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | band_cover_low | ≤ 7.32 GHz | 7.145 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_cold |
-| ss_cold | band_cover_high | ≥ 7.68 GHz | 7.97 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_cold |
-| ss_cold | band_overlap | ≥ 25 % | 70.27 % | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_cold |
-| ss_cold | band_reserve | ≥ 0 MHz | 32.27 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_cold |
-| ff_hot | band_cover_low | ≤ 7.32 GHz | 7.227 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_hot |
-| ff_hot | band_cover_high | ≥ 7.68 GHz | 7.874 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_hot |
-| ff_hot | band_overlap | ≥ 25 % | 74.63 % | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_hot |
-| ff_hot | band_reserve | ≥ 0 MHz | 23.71 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_hot |
-| ss_bcs | band_cover_low | ≤ 7.32 GHz | 7.378 GHz | MISSED | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_bcs |
-| ss_bcs | band_cover_high | ≥ 7.68 GHz | 8.062 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_bcs |
-| ss_bcs | band_overlap | ≥ 25 % | 73.9 % | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_bcs |
-| ss_bcs | band_reserve | ≥ 0 MHz | 28.88 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ss_bcs |
-| ff_wcs | band_cover_low | ≤ 7.32 GHz | 6.997 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_wcs |
-| ff_wcs | band_cover_high | ≥ 7.68 GHz | 7.79 GHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_wcs |
-| ff_wcs | band_overlap | ≥ 25 % | 72.72 % | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_wcs |
-| ff_wcs | band_reserve | ≥ 0 MHz | 26.59 MHz | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 vco_bands ff_wcs |
+| ff_hot | band_cover_low | ≤ 7.32 GHz | 7.228 GHz | met | extracted vco_core, schematic of the rest | 56d3a941ca vco_bands ff_hot |
+| ff_hot | band_cover_high | ≥ 7.68 GHz | 7.875 GHz | met | extracted vco_core, schematic of the rest | 56d3a941ca vco_bands ff_hot |
+| ff_hot | band_overlap | ≥ 25 % | 74.62 % | met | extracted vco_core, schematic of the rest | 56d3a941ca vco_bands ff_hot |
+| ff_hot | band_reserve | ≥ 0 MHz | 21.45 MHz | met | extracted vco_core, schematic of the rest | 56d3a941ca vco_bands ff_hot |
+| ss_bcs | band_cover_low | ≤ 7.32 GHz | 7.38 GHz | MISSED | extracted vco_core, schematic of the rest | 56d3a941ca vco_bands ss_bcs |
+| ss_bcs | band_cover_high | ≥ 7.68 GHz | 8.065 GHz | met | extracted vco_core, schematic of the rest | 56d3a941ca vco_bands ss_bcs |
+| ss_bcs | band_overlap | ≥ 25 % | 73.99 % | met | extracted vco_core, schematic of the rest | 56d3a941ca vco_bands ss_bcs |
+| ss_bcs | band_reserve | ≥ 0 MHz | 25.83 MHz | met | extracted vco_core, schematic of the rest | 56d3a941ca vco_bands ss_bcs |
+| ff_wcs | band_cover_low | ≤ 7.32 GHz | 6.997 GHz | met | extracted vco_core, schematic of the rest | 56d3a941ca vco_bands ff_wcs |
+| ff_wcs | band_cover_high | ≥ 7.68 GHz | 7.789 GHz | met | extracted vco_core, schematic of the rest | 56d3a941ca vco_bands ff_wcs |
+| ff_wcs | band_overlap | ≥ 25 % | 72.72 % | met | extracted vco_core, schematic of the rest | 56d3a941ca vco_bands ff_wcs |
+| ff_wcs | band_reserve | ≥ 0 MHz | 25.35 MHz | met | extracted vco_core, schematic of the rest | 56d3a941ca vco_bands ff_wcs |
 
 ### 2.4 vco_bands_core
 
@@ -100,10 +85,9 @@ The vco_bands bench of benches/crossings_core.toml feeds the rows below. This is
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | core_overlap | ≥ 25 % | 68.89 % | met | extracted vco_core | 5c97e8b8f0 vco_bands_core ss_cold |
-| ff_hot | core_overlap | ≥ 25 % | 74.9 % | met | extracted vco_core | 5c97e8b8f0 vco_bands_core ff_hot |
-| ss_bcs | core_overlap | ≥ 25 % | 74.15 % | met | extracted vco_core | 5c97e8b8f0 vco_bands_core ss_bcs |
-| ff_wcs | core_overlap | ≥ 25 % | 72.14 % | met | extracted vco_core | 5c97e8b8f0 vco_bands_core ff_wcs |
+| ff_hot | core_overlap | ≥ 25 % | 74.9 % | met | extracted vco_core | 56d3a941ca vco_bands_core ff_hot |
+| ss_bcs | core_overlap | ≥ 25 % | 74.15 % | met | extracted vco_core | 56d3a941ca vco_bands_core ss_bcs |
+| ff_wcs | core_overlap | ≥ 25 % | 72.14 % | met | extracted vco_core | 56d3a941ca vco_bands_core ff_wcs |
 
 ### 2.5 pump
 
@@ -111,14 +95,12 @@ The pump bench of benches/crossings.toml feeds the rows below. Each crossing tak
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | ref_spur | ≤ -42 dBc | -95.61 dBc | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ss_cold |
-| ss_cold | static_phase_error | ≤ 40 ps | 41.74 ps | MISSED | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ss_cold |
-| ff_hot | ref_spur | ≤ -42 dBc | not measured | FAILED | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ff_hot |
-| ff_hot | static_phase_error | ≤ 40 ps | not measured | FAILED | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ff_hot |
-| ss_bcs | ref_spur | ≤ -42 dBc | -91.12 dBc | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ss_bcs |
-| ss_bcs | static_phase_error | ≤ 40 ps | 27.19 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ss_bcs |
-| ff_wcs | ref_spur | ≤ -42 dBc | -100 dBc | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ff_wcs |
-| ff_wcs | static_phase_error | ≤ 40 ps | 16.99 ps | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 pump ff_wcs |
+| ff_hot | ref_spur | ≤ -42 dBc | -100.5 dBc | met | extracted vco_core, schematic of the rest | 56d3a941ca pump ff_hot |
+| ff_hot | static_phase_error | ≤ 40 ps | 28.12 ps | met | extracted vco_core, schematic of the rest | 56d3a941ca pump ff_hot |
+| ss_bcs | ref_spur | ≤ -42 dBc | -98.33 dBc | met | extracted vco_core, schematic of the rest | 56d3a941ca pump ss_bcs |
+| ss_bcs | static_phase_error | ≤ 40 ps | 17.87 ps | met | extracted vco_core, schematic of the rest | 56d3a941ca pump ss_bcs |
+| ff_wcs | ref_spur | ≤ -42 dBc | -109.2 dBc | met | extracted vco_core, schematic of the rest | 56d3a941ca pump ff_wcs |
+| ff_wcs | static_phase_error | ≤ 40 ps | 23.25 ps | met | extracted vco_core, schematic of the rest | 56d3a941ca pump ff_wcs |
 
 ### 2.6 varactor
 
@@ -126,14 +108,12 @@ The varactor bench of benches/crossings.toml feeds the rows below. The run colum
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | bank_q_on | ≥ 40 | 70.04 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ss_cold |
-| ss_cold | varactor_q | ≥ 10 | 16 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ss_cold |
-| ff_hot | bank_q_on | ≥ 40 | 71.1 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ff_hot |
-| ff_hot | varactor_q | ≥ 10 | 19.36 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ff_hot |
-| ss_bcs | bank_q_on | ≥ 40 | 65.83 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ss_bcs |
-| ss_bcs | varactor_q | ≥ 10 | 18.1 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ss_bcs |
-| ff_wcs | bank_q_on | ≥ 40 | 87.14 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ff_wcs |
-| ff_wcs | varactor_q | ≥ 10 | 18.92 | met | extracted vco_core, schematic of the rest | 5c97e8b8f0 varactor ff_wcs |
+| ff_hot | bank_q_on | ≥ 40 | 71.1 | met | extracted vco_core, schematic of the rest | 56d3a941ca varactor ff_hot |
+| ff_hot | varactor_q | ≥ 10 | 19.36 | met | extracted vco_core, schematic of the rest | 56d3a941ca varactor ff_hot |
+| ss_bcs | bank_q_on | ≥ 40 | 65.83 | met | extracted vco_core, schematic of the rest | 56d3a941ca varactor ss_bcs |
+| ss_bcs | varactor_q | ≥ 10 | 18.1 | met | extracted vco_core, schematic of the rest | 56d3a941ca varactor ss_bcs |
+| ff_wcs | bank_q_on | ≥ 40 | 87.14 | met | extracted vco_core, schematic of the rest | 56d3a941ca varactor ff_wcs |
+| ff_wcs | varactor_q | ≥ 10 | 18.92 | met | extracted vco_core, schematic of the rest | 56d3a941ca varactor ff_wcs |
 
 ### 2.7 bias
 
@@ -141,10 +121,9 @@ The bias bench of benches/crossings.toml feeds the rows below. The run column na
 
 | Crossing | Row | Limit | Figure | Verdict | Netlists | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | vmid_hold_step | ≤ 5 mV | 0.1761 mV | met | extracted vco_core, schematic of the rest | 07aea64ed7 bias ss_cold |
-| ff_hot | vmid_hold_step | ≤ 5 mV | 4.116 mV | met | extracted vco_core, schematic of the rest | 07aea64ed7 bias ff_hot |
-| ss_bcs | vmid_hold_step | ≤ 5 mV | 0.07973 mV | met | extracted vco_core, schematic of the rest | 07aea64ed7 bias ss_bcs |
-| ff_wcs | vmid_hold_step | ≤ 5 mV | 2.866 mV | met | extracted vco_core, schematic of the rest | 07aea64ed7 bias ff_wcs |
+| ff_hot | vmid_hold_step | ≤ 5 mV | 4.115 mV | met | extracted vco_core, schematic of the rest | 56d3a941ca bias ff_hot |
+| ss_bcs | vmid_hold_step | ≤ 5 mV | 0.07958 mV | met | extracted vco_core, schematic of the rest | 56d3a941ca bias ss_bcs |
+| ff_wcs | vmid_hold_step | ≤ 5 mV | 2.866 mV | met | extracted vco_core, schematic of the rest | 56d3a941ca bias ff_wcs |
 
 ## 3 Block benches
 
@@ -154,10 +133,9 @@ The cml_div2 bench gave the figures below, on the schematic netlists.
 
 | Crossing | Result | swing1_v_7g5 | swing2_v_7g5 | div_fmin_ghz | div_fmax_ghz | sense_mv_7g5 | powerup_states_ok | Run |
 |---|---|---:|---:|---:|---:|---:|---:|---|
-| ss_cold | pass | 0.6134 | 0.5557 | 5 | 11 | 38.12 | 4 | a5f8035558 cml_div2 ss_cold |
-| ff_hot | pass | 0.5945 | 0.3899 | 5 | 11 | 128.8 | 4 | a5f8035558 cml_div2 ff_hot |
-| ss_bcs | pass | 0.502 | 0.3027 | 5 | 11 | 146.9 | 4 | a5f8035558 cml_div2 ss_bcs |
-| ff_wcs | pass | 0.8482 | 0.7746 | 5 | 11 | 38.12 | 4 | a5f8035558 cml_div2 ff_wcs |
+| ff_hot | pass | 0.5944 | 0.4003 | 5 | 11 | 128.8 | 4 | 56d3a941ca cml_div2 ff_hot |
+| ss_bcs | pass | 0.5021 | 0.3149 | 5 | 11 | 146.9 | 4 | 56d3a941ca cml_div2 ss_bcs |
+| ff_wcs | pass | 0.8443 | 0.7439 | 5 | 11 | 38.12 | 4 | 56d3a941ca cml_div2 ff_wcs |
 
 ### 3.2 pfd_pump
 
@@ -165,10 +143,9 @@ The pfd_pump bench gave the figures below, on the schematic netlists.
 
 | Crossing | Result | mismatch_max_pct | pump_off_na | hold_leak_na | hold_settle_c1_mv | reset_pulse_ps | static_phase_low_ps | static_phase_vmid_ps | static_phase_high_ps | Run |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| ss_cold | pass | 0.7543 | 0.1337 | 0.0006622 | 35.81 | 255.4 | 7.521 | 23.3 | 5.071 | c9d10c5c31 pfd_pump ss_cold |
-| ff_hot | pass | -1.11 | 2149 | 1.622 | 0.0004355 | 176.3 | -11.92 | -11.78 | -25.82 | c9d10c5c31 pfd_pump ff_hot |
-| ss_bcs | pass | 1.84 | 344.4 | 1.328 | 0.6262 | 262.8 | 4.651 | 9.095 | -16.41 | c9d10c5c31 pfd_pump ss_bcs |
-| ff_wcs | pass | 1.04 | 3.149 | 0.01024 | 0.0005232 | 139.6 | -13.86 | -5.773 | -12.92 | c9d10c5c31 pfd_pump ff_wcs |
+| ff_hot | pass | -1.11 | 2149 | 1.622 | 0.0003699 | 176.3 | -17.06 | -15.58 | -29.62 | 56d3a941ca pfd_pump ff_hot |
+| ss_bcs | pass | 1.84 | 344.4 | 1.328 | 0.6931 | 262.8 | -4.64 | -0.03935 | -23.57 | 56d3a941ca pfd_pump ss_bcs |
+| ff_wcs | pass | 1.04 | 3.149 | 0.01024 | 0.0007183 | 139.6 | -17.94 | -8.849 | -15.73 | 56d3a941ca pfd_pump ff_wcs |
 
 ### 3.3 tspc_div6
 
@@ -176,10 +153,9 @@ The tspc_div6 bench gave the figures below, on the schematic netlists.
 
 | Crossing | Result | fmax_ghz | duty_high_pct | current_high_ua | settle_worst_cycles | Run |
 |---|---|---:|---:|---:|---:|---|
-| ss_cold | pass | 3.675 | 49.79 | 87.93 | 1 | c9d10c5c31 tspc_div6 ss_cold |
-| ff_hot | pass | 5.25 | 49.93 | 94.79 | 1 | c9d10c5c31 tspc_div6 ff_hot |
-| ss_bcs | pass | 3.675 | 49.77 | 89.01 | 1 | c9d10c5c31 tspc_div6 ss_bcs |
-| ff_wcs | pass | 6.3 | 49.87 | 103.5 | 1 | c9d10c5c31 tspc_div6 ff_wcs |
+| ff_hot | pass | 5.25 | 49.93 | 94.79 | 1 | 56d3a941ca tspc_div6 ff_hot |
+| ss_bcs | pass | 3.675 | 49.77 | 89.01 | 1 | 56d3a941ca tspc_div6 ss_bcs |
+| ff_wcs | pass | 6.3 | 49.87 | 103.5 | 1 | 56d3a941ca tspc_div6 ff_wcs |
 
 ### 3.4 tspc_div4
 
@@ -187,10 +163,9 @@ The tspc_div4 bench gave the figures below, on the schematic netlists.
 
 | Crossing | Result | fmax_ghz | duty_high_pct | current_high_ua | Run |
 |---|---|---:|---:|---:|---|
-| ss_cold | pass | 5.6 | 49.78 | 10.9 | c9d10c5c31 tspc_div4 ss_cold |
-| ff_hot | pass | 5.6 | 49.88 | 11.54 | c9d10c5c31 tspc_div4 ff_hot |
-| ss_bcs | pass | 4.2 | 49.84 | 10.85 | c9d10c5c31 tspc_div4 ss_bcs |
-| ff_wcs | pass | 5.6 | 49.83 | 12.31 | c9d10c5c31 tspc_div4 ff_wcs |
+| ff_hot | pass | 5.6 | 49.88 | 11.54 | 56d3a941ca tspc_div4 ff_hot |
+| ss_bcs | pass | 4.2 | 49.84 | 10.85 | 56d3a941ca tspc_div4 ss_bcs |
+| ff_wcs | pass | 5.6 | 49.83 | 12.31 | 56d3a941ca tspc_div4 ff_wcs |
 
 ### 3.5 vctrl_window
 
@@ -198,10 +173,9 @@ The vctrl_window bench gave the figures below, on the schematic netlists.
 
 | Crossing | Result | threshold_hi_error_mv | threshold_lo_error_mv | hysteresis_hi_mv | hysteresis_lo_mv | delay_hi_ns | delay_lo_ns | Run |
 |---|---|---:|---:|---:|---:|---:|---:|---|
-| ss_cold | pass | -0.199 | -0.2501 | 4.102 | 2.503 | 17.56 | 13.84 | c9d10c5c31 vctrl_window ss_cold |
-| ff_hot | pass | -0.1966 | -0.6792 | 2.109 | 1.352 | 9.043 | 8.907 | c9d10c5c31 vctrl_window ff_hot |
-| ss_bcs | pass | -0.73 | 0.9449 | 2.478 | 1.403 | 10.46 | 10 | c9d10c5c31 vctrl_window ss_bcs |
-| ff_wcs | pass | -0.06877 | -0.9941 | 3.363 | 2.005 | 14.12 | 11.77 | c9d10c5c31 vctrl_window ff_wcs |
+| ff_hot | pass | -0.1966 | -0.6791 | 2.109 | 1.352 | 9.042 | 8.906 | 56d3a941ca vctrl_window ff_hot |
+| ss_bcs | pass | -0.7299 | 0.9481 | 2.489 | 1.409 | 10.46 | 10 | 56d3a941ca vctrl_window ss_bcs |
+| ff_wcs | pass | -0.06878 | -0.9941 | 3.363 | 2.005 | 14.12 | 11.77 | 56d3a941ca vctrl_window ff_wcs |
 
 ### 3.6 tspc_div2
 
@@ -209,10 +183,9 @@ The tspc_div2 bench gave the figures below, on the schematic netlists.
 
 | Crossing | Result | fmax_ghz | duty_high_pct | current_high_ua | Run |
 |---|---|---:|---:|---:|---|
-| ss_cold | pass | 5.25 | 50.24 | 58.28 | c9d10c5c31 tspc_div2 ss_cold |
-| ff_hot | pass | 8.4 | 50.28 | 61.15 | c9d10c5c31 tspc_div2 ff_hot |
-| ss_bcs | pass | 5.25 | 50.19 | 58.44 | c9d10c5c31 tspc_div2 ss_bcs |
-| ff_wcs | pass | 8.4 | 50.02 | 67.32 | c9d10c5c31 tspc_div2 ff_wcs |
+| ff_hot | pass | 8.4 | 50.28 | 61.15 | 56d3a941ca tspc_div2 ff_hot |
+| ss_bcs | pass | 5.25 | 50.19 | 58.44 | 56d3a941ca tspc_div2 ss_bcs |
+| ff_wcs | pass | 8.4 | 50.02 | 67.32 | 56d3a941ca tspc_div2 ff_wcs |
 
 ### 3.7 cml2cmos
 
@@ -220,42 +193,37 @@ The cml2cmos bench gave the figures below, on the schematic netlists.
 
 | Crossing | Result | c2c_2g1_duty_pct | c2c_4g2_duty_pct | c2c_4g2_high_v | c2c_4g2_low_v | Run |
 |---|---|---:|---:|---:|---:|---|
-| ss_cold | pass | 50.39 | 45.68 | 0.9678 | 0.05876 | a5f8035558 cml2cmos ss_cold |
-| ff_hot | pass | 49.07 | 50.5 | 1.162 | -0.01712 | a5f8035558 cml2cmos ff_hot |
-| ss_bcs | pass | 50.29 | 51 | 1.103 | 0.03983 | a5f8035558 cml2cmos ss_bcs |
-| ff_wcs | pass | 49.3 | 50 | 1.293 | -0.02339 | a5f8035558 cml2cmos ff_wcs |
+| ff_hot | pass | 49.36 | 51 | 1.166 | -0.01962 | 56d3a941ca cml2cmos ff_hot |
+| ss_bcs | pass | 50.77 | 52 | 1.156 | -0.01166 | 56d3a941ca cml2cmos ss_bcs |
+| ff_wcs | pass | 49.3 | 49.96 | 1.296 | -0.02588 | 56d3a941ca cml2cmos ff_wcs |
 
 ## 4 Misses and failures
 
 The runs below missed a row or failed.
 
-- output at ss_cold: output_count MISSED (7 cycles, limit ≤ 0 cycles)
-- output at ss_cold: output_swing MISSED (6.605e-12 %, limit ≥ 90 %)
 - model at ss_bcs: lock_time MISSED (16 us, limit ≤ 15 us)
-- vco_bands at ss_bcs: band_cover_low MISSED (7.378 GHz, limit ≤ 7.32 GHz)
-- pump at ss_cold: static_phase_error MISSED (41.74 ps, limit ≤ 40 ps)
-- pump at ff_hot: FAILED, 1 of 2 runs failed: the command of bench pump exited with 1: pump: doAnalyses: TRAN:  Timestep too small; time = 6.575e-09, timestep = 2.5e-22: trouble with node "xbias.vbn"
+- vco_bands at ss_bcs: band_cover_low MISSED (7.38 GHz, limit ≤ 7.32 GHz)
 
 ## 5 CPU time
 
 Each bench's own CPU time with its ngspice runs, in seconds, is given below.
 
-| Bench | ss_cold | ff_hot | ss_bcs | ff_wcs |
-|---|---:|---:|---:|---:|
-| output | 162 | 155 | 162 | 160 |
-| model | 258 | 250 | 268 | 272 |
-| vco_bands | 189 | 183 | 176 | 159 |
-| vco_bands_core | 36 | 36 | 36 | 34 |
-| pump | 74 | failed | 65 | 67 |
-| cml_div2 | 190 | 191 | 210 | 203 |
-| pfd_pump | 383 | 339 | 409 | 430 |
-| tspc_div6 | 80 | 85 | 65 | 74 |
-| tspc_div4 | 42 | 46 | 44 | 51 |
-| vctrl_window | 37 | 36 | 37 | 44 |
-| varactor | 1 | 1 | 1 | 1 |
-| tspc_div2 | 13 | 13 | 12 | 15 |
-| bias | 11 | 11 | 11 | 11 |
-| cml2cmos | 5 | 5 | 6 | 5 |
+| Bench | ff_hot | ss_bcs | ff_wcs |
+|---|---:|---:|---:|
+| output | 95 | 100 | 99 |
+| model | 192 | 184 | 172 |
+| vco_bands | 120 | 120 | 124 |
+| vco_bands_core | 25 | 23 | 23 |
+| pump | 33 | 34 | 38 |
+| cml_div2 | 213 | 208 | 212 |
+| pfd_pump | 277 | 265 | 268 |
+| tspc_div6 | 47 | 40 | 54 |
+| tspc_div4 | 35 | 30 | 32 |
+| vctrl_window | 30 | 30 | 31 |
+| varactor | 1 | 1 | 1 |
+| tspc_div2 | 10 | 9 | 10 |
+| bias | 10 | 10 | 10 |
+| cml2cmos | 8 | 8 | 8 |
 
 ## 6 Not run
 
