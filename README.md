@@ -28,7 +28,7 @@ logic is SystemVerilog in rtl/.
  logic       pll_ctrl: sequencer (settle, band search, acquire, lock, lost), window counter,
              reference watchdog, registers 0 to 3, serial register port
              ─► band[2:0], trim[2:0], hold, cp_en, div_sel[1:0], out_en, lock
- bias        BIAS (beta multiplier with start-up, pump reference vdd/2 over rppd, vmid) ─► every block
+ bias        BIAS (beta multiplier with start-up, pump and CML references vdd/2 over rppd, vmid) ─► every block
 ```
 
 ## 2 Results
@@ -37,8 +37,8 @@ The table below gives every row of the specification and the project's own rows,
 figure at each corner, from one run of `make test`: tt is 1.2 V and 27 °C, ss_hot is ss
 devices at 1.14 V and 125 °C with the passives at their worst case, ff_cold is ff devices
 at 1.26 V and −40 °C with the passives at their best case, and ss_cold is ss devices at
-1.14 V and −40 °C with the passives at their worst case, the corner of least headroom. The oscillator core is simulated
-from its extracted layout (capacitance only) in every bench that holds it, and the other
+1.14 V and −40 °C with the passives at their worst case, the corner of least headroom. The
+oscillator core is simulated from its extracted layout (capacitance only) in every bench that holds it, and the other
 blocks from their schematics. The model rows come from the behavioural loop fitted to the
 blocks measured at the corner. Rows with mismatch samples give the worst sample.
 
@@ -93,8 +93,10 @@ model_agreement at ss_cold reads 51.0 % against 20 in that run (20.4 % at best, 
 before the whole deck's operating point was given larger shunts), after three recorded attempts.
 The R1 fault moves bandwidth_high at tt, ss_hot and ff_cold but stops the model bench at
 ss_cold, so signoff does not count it as caught there. Both stand in signoff/pending, which
-also lists the project's weak spots, the coverage miss at one crossing outside CI and one tool
-item. No release check was run on this design.
+also lists the project's weak spots, the coverage miss at one crossing outside CI, the 2-core
+CI time that was not measured and one tool item. No release check was run on this design. The
+commits after 31495c8 changed the documentation, the datasheet generator, the crossings
+runner and the crossings record, not a circuit or a bench.
 
 The datasheet (doc/datasheet.rst) gives the design for an integrator: ports, registers and
 operating sequence, and the oscillator, loop, noise, power and drawn core in detail, with the
