@@ -11,3 +11,12 @@ the case the low bandwidth limit catches.
 The cause is that R1 sets the mid-band gain of the filter, so a larger R1 pushes the crossover up. The fault entry
 should name the rows that it moves (bandwidth_max_mhz and phase_margin_min_deg), and tests/test_loopcalc.py checks
 both directions.
+
+## At ss_cold
+
+With ss_cold a signoff corner, the fault's rerun of the model bench gave bandwidth_high of 5.75, 5.02 and 6.36 MHz at
+tt, ss_hot and ff_cold (CI run on 2f04ed4), but stopped at ss_cold on "the detector's charge does not cross zero". The
+model bench measures the detector and pump into the loop filter, and through 63 kOhm the pump puts +19 to +22 fC a
+cycle into it at every offset from -30 to +30 ps there, against +2.9 to -1.2 fC without the fault. signoff counts a
+row without a value as an error, not as a catch, so the fault stands in signoff/pending as a listed miss. The model
+bench now prints its CPU time when it stops, because CI's CPU table needs the time of every run.
