@@ -48,6 +48,10 @@ REACH_S       = 10e-12
 SPREAD_S      = 10e-12
 ZERO_CYCLES   = 2
 
+# The ripple is interpolated to the zero between the last two cycles where
+# their offsets lie this far apart.
+INTERPOLATE_S = 1e-12
+
 # detector gain over Icp near zero, used where the servo starts at its zero
 DETECTOR_GAIN = 1.2
 
@@ -282,7 +286,7 @@ def point_figures(time, vectors):
         raise BenchFailure("charge does not fall as the feedback lags")
     zero = pumpfig.mean_zero(offsets[-ZERO_CYCLES:], charges[-ZERO_CYCLES:], slope, REACH_S)
 
-    if abs(offsets[-1] - offsets[-2]) >= 1e-12:
+    if abs(offsets[-1] - offsets[-2]) >= INTERPOLATE_S:
         coefficient = pumpfig.interpolate(offsets[-2:], coefficients[-2:], zero)
     else:
         coefficient = coefficients[-1]

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from namlc import measure
+from namlc import measure, spice
 
 
 # ----------------------------------------------------------------------------
@@ -104,10 +104,7 @@ def fine_cycles(log, cycles, last):
     found = re.findall(r"^settle fine from (\S+) cycles", str(log), re.MULTILINE)
     if len(found) != 1:
         raise ValueError(f"the settling run's log has {len(found)} fine-phase lines, not one")
-    try:
-        start = int(round(float(found[0])))
-    except ValueError:
-        raise ValueError(f"garbled fine-phase line {found[0]!r}") from None
+    start = int(round(spice.finite_number(found[0], "the settling run's fine-phase line")))
     fine = int(cycles) - start
     if fine < last:
         raise ValueError(f"only {fine} of the last {last} settling cycles ran on fine time points")

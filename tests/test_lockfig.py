@@ -559,6 +559,8 @@ def test_fine_cycles_too_short_a_tail():
     "settle check 180 cycles\n",
     LOG + LOG,
     LOG.replace("200", "2x0"),
+    LOG.replace("200", "inf"),
+    LOG.replace("200", "nan"),
     None,
 ])
 def test_fine_cycles_missing_or_garbled(log):
