@@ -32,6 +32,13 @@ PUMP_STEP_V     = 0.025
 # dummy node starts at vctrl. A 20 ps step limit reads the gain within 2 %
 # of a 10 ps one.
 DETECTOR_OFFSETS = (-30e-12, 0.0, 30e-12)
+# The filter's nodes float in DC apart from their initial conditions. With
+# R1 ten times too large the operating point at ss_cold failed, and its
+# fallback started them at 0 V: 10 GOhm on every node lets it converge and
+# moves the crossing by 0.07 ps at ss_cold. Each run must start within
+# DETECTOR_START_V of vctrl.
+DETECTOR_RSHUNT  = 1e10
+DETECTOR_START_V = 0.005
 DETECTOR_FIRST   = 3
 DETECTOR_CYCLES  = 2
 DETECTOR_SETTLED = 1e-12
@@ -265,11 +272,12 @@ def detector_deck(header, netlist, vdd, vctrl):
                   f" ib_cp_{name} cp_{name} vdd 0 chargepump",
                   f"vpump_{name} cp_{name} lf_{name} 0",
                   f"xlf_{name} lf_{name} vctrl_{name} vmid_{name} 0 high vdd 0 loopfilter"]
-        saves += [f"v(up_{name})", f"v(dn_{name})", f"i(vpump_{name})"]
+        saves += [f"v(up_{name})", f"v(dn_{name})", f"i(vpump_{name})", f"v(vctrl_{name})"]
         ics += [f"v(lf_{name})={vctrl:.5f}", f"v(cp_{name})={vctrl:.5f}",
                 f"v(vctrl_{name})={vctrl:.5f}", f"v(xlf_{name}.c1)={vctrl:.5f}",
                 f"v(xcp_{name}.dum)={vctrl:.5f}"]
     lines += ["", ".ic " + " ".join(ics),
+              f".option rshunt={DETECTOR_RSHUNT:g}",
               f".tran {DETECTOR_STEP_S} {stop:.6e} 0 {DETECTOR_STEP_S}",
               ".control",
               "set wr_singlescale",
@@ -283,24 +291,37 @@ def detector_deck(header, netlist, vdd, vctrl):
     return "\n".join(lines)
 
 
-def read_detector(result, vdd):
-    """Charge of each cycle into the filter at every offset, and the reset pulse."""
+def detector_charges(result, vdd, vctrl):
+    """Charge of each cycle into the filter (a row a cycle, a column an
+    offset) and the reset pulse at every offset, from a run that started
+    at vctrl."""
     time, vectors = result.data[0]
+    columns = sum(isinstance(key, int) for key in vectors)
+    if columns != 4 * len(DETECTOR_OFFSETS):
+        raise ValueError(f"detector run holds {columns} vectors, not 4 an offset")
     period = _period()
     # The reference rises at period/2 + k period. The cycles are counted
     # from half a period after its edges, where the pump is quiet.
     cycles = np.arange(DETECTOR_FIRST, DETECTOR_FIRST + DETECTOR_CYCLES + 1)
     bounds = period + cycles * period
     charges, pulses = [], []
-    for index, offset in enumerate(DETECTOR_OFFSETS):
-        up, dn, current = (vectors[3 * index + column] for column in range(3))
+    for index in range(len(DETECTOR_OFFSETS)):
+        up, dn, current, control = (vectors[4 * index + column] for column in range(4))
+        if abs(control[0] - vctrl) > DETECTOR_START_V:
+            raise ValueError(f"detector run started with vctrl at {control[0]:.4f} V, not"
+                             f" {vctrl:.4f} V: its operating point lost the initial conditions")
         charges.append([fit.cycle_charge(time, current, pair) for pair in zip(bounds, bounds[1:])])
         # reset pulse: the time that up and dn are both high
         both = np.minimum(up, dn)[time > bounds[0]]
         widths, _ = measure.pulse_widths(time[time > bounds[0]], both, vdd / 2)
         pulses.append(float(np.mean(widths)))
-    return fit.settled_detector(np.array(DETECTOR_OFFSETS), np.array(charges).T,
-                                np.array(pulses), DETECTOR_SETTLED)
+    return np.array(charges).T, np.array(pulses)
+
+
+def read_detector(result, vdd, vctrl):
+    """The detector's gain, static offset and reset pulse (fit.settled_detector)."""
+    charges, pulses = detector_charges(result, vdd, vctrl)
+    return fit.settled_detector(np.array(DETECTOR_OFFSETS), charges, pulses, DETECTOR_SETTLED)
 
 
 # ----------------------------------------------------------------------------
@@ -469,7 +490,7 @@ def measure_corner(workers=spice.WORKERS, band=None):
     blocks = spice.run_all(jobs, workers)
     passive = read_filter(blocks["fit_filter"])
     volts, source, sink = read_pump(blocks["fit_pump"], vdd)
-    detector = read_detector(blocks["fit_detector"], vdd)
+    detector = read_detector(blocks["fit_detector"], vdd, bias["vmid_free"])
     oscillator = measure_oscillator(bias, vdd, header, netlist, workers, band)
     cpu = (first["fit_bias"].cpu_s + sum(result.cpu_s for result in blocks.values())
            + oscillator["cpu_s"])

@@ -1,7 +1,8 @@
 # ============================================================================
-#  test_corner.py  oscillator points and band centres of the corner fit
+#  test_corner.py  oscillator points, band centres and detector runs of the corner fit
 # ============================================================================
 
+import numpy as np
 import pytest
 
 from namlc import corner
@@ -67,3 +68,49 @@ def test_a_band_without_its_run_fails():
         corner.band_centres(readings, 0.57)
     with pytest.raises(ValueError, match="band 5"):
         corner.band_centres([_reading(4, 0.57, 7.5e9)], 0.57, 5)
+
+
+# ----------------------------------------------------------------------------
+#  Detector runs
+# ----------------------------------------------------------------------------
+
+class _Run:
+    def __init__(self, time, columns):
+        vectors = dict(enumerate(columns))
+        self.data = [(time, vectors)]
+
+
+def _detector_run(currents, reset_s, start=0.57):
+    """A run with one path an offset: up and dn both high for reset_s after
+    every reference edge, a constant current into the filter and vctrl
+    from start."""
+    period = corner._period()
+    time = np.arange(0, 7 * period, 1e-12)
+    phase = (time - period / 2) % period
+    both = np.where((time > period / 2) & (phase < reset_s), 1.2, 0.0)
+    columns = []
+    for current in currents:
+        columns += [both, both, np.full(time.size, current), np.full(time.size, start)]
+    return _Run(time, columns)
+
+
+@pytest.mark.parametrize("currents", [(2e-6, 0.0, -1e-6), (-1e-6, 0.0, 2e-6)])
+def test_detector_charges_known_current_and_pulse(currents):
+    charges, pulses = corner.detector_charges(_detector_run(currents, 150e-12), 1.2, 0.57)
+    assert charges.shape == (corner.DETECTOR_CYCLES, 3)
+    assert charges[:, 0] == pytest.approx(currents[0] * corner._period(), rel=1e-6)
+    assert charges[:, 2] == pytest.approx(currents[2] * corner._period(), rel=1e-6)
+    assert pulses == pytest.approx(150e-12, rel=0.02)
+
+
+def test_detector_charges_refuses_a_run_that_lost_its_start():
+    # the operating point's fallback started the filter at 0 V
+    run = _detector_run((2e-6, 0.0, -1e-6), 150e-12, start=0.0012)
+    with pytest.raises(ValueError, match="started with vctrl"):
+        corner.detector_charges(run, 1.2, 0.57)
+
+
+def test_detector_charges_refuses_a_run_with_a_path_missing():
+    run = _detector_run((2e-6, 0.0), 150e-12)
+    with pytest.raises(ValueError, match="vectors"):
+        corner.detector_charges(run, 1.2, 0.57)

@@ -15,8 +15,27 @@ both directions.
 ## At ss_cold
 
 With ss_cold a signoff corner, the fault's rerun of the model bench gave bandwidth_high of 5.75, 5.02 and 6.36 MHz at
-tt, ss_hot and ff_cold (CI run on 2f04ed4), but stopped at ss_cold on "the detector's charge does not cross zero". The
-model bench measures the detector and pump into the loop filter, and through 63 kOhm the pump puts +19 to +22 fC a
-cycle into it at every offset from -30 to +30 ps there, against +2.9 to -1.2 fC without the fault. signoff counts a
-row without a value as an error, not as a catch, so the fault stands in signoff/pending as a listed miss. The model
-bench now prints its CPU time when it stops, because CI's CPU table needs the time of every run.
+tt, ss_hot and ff_cold (CI run on 2f04ed4), but stopped at ss_cold on "the detector's charge does not cross zero",
+with +19 to +22 fC a cycle at every offset from -30 to +30 ps. signoff counts a row without a value as an error, not
+as a catch.
+
+The cause was the detector deck, not the loop. The filter's nodes float in DC, held only by their initial conditions
+at vctrl. With R1 at 63 kOhm the deck's operating point failed at ss_cold (gmin and source stepping both failed), and
+ngspice's fallback, the transient operating point, ignores the initial conditions: the run started with cp_out, C1 and
+vctrl at 1.2 mV (the same deck run by hand, vctrl saved). The charges were those of a pump at the bottom of its swing
+climbing back, and fell from 29 to 11 fC a cycle over 20 cycles.
+
+Fix: the detector deck puts 10 GOhm from every node to ground (`.option rshunt=1e10`), with which the operating point
+converges directly; 100 GOhm still needed source stepping, and 1e12 Ohm failed as before. Hand runs of the deck at
+ss_cold (model bench's netlist, the filter's R1 edited by hand):
+
+| deck | gain (uA) | crossing (ps) |
+|---|---|---|
+| no fault, no shunt | 67.277 | 11.267 |
+| no fault, 10 GOhm | 67.278 | 11.339 |
+| no fault, 1 GOhm | 67.283 | 11.987 |
+| R1 tenfold, 10 GOhm | 66.860 | 12.191 |
+| R1 tenfold, 1 GOhm | 66.860 | 12.843 |
+
+So the shunts move the crossing by 0.07 ps, and with the fault the detector is what it is without it. The model bench also saves vctrl at each offset and fails when a run starts more than 5 mV from
+its initial condition, so an operating point that loses them stops the bench instead of feeding it a wrong gain.
