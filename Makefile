@@ -65,14 +65,19 @@ flow: $(OSDI)
 #  Drawn oscillator core
 # ----------------------------------------------------------------------------
 
+# The kit's cell library writes its preprocessed code under a fixed name in
+# the temporary folder and removes it after use, so two layouts built at once
+# (the core's two faults, built side by side) took each other's file. Each
+# run gets a temporary folder of its own.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-KLAYOUT      := KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r
+KLAYOUT      := tmp=$$(mktemp -d) || exit 1; TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r
+KLAYOUT_END  := status=$$?; rm -rf "$$tmp"; exit $$status
 
 layout: build/layout/vco_core.gds
 
 build/layout/vco_core.gds: layout/vco_core.py
 	mkdir -p $(dir $@)
-	$(KLAYOUT) $< -rd gds=$@
+	$(KLAYOUT) $< -rd gds=$@; $(KLAYOUT_END)
 
 # Magic writes each finger as a device of its own, some 560 for the core, which
 # made every bench that holds it about ten times slower. The benches simulate
@@ -89,7 +94,7 @@ layout-plot: doc/plots/vco_core_layout.png
 
 doc/plots/vco_core_layout.png: layout/vco_core.py
 	mkdir -p build/layout $(dir $@)
-	$(KLAYOUT) $< -rd gds=build/layout/vco_core.gds -rd png=$@
+	$(KLAYOUT) $< -rd gds=build/layout/vco_core.gds -rd png=$@; $(KLAYOUT_END)
 
 # ----------------------------------------------------------------------------
 #  Main job: closed loop at the typical corner
