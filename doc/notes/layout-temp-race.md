@@ -9,7 +9,7 @@ Cause: when KLayout loads the kit's cell library, the library writes each prepro
 temporary folder (`tempfile.gettempdir()`), imports it and removes it. Two KLayout processes that start together share
 the file, and one can remove it before the other reads it. The core's two faults build their layouts side by side, and
 a second CI run on the same machine built its own at the same time. Six KLayout start-ups at once on this machine, each
-loading the library with a one-line script, failed twice in three rounds (2 of 6 in the first).
+loading the library with a one-line script: 2 of the 6 failed in the first of three rounds, none in the other two.
 
 Fix: the Makefile gives every KLayout run a temporary folder of its own (`TMPDIR` from `mktemp -d`, removed after the
 run, the run's status kept). Six start-ups at once that way gave no failure in three rounds.
