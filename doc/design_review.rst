@@ -72,10 +72,11 @@ and the test or run that covers it with its present status. Figures marked CI co
    * - 6
      - CI does not fit its time on 2 cores.
      - medium
-     - CPU budgets per bench, faults aimed at short benches, and a budget of 150
-       CPU-minutes for ``make test``.
-     - Every bench prints cpu_s; ``make test`` prints the table and the sum (CI:
-       142.2 CPU-minutes). A two-core CI run was not made.
+     - CPU budgets per bench, faults aimed at short benches, and a budget for
+       ``make test`` of 150 CPU-minutes, 190 since the fourth corner.
+     - Every bench prints cpu_s; ``make test`` prints the table and the sum. A whole CI
+       on a clean clone of 3aa4bc8 confined to two cores (``taskset -c 0,1``) exited 0
+       after 4321 s, with 140.3 CPU-minutes in the benches.
    * - 7
      - Jitter shares do not follow from their sources.
      - medium

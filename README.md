@@ -43,7 +43,7 @@ blocks from their schematics. The model rows come from the behavioural loop fitt
 blocks measured at the corner. Rows with mismatch samples give the worst sample.
 
 <!-- results: written by make datasheet (namlc/datasheet.py) -->
-Every generated figure comes from one run of ``signoff run`` on signoff/namlc.toml and signoff/vco_core.toml at commit 31495c8, which ended SIGNOFF OPEN for namlc and SIGNOFF PASS for vco_core. The corners are tt, ss_hot, ff_cold, ss_cold.
+Every generated figure comes from one run of ``signoff run`` on signoff/namlc.toml and signoff/vco_core.toml at commit 3aa4bc8, which ended SIGNOFF OPEN for namlc and SIGNOFF PASS for vco_core. The corners are tt, ss_hot, ff_cold, ss_cold.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -53,9 +53,9 @@ Every generated figure comes from one run of ``signoff run`` on signoff/namlc.to
 | `bandwidth_low`: Smallest closed-loop bandwidth over every band, pump trim at reset (MHz) | ≥ 1.5 | 2.351 | 2.011 | 2.438 | 2.172 | met | model fitted at the corner |
 | `bandwidth_high`: Largest closed-loop bandwidth over every band, pump trim at reset (MHz) | ≤ 4.5 | 3.720 | 3.382 | 3.780 | 3.531 | met | model fitted at the corner |
 | `phase_margin`: Smallest phase margin over every band, pump trim at reset (deg) | ≥ 50 | 57.54 | 56.71 | 58.81 | 56.36 | met | model fitted at the corner |
-| `jitter`: Integrated random jitter, 10 kHz to 100 MHz, estimate from the noise budget (ps) | ≤ 1.5 | 0.3361 | 0.3816 | 0.3245 | 0.3143 | met | model fitted at the corner |
-| `jitter_stretch`: Integrated random jitter, stretch goal (ps) | ≤ 1.1 (stretch) | 0.3361 | 0.3816 | 0.3245 | 0.3143 | met, stretch | model fitted at the corner |
-| `lock_time`: Lock time from release of reset to within 5 ps, band search included (us) | ≤ 15 | 10.42 | 11.01 | 10.18 | 10.83 | met | model fitted at the corner |
+| `jitter`: Integrated random jitter, 10 kHz to 100 MHz, estimate from the noise budget (ps) | ≤ 1.5 | 0.3360 | 0.3816 | 0.3245 | 0.3143 | met | model fitted at the corner |
+| `jitter_stretch`: Integrated random jitter, stretch goal (ps) | ≤ 1.1 (stretch) | 0.3360 | 0.3816 | 0.3245 | 0.3143 | met, stretch | model fitted at the corner |
+| `lock_time`: Lock time from release of reset to within 5 ps, band search included (us) | ≤ 15 | 10.42 | 11.01 | 10.18 | 10.82 | met | model fitted at the corner |
 | `ref_spur`: Reference spur from the detector and pump ripple and the VCO gain (dBc), worst of 10 samples | ≤ −42 | −98.28 | −97.43 | −99.10 | −97.68 | met | schematic, with the extracted layout (core) |
 | `static_phase_error`: Static phase error before trim, worst over the control-voltage window (ps), worst of 10 samples | ≤ 40 | 19.49 | 20.80 | 22.93 | 27.14 | met | schematic, with the extracted layout (core) |
 | `power`: Supply power with the VCO at 7.68 GHz and the divide-by-4 output (mW) | ≤ 36 | 13.63 | – | – | – | met | schematic, with the extracted layout (core), logic from OpenSTA |
@@ -66,7 +66,7 @@ Every generated figure comes from one run of ``signoff run`` on signoff/namlc.to
 | `lock_count`: Transistor run, largest deviation from 24 oscillator cycles a reference cycle | ≤ 0 | 0 | 0 | 0 | 0 | met | schematic with the extracted layout (core), whole deck |
 | `lock_sign`: Transistor run, +1 when the control voltage corrects the phase step | ≥ 1 | 1 | 1 | 1 | 1 | met | schematic with the extracted layout (core), whole deck |
 | `lock_start_error`: Settling run, phase error at its start (ps) | ≥ 100 | 188.1 | 150.6 | 214.6 | 140.0 | met | model oscillator and dividers, schematic detector, pump, filter and bias |
-| `model_agreement`: Largest difference of model and transistor phase-step responses, share of the step (%) | ≤ 20 | 3.556 | 11.16 | 2.127 | 51.02 | not met, pending | model against the whole deck with the extracted layout (core) |
+| `model_agreement`: Largest difference of model and transistor phase-step responses, share of the step (%) | ≤ 20 | 3.496 | 11.16 | 2.004 | 51.04 | not met, pending | model against the whole deck with the extracted layout (core) |
 | `logic_failures`: Failed self-checks of the logic bench closed around the model | ≤ 0 | 0 | – | – | – | met | RTL around the model fitted at tt |
 | `logic_checks`: Self-checks performed by the logic bench | ≥ 20 | 116 | – | – | – | met | RTL around the model fitted at tt |
 | `logic_cal_fail`: The case where calibration cannot succeed raises its status flag | ≥ 1 | 1 | – | – | – | met | RTL around the model fitted at tt |
@@ -85,18 +85,14 @@ Every generated figure comes from one run of ``signoff run`` on signoff/namlc.to
 | `core_overlap`: Smallest overlap of adjacent bands of the extracted core, as a share of a band (%) | ≥ 25 | 72.77 | 66.50 | 78.41 | 68.89 | met | extracted layout (core alone) |
 <!-- end of results -->
 
-The table comes from `.ci/run` on a clean clone of commit 31495c8 with an empty HOME on 8
-cores. It exited 0 after 1158 s with SIGNOFF OPEN for namlc (spec 33 of 34, faults 1 of 2,
-lock 2 of 2) and SIGNOFF PASS for vco_core, 689 tests passed, and the benches took 131.8
-CPU-minutes against a budget of 190. Every row is met at every corner but one:
-model_agreement at ss_cold reads 51.0 % against 20 in that run (20.4 % at best, on the design
-before the whole deck's operating point was given larger shunts), after three recorded attempts.
-The R1 fault moves bandwidth_high at tt, ss_hot and ff_cold but stops the model bench at
-ss_cold, so signoff does not count it as caught there. Both stand in signoff/pending, which
-also lists the project's weak spots, the coverage miss at one crossing outside CI, the 2-core
-CI time that was not measured and one tool item. No release check was run on this design. The
-commits after 31495c8 changed the documentation, the datasheet generator, the crossings
-runner and the crossings record, not a circuit or a bench.
+The table comes from `.ci/run` on a clean clone of commit 3aa4bc8 with an empty HOME, confined
+to two cores (`taskset -c 0,1`). It exited 0 after 4321 s with SIGNOFF OPEN for namlc (spec 33
+of 34, faults 2 of 2, lock 2 of 2) and SIGNOFF PASS for vco_core, 695 tests passed, and the
+benches took 140.3 CPU-minutes against a budget of 190. Every row is met at every corner but
+one: model_agreement at ss_cold reads 51.0 % against 20 (20.4 % at best, on the design before
+the whole deck's operating point was given larger shunts), after three recorded attempts. It
+stands in signoff/pending, which also lists the project's weak spots, the coverage miss at one
+crossing outside CI and one tool item. No release check was run on this design.
 
 The datasheet (doc/datasheet.rst) gives the design for an integrator: ports, registers and
 operating sequence, and the oscillator, loop, noise, power and drawn core in detail, with the
@@ -135,12 +131,11 @@ configuration in signoff/, the CPU table and the pending list):
 
     make test
 
-On 8 cores a whole `.ci/run` takes about 20 minutes (1158 s on 31495c8) and its benches about
-132 CPU-minutes, so a 2-core machine needs at least 66 minutes for the benches alone. A whole
-run confined to two cores (`taskset -c 0,1`) was started twice during this work and stopped
-both times unfinished, because the 8-core runs beside it found the whole deck's operating
-point failing, first at ff_cold and then at tt, and the benches changed. No 2-core run of the
-final commit was made, so the 2-core time is not measured.
+On 8 cores a whole `.ci/run` takes about 20 minutes (1158 s on 31495c8, 131.8
+CPU-minutes). Confined to two cores (`taskset -c 0,1`) on a clean clone of 3aa4bc8 it exited 0 after 4321 s (72
+minutes), with 140.3 CPU-minutes in the benches; a run of ee65742 on two other cores beside it
+(`taskset -c 2,3`) took 4190 s and 135.3 CPU-minutes. The CPU figures vary by a few per cent
+with the load on the machine.
 
 The oscillator core is drawn by layout/vco_core.py from the kit's parameterised cells. `make
 layout` writes build/layout/vco_core.gds, `make extracted` has signoff extract it (Magic,

@@ -39,3 +39,7 @@ ss_cold (model bench's netlist, the filter's R1 edited by hand):
 
 So the shunts move the crossing by 0.07 ps, and with the fault the detector is what it is without it. The model bench also saves vctrl at each offset and fails when a run starts more than 5 mV from
 its initial condition, so an operating point that loses them stops the bench instead of feeding it a wrong gain.
+
+In CI on a clean clone of 3aa4bc8 (confined to two cores) the fault is caught at all four corners: bandwidth_high reads
+5.75, 5.02, 6.36 and 5.18 MHz at tt, ss_hot, ff_cold and ss_cold against 4.5 MHz, and the phase margin 5.2 to 6.7
+degrees.
