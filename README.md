@@ -135,7 +135,8 @@ On 8 cores a whole `.ci/run` takes about 20 minutes (1158 s on 31495c8, 131.8
 CPU-minutes). Confined to two cores (`taskset -c 0,1`) on a clean clone of 3aa4bc8 it exited
 0 after 4321 s (72 minutes), with 140.3 CPU-minutes in the benches; a run of ee65742 on two
 other cores beside it (`taskset -c 2,3`) took 4190 s and 135.3 CPU-minutes. The CPU figures
-vary by a few per cent with the load on the machine. An earlier two-core run, of c5605f8,
+vary from run to run of the same benches: two 8-core runs of ed09332 and 1bc54ac, whose
+benches are the same, took 134.4 and 150.9 CPU-minutes. An earlier two-core run, of c5605f8,
 ended with a failed build of one of the core's faults, because two KLayout runs shared a
 temporary file of the kit's cell library (doc/notes/layout-temp-race.md); each KLayout run
 now has a temporary folder of its own.
