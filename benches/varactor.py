@@ -67,10 +67,12 @@ def ac_deck(header, cells, elements, levels, vbias, common, vdd):
     probes = {}
 
     # varactor alone and its branches
-    # Each is run twice. As drawn, the kit's quasi-static model has no channel
-    # resistance behind the gate, so Qv reads in the thousands. With rfmode=1
-    # the kit's model adds the non-quasi-static channel and gate resistance.
-    variants = {"": elements, "rf_": netlist.with_parameter(elements, TRANSISTORS, "rfmode", 1)}
+    # Each is run on both forms of the kit's model. The core is drawn on the RF
+    # form, whose non-quasi-static channel and gate resistance set Qv. The
+    # quasi-static form has no channel resistance behind the gate, so its Qv
+    # reads in the thousands, and it is kept for its capacitance.
+    variants = {"": netlist.with_parameter(elements, TRANSISTORS, "rfmode", 0),
+                "rf_": netlist.with_parameter(elements, TRANSISTORS, "rfmode", 1)}
     for variant, parts in variants.items():
         for label in levels:
             part_lines, part_probes = varactor.varactor_and_branch(

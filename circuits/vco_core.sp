@@ -18,10 +18,14 @@ xmt    tail  ib    vss   vss  sg13_lv_nmos w=200u l=0.5u  ng=100  $ 100 units, 2
 *  Cross-coupled pairs
 * ----------------------------------------------------------------------------
 
-xmn_p  tank_p tank_n tail vss sg13_lv_nmos w=56u  l=0.13u ng=28 rfmode=1  $ wide for headroom, 0.6 V VGS at 1 mA
-xmn_n  tank_n tank_p tail vss sg13_lv_nmos w=56u  l=0.13u ng=28 rfmode=1
-xmp_p  tank_p tank_n vdd  vdd sg13_lv_pmos w=112u l=0.13u ng=56 rfmode=1  $ 2 x NMOS width, symmetric swing
-xmp_n  tank_n tank_p vdd  vdd sg13_lv_pmos w=112u l=0.13u ng=56 rfmode=1
+* On the kit's RF form every finger carries extra gate charge. Long fingers
+* keep that small, so both model forms put the top band within 50 MHz. The
+* PMOS gate sheet is several times the NMOS's, so its fingers stay at 4 um.
+
+xmn_p  tank_p tank_n tail vss sg13_lv_nmos w=56u  l=0.13u ng=7  rfmode=1  $ wide for headroom, 0.6 V VGS at 1 mA
+xmn_n  tank_n tank_p tail vss sg13_lv_nmos w=56u  l=0.13u ng=7  rfmode=1
+xmp_p  tank_p tank_n vdd  vdd sg13_lv_pmos w=112u l=0.13u ng=28 rfmode=1  $ 2 x NMOS width, symmetric swing
+xmp_n  tank_n tank_p vdd  vdd sg13_lv_pmos w=112u l=0.13u ng=28 rfmode=1
 
 * ----------------------------------------------------------------------------
 *  Varactors
@@ -39,8 +43,8 @@ xcc_p  tank_p gate_p cap_cmim w=56u l=20u                        $ 1.7 pF, 4 x t
 xcc_n  tank_n gate_n cap_cmim w=56u l=20u
 xrg_p  gate_p vbias vss rppd w=0.5u l=6u b=0                     $ 3 kOhm, settles in 6 ns
 xrg_n  gate_n vbias vss rppd w=0.5u l=6u b=0
-xmv_p  vctrl gate_p vctrl vctrl sg13_lv_pmos w=1u l=0.18u ng=1 m=240 rfmode=1  $ short channel for Q, 390 fF in inversion
-xmv_n  vctrl gate_n vctrl vctrl sg13_lv_pmos w=1u l=0.18u ng=1 m=240 rfmode=1
+xmv_p  vctrl gate_p vctrl vctrl sg13_lv_pmos w=4u l=0.18u ng=1 m=60 rfmode=1  $ short channel for Q, 4 um fingers for the RF form
+xmv_n  vctrl gate_n vctrl vctrl sg13_lv_pmos w=4u l=0.18u ng=1 m=60 rfmode=1
 
 * ----------------------------------------------------------------------------
 *  Band bank
@@ -60,23 +64,23 @@ xib2_2 bandb2 band2  vdd vdd sg13_lv_pmos w=2u l=0.13u
 xib2_3 sw2    bandb2 vss vss sg13_lv_nmos w=2u l=0.13u
 xib2_4 sw2    bandb2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* The unit Cm is 7 x 4.3 um, below the usual 7 um square, to hold the band step
-* under 115 MHz at every corner. A larger step eats the reserve of the search.
-xcm0_p tank_p bank0_p cap_cmim w=7u l=4.3u                       $ unit Cm 45 fF, 75 MHz step
-xcm0_n tank_n bank0_n cap_cmim w=7u l=4.3u
-xms0   bank0_p sw0 bank0_n vss sg13_lv_nmos w=60u l=0.13u ng=30 rfmode=1  $ Cd 32 fF, 11 Ohm on
+* The step of about 105 MHz lets eight bands cover the range on both model
+* forms at every corner. Each switch grows with its Cm to keep the Q on.
+xcm0_p tank_p bank0_p cap_cmim w=7u l=6u                         $ unit Cm 63 fF, 105 MHz step
+xcm0_n tank_n bank0_n cap_cmim w=7u l=6u
+xms0   bank0_p sw0 bank0_n vss sg13_lv_nmos w=84u l=0.13u ng=42 rfmode=1  $ scaled with Cm, Q on above 50
 xrs0_p bank0_p bandb0 vss rppd w=0.5u l=40u b=0                  $ 20 kOhm, off node Q above 100
 xrs0_n bank0_n bandb0 vss rppd w=0.5u l=40u b=0
 
-xcm1_p tank_p bank1_p cap_cmim w=7u l=8.6u
-xcm1_n tank_n bank1_n cap_cmim w=7u l=8.6u
-xms1   bank1_p sw1 bank1_n vss sg13_lv_nmos w=120u l=0.13u ng=60 rfmode=1
+xcm1_p tank_p bank1_p cap_cmim w=7u l=12u
+xcm1_n tank_n bank1_n cap_cmim w=7u l=12u
+xms1   bank1_p sw1 bank1_n vss sg13_lv_nmos w=168u l=0.13u ng=84 rfmode=1
 xrs1_p bank1_p bandb1 vss rppd w=0.5u l=40u b=0
 xrs1_n bank1_n bandb1 vss rppd w=0.5u l=40u b=0
 
-xcm2_p tank_p bank2_p cap_cmim w=14u l=8.6u
-xcm2_n tank_n bank2_n cap_cmim w=14u l=8.6u
-xms2   bank2_p sw2 bank2_n vss sg13_lv_nmos w=240u l=0.13u ng=120 rfmode=1
+xcm2_p tank_p bank2_p cap_cmim w=14u l=12u
+xcm2_n tank_n bank2_n cap_cmim w=14u l=12u
+xms2   bank2_p sw2 bank2_n vss sg13_lv_nmos w=336u l=0.13u ng=168 rfmode=1
 xrs2_p bank2_p bandb2 vss rppd w=0.5u l=40u b=0
 xrs2_n bank2_n bandb2 vss rppd w=0.5u l=40u b=0
 .ends vco_core
