@@ -16,6 +16,9 @@ reach, which signoff ties to ground through 1e15 Ohm. Given the layout's
 table of bodies, each body's capacitors are split equally onto the two nets
 of its resistor and the tie is dropped. Every other line passes through
 unchanged.
+
+With --quasi-static, a merged netlist is copied with every rfmode=1 set to
+rfmode=0, the kit's quasi-static form of the same devices.
 """
 
 import re
@@ -25,6 +28,7 @@ TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SWAP        = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 PARAMETER   = re.compile(r"^([a-z_]\w*)=(\S+)$", re.IGNORECASE)
 COUNT       = re.compile(r"^[1-9]\d*$")
+RFMODE      = re.compile(r"(?<!\S)(rfmode\s*=\s*)(\S+)", re.IGNORECASE)
 
 
 # ----------------------------------------------------------------------------
@@ -174,9 +178,52 @@ def merge(text):
     return "\n".join(result) + "\n", (before, len(groups))
 
 
+# ----------------------------------------------------------------------------
+#  Quasi-static copy
+# ----------------------------------------------------------------------------
+
+def quasi_static(text):
+    """The netlist with every rfmode=1 set to rfmode=0, and the number set.
+
+    A netlist with none raises, because a copy that changed nothing would
+    pass for the quasi-static form. Any other value of rfmode raises too.
+    """
+    out = []
+    count = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.lstrip().startswith("*"):
+            out.append(line)
+            continue
+        values = [match.group(2) for match in RFMODE.finditer(line)]
+        for value in values:
+            if value not in ("0", "1"):
+                raise ValueError(f"line {number}: cannot read rfmode={value}")
+        count += values.count("1")
+        out.append(RFMODE.sub(lambda match: match.group(1) + "0", line))
+    if count == 0:
+        raise ValueError("no rfmode=1 in the netlist")
+    return "\n".join(out) + "\n", count
+
+
+def main_quasi_static(source, target):
+    with open(source) as handle:
+        text = handle.read()
+    try:
+        copied, count = quasi_static(text)
+    except ValueError as error:
+        raise SystemExit(f"{source}: {error}") from None
+    with open(target, "w") as handle:
+        handle.write(f"* rfmode=1 set to rfmode=0 by namlc.fingers from {source}\n" + copied)
+    print(f"{source}: rfmode=1 set to rfmode=0 on {count} devices")
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "--quasi-static":
+        main_quasi_static(argv[2], argv[3])
+        return
     if len(argv) not in (3, 4):
-        raise SystemExit("usage: python3 -m namlc.fingers EXTRACTED MERGED [BODIES]")
+        raise SystemExit("usage: python3 -m namlc.fingers EXTRACTED MERGED [BODIES]\n"
+                         "       python3 -m namlc.fingers --quasi-static MERGED COPY")
     with open(argv[1]) as handle:
         text = handle.read()
     if len(argv) == 4:

@@ -195,3 +195,65 @@ def test_garbled_body_table_raises(table):
 def test_garbled_body_capacitor_raises():
     with pytest.raises(ValueError):
         fingers.fold_bodies(NETLIST.replace("4e-15", "4q"), fingers.read_bodies(TABLE))
+
+
+# ----------------------------------------------------------------------------
+#  Quasi-static copy
+# ----------------------------------------------------------------------------
+
+RF_NETLIST = """* equal fingers merged
+.subckt core tank_p tank_n vctrl vdd vss
+* rfmode=1 in a comment stays
+X2 vctrl gate_p vctrl vctrl sg13_lv_pmos l=0.18u pre_layout=0 rfmode=1 w=1u m=227
+X3 tank_p tank_n vdd vdd sg13_lv_pmos l=0.13u pre_layout=0 RFMODE=1 w=2u m=52
+X4 tail bias vss vss sg13_lv_nmos l=0.5u pre_layout=0 rfmode=0 w=4u m=2
+X6 tank_n gate_n cap_cmim l=19u w=19u
+.ends core
+"""
+
+
+def test_quasi_static_sets_every_rfmode_to_zero():
+    copied, count = fingers.quasi_static(RF_NETLIST)
+    assert count == 2
+    before, after = RF_NETLIST.splitlines(), copied.splitlines()
+    assert len(before) == len(after)
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert changed == [
+        ("X2 vctrl gate_p vctrl vctrl sg13_lv_pmos l=0.18u pre_layout=0 rfmode=1 w=1u m=227",
+         "X2 vctrl gate_p vctrl vctrl sg13_lv_pmos l=0.18u pre_layout=0 rfmode=0 w=1u m=227"),
+        ("X3 tank_p tank_n vdd vdd sg13_lv_pmos l=0.13u pre_layout=0 RFMODE=1 w=2u m=52",
+         "X3 tank_p tank_n vdd vdd sg13_lv_pmos l=0.13u pre_layout=0 RFMODE=0 w=2u m=52")]
+    assert copied.endswith(".ends core\n")
+
+
+@pytest.mark.parametrize("text", [
+    "X0 d g s b sg13_lv_nmos w=2u l=0.13u\n",
+    "X0 d g s b sg13_lv_nmos w=2u l=0.13u rfmode=0\n",
+    "* rfmode=1\nX0 d g s b sg13_lv_nmos w=2u l=0.13u\n",
+    "",
+])
+def test_quasi_static_without_rfmode_one_raises(text):
+    with pytest.raises(ValueError, match="no rfmode=1"):
+        fingers.quasi_static(text)
+
+
+def test_quasi_static_refuses_an_unread_rfmode():
+    with pytest.raises(ValueError, match="rfmode=2"):
+        fingers.quasi_static("X0 d g s b sg13_lv_nmos w=2u l=0.13u rfmode=1\n"
+                             "X1 d g s b sg13_lv_nmos w=2u l=0.13u rfmode=2\n")
+
+
+def test_command_line_quasi_static(tmp_path):
+    source, target = tmp_path / "merged.spice", tmp_path / "merged_qs.spice"
+    source.write_text(RF_NETLIST)
+    fingers.main(["fingers", "--quasi-static", str(source), str(target)])
+    text = target.read_text()
+    assert text.startswith("* rfmode=1 set to rfmode=0 by namlc.fingers from ")
+    assert text.split("\n", 1)[1] == fingers.quasi_static(RF_NETLIST)[0]
+
+    # a netlist with nothing to change leaves no copy behind
+    source.write_text(RF_NETLIST.replace("=1", "=0"))
+    target.unlink()
+    with pytest.raises(SystemExit):
+        fingers.main(["fingers", "--quasi-static", str(source), str(target)])
+    assert not target.exists()
