@@ -9,7 +9,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS  := tt ss_hot ff_cold ss_cold
 MODELS   := $(wildcard models/*.va)
 OSDI     := $(patsubst models/%.va,build/osdi/%.osdi,$(MODELS))
-EXTRACTED := build/extracted/vco_core_merged.spice
+EXTRACTED    := build/extracted/vco_core_merged.spice
+QUASI_STATIC := build/extracted/vco_core_merged_qs.spice
 
 .PHONY: all osdi lock noise tuning datasheet test pytest signoff pending blocks crossings clean rtl-lint synth cosim flow layout layout-plot extracted
 
@@ -89,6 +90,11 @@ extracted: $(EXTRACTED)
 $(EXTRACTED): build/layout/vco_core.gds circuits/vco_core.sp namlc/fingers.py
 	$(SIGNOFF) extract -D merged= signoff/vco_core.toml vco_core
 	$(PYTHON) -m namlc.fingers build/extracted/vco_core.spice $@ build/layout/vco_core.bodies
+
+# The same netlist on the kit's quasi-static form (rfmode=0), which the
+# crossings runs give as merged= to hold the bands on both forms.
+$(QUASI_STATIC): $(EXTRACTED) namlc/fingers.py
+	$(PYTHON) -m namlc.fingers --quasi-static $< $@
 
 layout-plot: doc/plots/vco_core_layout.png
 
@@ -178,9 +184,10 @@ blocks: $(OSDI)
 #  Short benches at the crossings CI does not run, kept in doc/crossings.md
 # ----------------------------------------------------------------------------
 
-# Misses and failed runs are written into the record, and make then returns
-# the runner's own status.
-crossings: $(OSDI) $(COSIM) $(EXTRACTED)
+# The two band benches run as well on the core's quasi-static copy, at the
+# signoff corners and the crossings. Misses and failed runs are written into
+# the record, and make then returns the runner's own status.
+crossings: $(OSDI) $(COSIM) $(EXTRACTED) $(QUASI_STATIC)
 	mkdir -p build/crossings
 	status=0; $(PYTHON) benches/run_crossings.py build/crossings || status=$$?; \
 	$(PYTHON) benches/crossings_doc.py build/crossings/runs.json doc/crossings.md && exit $$status

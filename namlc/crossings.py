@@ -17,6 +17,7 @@ class RecordError(ValueError):
 
 
 ROW_LINE    = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+RFMODE      = re.compile(r"(?<!\S)rfmode\s*=\s*(\S+)", re.IGNORECASE)
 STATUSES    = ("met", "missed", "not measured")
 CSV_HEADER  = ["row", "where", "value", "unit", "netlist"]
 
@@ -53,6 +54,7 @@ class Run:
     rows:     list
     sources:  dict
     cpu_s:    float
+    form:     str = ""
 
 
 # ----------------------------------------------------------------------------
@@ -153,6 +155,26 @@ def sources(folder):
     return found
 
 
+def form(folder, cell="vco_core"):
+    """"RF", "quasi-static" or "mixed" by the rfmode values of the cell's
+    netlist that signoff wrote for a run, "" where it has none."""
+    folder = pathlib.Path(folder)
+    for path in (folder / f"{cell}.spice", folder / f"{cell}.schematic.spice"):
+        if path.is_file():
+            break
+    else:
+        return ""
+    values = {match.group(1) for line in path.read_text(errors="replace").splitlines()
+              if not line.lstrip().startswith("*") for match in RFMODE.finditer(line)}
+    if not values:
+        return ""
+    if values == {"0"}:
+        return "quasi-static"
+    if values == {"1"}:
+        return "RF"
+    return "mixed"
+
+
 def read_run(entry, root="."):
     """One entry of the runner's record, with what its folder holds."""
     try:
@@ -193,22 +215,39 @@ def read_run(entry, root="."):
         if missing:
             raise RecordError(f"{folder}: values.csv lacks {', '.join(missing)}")
     return Run(crossing, bench, label, config, commit, date, status, reason, found, judged,
-               sources(folder / "netlists"), cpu_s)
+               sources(folder / "netlists"), cpu_s, form(folder / "netlists"))
+
+
+def read_plan(plan):
+    """{label: {"config", "bench", "corners"}} of the record's plan, which is
+    empty for a record written before runs had corners of their own."""
+    found = {}
+    try:
+        for label, planned in plan.items():
+            corners = list(planned["corners"])
+            if not corners or not all(isinstance(name, str) for name in corners):
+                raise ValueError(f"corners {corners!r}")
+            found[label] = {"config": str(planned["config"]), "bench": str(planned["bench"]),
+                            "corners": corners}
+    except (AttributeError, KeyError, TypeError, ValueError) as garbled:
+        raise RecordError(f"plan: {garbled}") from None
+    return found
 
 
 def read_record(path):
-    """Crossing names and runs of the runner's runs.json."""
+    """Crossing names, runs and plan of the runner's runs.json."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: missing")
     try:
         record = json.loads(path.read_text())
         crossings, entries = record["crossings"], record["runs"]
-    except (json.JSONDecodeError, KeyError, TypeError) as garbled:
+        plan = record.get("plan", {})
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as garbled:
         raise RecordError(f"{path}: {garbled}") from None
     if not entries:
         raise RecordError(f"{path}: no runs")
-    return crossings, [read_run(entry) for entry in entries]
+    return crossings, [read_run(entry) for entry in entries], read_plan(plan)
 
 
 # ----------------------------------------------------------------------------
@@ -327,13 +366,12 @@ def fed_rows(limits, bench):
     return [spec for spec in limits.get("spec", []) if spec["figure"].split(".")[0] == bench]
 
 
-def row_lines(run, specs):
-    """Table lines of the rows a run fed, each with signoff's verdict."""
-    judged = {row.name: row for row in run.rows}
-    run_name = f"{run.commit} {run.label} {run.crossing}"
-    lines = []
+def judged(run, specs):
+    """(spec, figure, verdict) of each row a run fed, as signoff judged it."""
+    rows = {row.name: row for row in run.rows}
+    found = []
     for spec in specs:
-        row = judged.get(spec["name"])
+        row = rows.get(spec["name"])
         if row is None:
             raise RecordError(f"{run.bench} at {run.crossing}: row {spec['name']} not judged")
         mark = verdict(row.status)
@@ -342,25 +380,149 @@ def row_lines(run, specs):
         else:
             value, unit = row.figure()
             figure = f"{number(value)} {unit}".strip()
-        lines.append(f"| {run.crossing} | {spec['name']} | {limit_text(spec)} | {figure} | "
-                     f"{mark} | {netlist_text(run.sources)} | {run_name} |")
+        found.append((spec, figure, mark))
+    return found
+
+
+def row_lines(run, specs):
+    """Table lines of the rows a run fed, each with signoff's verdict."""
+    run_name = f"{run.commit} {run.label} {run.crossing}"
+    return [f"| {run.crossing} | {spec['name']} | {limit_text(spec)} | {figure} | {mark} | "
+            f"{netlist_text(run.sources)} | {run_name} |"
+            for spec, figure, mark in judged(run, specs)]
+
+
+# ----------------------------------------------------------------------------
+#  Cover margins
+# ----------------------------------------------------------------------------
+
+COVER_LOW  = "band_cover_low"
+COVER_HIGH = "band_cover_high"
+TO_MHZ     = {"GHz": 1000.0, "MHz": 1.0}
+
+
+def cover_specs(specs):
+    """The low and high cover rows among specs, or None where either is missing."""
+    by_name = {spec["name"]: spec for spec in specs}
+    if COVER_LOW not in by_name or COVER_HIGH not in by_name:
+        return None
+    low, high = by_name[COVER_LOW], by_name[COVER_HIGH]
+    if "max" not in low or "min" not in high:
+        raise RecordError(f"{COVER_LOW} needs a maximum and {COVER_HIGH} a minimum")
+    return low, high
+
+
+def margins(run, low, high):
+    """(low end, high end, low margin, high margin) as text, the margins in
+    MHz inside the limits: limit minus the low end, high end minus limit."""
+    rows = {row.name: row for row in run.rows}
+    found = []
+    for spec, sign in ((low, -1), (high, 1)):
+        row = rows.get(spec["name"])
+        if row is None:
+            raise RecordError(f"{run.bench} at {run.crossing}: row {spec['name']} not judged")
+        if run.failure or verdict(row.status) == "FAILED":
+            found.append(None)
+            continue
+        value, unit = row.figure()
+        if unit != spec.get("unit") or unit not in TO_MHZ:
+            raise RecordError(f"{run.bench} at {run.crossing}: row {spec['name']} in {unit!r}, "
+                              f"limit in {spec.get('unit')!r}")
+        limit = spec["min"] if sign > 0 else spec["max"]
+        found.append((value, unit, sign * (value - limit) * TO_MHZ[unit]))
+    ends = [f"{number(item[0])} {item[1]}" if item else "not measured" for item in found]
+    gaps = [f"{item[2]:.0f}" if item else "not measured" for item in found]
+    return (*ends, *gaps)
+
+
+# ----------------------------------------------------------------------------
+#  Document
+# ----------------------------------------------------------------------------
+
+def corner_order(crossings, plan, labels):
+    """Corners of the planned runs, the signoff corners ahead of the crossings."""
+    seen = dict.fromkeys(name for label in labels for name in plan[label]["corners"])
+    return [name for name in seen if name not in crossings] + [name for name in crossings]
+
+
+def quasi_static_lines(label, runs, planned, specs, summary):
+    """Table of a quasi-static run at each planned corner. A corner without a
+    run is written as failed."""
+    by_corner = {run.crossing: run for run in runs}
+    extra = [run.crossing for run in runs if run.crossing not in planned]
+    if extra:
+        raise RecordError(f"{label}: runs at {', '.join(extra)}, which are not planned")
+    lines = []
+    for corner in planned:
+        run = by_corner.get(corner)
+        if run is None:
+            cells = ["no run", "FAILED"] * len(specs)
+            summary.append(f"{label} at {corner}: FAILED, no run in the record")
+            lines.append(f"| {corner} | " + " | ".join(cells) + " |  | not run |")
+            continue
+        if run.form != "quasi-static":
+            raise RecordError(f"{label} at {corner}: the core's netlist is "
+                              f"{run.form or 'without rfmode'}, not the quasi-static form")
+        cells = []
+        for spec, figure, mark in judged(run, specs):
+            cells += [figure, mark]
+            if mark != "met" and not run.failure:
+                summary.append(f"{label} at {corner}: {spec['name']} {mark} "
+                               f"({figure}, limit {limit_text(spec)})")
+        if run.failure:
+            summary.append(f"{label} at {corner}: FAILED, {reason_text(run.failure)}")
+        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {netlist_text(run.sources)} | "
+                     f"{run.commit} {run.label} {run.crossing} |")
     return lines
 
 
-def render(crossings, runs, corners, limits, about, notes):
+def margin_lines(label, runs, planned, low, high):
+    by_corner = {run.crossing: run for run in runs}
+    lines = []
+    for corner in planned:
+        run = by_corner.get(corner)
+        if run is None:
+            lines.append(f"| {corner} | | no run | no run | no run | no run | not run |")
+            continue
+        cells = margins(run, low, high)
+        lines.append(f"| {corner} | {run.form or 'not read'} | " + " | ".join(cells)
+                     + f" | {run.commit} {run.label} {run.crossing} |")
+    return lines
+
+
+def render(crossings, runs, corners, limits, about, notes, plan=None, quasi_static=()):
     """The record as Markdown.
 
     limits holds each configuration with its includes, about a sentence on
     some runs by their folder name, notes the paragraphs on what was not run.
+    plan gives the configuration, bench and corners of each folder name, and
+    by default every run is planned at the crossings. The runs named in
+    quasi_static simulate the core on the kit's quasi-static form and get a
+    section of their own, where a planned corner without a run is a failure.
     """
-    labels = list(dict.fromkeys(run.label for run in runs))
-    by_label = {label: [run for run in runs if run.label == label] for label in labels}
+    plan = dict(plan or {})
+    for run in runs:
+        if run.label not in plan:
+            plan[run.label] = {"config": run.config, "bench": run.bench,
+                               "corners": list(crossings)}
+        elif (plan[run.label]["config"], plan[run.label]["bench"]) != (run.config, run.bench):
+            raise RecordError(f"{run.label} at {run.crossing}: not the planned configuration "
+                              "and bench")
+    missing = [label for label in quasi_static if label not in plan]
+    if missing:
+        raise RecordError(f"no plan or run of {', '.join(missing)}")
+
+    labels = list(dict.fromkeys(run.label for run in runs if run.label not in quasi_static))
+    by_label = {label: [run for run in runs if run.label == label]
+                for label in labels + list(quasi_static)}
     specs = {}
-    for label in labels:
-        run = by_label[label][0]
-        if run.config not in limits:
-            raise RecordError(f"{label}: no limits of {run.config}")
-        specs[label] = fed_rows(limits[run.config], run.bench)
+    for label in labels + list(quasi_static):
+        config = plan[label]["config"]
+        if config not in limits:
+            raise RecordError(f"{label}: no limits of {config}")
+        specs[label] = fed_rows(limits[config], plan[label]["bench"])
+        if label in quasi_static and not specs[label]:
+            raise RecordError(f"{label}: feeds no row")
     system = [label for label in labels if specs[label]]
     blocks = [label for label in labels if label in BLOCK_FIGURES and not specs[label]]
     other = [label for label in labels if label not in system and label not in blocks]
@@ -368,33 +530,45 @@ def render(crossings, runs, corners, limits, about, notes):
         raise RecordError(f"benches with neither rows nor block figures: {', '.join(other)}")
     for label in labels:
         seen = [run.crossing for run in by_label[label]]
-        if sorted(seen) != sorted(crossings):
-            raise RecordError(f"{label}: runs at {', '.join(seen)}, not at every crossing")
+        if sorted(seen) != sorted(plan[label]["corners"]):
+            raise RecordError(f"{label}: runs at {', '.join(seen)}, not at every planned corner")
+    columns = corner_order(crossings, plan, labels + list(quasi_static))
+    unknown = [name for name in columns if name not in corners]
+    if unknown:
+        raise RecordError(f"corners not defined: {', '.join(unknown)}")
+    signoff_corners = [name for name in columns if name not in crossings]
 
     out = ["# namlc crossings record", "",
            "Generated by `make crossings` (benches/run_crossings.py runs the benches, "
            "benches/crossings_doc.py writes this file), so it is not edited by hand.", "",
-           "Each block's shortest bench was run once through `signoff sim` at four crossings "
-           "of process, supply, temperature and passives that the specification's ranges "
-           "allow and that the three signoff corners leave out. The configurations "
-           f"{', '.join(sorted(limits))} take the project's cells, benches and SPICE settings "
-           "from the project's own and add these corners, so the locked limits and the "
-           "configurations of CI are not touched. Rows are judged by signoff itself, against "
-           "the limits of the locked files and of the project's configuration. Block benches "
-           "feed no row, so a block passes when its bench completes its own checks and its "
-           "working flags hold.", ""]
+           "Each block's shortest bench was run once through `signoff sim` at the crossings of "
+           "process, supply, temperature and passives that the specification's ranges allow "
+           "and that the signoff corners leave out. The "
+           f"configurations {', '.join(sorted(limits))} take the project's cells, benches and "
+           "SPICE settings from the project's own and add these corners, so the locked limits "
+           "and the configurations of CI are not touched. Rows are judged by signoff itself, "
+           "against the limits of the locked files and of the project's configuration. Block "
+           "benches feed no row, so a block passes when its bench completes its own checks and "
+           "its working flags hold.", ""]
 
-    out += ["## 1 Crossings", "", "The crossings are defined in the table below.", "",
-            "| Crossing | Devices | Supply (V) | Temperature (°C) | res | cap | hbt |",
+    out += ["## 1 Corners", "", "The corners are defined in the table below.", "",
+            "| Corner | Devices | Supply (V) | Temperature (°C) | res | cap | hbt |",
             "|---|---|---:|---:|---|---|---|"]
-    for name in crossings:
+    for name in columns:
         corner = corners[name]
         out.append(f"| {name} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']:g} | "
                    f"{corner.get('res', '')} | {corner.get('cap', '')} | {corner.get('hbt', '')} |")
     out.append("")
+    text = f"The crossings are {', '.join(crossings)}."
+    if signoff_corners:
+        text += (f" The signoff corners {', '.join(signoff_corners)}, which CI runs on the "
+                 "core's RF form, are taken here by the quasi-static runs of section 3.")
+    out += [text, ""]
 
     summary = []
     out += ["## 2 Rows", ""]
+    if not system:
+        out += ["No bench that feeds a row on the RF form is in the record.", ""]
     for index, label in enumerate(system, 1):
         bench = by_label[label][0].bench
         extra = f" {about[label]}" if label in about else ""
@@ -404,23 +578,62 @@ def render(crossings, runs, corners, limits, about, notes):
                 "| Crossing | Row | Limit | Figure | Verdict | Netlists | Run |",
                 "|---|---|---|---|---|---|---|"]
         for run in by_label[label]:
-            lines = row_lines(run, specs[label])
-            out += lines
+            out += row_lines(run, specs[label])
             if run.failure:
                 summary.append(f"{label} at {run.crossing}: FAILED, {reason_text(run.failure)}")
                 continue
-            for line in lines:
-                fields = [field.strip() for field in line.strip("|").split("|")]
-                if fields[4] != "met":
-                    summary.append(f"{label} at {run.crossing}: {fields[1]} {fields[4]} "
-                                   f"({fields[3]}, limit {fields[2]})")
+            for spec, figure, mark in judged(run, specs[label]):
+                if mark != "met":
+                    summary.append(f"{label} at {run.crossing}: {spec['name']} {mark} "
+                                   f"({figure}, limit {limit_text(spec)})")
         out.append("")
 
-    out += ["## 3 Block benches", ""]
+    out += ["## 3 Quasi-static form and cover margins", "",
+            "The core's varactors, cross-coupled pairs and bank switches carry rfmode=1, the "
+            "kit's RF form, which the signoff corners and section 2 simulate. The bands must "
+            "also hold on the kit's quasi-static form (rfmode=0). The runs below give signoff "
+            "sim the extracted netlist with every rfmode=1 set to 0 "
+            "(merged=build/extracted/vco_core_merged_qs.spice) and are judged against the same "
+            "rows. A run whose core netlist is not on the quasi-static form is refused, and a "
+            "planned corner without a run is written as failed.", ""]
+    index = 0
+    for label in quasi_static:
+        index += 1
+        planned = plan[label]["corners"]
+        extra = f" {about[label]}" if label in about else ""
+        out += [f"### 3.{index} {label}", "",
+                f"The {plan[label]['bench']} bench of {plan[label]['config']} gave the rows "
+                f"below.{extra} Each figure is the value that signoff judged, with its verdict.",
+                "",
+                "| Corner | " + " | ".join(f"{spec['name']} {limit_text(spec)} | Verdict"
+                                          for spec in specs[label]) + " | Netlists | Run |",
+                "|---|" + "---:|---|" * len(specs[label]) + "---|---|"]
+        out += quasi_static_lines(label, by_label[label], planned, specs[label], summary)
+        out.append("")
+
+    covered = [(label, cover_specs(specs[label])) for label in system + list(quasi_static)]
+    covered = [(label, found) for label, found in covered if found]
+    if covered:
+        index += 1
+        out += [f"### 3.{index} Cover margins", "",
+                "The margins at each end of the coverage, on both forms, are given below in MHz "
+                f"as {COVER_LOW}'s limit less the low end and the high end less "
+                f"{COVER_HIGH}'s limit. The project aims at 60 MHz at both ends. The form is "
+                "read from the rfmode values of the core netlist that each run simulated.", "",
+                "| Corner | Form | Low end | High end | Low margin (MHz) | High margin (MHz) "
+                "| Run |",
+                "|---|---|---:|---:|---:|---:|---|"]
+        for label, (low, high) in covered:
+            out += margin_lines(label, by_label[label], plan[label]["corners"], low, high)
+        out.append("")
+
+    out += ["## 4 Block benches", ""]
+    if not blocks:
+        out += ["No block bench is in the record.", ""]
     for index, label in enumerate(blocks, 1):
         names = BLOCK_FIGURES[label]
         extra = f" {about[label]}" if label in about else ""
-        out += [f"### 3.{index} {label}", "",
+        out += [f"### 4.{index} {label}", "",
                 f"The {label} bench gave the figures below, on the "
                 f"{netlist_text(by_label[label][0].sources)} netlists.{extra}", "",
                 "| Crossing | Result | " + " | ".join(names) + " | Run |",
@@ -438,24 +651,33 @@ def render(crossings, runs, corners, limits, about, notes):
                 summary.append(f"{label} at {run.crossing}: {text}")
         out.append("")
 
-    out += ["## 4 Misses and failures", ""]
+    out += ["## 5 Misses and failures", ""]
     if summary:
         out += ["The runs below missed a row or failed.", ""]
         out += [f"- {cell(line)}" for line in summary]
     else:
-        out.append("Every row was met and every block bench passed at every crossing.")
+        out.append("Every row was met and every block bench passed at every corner.")
     out.append("")
 
-    out += ["## 5 CPU time", "",
+    out += ["## 6 CPU time", "",
             "Each bench's own CPU time with its ngspice runs, in seconds, is given below.", "",
-            "| Bench | " + " | ".join(crossings) + " |",
-            "|---|" + "---:|" * len(crossings)]
-    for label in labels:
-        by_crossing = {run.crossing: run for run in by_label[label]}
-        out.append(f"| {label} | " + " | ".join(
-            "failed" if by_crossing[name].failure else f"{by_crossing[name].cpu_s:.0f}"
-            for name in crossings) + " |")
+            "| Bench | " + " | ".join(columns) + " |",
+            "|---|" + "---:|" * len(columns)]
+    for label in labels + list(quasi_static):
+        by_corner = {run.crossing: run for run in by_label[label]}
+        texts = []
+        for name in columns:
+            run = by_corner.get(name)
+            if name not in plan[label]["corners"]:
+                texts.append("")
+            elif run is None:
+                texts.append("no run")
+            elif run.failure:
+                texts.append("failed")
+            else:
+                texts.append(f"{run.cpu_s:.0f}")
+        out.append(f"| {label} | " + " | ".join(texts) + " |")
     out.append("")
 
-    out += ["## 6 Not run", ""] + [paragraph + "\n" for paragraph in notes]
+    out += ["## 7 Not run", ""] + [paragraph + "\n" for paragraph in notes]
     return "\n".join(out).rstrip() + "\n"

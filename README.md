@@ -161,6 +161,15 @@ crossings of supply, temperature and passives that CI does not run (benches/cros
 benches/crossings_blocks.toml, outside signoff/) and writes doc/crossings.md; `make rtl-lint`, `make synth` and `make cosim` build the
 logic's lint, netlist and d_cosim library on their own.
 
+The core's varactors, cross-coupled pairs and bank switches are simulated on the kit's RF form
+(rfmode=1). `make crossings` also holds the bands on the quasi-static form. It makes
+build/extracted/vco_core_merged_qs.spice, the merged netlist with every rfmode=1 set to 0, and
+runs the whole band bench and the core-alone band bench on it at the four corners and the three
+crossings, giving `-D merged=build/extracted/vco_core_merged_qs.spice` to `signoff sim` (both
+configurations name the core's netlist as the variable merged). Chosen benches and corners are
+rerun with `python3 benches/run_crossings.py build/crossings --corner tt vco_bands_qs`, which
+replaces their entries in the record and keeps the others.
+
 ## 4 Layout of the repository
 
 | Folder | Contents |
