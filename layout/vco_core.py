@@ -17,31 +17,33 @@ import pya
 MOS = {
     "mb":   ("nmos",    2,     0.5,    1,    1),
     "mt":   ("nmos",    200,   0.5,    100,  4),
-    "mn":   ("nmos",    56,    0.13,   28,   1),
-    "mp":   ("pmos",    112,   0.13,   56,   2),
+    "mn":   ("nmos",    56,    0.13,   7,    1),
+    "mp":   ("pmos",    112,   0.13,   28,   2),
     "mr":   ("pmos",    0.36,  0.18,   1,    1),
     "ms":   ("nmos",    0.5,   10,     1,    1),
-    "mv":   ("pmos",    240,   0.18,   240,  12),
+    "mv":   ("pmos",    240,   0.18,   60,   3),
     "ib1":  ("nmos",    1,     0.13,   1,    1),
     "ib2":  ("pmos",    2,     0.13,   1,    1),
     "ib3":  ("nmos",    2,     0.13,   1,    1),
     "ib4":  ("pmos",    4,     0.13,   1,    1),
-    "ms0":  ("nmos",    60,    0.13,   30,   1),
-    "ms1":  ("nmos",    120,   0.13,   60,   2),
-    "ms2":  ("nmos",    240,   0.13,   120,  4),
+    "ms0":  ("nmos",    84,    0.13,   42,   2),
+    "ms1":  ("nmos",    168,   0.13,   84,   4),
+    "ms2":  ("nmos",    336,   0.13,   168,  8),
 }
 
 # name     w (um)  l (um)
 CAP = {
     "cbias": (72,    50),
     "cc":    (56,    20),
-    "cm0":   (7,     4.3),
-    "cm1":   (7,     8.6),
-    "cm2":   (14,    8.6),
+    "cm0":   (7,     6),
+    "cm1":   (7,     12),
+    "cm2":   (14,    12),
 }
+# A bent rppd is bends + 1 segments of length l, in the kit's cell and model alike.
+# name     w (um)  l (um)  bends
 RES = {
-    "rg":    (0.5,   6),
-    "rs":    (0.5,   40),
+    "rg":    (0.5,   6,      0),
+    "rs":    (0.5,   40,     0),
 }
 
 # ----------------------------------------------------------------------------
@@ -56,6 +58,7 @@ CAP_X     = 14.0            # centre of the bank capacitors
 CC_X      = 12.0            # centre of the coupling capacitors
 RES_X     = 22.75           # first pull resistor, then every RES_PITCH outwards
 RES_PITCH = 1.5
+ROOM      = 100.0           # free band between the varactors and their bias
 
 # ----------------------------------------------------------------------------
 #  Layers and cuts
@@ -68,7 +71,9 @@ CUT = {0: (6, 0), 1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 CUT_RULE = {0: (0.16, 0.20, 0.07), 1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05),
             3: (0.19, 0.29, 0.05), 4: (0.19, 0.29, 0.05), 5: (0.42, 0.42, 0.42)}
 LABEL = 25
-GRID = 0.005
+PIN1  = (8, 2)      # Metal1 pins of a kit cell
+BODY  = (128, 0)    # PolyRes, the body of an rppd
+GRID  = 0.005
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -178,10 +183,11 @@ STRAP = (0.18, 0.50)
 class Row:
     """One kit transistor whose gate fingers are joined by a poly strap above
     it. The strips on the strap's side (drains, or sources for gate "s") cross
-    it to a bar beyond, the others meet in a bar below. Coordinates are for the
-    right side; side -1 mirrors them about x = 0. pads picks the strips below
-    over which the strap is contacted (a step or indices), at adds contacts at
-    local x where no strip is near."""
+    it to a bar beyond, the others meet in a bar below. For gate "sd" (source
+    and drain on one net) every strip meets below and none crosses the strap.
+    Coordinates are for the right side; side -1 mirrors them about x = 0. pads
+    picks the strips below over which the strap is contacted (a step or
+    indices), at adds contacts at local x where no strip is near."""
 
     def __init__(self, name, x, y, side=1, flip=False, sbar=0.5, dbar=0.5, pads=(0,), at=(), gate="d"):
         self.cell, wf, self.width = piece(name)
@@ -193,17 +199,19 @@ class Row:
         place(self.cell, x, y, side, flip)
 
         source, drain = found[0::2], found[1::2]
-        clear, cross = (source, drain) if gate == "d" else (drain, source)
-        low, high = (sbar, dbar) if gate == "d" else (dbar, sbar)
+        clear, cross = {"d": (source, drain), "s": (drain, source), "sd": (found, [])}[gate]
+        low, high = (dbar, sbar) if gate == "s" else (sbar, dbar)
         for b in clear:
             self.local(1, b.left, -GAP_S - low / 2, b.right, 0)
         for b in cross:
             self.local(1, b.left, wf, b.right, wf + GAP_D + high / 2)
         below = self.widened(clear[0].left, -GAP_S - low, clear[-1].right, -GAP_S)
-        above = self.widened(cross[0].left, wf + GAP_D, cross[-1].right, wf + GAP_D + high)
-        self.sbar, self.dbar = (below, above) if gate == "d" else (above, below)
         self.local(1, *below)
-        self.local(1, *above)
+        above = below
+        if cross:
+            above = self.widened(cross[0].left, wf + GAP_D, cross[-1].right, wf + GAP_D + high)
+            self.local(1, *above)
+        self.sbar, self.dbar = (above, below) if gate == "s" else (below, above)
 
         # gate strap, contacted over the strips below
         if isinstance(pads, int):
@@ -278,13 +286,18 @@ BODIES = []
 
 
 def resistor(name, x, y, nets, side=1):
-    """Straight rppd with its body from y up, between the two named nets;
-    returns (bottom pin, top pin)."""
-    w, l = RES[name]
-    place(kit("rppd", w=f"{w:g}u", l=f"{l:g}u", b=0), x - w / 2, y, side)
-    BODIES.append((snap(min(side * (x - w / 2), side * (x + w / 2))), snap(y), *nets))
-    return ((x - w / 2 + 0.02, y - 0.43, x + w / 2 - 0.02, y + 0.04),
-            (x - w / 2 + 0.02, y + l - 0.04, x + w / 2 - 0.02, y + l + 0.43))
+    """rppd with its first segment centred on x and its body from y up,
+    between the two named nets. Returns the Metal1 pins of the kit's cell,
+    the one at the start of the body first."""
+    w, l, bends = RES[name]
+    cell = kit("rppd", w=f"{w:g}u", l=f"{l:g}u", b=bends)
+    x0 = x - w / 2
+    place(cell, x0, y, side)
+    body = pya.Region(cell.begin_shapes_rec(layout.layer(*BODY))).bbox().to_dtype(layout.dbu)
+    BODIES.append((snap(min(side * (x0 + body.left), side * (x0 + body.right))), snap(y + body.bottom), *nets))
+    pins = pya.Region(cell.begin_shapes_rec(layout.layer(*PIN1))).merged()
+    found = sorted((p.bbox().to_dtype(layout.dbu) for p in pins.each()), key=lambda b: (b.left, b.bottom))
+    return [(x0 + b.left, y + b.bottom, x0 + b.right, y + b.top) for b in found]
 
 
 def tank_stack(bar, side):
@@ -297,7 +310,8 @@ def tank_stack(bar, side):
 #  Cross-coupled pairs
 # ----------------------------------------------------------------------------
 
-PAIR_X = 1.2
+# PMOS rows end under the tank bus
+PAIR_X = BUS[1] - piece("mp")[2]
 
 # vdd rail with its well tap
 stack(-HALF, -1.4, HALF, 0, 1, 2)
@@ -326,9 +340,11 @@ for i, side in enumerate((1, -1)):
         rect(1, bar[2] - 0.1, bar[1], outer + 0.6, bar[3], side)
     rect(1, outer, pmos_b[i].bar("s")[1], outer + 0.6, -1.0, side)
 
-    # drains to the tank bus
+    # drains to the tank bus, the shorter NMOS bar drawn on to it
+    drain = nmos[i].bar("d")
+    rect(1, drain[2] - 0.1, drain[1], BUS[1], drain[3], side)
     tank_stack(pmos_b[i].bar("d"), side)
-    tank_stack(nmos[i].bar("d"), side)
+    tank_stack(drain, side)
 
     # gate line over the inner pads
     line = (pmos_a[i].pads[0][0] + pmos_a[i].pads[0][2]) / 2
@@ -403,7 +419,7 @@ for side in (1, -1):
 
 # Switch drains go to the left plate (bank_p), sources to the right (bank_n).
 # Rows alternate upside down so that neighbours share their bars.
-GATE_STRIP  = (4, 8, 12)       # switch strip under each unit's gate line
+GATE_STRIP  = (0, 4, 8)        # switch strip under each unit's gate line
 
 
 def row_places(name, top_y):
@@ -441,6 +457,11 @@ for unit in range(3):
         rect(5, -inner - 0.3, drain[1], drain[0] + 1.0, drain[3])
         stack(source[2] - 1.0, source[1], source[2], source[3], 1, 5)
         rect(5, source[2] - 1.0, source[1], inner + 0.3, source[3])
+
+    # the end rows of a unit taller than its plates reach them along their inner edges
+    drains, sources = [row.bar("d") for row in rows], [row.bar("s") for row in rows]
+    rect(5, -inner - 0.3, min(b[1] for b in drains), -inner + 0.5, max(b[3] for b in drains))
+    rect(5, inner - 0.5, min(b[1] for b in sources), inner + 0.3, max(b[3] for b in sources))
     units.append((rows, plates, centre))
     y_unit = centre - height / 2 - 1.0
     if unit == 1:
@@ -533,28 +554,27 @@ for side in (1, -1):
     capacitor("cc", CC_X, cc_centre, side)
     rect(6, BUS[0], cc_centre, BUS[1], 0, side)
 
-# well taps above and below the rows, since the rows are taller than the
-# 20 um that a tie may lie from any PMOS diffusion (LU.a)
+# Source and drain strips both go down to the bars on vctrl, so that no strip
+# crosses the gate strap. The well tap below the rows lies within the 20 um
+# that a tie may lie from any PMOS diffusion (LU.a).
 var_top = cc_centre - cap_extent("cc")[1] / 2 - 0.6 - 2.1
 places, var_bottom = row_places("mv", var_top)
 var_width = piece("mv")[2]
 var_x = CC_X - var_width / 2
 for side in (1, -1):
-    rows = [Row("mv", var_x, y, side, flip=flip, pads=1) for y, flip in places]
+    rows = [Row("mv", var_x, y, side, flip=flip, pads=2, gate="sd") for y, flip in places]
     for row in rows:
         row.strap_line()
         for pad in row.pads[1::2]:
             stack(*pad, 2, 5, side)
-        for which in "sd":
-            bar = row.bar(which)
-            rect(1, var_x - 0.9, bar[1], var_x + var_width + 0.9, bar[3], side)
+        bar = row.bar("s")
+        rect(1, var_x - 0.9, bar[1], var_x + var_width + 0.9, bar[3], side)
     tap("ntap1", var_x, var_bottom - 1.5, var_x + var_width, var_bottom - 0.5, side)
     rect(1, var_x - 0.9, var_bottom - 1.5, var_x + var_width + 0.9, var_bottom - 0.5, side)
-    tap("ntap1", var_x, var_top + 0.3, var_x + var_width, var_top + 1.3, side)
-    rect(1, var_x - 0.9, var_top, var_x + var_width + 0.9, var_top + 1.3, side)
+    bar_top = max(row.bar("s")[3] for row in rows)
     for x in (var_x - 0.9, var_x + var_width + 0.4):
-        rect(1, x, var_bottom - 1.5, x + 0.5, var_top, side)
-    rect("nwell", var_x - 1.4, var_bottom - 1.8, var_x + var_width + 1.4, var_top + 1.6, side)
+        rect(1, x, var_bottom - 1.5, x + 0.5, bar_top, side)
+    rect("nwell", var_x - 1.4, var_bottom - 1.8, var_x + var_width + 1.4, var_top, side)
     rect(5, 2.9, var_bottom - 0.3, var_x + var_width + 0.3, cc_centre, side)
 
 y_vctrl = var_bottom - 1.0
@@ -574,7 +594,12 @@ rect(3, -3.75, y_rg - 0.43, 3.75, y_rg - 0.13)
 #  Varactor bias
 # ----------------------------------------------------------------------------
 
-y_ms = var_bottom - 7.0
+# A band of ROOM is left free above the bias row for a bypass from vctrl to
+# vss beside the varactors and a low-pass (rppd and cap_cmim) between the
+# replica and the gate resistors. Its 51 x 100 um hold about 6 pF of cap_cmim
+# beside 1 mm of rppd. The vbias line (Metal3) and ib (Metal4) cross it on the
+# axis, and the supply trunks pass at both edges.
+y_ms = var_bottom - 7.0 - ROOM
 ms_width = piece("ms")[2]
 sink = Row("ms", -ms_width / 2, y_ms, pads=(), at=(ms_width / 2,))
 replica = Row("mr", ms_width / 2 + 2.2, y_ms, pads=(0,))
