@@ -385,7 +385,8 @@ free-running. It is drawn by ``make noise`` from the model bench at tt.
 The oscillator core (pairs, tail, varactors with their coupling capacitors and replica, and
 bank) is drawn by layout/vco_core.py from the kit's parameterised cells. It is checked with the
 kit's DRC and LVS decks and extracted for capacitance only. The coil stays a pi model outside
-the drawn cell.
+the drawn cell. A band 100 µm tall between the varactors and their bias row is left free for a
+bypass capacitor on vctrl and a low-pass filter in the varactor bias.
 
 .. include:: datasheet/core.rst
 
