@@ -4,9 +4,9 @@
 
 .subckt coil tank_p tank_n vss
 
-* series branch, Q of 11 at 7.5 GHz; 0.772 nH centres the bands of the extracted core
-ls     tank_p mid    0.772n
-rs     mid    tank_n 3.17
+* series branch, Q of 11 at 7.5 GHz; 0.791 nH centres the bands of the extracted core
+ls     tank_p mid    0.791n
+rs     mid    tank_n 3.25
 
 * oxide and substrate, each port
 cox_p  tank_p sub_p  10f
