@@ -371,6 +371,21 @@ fourth signoff corner.
        (doc/crossings.md). Block benches print each tail current and swing
        (doc/blocks.md). output_pulse at ss_cold has little margin and is listed as a
        weak spot.
+   * - R2
+     - The band plan held only on the kit's quasi-static transistor model. On the RF form
+       (rfmode=1) the whole band bench at tt covered 6.724 to 7.509 GHz, so
+       band_cover_high missed 7.68 GHz by 171 MHz. On the quasi-static form the coverage
+       started at 7.378 GHz at ss devices, 125 °C, 1.14 V and passives at their best case.
+     - high
+     - The varactors, pairs and bank switches carry rfmode=1, which the extraction keeps.
+       Longer fingers (varactor 4 µm, NMOS pair 8 µm, PMOS pair 4 µm) bring the two forms
+       within 50 MHz at the top of the range. The bank units and switches grew by 1.4 for
+       a step of about 105 MHz, and the coil went to 0.791 nH for the drawn core
+       (doc/notes/rf-form-band-plan.md).
+     - Band rows and core_overlap at the four corners in CI on the RF form. ``make
+       crossings`` runs the band benches on the RF form at the three crossings and on the
+       quasi-static form at all seven corners, with the cover margin at both ends
+       (doc/crossings.md).
    * - R8
      - ``make lock`` and ``make noise`` fail on a fresh clone, because neither builds the
        drawn core and its extraction.
