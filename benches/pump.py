@@ -67,8 +67,9 @@ OSC_SPAN_V    = 0.05
 OSC_STOP      = 3.3e-9
 OSC_WINDOWS   = ((0.9e-9, 1.7e-9), (1.7e-9, 2.5e-9), (2.5e-9, 3.3e-9))
 
-# 25 steps a cycle read both frequencies 0.4 % and the gain 1 to 2 % low.
-OSC_STEPS     = 25
+# On the kit's RF form, trap at 25 steps a cycle stopped on a time step too
+# small some 80 ps into the start, so these runs take 50 as the band bench does.
+OSC_STEPS     = 50
 
 UNUSED_BIAS = ("ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out", "ib_mux", "ib_win")
 SAVED = ("v(ref_ck)", "v(fb)", "v(vctrl)", "v(cp_out)", "i(vpump)", "i(vleak)",

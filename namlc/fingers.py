@@ -5,11 +5,16 @@
 """Merge the equal single-finger transistors of an extracted netlist.
 
 Magic writes every finger of a drawn transistor as a device of its own, so
-the core's 40 transistors come out as some 560. Fingers on the same nets
-with exactly the same parameters become one instance with m set to their
-count, which the kit's models multiply exactly. Fingers are not summed into
-one wider device with ng, because the models then give different junction
-and fringe capacitance (65 fF less on the core's tank at tt).
+the core's 40 transistors come out as some 600. Fingers on the same nets
+with the same parameters become one instance with m set to their count,
+which the kit's models multiply exactly. The fingers at the end of a row
+differ only in their junction areas and perimeters, in which the junction
+model is linear, so they join their row with the mean geometry of the
+group, which keeps its sums. A zero there asks the kit to compute its own
+value, so fingers with a zero join only fingers with zeros in the same
+places. Fingers are not summed into one wider device with ng, because the
+models then give different junction and fringe capacitance (65 fF less on
+the core's tank at tt).
 
 Magic also leaves the body of every rppd as a node that only capacitors
 reach, which signoff ties to ground through 1e15 Ohm. Given the layout's
@@ -26,6 +31,8 @@ import sys
 
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SWAP        = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+GEOMETRY    = ("ad", "as", "pd", "ps")
+UNIT        = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 PARAMETER   = re.compile(r"^([a-z_]\w*)=(\S+)$", re.IGNORECASE)
 COUNT       = re.compile(r"^[1-9]\d*$")
 RFMODE      = re.compile(r"(?<!\S)(rfmode\s*=\s*)(\S+)", re.IGNORECASE)
@@ -160,22 +167,42 @@ def merge(text):
         name, nets, model, parameters = device
         nets, parameters = _canonical(nets, parameters)
         count = int(parameters.pop("m", "1"))
-        key = (model, nets, tuple(sorted(parameters.items())))
+        geometry = {key: _metres(name, key, parameters.pop(key))
+                    for key in GEOMETRY if key in parameters}
+        zeros = tuple(sorted(key for key, value in geometry.items() if value == 0))
+        key = (model, nets, tuple(sorted(parameters.items())), tuple(sorted(geometry)), zeros)
         if key not in groups:
-            groups[key] = [name, 0]
+            groups[key] = [name, 0, dict.fromkeys(geometry, 0.0)]
             out.append(key)
-        groups[key][1] += count
+        group = groups[key]
+        group[1] += count
+        for field, value in geometry.items():
+            group[2][field] += count * value
 
     result = []
     for item in out:
         if not isinstance(item, tuple):
             result.append(item)
             continue
-        model, nets, parameters = item
-        name, count = groups[item]
+        model, nets, parameters, _, _ = item
+        name, count, sums = groups[item]
         fields = [f"{key}={value}" for key, value in parameters]
+        fields += [f"{key}={sums[key] / count:.6g}" for key in GEOMETRY if key in sums]
         result.append(" ".join([name, *nets, model, *fields, f"m={count}"]))
     return "\n".join(result) + "\n", (before, len(groups))
+
+
+def _metres(name, key, text):
+    """A junction area or perimeter in SI units."""
+    scale = UNIT.get(text[-1:].lower(), 1.0)
+    digits = text[:-1] if text[-1:].lower() in UNIT else text
+    try:
+        value = float(digits) * scale
+    except ValueError:
+        raise ValueError(f"{name}: cannot read {key}={text}") from None
+    if value < 0:
+        raise ValueError(f"{name}: {key}={text} is negative")
+    return value
 
 
 # ----------------------------------------------------------------------------

@@ -60,14 +60,32 @@ def test_counts_multiply():
     assert _value(device, "m") == 5
 
 
-def test_end_finger_with_its_own_junction_stays_apart():
-    text = ("X0 d g s b sg13_lv_nmos ad=0.38p as=0.38p w=2u l=0.13u\n"
-            "X1 d g s b sg13_lv_nmos ad=0.38p as=0.68p w=2u l=0.13u\n"
-            "X2 d g s b sg13_lv_nmos ad=0.38p as=0.38p w=2u l=0.13u\n")
+@pytest.mark.parametrize("order", [(0, 1, 2), (1, 2, 0)])
+def test_end_finger_joins_its_row_with_the_mean_junction(order):
+    lines = ["X0 d g s b sg13_lv_nmos ad=0.38p as=0.38p pd=2.38u ps=2.38u w=2u l=0.13u",
+             "X1 d g s b sg13_lv_nmos ad=0.38p as=0.68p pd=2.38u ps=4.68u w=2u l=0.13u m=2",
+             "X2 d g s b sg13_lv_nmos ad=0.38p as=0.38p pd=2.38u ps=2.38u w=2u l=0.13u"]
+    merged, counts = fingers.merge("\n".join(lines[k] for k in order) + "\n")
+    assert counts == (3, 1)
+    (device,) = _devices(merged)
+    assert _value(device, "m") == 4
+    # the sums over the four fingers are kept
+    assert _value(device, "as") == pytest.approx((0.38 + 2 * 0.68 + 0.38) / 4 * 1e-12)
+    assert _value(device, "ps") == pytest.approx((2.38 + 2 * 4.68 + 2.38) / 4 * 1e-6)
+    assert _value(device, "ad") == pytest.approx(0.38e-12)
+
+
+def test_finger_left_to_the_kit_stays_apart():
+    text = ("X0 d g d d sg13_lv_pmos ad=0.76p as=0 pd=4.38u ps=0 w=4u l=0.18u m=56\n"
+            "X1 d g d d sg13_lv_pmos ad=0.76p as=0.76p pd=4.38u ps=4.38u w=4u l=0.18u\n"
+            "X2 d g d d sg13_lv_pmos ad=1.36p as=0 pd=5.68u ps=0 w=4u l=0.18u m=3\n")
     merged, counts = fingers.merge(text)
     assert counts == (3, 2)
-    devices = _devices(merged)
-    assert [_value(device, "m") for device in devices] == [2, 1]
+    first, second = _devices(merged)
+    assert _value(first, "m") == 59
+    assert _value(first, "as") == 0
+    assert _value(first, "ad") == pytest.approx((56 * 0.76 + 3 * 1.36) / 59 * 1e-12)
+    assert _value(second, "m") == 1
 
 
 @pytest.mark.parametrize("second", [
@@ -104,6 +122,8 @@ def test_other_elements_pass_through():
     "X0 d g s b sg13_lv_nmos w=2u l=0.13u w=3u\n",
     "X0 d g s b sg13_lv_nmos w=2u l=0.13u m=0\n",
     "X0 d g s b sg13_lv_nmos w=2u l=0.13u m=1.5\n",
+    "X0 d g s b sg13_lv_nmos w=2u l=0.13u as=big\n",
+    "X0 d g s b sg13_lv_nmos w=2u l=0.13u ad=-1p\n",
     "X0 d g s b sg13_lv_nmos w=2u\n+ l=0.13u\n",
 ])
 def test_garbled_lines_raise(text):

@@ -1,0 +1,24 @@
+# Run cost and time steps on the kit's RF form
+
+## 1 Cost
+
+The kit's RF form runs a non-quasi-static PSP with gate, bulk and junction resistances, so every RF instance brings
+its own internal nodes. With 24 RF instances in the merged core, the core-alone band bench took 81 to 109 CPU-s at
+tt against 22 to 29 CPU-s on the quasi-static form, and the loop bench at tt took 1632 CPU-s against about 1100 in
+the CI run before (loop bench, old layout with the RF form, extracted core).
+
+Most instances were end fingers. A row's first and last fingers carry their own junction areas and perimeters, so the
+finger merge kept them apart, and the 14 fingers of the NMOS pair came out as six instances a side. The junction model
+is linear in area and perimeter, so the merge now joins them to their row with the mean geometry, which keeps the
+sums. A zero geometry asks the kit to compute its own value, so such fingers join only fingers with zeros in the same
+places. The merged core went from 42 instances (24 on the RF form) to 26 (10 on the RF form).
+
+A band-0 run of the core alone at the window's low end (tt, 5.5 ns) gave 8.13146 GHz with the old merge and
+8.13125 GHz with the new one, in 11.3 and 5.7 CPU-s.
+
+## 2 Time step
+
+The pump bench reads the oscillator gain from two short open-loop runs at 25 trapezoidal steps a cycle. On the RF form
+both stopped on a time step too small about 80 ps after the start, in every sample at tt, while the band bench's runs
+at 50 steps a cycle did not. The same deck passed at 50 steps (trap) and at 25 steps with gear. The pump bench now
+takes 50 steps a cycle, as the band bench does.
