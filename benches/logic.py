@@ -301,7 +301,7 @@ def pump_step(record, name, model, reference, at, trim):
     """Charge of the pulse after a reference step, less the cycle's before, against the model."""
     rising, _ = reference.edges(at + 10e-9)
     edge, previous = float(rising[rising >= at][0]), float(rising[rising < at][-1])
-    capacitors = {"c1": model.c1, "cp_out": model.c2, "vctrl": model.c3 + model.cin}
+    capacitors = {"c1": model.c1, "cp_out": model.c2, "vctrl": model.c3}
     try:
         charge = (checks.pump_charge(record, capacitors, edge, 1.5e-9, 1.2e-9)
                   - checks.pump_charge(record, capacitors, previous, 1.5e-9, 1.2e-9))

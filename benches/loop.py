@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from namlc import behav, fit, lockfig, measure, osc, spice  # noqa: E402
+from namlc import behav, fit, lockfig, measure, osc, ripple, spice  # noqa: E402
 import loop_decks as decks  # noqa: E402
 
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -343,6 +343,10 @@ def locked_record(result, step_s, what):
     record["filter_mv"] = (float(filter_v[-1][0]) - float(filter_v[-1][1])) * 1e3
     record["offset_hz"] = float(np.mean(lockfig.cycle_phases(tank_edges, record["before"]))
                                 / decks.DIVIDE - 1) * F_TARGET
+
+    # vctrl's ripple at twice the oscillator frequency, before the step
+    locked = (tank_edges >= record["before"][0]) & (tank_edges <= record["after"][0])
+    record["ripple_2f0_v"] = ripple.harmonic(time_s, vectors[4], tank_edges[locked], 2)
     return record
 
 
@@ -485,6 +489,7 @@ def main():
     figures["tran_pre_step_drift_ps"] = record["phase_drift"] * 1e12
     figures["tran_pre_step_vctrl_drift_mv"] = record["vctrl_drift"] * 1e3
     figures["tran_vctrl_peak_mv"] = float(np.max(np.abs(record["moved"]))) * 1e3
+    figures["tran_vctrl_ripple_2f0_mv"] = record["ripple_2f0_v"] * 1e3
     figures["tran_stop_ns"] = record["stop_s"] * 1e9
     figures["tran_cpu_s"] = tran_cpu
 

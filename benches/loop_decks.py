@@ -2,11 +2,16 @@
 #  loop_decks.py  deck text for the loop bench
 # ============================================================================
 
+from namlc.osc import CORE_VCTRL_F
+
 REF_HZ     = 312.5e6
 DIVIDE     = 24
 PRESCALE   = 4
 EDGE_S     = 50e-12
 SOURCE_OHM = 50
+
+# C2 (1 pF) and C3 in the core, the shunt that the alignment charges
+SHUNT_F    = 1e-12 + CORE_VCTRL_F
 
 
 def _head(title, header, netlist):
@@ -177,10 +182,10 @@ xlf    cp_out vctrl vmid hold holdb vdd 0 loopfilter
 *  Behavioural oscillator with the CML divide-by-4, TSPC divide-by-6
 * ----------------------------------------------------------------------------
 
-* C3 of the loop filter leaves 0.2 pF to the varactor control node
+* C3 and the varactors' node of the core
 nvco   vctrl osc_p osc_n 0 vco_fit
 .model vco_fit vco_behav f0={f0} v0={v0} k1={k1} k2={k2} fnom={DIVIDE * REF_HZ}
-+      phase0={phase0} divide={PRESCALE} cin=0.2p vcm={vdd / 2} amp={vdd / 2}
++      phase0={phase0} divide={PRESCALE} cin={CORE_VCTRL_F:.4g} vcm={vdd / 2} amp={vdd / 2}
 
 * Every XSPICE delay is set. The adc_bridge fires at the first time point
 * past a crossing, and the oscillator model places one 0.1 ps after each
@@ -251,7 +256,7 @@ def static_offset(header, netlist, vdd, vlock, fb_delays, stop, step, data):
             f"vpump_{name} cp_{name} lf_{name} 0",
             f"vleak_{name} vmid_{name} vm_{name} 0",
             f"xlf_{name} lf_{name} vctrl_{name} vm_{name} hold holdb vdd 0 loopfilter",
-            f"cvco_{name} vctrl_{name} 0 0.2p"]
+            f"cvco_{name} vctrl_{name} 0 {CORE_VCTRL_F:.4g}"]
         saves += [f"v(ref_{name})", f"v(fb_{name})", f"i(vpump_{name})", f"i(vleak_{name})"]
         ics += [f"v(lf_{name})={vlock}", f"v(vctrl_{name})={vlock}", f"v(xlf_{name}.c1)={vlock}",
                 f"v(cp_{name})={vlock}", f"v(xcp_{name}.dum)={vlock}"]
@@ -385,7 +390,7 @@ let period = {period:.9e}
 {start_on_feedback("xpll.dn", vdd, width, train, "tran")}
 
 * Each pause reads how far cp_out sits from C1 and places the next edge so
-* that the pump closes the gap on C2 and C3 (about 4 pF with the varactor
+* that the pump closes the gap on C2 and C3 ({SHUNT_F * 1e12:.1f} pF with the varactor
 * node). The charge that the varactors took as the swing built comes back
 * this way, with no current left in R1 to pull vctrl afterwards.
 let pairs = 0
@@ -401,7 +406,7 @@ while pairs < {align_pairs}
   meas tran filter avg v(xpll.cp_out) from=$&from to=$&pause
   meas tran held avg v(xpll.xlf.c1) from=$&from to=$&pause
   let lag = fbedge - refedge
-  let short = 4p * (held - filter)
+  let short = {SHUNT_F:.4g} * (held - filter)
   let want = {target:.6e}
   if pairs < {align_pairs}
     let want = {target:.6e} - short / {-pump:.6e}

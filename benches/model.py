@@ -54,7 +54,7 @@ def loop_points(model):
             source, sink = model.pump(vctrl)
             gain = -float(model.gain(band, vctrl))
             params = loopcalc.LoopParams(icp=0.5 * (source + sink), r1=model.r1, c1=model.c1,
-                                         c2=model.c2, r3=model.r3, c3=model.c3 + model.cin,
+                                         c2=model.c2, r3=model.r3, c3=model.c3,
                                          kvco_hz_per_v=gain, n=behav.DIVIDE)
             points.append((band, vctrl, params))
     if not points:

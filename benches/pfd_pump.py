@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from namlc import pumpfig, spice  # noqa: E402
+from namlc.osc import CORE_VCTRL_F  # noqa: E402
 from namlc.measure import crossings, pulse_widths  # noqa: E402
 
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -138,7 +139,8 @@ def measure_currents():
 # ----------------------------------------------------------------------------
 
 def path_lines(name, ref_period, fb_period, offset, start_voltage):
-    """bias, refbuf, pfd, pump and filter, with the filter charged to start_voltage.
+    """bias, refbuf, pfd, pump and filter, with the filter charged to start_voltage
+    and the core's C3 on vctrl.
 
     The feedback is driven through a second refbuf, a stand-in for the
     divider's output stage, so both PFD inputs see the same edges. The pump
@@ -162,6 +164,7 @@ def path_lines(name, ref_period, fb_period, offset, start_voltage):
             f"vam_{name} cp_{name} lf_{name} 0",
             f"vlk_{name} vmid_{name} vm_{name} 0",
             f"xlf_{name} lf_{name} vc_{name} vm_{name} 0 hi vdd 0 loopfilter",
+            f"cvco_{name} vc_{name} 0 {CORE_VCTRL_F:.4g}",
             f".ic v(lf_{name})={start_voltage:.4f} v(vc_{name})={start_voltage:.4f} "
             f"v(xlf_{name}.c1)={start_voltage:.4f} v(cp_{name})={start_voltage:.4f}",
             armed(f"xpfd_{name}"),
@@ -314,6 +317,7 @@ def measure_hold():
     lines += ["xbias_hold hi ib_hold 0 0 0 0 0 0 0 vmid_hold wh_hold wl_hold vdd 0 bias",
               "xcp_hold 0 hi 0 hi hi hi 0 0 ib_hold cp_hold vdd 0 chargepump",
               "xlf_hold cp_hold vc_hold vmid_hold hi 0 vdd 0 loopfilter",
+              f"cvco_hold vc_hold 0 {CORE_VCTRL_F:.4g}",
               ".ic v(cp_hold)=0 v(vc_hold)=0 v(xlf_hold.c1)=0",
               ".control",
               "set num_threads=1",

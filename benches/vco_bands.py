@@ -32,11 +32,10 @@ DRIFT_STOP    = 12e-9
 DRIFT_SETTLED = 10e-9
 
 # The core alone runs at the bias divider's window taps, 5/16 and 11/16 of vdd,
-# from an ideal 20 uA and vmid.
+# from an ideal 20 uA and vmid, with vctrl behind R3. C3 is part of the core.
 CORE_WINDOW  = 3 / 16
 CORE_IB      = 20e-6
-CORE_R3      = 2e3
-CORE_C3      = 0.8e-12
+CORE_R3      = 1e3
 
 
 # ----------------------------------------------------------------------------
@@ -126,7 +125,6 @@ iib    vdd  ib {CORE_IB}
 
 vcp    cp_out 0 {level}
 rr3    cp_out vctrl {CORE_R3}
-cc3    vctrl  0 {CORE_C3}
 
 xcore  vctrl vmid band0 band1 band2 ib tank_p tank_n vdd 0 vco_core
 xcoil  tank_p tank_n 0 coil

@@ -13,7 +13,7 @@ from namlc.spice import SimulationError, report, simulate  # noqa: E402
 OTHER_OUTPUTS = ["ib_cp", "ib_vco", "ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out", "ib_mux"]
 
 # vctrl is driven through R3 of the loop filter
-SOURCE_R    = 2e3
+SOURCE_R    = 1e3
 SWEEP_RATE  = 0.05e6
 SWEEP_BEYOND = 0.1
 SWEEP_STEP  = 5e-9

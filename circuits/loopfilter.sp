@@ -27,18 +27,18 @@ xc1j c1 vss cap_cmim w=61.9u l=61.9u
 xc1k c1 vss cap_cmim w=61.9u l=61.9u
 xc1l c1 vss cap_cmim w=61.9u l=61.9u
 
-* C2 3 pF
-xc2  cp_out vss   cap_cmim w=44.7u l=44.7u
+* C2 1 pF. C2 and C3 together stay near 4.5 pF, the shunt that R1 sees, so
+* the margin holds with C3 grown for the varactors' bypass.
+xc2  cp_out vss   cap_cmim w=25.8u l=25.8u
 
 * ----------------------------------------------------------------------------
 *  Third pole
 * ----------------------------------------------------------------------------
 
-* R3 2 kOhm at tt
-xr3  cp_out vctrl vss rppd w=1u l=7.51u b=0
-
-* C3 0.8 pF here, so about 1 pF with the varactor control node of vco_core
-xc3  vctrl vss    cap_cmim w=23.05u l=23.05u
+* R3 1 kOhm at tt. C3 (3.4 pF with the varactors' node) sits in vco_core, so
+* the pole lies near 47 MHz: under 4 degrees at the highest crossover, 16 dB
+* down at the reference.
+xr3  cp_out vctrl vss rppd w=1u l=3.62u b=0
 
 * ----------------------------------------------------------------------------
 *  Hold switches

@@ -42,6 +42,12 @@ xrg_n  gate_n vbias vss rppd w=0.5u l=6u b=0
 xmv_p  vctrl gate_p vctrl vctrl sg13_lv_pmos w=1u l=0.18u ng=1 m=240 rfmode=1  $ short channel for Q, 390 fF in inversion
 xmv_n  vctrl gate_n vctrl vctrl sg13_lv_pmos w=1u l=0.18u ng=1 m=240 rfmode=1
 
+* The varactors' second-harmonic charge adds on vctrl, so C3 of the loop
+* filter is placed here, one plate beside each varactor, to return it
+* locally. With the 1.06 pF of the varactors' own node, C3 is 3.5 pF.
+xc3_p  vctrl vss    cap_cmim w=28.3u l=28.3u                     $ 1.2 pF, half of C3
+xc3_n  vctrl vss    cap_cmim w=28.3u l=28.3u
+
 * ----------------------------------------------------------------------------
 *  Band bank
 * ----------------------------------------------------------------------------

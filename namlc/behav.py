@@ -46,7 +46,9 @@ class Model:
     d = vctrl - vmid being f0 + k1 d + k2 d^2 + k3 d^3, held flat outside
     span. window gives vwin_lo and vwin_hi less vmid with hold clear. The
     pump tables hold the source and sink currents at trim 011 against
-    cp_out; other trims scale them by (3 + trim) / 6.
+    cp_out; other trims scale them by (3 + trim) / 6. c3 is the whole
+    capacitance of vctrl, and cin the core's share of it (C3 and the
+    varactors' node).
     """
     vdd:         float
     curves:      tuple
@@ -244,7 +246,7 @@ def _oscillator(model, reference, preset, fnom):
         ".model vco_fit vco_multiband",
         *params,
         f"+ dmin={model.span[0]:.5f} dmax={model.span[1]:.5f} vth={model.vdd / 2:.4f}",
-        f"+ fnom={fnom:.9e} cin={model.cin:.4e}",
+        f"+ fnom={fnom:.9e}",
         f"+ vcm={model.vdd / 2:.4f} amp={model.vdd:.4f} divide={DIVIDE}",
     ]), phase0
 

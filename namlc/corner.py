@@ -129,13 +129,14 @@ def read_bias(results):
 # ----------------------------------------------------------------------------
 
 def filter_deck(header, netlist, vdd):
-    """Three small runs in one deck.
+    """Two filters and a core in one deck.
 
-    Filter a has hold low and an AC source on cp_out, so its input
-    admittance and the voltages of C1 and vctrl give R1, C1, C2, R3 and C3.
-    Filter b has hold set and a DC current into cp_out, so C1 and vctrl
-    sit above vmid by their switch drops. A core at band 4 with its own
-    bias gives the capacitance of the varactors' control node.
+    Filter a has hold low and an AC source on cp_out, and its vctrl
+    carries a core at band 4 with its own bias, as in the loop. Its input
+    admittance and the voltages of C1 and vctrl give R1, C1, C2, R3 and C3,
+    C3 being the whole control node, and the current into the core gives
+    the core's share of it. Filter b has hold set and a DC current into
+    cp_out, so C1 and vctrl sit above vmid by their switch drops.
     """
     half = vdd / 2
     lines = [_head("model bench filter, hold switches and oscillator control node",
@@ -153,7 +154,7 @@ def filter_deck(header, netlist, vdd):
              "",
              *_bias("_c", "0"),
              *_loads([f"{port}_c" for port in BIAS_PORTS if port != "ib_vco"]),
-             f"vctl vctl 0 dc {half} ac 1",
+             "vcin vctrla vctl 0",
              "xcore vctl vmid_c band0 band1 band2 ib_vco_c tank_p tank_n vdd 0 vco_core",
              "xcoil tank_p tank_n 0 coil",
              ".control",
@@ -162,7 +163,7 @@ def filter_deck(header, netlist, vdd):
              "op",
              "wrdata fit_filter_op.txt v(cpb) v(xlfb.c1) v(vctrlb) v(vmid)",
              f"ac lin 1 {CIN_HZ} {CIN_HZ}",
-             "wrdata fit_filter_cin.txt real(i(vctl)) imag(i(vctl))",
+             "wrdata fit_filter_cin.txt real(i(vcin)) imag(i(vcin)) real(v(vctl)) imag(v(vctl))",
              f"ac dec 6 {FILTER_START_HZ:.6g} {FILTER_STOP_HZ:.6g}",
              "wrdata fit_filter_ac.txt real(i(vcpa)) imag(i(vcpa)) real(v(xlfa.c1)) imag(v(xlfa.c1))"
              " real(v(vctrla)) imag(v(vctrla))",
@@ -183,7 +184,10 @@ def read_filter(result):
     cp, c1, vctrl, vmid = (float(op[index][0]) for index in range(4))
     values["hold_ohm"] = fit.hold_resistance(HOLD_AMPS, cp, c1, vctrl, vmid,
                                              values["r1"], values["r3"])
-    values["cin"] = fit.node_capacitance(frequency[0], -(cin[0][0] + 1j * cin[1][0]))
+    # The core's node reads some 2 % less near the third pole than at 1 MHz,
+    # where cin is taken, so cin can exceed C3, which the fit reads there.
+    core = (cin[0][0] + 1j * cin[1][0]) / (cin[2][0] + 1j * cin[3][0])
+    values["cin"] = fit.node_capacitance(frequency[0], core)
     return values
 
 
@@ -239,7 +243,7 @@ def detector_deck(header, netlist, vdd, vctrl):
     Both inputs come through a reference buffer of their own from ideal
     sources with real edges, so the offset at the detector is the offset of
     the sources. The pump drives the filter, held at vctrl, through an
-    ammeter.
+    ammeter, and the core's C3 loads vctrl as a capacitor.
 
     The pump's dummy node starts at vctrl, where its buffer holds it in
     the loop. From its operating point near vdd the buffer takes some 20 ns
@@ -271,7 +275,8 @@ def detector_deck(header, netlist, vdd, vctrl):
                   f"xcp_{name} dn_{name} dnb_{name} up_{name} upb_{name} trim0 trim1 trim2 high"
                   f" ib_cp_{name} cp_{name} vdd 0 chargepump",
                   f"vpump_{name} cp_{name} lf_{name} 0",
-                  f"xlf_{name} lf_{name} vctrl_{name} vmid_{name} 0 high vdd 0 loopfilter"]
+                  f"xlf_{name} lf_{name} vctrl_{name} vmid_{name} 0 high vdd 0 loopfilter",
+                  f"cvco_{name} vctrl_{name} 0 {osc.CORE_VCTRL_F:.4g}"]
         saves += [f"v(up_{name})", f"v(dn_{name})", f"i(vpump_{name})", f"v(vctrl_{name})"]
         ics += [f"v(lf_{name})={vctrl:.5f}", f"v(cp_{name})={vctrl:.5f}",
                 f"v(vctrl_{name})={vctrl:.5f}", f"v(xlf_{name}.c1)={vctrl:.5f}",

@@ -52,12 +52,15 @@ def node_capacitance(frequency, admittance):
 
 
 def filter_values(frequency, admittance, c1_node, vctrl_node):
-    """R1, C1, C2, R3 and C3 from an AC run of the filter driven at cp_out.
+    """R1, C1, C2, R3 and C3 from an AC run of the filter driven at cp_out,
+    C3 being all that loads vctrl.
 
     c1_node and vctrl_node are the voltages of C1 and vctrl for 1 V at
     cp_out, which fix the time constants R1 C1 and R3 C3. The admittance
     is then linear in C1, C2 and C3, which least squares gives, each time
-    constant read where its own pole dominates.
+    constant read where its own pole dominates. C2 and C3 add below the
+    third pole and part above it, where R3 hides C3, so the run must reach
+    a few times that pole.
     """
     frequency = measure._vector(frequency, "frequency")
     admittance = _complex(admittance, "admittance")

@@ -15,6 +15,10 @@ STEPS     = 50
 F_NOMINAL = 7.5e9
 KICK_V    = 0.1
 
+# vco_core's load on vctrl (its C3 plates, 2.4 pF, and the varactors' node,
+# 1.06 pF at tt), for decks that hold the filter without the core
+CORE_VCTRL_F = 3.5e-12
+
 UNUSED_BIAS = ("ib_cp", "ib_c2c_fb", "ib_c2c_out", "ib_mux", "ib_win")
 
 
@@ -54,7 +58,7 @@ def deck(point, header, netlist, vdd, data, stop=STOP_S, tank=None, probes=(), s
     """Core, coil and bias, loaded by both CML stages as in the PLL.
 
     vctrl is driven as in the locked loop: a source holds cp_out, and the
-    loop filter's R3 and C3 lie between it and the varactors. hold is low,
+    loop filter's R3 lies between it and the core, which holds C3. hold is low,
     so vmid is what the locked loop sees. tank gives the (common mode,
     difference) of tank_p and tank_n at the start, by default vdd/2 and
     twice KICK_V. probes are written after the deck's own five vectors.

@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from namlc import lockfig, measure
+from namlc import lockfig, measure, ripple
 
 
 # ----------------------------------------------------------------------------
@@ -80,36 +80,11 @@ def least_slope(offsets, charges):
 # ----------------------------------------------------------------------------
 
 def fundamental(time, wave, start, period):
-    """Complex Fourier coefficient at 1/period of wave over one period.
-
-    The trend is removed with the straight line through the values at both
-    ends, which leaves a periodic part untouched, and the wave is integrated
-    exactly as the straight segments between its samples.
-    """
-    time, wave = measure._wave_pair(time, wave)
+    """Complex Fourier coefficient at 1/period of wave over one period, its
+    trend removed (see ripple.coefficient)."""
     if not period > 0:
         raise ValueError(f"period must be positive, not {period!r}")
-    stop = start + period
-    if start < time[0] or stop > time[-1]:
-        raise ValueError("the period runs past the record")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    grid = grid[np.concatenate([[True], np.diff(grid) > 0])]
-    if grid.size < 8:
-        raise ValueError("too few samples in the period")
-    values = np.interp(grid, time, wave)
-    values = values - values[0] - (values[-1] - values[0]) * (grid - start) / period
-
-    omega = 2 * math.pi / period
-    phase = np.exp(-1j * omega * (grid - start))
-    slope = np.diff(values) / np.diff(grid)
-
-    # integral of a straight segment times exp(-j omega t), segment by segment
-    def primitive(value, turn, rate):
-        return value * turn / (-1j * omega) + rate * turn / omega ** 2
-
-    total = np.sum(primitive(values[1:], phase[1:], slope) - primitive(values[:-1], phase[:-1], slope))
-    return complex(total / period)
+    return ripple.coefficient(time, wave, start, start + period, 1)
 
 
 def amplitude(coefficient):

@@ -56,6 +56,16 @@ def test_filter_values_tell_c1_from_c2():
     assert values["c2"] == pytest.approx(C2 / 2, rel=0.02)
 
 
+@pytest.mark.parametrize("c2, r3, c3", [(1e-12, 1e3, 3.5e-12), (3.5e-12, 1e3, 1e-12),
+                                        (1e-12, 2e3, 1.8e-12)])
+def test_filter_values_tell_c2_from_c3(c2, r3, c3):
+    # the model bench's grid, six points a decade from 10 kHz to 300 MHz
+    frequency = 10 ** np.arange(4, 8.48, 1 / 6)
+    values = fit.filter_values(frequency, *filter_response(frequency, c2=c2, r3=r3, c3=c3))
+    for name, expected in (("c2", c2), ("r3", r3), ("c3", c3), ("r1", R1), ("c1", C1)):
+        assert values[name] == pytest.approx(expected, rel=0.01), name
+
+
 def test_filter_values_garbled_fails():
     frequency = np.logspace(4, 8.5, 28)
     admittance, c1_node, vctrl_node = filter_response(frequency)

@@ -18,8 +18,9 @@ The three candidates were measured on band 4 at 0.616 V at tt, with the vmid div
 | 10 nS from every node to ground (`rshunt`) in the whole deck, on the 80 kOhm vmid divider | vmid 13 mV and vbias 14 mV lower, 12 to 15 MHz lower |
 | The start kick, read 4 to 10 ns after it with the three-window extrapolation | fit 7 MHz above the oscillator at 28 ns |
 
-The ripple is not the cause, so the varactor control node needs no local decoupling and C3 keeps its
-value. Most of the offset came from the shunt, which the deck needs only for its operating point.
+The ripple is not the cause of the offset, so C3 kept its value here. It later moved into the core as
+the varactors' bypass (see the note on the control-voltage ripple at twice the oscillator frequency).
+Most of the offset came from the shunt, which the deck needs only for its operating point.
 The rest came from the fit. The kick forced tank_p and tank_n to vdd/2 ± 0.1 V at the operating
 point, 0.1 V below the oscillation's common mode, and drove 49 mA through the coil. When the swing
 built up, the coupling capacitors pushed that common-mode step onto the varactor gates, and vbias
