@@ -317,7 +317,10 @@ def start_on_feedback(dn, vdd, width, train, label):
     level = vdd / 2
     return f"""stop when time > 1e-12
 run
-option rshunt=1e30
+* The operating point's shunts give way to 1 TOhm. With none left, the
+* power deck on the kit's RF form stopped on a time step too small in the
+* bias block some 5 ns into the run.
+option rshunt=1e12
 delete all
 
 * A feedback that rests high at the operating point can leave the detector

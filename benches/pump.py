@@ -139,6 +139,10 @@ def pump_deck():
 * node keeps the matrix regular where the kit's rppd model leaves an internal
 * node of a core resistor without conductance (ff_hot). It carries 1 pA.
 .option method=trap trtol=1 klu rshunt=1e12
+* On the kit's RF form the core's operating point failed gmin and source
+* stepping in some samples, and the transient operating point stopped at vmid.
+* A start at mid-rail on its nets finds it by gmin stepping.
+.nodeset v(vmid)={VDD / 2:.4f} v(vctrl)={VDD / 2:.4f} v(tank)={VDD / 2:.4f}
 
 vsup   vdd    0 {VDD}
 vhold  hold   0 0

@@ -22,3 +22,20 @@ The pump bench reads the oscillator gain from two short open-loop runs at 25 tra
 both stopped on a time step too small about 80 ps after the start, in every sample at tt, while the band bench's runs
 at 50 steps a cycle did not. The same deck passed at 50 steps (trap) and at 25 steps with gear. The pump bench now
 takes 50 steps a cycle, as the band bench does.
+
+## 3 Operating point of the pump deck
+
+The pump bench holds the core with its tank ends tied, as a load on vmid and vctrl. On the RF form the deck's
+operating point failed dynamic and true gmin stepping in both samples at tt and then needed source stepping, which
+failed in one sample, and the transient operating point stopped on a time step too small at vmid. The quasi-static
+form converged by gmin stepping in the same deck. A nodeset at mid-rail on vmid, vctrl and the tied tank lets gmin
+stepping find the point on the RF form. A shunt of 10 GOhm on every node did the same, but it would leak about
+0.2 fC a cycle from each filter node, so it was not taken.
+
+## 4 Shunts of the whole deck
+
+The loop and power benches start the whole deck from an operating point found with 330 nS from every node to ground,
+and dropped the shunts at the first time point. On the RF form the power deck at tt then stopped on a time step too
+small at 5.3 ns, at ib_vco and in the bias block. With the shunts set to 1 TOhm instead of removed, and with gear in
+place of trap, the same deck ran to its end. The shunts now fall to 1 TOhm in both benches, which leaks under 1 pA
+from a filter node.
