@@ -48,7 +48,7 @@ LOOP_RUNS = {
 FLOW_POWER = "power_mw"
 
 NOISE_LABELS = {
-    "varactor_bias":     "Varactor bias (vbias)",
+    "varactor_bias":     "Varactor bias (gates)",
     "r1":                "R1",
     "r3":                "R3",
     "pump":              "Pump and detector",

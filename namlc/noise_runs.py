@@ -42,9 +42,10 @@ EDGE_S          = corner.EDGE_S
 EDGE_BANDWIDTH  = 0.35 / EDGE_S
 
 # Inner nets of the core that these runs name. The ISF runs hold vbias and
-# start the tail, as the model's oscillator runs do, and the varactor bias
-# is the one inner node whose noise is read.
-CORE_NETS = ("vbias", "tail")
+# start the tail, as the model's oscillator runs do. The varactor bias noise
+# is read at the mean of the two gates, because the gate resistors add noise
+# of their own between vbias and the varactors.
+CORE_NETS = ("vbias", "tail", "gate_p", "gate_n")
 
 # Oscillator devices grouped by the coil's pieces and by the kind of core
 # device, which every netlist of the core keeps, whatever its device names.
@@ -150,6 +151,17 @@ ANALYSES = (("d", "v(outp,outn)", FLICKER_LOW_HZ), ("d", "v(outp,outn)", FLICKER
             ("n", "v(outn)", FLICKER_LOW_HZ))
 
 
+def gate_sense(instance="xcore"):
+    """Bench-only source whose node gates is the mean of the core's two
+    varactor gates, which the varactors see as they see vctrl."""
+    return (f"egates gates 0 poly(2) {instance}.gate_p 0 {instance}.gate_n 0"
+            " 0 0.5 0.5")
+
+
+def bias_raw(prefix):
+    return f"{prefix}_gates.raw"
+
+
 def _raw_name(prefix, index, kind, frequency):
     return f"{prefix}_{index:02d}_{kind}_{frequency:.4e}.raw".replace("+", "")
 
@@ -184,14 +196,16 @@ def phase_deck(header, netlist, vdd, band, vctrl, cycle, prefix, with_bias):
              f"vtp    tank_p 0 {cycle.tank_p[0]:.6f}",
              f"vtn    tank_n 0 {cycle.tank_n[0]:.6f}",
              "hp     outp 0 vtp 0.5",
-             "hn     outn 0 vtn 0.5",
-             ".control", "set filetype=ascii"]
+             "hn     outn 0 vtn 0.5"]
+    if with_bias:
+        lines.append(gate_sense())
+    lines += [".control", "set filetype=ascii"]
     outputs = []
     if with_bias:
         # first, so that its spectrum is plot noise1
-        lines += [f"noise v(xcore.vbias) vsup {SWEEP} 1", "setplot noise1",
-                  f"write {prefix}_vbias.raw"]
-        outputs.append(f"{prefix}_vbias.raw")
+        lines += [f"noise v(gates) vsup {SWEEP} 1", "setplot noise1",
+                  f"write {bias_raw(prefix)}"]
+        outputs.append(bias_raw(prefix))
     for index, (tank_p, tank_n) in enumerate(zip(cycle.tank_p, cycle.tank_n)):
         lines += [f"alter vtp dc={tank_p:.6f}", f"alter vtn dc={tank_n:.6f}"]
         for kind, output, frequency in _analyses(cycle.hz):
@@ -400,7 +414,8 @@ def budget(run_plan, results, measured, points, vdd):
         (isf(kicks.phases) - kicks.sensitivity) ** 2))) / isf.rms
 
     freq = noise.offsets()
-    bias = _on_grid(freq, *read_spectrum(os.path.join(folder, f"noise_band{run_plan.band}_vbias.raw")))
+    bias = _on_grid(freq, *read_spectrum(os.path.join(folder,
+                                                      bias_raw(f"noise_band{run_plan.band}"))))
     oscillators = {}
     for band, cycle in sorted(measured.oscillator["cycles"].items()):
         devices = read_phase(folder, f"noise_band{band}", cycle)

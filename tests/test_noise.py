@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from namlc import noise, noise_runs
+from namlc import noise, noise_runs, spice
 from namlc.loopcalc import NOMINAL
 
 F0 = 7.5e9
@@ -25,8 +25,9 @@ def test_white_through_first_order_loop():
     sphi = level / (1 + (freq / corner) ** 2)
     expected = level * corner * (math.atan(1e8 / corner) - math.atan(1e4 / corner))
     jitter = noise.integrated_jitter(freq, sphi, F0)
-    assert jitter == pytest.approx(math.sqrt(expected) / (2 * math.pi * F0), rel=0.02)
-    assert noise.integrated_jitter(freq, 2 * sphi, F0) == pytest.approx(math.sqrt(2) * jitter)
+    assert jitter == pytest.approx(math.sqrt(expected) / (2 * math.pi * F0), rel=0.02, abs=0)
+    assert noise.integrated_jitter(freq, 2 * sphi, F0) == pytest.approx(math.sqrt(2) * jitter,
+                                                                        abs=0)
 
 
 def test_free_running_one_over_f_squared():
@@ -34,7 +35,8 @@ def test_free_running_one_over_f_squared():
     freq = noise.offsets()
     a = 1e-3
     expected = math.sqrt(a * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * F0)
-    assert noise.integrated_jitter(freq, a / freq ** 2, F0) == pytest.approx(expected, rel=0.01)
+    assert noise.integrated_jitter(freq, a / freq ** 2, F0) == pytest.approx(expected, rel=0.01,
+                                                                             abs=0)
 
 
 @pytest.mark.parametrize("freq, sphi", [([1e4, 1e5], [1e-12, -1e-12]), ([1e4], [1e-12]),
@@ -76,9 +78,9 @@ def test_edge_noise():
     # flat input noise S over the bandwidth B gives sqrt(S B) / slope
     freq = np.logspace(3, 11, 81)
     sigma = noise.edge_sigma(freq, np.full(freq.size, 1e-16), 7e9, 24e9)
-    assert sigma == pytest.approx(math.sqrt(1e-16 * 7e9) / 24e9, rel=1e-6)
+    assert sigma == pytest.approx(math.sqrt(1e-16 * 7e9) / 24e9, rel=1e-6, abs=0)
     assert noise.edge_sphi(30e-15, 312.5e6) == pytest.approx(
-        8 * math.pi ** 2 * 312.5e6 * 30e-15 ** 2)
+        8 * math.pi ** 2 * 312.5e6 * 30e-15 ** 2, abs=0)
     with pytest.raises(ValueError):
         noise.edge_sigma(freq, np.full(freq.size, 1e-16), 1e12, 24e9)
 
@@ -90,13 +92,14 @@ def test_edge_noise():
 def test_white_flicker_recovered():
     freq = np.logspace(3, 9, 61)
     white, flicker = noise.white_flicker(freq, 4e-23 + 3e-18 / freq)
-    assert white == pytest.approx(4e-23, rel=1e-3)
-    assert flicker == pytest.approx(3e-18, rel=1e-3)
+    assert white == pytest.approx(4e-23, rel=1e-3, abs=0)
+    assert flicker == pytest.approx(3e-18, rel=1e-3, abs=0)
 
 
 def test_flicker_between_two_points():
     psd = lambda f: 2e-24 + 5e-19 / f  # noqa: E731
-    assert noise.flicker_between(1e4, psd(1e4), 1e6, psd(1e6)) == pytest.approx(5e-19)
+    assert noise.flicker_between(1e4, psd(1e4), 1e6, psd(1e6)) == pytest.approx(5e-19, rel=1e-9,
+                                                                                 abs=0)
     assert noise.flicker_between(1e4, 1e-24, 1e6, 2e-24) == 0.0
     with pytest.raises(ValueError):
         noise.flicker_between(1e6, psd(1e6), 1e4, psd(1e4))
@@ -137,7 +140,7 @@ def test_kick_response_recovers_a_sensitivity():
     kicks = 1e-9 + np.arange(12) * 7.618 / 7.5e9
     plus, minus = kicked_runs(h, charge, kicks)
     result = noise.kick_response(plus, minus, kicks, charge)
-    assert result.period == pytest.approx(1 / 7.5e9, rel=1e-6)
+    assert result.period == pytest.approx(1 / 7.5e9, rel=1e-6, abs=0)
     assert result.amplitude == pytest.approx(1.0, rel=1e-3)
     expected = h((2 * math.pi * 7.5e9 * kicks) % (2 * math.pi))
     assert result.sensitivity == pytest.approx(expected, rel=0.01, abs=2e9)
@@ -191,9 +194,9 @@ def test_oscillator_terms():
     half = noise.DeviceNoise(np.zeros(16), np.where(np.sin(phases) > 0, 1e-17, 0.0), np.ones(16))
     _, flicker = noise.oscillator_terms(isf, phases, half)
     mean = np.mean(np.where(np.sin(phases) > 0, 2e12 * np.sin(phases), 0.0)) * math.sqrt(1e-17)
-    assert flicker == pytest.approx(mean ** 2, rel=1e-9)
+    assert flicker == pytest.approx(mean ** 2, rel=1e-9, abs=0)
     sphi = noise.oscillator_sphi(np.array([1e6]), (white, flicker))
-    assert sphi[0] == pytest.approx((white + flicker / 1e6) / (2 * math.pi * 1e6) ** 2)
+    assert sphi[0] == pytest.approx((white + flicker / 1e6) / (2 * math.pi * 1e6) ** 2, abs=0)
 
 
 def test_cycle_of_a_sine():
@@ -258,9 +261,9 @@ def test_read_raw_and_devices(cases):
     assert vectors["frequency"].tolist() == [1e4, 1e6]
     densities = noise.device_densities(vectors)
     assert sorted(densities) == ["n.x1.m1.nsg13_lv_nmos", "r.x1.r1"]
-    assert densities["r.x1.r1"] == pytest.approx([9e-18, 9e-18])
+    assert densities["r.x1.r1"] == pytest.approx([9e-18, 9e-18], abs=0)
     grouped = noise.group(densities, (("resistor", r"^r\."),), rest="other")
-    assert grouped["other"] == pytest.approx([16e-18, 4e-18])
+    assert grouped["other"] == pytest.approx([16e-18, 4e-18], abs=0)
 
 
 @pytest.mark.parametrize("name", ["noise_unbalanced.raw", "noise_short.raw", "noise_complex.raw",
@@ -286,3 +289,79 @@ def test_core_nets_read_loudly(cases):
         noise_runs.subcircuit_nets(text, "vco_core_missing")
     flat = ".subckt vco_core a b\nxm1 n1 n2 a b sg13_lv_nmos w=1u l=1u\n.ends vco_core\n"
     assert "vbias" not in noise_runs.subcircuit_nets(flat, "vco_core")
+
+
+# ----------------------------------------------------------------------------
+#  Varactor bias read at the gates
+# ----------------------------------------------------------------------------
+
+# Each gate sits on vbias through its own resistor, so the mean of the gates
+# carries all of rb and a quarter of rp and rn: 4kT (2k + 6k / 4). Their sum
+# would read four times that, vbias alone 2k and gate_p alone 3k.
+GATES_DECK = """gate sense on resistors of known noise
+.subckt pair vdd
+rb vbias vdd 2k
+rp gate_p vbias 1k
+rn gate_n vbias 5k
+.ends pair
+vsup vdd 0 dc 0 ac 1
+xcore vdd pair
+{sense}
+.control
+set filetype=ascii
+noise v(gates) vsup lin 3 1e4 1e6 1
+setplot noise1
+write {raw}
+quit
+.endc
+.end
+"""
+BOLTZMANN = 1.380649e-23
+ROOM_K    = 300.15
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def test_gate_sense_reads_the_mean_of_the_gates(folder):
+    raw = noise_runs.bias_raw("noise_band3")
+    spice.run_all([spice.Job("gates", GATES_DECK.format(sense=noise_runs.gate_sense(), raw=raw),
+                             files=(raw,))])
+    freq, psd = noise_runs.read_spectrum(str(folder / raw))
+    assert freq.tolist() == pytest.approx([1e4, 5.05e5, 1e6])
+    # in Ohm, because approx's absolute default would pass any 1e-16 V^2/Hz
+    assert psd / (4 * BOLTZMANN * ROOM_K) == pytest.approx(np.full(3, 3.5e3), rel=1e-3)
+
+
+def test_bias_spectrum_missing_or_garbled_fails(cases, tmp_path):
+    with pytest.raises(ValueError):
+        noise_runs.read_spectrum(str(tmp_path / noise_runs.bias_raw("noise_band3")))
+    for name in ("noise_short.raw", "noise_text.raw", "noise_complex.raw"):
+        with pytest.raises(ValueError):
+            noise_runs.read_spectrum(str(cases / name))
+    with pytest.raises(ValueError, match="no onoise_total"):
+        noise_runs.read_spectrum(str(cases / "noise_devices.raw"), "onoise_total")
+
+
+def test_phase_deck_reads_the_bias_at_the_gates():
+    cycle = noise.Cycle(np.linspace(0, 2 * math.pi, 4, endpoint=False), np.full(4, 0.7),
+                        np.full(4, 0.5), 7.5e9, 0.2, 2e-3)
+    text, outputs = noise_runs.phase_deck("h.spice", "n.spice", 1.2, 4, 0.6, cycle,
+                                          "noise_band4", True)
+    assert noise_runs.gate_sense() in text.splitlines()
+    assert "noise v(gates) vsup" in text
+    assert outputs[0] == noise_runs.bias_raw("noise_band4")
+    text, outputs = noise_runs.phase_deck("h.spice", "n.spice", 1.2, 4, 0.6, cycle,
+                                          "noise_band5", False)
+    assert "egates" not in text and noise_runs.bias_raw("noise_band5") not in outputs
+
+
+def test_core_without_gates_is_refused(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(".subckt vco_core a b\nxm1 tail vbias a b sg13_lv_nmos w=1u l=1u\n"
+                    "xr1 gate_p vbias b rppd w=0.5u l=6u\n.ends vco_core\n")
+    with pytest.raises(ValueError, match="gate_n"):
+        noise_runs.require_nets(str(path), "vco_core", noise_runs.CORE_NETS)

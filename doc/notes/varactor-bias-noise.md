@@ -15,5 +15,5 @@ varactor bias settling after start-up (doc/notes/vco-varactor-bias-settling.md),
 today, so it needs its own round of the band and loop benches.
 
 The charge kicks that give the impulse sensitivity cannot see this path, because the noise reaches the tank as a
-slow change of capacitance, not as charge. The budget reads it from .noise on vbias and applies the band's own
-oscillator gain.
+slow change of capacitance, not as charge. The budget reads it from .noise on the mean of the two gates, which
+holds the gate resistors' own noise as well, and applies the band's own oscillator gain.
