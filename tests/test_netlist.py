@@ -39,7 +39,7 @@ def test_ports_and_pins_of_the_schematic(cases):
                      "vdd", "vss")
     switch = next(item for item in elements if item.name == "xms1")
     assert switch.nets == ("bank1_p", "sw1", "bank1_n", "vss")
-    assert switch.tail == ("sg13_lv_nmos", "w=120u", "l=0.13u", "ng=60")
+    assert switch.tail == ("sg13_lv_nmos", "w=120u", "l=0.13u", "ng=60", "rfmode=1")
 
 
 def test_continuation_case_and_spaced_equals_are_read(flat):
