@@ -36,13 +36,15 @@ PROBE_BANDS  = (2, 5)
 PROBE_STOP   = 10e-9
 PROBE_WINDOW = (6e-9, 10e-9)
 
-# A start puts charge on the varactor bias, which then takes about 0.5 us to
-# leak away through the replica. Each run therefore starts the tank at a
-# common mode that cancels the charge seen in the run before it, about a
-# third of a step in that common mode reaching the bias. The coil current
-# that the operating point drives through the coil's 3.9 Ohm is set close
-# to the orbit's peak, at 1/Q of the swing.
-BIAS_SHARE     = 0.33
+# A start puts charge on the varactor bias, which then takes several
+# microseconds to leak away through the replica. Each run therefore starts
+# the tank at a common mode that cancels the charge seen in the run before
+# it. A step in that common mode reaches the bias at 0.123, 0.125 and 0.135
+# of its size over the probe, fit and lock windows (open-loop runs of band 4
+# at tt started 0.14 V apart, extracted core). The coil current that the
+# operating point drives through the coil's 3.9 Ohm is set close to the
+# orbit's peak, at 1/Q of the swing.
+BIAS_SHARE     = 0.13
 KICK_PER_SWING = 0.087
 FIT_OFFSETS    = (-0.1, 0.0, 0.1)
 FIT_STOP       = 12e-9

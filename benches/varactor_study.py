@@ -46,7 +46,7 @@ def with_candidate(text, groups, replica, coupling):
     """Cells text with the core's varactors, replica and coupling caps replaced."""
     out = []
     inside = False
-    placed = False
+    placed = replaced = False
     for line in text.splitlines():
         words = line.split()
         head = words[0].lower() if words else ""
@@ -59,9 +59,12 @@ def with_candidate(text, groups, replica, coupling):
                 out += varactor_lines("p", groups) + varactor_lines("n", groups)
                 placed = True
             continue
-        if inside and head == "xmr":
-            width, length = replica
-            out.append(f"xmr vbias vbias vmid vmid {MODEL} w={width:g}u l={length:g}u ng=1")
+        # every device of the replica stack gives way to the one candidate
+        if inside and re.fullmatch(r"xmr\d*", head):
+            if not replaced:
+                width, length = replica
+                out.append(f"xmr vbias vbias vmid vmid {MODEL} w={width:g}u l={length:g}u ng=1")
+                replaced = True
             continue
         if inside and head in ("xcc_p", "xcc_n") and coupling:
             side = head[-1]
@@ -71,6 +74,8 @@ def with_candidate(text, groups, replica, coupling):
         out.append(line)
     if not placed:
         raise ValueError("no varactor lines in the core")
+    if not replaced:
+        raise ValueError("no replica lines in the core")
     return "\n".join(out) + "\n"
 
 

@@ -28,17 +28,30 @@ xmp_n  tank_n tank_p vdd  vdd sg13_lv_pmos w=112u l=0.13u ng=56 rfmode=1
 * ----------------------------------------------------------------------------
 
 * The replica sits at vmid and holds the gates one threshold below it, so the
-* C-V step of the varactors stays at vmid over process and temperature.
-xmr    vbias vbias vmid  vmid sg13_lv_pmos w=0.36u l=0.18u ng=1   $ varactor current per square, 0.25 uA
-xms    vbias ib    vss   vss  sg13_lv_nmos w=0.5u l=10u   ng=1    $ 1/80 of the ib diode, light on vmid
-* The 1.7 pF couplers pass most of a tank common-mode step to the gates. With
-* 5.4 pF on vbias only about a third of it reaches the varactor bias.
-xcbias vbias vss   cap_cmim w=72u l=50u                     $ 5.4 pF, holds vbias while the swing builds
+* C-V step of the varactors stays at vmid over process and temperature. Its
+* flicker noise set most of the jitter, so it is 42 fingers of the 0.36 um by
+* 0.18 um device it replaces, six in series, which keep that device's narrow,
+* short channel and its threshold.
+xmr1   rep1  vrep  vmid  vmid sg13_lv_pmos w=2.52u l=0.18u ng=7   $ 7 fingers: vbias within 4 mV of one device
+xmr2   rep2  vrep  rep1  vmid sg13_lv_pmos w=2.52u l=0.18u ng=7
+xmr3   rep3  vrep  rep2  vmid sg13_lv_pmos w=2.52u l=0.18u ng=7
+xmr4   rep4  vrep  rep3  vmid sg13_lv_pmos w=2.52u l=0.18u ng=7
+xmr5   rep5  vrep  rep4  vmid sg13_lv_pmos w=2.52u l=0.18u ng=7
+xmr6   vrep  vrep  rep5  vmid sg13_lv_pmos w=2.52u l=0.18u ng=7
+xms    vrep  ib    vss   vss  sg13_lv_nmos w=0.5u l=10u   ng=1    $ 1/80 of the ib diode, light on vmid
+
+* xrf and xcbias low-pass the replica and the sink well inside the loop
+* bandwidth. The 1.7 pF couplers pass part of a tank common-mode step to the
+* gates, and with 20 pF on vbias about an eighth of it reaches them. A larger
+* xrf would slow the return of vbias after start-up, which the band search
+* sees, so the capacitor carries most of the filtering.
+xrf    vrep  vbias vss rppd w=0.5u l=197u b=0                   $ 100 kOhm, corner near 30 kHz
+xcbias vbias vss   cap_cmim w=100u l=133u                   $ 20 pF, small start-up shift
 
 xcc_p  tank_p gate_p cap_cmim w=56u l=20u                        $ 1.7 pF, 4 x the varactor's top
 xcc_n  tank_n gate_n cap_cmim w=56u l=20u
-xrg_p  gate_p vbias vss rppd w=0.5u l=6u b=0                     $ 3 kOhm, settles in 6 ns
-xrg_n  gate_n vbias vss rppd w=0.5u l=6u b=0
+xrg_p  gate_p vbias vss rppd w=0.5u l=2u b=0                     $ 1.2 kOhm: noise at the gates against branch Q
+xrg_n  gate_n vbias vss rppd w=0.5u l=2u b=0
 xmv_p  vctrl gate_p vctrl vctrl sg13_lv_pmos w=1u l=0.18u ng=1 m=240 rfmode=1  $ short channel for Q, 390 fF in inversion
 xmv_n  vctrl gate_n vctrl vctrl sg13_lv_pmos w=1u l=0.18u ng=1 m=240 rfmode=1
 
