@@ -8,10 +8,11 @@
 *  Zero and shunt
 * ----------------------------------------------------------------------------
 
-* R1 6.36 kOhm at tt: rppd w=1u, l=24.5u. The bias reference keeps its sections
-* at l=23.08u of the same width, so Icp*R1 still follows only vdd, at 1.06 of the
-* plan, which centres the bands between 1.5 and 4.5 MHz with the measured gains.
-xr1  cp_out c1    vss rppd w=1u l=24.5u b=0
+* R1 4.64 kOhm at tt: rppd w=1u, l=17.8u. The bias reference keeps its sections
+* at l=23.08u of the same width, so Icp*R1 still follows only vdd, at 0.77 of the
+* plan, which centres the bands between 1.5 and 4.5 MHz with the gains of the
+* oscillator on the kit's RF form.
+xr1  cp_out c1    vss rppd w=1u l=17.8u b=0
 
 * C1 69 pF as twelve 5.75 pF plates, each under 75 um a side, zero at 0.36 MHz
 xc1a c1 vss cap_cmim w=61.9u l=61.9u
