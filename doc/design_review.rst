@@ -433,6 +433,19 @@ fourth signoff corner.
        the transistor run 5.6 mV of vctrl from lock. It stays open in signoff/pending
        after three recorded attempts, and the dummy node's offset is listed as a weak
        spot.
+   * - R13
+     - In the whole-deck transistor run at tt, vctrl carried 12.7 mV at twice the
+       oscillator frequency (26.6 mV peak to peak). The varactors' second-harmonic
+       charge adds at their common node, whose only capacitor, C3, sat in the filter
+       block.
+     - medium
+     - C3 moved into the core as two plates of 1.2 pF beside the varactors, and the
+       filter was re-planned around it (C2 1 pF, R3 1 kΩ), so the third pole sits at
+       47 MHz and costs under 4 ° at the highest crossover. The larger node and the
+       smaller R3 also lower R3's noise (doc/notes/vctrl-ripple-bypass.md).
+     - The loop bench prints tran_vctrl_ripple_2f0_mv from its transistor run at every
+       corner in CI. At tt it read 10.33 mV before the change and 4.42 mV after it
+       (loop bench, extracted core with the plates added to the netlist by hand).
    * - R14
      - The bias bench's hold case loads vmid with an ideal 1.4 kΩ and 60 pF in place of
        C1, while the product's vmid carries the loop filter through its hold switches and
