@@ -44,13 +44,15 @@ xmr5   rep5  vrep  rep4  vmid sg13_lv_pmos w=2.52u l=0.18u ng=7
 xmr6   vrep  vrep  rep5  vmid sg13_lv_pmos w=2.52u l=0.18u ng=7
 xms    vrep  ib    vss   vss  sg13_lv_nmos w=0.5u l=10u   ng=1    $ 1/80 of the ib diode, light on vmid
 
-* xrf and xcbias low-pass the replica and the sink well inside the loop
+* xrf and xcbias1-3 low-pass the replica and the sink well inside the loop
 * bandwidth. The 1.7 pF couplers pass part of a tank common-mode step to the
 * gates, and with 20 pF on vbias about an eighth of it reaches them. A larger
 * xrf would slow the return of vbias after start-up, which the band search
 * sees, so the capacitor carries most of the filtering.
-xrf    vrep  vbias vss rppd w=0.5u l=197u b=0                   $ 100 kOhm, corner near 30 kHz
-xcbias vbias vss   cap_cmim w=100u l=133u                   $ 20 pF, small start-up shift
+xrf    vrep  vbias vss rppd w=0.5u l=15.75u b=11               $ 100 kOhm, corner near 30 kHz; 12 segments, 197 um in the model
+xcbias1 vbias vss  cap_cmim w=74.9u l=59.2u                     $ 20 pF in three plates, each below the largest MIM
+xcbias2 vbias vss  cap_cmim w=74.9u l=59.2u
+xcbias3 vbias vss  cap_cmim w=74.9u l=59.2u
 
 xcc_p  tank_p gate_p cap_cmim w=56u l=20u                        $ 1.7 pF, 4 x the varactor's top
 xcc_n  tank_n gate_n cap_cmim w=56u l=20u

@@ -382,11 +382,13 @@ free-running. It is drawn by ``make noise`` from the model bench at tt.
 10 Drawn core
 =============
 
-The oscillator core (pairs, tail, varactors with their coupling capacitors and replica, and
-bank) is drawn by layout/vco_core.py from the kit's parameterised cells. It is checked with the
-kit's DRC and LVS decks and extracted for capacitance only. The coil stays a pi model outside
-the drawn cell. A band 100 µm tall between the varactors and their bias row is left free for a
-bypass capacitor on vctrl and a low-pass filter in the varactor bias.
+The oscillator core (pairs, tail, varactors with their coupling capacitors, bank, the C3
+bypass on vctrl and the varactor bias with its filter) is drawn by layout/vco_core.py from the
+kit's parameterised cells. It is checked with the kit's DRC and LVS decks and extracted for
+capacitance only. The coil stays a pi model outside the drawn cell. Each C3 plate lies right
+under its varactor bank. Below them are the replica column with its sink and the bent 100 kΩ
+filter resistor, and at the foot of the cell the 20 pF hold capacitor in three plates, since
+one MIM may not exceed 5625 µm².
 
 .. include:: datasheet/core.rst
 

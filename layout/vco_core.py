@@ -19,7 +19,7 @@ MOS = {
     "mt":   ("nmos",    200,   0.5,    100,  4),
     "mn":   ("nmos",    56,    0.13,   7,    1),
     "mp":   ("pmos",    112,   0.13,   28,   2),
-    "mr":   ("pmos",    0.36,  0.18,   1,    1),
+    "mr":   ("pmos",    2.52,  0.18,   7,    1),
     "ms":   ("nmos",    0.5,   10,     1,    1),
     "mv":   ("pmos",    240,   0.18,   60,   3),
     "ib1":  ("nmos",    1,     0.13,   1,    1),
@@ -31,9 +31,12 @@ MOS = {
     "ms2":  ("nmos",    336,   0.13,   168,  8),
 }
 
+# cbias is drawn as CBIAS_PLATES plates in parallel, since one MIM may hold at
+# most 5625 um2 (MIM.g).
 # name     w (um)  l (um)
 CAP = {
-    "cbias": (72,    50),
+    "c3":    (28.3,  28.3),
+    "cbias": (74.9,  59.2),
     "cc":    (56,    20),
     "cm0":   (7,     6),
     "cm1":   (7,     12),
@@ -42,9 +45,11 @@ CAP = {
 # A bent rppd is bends + 1 segments of length l, in the kit's cell and model alike.
 # name     w (um)  l (um)  bends
 RES = {
-    "rg":    (0.5,   6,      0),
+    "rf":    (0.5,   15.75,  11),
+    "rg":    (0.5,   2,      0),
     "rs":    (0.5,   40,     0),
 }
+CBIAS_PLATES = 3
 
 # ----------------------------------------------------------------------------
 #  Floor plan (um)
@@ -58,7 +63,6 @@ CAP_X     = 14.0            # centre of the bank capacitors
 CC_X      = 12.0            # centre of the coupling capacitors
 RES_X     = 22.75           # first pull resistor, then every RES_PITCH outwards
 RES_PITCH = 1.5
-ROOM      = 100.0           # free band between the varactors and their bias
 
 # ----------------------------------------------------------------------------
 #  Layers and cuts
@@ -293,8 +297,16 @@ def resistor(name, x, y, nets, side=1):
     cell = kit("rppd", w=f"{w:g}u", l=f"{l:g}u", b=bends)
     x0 = x - w / 2
     place(cell, x0, y, side)
-    body = pya.Region(cell.begin_shapes_rec(layout.layer(*BODY))).bbox().to_dtype(layout.dbu)
-    BODIES.append((snap(min(side * (x0 + body.left), side * (x0 + body.right))), snap(y + body.bottom), *nets))
+    # Magic names a body by the lower left corner of its leftmost piece, which
+    # for a bent body is a segment and not the corner of its bounding box.
+    pieces = []
+    shapes = cell.begin_shapes_rec(layout.layer(*BODY))
+    while not shapes.at_end():
+        piece_box = shapes.shape().dbbox().transformed(shapes.dtrans())
+        left, right = sorted((side * (x0 + piece_box.left), side * (x0 + piece_box.right)))
+        pieces.append((snap(left), snap(y + piece_box.bottom)))
+        shapes.next()
+    BODIES.append((*min(pieces), *nets))
     pins = pya.Region(cell.begin_shapes_rec(layout.layer(*PIN1))).merged()
     found = sorted((p.bbox().to_dtype(layout.dbu) for p in pins.each()), key=lambda b: (b.left, b.bottom))
     return [(x0 + b.left, y + b.bottom, x0 + b.right, y + b.top) for b in found]
@@ -591,34 +603,65 @@ for side in (1, -1):
 rect(3, -3.75, y_rg - 0.43, 3.75, y_rg - 0.13)
 
 # ----------------------------------------------------------------------------
+#  Varactor bypass
+# ----------------------------------------------------------------------------
+
+# C3 lies under its varactor bank across the half width, over the supply
+# trunks, and vss reaches the trunk through the plate's own Metal5. vctrl
+# comes down from the bank's tap on Metal1 to a bar of every metal. The bar
+# stays 4.2 um below the gate sheet, since at 1.5 um it added 1.3 fF from
+# each gate to vctrl, against 0.5 fF now.
+VCTRL_BAR = (var_x - 0.9, var_x + var_width + 0.9)
+bar_top = var_bottom - 4.5
+c3_x = HALF - 0.6 - cap_extent("c3")[0] / 2
+c3_centre = bar_top - 2.2 - 0.6 - 0.6 - cap_extent("c3")[1] / 2
+for side in (1, -1):
+    rect(1, VCTRL_BAR[0], bar_top, VCTRL_BAR[1], var_bottom - 1.5, side)
+    stack(VCTRL_BAR[0], bar_top - 2.2, VCTRL_BAR[1], bar_top, 1, 6, side)
+    c3 = capacitor("c3", c3_x, c3_centre, side)
+    rect(6, VCTRL_BAR[0], c3_centre, VCTRL_BAR[1], bar_top, side)
+    stack(VSS_TRUNK[0], c3[1] + 1.0, VSS_TRUNK[1], c3[3] - 1.0, 3, 5, side)
+c3_bottom = c3[1]
+
+# ----------------------------------------------------------------------------
 #  Varactor bias
 # ----------------------------------------------------------------------------
 
-# A band of ROOM is left free above the bias row for a bypass from vctrl to
-# vss beside the varactors and a low-pass (rppd and cap_cmim) between the
-# replica and the gate resistors. Its 51 x 100 um hold about 6 pF of cap_cmim
-# beside 1 mm of rppd. The vbias line (Metal3) and ib (Metal4) cross it on the
-# axis, and the supply trunks pass at both edges.
-y_ms = var_bottom - 7.0 - ROOM
+# The six replica devices stand upside down in one column, each sharing its
+# source bar with the drain bar of the one above: vrep at the foot beside the
+# sink's drain, vmid at the top under the well tap. The filter resistor stands
+# to the right with both heads at its foot, the vrep head on the left.
 ms_width = piece("ms")[2]
+_, mr_finger, mr_width = piece("mr")
+col_x = ms_width / 2 + 2.2
+rf_x = col_x + mr_width + 2.4
+rf_top = kit("rppd", w=f"{RES['rf'][0]:g}u", l=f"{RES['rf'][1]:g}u", b=RES["rf"][2]).dbbox().top
+y_rf = c3_bottom - 1.0 - rf_top
+y_ms = y_rf - 1.9
 sink = Row("ms", -ms_width / 2, y_ms, pads=(), at=(ms_width / 2,))
-replica = Row("mr", ms_width / 2 + 2.2, y_ms, pads=(0,))
-well_tap = replica.x + replica.width + 0.9
+drain = sink.bar("d")
+pitch = mr_finger + GAP_D + GAP_S + 0.5
+first = drain[1] + mr_finger + GAP_D + 0.5
+replica = [Row("mr", col_x, first + k * pitch, flip=True, pads=(0,)) for k in range(6)]
 
-# replica and sink drains meet on one bar
-bar = sink.bar("d")
-rect(1, 0.85, bar[1], replica.bar("d")[2], bar[3])
-pad = replica.pads[0]
-rect(1, pad[0], pad[1], replica.bar("d")[2], replica.bar("d")[3])
-stack(0.85, bar[1], 1.15, bar[3], 1, 3)
+# vrep: sink drain, foot bar, filter head and every gate
+foot = replica[0].bar("d")
+rect(1, drain[0], drain[1], foot[2], drain[3])
+rf_pins = resistor("rf", rf_x, y_rf, ("vrep", "vbias"))
+rect(1, foot[2] - 0.1, foot[1], rf_pins[0][2], foot[3])
+gate_line = replica[0].pads[0]
+rect(2, gate_line[0], foot[1], gate_line[2], replica[-1].pads[0][3])
+cuts(1, gate_line[0], foot[1], gate_line[2], foot[3])
+for row in replica:
+    cuts(1, *row.pads[0])
 
-# replica well and source on vmid
-tap("ntap1", well_tap, y_ms, well_tap + 1.0, y_ms + 1.0)
-source = replica.bar("s")
-rect(1, source[0], source[1], well_tap + 1.0, source[3])
-rect(1, well_tap + 0.5, source[1], well_tap + 1.0, y_ms + 1.0)
-rect("nwell", replica.x - 1.1, y_ms - 0.9, well_tap + 1.4, y_ms + replica.w + 0.7)
-label("vmid", 1, well_tap + 0.5, y_ms + 0.5)
+# well and top source bar on vmid
+head = replica[-1].bar("s")
+y_tap = head[3] + 0.3
+tap("ntap1", col_x, y_tap, col_x + mr_width, y_tap + 1.0)
+rect(1, head[0], head[1], col_x + mr_width, y_tap + 0.5)
+rect("nwell", col_x - 1.1, replica[0].y - mr_finger - 0.5, col_x + mr_width + 1.1, y_tap + 1.3)
+label("vmid", 1, col_x + mr_width / 2, y_tap + 0.5)
 
 # sink gate on ib, source down to its rail
 pad = sink.pads[0]
@@ -634,29 +677,40 @@ tap("ptap1", -7.0, y_bias_vss - 0.95, 7.0, y_bias_vss - 0.35)
 rect(4, -0.15, pad[1], 0.15, ib_pad[3])
 label("ib", 4, 0, (pad[1] + ib_pad[3]) / 2)
 
-# hold capacitor, its top plate up to the vbias line
-cb_centre = y_bias_vss - 1.3 - 1.0 - 0.6 - cap_extent("cbias")[1] / 2
-plate = capacitor("cbias", 0, cb_centre)
-landing = plate[3] + 0.8
+# Hold capacitor under the bias row, its plates on one Metal5 sheet across the
+# cell. vbias lands on their joined top plates twice: from the gate resistors
+# down the axis, and from the filter resistor's head.
+_, cb_height, _ = cap_extent("cbias")
+cb_top = y_bias_vss - 1.3 - 1.0 - 0.6
+cb_centres = [cb_top - cb_height / 2 - k * (cb_height + 1.2) for k in range(CBIAS_PLATES)]
+plates = [capacitor("cbias", 0, centre) for centre in cb_centres]
+landing = plates[0][3] + 0.8
 stack(0.4, landing, 1.6, landing + 1.2, 3, 6, wide=(-0.2, landing - 0.2, 2.2, landing + 1.4))
-rect(6, -0.2, cb_centre + cap_extent("cbias")[1] / 2 - 1.0, 2.2, landing + 1.4)
+rect(6, -0.2, cb_centres[-1], 2.2, landing + 1.4)
 rect(3, 0.85, landing, 1.15, y_rg - 0.13)
-y_bottom = plate[1]
+rf_head = (rf_pins[1][0] + rf_pins[1][2]) / 2
+stack(*rf_pins[1], 1, 3)
+stack(rf_head - 0.6, landing, rf_head + 0.6, landing + 1.2, 3, 6,
+      wide=(rf_head - 1.2, landing - 0.2, rf_head + 1.2, landing + 1.4))
+rect(3, rf_pins[1][0], landing, rf_pins[1][2], rf_pins[1][3])
+rect(6, rf_head - 1.2, cb_top - 1.0, rf_head + 1.2, landing + 1.4)
+y_bottom = plates[-1][1]
 
 # ----------------------------------------------------------------------------
 #  Supply trunks
 # ----------------------------------------------------------------------------
 
+# Nothing below the bias row takes vdd, so its trunk ends there.
 for side in (1, -1):
-    rect(4, VDD_TRUNK[0], y_bottom, VDD_TRUNK[1], 0, side)
+    rect(4, VDD_TRUNK[0], y_bias_vss - 1.3, VDD_TRUNK[1], 0, side)
     rect(3, VSS_TRUNK[0], y_bottom, VSS_TRUNK[1], 0, side)
     stack(VDD_TRUNK[0], -1.4, VDD_TRUNK[1], 0, 2, 4, side)
     stack(VDD_TRUNK[0], y_top - 1.2, VDD_TRUNK[1], y_top, 1, 4, side)
     stack(VSS_TRUNK[0], y_vss - 1.3, VSS_TRUNK[1], y_vss, 2, 3, side)
     stack(VSS_TRUNK[0], y_nvss - 1.4, VSS_TRUNK[1], y_nvss, 1, 3, side)
     stack(VSS_TRUNK[0], y_bias_vss - 1.3, VSS_TRUNK[1], y_bias_vss, 1, 3, side)
-    rect(5, plate[2] - 0.3, cb_centre - 1.0, VSS_TRUNK[1], cb_centre + 1.0, side)
-    stack(VSS_TRUNK[0], cb_centre - 1.0, VSS_TRUNK[1], cb_centre + 1.0, 3, 5, side)
+    for centre in cb_centres:
+        stack(VSS_TRUNK[0], centre - 2.0, VSS_TRUNK[1], centre + 2.0, 3, 5, side)
 
 label("vdd", 2, 0, -0.7)
 label("vss", 2, 0, y_vss - 0.65)
