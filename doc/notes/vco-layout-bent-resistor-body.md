@@ -1,8 +1,8 @@
 # Body of the bent filter resistor missing from the body table
 
 The varactor bias filter resistor xrf (rppd, 0.5 µm wide, 100 kΩ) is drawn by the kit's cell in bent form. At its
-first extraction, with 7 bends (8 segments of 23.99 µm), the finger merge stopped with "no node net_13_91_n244_23 in the
-netlist: the body table does not fit this extraction", while Magic's netlist held the floating body as
+first extraction, with 7 bends (8 segments of 23.99 µm), the finger merge stopped with "no node net_13_91_n244_23 in
+the netlist: the body table does not fit this extraction", while Magic's netlist held the floating body as
 net_13_91_n244_19.
 
 The layout script wrote each body's corner from the bounding box of the cell's PolyRes shapes. For a straight
