@@ -17,8 +17,11 @@ by 2, 4 or 8 (3.66 to 3.84, 1.83 to 1.92 or 0.915 to 0.96 GHz) into 100 fF, with
 The oscillator is a complementary cross-coupled NMOS and PMOS pair with a tail source. Its band
 is set by a three-bit bank of cap_cmim units, each in series with a switch, and its control
 voltage tunes inversion-mode PMOS varactors that are AC-coupled to the tank and biased from a
-replica device. The coil is a differential pi model with a Q of 11 at 7.5 GHz and stays
-outside the drawn core. The detector is built of precharged dynamic flip-flops and drives a
+replica device through a 100 kΩ and 20 pF low-pass. The varactors, pairs and bank switches
+are simulated on the kit's RF transistor form, and their finger widths keep it within about
+50 MHz of the quasi-static form at the top of the range. The filter's third-pole capacitor
+sits in the core beside the varactors as their bypass. The coil is a differential pi model
+with a Q of 11 at 7.5 GHz and stays outside the drawn core. The detector is built of precharged dynamic flip-flops and drives a
 wide-swing cascode pump with a three-bit current trim into an on-chip third-order passive
 filter. Two CML divide-by-2 stages and a TSPC divide-by-6 close the loop. The output path taps
 the CML stages, adds a TSPC divide-by-2 for /8 and ends in a tapered inverter driver. The pump,
@@ -297,11 +300,9 @@ The following was not run, or not in the form that the row's name suggests:
   uses the model's oscillator and dividers with the schematic detector, pump, filter and bias,
   and the transistor run is the whole deck with the extracted core, started in lock, for ten
   reference cycles after a 30 ps step. A transistor run from a cold start was not made.
-- Every oscillator bench simulates the varactors on the kit's default quasi-static transistor
-  model. The varactor bench reads the branch on the kit's RF model too (project row
-  varactor_q). On the RF model the short-channel varactor adds capacitance, and the core alone
-  at tt then covers 6.946 to 7.761 GHz against 7.291 to 8.058 GHz quasi-static, so the band
-  plan rests on the quasi-static form (band_cover_margin, section 15).
+- Every oscillator bench simulates the core's varactors, pairs and bank switches on the kit's
+  RF transistor form (rfmode=1). The quasi-static form of the same extracted core is run only
+  by ``make crossings`` (section 13), on the band benches at all seven corners.
 - The jitter and the phase noise are estimates from simulated sensitivities and device noise,
   because ngspice's devices are silent in transient. The dividers' noise is not estimated.
 - The loop and power benches were not run at the crossings of section 13.
@@ -329,7 +330,8 @@ vmid, so each curve holds three points.
 .. include:: datasheet/oscillator.rst
 
 The figure of merit is −L(Δf) + 10·log((f0/Δf)²/P) with P in mW. It is an estimate on the
-quasi-static varactor model, as is every phase-noise figure here.
+kit's RF transistor form, as is every phase-noise figure here. The varactor bias is read at
+the mean of the two varactor gates, so the gate resistors' own noise is part of it.
 
 7 Loop
 ======
