@@ -39,3 +39,19 @@ and dropped the shunts at the first time point. On the RF form the power deck at
 small at 5.3 ns, at ib_vco and in the bias block. With the shunts set to 1 TOhm instead of removed, and with gear in
 place of trap, the same deck ran to its end. The shunts now fall to 1 TOhm in both benches, which leaks under 1 pA
 from a filter node.
+
+## 5 CPU budget
+
+The RF form roughly doubles the cost of every run that holds the core. A 10 ns stretch of the loop bench's whole
+deck at tt took 129 CPU-s with the core on the RF form, 91 CPU-s with only the varactors on it and 71 CPU-s on the
+quasi-static form (one run each, on a loaded machine). The bench figures at tt on the drawn core were 1685 CPU-s for
+the loop bench against about 1100 before, 408 for the model bench against about 220, 292 for vco_bands against 146,
+44 a sample for the pump bench against 20, and 586 for the power bench against 295. Summed over the four corners and
+the faults, that puts CI near 250 CPU-minutes against the budget of 190.
+
+Three ways to cut it were tried. Joining the end fingers (section 1) took the merged core from 24 RF instances to
+10 and halved the core-alone band bench. Joining the varactors' two geometry groups, whose drain, source and bulk
+share one net, would remove only one more instance, so it was not made. Running the bank switches on the quasi-static form saved nothing
+measurable and moved band 0 by 75 MHz, because the RF form changes the off switch's capacitance, so the switches stay
+on the RF form. Most of the cost lies in the varactors and pairs themselves, whose non-quasi-static model is the
+kit's own.
