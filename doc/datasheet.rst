@@ -430,14 +430,15 @@ power above its budget (finding 31). The open rows and weak spots are listed in 
 Each block's shortest bench is run once outside CI (``make crossings``) at three crossings of
 the specification's ranges: ff devices at 125 °C and 1.14 V with the passives' best case
 (ff_hot), and ss and ff devices against the passives' opposite case (ss_bcs, ff_wcs). ss
-devices at −40 °C and 1.14 V is a signoff corner (ss_cold). The record with every figure and
-the commit of each run is doc/crossings.md, from the run on 56d3a94. The block benches pass
-at every crossing, and the output and pump rows hold at all three (static phase error at most
-28.1 ps with two samples, output_pulse at least 0.871). The misses are listed below, and each
-stands in section 15.
+devices at −40 °C and 1.14 V is a signoff corner (ss_cold). The same run takes the band
+benches on the quasi-static form of the core at all seven corners. The record with every
+figure and the commit of each run is doc/crossings.md, from the run on d3a1b7a. Every row is
+met and every block bench passes at every crossing.
 
-- ss_bcs (ss, 125 °C, 1.14 V, passives best case): the coverage starts at 7.38 GHz, so the
-  model cannot lock at a 305 MHz reference within its 16 µs run (lock_time 16 µs).
+The cover margins of that run, the distance of each end of the coverage beyond 7.32 and
+7.68 GHz, are at least 85 MHz at both ends on both forms. The least are at the high end on
+the RF form at ff_wcs (85 MHz) and at the low end on the quasi-static form at ss_bcs (85 MHz).
+The RF form at the four signoff corners is in section 5.
 
 14 Logic flow
 =============
