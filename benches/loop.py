@@ -102,6 +102,7 @@ MARK_EVERY   = 20
 # the cycle from edge STATIC_FIRST must agree with the cycle before it.
 STATIC_DELAYS  = (40e-12, 70e-12, 100e-12, 130e-12)
 STATIC_NEAR    = 35e-12
+STATIC_START_V = 0.005
 STATIC_STOP    = 21e-9
 STATIC_STEP    = 10e-12
 STATIC_FIRST   = 5
@@ -279,7 +280,8 @@ def static_run(vlock):
     for first in (STATIC_FIRST - 1, STATIC_FIRST):
         offsets, charges = [], []
         for index in range(len(STATIC_DELAYS)):
-            ref, fb, pump, leak = (vectors[4 * index + column] for column in range(4))
+            ref, fb, pump, leak, node = (vectors[5 * index + column] for column in range(5))
+            lockfig.check_start(node, vlock, STATIC_START_V, f"static run {index}")
             ref = measure.crossings(time_s, ref, VMID, "rise")
             fb = measure.crossings(time_s, fb, VMID, "rise")
             judged = ref[first:first + STATIC_CYCLES + 1]

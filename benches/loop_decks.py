@@ -12,6 +12,7 @@ SOURCE_OHM = 50
 
 # C2 (1 pF) and C3 in the core, the shunt that the alignment charges
 SHUNT_F    = 1e-12 + CORE_VCTRL_F
+STATIC_RSHUNT = 1e10
 
 
 def _head(title, header, netlist):
@@ -257,10 +258,14 @@ def static_offset(header, netlist, vdd, vlock, fb_delays, stop, step, data):
             f"vleak_{name} vmid_{name} vm_{name} 0",
             f"xlf_{name} lf_{name} vctrl_{name} vm_{name} hold holdb vdd 0 loopfilter",
             f"cvco_{name} vctrl_{name} 0 {CORE_VCTRL_F:.4g}"]
-        saves += [f"v(ref_{name})", f"v(fb_{name})", f"i(vpump_{name})", f"i(vleak_{name})"]
+        saves += [f"v(ref_{name})", f"v(fb_{name})", f"i(vpump_{name})", f"i(vleak_{name})",
+                  f"v(lf_{name})"]
         ics += [f"v(lf_{name})={vlock}", f"v(vctrl_{name})={vlock}", f"v(xlf_{name}.c1)={vlock}",
                 f"v(cp_{name})={vlock}", f"v(xcp_{name}.dum)={vlock}"]
-    lines += ["", ".ic " + " ".join(ics), "",
+    # The filter floats in DC. At ss_cold its operating point failed every
+    # stepping, and the transient's own operating point, which ignores .ic,
+    # started the pump from 43 mV. The shunts keep the operating point.
+    lines += ["", ".ic " + " ".join(ics), f".option rshunt={STATIC_RSHUNT:g}", "",
               f".tran {step} {stop} 0 {step}",
               ".control",
               f"save {' '.join(saves)}",

@@ -566,3 +566,24 @@ def test_fine_cycles_too_short_a_tail():
 def test_fine_cycles_missing_or_garbled(log):
     with pytest.raises(ValueError):
         lockfig.fine_cycles(log, 290, 20)
+
+
+# ----------------------------------------------------------------------------
+#  Start of a run from its initial conditions
+# ----------------------------------------------------------------------------
+
+def test_start_within_tolerance_passes():
+    lockfig.check_start([0.6031, 0.59, 0.2], 0.6, 0.005, "run")
+    lockfig.check_start([0.5969, 0.61], 0.6, 0.005, "run")
+
+
+@pytest.mark.parametrize("first", [0.0430, 0.6062, 0.5938, 1.14])
+def test_start_away_from_its_level_raises(first):
+    with pytest.raises(ValueError, match="lost the initial conditions"):
+        lockfig.check_start([first, 0.6], 0.6, 0.005, "run")
+
+
+@pytest.mark.parametrize("wave", [[], [float("nan"), 0.6]])
+def test_start_missing_raises(wave):
+    with pytest.raises(ValueError):
+        lockfig.check_start(wave, 0.6, 0.005, "run")
