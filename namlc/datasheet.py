@@ -640,6 +640,8 @@ def loop(run, corners):
         ("Transistor run, drift over four cycles before the step (ps)",
          loop_bench("tran_pre_step_drift_ps", 3)),
         ("Transistor run length (ns)", loop_bench("tran_stop_ns", 3)),
+        ("Transistor run, vctrl ripple at twice the oscillator frequency (mV)",
+         loop_bench("tran_vctrl_ripple_2f0_mv", 3)),
         ("Model against transistors, vctrl answer to the step (%)",
          loop_bench("agreement_pct", 3)),
     ]
