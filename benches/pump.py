@@ -135,13 +135,13 @@ def pump_deck():
 .include {HEADER}
 .include {NETLIST}
 * The net charge is a small difference of two pulses, so the truncation
-* error is held seven times tighter than by default. The 1 TOhm shunt on every
-* node keeps the matrix regular where the kit's rppd model leaves an internal
-* node of a core resistor without conductance (ff_hot). It carries 1 pA.
-.option method=trap trtol=1 klu rshunt=1e12
-* On the kit's RF form the core's operating point failed gmin and source
-* stepping in some samples, and the transient operating point stopped at vmid.
-* A start at mid-rail on its nets finds it by gmin stepping.
+* error is held seven times tighter than by default. The 10 GOhm shunt on
+* every node keeps the matrix regular where the kit's rppd model leaves an
+* internal node of a core resistor without conductance (ff_hot), and it lets
+* the operating point of the core on the kit's RF form converge by gmin
+* stepping, which failed at ss_cold with 1 TOhm. It carries 60 pA at mid-rail,
+* outside the pump's own current, and a start at mid-rail helps it further.
+.option method=trap trtol=1 klu rshunt=1e10
 .nodeset v(vmid)={VDD / 2:.4f} v(vctrl)={VDD / 2:.4f} v(tank)={VDD / 2:.4f}
 
 vsup   vdd    0 {VDD}

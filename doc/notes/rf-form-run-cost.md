@@ -28,9 +28,12 @@ takes 50 steps a cycle, as the band bench does.
 The pump bench holds the core with its tank ends tied, as a load on vmid and vctrl. On the RF form the deck's
 operating point failed dynamic and true gmin stepping in both samples at tt and then needed source stepping, which
 failed in one sample, and the transient operating point stopped on a time step too small at vmid. The quasi-static
-form converged by gmin stepping in the same deck. A nodeset at mid-rail on vmid, vctrl and the tied tank lets gmin
-stepping find the point on the RF form. A shunt of 10 GOhm on every node did the same, but it would leak about
-0.2 fC a cycle from each filter node, so it was not taken.
+form converged by gmin stepping in the same deck. A nodeset at mid-rail on vmid, vctrl and the tied tank let gmin
+stepping find the point at tt. At ss_cold it did not: one of the deck's operating points still failed source
+stepping and fell back on the transient operating point, which ignores .ic, and another stopped at the core's tail.
+With 10 GOhm on every node in place of 1 TOhm every operating point at ss_cold converged by gmin stepping. The shunts
+carry about 60 pA at mid-rail, from the filter's nodes and not through the pump's measured branch, which moves the
+filter by far less than a millivolt over the run.
 
 ## 4 Shunts of the whole deck
 
