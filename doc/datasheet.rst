@@ -310,8 +310,9 @@ The following was not run, or not in the form that the row's name suggests:
   model_agreement there (51.0 %) measures the start as much as the loop (section 15).
 - Mismatch is simulated in the pump bench alone, with ten fixed-seed samples a corner.
 - Power is given at tt alone, as the specification states it.
-- The CI time was measured on 8 cores (1158 s on 31495c8) and confined to 2 cores (4321 s and
-  140.3 CPU-minutes on 3aa4bc8, the run of these tables), not on a machine with 2 cores alone.
+- The CI time was measured on 8 cores only (2547 s and 304.1 CPU-minutes on edec851, the run
+  of these tables, over the budget of 190, section 15). A two-core run was not made on this
+  design.
 - The blocks other than the core are not drawn, and wire resistance is not extracted.
 
 6 Oscillator

@@ -382,10 +382,11 @@ fourth signoff corner.
        within 50 MHz at the top of the range. The bank units and switches grew by 1.4 for
        a step of about 105 MHz, and the coil went to 0.791 nH for the drawn core
        (doc/notes/rf-form-band-plan.md).
-     - Band rows and core_overlap at the four corners in CI on the RF form. ``make
-       crossings`` runs the band benches on the RF form at the three crossings and on the
-       quasi-static form at all seven corners, with the cover margin at both ends
-       (doc/crossings.md).
+     - Band rows and core_overlap at the four corners in CI on the RF form (CI on edec851:
+       6.825 to 6.903 GHz at the low end, 7.811 to 7.970 GHz at the high end). ``make
+       crossings`` on d3a1b7a ran the band benches on the RF form at the three crossings and
+       on the quasi-static form at all seven corners, with at least 85 MHz of cover margin at
+       both ends on both forms (doc/crossings.md).
    * - R8
      - ``make lock`` and ``make noise`` fail on a fresh clone, because neither builds the
        drawn core and its extraction.
@@ -444,8 +445,10 @@ fourth signoff corner.
        47 MHz and costs under 4 ° at the highest crossover. The larger node and the
        smaller R3 also lower R3's noise (doc/notes/vctrl-ripple-bypass.md).
      - The loop bench prints tran_vctrl_ripple_2f0_mv from its transistor run at every
-       corner in CI. At tt it read 10.33 mV before the change and 4.42 mV after it
-       (loop bench, extracted core with the plates added to the netlist by hand).
+       corner in CI. At tt it read 10.33 mV before the change and 4.42 mV after it (loop
+       bench, extracted core with the plates added to the netlist by hand). On the drawn
+       core, CI on edec851 reads 5.23, 3.91, 7.15 and 3.50 mV (tt, ss_hot, ff_cold,
+       ss_cold).
    * - R14
      - The bias bench's hold case loads vmid with an ideal 1.4 kΩ and 60 pF in place of
        C1, while the product's vmid carries the loop filter through its hold switches and
@@ -460,9 +463,12 @@ fourth signoff corner.
 2 Open checks
 =============
 
-The band plan on the RF varactor model (finding 32) and the coverage at ss devices, 125 °C and
-the passives' best case (finding 35) are open. model_agreement at ss_cold (R11) stays unmet
-at 20.4 % after three recorded attempts. The weak spots are the post-divider's hold timing,
-output_pulse and the hold settling of C1 at ss_cold, the pump's dummy node after an idle
-interval at ss_cold and the static phase error at ff devices, 125 °C and 1.14 V. Each is
-listed in signoff/pending, which CI prints, with the tool item of finding 29.
+The band plan on the RF form (finding 32, R2) and the coverage at ss devices, 125 °C and the
+passives' best case (finding 35) are met on both model forms. model_agreement at ss_cold (R11)
+stays unmet at 20.4 % at best after three recorded attempts, and CI's CPU sum (304.1
+CPU-minutes on edec851) is over its budget of 190 since the core runs on the kit's RF form.
+The weak spots are the post-divider's hold timing, output_pulse and the hold settling of C1 at
+ss_cold, the pump's dummy node after an idle interval at ss_cold, the static phase error at
+ss_cold and at ff devices, 125 °C and 1.14 V, the varactor branch's Q and the oscillator's
+figure of merit at ff_cold. Each is listed in signoff/pending, which CI prints, with the tool
+item of finding 29.

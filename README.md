@@ -43,30 +43,30 @@ blocks from their schematics. The model rows come from the behavioural loop fitt
 blocks measured at the corner. Rows with mismatch samples give the worst sample.
 
 <!-- results: written by make datasheet (namlc/datasheet.py) -->
-Every generated figure comes from one run of ``signoff run`` on signoff/namlc.toml and signoff/vco_core.toml at commit 3aa4bc8, which ended SIGNOFF OPEN for namlc and SIGNOFF PASS for vco_core. The corners are tt, ss_hot, ff_cold, ss_cold.
+Every generated figure comes from one run of ``signoff run`` on signoff/namlc.toml and signoff/vco_core.toml at commit edec851, which ended SIGNOFF OPEN for namlc and SIGNOFF PASS for vco_core. The corners are tt, ss_hot, ff_cold, ss_cold.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `band_cover_low`: Lowest frequency of the contiguous coverage of the eight bands (GHz) | ≤ 7.32 | 7.178 | 7.161 | 7.172 | 7.143 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
-| `band_cover_high`: Highest frequency of the contiguous coverage of the eight bands (GHz) | ≥ 7.68 | 7.912 | 7.967 | 7.831 | 7.968 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
-| `band_overlap`: Smallest overlap of adjacent bands, as a share of the narrower band (%) | ≥ 25 | 73.05 | 67.25 | 77.88 | 70.26 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
-| `bandwidth_low`: Smallest closed-loop bandwidth over every band, pump trim at reset (MHz) | ≥ 1.5 | 2.351 | 2.011 | 2.438 | 2.172 | met | model fitted at the corner |
-| `bandwidth_high`: Largest closed-loop bandwidth over every band, pump trim at reset (MHz) | ≤ 4.5 | 3.720 | 3.382 | 3.780 | 3.531 | met | model fitted at the corner |
-| `phase_margin`: Smallest phase margin over every band, pump trim at reset (deg) | ≥ 50 | 57.54 | 56.71 | 58.81 | 56.36 | met | model fitted at the corner |
-| `jitter`: Integrated random jitter, 10 kHz to 100 MHz, estimate from the noise budget (ps) | ≤ 1.5 | 0.3360 | 0.3816 | 0.3245 | 0.3143 | met | model fitted at the corner |
-| `jitter_stretch`: Integrated random jitter, stretch goal (ps) | ≤ 1.1 (stretch) | 0.3360 | 0.3816 | 0.3245 | 0.3143 | met, stretch | model fitted at the corner |
-| `lock_time`: Lock time from release of reset to within 5 ps, band search included (us) | ≤ 15 | 10.42 | 11.01 | 10.18 | 10.82 | met | model fitted at the corner |
-| `ref_spur`: Reference spur from the detector and pump ripple and the VCO gain (dBc), worst of 10 samples | ≤ −42 | −98.28 | −97.43 | −99.10 | −97.68 | met | schematic, with the extracted layout (core) |
-| `static_phase_error`: Static phase error before trim, worst over the control-voltage window (ps), worst of 10 samples | ≤ 40 | 19.49 | 20.80 | 22.93 | 27.14 | met | schematic, with the extracted layout (core) |
-| `power`: Supply power with the VCO at 7.68 GHz and the divide-by-4 output (mW) | ≤ 36 | 13.63 | – | – | – | met | schematic, with the extracted layout (core), logic from OpenSTA |
-| `lock_tt`: Settling run, largest phase error over the last 20 reference cycles (ps) | ≤ 5 | 1.737 | – | – | – | met | model oscillator and dividers, schematic detector, pump, filter and bias |
+| `band_cover_low`: Lowest frequency of the contiguous coverage of the eight bands (GHz) | ≤ 7.32 | 6.887 | 6.847 | 6.903 | 6.825 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
+| `band_cover_high`: Highest frequency of the contiguous coverage of the eight bands (GHz) | ≥ 7.68 | 7.893 | 7.944 | 7.811 | 7.970 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
+| `band_overlap`: Smallest overlap of adjacent bands, as a share of the narrower band (%) | ≥ 25 | 71.11 | 65.04 | 76.01 | 68.93 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
+| `bandwidth_low`: Smallest closed-loop bandwidth over every band, pump trim at reset (MHz) | ≥ 1.5 | 2.110 | 1.723 | 2.201 | 1.875 | met | model fitted at the corner |
+| `bandwidth_high`: Largest closed-loop bandwidth over every band, pump trim at reset (MHz) | ≤ 4.5 | 3.893 | 3.642 | 3.835 | 4.112 | met | model fitted at the corner |
+| `phase_margin`: Smallest phase margin over every band, pump trim at reset (deg) | ≥ 50 | 59.71 | 59.79 | 57.71 | 58.75 | met | model fitted at the corner |
+| `jitter`: Integrated random jitter, 10 kHz to 100 MHz, estimate from the noise budget (ps) | ≤ 1.5 | 0.2451 | 0.2964 | 0.2165 | 0.2658 | met | model fitted at the corner |
+| `jitter_stretch`: Integrated random jitter, stretch goal (ps) | ≤ 1.1 (stretch) | 0.2451 | 0.2964 | 0.2165 | 0.2658 | met, stretch | model fitted at the corner |
+| `lock_time`: Lock time from release of reset to within 5 ps, band search included (us) | ≤ 15 | 9.860 | 10.39 | 9.866 | 10.27 | met | model fitted at the corner |
+| `ref_spur`: Reference spur from the detector and pump ripple and the VCO gain (dBc), worst of 10 samples | ≤ −42 | −89.56 | −88.79 | −89.43 | −87.96 | met | schematic, with the extracted layout (core) |
+| `static_phase_error`: Static phase error before trim, worst over the control-voltage window (ps), worst of 10 samples | ≤ 40 | 27.87 | 30.04 | 28.04 | 36.92 | met | schematic, with the extracted layout (core) |
+| `power`: Supply power with the VCO at 7.68 GHz and the divide-by-4 output (mW) | ≤ 36 | 13.38 | – | – | – | met | schematic, with the extracted layout (core), logic from OpenSTA |
+| `lock_tt`: Settling run, largest phase error over the last 20 reference cycles (ps) | ≤ 5 | 0.9187 | – | – | – | met | model oscillator and dividers, schematic detector, pump, filter and bias |
 | `lock_tt_count`: Transistor run, largest deviation from 24 oscillator cycles a reference cycle | ≤ 0 | 0 | – | – | – | met | schematic with the extracted layout (core), whole deck |
 | `lock_tt_sign`: Transistor run, +1 when the control voltage corrects the phase step | ≥ 1 | 1 | – | – | – | met | schematic with the extracted layout (core), whole deck |
-| `lock_corners`: Settling run, largest phase error over the last 20 reference cycles (ps) | ≤ 5 | 1.737 | 0.7263 | 2.092 | 0.9296 | met | model oscillator and dividers, schematic detector, pump, filter and bias |
+| `lock_corners`: Settling run, largest phase error over the last 20 reference cycles (ps) | ≤ 5 | 0.9187 | 0.9599 | 1.982 | 0.5623 | met | model oscillator and dividers, schematic detector, pump, filter and bias |
 | `lock_count`: Transistor run, largest deviation from 24 oscillator cycles a reference cycle | ≤ 0 | 0 | 0 | 0 | 0 | met | schematic with the extracted layout (core), whole deck |
 | `lock_sign`: Transistor run, +1 when the control voltage corrects the phase step | ≥ 1 | 1 | 1 | 1 | 1 | met | schematic with the extracted layout (core), whole deck |
-| `lock_start_error`: Settling run, phase error at its start (ps) | ≥ 100 | 188.1 | 150.6 | 214.6 | 140.0 | met | model oscillator and dividers, schematic detector, pump, filter and bias |
-| `model_agreement`: Largest difference of model and transistor phase-step responses, share of the step (%) | ≤ 20 | 3.496 | 11.16 | 2.004 | 51.04 | not met, pending | model against the whole deck with the extracted layout (core) |
+| `lock_start_error`: Settling run, phase error at its start (ps) | ≥ 100 | 185.0 | 148.8 | 212.3 | 139.1 | met | model oscillator and dividers, schematic detector, pump, filter and bias |
+| `model_agreement`: Largest difference of model and transistor phase-step responses, share of the step (%) | ≤ 20 | 2.911 | 8.793 | 1.460 | 52.38 | not met, pending | model against the whole deck with the extracted layout (core) |
 | `logic_failures`: Failed self-checks of the logic bench closed around the model | ≤ 0 | 0 | – | – | – | met | RTL around the model fitted at tt |
 | `logic_checks`: Self-checks performed by the logic bench | ≥ 20 | 116 | – | – | – | met | RTL around the model fitted at tt |
 | `logic_cal_fail`: The case where calibration cannot succeed raises its status flag | ≥ 1 | 1 | – | – | – | met | RTL around the model fitted at tt |
@@ -74,25 +74,25 @@ Every generated figure comes from one run of ``signoff run`` on signoff/namlc.to
 | `flow_setup_slack`: Worst setup slack at the slow and fast corners, 5% derate (ns) | ≥ 0 | 1.534 | – | – | – | met | routed logic |
 | `flow_hold_slack`: Worst hold slack at the slow and fast corners, 5% derate (ns) | ≥ 0 | 0.1025 | – | – | – | met | routed logic |
 | `flow_route_violations`: Violations left after detailed routing | ≤ 0 | 0 | – | – | – | met | routed logic |
-| `band_reserve`, project row: Band width between the window comparator's trip points, left beyond the search error after drift from -40 to 125 C (MHz) | ≥ 0 | 28.69 | 21.48 | 32.84 | 33.11 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
-| `bank_q_on`, project row: Smallest Q at 7.5 GHz of a bank unit with its switch on, so the bank keeps the tank's Q | ≥ 40 | 80.92 | 54.02 | 106.2 | 70.04 | met | extracted layout (core) |
-| `varactor_q`, project row: Smallest Q at 7.5 GHz of the varactor branch on the kit's RF model, over the window | ≥ 10 | 18.46 | 17.52 | 20.11 | 16.00 | met | extracted layout (core) |
-| `vmid_hold_step`, project row: Step of vmid when hold falls, with the varactor replica of the core as load (mV) | ≤ 5 | 2.588 | 1.006 | 2.879 | 0.1761 | met | schematic, with the extracted layout (core) as load |
+| `band_reserve`, project row: Band width between the window comparator's trip points, left beyond the search error after drift from -40 to 125 C (MHz) | ≥ 0 | 50.75 | 39.23 | 56.34 | 61.05 | met | extracted layout (core), schematic (bias, first divider, filter, window) |
+| `bank_q_on`, project row: Smallest Q at 7.5 GHz of a bank unit with its switch on, so the bank keeps the tank's Q | ≥ 40 | 80.11 | 53.68 | 104.9 | 69.38 | met | extracted layout (core) |
+| `varactor_q`, project row: Smallest Q at 7.5 GHz of the varactor branch on the kit's RF model, over the window | ≥ 10 | 11.54 | 11.12 | 12.14 | 10.84 | met | extracted layout (core) |
+| `vmid_hold_step`, project row: Step of vmid when hold falls, with the varactor replica of the core as load (mV) | ≤ 5 | 2.591 | 1.024 | 2.876 | 0.2212 | met | schematic, with the extracted layout (core) as load |
 | `output_pulse`, project row: Narrowest fabric-clock pulse over the nominal half-period, through divide changes and reset | ≥ 0.8 | 0.9813 | 0.8456 | 0.9793 | 0.8032 | met | schematic |
 | `output_startup`, project row: Fabric-clock crossings of vdd/2 from the operating point to the first out_en, a start above it counting as one (edges) | ≤ 0 | 0 | 0 | 0 | 0 | met | schematic |
 | `output_count`, project row: Largest deviation of the fabric-clock cycle count from fvco/N in settled windows at /2, /4 and /8 (cycles) | ≤ 0 | 0 | 0 | 0 | 0 | met | schematic |
 | `output_swing`, project row: Smallest fabric-clock swing into 100 fF in the settled windows, as a share of vdd (%) | ≥ 90 | 109.3 | 104.4 | 109.1 | 109.9 | met | schematic |
-| `core_overlap`: Smallest overlap of adjacent bands of the extracted core, as a share of a band (%) | ≥ 25 | 72.77 | 66.50 | 78.41 | 68.89 | met | extracted layout (core alone) |
+| `core_overlap`: Smallest overlap of adjacent bands of the extracted core, as a share of a band (%) | ≥ 25 | 70.90 | 63.93 | 76.77 | 66.81 | met | extracted layout (core alone) |
 <!-- end of results -->
 
-The table comes from `.ci/run` on a clean clone of commit 3aa4bc8 with an empty HOME, confined
-to two cores (`taskset -c 0,1`). It exited 0 after 4321 s with SIGNOFF OPEN for namlc (spec 33
-of 34, faults 2 of 2, lock 2 of 2) and SIGNOFF PASS for vco_core, 695 tests passed, and the
-benches took 140.3 CPU-minutes against a budget of 190. Every row is met at every corner but
-one: model_agreement at ss_cold reads 51.0 % against 20 (20.4 % at best, on the design before
-the whole deck's operating point was given larger shunts), after three recorded attempts. It
-stands in signoff/pending, which also lists the project's weak spots, the coverage miss at one
-crossing outside CI and one tool item. No release check was run on this design.
+The table comes from `.ci/run` on a clean clone of commit edec851 with an empty HOME, on 8
+cores. It exited 0 after 2547 s with SIGNOFF OPEN for namlc (spec 33 of 34, faults 2 of 2,
+lock 2 of 2) and SIGNOFF PASS for vco_core, and 762 tests passed. Every row is met at every
+corner but one: model_agreement at ss_cold reads 52.4 % against 20 (20.4 % at best, on an
+earlier design), after three recorded attempts. The benches took 304.1 CPU-minutes against a
+budget of 190, because the core's RF devices now run on the kit's non-quasi-static RF form in
+every bench that holds it. Both stand in signoff/pending, which also lists the project's weak
+spots and one tool item. No release check was run on this design.
 
 The datasheet (doc/datasheet.rst) gives the design for an integrator: ports, registers and
 operating sequence, and the oscillator, loop, noise, power and drawn core in detail, with the
@@ -131,15 +131,13 @@ configuration in signoff/, the CPU table and the pending list):
 
     make test
 
-On 8 cores a whole `.ci/run` takes about 20 minutes (1158 s on 31495c8, 131.8
-CPU-minutes). Confined to two cores (`taskset -c 0,1`) on a clean clone of 3aa4bc8 it exited
-0 after 4321 s (72 minutes), with 140.3 CPU-minutes in the benches; a run of ee65742 on two
-other cores beside it (`taskset -c 2,3`) took 4190 s and 135.3 CPU-minutes. The CPU figures
-vary from run to run of the same benches: two 8-core runs of ed09332 and 1bc54ac, whose
-benches are the same, took 134.4 and 150.9 CPU-minutes. An earlier two-core run, of c5605f8,
-ended with a failed build of one of the core's faults, because two KLayout runs shared a
-temporary file of the kit's cell library (doc/notes/layout-temp-race.md); each KLayout run
-now has a temporary folder of its own.
+On 8 cores a whole `.ci/run` took 2547 s (42 minutes) and 304.1 CPU-minutes on edec851, with
+the core on the kit's RF form. The pump bench took 5381 CPU-s of that, its detector deck at
+ss_cold and ff_cold about 180 CPU-s a sample, and the loop bench 6397 CPU-s. Before the RF form
+a run took about 20 minutes and 134 to 151 CPU-minutes on 8 cores, and 72 minutes confined to
+two cores (`taskset -c 0,1`, 3aa4bc8). The CPU figures vary by about 12 % from run to run of the
+same benches. Each KLayout run has a temporary folder of its own, because two runs once shared
+a temporary file of the kit's cell library (doc/notes/layout-temp-race.md).
 
 The oscillator core is drawn by layout/vco_core.py from the kit's parameterised cells. `make
 layout` writes build/layout/vco_core.gds, `make extracted` has signoff extract it (Magic,
