@@ -354,7 +354,7 @@ reference step in the transistor run and in the model's run of the same step.
 
    Lock transient, loop bench at tt: settling run (model oscillator and dividers, schematic
    detector, pump, filter and bias) and transistor run (schematic blocks, extracted core)
-   against the model (``make lock`` on a fresh clone of ed09332).
+   against the model (``make lock`` on a fresh clone of edec851).
 
 8 Noise
 =======

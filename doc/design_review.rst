@@ -396,7 +396,8 @@ fourth signoff corner.
      - ``make lock`` on a fresh clone of 31495c8 with an empty HOME: exit 0 after
        1502 s, settle error 1.74 ps and agreement 3.6 % at tt (schematic blocks,
        extracted core). Again on ed09332: exit 0 after 592 s, settle error 1.74 ps and
-       agreement 3.5 %.
+       agreement 3.5 %. Again on edec851, with the core on the RF form: exit 0, settle error
+       0.92 ps and agreement 2.9 %.
    * - R9
      - At ss_cold the pump bench gives static phase errors of 18.0 to 41.7 ps over ten
        samples, and sample 6 stops on "charge does not fall as the feedback lags". One
