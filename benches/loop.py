@@ -276,12 +276,14 @@ def static_run(vlock):
                                STATIC_STEP, "static.dat")
     result = spice.run("static", deck, ["static.dat"])
     time_s, vectors = result.data[0]
+    for index in range(len(STATIC_DELAYS)):
+        lockfig.check_start(vectors[5 * index + 4], vlock, STATIC_START_V, f"static run {index}",
+                            "cp_out")
     found = []
     for first in (STATIC_FIRST - 1, STATIC_FIRST):
         offsets, charges = [], []
         for index in range(len(STATIC_DELAYS)):
-            ref, fb, pump, leak, node = (vectors[5 * index + column] for column in range(5))
-            lockfig.check_start(node, vlock, STATIC_START_V, f"static run {index}")
+            ref, fb, pump, leak = (vectors[5 * index + column] for column in range(4))
             ref = measure.crossings(time_s, ref, VMID, "rise")
             fb = measure.crossings(time_s, fb, VMID, "rise")
             judged = ref[first:first + STATIC_CYCLES + 1]

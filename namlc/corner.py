@@ -7,7 +7,7 @@ import os
 
 import numpy as np
 
-from namlc import behav, fit, measure, noise, osc, spice
+from namlc import behav, fit, lockfig, measure, noise, osc, spice
 
 TRIM       = behav.TRIM_RESET
 SOURCE_OHM = 50
@@ -312,9 +312,7 @@ def detector_charges(result, vdd, vctrl):
     charges, pulses = [], []
     for index in range(len(DETECTOR_OFFSETS)):
         up, dn, current, control = (vectors[4 * index + column] for column in range(4))
-        if abs(control[0] - vctrl) > DETECTOR_START_V:
-            raise ValueError(f"detector run started with vctrl at {control[0]:.4f} V, not"
-                             f" {vctrl:.4f} V: its operating point lost the initial conditions")
+        lockfig.check_start(control, vctrl, DETECTOR_START_V, "detector run", "vctrl")
         charges.append([fit.cycle_charge(time, current, pair) for pair in zip(bounds, bounds[1:])])
         # reset pulse: the time that up and dn are both high
         both = np.minimum(up, dn)[time > bounds[0]]

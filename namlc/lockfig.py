@@ -160,16 +160,16 @@ def static_offset(offsets, charges, near=None):
     return float(found)
 
 
-def check_start(wave, level, tolerance, what):
-    """Raise unless a run's first value lies within tolerance of the level
-    that its initial conditions set. An operating point that fails hands
-    the transient its own, which ignores them."""
+def check_start(wave, level, tolerance, what, node="the node"):
+    """Raise unless a run's first value of node lies within tolerance of
+    the level that its initial conditions set. An operating point that
+    fails hands the transient its own, which ignores them."""
     values = np.asarray(wave, dtype=float)
     if values.size == 0 or not np.isfinite(values[0]):
         raise ValueError(f"{what}: no start value")
     if abs(values[0] - level) > tolerance:
-        raise ValueError(f"{what} started at {values[0]:.4f} V, not {level:.4f} V: its operating "
-                         "point lost the initial conditions")
+        raise ValueError(f"{what} started with {node} at {values[0]:.4f} V, not {level:.4f} V: "
+                         "its operating point lost the initial conditions")
 
 
 def charge_slope(offsets, charges, at, near):
