@@ -12,9 +12,22 @@ OSDI     := $(patsubst models/%.va,build/osdi/%.osdi,$(MODELS))
 EXTRACTED    := build/extracted/vco_core_merged.spice
 QUASI_STATIC := build/extracted/vco_core_merged_qs.spice
 
-.PHONY: all osdi lock noise tuning datasheet test pytest signoff pending blocks crossings clean rtl-lint synth cosim flow layout layout-plot extracted
+.PHONY: all python-packages osdi lock noise tuning datasheet test pytest signoff pending blocks crossings clean rtl-lint synth cosim flow layout layout-plot extracted
 
 all: osdi
+
+# ----------------------------------------------------------------------------
+#  Python packages
+# ----------------------------------------------------------------------------
+
+# Every target that runs Python, benches included, first installs the pinned
+# packages of requirements.txt, but only when one of the imports below is
+# missing, so a machine that has them pays one interpreter start.
+PY_IMPORTS := numpy scipy matplotlib pytest
+
+python-packages:
+	@$(PYTHON) -c 'import importlib.util as u, sys; sys.exit(any(u.find_spec(m) is None for m in sys.argv[1:]))' $(PY_IMPORTS) || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # ----------------------------------------------------------------------------
 #  Behavioural oscillator
@@ -59,7 +72,7 @@ $(COSIM): models/pll_ctrl_cosim.sv $(RTL)
 	mv -f $$work/.so $(CURDIR)/$@ && rm -rf $$work
 
 # The stock OpenROAD flow to a routed design, timed at slow and fast
-flow: $(OSDI)
+flow: python-packages $(OSDI)
 	$(SIGNOFF) sim signoff/namlc.toml flow --corner tt
 
 # ----------------------------------------------------------------------------
@@ -87,13 +100,13 @@ build/layout/vco_core.gds: layout/vco_core.py
 # nets (table written by the layout script).
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): build/layout/vco_core.gds circuits/vco_core.sp namlc/fingers.py
+$(EXTRACTED): build/layout/vco_core.gds circuits/vco_core.sp namlc/fingers.py | python-packages
 	$(SIGNOFF) extract -D merged= signoff/vco_core.toml vco_core
 	$(PYTHON) -m namlc.fingers build/extracted/vco_core.spice $@ build/layout/vco_core.bodies
 
 # The same netlist on the kit's quasi-static form (rfmode=0), which the
 # crossings runs give as merged= to hold the bands on both forms.
-$(QUASI_STATIC): $(EXTRACTED) namlc/fingers.py
+$(QUASI_STATIC): $(EXTRACTED) namlc/fingers.py | python-packages
 	$(PYTHON) -m namlc.fingers --quasi-static $< $@
 
 layout-plot: doc/plots/vco_core_layout.png
@@ -108,7 +121,7 @@ doc/plots/vco_core_layout.png: layout/vco_core.py
 
 # The plot is drawn from whatever settling record and step responses the run
 # left, and make then returns the run's own status.
-lock: $(OSDI) $(COSIM) $(EXTRACTED)
+lock: python-packages $(OSDI) $(COSIM) $(EXTRACTED)
 	mkdir -p build/lock
 	rm -f build/lock/settle.dat build/lock/settle.dat.offset build/lock/settle.dat.step
 	status=0; LOCK_PLOT_DATA=$(CURDIR)/build/lock/settle.dat \
@@ -121,7 +134,7 @@ lock: $(OSDI) $(COSIM) $(EXTRACTED)
 
 # The model bench writes the phase noise of its worst band by source, which
 # doc/plots/phase_noise.png shows; make then returns the run's own status.
-noise: $(OSDI) $(COSIM) $(EXTRACTED)
+noise: python-packages $(OSDI) $(COSIM) $(EXTRACTED)
 	mkdir -p build/noise
 	rm -f build/noise/phase_noise.dat
 	status=0; NOISE_PLOT_DATA=$(CURDIR)/build/noise/phase_noise.dat \
@@ -135,7 +148,7 @@ noise: $(OSDI) $(COSIM) $(EXTRACTED)
 # The band bench writes the frequency of every band at the window's trip
 # points and at vmid, which doc/plots/tuning_curves.png shows. Its run folder
 # is its own, so a full run's results in build/signoff stay for make datasheet.
-tuning: $(OSDI) $(EXTRACTED)
+tuning: python-packages $(OSDI) $(EXTRACTED)
 	mkdir -p build/tuning
 	rm -f build/tuning/tuning.dat
 	status=0; TUNING_PLOT_DATA=$(CURDIR)/build/tuning/tuning.dat \
@@ -151,7 +164,7 @@ tuning: $(OSDI) $(EXTRACTED)
 # COMMIT where git cannot tell it.
 RUN ?= build/signoff
 
-datasheet:
+datasheet: python-packages
 	$(PYTHON) -m namlc.datasheet $(RUN) $(if $(COMMIT),--commit $(COMMIT))
 
 # ----------------------------------------------------------------------------
@@ -160,7 +173,7 @@ datasheet:
 
 CPU_BUDGET_MIN := 190
 
-test: $(OSDI) $(COSIM) $(EXTRACTED)
+test: python-packages $(OSDI) $(COSIM) $(EXTRACTED)
 	$(MAKE) --no-print-directory rtl-lint synth
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
@@ -170,14 +183,14 @@ test: $(OSDI) $(COSIM) $(EXTRACTED)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-pytest:
+pytest: python-packages
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------------
 #  Block benches at every corner, results kept in doc/blocks.md
 # ----------------------------------------------------------------------------
 
-blocks: $(OSDI)
+blocks: python-packages $(OSDI)
 	$(PYTHON) benches/run_blocks.py benches/blocks.toml $(CORNERS) > doc/blocks.md
 
 # ----------------------------------------------------------------------------
@@ -187,7 +200,7 @@ blocks: $(OSDI)
 # The two band benches run as well on the core's quasi-static copy, at the
 # signoff corners and the crossings. Misses and failed runs are written into
 # the record, and make then returns the runner's own status.
-crossings: $(OSDI) $(COSIM) $(EXTRACTED) $(QUASI_STATIC)
+crossings: python-packages $(OSDI) $(COSIM) $(EXTRACTED) $(QUASI_STATIC)
 	mkdir -p build/crossings
 	status=0; $(PYTHON) benches/run_crossings.py build/crossings || status=$$?; \
 	$(PYTHON) benches/crossings_doc.py build/crossings/runs.json doc/crossings.md && exit $$status
