@@ -183,7 +183,7 @@ test: python-packages $(OSDI) $(COSIM) $(EXTRACTED)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-pytest: python-packages
+pytest: python-packages $(OSDI)
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------------
