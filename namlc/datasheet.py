@@ -31,6 +31,7 @@ SOURCES = {
     "pump":      "schematic, with the extracted layout (core)",
     "output":    "schematic",
     "bias":      "schematic, with the extracted layout (core) as load",
+    "loop_gain": "schematic (bias, pump, filter)",
     "power":     "schematic, with the extracted layout (core), logic from OpenSTA",
     "logic":     "RTL around the model fitted at tt",
     "flow":      "routed logic",
