@@ -27,7 +27,8 @@ PY_IMPORTS := numpy scipy matplotlib pytest
 
 python-packages:
 	@$(PYTHON) -c 'import importlib.util as u, sys; sys.exit(any(u.find_spec(m) is None for m in sys.argv[1:]))' $(PY_IMPORTS) || \
-	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	  { echo "installing requirements.txt into $$($(PYTHON) -c 'import sys; print(sys.prefix)')"; \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt; }
 
 # ----------------------------------------------------------------------------
 #  Behavioural oscillator
