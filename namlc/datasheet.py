@@ -834,19 +834,29 @@ def fault_slip(path):
     return text[len(opening):]
 
 
+def fault_patches(config, root=ROOT):
+    """{fault name: patch path} of signoff/CONFIG.toml. Two faults can share
+    a patch, a release fault aiming it at a longer check."""
+    with open(root / "signoff" / f"{config}.toml", "rb") as stream:
+        entries = tomllib.load(stream).get("fault", [])
+    return {entry.get("name", pathlib.Path(entry["patch"]).stem): root / entry["patch"]
+            for entry in entries if "patch" in entry}
+
+
 def faults(run, root=ROOT):
     rows = []
     for config in CONFIGS:
         items = run.reports[config]["checks"].get("faults", {}).get("items", [])
         if not items:
             raise MissingFigure(f"{config} run: no fault was run")
+        patches = fault_patches(config, root)
         for item in items:
+            if item["name"] not in patches:
+                raise ValueError(f"{config} run: fault {item['name']} has no patch in the configuration")
             result = item["text"].split(";")[0]
             if item["status"] != "pass":
                 result = f"not caught: {result}"
-            rows.append([f"``{item['name']}``", config,
-                         fault_slip(root / "tests" / "faults" / f"{item['name']}.patch"),
-                         result])
+            rows.append([f"``{item['name']}``", config, fault_slip(patches[item["name"]]), result])
     return table("Each fault below is a patch applied to a copy of the project, and the run "
                  "shows which check caught it.",
                  ["Fault", "Configuration", "Slip", "Result"], rows, [14, 12, 40, 34])

@@ -164,6 +164,27 @@ def test_faults_and_core(run):
     assert "     - 9000" in datasheet.core(run)
 
 
+def with_fault(run, name, text):
+    items = run.reports["namlc"]["checks"]["faults"]["items"]
+    items.append({"name": name, "status": "pass", "text": text})
+    return run
+
+
+def test_release_fault_takes_the_slip_of_its_patch(run):
+    run = with_fault(run, "r1_tenfold_model", "caught by spec:bandwidth_high: 7.7 MHz (at most 4.5)")
+    lines = datasheet.faults(run)
+    model = lines.index("   * - ``r1_tenfold_model``")
+    short = lines.index("   * - ``r1_tenfold``")
+    assert lines[model + 2] == lines[short + 2]
+    assert "ten times too large" in lines[model + 2]
+    assert "caught by spec:bandwidth_high" in lines[model + 3]
+
+
+def test_fault_without_a_patch_in_the_configuration_fails(run):
+    with pytest.raises(ValueError):
+        datasheet.faults(with_fault(run, "no_such_fault", "caught by spec:icp_r1"))
+
+
 def test_number_format():
     assert datasheet.number(7.83) == "7.830"
     assert datasheet.number(-91.8296) == "\u221291.83"
