@@ -10,7 +10,7 @@ as the model's loop analysis does. R1 is read in place by the AC fit of the mode
 with hold low and an ideal 3.5 pF on vctrl. The sweep starts at 1 kHz, a decade below the model bench's, so
 the zero stays inside it with R1 ten times too large. Every block is on the schematic.
 
-The figures below come from the loop gain bench (signoff sim at each corner, this branch, schematic).
+The figures below come from the loop gain bench (signoff sim at each corner, commit accc01e, schematic).
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
@@ -54,4 +54,4 @@ extreme points keeps 1.50 to 4.50 MHz and at least 54.0° of phase margin (ff_co
 The row holds the bandwidth rows only against Icp·R1 moving alone. The detector's gain over the DC pump
 current (1.28 to 1.41 on edec851), the oscillator gain, C1, C2 and C3 lie outside it, and the model bench
 remains the judge of bandwidth and phase margin. With R1 ten times too large, the bench reads 231.7 % at tt
-and 230.3 % at ss_cold (patched copy, signoff sim, this branch).
+and 230.3 to 233.7 % over the four corners (faults check on a patched copy, commit aaa891f).
