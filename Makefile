@@ -9,7 +9,9 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS  := tt ss_hot ff_cold ss_cold
 MODELS   := $(wildcard models/*.va)
 OSDI     := $(patsubst models/%.va,build/osdi/%.osdi,$(MODELS))
-EXTRACTED    := build/extracted/vco_core_merged.spice
+CORE_MERGED  := build/extracted/vco_core_merged.spice
+PUMP_MERGED  := build/extracted/chargepump_merged.spice
+EXTRACTED    := $(CORE_MERGED) $(PUMP_MERGED)
 QUASI_STATIC := build/extracted/vco_core_merged_qs.spice
 
 .PHONY: all osdi lock noise tuning datasheet test pytest signoff pending blocks crossings clean rtl-lint synth cosim flow layout layout-plot extracted
@@ -63,7 +65,7 @@ flow: $(OSDI)
 	$(SIGNOFF) sim signoff/namlc.toml flow --corner tt
 
 # ----------------------------------------------------------------------------
-#  Drawn oscillator core
+#  Drawn blocks: oscillator core and charge pump
 # ----------------------------------------------------------------------------
 
 # The kit's cell library writes its preprocessed code under a fixed name in
@@ -74,7 +76,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT      := tmp=$$(mktemp -d) || exit 1; TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r
 KLAYOUT_END  := status=$$?; rm -rf "$$tmp"; exit $$status
 
-layout: build/layout/vco_core.gds
+layout: build/layout/vco_core.gds build/layout/chargepump.gds
 
 build/layout/vco_core.gds: layout/vco_core.py
 	mkdir -p $(dir $@)
@@ -87,20 +89,34 @@ build/layout/vco_core.gds: layout/vco_core.py
 # nets (table written by the layout script).
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): build/layout/vco_core.gds circuits/vco_core.sp namlc/fingers.py
+$(CORE_MERGED): build/layout/vco_core.gds circuits/vco_core.sp namlc/fingers.py
 	$(SIGNOFF) extract -D merged= signoff/vco_core.toml vco_core
 	$(PYTHON) -m namlc.fingers build/extracted/vco_core.spice $@ build/layout/vco_core.bodies
 
 # The same netlist on the kit's quasi-static form (rfmode=0), which the
 # crossings runs give as merged= to hold the bands on both forms.
-$(QUASI_STATIC): $(EXTRACTED) namlc/fingers.py
+$(QUASI_STATIC): $(CORE_MERGED) namlc/fingers.py
 	$(PYTHON) -m namlc.fingers --quasi-static $< $@
 
-layout-plot: doc/plots/vco_core_layout.png
+layout-plot: doc/plots/vco_core_layout.png doc/plots/chargepump_layout.png
 
 doc/plots/vco_core_layout.png: layout/vco_core.py
 	mkdir -p build/layout $(dir $@)
 	$(KLAYOUT) $< -rd gds=build/layout/vco_core.gds -rd png=$@; $(KLAYOUT_END)
+
+# The pump's rows, channels and trunks are drawn by its own script, and its
+# resistor bodies are folded as the core's are.
+build/layout/chargepump.gds: layout/chargepump.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) $< -rd gds=$@; $(KLAYOUT_END)
+
+$(PUMP_MERGED): build/layout/chargepump.gds circuits/chargepump.sp namlc/fingers.py
+	$(SIGNOFF) extract -D merged= signoff/chargepump.toml chargepump
+	$(PYTHON) -m namlc.fingers build/extracted/chargepump.spice $@ build/layout/chargepump.bodies
+
+doc/plots/chargepump_layout.png: layout/chargepump.py
+	mkdir -p build/layout $(dir $@)
+	$(KLAYOUT) $< -rd gds=build/layout/chargepump.gds -rd png=$@; $(KLAYOUT_END)
 
 # ----------------------------------------------------------------------------
 #  Main job: closed loop at the typical corner

@@ -157,7 +157,4 @@ xm99 dum   b1    vss  vss sg13_lv_nmos w=3u   l=1u   ng=1
 
 xc3  dum   vss   cap_cmim w=20u l=20u
 
-cw_cn  cn  vss 3f
-cw_cpn cpn vss 3f
-cw_out cp_out vss 10f
 .ends chargepump
