@@ -75,43 +75,45 @@ def mirror_rows(units, order, model, w, l, ng, rail):
 N_MIRROR = mirror_rows(N_UNIT, N_ORDER, "nmos", 5, 2, 1, "vss")
 P_MIRROR = mirror_rows(P_UNIT, P_ORDER, "pmos", 12, 2, 2, "vdd")
 
-# cascodes and switches beside their mirrors, then the bias cascodes
+# Cascodes and switches beside their mirrors, then the bias cascodes. The
+# switches stand at the right end of their rows, next to the pins, so that
+# cp_out runs short.
 N_CASCODE = [
-    mos("nmos", 4,    0.13, 4,  "cp_out", "dn",  "cn"),      # xm74
-    mos("nmos", 30,   0.5,  6,  "cn",     "vcn", "mn"),      # xm76
-    mos("nmos", 4,    0.13, 4,  "dum",    "dnb", "cn"),      # xm75
     mos("nmos", 5,    0.5,  1,  "vcn",    "vcn", "sn"),      # xm7
     mos("nmos", 5,    0.5,  1,  "ib_cp",  "vcn", "nr2"),     # xm10
     mos("nmos", 5,    0.5,  1,  "vbp",    "vcn", "nr4"),     # xm13
-    ("res", "xr1"),
+    mos("nmos", 4,    0.13, 4,  "dum",    "dnb", "cn"),      # xm75
+    mos("nmos", 30,   0.5,  6,  "cn",     "vcn", "mn"),      # xm76
+    mos("nmos", 4,    0.13, 4,  "cp_out", "dn",  "cn"),      # xm74
 ]
 P_CASCODE = [
-    mos("pmos", 8,    0.13, 4,  "cp_out", "upb", "cpn"),     # xm84
-    mos("pmos", 72,   0.5,  12, "cpn",    "vcp", "mp"),      # xm86
-    mos("pmos", 8,    0.13, 4,  "dum",    "up",  "cpn"),     # xm85
-    mos("pmos", 12,   0.5,  2,  "vcp",    "vcp", "sp"),      # xm8
-    mos("pmos", 12,   0.5,  2,  "vbp",    "vcp", "pr2"),     # xm16
     mos("pmos", 12,   1,    2,  "pd",     "pd",  "vdd"),     # xm3
     mos("pmos", 12,   1,    2,  "vcn",    "pd",  "vdd"),     # xm5
+    mos("pmos", 12,   0.5,  2,  "vcp",    "vcp", "sp"),      # xm8
+    mos("pmos", 12,   0.5,  2,  "vbp",    "vcp", "pr2"),     # xm16
+    mos("pmos", 8,    0.13, 4,  "dum",    "up",  "cpn"),     # xm85
+    mos("pmos", 72,   0.5,  12, "cpn",    "vcp", "mp"),      # xm86
+    mos("pmos", 8,    0.13, 4,  "cp_out", "upb", "cpn"),     # xm84
 ]
 
-# trim decoders and the gate switches of each segment
-N_LOGIC = [
+# Trim decoders and the gate switches of each segment, in two rows of each
+# kind, with a bias resistor beside each NMOS row
+N_LOGIC = [[
     mos("nmos", 0.3,  0.13, 1,  "enb",  "en",    "vss"),     # xm21
     mos("nmos", 0.5,  0.13, 1,  "gnf",  "en",    "ib_cp"),   # xm40
     mos("nmos", 0.5,  0.13, 1,  "gnf",  "enb",   "vss"),     # xm42
     mos("nmos", 0.5,  0.13, 1,  "gpf",  "en",    "vbp"),     # xm43
-]
-P_LOGIC = [
+], []]
+P_LOGIC = [[
     mos("pmos", 0.6,  0.13, 1,  "enb",  "en",    "vdd"),     # xm20
     mos("pmos", 0.5,  0.13, 1,  "gnf",  "enb",   "ib_cp"),   # xm41
     mos("pmos", 0.5,  0.13, 1,  "gpf",  "enb",   "vbp"),     # xm44
     mos("pmos", 0.5,  0.13, 1,  "gpf",  "en",    "vdd"),     # xm45
-]
+], []]
 for bit in range(3):
     off, on, st, trim = f"off{bit}", f"on{bit}", f"st{bit}", f"trim{bit}"
     gn, gp = f"gn{bit}", f"gp{bit}"
-    N_LOGIC += [
+    N_LOGIC[min(bit, 1)] += [
         mos("nmos", 0.6,  0.13, 1,  off,  trim,  st),        # xm24 xm30 xm36
         mos("nmos", 0.6,  0.13, 1,  st,   "en",  "vss"),     # xm25 xm31 xm37
         mos("nmos", 0.3,  0.13, 1,  on,   off,   "vss"),     # xm27 xm33 xm39
@@ -119,7 +121,7 @@ for bit in range(3):
         mos("nmos", 0.5,  0.13, 1,  gn,   off,   "vss"),     # xm48 xm54 xm60
         mos("nmos", 0.5,  0.13, 1,  gp,   on,    "vbp"),     # xm49 xm55 xm61
     ]
-    P_LOGIC += [
+    P_LOGIC[min(bit, 1)] += [
         mos("pmos", 0.6,  0.13, 1,  off,  trim,  "vdd"),     # xm22 xm28 xm34
         mos("pmos", 0.6,  0.13, 1,  off,  "en",  "vdd"),     # xm23 xm29 xm35
         mos("pmos", 0.6,  0.13, 1,  on,   off,   "vdd"),     # xm26 xm32 xm38
@@ -127,7 +129,8 @@ for bit in range(3):
         mos("pmos", 0.5,  0.13, 1,  gp,   off,   "vbp"),     # xm50 xm56 xm62
         mos("pmos", 0.5,  0.13, 1,  gp,   on,    "vdd"),     # xm51 xm57 xm63
     ]
-N_LOGIC.append(("res", "xr2"))
+N_LOGIC[0].append(("res", "xr1"))
+N_LOGIC[1].append(("res", "xr2"))
 
 PORTS = ["cp_out", "up", "upb", "dn", "dnb", "ib_cp", "en", "trim0", "trim1", "trim2", "vdd", "vss"]
 
@@ -335,8 +338,14 @@ def row(name, entries, y, kind):
     else:
         tap("ptap1", X0 - MARGIN + 0.6, tap_top - 0.6, right, tap_top)
 
-    # channel: one track a net, in name order
+    # Channel: one track a net, in name order, but cp_out on top with the
+    # row's rail under it, so that no switch drive runs beside it.
     nets = sorted({riser[0] for riser in risers})
+    rail = "vdd" if kind == "p" else "vss"
+    for net in (rail, "cp_out"):
+        if net in nets:
+            nets.remove(net)
+            nets.append(net)
     tracks = {net: top_y + 0.6 + index * PITCH for index, net in enumerate(nets)}
     ROWS.append((name, risers, right))
     CHANNELS.append(tracks)
@@ -353,20 +362,21 @@ def rows_from(y, plan):
 #  Dummy-node follower
 # ----------------------------------------------------------------------------
 
-# Drawn in rows of its own above the mirrors, so it can be redrawn alone.
+# Drawn in rows of its own above the mirrors, so it can be redrawn alone. The
+# input devices stand at the right ends, next to the pins.
 FOLLOWER_N = [
     mos("nmos", 20,   2,    4,  "tn",   "ib_cp",  "vss"),    # xm90
-    mos("nmos", 4,    0.5,  2,  "a1",   "cp_out", "tn"),     # xm91
-    mos("nmos", 4,    0.5,  2,  "dum",  "dum",    "tn"),     # xm92
     mos("nmos", 3,    1,    1,  "b1",   "b1",     "vss"),    # xm98
     mos("nmos", 3,    1,    1,  "dum",  "b1",     "vss"),    # xm99
+    mos("nmos", 4,    0.5,  2,  "dum",  "dum",    "tn"),     # xm92
+    mos("nmos", 4,    0.5,  2,  "a1",   "cp_out", "tn"),     # xm91
 ]
 FOLLOWER_P = [
     mos("pmos", 36,   1,    6,  "a1",   "a1",     "vdd"),    # xm93
     mos("pmos", 36,   1,    6,  "dum",  "a1",     "vdd"),    # xm94
     mos("pmos", 24,   1,    4,  "tp",   "pd",     "vdd"),    # xm95
-    mos("pmos", 8,    0.5,  2,  "b1",   "cp_out", "tp"),     # xm96
     mos("pmos", 8,    0.5,  2,  "dum",  "dum",    "tp"),     # xm97
+    mos("pmos", 8,    0.5,  2,  "b1",   "cp_out", "tp"),     # xm96
 ]
 CAP["xc3"] = (20, 20, ("dum", "vss"))
 
@@ -383,8 +393,10 @@ y = rows_from(0.0, [
     ("sink_b", N_MIRROR[1], "n"),
     ("sink_a", N_MIRROR[0], "n"),
     ("sink_cascode", N_CASCODE, "n"),
-    ("logic_n", N_LOGIC, "n"),
-    ("logic_p", P_LOGIC, "p"),
+    ("logic_n0", N_LOGIC[0], "n"),
+    ("logic_n1", N_LOGIC[1], "n"),
+    ("logic_p0", P_LOGIC[0], "p"),
+    ("logic_p1", P_LOGIC[1], "p"),
     ("source_cascode", P_CASCODE, "p"),
     ("source_a", P_MIRROR[0], "p"),
     ("source_b", P_MIRROR[1], "p"),
@@ -396,16 +408,19 @@ y_top = follower(y)
 # ----------------------------------------------------------------------------
 
 count = {}
+X_TRUNK = max(right for _, _, right in ROWS) + 1.5
 for tracks in CHANNELS:
     for net in tracks:
         count[net] = count.get(net, 0) + 1
 # the nets of each capacitor side by side, so that one plate covers both trunks
 PLATE_NETS = ["dum", "vss", "vcn", "vdd", "vcp"]
-trunk_nets = PLATE_NETS + sorted(net for net in count if net not in PLATE_NETS
+# and cp_out last, two pitches from its neighbour
+trunk_nets = PLATE_NETS + sorted(net for net in count if net not in PLATE_NETS + ["cp_out"]
                                  and (count[net] > 1 or net in PORTS))
-X_TRUNK = max(right for _, _, right in ROWS) + 1.5
 TRUNK = {net: X_TRUNK + index * PITCH for index, net in enumerate(trunk_nets)}
-X_EDGE = X_TRUNK + max(len(trunk_nets) * PITCH, 22.0) + 1.0
+TRUNK["cp_out"] = X_TRUNK + (len(trunk_nets) + 1) * PITCH
+trunk_nets.append("cp_out")
+X_EDGE = X_TRUNK + max((len(trunk_nets) + 1) * PITCH, 22.0) + 1.0
 TRUNK_SPAN = {net: [] for net in trunk_nets}
 
 # risers up to their tracks
