@@ -76,6 +76,34 @@ def least_slope(offsets, charges):
 
 
 # ----------------------------------------------------------------------------
+#  Up and down currents
+# ----------------------------------------------------------------------------
+
+def current_mismatch(control, up, down, centre):
+    """(mismatch in percent, control voltage where it is largest, Icp) of up
+    and down currents read at the same rising control voltages.
+
+    Icp is the mean of the two currents at centre, interpolated, and the
+    mismatch the largest |up - down| over the sweep as a share of it. Both
+    currents must be positive, as sourced and sunk by the pump.
+    """
+    control = measure._vector(control, "control")
+    up = measure._vector(up, "up")
+    down = measure._vector(down, "down")
+    if not control.size == up.size == down.size or control.size < 2:
+        raise ValueError("control, up and down need two or more samples each, the same number")
+    if np.any(np.diff(control) <= 0):
+        raise ValueError("the control voltages do not rise")
+    if not control[0] <= centre <= control[-1]:
+        raise ValueError(f"the centre {centre!r} lies outside the sweep")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise ValueError("a current is not positive")
+    icp = float(np.interp(centre, control, (up + down) / 2))
+    index, difference = worst(up - down)
+    return 100 * abs(difference) / icp, float(control[index]), icp
+
+
+# ----------------------------------------------------------------------------
 #  Ripple and spur
 # ----------------------------------------------------------------------------
 

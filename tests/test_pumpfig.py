@@ -248,3 +248,69 @@ def test_least_slope_of_a_reversed_step_is_negative():
 def test_least_slope_garbled_fails(offsets, charges):
     with pytest.raises(ValueError):
         pumpfig.least_slope(offsets, charges)
+
+
+# ----------------------------------------------------------------------------
+#  Up and down currents
+# ----------------------------------------------------------------------------
+
+CONTROL = np.linspace(0.345, 0.795, 11)
+UA      = 1e-6
+
+
+def test_current_mismatch_known_answer():
+    # up 60 uA, down 0.5 uA less at the bottom and 1.5 uA more at the top
+    share = (CONTROL - 0.57) / 0.225
+    up = np.full(11, 60 * UA)
+    down = (60 + np.where(share > 0, 1.5, 0.5) * share) * UA
+    mismatch, where, icp = pumpfig.current_mismatch(CONTROL, up, down, 0.57)
+    assert icp == pytest.approx(60 * UA)
+    assert mismatch == pytest.approx(100 * 1.5 / 60)
+    assert where == pytest.approx(0.795)
+
+
+def test_current_mismatch_scales_with_the_difference():
+    up = np.full(11, 60 * UA)
+    small = pumpfig.current_mismatch(CONTROL, up, up - 1 * UA, 0.57)[0]
+    large = pumpfig.current_mismatch(CONTROL, up, up - 2 * UA, 0.57)[0]
+    assert large == pytest.approx(2 * small, rel=0.02)
+    halved = pumpfig.current_mismatch(CONTROL, up / 2, (up - 1 * UA) / 2, 0.57)[0]
+    assert halved == pytest.approx(small)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_current_mismatch_worst_in_either_sense(swap):
+    # 3 uA more up at the bottom, 1 uA more down at the top
+    up = np.full(11, 60 * UA)
+    down = up.copy()
+    up[0] += 3 * UA
+    down[-1] += 1 * UA
+    if swap:
+        up, down = down, up
+    mismatch, where, _ = pumpfig.current_mismatch(CONTROL, up, down, 0.57)
+    assert where == pytest.approx(0.345)
+    assert mismatch == pytest.approx(5.0, rel=0.01)
+
+    # the same with the larger difference at the top
+    mismatch, where, _ = pumpfig.current_mismatch(CONTROL[::-1] * -1 + 1.14, up[::-1], down[::-1], 0.57)
+    assert where == pytest.approx(1.14 - 0.345)
+    assert mismatch == pytest.approx(5.0, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["nan", "ragged", "falling", "negative", "outside", "single"])
+def test_current_mismatch_garbled_input(case):
+    control, up, down, centre = CONTROL.copy(), np.full(11, 60 * UA), np.full(11, 59 * UA), 0.57
+    if case == "nan":
+        up[4] = np.nan
+    elif case == "ragged":
+        down = down[:-1]
+    elif case == "falling":
+        control = control[::-1]
+    elif case == "negative":
+        down = -down
+    elif case == "outside":
+        centre = 0.9
+    elif case == "single":
+        control, up, down = control[:1], up[:1], down[:1]
+    with pytest.raises(ValueError):
+        pumpfig.current_mismatch(control, up, down, centre)
