@@ -73,8 +73,11 @@ OSC_STEPS     = 50
 
 UNUSED_BIAS = ("ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out", "ib_mux", "ib_win")
 SAVED = ("v(ref_ck)", "v(fb)", "v(vctrl)", "v(cp_out)", "i(vpump)", "i(vleak)",
-         "v(vmid)", "v(vwin_lo)", "v(vwin_hi)", "v(delay)", "v(held)",
-         "@n.xcp.xm76.nsg13_lv_nmos[ids]", "@n.xcp.xm86.nsg13_lv_pmos[ids]")
+         "v(vmid)", "v(vwin_lo)", "v(vwin_hi)", "v(delay)", "v(held)")
+
+# The sink and source cascodes are probed by their nets, since the extracted
+# pump names its devices otherwise than the schematic.
+CASCODES = ((("cn", "vcn", "mn"), "sg13_lv_nmos"), (("cpn", "vcp", "mp"), "sg13_lv_pmos"))
 
 
 class BenchFailure(Exception):
@@ -84,6 +87,14 @@ class BenchFailure(Exception):
 # ----------------------------------------------------------------------------
 #  Timing
 # ----------------------------------------------------------------------------
+
+def cascode_probes():
+    """ids probes of the sink and source cascodes of the pump xcp."""
+    with open(NETLIST) as handle:
+        text = handle.read()
+    return [f"@n.xcp.{spice.subcircuit_instance(text, 'chargepump', nets, model).lower()}.n{model}[ids]"
+            for nets, model in CASCODES]
+
 
 def edge(index):
     """Middle of the reference source's rising edge in cycle index."""
@@ -110,7 +121,7 @@ def stop(point):
     return window(cycles(point)) + SWITCH_S
 
 
-def pump_deck():
+def pump_deck(saved):
     """One session: R1 at the operating point, then one run a point of the
     window, each from its own operating point and the last point's offset."""
     ramp = T_REF - SWITCH_S
@@ -127,7 +138,7 @@ def pump_deck():
         runs += [f"alter vfraction dc = {fraction:.4f}",
                  "alter vstart dc = $start",
                  f"tran 10p {stop(point):.6e} 0 {MAX_STEP:.3e}",
-                 f"wrdata pump{point}.txt {' '.join(SAVED)}",
+                 f"wrdata pump{point}.txt {' '.join(saved)}",
                  *advance]
     control = "\n".join(runs)
 
@@ -224,7 +235,7 @@ spc1   probe_c1 xlf.c1 preset 0 preset_switch
 +   v(xpfd.adb)=0 v(xpfd.upi)=0 v(xpfd.dni)=0 v(xpfd.rst)=0 v(xpfd.rstb)={VDD}
 
 .control
-save {" ".join(SAVED)} i(vprobe)
+save {" ".join(saved)} i(vprobe)
 
 * R1 from a step of {R1_PROBE_V} V across it
 alter vr1 dc = {R1_PROBE_V}
@@ -269,7 +280,7 @@ def servo_cycles(time, vectors, count=None):
     return starts, offsets, charges, coefficients
 
 
-def point_figures(time, vectors):
+def point_figures(time, vectors, probes):
     """Offset at zero net charge, ripple there, voltage, detector slope and
     pump currents of one point's run.
 
@@ -281,7 +292,7 @@ def point_figures(time, vectors):
     """
     starts, offsets, charges, coefficients = servo_cycles(time, vectors)
     sink, source = (abs(pumpfig.cycle_charges(time, vectors[name], starts[-1:], T_REF)[0]) / T_REF
-                    for name in ("@n.xcp.xm76.nsg13_lv_nmos[ids]", "@n.xcp.xm86.nsg13_lv_pmos[ids]"))
+                    for name in probes)
 
     slope = pumpfig.secant(offsets, charges, SPREAD_S)
     if slope is None:
@@ -343,10 +354,12 @@ def main():
         return 1
     files = [f"pump{point}.txt" for point in range(POINTS)]
     try:
-        result = spice.run("pump", pump_deck(), files)
+        probes = cascode_probes()
+        saved = SAVED + tuple(probes)
+        result = spice.run("pump", pump_deck(saved), files)
         points = []
         for time, columns in result.data:
-            points.append(point_figures(time, {name: columns[index] for index, name in enumerate(SAVED)}))
+            points.append(point_figures(time, {name: columns[index] for index, name in enumerate(saved)}, probes))
         r1 = probe_r1(result.log)
         middle = points[POINTS // 2]
         gain, frequencies, osc_cpu = oscillator_gain(middle["bias"]["vmid"])

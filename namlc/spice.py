@@ -219,6 +219,31 @@ def subcircuit_device(netlist_text, subcircuit, name, model):
     return " ".join(found[0][4:])
 
 
+def subcircuit_instance(netlist_text, subcircuit, nets, model):
+    """Name of the one transistor of model inside a subcircuit of a netlist
+    whose drain, gate and source are nets, drain and source either way.
+
+    An extracted block names its devices otherwise than its schematic, so a
+    bench that probes a device finds it here by its nets. Fingers must have
+    been merged into one instance.
+    """
+    drain, gate, source = nets
+    inside = False
+    found = []
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", subcircuit]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and len(words) >= 6 and words[0][:1] in "xX" and words[5] == model:
+            if words[2] == gate and {words[1], words[3]} == {drain, source} and drain != source:
+                found.append(words[0])
+    if len(found) != 1:
+        raise ValueError(f"{subcircuit}: {len(found)} {model} instances on {drain}, {gate} and {source}")
+    return found[0]
+
+
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
 
 

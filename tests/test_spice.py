@@ -145,3 +145,45 @@ def test_subcircuit_device_reads_the_instance_of_its_own_block():
 def test_subcircuit_device_refuses_a_missing_or_ambiguous_instance(text, name, model):
     with pytest.raises(ValueError):
         spice.subcircuit_device(text, "loopfilter", name, model)
+
+
+PUMP = """
+.subckt chargepump up upb dn dnb cp_out vdd vss
+xm76 cn    vcn   mn   vss sg13_lv_nmos w=30u  l=0.5u ng=6
+xm74 cp_out dn   cn   vss sg13_lv_nmos w=4u   l=0.13u ng=4
+xm86 cpn   vcp   mp   vdd sg13_lv_pmos w=72u  l=0.5u ng=12
+.ends chargepump
+.subckt other a b
+xm76 cn    vcn   mn   vss sg13_lv_nmos w=1u  l=1u
+.ends other
+"""
+
+EXTRACTED_PUMP = """
+.subckt chargepump up upb dn dnb cp_out vdd vss
+X20 mn vcn cn vss sg13_lv_nmos l=0.5u w=5u m=6
+X92 cn dn cp_out vss sg13_lv_nmos l=0.13u w=1u m=4
+X31 cpn vcp mp vdd sg13_lv_pmos l=0.5u w=6u m=12
+.ends chargepump
+"""
+
+
+def test_subcircuit_instance_found_by_its_nets():
+    assert spice.subcircuit_instance(PUMP, "chargepump", ("cn", "vcn", "mn"), "sg13_lv_nmos") == "xm76"
+    assert spice.subcircuit_instance(PUMP, "chargepump", ("cpn", "vcp", "mp"), "sg13_lv_pmos") == "xm86"
+    assert spice.subcircuit_instance(PUMP, "chargepump", ("cp_out", "dn", "cn"), "sg13_lv_nmos") == "xm74"
+    # drain and source written the other way round
+    assert spice.subcircuit_instance(EXTRACTED_PUMP, "chargepump", ("cn", "vcn", "mn"), "sg13_lv_nmos") == "X20"
+    assert spice.subcircuit_instance(EXTRACTED_PUMP, "chargepump", ("cpn", "vcp", "mp"), "sg13_lv_pmos") == "X31"
+
+
+@pytest.mark.parametrize("text, nets, model", [
+    (PUMP, ("cn", "vcn", "mp"), "sg13_lv_nmos"),                         # no such nets
+    (PUMP, ("cn", "vcn", "mn"), "sg13_lv_pmos"),                         # another model
+    (PUMP.replace("xm74 cp_out dn", "xm74 mn vcn"), ("cn", "vcn", "mn"), "sg13_lv_nmos"),  # twice
+    (PUMP.replace(".subckt chargepump", ".subckt pump"), ("cn", "vcn", "mn"), "sg13_lv_nmos"),  # no block
+    (PUMP.replace("xm76 cn    vcn   mn   vss sg13_lv_nmos", "xm76 cn vcn"), ("cn", "vcn", "mn"),
+     "sg13_lv_nmos"),                                                    # garbled
+])
+def test_subcircuit_instance_refuses_a_missing_or_ambiguous_instance(text, nets, model):
+    with pytest.raises(ValueError):
+        spice.subcircuit_instance(text, "chargepump", nets, model)
