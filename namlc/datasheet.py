@@ -16,7 +16,7 @@ import tomllib
 from namlc import bands, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CONFIGS = ("namlc", "vco_core")
+CONFIGS = ("namlc", "vco_core", "chargepump")
 BANDS = range(8)
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 
@@ -27,21 +27,28 @@ SOURCES = {
     "varactor":  "extracted layout (core)",
     "model":     "model fitted at the corner",
     "loop":      "model settling run, and transistor run of the schematic blocks with the "
-                 "extracted layout (core)",
-    "pump":      "schematic, with the extracted layout (core)",
+                 "extracted layout (core, pump)",
+    "pump":      "schematic, with the extracted layout (core, pump)",
+    "loop_gain": "schematic filter, with the extracted layout (pump)",
     "output":    "schematic",
     "bias":      "schematic, with the extracted layout (core) as load",
-    "power":     "schematic, with the extracted layout (core), logic from OpenSTA",
+    "power":     "schematic, with the extracted layout (core, pump), logic from OpenSTA",
     "logic":     "RTL around the model fitted at tt",
     "flow":      "routed logic",
 }
-CORE_SOURCE = "extracted layout (core alone)"
+
+# Drawn blocks by the name a source gives them, and the source of the rows of
+# each block's own configuration.
+DRAWN = {"core": "vco_core", "pump": "chargepump"}
+ALONE = {"vco_core": "extracted layout (core alone)",
+         "chargepump": "extracted layout (pump alone)"}
+EXTRACTED = re.compile(r"extracted layout \(([^)]*)\)")
 
 # The loop bench's two runs differ in source, so its figures are told apart.
 LOOP_RUNS = {
     "settle_":       "model oscillator and dividers, schematic detector, pump, filter and bias",
-    "tran_":         "schematic with the extracted layout (core), whole deck",
-    "agreement_pct": "model against the whole deck with the extracted layout (core)",
+    "tran_":         "schematic with the extracted layout (core, pump), whole deck",
+    "agreement_pct": "model against the whole deck with the extracted layout (core, pump)",
 }
 
 # Figure of the flow bench that gives the routed logic's power.
@@ -205,15 +212,21 @@ def read_config(name, root=ROOT):
 
 
 def check_sources(benches, cells):
-    """The source table against the benches and the drawn core's entry."""
-    drawn = any(cell.get("name") == "vco_core" and cell.get("extracted") for cell in cells)
+    """The source table against the benches and the drawn blocks' entries."""
+    drawn = {cell.get("name") for cell in cells if cell.get("extracted")}
     for name, bench in benches.items():
         if name not in SOURCES:
             raise ValueError(f"bench {name} has no entry in the source table")
         held = bench.get("cell", [])
         held = [held] if isinstance(held, str) else held
-        if "extracted layout" in SOURCES[name] and not (drawn and "vco_core" in held):
-            raise ValueError(f"bench {name} is said to hold the extracted core, and does not")
+        for listed in EXTRACTED.findall(SOURCES[name]):
+            for block in (word.strip() for word in listed.split(",")):
+                cell = DRAWN.get(block)
+                if cell is None:
+                    raise ValueError(f"bench {name}: no drawn block is called {block}")
+                if cell not in drawn or cell not in held:
+                    raise ValueError(f"bench {name} is said to hold the extracted {block}, "
+                                     f"and does not")
 
 
 def read_pending(path):
@@ -343,7 +356,7 @@ def spec_rows(run, config, rows, corners):
     waiting = pending_items(run.reports[config])
     lines = []
     for row in rows:
-        source = CORE_SOURCE if config == "vco_core" else source_of(row["figure"])
+        source = ALONE.get(config) or source_of(row["figure"])
         values = run.values[config].get(row["name"], {})
         if row["name"] not in found:
             raise MissingFigure(f"{config} run: row {row['name']} has no status in the report")
@@ -357,7 +370,7 @@ def spec_rows(run, config, rows, corners):
         kind = "" if row["specification"] else ", project row"
         cells = [worst(row, values[corner]) if corner in values else "" for corner in corners]
         status = found[row["name"]] if values else found[row["name"]].replace("not met", "not run")
-        where = f"``{row['figure']}``" + (", core alone" if config == "vco_core" else "")
+        where = f"``{row['figure']}``" + (f", {config} alone" if config in ALONE else "")
         lines.append([f"``{row['name']}``{kind}: {about}", limit_text(row), *cells,
                       status, source, where])
     return lines
@@ -778,22 +791,26 @@ def check_item(report, check, name):
 
 
 def core(run):
-    report = run.reports["vco_core"]
-    figures = report["figures"]
-    for name in ("vco_core.area_um2", "vco_core.wiring_fF"):
-        if name not in figures:
-            raise MissingFigure(f"vco_core run: no figure {name}")
-        spice.finite_number(figures[name], f"vco_core run: {name}")
-    drc = check_item(report, "drc", "vco_core")
-    lvs = check_item(report, "lvs", "vco_core")
-    rows = [
-        ["Area (µm²)", number(figures["vco_core.area_um2"], 5)],
-        ["Wiring capacitance, extracted (fF)", number(figures["vco_core.wiring_fF"], 4)],
-        ["DRC, kit's deck", f"{drc['status']}: {drc['text']}"],
-        ["LVS", f"{lvs['status']}: {lvs['text']}"],
-    ]
-    return table("The drawn core's figures from the vco_core configuration are given below.",
-                 ["Figure", "Value"], rows, [40, 60])
+    """Area, wiring, DRC and LVS of each drawn block from its own configuration."""
+    columns = []
+    for config in ALONE:
+        report = run.reports[config]
+        figures = report["figures"]
+        for name in (f"{config}.area_um2", f"{config}.wiring_fF"):
+            if name not in figures:
+                raise MissingFigure(f"{config} run: no figure {name}")
+            spice.finite_number(figures[name], f"{config} run: {name}")
+        drc = check_item(report, "drc", config)
+        lvs = check_item(report, "lvs", config)
+        columns.append([number(figures[f"{config}.area_um2"], 5),
+                        number(figures[f"{config}.wiring_fF"], 4),
+                        f"{drc['status']}: {drc['text']}",
+                        f"{lvs['status']}: {lvs['text']}"])
+    labels = ["Area (µm²)", "Wiring capacitance, extracted (fF)", "DRC, kit's deck", "LVS"]
+    rows = [[label, *(column[index] for column in columns)]
+            for index, label in enumerate(labels)]
+    return table("The drawn blocks' figures from their own configurations are given below.",
+                 ["Figure", *ALONE], rows, [30, 35, 35])
 
 
 def flow(run):
@@ -860,14 +877,15 @@ def pending(path):
 
 
 def summary(run, corners):
-    verdicts = " and ".join(f"SIGNOFF {run.reports[name]['verdict']} for {name}"
-                            for name in CONFIGS)
+    verdicts = [f"SIGNOFF {run.reports[name]['verdict']} for {name}" for name in CONFIGS]
+    verdicts = ", ".join(verdicts[:-1]) + " and " + verdicts[-1]
     releases = {bool(run.reports[name].get("release")) for name in CONFIGS}
     if len(releases) != 1:
-        raise ValueError("one configuration was run with --release and the other without")
+        raise ValueError("some configurations were run with --release and some without")
     command = "signoff run --release" if releases.pop() else "signoff run"
+    files = ", ".join(f"signoff/{name}.toml" for name in CONFIGS[:-1])
     text = (f"Every generated figure comes from one run of ``{command}`` on "
-            f"signoff/namlc.toml and signoff/vco_core.toml at commit {run.commit}, which ended "
+            f"{files} and signoff/{CONFIGS[-1]}.toml at commit {run.commit}, which ended "
             f"{verdicts}. The corners are {', '.join(corners)}.")
     for name in CONFIGS:
         left = run.reports[name].get("not_run")
@@ -921,12 +939,14 @@ def replace_results(readme, table):
 def generate(run, root=ROOT):
     """{file name: text} of every fragment."""
     rows, benches, cells, corners = read_config("namlc", root)
-    core_rows, _, _, core_corners = read_config("vco_core", root)
+    tables = [("namlc", rows, corners)]
+    for config in ALONE:
+        block_rows, _, _, block_corners = read_config(config, root)
+        tables.append((config, block_rows, block_corners))
     check_sources(benches, cells)
     parts = {
         "run.rst":           summary(run, corners),
-        "specification.rst": specification(run, [("namlc", rows, corners),
-                                                 ("vco_core", core_rows, core_corners)]),
+        "specification.rst": specification(run, tables),
         "oscillator.rst":    oscillator(run, corners),
         "loop.rst":          loop(run, corners),
         "noise.rst":         noise(run, corners),
@@ -937,14 +957,13 @@ def generate(run, root=ROOT):
         "pending.rst":       pending(root / "signoff" / "pending"),
     }
     texts = {name: fragment(run, body) for name, body in parts.items()}
-    texts["README.md"] = results_markdown(run, [("namlc", rows, corners),
-                                                ("vco_core", core_rows, core_corners)])
+    texts["README.md"] = results_markdown(run, tables)
     return texts
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet fragments from a signoff run")
-    parser.add_argument("run", help="folder holding the namlc and vco_core run folders")
+    parser.add_argument("run", help="folder holding the run folder of every configuration")
     parser.add_argument("--commit", help="commit of the run, where git cannot tell")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet"))
     options = parser.parse_args(argv)

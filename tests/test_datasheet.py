@@ -161,7 +161,10 @@ def test_faults_and_core(run):
     lines = datasheet.faults(run)
     assert any("caught by spec:bandwidth_high" in line for line in lines)
     assert any("caught by lvs:vco_core" in line for line in lines)
-    assert "     - 9000" in datasheet.core(run)
+    assert any("caught by spec:pump_mismatch" in line for line in lines)
+    drawn = datasheet.core(run)
+    area = drawn.index("   * - Area (µm²)")
+    assert drawn[area + 1:area + 3] == ["     - 9000", "     - 2400"]
 
 
 def test_number_format():
@@ -203,6 +206,9 @@ def test_source_table_follows_the_configuration():
     moved = dict(benches, pump=dict(benches["pump"], cell=["pfd", "chargepump"]))
     with pytest.raises(ValueError):
         datasheet.check_sources(moved, cells)
+    undrawn = [cell for cell in cells if cell["name"] != "chargepump"]
+    with pytest.raises(ValueError):
+        datasheet.check_sources(benches, undrawn)
     with pytest.raises(ValueError):
         datasheet.check_sources(benches, [])
     with pytest.raises(ValueError):
