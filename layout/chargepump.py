@@ -308,18 +308,49 @@ def resistor(name, x, y, risers):
 #  Rows and channels
 # ----------------------------------------------------------------------------
 
-X0 = 0.0
-ROWS = []           # (name, risers, top of row)
+ROWS = []           # (name, risers) of each row
 CHANNELS = []       # {net: track y} of each row
 
 
+def entry_width(entry):
+    """Width of an entry's footprint, risers included."""
+    if entry[0] == "res":
+        w, l, _ = RES[entry[1]]
+        return kit("rppd", w=f"{w:g}u", l=f"{l:g}u", b=0).dbbox().height()
+    _, model, w, l, ng, *_ = entry
+    cell = kit(model, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    strips = [b for b in boxes(cell, LAYER[1]) if b.height() >= w / ng - 0.01]
+    return strips[-1].right - strips[0].left + 2 * REACH + WIRE
+
+
+def row_width(entries):
+    return sum(entry_width(entry) for entry in entries) + (PITCH + 0.3) * (len(entries) - 1) + 1.2
+
+
+def channel_nets(entries, kind):
+    """Nets of a row's channel, bottom to top: name order, but the row's rail
+    and then cp_out on top, so that cp_out has a quiet neighbour."""
+    nets = set()
+    for entry in entries:
+        nets.update(entry[5:8] if entry[0] == "mos" else RES[entry[1]][2])
+    if kind == "p":
+        nets.add("vdd")
+    nets = sorted(nets)
+    for net in ("vdd" if kind == "p" else "vss", "cp_out"):
+        if net in nets:
+            nets.remove(net)
+            nets.append(net)
+    return nets
+
+
 def row(name, entries, y, kind):
-    """One row of devices with its tap strip under it and its channel above.
-    Returns the top of the channel."""
+    """One row of devices ending at X_RIGHT, with its tap strip under it and
+    its channel above. Returns the top of the channel."""
     risers = []
     height = max([e[2] / e[4] for e in entries if e[0] == "mos"] + [1.0])
     y_active = y + 0.6 + TAP_GAP + GAP_S + BAR + (0.4 if kind == "p" else 0.0)
-    x = X0 + 1.2
+    left = X_RIGHT - row_width(entries)
+    x = left + 1.2
     right, top_y = x, y_active + height + GAP_D + BAR
     for entry in entries:
         if entry[0] == "mos":
@@ -332,22 +363,15 @@ def row(name, entries, y, kind):
     # tap strip, ntap in the row's well to vdd, ptap joined to the ring
     tap_top = y_active - GAP_S - BAR - TAP_GAP
     if kind == "p":
-        tap("ntap1", X0 + 0.6, tap_top - 1.0, right, tap_top)
-        risers.append(("vdd", X0 + 0.75, (X0 + 0.6, tap_top - 1.0, X0 + 0.9, tap_top)))
-        rect("nwell", X0 + 0.2, tap_top - 1.4, right + 0.5, y_active + height + 0.5)
+        tap("ntap1", left + 0.6, tap_top - 1.0, right, tap_top)
+        risers.append(("vdd", left + 0.75, (left + 0.6, tap_top - 1.0, left + 0.9, tap_top)))
+        rect("nwell", left + 0.2, tap_top - 1.4, right + 0.5, y_active + height + 0.5)
     else:
-        tap("ptap1", X0 - MARGIN + 0.6, tap_top - 0.6, right, tap_top)
+        tap("ptap1", RING_LEFT + 0.6, tap_top - 0.6, right, tap_top)
 
-    # Channel: one track a net, in name order, but cp_out on top with the
-    # row's rail under it, so that no switch drive runs beside it.
-    nets = sorted({riser[0] for riser in risers})
-    rail = "vdd" if kind == "p" else "vss"
-    for net in (rail, "cp_out"):
-        if net in nets:
-            nets.remove(net)
-            nets.append(net)
+    nets = channel_nets(entries, kind)
     tracks = {net: top_y + 0.6 + index * PITCH for index, net in enumerate(nets)}
-    ROWS.append((name, risers, right))
+    ROWS.append((name, risers))
     CHANNELS.append(tracks)
     return top_y + 0.6 + len(nets) * PITCH + 0.3
 
@@ -381,15 +405,18 @@ FOLLOWER_P = [
 CAP["xc3"] = (20, 20, ("dum", "vss"))
 
 
-def follower(y):
-    return rows_from(y, [("follower_n", FOLLOWER_N, "n"), ("follower_p", FOLLOWER_P, "p")])
+def follower_rows():
+    return [("follower_n", FOLLOWER_N, "n"), ("follower_p", FOLLOWER_P, "p")]
 
 
 # ----------------------------------------------------------------------------
 #  Floor plan
 # ----------------------------------------------------------------------------
 
-y = rows_from(0.0, [
+# Trunks at the left under the capacitors, rows flush against the right
+# edge, so that the switch drives and cp_out reach their pins in a few um.
+# cp_out alone has its trunk at the right, between the rows and the pins.
+PLAN = [
     ("sink_b", N_MIRROR[1], "n"),
     ("sink_a", N_MIRROR[0], "n"),
     ("sink_cascode", N_CASCODE, "n"),
@@ -400,31 +427,38 @@ y = rows_from(0.0, [
     ("source_cascode", P_CASCODE, "p"),
     ("source_a", P_MIRROR[0], "p"),
     ("source_b", P_MIRROR[1], "p"),
-])
-y_top = follower(y)
+] + follower_rows()
+
+count = {}
+for _, entries, kind in PLAN:
+    for net in channel_nets(entries, kind):
+        count[net] = count.get(net, 0) + 1
+# The nets of each capacitor side by side, so that one plate covers both
+# trunks. cp_out and the follower's own nodes have their trunks at the right.
+PLATE_NETS = ["dum", "vss", "vcn", "vdd", "vcp"]
+elsewhere = {net for _, entries, kind in PLAN[:-len(follower_rows())] for net in channel_nets(entries, kind)}
+right_nets = ["cp_out"] + sorted(net for net in count if count[net] > 1 and net not in elsewhere)
+trunk_nets = PLATE_NETS + sorted(net for net in count if count[net] > 1 and net not in PLATE_NETS + right_nets)
+
+X0 = 0.0
+RING_LEFT = X0 - MARGIN
+TRUNK = {net: X0 + 1.5 + index * PITCH for index, net in enumerate(trunk_nets)}
+X_ROWS = X0 + max(len(trunk_nets) * PITCH, 22.0) + 1.5
+X_RIGHT = X_ROWS + max(row_width(entries) for _, entries, _ in PLAN)
+for index, net in enumerate(right_nets):
+    TRUNK[net] = X_RIGHT + 0.9 + index * PITCH
+X_EDGE = X_RIGHT + 1.9 + len(right_nets) * PITCH
+TRUNK_SPAN = {net: [] for net in TRUNK}
+
+y_top = rows_from(0.0, PLAN)
 
 # ----------------------------------------------------------------------------
 #  Trunks and tracks
 # ----------------------------------------------------------------------------
 
-count = {}
-X_TRUNK = max(right for _, _, right in ROWS) + 1.5
-for tracks in CHANNELS:
-    for net in tracks:
-        count[net] = count.get(net, 0) + 1
-# the nets of each capacitor side by side, so that one plate covers both trunks
-PLATE_NETS = ["dum", "vss", "vcn", "vdd", "vcp"]
-# and cp_out last, two pitches from its neighbour
-trunk_nets = PLATE_NETS + sorted(net for net in count if net not in PLATE_NETS + ["cp_out"]
-                                 and (count[net] > 1 or net in PORTS))
-TRUNK = {net: X_TRUNK + index * PITCH for index, net in enumerate(trunk_nets)}
-TRUNK["cp_out"] = X_TRUNK + (len(trunk_nets) + 1) * PITCH
-trunk_nets.append("cp_out")
-X_EDGE = X_TRUNK + max((len(trunk_nets) + 1) * PITCH, 22.0) + 1.0
-TRUNK_SPAN = {net: [] for net in trunk_nets}
-
-# risers up to their tracks
-for (name, risers, right), tracks in zip(ROWS, CHANNELS):
+# risers up to their tracks, each port's highest track on to the right edge
+PIN_TRACK = {net: max(tracks[net] for tracks in CHANNELS if net in tracks) for net in PORTS}
+for (name, risers), tracks in zip(ROWS, CHANNELS):
     for net, x, low in risers:
         y_track = tracks[net]
         rect(2, x - WIRE / 2, low[1], x + WIRE / 2, y_track + WIRE / 2)
@@ -438,13 +472,10 @@ for (name, risers, right), tracks in zip(ROWS, CHANNELS):
             xs.append(TRUNK[net])
             TRUNK_SPAN[net].append(y_track)
             cuts(3, TRUNK[net] - WIRE / 2, y_track - WIRE / 2, TRUNK[net] + WIRE / 2, y_track + WIRE / 2)
+        if PIN_TRACK.get(net) == y_track:
+            xs.append(X_EDGE - WIRE / 2)
+            label(net, 3, X_EDGE - 0.3, y_track)
         rect(3, min(xs) - WIRE / 2, y_track - WIRE / 2, max(xs) + WIRE / 2, y_track + WIRE / 2)
-
-# each port on the right edge, on the track of its highest channel
-for net in PORTS:
-    y_track = max(tracks[net] for tracks in CHANNELS if net in tracks)
-    rect(3, TRUNK[net], y_track - WIRE / 2, X_EDGE, y_track + WIRE / 2)
-    label(net, 3, X_EDGE - 0.3, y_track)
 
 # ----------------------------------------------------------------------------
 #  Capacitors over the trunks
@@ -457,7 +488,7 @@ LAND = 1.8
 cap_y = y_top
 for name in ("xc3", "xc1", "xc2"):
     w, l, (upper, lower) = CAP[name]
-    x_cap = (TRUNK[upper] + TRUNK[lower]) / 2 - w / 2
+    x_cap = X0
     cap_y -= LAND + 1.2 + l + 0.6
     place(kit("cmim", w=f"{w:g}u", l=f"{l:g}u"), pya.DTrans(snap(x_cap), snap(cap_y)))
     x_low = TRUNK[lower]
@@ -478,7 +509,7 @@ y_bottom_caps = cap_y
 #  Guard ring and trunks
 # ----------------------------------------------------------------------------
 
-ring = (X0 - MARGIN, min(0.0, y_bottom_caps) - MARGIN, X_EDGE - 0.6, y_top + MARGIN)
+ring = (RING_LEFT, min(0.0, y_bottom_caps) - MARGIN, X_EDGE - 0.6, y_top + MARGIN)
 for x0, y0, x1, y1 in ((ring[0], ring[1], ring[2], ring[1] + 0.6),
                        (ring[0], ring[3] - 0.6, ring[2], ring[3]),
                        (ring[0], ring[1] + 0.6, ring[0] + 0.6, ring[3] - 0.6),
