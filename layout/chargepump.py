@@ -77,13 +77,13 @@ P_MIRROR = mirror_rows(P_UNIT, P_ORDER, "pmos", 12, 2, 2, "vdd")
 
 # Cascodes and switches beside their mirrors, then the bias cascodes. The
 # switches stand at the right end of their rows, next to the pins, so that
-# cp_out runs short.
+# cp_out and the switch drives run short.
 N_CASCODE = [
     mos("nmos", 5,    0.5,  1,  "vcn",    "vcn", "sn"),      # xm7
     mos("nmos", 5,    0.5,  1,  "ib_cp",  "vcn", "nr2"),     # xm10
     mos("nmos", 5,    0.5,  1,  "vbp",    "vcn", "nr4"),     # xm13
-    mos("nmos", 4,    0.13, 4,  "dum",    "dnb", "cn"),      # xm75
     mos("nmos", 30,   0.5,  6,  "cn",     "vcn", "mn"),      # xm76
+    mos("nmos", 4,    0.13, 4,  "dum",    "dnb", "cn"),      # xm75
     mos("nmos", 4,    0.13, 4,  "cp_out", "dn",  "cn"),      # xm74
 ]
 P_CASCODE = [
@@ -91,8 +91,8 @@ P_CASCODE = [
     mos("pmos", 12,   1,    2,  "vcn",    "pd",  "vdd"),     # xm5
     mos("pmos", 12,   0.5,  2,  "vcp",    "vcp", "sp"),      # xm8
     mos("pmos", 12,   0.5,  2,  "vbp",    "vcp", "pr2"),     # xm16
-    mos("pmos", 8,    0.13, 4,  "dum",    "up",  "cpn"),     # xm85
     mos("pmos", 72,   0.5,  12, "cpn",    "vcp", "mp"),      # xm86
+    mos("pmos", 8,    0.13, 4,  "dum",    "up",  "cpn"),     # xm85
     mos("pmos", 8,    0.13, 4,  "cp_out", "upb", "cpn"),     # xm84
 ]
 
@@ -132,6 +132,7 @@ for bit in range(3):
 N_LOGIC[0].append(("res", "xr1"))
 N_LOGIC[1].append(("res", "xr2"))
 
+DRIVES = ["dn", "dnb", "up", "upb"]
 PORTS = ["cp_out", "up", "upb", "dn", "dnb", "ib_cp", "en", "trim0", "trim1", "trim2", "vdd", "vss"]
 
 # ----------------------------------------------------------------------------
@@ -155,6 +156,7 @@ BAR     = 0.5
 WIRE    = 0.3       # Metal2 riser and Metal3, Metal4 line width
 PITCH   = 0.6       # riser, track and trunk pitch
 REACH   = 0.55      # strip edge to the source or drain riser
+SPREAD  = 0.6       # more reach on the source side of a switch
 TAP_GAP = 0.4       # tap strip to source bar
 MARGIN  = 2.0       # content to guard ring
 
@@ -252,10 +254,11 @@ def transistor(entry, x, y, risers):
     finger = w / ng
     strips = [b for b in boxes(cell, LAYER[1]) if b.height() >= finger - 0.01]
     fingers = boxes(cell, LAYER["poly"])
-    x -= strips[0].left - REACH - WIRE / 2
+    reach = REACH + (SPREAD if gate in DRIVES else 0.0)
+    x -= strips[0].left - reach - WIRE / 2
     place(cell, pya.DTrans(snap(x), snap(y)))
     sources, drains = strips[0::2], strips[1::2]
-    s_x = x + strips[0].left - REACH
+    s_x = x + strips[0].left - reach
     d_x = x + strips[-1].right + REACH
 
     s_bar = (s_x - WIRE / 2 - 0.05, y - GAP_S - BAR, x + sources[-1].right, y - GAP_S)
@@ -317,10 +320,10 @@ def entry_width(entry):
     if entry[0] == "res":
         w, l, _ = RES[entry[1]]
         return kit("rppd", w=f"{w:g}u", l=f"{l:g}u", b=0).dbbox().height()
-    _, model, w, l, ng, *_ = entry
+    _, model, w, l, ng, _, gate, _ = entry
     cell = kit(model, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
     strips = [b for b in boxes(cell, LAYER[1]) if b.height() >= w / ng - 0.01]
-    return strips[-1].right - strips[0].left + 2 * REACH + WIRE
+    return strips[-1].right - strips[0].left + 2 * REACH + WIRE + (SPREAD if gate in DRIVES else 0.0)
 
 
 def row_width(entries):
@@ -328,19 +331,21 @@ def row_width(entries):
 
 
 def channel_nets(entries, kind):
-    """Nets of a row's channel, bottom to top: name order, but the row's rail
-    and then cp_out on top, so that cp_out has a quiet neighbour."""
+    """Nets of a row's channel, bottom to top, None for a free track: the
+    switch drives first, each with a free track above it, then the others in
+    name order, and on top the row's rail and cp_out, so that cp_out and the
+    drives have quiet neighbours."""
     nets = set()
     for entry in entries:
         nets.update(entry[5:8] if entry[0] == "mos" else RES[entry[1]][2])
     if kind == "p":
         nets.add("vdd")
-    nets = sorted(nets)
-    for net in ("vdd" if kind == "p" else "vss", "cp_out"):
+    order = []
+    for net in DRIVES:
         if net in nets:
-            nets.remove(net)
-            nets.append(net)
-    return nets
+            order += [net, None]
+    tail = [net for net in ("vdd" if kind == "p" else "vss", "cp_out") if net in nets]
+    return order + sorted(nets - set(order) - set(tail)) + tail
 
 
 def row(name, entries, y, kind):
@@ -370,7 +375,7 @@ def row(name, entries, y, kind):
         tap("ptap1", RING_LEFT + 0.6, tap_top - 0.6, right, tap_top)
 
     nets = channel_nets(entries, kind)
-    tracks = {net: top_y + 0.6 + index * PITCH for index, net in enumerate(nets)}
+    tracks = {net: top_y + 0.6 + index * PITCH for index, net in enumerate(nets) if net}
     ROWS.append((name, risers))
     CHANNELS.append(tracks)
     return top_y + 0.6 + len(nets) * PITCH + 0.3
@@ -431,7 +436,7 @@ PLAN = [
 
 count = {}
 for _, entries, kind in PLAN:
-    for net in channel_nets(entries, kind):
+    for net in filter(None, channel_nets(entries, kind)):
         count[net] = count.get(net, 0) + 1
 # The nets of each capacitor side by side, so that one plate covers both
 # trunks. cp_out and the follower's own nodes have their trunks at the right.

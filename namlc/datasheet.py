@@ -27,11 +27,11 @@ SOURCES = {
     "varactor":  "extracted layout (core)",
     "model":     "model fitted at the corner",
     "loop":      "model settling run, and transistor run of the schematic blocks with the "
-                 "extracted layout (core)",
-    "pump":      "schematic, with the extracted layout (core)",
+                 "extracted layouts (core, pump)",
+    "pump":      "schematic, with the extracted layouts (core, pump)",
     "output":    "schematic",
     "bias":      "schematic, with the extracted layout (core) as load",
-    "power":     "schematic, with the extracted layout (core), logic from OpenSTA",
+    "power":     "schematic, with the extracted layouts (core, pump), logic from OpenSTA",
     "logic":     "RTL around the model fitted at tt",
     "flow":      "routed logic",
 }
@@ -39,9 +39,10 @@ CORE_SOURCE = "extracted layout (core alone)"
 
 # The loop bench's two runs differ in source, so its figures are told apart.
 LOOP_RUNS = {
-    "settle_":       "model oscillator and dividers, schematic detector, pump, filter and bias",
-    "tran_":         "schematic with the extracted layout (core), whole deck",
-    "agreement_pct": "model against the whole deck with the extracted layout (core)",
+    "settle_":       "model oscillator and dividers, schematic detector, filter and bias, "
+                     "extracted layout (pump)",
+    "tran_":         "schematic with the extracted layouts (core, pump), whole deck",
+    "agreement_pct": "model against the whole deck with the extracted layouts (core, pump)",
 }
 
 # Figure of the flow bench that gives the routed logic's power.
