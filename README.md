@@ -139,11 +139,14 @@ two cores (`taskset -c 0,1`, 3aa4bc8). The CPU figures vary by about 12 % from r
 same benches. Each KLayout run has a temporary folder of its own, because two runs once shared
 a temporary file of the kit's cell library (doc/notes/layout-temp-race.md).
 
-The oscillator core is drawn by layout/vco_core.py from the kit's parameterised cells. `make
-layout` writes build/layout/vco_core.gds, `make extracted` has signoff extract it (Magic,
-capacitance only) and merges its equal transistor fingers into one instance each, which both
-configurations simulate, and `make layout-plot` draws doc/plots/vco_core_layout.png. The GDS
-and the netlists stay in build/.
+The oscillator core and the charge pump are drawn by layout/vco_core.py and
+layout/chargepump.py from the kit's parameterised cells. `make layout` writes
+build/layout/vco_core.gds and build/layout/chargepump.gds, `make extracted` has signoff extract
+each (Magic, capacitance only) and merges its equal transistor fingers into one instance each,
+which the block's own configuration and namlc simulate, and `make layout-plot` draws
+doc/plots/vco_core_layout.png and doc/plots/chargepump_layout.png. The GDS and the netlists stay
+in build/. signoff/chargepump.toml holds the pump alone to its locked row pump_mismatch with
+the short bench benches/pump_unit.py.
 
 `make tuning` runs the band bench at tt and draws doc/plots/tuning_curves.png, the frequency
 of every band against vctrl with the target range and the window's trip points. `make
