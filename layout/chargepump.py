@@ -5,11 +5,12 @@
 # klayout -zz -r layout/chargepump.py -rd gds=OUT.gds [-rd png=OUT.png]
 # with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout.
 #
-# Devices stand in rows, sources down and drains up. Every terminal rises on
-# Metal2 to a Metal3 track of its net in the channel above its row, and nets
-# that reach more than one channel, the ports and the capacitor plates meet on
-# Metal4 trunks at the right. The capacitors lie over the trunks, and the
-# pins are on the right edge, which faces the loop filter.
+# Devices stand in rows, sources down and drains up, every row flush against
+# the right edge, where the pins face the loop filter. Every terminal rises on
+# Metal2 to a Metal3 track of its net in the channel above its row. Nets that
+# reach more than one channel meet on Metal4 trunks at the left, under the
+# capacitors, except cp_out and the follower's own nodes, whose trunks stand
+# between the rows and the pins.
 
 import pya
 
@@ -17,8 +18,8 @@ import pya
 #  Devices of circuits/chargepump.sp
 # ----------------------------------------------------------------------------
 
-# A row entry is (kit cell, w, l, ng, drain, gate, source); w is the width of
-# the entry, so a split device is the sum of its entries.
+# A transistor entry of a row holds its kit cell, w, l, ng and its drain,
+# gate and source; a split device is the sum of its entries.
 def mos(model, w, l, ng, drain, gate, source):
     return ("mos", model, w, l, ng, drain, gate, source)
 
