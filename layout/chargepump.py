@@ -5,11 +5,12 @@
 # klayout -zz -r layout/chargepump.py -rd gds=OUT.gds [-rd png=OUT.png]
 # with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout.
 #
-# Devices stand in rows, sources down and drains up. Every terminal rises on
-# Metal2 to a Metal3 track of its net in the channel above its row, and nets
-# that reach more than one channel, the ports and the capacitor plates meet on
-# Metal4 trunks at the right. The capacitors lie over the trunks, and the
-# pins are on the right edge, which faces the loop filter.
+# Devices stand in rows, sources down and drains up, every row flush against
+# the right edge, where the pins face the loop filter. Every terminal rises on
+# Metal2 to a Metal3 track of its net in the channel above its row. Nets that
+# reach more than one channel meet on Metal4 trunks at the left, under the
+# capacitors, except cp_out and the follower's own nodes, whose trunks stand
+# between the rows and the pins.
 
 import pya
 
@@ -17,8 +18,8 @@ import pya
 #  Devices of circuits/chargepump.sp
 # ----------------------------------------------------------------------------
 
-# A row entry is (kit cell, w, l, ng, drain, gate, source); w is the width of
-# the entry, so a split device is the sum of its entries.
+# A transistor entry of a row holds its kit cell, w, l, ng and its drain,
+# gate and source; a split device is the sum of its entries.
 def mos(model, w, l, ng, drain, gate, source):
     return ("mos", model, w, l, ng, drain, gate, source)
 
@@ -77,13 +78,13 @@ P_MIRROR = mirror_rows(P_UNIT, P_ORDER, "pmos", 12, 2, 2, "vdd")
 
 # Cascodes and switches beside their mirrors, then the bias cascodes. The
 # switches stand at the right end of their rows, next to the pins, so that
-# cp_out runs short.
+# cp_out and the switch drives run short.
 N_CASCODE = [
     mos("nmos", 5,    0.5,  1,  "vcn",    "vcn", "sn"),      # xm7
     mos("nmos", 5,    0.5,  1,  "ib_cp",  "vcn", "nr2"),     # xm10
     mos("nmos", 5,    0.5,  1,  "vbp",    "vcn", "nr4"),     # xm13
-    mos("nmos", 4,    0.13, 4,  "dum",    "dnb", "cn"),      # xm75
     mos("nmos", 30,   0.5,  6,  "cn",     "vcn", "mn"),      # xm76
+    mos("nmos", 4,    0.13, 4,  "dum",    "dnb", "cn"),      # xm75
     mos("nmos", 4,    0.13, 4,  "cp_out", "dn",  "cn"),      # xm74
 ]
 P_CASCODE = [
@@ -91,8 +92,8 @@ P_CASCODE = [
     mos("pmos", 12,   1,    2,  "vcn",    "pd",  "vdd"),     # xm5
     mos("pmos", 12,   0.5,  2,  "vcp",    "vcp", "sp"),      # xm8
     mos("pmos", 12,   0.5,  2,  "vbp",    "vcp", "pr2"),     # xm16
-    mos("pmos", 8,    0.13, 4,  "dum",    "up",  "cpn"),     # xm85
     mos("pmos", 72,   0.5,  12, "cpn",    "vcp", "mp"),      # xm86
+    mos("pmos", 8,    0.13, 4,  "dum",    "up",  "cpn"),     # xm85
     mos("pmos", 8,    0.13, 4,  "cp_out", "upb", "cpn"),     # xm84
 ]
 
@@ -132,6 +133,7 @@ for bit in range(3):
 N_LOGIC[0].append(("res", "xr1"))
 N_LOGIC[1].append(("res", "xr2"))
 
+DRIVES = ["dn", "dnb", "up", "upb"]
 PORTS = ["cp_out", "up", "upb", "dn", "dnb", "ib_cp", "en", "trim0", "trim1", "trim2", "vdd", "vss"]
 
 # ----------------------------------------------------------------------------
@@ -155,6 +157,7 @@ BAR     = 0.5
 WIRE    = 0.3       # Metal2 riser and Metal3, Metal4 line width
 PITCH   = 0.6       # riser, track and trunk pitch
 REACH   = 0.55      # strip edge to the source or drain riser
+SPREAD  = 0.6       # more reach on the source side of a switch
 TAP_GAP = 0.4       # tap strip to source bar
 MARGIN  = 2.0       # content to guard ring
 
@@ -252,10 +255,11 @@ def transistor(entry, x, y, risers):
     finger = w / ng
     strips = [b for b in boxes(cell, LAYER[1]) if b.height() >= finger - 0.01]
     fingers = boxes(cell, LAYER["poly"])
-    x -= strips[0].left - REACH - WIRE / 2
+    reach = REACH + (SPREAD if gate in DRIVES else 0.0)
+    x -= strips[0].left - reach - WIRE / 2
     place(cell, pya.DTrans(snap(x), snap(y)))
     sources, drains = strips[0::2], strips[1::2]
-    s_x = x + strips[0].left - REACH
+    s_x = x + strips[0].left - reach
     d_x = x + strips[-1].right + REACH
 
     s_bar = (s_x - WIRE / 2 - 0.05, y - GAP_S - BAR, x + sources[-1].right, y - GAP_S)
@@ -308,18 +312,51 @@ def resistor(name, x, y, risers):
 #  Rows and channels
 # ----------------------------------------------------------------------------
 
-X0 = 0.0
-ROWS = []           # (name, risers, top of row)
+ROWS = []           # (name, risers) of each row
 CHANNELS = []       # {net: track y} of each row
 
 
+def entry_width(entry):
+    """Width of an entry's footprint, risers included."""
+    if entry[0] == "res":
+        w, l, _ = RES[entry[1]]
+        return kit("rppd", w=f"{w:g}u", l=f"{l:g}u", b=0).dbbox().height()
+    _, model, w, l, ng, _, gate, _ = entry
+    cell = kit(model, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    strips = [b for b in boxes(cell, LAYER[1]) if b.height() >= w / ng - 0.01]
+    return strips[-1].right - strips[0].left + 2 * REACH + WIRE + (SPREAD if gate in DRIVES else 0.0)
+
+
+def row_width(entries):
+    return sum(entry_width(entry) for entry in entries) + (PITCH + 0.3) * (len(entries) - 1) + 1.2
+
+
+def channel_nets(entries, kind):
+    """Nets of a row's channel, bottom to top, None for a free track: the
+    switch drives first, each with a free track above it, then the others in
+    name order, and on top the row's rail and cp_out, so that cp_out and the
+    drives have quiet neighbours."""
+    nets = set()
+    for entry in entries:
+        nets.update(entry[5:8] if entry[0] == "mos" else RES[entry[1]][2])
+    if kind == "p":
+        nets.add("vdd")
+    order = []
+    for net in DRIVES:
+        if net in nets:
+            order += [net, None]
+    tail = [net for net in ("vdd" if kind == "p" else "vss", "cp_out") if net in nets]
+    return order + sorted(nets - set(order) - set(tail)) + tail
+
+
 def row(name, entries, y, kind):
-    """One row of devices with its tap strip under it and its channel above.
-    Returns the top of the channel."""
+    """One row of devices ending at X_RIGHT, with its tap strip under it and
+    its channel above. Returns the top of the channel."""
     risers = []
     height = max([e[2] / e[4] for e in entries if e[0] == "mos"] + [1.0])
     y_active = y + 0.6 + TAP_GAP + GAP_S + BAR + (0.4 if kind == "p" else 0.0)
-    x = X0 + 1.2
+    left = X_RIGHT - row_width(entries)
+    x = left + 1.2
     right, top_y = x, y_active + height + GAP_D + BAR
     for entry in entries:
         if entry[0] == "mos":
@@ -332,22 +369,15 @@ def row(name, entries, y, kind):
     # tap strip, ntap in the row's well to vdd, ptap joined to the ring
     tap_top = y_active - GAP_S - BAR - TAP_GAP
     if kind == "p":
-        tap("ntap1", X0 + 0.6, tap_top - 1.0, right, tap_top)
-        risers.append(("vdd", X0 + 0.75, (X0 + 0.6, tap_top - 1.0, X0 + 0.9, tap_top)))
-        rect("nwell", X0 + 0.2, tap_top - 1.4, right + 0.5, y_active + height + 0.5)
+        tap("ntap1", left + 0.6, tap_top - 1.0, right, tap_top)
+        risers.append(("vdd", left + 0.75, (left + 0.6, tap_top - 1.0, left + 0.9, tap_top)))
+        rect("nwell", left + 0.2, tap_top - 1.4, right + 0.5, y_active + height + 0.5)
     else:
-        tap("ptap1", X0 - MARGIN + 0.6, tap_top - 0.6, right, tap_top)
+        tap("ptap1", RING_LEFT + 0.6, tap_top - 0.6, right, tap_top)
 
-    # Channel: one track a net, in name order, but cp_out on top with the
-    # row's rail under it, so that no switch drive runs beside it.
-    nets = sorted({riser[0] for riser in risers})
-    rail = "vdd" if kind == "p" else "vss"
-    for net in (rail, "cp_out"):
-        if net in nets:
-            nets.remove(net)
-            nets.append(net)
-    tracks = {net: top_y + 0.6 + index * PITCH for index, net in enumerate(nets)}
-    ROWS.append((name, risers, right))
+    nets = channel_nets(entries, kind)
+    tracks = {net: top_y + 0.6 + index * PITCH for index, net in enumerate(nets) if net}
+    ROWS.append((name, risers))
     CHANNELS.append(tracks)
     return top_y + 0.6 + len(nets) * PITCH + 0.3
 
@@ -381,15 +411,18 @@ FOLLOWER_P = [
 CAP["xc3"] = (20, 20, ("dum", "vss"))
 
 
-def follower(y):
-    return rows_from(y, [("follower_n", FOLLOWER_N, "n"), ("follower_p", FOLLOWER_P, "p")])
+def follower_rows():
+    return [("follower_n", FOLLOWER_N, "n"), ("follower_p", FOLLOWER_P, "p")]
 
 
 # ----------------------------------------------------------------------------
 #  Floor plan
 # ----------------------------------------------------------------------------
 
-y = rows_from(0.0, [
+# Trunks at the left under the capacitors, rows flush against the right
+# edge, so that the switch drives and cp_out reach their pins in a few um.
+# cp_out alone has its trunk at the right, between the rows and the pins.
+PLAN = [
     ("sink_b", N_MIRROR[1], "n"),
     ("sink_a", N_MIRROR[0], "n"),
     ("sink_cascode", N_CASCODE, "n"),
@@ -400,31 +433,38 @@ y = rows_from(0.0, [
     ("source_cascode", P_CASCODE, "p"),
     ("source_a", P_MIRROR[0], "p"),
     ("source_b", P_MIRROR[1], "p"),
-])
-y_top = follower(y)
+] + follower_rows()
+
+count = {}
+for _, entries, kind in PLAN:
+    for net in filter(None, channel_nets(entries, kind)):
+        count[net] = count.get(net, 0) + 1
+# The nets of each capacitor side by side, so that one plate covers both
+# trunks. cp_out and the follower's own nodes have their trunks at the right.
+PLATE_NETS = ["dum", "vss", "vcn", "vdd", "vcp"]
+elsewhere = {net for _, entries, kind in PLAN[:-len(follower_rows())] for net in channel_nets(entries, kind)}
+right_nets = ["cp_out"] + sorted(net for net in count if count[net] > 1 and net not in elsewhere)
+trunk_nets = PLATE_NETS + sorted(net for net in count if count[net] > 1 and net not in PLATE_NETS + right_nets)
+
+X0 = 0.0
+RING_LEFT = X0 - MARGIN
+TRUNK = {net: X0 + 1.5 + index * PITCH for index, net in enumerate(trunk_nets)}
+X_ROWS = X0 + max(len(trunk_nets) * PITCH, 22.0) + 1.5
+X_RIGHT = X_ROWS + max(row_width(entries) for _, entries, _ in PLAN)
+for index, net in enumerate(right_nets):
+    TRUNK[net] = X_RIGHT + 0.9 + index * PITCH
+X_EDGE = X_RIGHT + 1.9 + len(right_nets) * PITCH
+TRUNK_SPAN = {net: [] for net in TRUNK}
+
+y_top = rows_from(0.0, PLAN)
 
 # ----------------------------------------------------------------------------
 #  Trunks and tracks
 # ----------------------------------------------------------------------------
 
-count = {}
-X_TRUNK = max(right for _, _, right in ROWS) + 1.5
-for tracks in CHANNELS:
-    for net in tracks:
-        count[net] = count.get(net, 0) + 1
-# the nets of each capacitor side by side, so that one plate covers both trunks
-PLATE_NETS = ["dum", "vss", "vcn", "vdd", "vcp"]
-# and cp_out last, two pitches from its neighbour
-trunk_nets = PLATE_NETS + sorted(net for net in count if net not in PLATE_NETS + ["cp_out"]
-                                 and (count[net] > 1 or net in PORTS))
-TRUNK = {net: X_TRUNK + index * PITCH for index, net in enumerate(trunk_nets)}
-TRUNK["cp_out"] = X_TRUNK + (len(trunk_nets) + 1) * PITCH
-trunk_nets.append("cp_out")
-X_EDGE = X_TRUNK + max((len(trunk_nets) + 1) * PITCH, 22.0) + 1.0
-TRUNK_SPAN = {net: [] for net in trunk_nets}
-
-# risers up to their tracks
-for (name, risers, right), tracks in zip(ROWS, CHANNELS):
+# risers up to their tracks, each port's highest track on to the right edge
+PIN_TRACK = {net: max(tracks[net] for tracks in CHANNELS if net in tracks) for net in PORTS}
+for (name, risers), tracks in zip(ROWS, CHANNELS):
     for net, x, low in risers:
         y_track = tracks[net]
         rect(2, x - WIRE / 2, low[1], x + WIRE / 2, y_track + WIRE / 2)
@@ -438,13 +478,10 @@ for (name, risers, right), tracks in zip(ROWS, CHANNELS):
             xs.append(TRUNK[net])
             TRUNK_SPAN[net].append(y_track)
             cuts(3, TRUNK[net] - WIRE / 2, y_track - WIRE / 2, TRUNK[net] + WIRE / 2, y_track + WIRE / 2)
+        if PIN_TRACK.get(net) == y_track:
+            xs.append(X_EDGE - WIRE / 2)
+            label(net, 3, X_EDGE - 0.3, y_track)
         rect(3, min(xs) - WIRE / 2, y_track - WIRE / 2, max(xs) + WIRE / 2, y_track + WIRE / 2)
-
-# each port on the right edge, on the track of its highest channel
-for net in PORTS:
-    y_track = max(tracks[net] for tracks in CHANNELS if net in tracks)
-    rect(3, TRUNK[net], y_track - WIRE / 2, X_EDGE, y_track + WIRE / 2)
-    label(net, 3, X_EDGE - 0.3, y_track)
 
 # ----------------------------------------------------------------------------
 #  Capacitors over the trunks
@@ -457,7 +494,7 @@ LAND = 1.8
 cap_y = y_top
 for name in ("xc3", "xc1", "xc2"):
     w, l, (upper, lower) = CAP[name]
-    x_cap = (TRUNK[upper] + TRUNK[lower]) / 2 - w / 2
+    x_cap = X0
     cap_y -= LAND + 1.2 + l + 0.6
     place(kit("cmim", w=f"{w:g}u", l=f"{l:g}u"), pya.DTrans(snap(x_cap), snap(cap_y)))
     x_low = TRUNK[lower]
@@ -478,7 +515,7 @@ y_bottom_caps = cap_y
 #  Guard ring and trunks
 # ----------------------------------------------------------------------------
 
-ring = (X0 - MARGIN, min(0.0, y_bottom_caps) - MARGIN, X_EDGE - 0.6, y_top + MARGIN)
+ring = (RING_LEFT, min(0.0, y_bottom_caps) - MARGIN, X_EDGE - 0.6, y_top + MARGIN)
 for x0, y0, x1, y1 in ((ring[0], ring[1], ring[2], ring[1] + 0.6),
                        (ring[0], ring[3] - 0.6, ring[2], ring[3]),
                        (ring[0], ring[1] + 0.6, ring[0] + 0.6, ring[3] - 0.6),

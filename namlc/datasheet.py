@@ -46,7 +46,8 @@ EXTRACTED = re.compile(r"extracted layout \(([^)]*)\)")
 
 # The loop bench's two runs differ in source, so its figures are told apart.
 LOOP_RUNS = {
-    "settle_":       "model oscillator and dividers, schematic detector, pump, filter and bias",
+    "settle_":       "model oscillator and dividers, schematic detector, filter and bias, "
+                     "extracted layout (pump)",
     "tran_":         "schematic with the extracted layout (core, pump), whole deck",
     "agreement_pct": "model against the whole deck with the extracted layout (core, pump)",
 }
