@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from namlc import measure, osc, pumpfig, spice  # noqa: E402
+from namlc import fingers, measure, osc, pumpfig, spice  # noqa: E402
 
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
@@ -55,7 +55,9 @@ INTERPOLATE_S = 1e-12
 # detector gain over Icp near zero, used where the servo starts at its zero
 DETECTOR_GAIN = 1.2
 
-MAX_STEP      = 200e-12
+# The truncation error sets the step, a few ps over the pulse. The limit
+# keeps the sampling window between pulses resolved.
+MAX_STEP      = 40e-12
 
 # Band 0 holds the least bank capacitance, so the varactors make the largest
 # share of its tank and it has the steepest gain of all bands. Its slope is
@@ -110,7 +112,24 @@ def stop(point):
     return window(cycles(point)) + SWITCH_S
 
 
-def pump_deck():
+def load_netlist():
+    """Copy of the netlist in the run folder with the core's pairs and bank
+    switches on the kit's quasi-static form, and its path.
+
+    On the RF form the pairs and switches of the tied tank held the step
+    near 1 ps over the whole cycle, which cost seven parts in eight of the
+    deck's time, while they carry no signal there. The varactors load vctrl
+    and stay on the RF form. The oscillator gain runs keep the whole core.
+    """
+    with open(NETLIST) as stream:
+        text, _ = fingers.quiet_load(stream.read())
+    path = os.path.join(spice.run_folder(), "pump_cells.spice")
+    with open(path, "w") as stream:
+        stream.write(f"* core pairs and switches on the quasi-static form, from {NETLIST}\n" + text)
+    return path
+
+
+def pump_deck(netlist=NETLIST):
     """One session: R1 at the operating point, then one run a point of the
     window, each from its own operating point and the last point's offset."""
     ramp = T_REF - SWITCH_S
@@ -133,15 +152,15 @@ def pump_deck():
 
     return f"""pump bench, detector and pump over the control window
 .include {HEADER}
-.include {NETLIST}
+.include {netlist}
 * The net charge is a small difference of two pulses, so the truncation
-* error is held seven times tighter than by default. The 10 GOhm shunt on
+* error is held 70 times tighter than by default. The 10 GOhm shunt on
 * every node keeps the matrix regular where the kit's rppd model leaves an
 * internal node of a core resistor without conductance (ff_hot), and it lets
 * the operating point of the core on the kit's RF form converge by gmin
 * stepping, which failed at ss_cold with 1 TOhm. It carries 60 pA at mid-rail,
 * outside the pump's own current, and a start at mid-rail helps it further.
-.option method=trap trtol=1 klu rshunt=1e10
+.option method=trap trtol=0.1 klu rshunt=1e10
 .nodeset v(vmid)={VDD / 2:.4f} v(vctrl)={VDD / 2:.4f} v(tank)={VDD / 2:.4f}
 
 vsup   vdd    0 {VDD}
@@ -343,7 +362,7 @@ def main():
         return 1
     files = [f"pump{point}.txt" for point in range(POINTS)]
     try:
-        result = spice.run("pump", pump_deck(), files)
+        result = spice.run("pump", pump_deck(load_netlist()), files)
         points = []
         for time, columns in result.data:
             points.append(point_figures(time, {name: columns[index] for index, name in enumerate(SAVED)}))

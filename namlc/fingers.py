@@ -232,6 +232,47 @@ def quasi_static(text):
     return "\n".join(out) + "\n", count
 
 
+def quiet_load(text, cell="vco_core"):
+    """The netlist with the cell's rfmode=1 transistors set to rfmode=0,
+    except those whose drain, source and bulk all lie on the cell's first
+    port (the varactors on vctrl), and the number set.
+
+    A cell held with its tank ends tied carries no RF signal, and only the
+    varactors load the control node. A netlist without the cell raises, and
+    so does a continuation line or an unread rfmode inside it.
+    """
+    out = []
+    count = 0
+    port = None
+    found = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("$")[0].split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 2 and words[1].lower() == cell.lower():
+            port = words[2]
+            found = True
+        elif head == ".ends":
+            port = None
+        if port is None or not words or head.startswith(("*", ".")):
+            out.append(line)
+            continue
+        if head.startswith("+"):
+            raise ValueError(f"line {number}: continuation lines in {cell} are not read")
+        values = [match.group(2) for match in RFMODE.finditer(line.split("$")[0])]
+        for value in values:
+            if value not in ("0", "1"):
+                raise ValueError(f"line {number}: cannot read rfmode={value}")
+        drain, _, source, bulk = (words[1:5] + [None] * 4)[:4]
+        if "1" in values and not drain == source == bulk == port:
+            code, mark, comment = line.partition("$")
+            line = RFMODE.sub(lambda match: match.group(1) + "0", code) + mark + comment
+            count += 1
+        out.append(line)
+    if not found:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    return "\n".join(out) + "\n", count
+
+
 def main_quasi_static(source, target):
     with open(source) as handle:
         text = handle.read()

@@ -277,3 +277,50 @@ def test_command_line_quasi_static(tmp_path):
     with pytest.raises(SystemExit):
         fingers.main(["fingers", "--quasi-static", str(source), str(target)])
     assert not target.exists()
+
+
+# ----------------------------------------------------------------------------
+#  Quiet load
+# ----------------------------------------------------------------------------
+
+LOAD_NETLIST = """* cells
+.subckt pump up dn out vdd vss
+X1 out up vdd vdd sg13_lv_pmos w=1u l=0.13u rfmode=1
+.ends pump
+.subckt vco_core vctrl vmid tank_p tank_n vdd vss
+* rfmode=1 in a comment stays
+Xv vctrl gate_p vctrl vctrl sg13_lv_pmos w=4u l=0.18u rfmode=1 m=60
+Xn tank_p tank_n tail vss sg13_lv_nmos w=8u l=0.13u rfmode=1 m=7  $ rfmode=1 beside
+Xs vctrl sw vctrl vss sg13_lv_nmos w=2u l=0.13u RFMODE=1
+Xt tail ib vss vss sg13_lv_nmos w=2u l=0.5u rfmode=0
+.ends vco_core
+X9 vctrl gate_p vctrl vctrl sg13_lv_pmos w=4u l=0.18u rfmode=1
+"""
+
+
+def test_quiet_load_keeps_only_the_varactors_on_the_rf_form():
+    copied, count = fingers.quiet_load(LOAD_NETLIST)
+    assert count == 2
+    before, after = LOAD_NETLIST.splitlines(), copied.splitlines()
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(before) == len(after)
+    assert changed == [
+        ("Xn tank_p tank_n tail vss sg13_lv_nmos w=8u l=0.13u rfmode=1 m=7  $ rfmode=1 beside",
+         "Xn tank_p tank_n tail vss sg13_lv_nmos w=8u l=0.13u rfmode=0 m=7  $ rfmode=1 beside"),
+        ("Xs vctrl sw vctrl vss sg13_lv_nmos w=2u l=0.13u RFMODE=1",
+         "Xs vctrl sw vctrl vss sg13_lv_nmos w=2u l=0.13u RFMODE=0")]
+
+
+def test_quiet_load_of_a_quasi_static_core_changes_nothing():
+    text = LOAD_NETLIST.replace("rfmode=1", "rfmode=0").replace("RFMODE=1", "RFMODE=0")
+    assert fingers.quiet_load(text) == (text, 0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOAD_NETLIST.replace("vco_core", "vco_bank"), "no subcircuit vco_core"),
+    (LOAD_NETLIST.replace("rfmode=1 m=60", "rfmode=2 m=60"), "rfmode=2"),
+    (LOAD_NETLIST.replace("w=8u l=0.13u", "w=8u\n+ l=0.13u"), "continuation"),
+])
+def test_quiet_load_refuses_a_garbled_netlist(text, message):
+    with pytest.raises(ValueError, match=message):
+        fingers.quiet_load(text)
