@@ -116,10 +116,11 @@ def load_netlist():
     """Copy of the netlist in the run folder with the core's pairs and bank
     switches on the kit's quasi-static form, and its path.
 
-    On the RF form the pairs and switches of the tied tank held the step
-    near 1 ps over the whole cycle, which cost seven parts in eight of the
-    deck's time, while they carry no signal there. The varactors load vctrl
-    and stay on the RF form. The oscillator gain runs keep the whole core.
+    On the RF form the off bank switches held the step near 1 ps over the
+    whole cycle, which cost seven parts in eight of the deck's time, while
+    neither they nor the pairs carry a signal on the tied tank. The varactors
+    load vctrl and stay on the RF form. The oscillator gain runs keep the
+    whole core.
     """
     with open(NETLIST) as stream:
         text, _ = fingers.quiet_load(stream.read())

@@ -9,8 +9,8 @@ whole core on the RF form.
 
 ## 1 Where the time went
 
-On the RF form the pairs and switches of the tied tank held the step near 1.4 ps over the whole cycle, between pulses
-as much as over them. Every form loaded the matrix in about 2.4 ms a Newton iteration, so the cost followed the number
+On the RF form the bank switches of the tied tank held the step near 1.4 ps over the whole cycle, between pulses as
+much as over them. Every form loaded the matrix in about 2.4 ms a Newton iteration, so the cost followed the number
 of steps. The table gives point 0 of the detector deck (20.5 ns, six reference cycles) at ss_cold, sample 1, run by
 hand with `.option acct` (schematic detector and pump, extracted core, 6cc5f8d, on a machine shared with other runs).
 
@@ -21,9 +21,13 @@ hand with `.option acct` (schematic detector and pump, extracted core, 6cc5f8d, 
 | varactors on the RF form, the rest quasi-static | 1 | 200 ps | 713 | 170 | 4609 | 13 |
 | the same | 1 | 10 ps | 2227 | 4 | 7262 | 15 |
 | the same | 1 | 5 ps | 4284 | 4 | 11905 | 25 |
+| varactors and pairs on the RF form, switches quasi-static | 1 | 200 ps | 724 | 164 | | 9 |
+| varactors and switches on the RF form, pairs quasi-static | 1 | 200 ps | 11705 | 5178 | | 85 |
 
-The varactors alone on the RF form leave the step as on the quasi-static form, so the pairs and switches are what
-held it down. At tt the RF form did not hold the step down (1149 steps for point 0 against 10372 at ff_cold and 10770
+The varactors and pairs on the RF form leave the step as on the quasi-static form, and the bank switches alone hold
+it down. They are off in band 0, with their drains and sources held at the supply through the 40 um bias resistors.
+
+At tt the RF form did not hold the step down (1149 steps for point 0 against 10372 at ff_cold and 10770
 at ss_cold, sample 1), which is why tt cost a third of the cold corners. Each of the six operating points of a sample
 (the R1 probe and one for each point) takes about 1 CPU-s of gmin stepping, some 500 iterations.
 
@@ -72,7 +76,9 @@ detector deck and oscillator runs together.
 At every point of the window the two forms agree within 0.35 ps at ff_cold and ss_cold and within 0.6 ps at ss_hot.
 At tt they differ by up to 1.4 ps, because there the RF form did not hold the step down and CI's deck ran with the
 long steps of section 2. The RF core with the new step control (tt, sample 1, by hand) read the five points within
-0.15 ps of the new form. The spread between samples is 4.7 to 7.3 ps (sigma of static_phase_error over 10 samples).
+0.15 ps of the new form. At ss_hot, sample 1, the RF core with the new step control read point 0 at -1.98 ps
+against -1.91 on the new form and -1.85 in CI's deck, in 83487 steps against 1607.
+The spread between samples is 4.7 to 7.3 ps (sigma of static_phase_error over 10 samples).
 
 With 10 samples the new form measured every sample at every corner. Its worst samples agree with those of CI at
 d211a54 on the RF form, as the table shows (this branch, `--samples 10`).
