@@ -75,6 +75,17 @@ def least_slope(offsets, charges):
     return float(np.min(sense * slopes))
 
 
+def dummy_offset(time, dummy, output, start, stop):
+    """Mean of dummy less output over [start, stop], in volts."""
+    time, dummy = measure._wave_pair(time, dummy)
+    output = measure._vector(output, "output")
+    if output.size != time.size:
+        raise ValueError(f"time has {time.size} samples, output has {output.size}")
+    if not stop > start:
+        raise ValueError(f"the window from {start!r} to {stop!r} is empty")
+    return lockfig.charge_per_cycle(time, dummy - output, [start, stop], 0, 1) / (stop - start)
+
+
 # ----------------------------------------------------------------------------
 #  Ripple and spur
 # ----------------------------------------------------------------------------

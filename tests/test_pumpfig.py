@@ -248,3 +248,37 @@ def test_least_slope_of_a_reversed_step_is_negative():
 def test_least_slope_garbled_fails(offsets, charges):
     with pytest.raises(ValueError):
         pumpfig.least_slope(offsets, charges)
+
+
+# ----------------------------------------------------------------------------
+#  Dummy node
+# ----------------------------------------------------------------------------
+
+def test_dummy_offset_of_a_known_wave():
+    # dum 3 mV above cp_out, with a 10 mV step over a quarter of the window
+    time = np.array([0, 10, 20, 20.001, 22.5, 22.501, 30]) * 1e-9
+    output = np.full(time.size, 0.57)
+    dummy = output + 3e-3 + np.array([0, 0, 0, 10e-3, 10e-3, 0, 0])
+    found = pumpfig.dummy_offset(time, dummy, output, 20e-9, 30e-9)
+    assert found == pytest.approx(5.5e-3, abs=0.01e-3)
+    assert pumpfig.dummy_offset(time, output, dummy, 0, 10e-9) == pytest.approx(-3e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("values, index", [([0.4e-3, -2.1e-3, 1.7e-3], 1), ([1.7e-3, -0.4e-3, 2.1e-3], 2)])
+def test_worst_dummy_offset_in_both_orders(values, index):
+    assert pumpfig.worst(values) == (index, values[index])
+
+
+@pytest.mark.parametrize("start, stop", [(20e-9, 31e-9), (-1e-9, 5e-9), (10e-9, 10e-9)])
+def test_dummy_offset_outside_the_record(start, stop):
+    time = np.linspace(0, 30e-9, 31)
+    with pytest.raises(ValueError):
+        pumpfig.dummy_offset(time, np.zeros(31), np.zeros(31), start, stop)
+
+
+@pytest.mark.parametrize("dummy, output", [(np.zeros(30), np.zeros(31)),
+                                           (np.full(31, np.nan), np.zeros(31)),
+                                           (np.zeros(31), np.zeros((31, 2)))])
+def test_dummy_offset_of_garbled_waves(dummy, output):
+    with pytest.raises(ValueError):
+        pumpfig.dummy_offset(np.linspace(0, 30e-9, 31), dummy, output, 0, 10e-9)
