@@ -114,8 +114,11 @@ xm73 mn    gn2   vss  vss sg13_lv_nmos w=40u  l=2u   ng=8
 * cascode drains barely move and little charge is shared with cp_out.
 * cascode 6x the reference unit, exact at trim 011
 xm76 cn    vcn   mn   vss sg13_lv_nmos w=30u  l=0.5u ng=6
-xm74 cp_out dn   cn   vss sg13_lv_nmos w=4u   l=0.13u ng=4  $ gm keeps cn still at edges
-xm75 dum   dnb   cn   vss sg13_lv_nmos w=4u   l=0.13u ng=4
+* The switches' thresholds follow cn and cpn over the window, which bends the
+* static offset from the ends to the middle. With 4u NMOS and 8u PMOS switches
+* it bent by 19 ps at tt, with these by 5 ps.
+xm74 cp_out dn   cn   vss sg13_lv_nmos w=1u   l=0.13u ng=2
+xm75 dum   dnb   cn   vss sg13_lv_nmos w=1u   l=0.13u ng=2
 
 * ----------------------------------------------------------------------------
 *  Source
@@ -127,8 +130,8 @@ xm82 mp    gp1   vdd  vdd sg13_lv_pmos w=48u  l=2u   ng=8
 xm83 mp    gp2   vdd  vdd sg13_lv_pmos w=96u  l=2u   ng=16
 
 xm86 cpn   vcp   mp   vdd sg13_lv_pmos w=72u  l=0.5u ng=12
-xm84 cp_out upb  cpn  vdd sg13_lv_pmos w=8u   l=0.13u ng=4  $ 2x the nmos, same gm
-xm85 dum   up    cpn  vdd sg13_lv_pmos w=8u   l=0.13u ng=4
+xm84 cp_out upb  cpn  vdd sg13_lv_pmos w=4u   l=0.13u ng=4  $ at 2u the top read -8.6 ps at tt
+xm85 dum   up    cpn  vdd sg13_lv_pmos w=4u   l=0.13u ng=4
 
 * ----------------------------------------------------------------------------
 *  Dummy node amplifier
