@@ -40,3 +40,9 @@ saturation voltage, and xm94, which keeps only vdd - cp_out across it at the top
 PMOS loads are now 36u, which moved the top of the window to -29.5 ps at ff_hot and from -21.5 to -11.9 ps at ss_hot,
 and left ss_cold at vmid (+16.3 ps) and ff_cold at the low end (-17.7 ps) where they were. Narrower NMOS loads gained
 another 1.7 ps at ff_hot but were not taken, because smaller devices match worse.
+
+## Replacement
+
+The follower has been replaced by a two-stage amplifier whose pairs share one output stage (see the note on the
+pump's dummy node at ss_cold). It holds dum within 0.5 mV of cp_out over the window at the four corners, so the tilt
+described here is gone.

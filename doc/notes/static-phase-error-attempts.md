@@ -235,3 +235,60 @@ and pump, extracted core).
 | ff_hot (crossing, 2 samples) | 2 of 2 | -30.3 to -17.1 ps | 30.3 ps | -99.9 dBc |
 | ss_bcs (crossing, 2 samples) | 2 of 2 | -18.0 to +16.4 ps | 18.0 ps | -95.9 dBc |
 | ff_wcs (crossing, 2 samples) | 2 of 2 | -20.6 to -13.7 ps | 20.6 ps | -107.4 dBc |
+
+## 11 Filter capacitor and deck shunts
+
+Between the CI runs that read 19.5 to 27.1 ps and those that read 27.9 to 36.9 ps (worst of ten samples), C2 fell
+from 3 to 1 pF and the pump deck's shunts went from 1 TOhm to 10 GOhm on every node. Each was reverted on its own in
+a copy of the bench (C2 drawn 44.7 um a side again, or rshunt=1e12), with the dummy-node amplifier of the note on the
+pump's dummy node in place. The table gives the offsets at the five points of the window without mismatch (pump
+bench, schematic pump and detector, extracted core, this branch).
+
+| Run | tt (ps) | ss_cold (ps) |
+|---|---|---|
+| as drawn (C2 1 pF, 10 GOhm shunts) | -20.2 / -10.5 / -2.3 / -1.5 / -11.0 | +1.4 / +13.7 / +19.4 / +17.0 / +7.3 |
+| C2 3 pF | -19.3 / -12.2 / -1.8 / -2.4 / -11.6 | +1.2 / +13.8 / +19.2 / +16.4 / +6.8 |
+| 1 TOhm shunts | -20.0 / -11.4 / -2.0 / -1.7 / -11.3 | +1.3 / +13.9 / +19.4 / +16.8 / +7.8 |
+
+Neither change moves a point by more than 1.7 ps, about the scatter of the servo between runs. Without mismatch the
+rise of the CI figure therefore comes from neither of them, and the samples were not rerun with each change reverted.
+Other changes to the pump bench's circuit fell between the two CI runs (C3 and R3 moved into the core, R1 became
+4.64 kOhm, and the core went onto the kit's RF form), and were not separated here.
+
+The dummy-node amplifier itself moved the low end of the window at tt from -15.1 to -20.2 ps and left ss_cold at
+vmid within 0.6 ps (+18.8 against +19.4 ps). The follower had held dum 12 mV above cp_out there, which had
+offset part of the low end's error.
+
+## 12 Switch size and the end of the source pulse
+
+Without the follower's tilt, the offsets over the window form an arch, 19 ps from the ends to the middle at tt.
+The tilt of the switches' thresholds over the window drives it, and smaller switches shrink it. They also need more
+gate drive, so the slow corner breaks before it makes for longer and moves late. A stronger dnb pull-up ends the
+source pulse earlier at the slow corner, as in section 10. Each attempt below starts from the design of section 11
+as drawn, and gives the offsets at the five points without mismatch (pump bench, this branch, schematic pump and
+detector, extracted core).
+
+| Attempt | Change | tt (ps) | ss_cold (ps) |
+|---|---|---|---|
+| 12 | detector's output stages twice as wide | -5.8 / +4.5 / +13.5 / +13.7 / +3.8 | not run |
+| 13 | switches NMOS 2u, PMOS 4u (ng=4) | -4.1 / +2.8 / +7.2 / +7.8 / +2.4 | +19.2 / +25.3 / +26.5 / +23.8 / +14.6 |
+| 14 | switches NMOS 1u, PMOS 2u (ng=2) | -1.4 / +1.1 / +2.2 / -0.1 / -8.6 | not run |
+| 15 | switches NMOS 1u (ng=2), PMOS 4u (ng=4) | +2.9 / +5.5 / +6.3 / +6.9 / +1.5 | +26.5 / +27.0 / +26.1 / +22.9 / +13.9 |
+| 16 | attempt 15 with the dnb pull-up (xm76) at 4u | -8.2 / -5.7 / -4.5 / -2.8 / -11.7 | +10.7 / +10.9 / +9.5 / +5.9 / -4.5 |
+
+The detector's wider output stages (attempt 12) moved every point by about +15 ps at tt and left the arch as it was.
+Attempt 16 moved tt by about -10 ps and ss_cold by about -16 ps, which brought the two corners within 12 ps of zero.
+It also ran at the other two corners, and at ss_hot the top of the window set the figure. Two PMOS switch sizes were
+tried there, each with the rest of attempt 16.
+
+| Attempt | Change | ss_hot (ps) | ff_cold (ps) |
+|---|---|---|---|
+| 16 | as above, PMOS switches 4u | +1.1 / -1.4 / -2.8 / -6.4 / -20.0 | -7.6 / -8.9 / -5.4 / -4.0 / -7.2 |
+| 17 | attempt 16 with PMOS switches 8u | -0.5 / -2.4 / -2.6 / -6.1 / -21.4 | not run |
+| 18 | attempt 16 with PMOS switches 6u | +1.9 / 0.0 / -0.2 / -3.2 / -17.1 | not run |
+
+The PMOS switch size does not set the top of the window at ss_hot, where 1.14 V and 125 C leave the source's
+cascode the least headroom. Attempt 16 went into the block files (NMOS switches 1u with two fingers, PMOS switches 4u
+with four, dnb pull-up 4u), because it is the only one run at every corner. Without mismatch its worst offsets read
+11.7 ps (tt), 20.0 ps (ss_hot), 8.9 ps (ff_cold) and 10.9 ps (ss_cold), against 20.2 ps at tt and 19.4 ps at ss_cold
+before. The full bench cost 120, 208, 299 and 632 CPU-s a sample at these corners.
