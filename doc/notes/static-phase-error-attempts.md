@@ -292,3 +292,27 @@ cascode the least headroom. Attempt 16 went into the block files (NMOS switches 
 with four, dnb pull-up 4u), because it is the only one run at every corner. Without mismatch its worst offsets read
 11.7 ps (tt), 20.0 ps (ss_hot), 8.9 ps (ff_cold) and 10.9 ps (ss_cold), against 20.2 ps at tt and 19.4 ps at ss_cold
 before. The full bench cost 120, 208, 299 and 632 CPU-s a sample at these corners.
+
+## 13 Mismatch samples of attempt 16
+
+The figures below come from `signoff sim signoff/namlc.toml pump` on this branch (schematic pump and detector,
+extracted core), with the samples each corner could be given in the time. ff_cold was not run with samples.
+
+| Corner | Samples measured | Offsets of the samples | Worst static phase error | CPU-s of the run |
+|---|---|---|---|---|
+| tt | 10 of 10 | -23.2 to +9.7 ps | 23.2 ps | 1315 |
+| ss_hot | 2 of 2 | -22.5 to -20.4 ps | 22.5 ps | 370 |
+| ss_cold | 2 of 2 | +11.7 to +11.8 ps | 11.8 ps | 874 |
+
+Seven of the ten samples at tt, and both at ss_hot, are worst at the top of the window. In ss_cold sample 2 the R1
+probe's operating point failed every stepping and the bench stopped on the first run. The same deck converged by
+gmin stepping once the amplifier's output and second-stage input were given a start (dum at vdd/2, x at vdd - 0.5 V),
+which the pump deck now sets. The ss_cold row comes from the rerun with that start.
+
+## 14 Open
+
+The worst sample at tt fell from 27.9 to 23.2 ps, and the mid-window corners without mismatch lie within 12 ps, but
+the top of the window at 1.14 V and 125 C reads -20 ps without mismatch and about -22 ps with it. That point needs
+more headroom for the source's cascode (a smaller R2 gained 0.9 ps before, see section 10) or a source pulse that
+ends later only at the top of the window. The smaller NMOS switches match worse than the 4u ones, and their share of
+the spread was not measured.
