@@ -316,6 +316,7 @@ def test_current_mismatch_garbled_input(case):
         pumpfig.current_mismatch(control, up, down, centre)
 
 
+# ----------------------------------------------------------------------------
 #  Dummy node
 # ----------------------------------------------------------------------------
 
