@@ -107,12 +107,21 @@ doc/plots/vco_core_layout.png: layout/vco_core.py
 # ----------------------------------------------------------------------------
 
 # The plot is drawn from whatever settling record and step responses the run
-# left, and make then returns the run's own status.
+# left, and make then returns the run's own status. signoff keeps the bench's
+# output until it ends, so the bench also writes a line as each of its runs
+# starts and ends into build/lock/progress.txt, which is shown as it grows.
+# LOCK_JOBS ngspice runs go on at once.
+LOCK_JOBS ?= 8
+
 lock: $(OSDI) $(COSIM) $(EXTRACTED)
 	mkdir -p build/lock
 	rm -f build/lock/settle.dat build/lock/settle.dat.offset build/lock/settle.dat.step
-	status=0; LOCK_PLOT_DATA=$(CURDIR)/build/lock/settle.dat \
+	: > build/lock/progress.txt
+	status=0; tail -n +1 -f build/lock/progress.txt & shown=$$!; \
+	LOCK_PLOT_DATA=$(CURDIR)/build/lock/settle.dat LOCK_PROGRESS=$(CURDIR)/build/lock/progress.txt \
+	  NAMLC_NGSPICE_JOBS=$(LOCK_JOBS) \
 	  $(SIGNOFF) sim signoff/namlc.toml loop --corner tt --out build/lock/run || status=$$?; \
+	sleep 1; kill $$shown; \
 	$(PYTHON) benches/plot_lock.py build/lock/settle.dat && exit $$status
 
 # ----------------------------------------------------------------------------

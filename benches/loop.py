@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import sys
+import time
 
 import numpy as np
 from scipy.optimize import brentq
@@ -114,24 +115,24 @@ STATIC_SETTLED = 0.5e-12
 # ----------------------------------------------------------------------------
 
 # The pump runs from the operating point, because a pump enabled later sinks
-# about 6 uA net for some 30 ns while its source mirror's gate charges. The
-# first ALIGN_PAIRS reference edges follow the feedback and return the
-# charge that the varactors took from the filter as the swing built. KLU
-# gives the same records as the default solver, 7 % sooner.
-ALIGN_PAIRS   = 4
-TRAN_PRE      = 2
+# about 6 uA net for some 30 ns while its source mirror's gate charges. A
+# bench switch holds vctrl at the lock voltage until the first feedback
+# edge, and the next ALIGN_PAIRS reference edges follow the feedback and
+# return what charge the filter still lacks. KLU gives the same records as
+# the default solver, 7 % sooner.
+ALIGN_PAIRS   = 2
+TRAN_PRE      = 3
 TRAN_CYCLES   = 10
 TRAN_STEP_S   = 30e-12
 TRAN_KLU      = True
 
-# The step's answer is read against the same deck run without the step,
-# because the start leaves slow drift (the pump's dummy node sits some
-# 60 mV above cp_out at ss_cold after the wait for the first feedback edge
-# and takes over 50 ns to come back). Both runs are one deck up to the
-# pause ahead of the step, so the records before it must agree. The last
-# cycle mean before the step ends on the step edge, so it is left out.
-FLAT_VCTRL_V  = 1e-6
-FLAT_PHASE_S  = 0.01e-12
+# The step is judged only on a locked baseline, the oscillator within
+# LOCK_OFFSET_HZ of 24 reference cycles and the phase error within
+# LOCK_DRIFT_S over the TRAN_PRE cycles before the step; otherwise the
+# bench stops. The last cycle mean before the step ends on the step edge,
+# so it is left out of the vctrl baseline.
+LOCK_OFFSET_HZ = 3e6
+LOCK_DRIFT_S   = 5e-12
 
 # The model's step comes after MODEL_STEP_EDGE reference cycles of its own
 # run, and its response is read against its own run without the step.
@@ -139,8 +140,36 @@ MODEL_DELAY     = 1e-9
 MODEL_STEP_EDGE = 40
 
 
+STARTED = time.monotonic()
+
+
 def note(text):
     print(text, file=sys.stderr, flush=True)
+
+
+def progress(text):
+    """A line on stderr, and in the file that LOCK_PROGRESS names, so a run
+    under make lock shows each stage as it starts and ends."""
+    line = f"loop {time.monotonic() - STARTED:6.0f} s  {text}"
+    note(line)
+    target = os.environ.get("LOCK_PROGRESS")
+    if target:
+        with open(target, "a") as stream:
+            stream.write(line + "\n")
+
+
+class Stage:
+    """Progress lines around one stage, with its wall time and CPU time."""
+
+    def __init__(self, name):
+        self.name = name
+        self.started = time.monotonic()
+        progress(f"{name} started")
+
+    def ended(self, cpu_s):
+        progress(f"{self.name} ended after {time.monotonic() - self.started:.0f} s, "
+                 f"{cpu_s:.0f} CPU-s")
+        return cpu_s
 
 
 # ----------------------------------------------------------------------------
@@ -158,8 +187,9 @@ def fit_oscillator(target=F_TARGET):
     bias sits shift above its operating point is taken at vctrl - shift.
     """
     probes = [osc.Point(band, VMID) for band in PROBE_BANDS]
+    stage = Stage("oscillator probes")
     results = osc.run_points(probes, VDD, stop=PROBE_STOP)
-    cpu = sum(result.cpu_s for result in results.values())
+    cpu = stage.ended(sum(result.cpu_s for result in results.values()))
     heard = {point.band: osc.window_frequency(*results[point].data[0], PROBE_WINDOW)
              for point in probes}
     swing = float(np.mean([osc.orbit(*results[point].data[0], PROBE_WINDOW)[1]
@@ -179,8 +209,9 @@ def fit_oscillator(target=F_TARGET):
          f"bias shift {shift * 1e3:.1f} mV")
 
     points = [osc.Point(band, VMID + offset) for offset in FIT_OFFSETS]
+    stage = Stage("oscillator fit")
     results = osc.run_points(points, VDD, stop=FIT_STOP, tank=(common, KICK_PER_SWING * swing))
-    cpu += sum(result.cpu_s for result in results.values())
+    cpu += stage.ended(sum(result.cpu_s for result in results.values()))
     shifts = np.array([osc.bias_shift(*results[point].data[0], FIT_WINDOW) for point in points])
     seen = np.array([point.vctrl for point in points]) - shifts
     heard = np.array([osc.window_frequency(*results[point].data[0], FIT_WINDOW)
@@ -195,8 +226,9 @@ def fit_oscillator(target=F_TARGET):
     point = osc.Point(band, first)
     tank = (common, KICK_PER_SWING * swing)
     probes = [f"v({node})" for node in BIAS_NODES]
+    stage = Stage("oscillator at the lock voltage")
     result = osc.run_points([point], VDD, stop=LOCK_STOP, tank=tank, probes=probes)[point]
-    cpu += result.cpu_s
+    cpu += stage.ended(result.cpu_s)
     shift = osc.bias_shift(*result.data[0], LOCK_WINDOW)
     heard_lock = osc.window_frequency(*result.data[0], LOCK_WINDOW)
     seen = first - shift
@@ -274,7 +306,9 @@ def static_run(vlock):
     net charge a cycle per second of offset there."""
     deck = decks.static_offset(HEADER, NETLIST, VDD, vlock, STATIC_DELAYS, STATIC_STOP,
                                STATIC_STEP, "static.dat")
+    stage = Stage("static run")
     result = spice.run("static", deck, ["static.dat"])
+    stage.ended(result.cpu_s)
     time_s, vectors = result.data[0]
     for index in range(len(STATIC_DELAYS)):
         lockfig.check_start(vectors[5 * index + 4], vlock, STATIC_START_V, f"static run {index}",
@@ -304,31 +338,20 @@ def static_run(vlock):
 #  Transistor run
 # ----------------------------------------------------------------------------
 
-def transistor_run(band, vlock, start, static, pump):
-    """The locked run with its step and the same run without it, on the
-    whole deck, two at once."""
+def transistor_job(band, vlock, start, static, pump):
+    """The locked run of the whole deck with its step."""
     tank, bias = start
-    steps = {"tran": TRAN_STEP_S, "tran_flat": 0.0}
-    jobs = [spice.Job(name, decks.locked_run(PLL_CORE, HEADER, NETLIST, VDD, band, vlock, tank,
-                                             bias, static, pump, ALIGN_PAIRS, TRAN_PRE,
-                                             TRAN_CYCLES, step_s, STEP, f"{name}.dat",
-                                             TRAN_KLU),
-                      (f"{name}.dat",))
-            for name, step_s in steps.items()]
-    results = spice.run_all(jobs, workers=2)
-    records = {name: locked_record(results[name], step_s, name)
-               for name, step_s in steps.items()}
-
-    record, flat = records["tran"], records["tran_flat"]
-    record["moved"] = lockfig.flat_response(record["means"], flat["means"], TRAN_PRE,
-                                            TRAN_PRE - 1, FLAT_VCTRL_V)
-    record["phase"] = lockfig.flat_response(record["errors"], flat["errors"], TRAN_PRE,
-                                            TRAN_PRE, FLAT_PHASE_S)
-    return record, sum(result.cpu_s for result in results.values())
+    deck = decks.locked_run(PLL_CORE, HEADER, NETLIST, VDD, band, vlock, tank, bias, static,
+                            pump, ALIGN_PAIRS, TRAN_PRE, TRAN_CYCLES, TRAN_STEP_S, STEP,
+                            "tran.dat", TRAN_KLU)
+    return spice.Job("tran", deck, ("tran.dat",))
 
 
-def locked_record(result, step_s, what):
-    """Records of one locked run (see step_record), with its counts."""
+def locked_record(result, what="tran"):
+    """Records of the locked run (see step_record), with its count over
+    every judged cycle, the baseline's frequency offset and phase drift.
+    The count and offset are printed before the baseline is judged, so a
+    run off lock still shows them."""
     if "IC on non-existent node" in result.log:
         raise ValueError(f"{what}: a preset names a node that the deck does not have")
     time_s, vectors = result.data[0]
@@ -340,50 +363,56 @@ def locked_record(result, step_s, what):
     note("\n".join(f"{what}: {line}" for line in result.log.splitlines()
                    if line.startswith("tran ")))
 
-    record = step_record(time_s, vectors[2], vectors[3], vectors[4], float(first[0]),
-                         ALIGN_PAIRS, step_s, what)
+    # train edges: baseline, step edge and the cycles after it
+    ref = measure.crossings(time_s, vectors[2], VMID, "rise")
+    train = ref[ref > float(first[0])][ALIGN_PAIRS:][:TRAN_PRE + TRAN_CYCLES + 1]
+    if train.size < TRAN_PRE + TRAN_CYCLES + 1:
+        raise ValueError(f"{what}: {train.size} reference edges, too few around the step")
     tank_edges = measure.crossings(time_s, vectors[0] - vectors[1], 0.0, "rise")
-    record["count_error"], record["counts"] = lockfig.count_deviation(
-        tank_edges, record["after"], decks.DIVIDE)
-    record["stop_s"] = float(time_s[-1])
-    record["filter_mv"] = (float(filter_v[-1][0]) - float(filter_v[-1][1])) * 1e3
-    record["offset_hz"] = float(np.mean(lockfig.cycle_phases(tank_edges, record["before"]))
-                                / decks.DIVIDE - 1) * F_TARGET
+    count, counts = lockfig.count_slip(tank_edges, train, decks.DIVIDE)
+    offset = lockfig.frequency_offset(tank_edges, train[:TRAN_PRE], decks.DIVIDE, F_TARGET)
+    fb = measure.crossings(time_s, vectors[3], VMID, "rise")
+    baseline_errors = measure.phase_error(train[:TRAN_PRE], fb)
+    drift = float(np.max(baseline_errors) - np.min(baseline_errors))
+    note(f"{what}: counts {' '.join(f'{value:.3f}' for value in counts)}, {count} cycles "
+         f"slipped; baseline {offset / 1e6:+.2f} MHz, phase drift {drift * 1e12:.2f} ps")
+
+    record = {"count_error": count, "counts": counts, "offset_hz": offset, "phase_drift": drift,
+              "stop_s": float(time_s[-1]),
+              "filter_mv": (float(filter_v[-1][0]) - float(filter_v[-1][1])) * 1e3}
+    lockfig.check_locked(offset, drift, LOCK_OFFSET_HZ, LOCK_DRIFT_S,
+                         f"{what}: the baseline before the step")
+    record.update(step_record(time_s, vectors[2], vectors[3], vectors[4], train, TRAN_STEP_S,
+                              what))
 
     # vctrl's ripple at twice the oscillator frequency, before the step
-    locked = (tank_edges >= record["before"][0]) & (tank_edges <= record["after"][0])
+    locked = (tank_edges >= train[0]) & (tank_edges <= train[TRAN_PRE])
     record["ripple_2f0_v"] = ripple.harmonic(time_s, vectors[4], tank_edges[locked], 2)
     return record
 
 
-def step_record(time_s, ref_wave, fb_wave, vctrl, start, early, step_s, what):
+def step_record(time_s, ref_wave, fb_wave, vctrl, train, step_s, what):
     """Phase error and vctrl of the cycles around the step of a run.
 
-    The reference edges after start, less the first early ones, form the
-    train. Its first TRAN_PRE cycles come before the step, and the edge
-    after them is the first one step_s late. errors holds the phase error
-    at each edge and means the mean vctrl of each cycle; the drifts are
-    the spreads of both before the step.
+    The first TRAN_PRE cycles of the train come before the step, and the
+    edge after them is the first one step_s late. errors holds the phase
+    error at each edge and means the mean vctrl of each cycle. moved is
+    the vctrl answer, every cycle mean after the step less the baseline's.
     """
-    ref = measure.crossings(time_s, ref_wave, VMID, "rise")
-    ref = ref[ref > start][early:]
     fb = measure.crossings(time_s, fb_wave, VMID, "rise")
     step_edge = TRAN_PRE
-    if ref.size < step_edge + TRAN_CYCLES + 1:
-        raise ValueError(f"{what}: {ref.size} reference edges, too few around the step")
-    late = ref[step_edge] - ref[step_edge - 1] - T_REF
+    late = train[step_edge] - train[step_edge - 1] - T_REF
     if abs(late - step_s) > 5e-12:
         raise ValueError(f"{what}: the step edge is {late * 1e12:.1f} ps late, "
                          f"not {step_s * 1e12:.0f} ps")
-    edges = ref[:step_edge + TRAN_CYCLES + 1]
-    errors = lockfig.paired_errors(edges, fb, T_REF)
-    _, phase_drift = lockfig.step_response(errors, TRAN_PRE)
-    means = lockfig.cycle_means(time_s, vctrl, edges)
-    _, vctrl_drift = lockfig.step_response(means, TRAN_PRE)
-    return {"errors": errors, "means": means, "phase_drift": phase_drift,
-            "vctrl_drift": vctrl_drift, "after": ref[step_edge:step_edge + TRAN_CYCLES + 1],
-            "before": ref[:step_edge],
-            "baseline_v": float(np.mean(means[:TRAN_PRE])),
+    errors = lockfig.paired_errors(train, fb, T_REF)
+    phase, _ = lockfig.step_response(errors, TRAN_PRE)
+
+    # the cycle that ends on the step edge is in neither part
+    means = lockfig.cycle_means(time_s, vctrl, train)
+    moved, vctrl_drift = lockfig.step_response(np.delete(means, TRAN_PRE - 1), TRAN_PRE - 1)
+    return {"errors": errors, "means": means, "moved": moved, "phase": phase,
+            "vctrl_drift": vctrl_drift, "baseline_v": float(np.mean(means[:TRAN_PRE - 1])),
             "baseline_ps": float(np.mean(errors[:TRAN_PRE]))}
 
 
@@ -459,29 +488,47 @@ def main():
     figures.update(fit_figures)
     figures["fit_cpu_s"] = fit_cpu
 
-    # The settling run goes on beside the static run and the model's fit,
-    # and the two transistor runs go on together after it.
+    # The settling run goes on beside the static run and the model's fit.
+    # With three or more cores the transistor run starts beside them as soon
+    # as the static run has given its offset, otherwise after the settling run.
+    settle_stage = Stage("settling run")
     settle = spice.Background(settling_job(curve, vlock))
+    running = [settle]
     try:
         static, pump, static_cpu = static_run(vlock)
+        tran = None
+        if spice.WORKERS >= 3:
+            tran_stage = Stage("transistor run")
+            tran = spice.Background(transistor_job(band, vlock, start, static, pump))
+            running.append(tran)
+        stage = Stage("model fit")
         before = spice.cpu_seconds()
-        model = fit.corner_model(band, workers=1)
-        figures["model_fit_cpu_s"] = spice.cpu_seconds() - before
+        model = fit.corner_model(band, workers=max(1, spice.WORKERS - len(running)))
+        figures["model_fit_cpu_s"] = stage.ended(spice.cpu_seconds() - before)
+        settle_result = settle.wait()
+        settle_stage.ended(settle_result.cpu_s)
+        if tran is None:
+            tran_stage = Stage("transistor run")
+            tran = spice.Background(transistor_job(band, vlock, start, static, pump))
+            running.append(tran)
+        tran_result = tran.wait()
+        tran_stage.ended(tran_result.cpu_s)
     except BaseException:
-        settle.kill()
+        for run in running:
+            run.kill()
         raise
-    settle_result = settle.wait()
-    record, tran_cpu = transistor_run(band, vlock, start, static, pump)
 
     figures["settle_offset_ps"] = static * 1e12
     figures["static_cpu_s"] = static_cpu
     figures.update(settling_figures(settle_result, static))
     figures["settle_cpu_s"] = settle_result.cpu_s
+    figures["tran_cpu_s"] = tran_result.cpu_s
+    record = locked_record(tran_result)
 
     gain = lockfig.fit_gain(curve, vlock)
     sign, shift = lockfig.correction(record["moved"], gain)
-    note(f"transistor run: counts {record['counts'].tolist()}, baseline vctrl "
-         f"{record['baseline_v']:.4f} V, phase error {record['baseline_ps'] * 1e12:.2f} ps")
+    note(f"transistor run: baseline vctrl {record['baseline_v']:.4f} V, phase error "
+         f"{record['baseline_ps'] * 1e12:.2f} ps")
     note("transistor vctrl step response (mV): "
          + " ".join(f"{value * 1e3:.3f}" for value in record["moved"]))
     note("transistor phase step response (ps): "
@@ -494,14 +541,16 @@ def main():
     figures["tran_frequency_offset_mhz"] = record["offset_hz"] / 1e6
     figures["tran_pre_step_drift_ps"] = record["phase_drift"] * 1e12
     figures["tran_pre_step_vctrl_drift_mv"] = record["vctrl_drift"] * 1e3
+    figures["tran_baseline_vctrl_v"] = record["baseline_v"]
     figures["tran_vctrl_peak_mv"] = float(np.max(np.abs(record["moved"]))) * 1e3
     figures["tran_vctrl_ripple_2f0_mv"] = record["ripple_2f0_v"] * 1e3
     figures["tran_stop_ns"] = record["stop_s"] * 1e9
-    figures["tran_cpu_s"] = tran_cpu
 
     # The phase errors are printed but not compared, because the 30 ps step
     # dominates them. The control voltage carries the loop's answer.
+    stage = Stage("model runs")
     answer, model_cpu = model_runs(model, band)
+    stage.ended(model_cpu)
     note("model vctrl step response (mV): "
          + " ".join(f"{value * 1e3:.3f}" for value in answer["moved"]))
     note("model phase step response (ps): "
@@ -511,6 +560,7 @@ def main():
     figures["agreement_pct"] = lockfig.agreement(answer["moved"], record["moved"])
     figures["model_cpu_s"] = model_cpu
     step_plot_data(record, answer)
+    progress(f"done, {spice.cpu_seconds():.0f} CPU-s")
     spice.report(figures)
 
 
@@ -518,5 +568,5 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, ValueError) as failure:
-        note(f"loop bench failed: {failure}")
+        progress(f"failed: {failure}")
         sys.exit(1)

@@ -14,6 +14,9 @@ SOURCE_OHM = 50
 SHUNT_F    = 1e-12 + CORE_VCTRL_F
 STATIC_RSHUNT = 1e10
 
+# width of the pulse that clears the detector at the start
+CLEAR_S    = 0.4e-9
+
 
 def _head(title, header, netlist):
     return f"""{title}
@@ -369,14 +372,15 @@ def locked_run(pll_core, header, netlist, vdd, band, vlock, tank, bias, target, 
     The pump runs from the operating point and the reference rests low
     until the first rising edge of the feedback, which it then follows at
     once (one pulse at the start clears the detector if the operating point
-    left dn set). For align_pairs cycles the reference edge is then placed
-    from the last feedback edge and the buffer's measured delay, with the
-    phase error at which the pump (pump amperes a second of error, from the
-    detector's static run) brings cp_out level with C1. The last of those
-    edges meets the detector at target, the static offset, and the train
-    runs on from there. Every train edge from step_edge on comes step_s
-    late, and the run stops half a period after train edge step_edge +
-    cycles.
+    left dn set). Until that edge a bench switch holds vctrl at its preset,
+    as the product's hold does while the tank starts. For align_pairs cycles
+    the reference edge is then placed from the last feedback edge and the
+    buffer's measured delay, with the phase error at which the pump (pump
+    amperes a second of error, from the detector's static run) brings cp_out
+    level with C1. The last of those edges meets the detector at target,
+    the static offset, and the train runs on from there. Every train edge
+    from step_edge on comes step_s late, and the run stops half a period
+    after train edge step_edge + cycles.
     """
     period = 1 / REF_HZ
     width = period / 2 - EDGE_S
@@ -391,11 +395,48 @@ def locked_run(pll_core, header, netlist, vdd, band, vlock, tank, bias, target, 
                  f"vone   ref_one 0 pulse(0 {vdd} 1 {EDGE_S} {EDGE_S} {width:.6e} 2)")
     return _whole(pll_core, header, netlist, vdd, band, "loop bench transistor run, whole deck",
                   reference, solver + _preset(vlock, vlock, tank, bias)) + f"""
+* Bench hold on cp_out and vctrl, opened on the first feedback edge. The
+* varactors take charge from vctrl as the swing builds, and the pump sources
+* while dn rests set.
+vfhold fhold 0 {vlock:.6f}
+vfctl  fctl 0 1
+sfhold_cp xpll.cp_out fhold fctl 0 fholdsw
+sfhold_vc vctrl fhold fctl 0 fholdsw
+.model fholdsw sw vt=0.5 vh=0.1 ron=10 roff=1e15
+
 .tran {step} {stop:.6e} 0 {step}
 .control
 save {vectors} v(xpll.cp_out) v(xpll.xlf.c1) v(xpll.dn)
 let period = {period:.9e}
-{start_on_feedback("xpll.dn", vdd, width, train, "tran")}
+stop when time > 1e-12
+run
+option rshunt=1e12
+delete all
+
+* The detector can rest with dn set at the operating point, and a reference
+* pulse clears it only once the feedback is low: with the feedback high, dn
+* stayed set and the pump sourced some 75 uA until the first feedback edge
+* at ss_cold. The pulse is short so that it ends before the feedback rises.
+stop when v(fb_ck) < {vdd / 4:.6f}
+resume
+delete all
+let last = length(time) - 1
+if v(xpll.dn)[last] > {level:.6f}
+  let source = time[last] + 10p
+  alter @vone[pulse] = [ 0 {vdd} $&source {EDGE_S} {EDGE_S} {CLEAR_S:.3e} 2 ]
+  echo "tran start: detector cleared"
+end
+
+* first rising edge of the feedback, which opens the bench hold
+stop when v(fb_ck) > {level:.6f}
+resume
+delete all
+let last = length(time) - 1
+let first = time[last]
+echo "tran start: first feedback edge at $&first s"
+let source = time[last] + 10p
+alter @vref[pulse] = {train}
+alter @vfctl[dc] = 0
 
 * Each pause reads how far cp_out sits from C1 and places the next edge so
 * that the pump closes the gap on C2 and C3 ({SHUNT_F * 1e12:.1f} pF with the varactor

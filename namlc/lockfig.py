@@ -215,6 +215,39 @@ def count_deviation(fast_edges, slow_edges, divide):
     return int(np.max(np.abs(np.round(cycles) - divide))), cycles
 
 
+def count_slip(fast_edges, slow_edges, divide):
+    """(whole fast cycles gained or lost against divide a slow cycle, over
+    every slow cycle given together, and the cycles of each slow cycle).
+
+    The cycles are summed before rounding, because a frequency error of a
+    few percent leaves every single count within half a cycle of divide.
+    """
+    cycles = cycle_phases(fast_edges, slow_edges)
+    if not isinstance(divide, (int, np.integer)) or divide < 1:
+        raise ValueError(f"divide must be a positive whole number, not {divide!r}")
+    return int(round(abs(float(np.sum(cycles)) - divide * cycles.size))), cycles
+
+
+def frequency_offset(fast_edges, slow_edges, divide, target):
+    """Fast edges' distance in hertz from target, divide fast cycles a slow
+    cycle, over the slow edges given."""
+    cycles = cycle_phases(fast_edges, slow_edges)
+    if not isinstance(divide, (int, np.integer)) or divide < 1:
+        raise ValueError(f"divide must be a positive whole number, not {divide!r}")
+    target = float(measure._vector([target], "target")[0])
+    return (float(np.mean(cycles)) / divide - 1) * target
+
+
+def check_locked(offset_hz, drift_s, offset_limit, drift_limit, what="the baseline"):
+    """Raise unless a record before a step is locked: frequency offset and
+    phase drift both within their limits in magnitude."""
+    offset_hz, drift_s = measure._vector([offset_hz, drift_s], "offset and drift")
+    if not (abs(offset_hz) <= offset_limit and abs(drift_s) <= drift_limit):
+        raise ValueError(f"{what} is not locked: the oscillator runs {offset_hz / 1e6:+.2f} MHz "
+                         f"from its target (limit {offset_limit / 1e6:.1f}) and the phase "
+                         f"drifts {drift_s * 1e12:.2f} ps (limit {drift_limit * 1e12:.1f})")
+
+
 def correction(moved, gain):
     """(sign, frequency shift) of the loop's answer to a phase step.
 
@@ -247,29 +280,6 @@ def step_response(values, before):
         raise ValueError(f"{values.size} values do not hold {before} before the step and more")
     baseline = values[:before]
     return values[before:] - float(np.mean(baseline)), float(np.max(baseline) - np.min(baseline))
-
-
-def flat_response(stepped, flat, before, same, tolerance):
-    """Response of a run to its step, read against the same run without it.
-
-    Both records hold one value a reference cycle. The response is every
-    value of the stepped run from index before on, less the flat run's.
-    The first same values (same <= before) come before the step can reach
-    them and must agree within tolerance, because only then is the flat
-    run the stepped run's own baseline, slow drift of the start included.
-    """
-    stepped = measure._vector(stepped, "stepped")
-    flat = measure._vector(flat, "flat")
-    if stepped.size != flat.size:
-        raise ValueError(f"records of {stepped.size} and {flat.size} cycles do not pair")
-    if before < 1 or stepped.size <= before:
-        raise ValueError(f"{stepped.size} values do not hold {before} before the step and more")
-    if not 1 <= same <= before:
-        raise ValueError(f"{same} values to compare do not lie among the {before} before the step")
-    apart = float(np.max(np.abs(stepped[:same] - flat[:same])))
-    if not apart <= tolerance:
-        raise ValueError(f"the runs differ by {apart!r} before the step, over {tolerance!r}")
-    return stepped[before:] - flat[before:]
 
 
 def agreement(model, transistor):

@@ -240,6 +240,18 @@ def edges_for(counts):
     return np.concatenate([[-0.5 * T_REF / 24]] + fast), slow
 
 
+def edges_for_cycles(cycles, start_phase=0.3):
+    """Reference edges, and oscillator edges whose phase runs linearly
+    through cycles[i] oscillator cycles in reference cycle i, at the first
+    and last rates one cycle beyond either end."""
+    slow = reference(len(cycles) + 1, first=0.0)
+    phase = start_phase + np.concatenate([[0.0], np.cumsum(cycles)])
+    phase = np.concatenate([[phase[0] - cycles[0]], phase, [phase[-1] + cycles[-1]]])
+    times = np.concatenate([[slow[0] - T_REF], slow, [slow[-1] + T_REF]])
+    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    return np.interp(whole, phase, times), slow
+
+
 @pytest.mark.parametrize("counts, deviation", [
     ([24] * 10, 0),
     ([24, 24, 23, 24, 24, 24, 24, 25, 24, 24], 1),
@@ -288,6 +300,132 @@ def test_count_deviation_garbled():
         lockfig.count_deviation(["x"], slow, 24)
     with pytest.raises(ValueError):
         lockfig.count_deviation(fast[5:], slow, 24)
+
+
+@pytest.mark.parametrize("counts, slipped", [
+    ([24] * 10, 0),
+    ([24, 24, 23, 24, 24, 24, 24, 25, 24, 24], 0),
+    ([24, 24, 25, 24, 24, 24, 24, 23, 24, 24], 0),
+    ([23, 24, 24], 1),
+    ([24, 24, 25], 1),
+    ([24, 22, 24], 2),
+    ([26, 24, 24], 2),
+    ([25, 25, 24], 2),
+])
+def test_count_slip_whole_counts(counts, slipped):
+    fast, slow = edges_for(counts)
+    result, found = lockfig.count_slip(fast, slow, 24)
+    assert result == slipped
+    assert np.round(found).tolist() == counts
+
+
+# The transistor run at ss_cold in CI ran 23.73 to 23.83 oscillator cycles a
+# reference cycle, and every cycle rounded to 24.
+SS_COLD_COUNTS = [23.73, 23.76, 23.78, 23.80, 23.83, 23.81, 23.79, 23.77, 23.75, 23.74,
+                  23.76, 23.78, 23.80]
+
+
+def test_count_slip_fails_the_recorded_ss_cold_run():
+    fast, slow = edges_for_cycles(SS_COLD_COUNTS)
+    result, found = lockfig.count_slip(fast, slow, 24)
+    assert found == pytest.approx(SS_COLD_COUNTS, abs=0.01)
+    assert np.all(np.round(found) == 24)
+    assert result == 3
+    offset = lockfig.frequency_offset(fast, slow, 24, 7.5e9)
+    assert offset == pytest.approx((np.mean(SS_COLD_COUNTS) / 24 - 1) * 7.5e9, rel=0.01)
+    assert -75e6 < offset < -65e6
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_count_slip_of_a_small_frequency_error(direction):
+    # 0.06 cycles a reference cycle, 19 MHz: 0.78 cycles over 13 cycles
+    cycles = [24 + direction * 0.06] * 13
+    fast, slow = edges_for_cycles(cycles)
+    assert lockfig.count_slip(fast, slow, 24)[0] == 1
+    offset = lockfig.frequency_offset(fast, slow, 24, 7.5e9)
+    assert offset == pytest.approx(direction * 0.06 / 24 * 7.5e9, rel=1e-6)
+
+
+def test_count_slip_passes_a_locked_run_with_its_step():
+    # locked, then 30 ps late reference edge and a loop that takes 20 ps back
+    locked = [24.0, 24.0, 24.0]
+    answer = 30e-12 * 7.5e9 * np.array([1.0, -0.05, -0.08, -0.1, -0.1, -0.1, -0.08, -0.07,
+                                        -0.06, -0.05])
+    cycles = locked + list(24 + answer)
+    fast, slow = edges_for_cycles(cycles)
+    result, found = lockfig.count_slip(fast, slow, 24)
+    assert result == 0
+    assert found[3] == pytest.approx(24.225, abs=0.01)
+    assert lockfig.frequency_offset(fast, slow[:3], 24, 7.5e9) == pytest.approx(0, abs=1e3)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.1 * PS, -0.1 * PS])
+def test_count_slip_edges_on_a_fast_edge(offset):
+    # reference edges on the oscillator's edges, with a little jitter
+    period = T_REF / 24
+    fast = np.arange(-2, 24 * 12) * period
+    slow = T_REF * np.arange(11) + offset * (-1) ** np.arange(11)
+    result, found = lockfig.count_slip(fast, slow, 24)
+    assert result == 0
+    assert np.max(np.abs(found - 24)) < 0.01
+
+
+@pytest.mark.parametrize("extra, slipped", [(1, 1), (-1, 1), (2, 2)])
+def test_count_slip_with_edges_on_fast_edges(extra, slipped):
+    counts = [24] * 5 + [24 + extra] + [24] * 5
+    fast = np.concatenate([T_REF * i + np.arange(n) * T_REF / n for i, n in enumerate(counts)]
+                          + [[T_REF * len(counts), T_REF * (len(counts) + 0.1)]])
+    slow = T_REF * np.arange(len(counts) + 1)
+    result, found = lockfig.count_slip(fast, slow, 24)
+    assert result == slipped
+    assert found[5] == pytest.approx(24 + extra)
+
+
+def test_count_slip_garbled():
+    fast, slow = edges_for([24] * 4)
+    with pytest.raises(ValueError):
+        lockfig.count_slip(fast, slow[:1], 24)
+    with pytest.raises(ValueError):
+        lockfig.count_slip(fast[::-1], slow, 24)
+    with pytest.raises(ValueError):
+        lockfig.count_slip(["x"], slow, 24)
+    with pytest.raises(ValueError):
+        lockfig.count_slip(fast[5:], slow, 24)
+    with pytest.raises(ValueError):
+        lockfig.count_slip(np.append(fast, np.nan), slow, 24)
+    with pytest.raises(ValueError):
+        lockfig.count_slip(fast, slow, 24.5)
+    with pytest.raises(ValueError):
+        lockfig.frequency_offset(fast, slow, 0, 7.5e9)
+    with pytest.raises(ValueError):
+        lockfig.frequency_offset(fast, slow, 24, "fast")
+
+
+# ----------------------------------------------------------------------------
+#  Lock of the baseline
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset, drift", [(0.0, 0.0), (2.9e6, 4.9 * PS), (-2.9e6, -4.9 * PS)])
+def test_check_locked_passes(offset, drift):
+    lockfig.check_locked(offset, drift, 3e6, 5 * PS)
+
+
+@pytest.mark.parametrize("offset, drift", [
+    (-97.3e6, 40.9 * PS),
+    (3.1e6, 1 * PS),
+    (-3.1e6, 1 * PS),
+    (0.5e6, 5.1 * PS),
+    (0.5e6, -5.1 * PS),
+])
+def test_check_locked_fails_off_lock(offset, drift):
+    with pytest.raises(ValueError, match="not locked"):
+        lockfig.check_locked(offset, drift, 3e6, 5 * PS)
+
+
+@pytest.mark.parametrize("offset, drift", [(float("nan"), 0.0), (0.0, None), ("x", 0.0)])
+def test_check_locked_garbled(offset, drift):
+    with pytest.raises(ValueError):
+        lockfig.check_locked(offset, drift, 3e6, 5 * PS)
 
 
 # ----------------------------------------------------------------------------
@@ -482,58 +620,6 @@ def test_charge_slope_uses_near_points_only():
 def test_charge_slope_garbled(offsets, charges):
     with pytest.raises(ValueError):
         lockfig.charge_slope(offsets, charges, 0.0, 35 * PS)
-
-
-# ----------------------------------------------------------------------------
-#  Response against the run without the step
-# ----------------------------------------------------------------------------
-
-def test_flat_response_removes_the_drift_of_the_start():
-    drift = 1e-3 * np.exp(-np.arange(12) / 15.0)
-    answer = np.concatenate([[0.0, 0.0], 0.3e-3 * np.arange(1, 11)])
-    response = lockfig.flat_response(drift + answer, drift, 2, 2, 1e-6)
-    assert response == pytest.approx(0.3e-3 * np.arange(1, 11), abs=1e-12)
-
-
-def test_flat_response_sign_follows_the_stepped_run():
-    flat = np.full(6, 0.56)
-    stepped = flat + np.array([0, 0, 2e-3, 1e-3, 4e-3, 3e-3])
-    assert lockfig.flat_response(stepped, flat, 2, 2, 1e-6) == pytest.approx([2e-3, 1e-3, 4e-3, 3e-3])
-    assert lockfig.flat_response(flat, stepped, 2, 2, 1e-6) == pytest.approx([-2e-3, -1e-3, -4e-3,
-                                                                            -3e-3])
-
-
-@pytest.mark.parametrize("position", [0, 1])
-def test_flat_response_refuses_runs_apart_before_the_step(position):
-    flat = np.full(6, 0.56)
-    stepped = flat.copy()
-    stepped[position] += 1e-4
-    with pytest.raises(ValueError, match="before the step"):
-        lockfig.flat_response(stepped, flat, 2, 2, 5e-5)
-    assert lockfig.flat_response(stepped, flat, 2, 2, 2e-4).size == 4
-
-
-def test_flat_response_leaves_out_the_cycle_that_the_step_ends():
-    flat = np.full(6, 0.56)
-    stepped = flat + np.array([0, 7e-5, 2e-3, 1e-3, 4e-3, 3e-3])
-    with pytest.raises(ValueError, match="before the step"):
-        lockfig.flat_response(stepped, flat, 2, 2, 1e-6)
-    assert lockfig.flat_response(stepped, flat, 2, 1, 1e-6) == pytest.approx([2e-3, 1e-3, 4e-3,
-                                                                              3e-3])
-
-
-@pytest.mark.parametrize("stepped, flat, before, same", [
-    (np.zeros(6), np.zeros(5), 2, 2),
-    (np.zeros(6), np.zeros(6), 0, 0),
-    (np.zeros(6), np.zeros(6), 6, 2),
-    (np.zeros(6), np.zeros(6), 2, 0),
-    (np.zeros(6), np.zeros(6), 2, 3),
-    ([0, 0, np.nan, 0], np.zeros(4), 2, 2),
-    ([], [], 1, 1),
-])
-def test_flat_response_garbled(stepped, flat, before, same):
-    with pytest.raises(ValueError):
-        lockfig.flat_response(stepped, flat, before, same, 1e-6)
 
 
 # ----------------------------------------------------------------------------
