@@ -490,7 +490,7 @@ def main():
 
     # The settling run goes on beside the static run and the model's fit.
     # With three or more cores the transistor run starts beside them as soon
-    # as the static run has given its offset, otherwise after the settling run.
+    # as the static run has given its offset, otherwise after the model's fit.
     settle_stage = Stage("settling run")
     settle = spice.Background(settling_job(curve, vlock))
     running = [settle]
@@ -505,12 +505,12 @@ def main():
         before = spice.cpu_seconds()
         model = fit.corner_model(band, workers=max(1, spice.WORKERS - len(running)))
         figures["model_fit_cpu_s"] = stage.ended(spice.cpu_seconds() - before)
-        settle_result = settle.wait()
-        settle_stage.ended(settle_result.cpu_s)
         if tran is None:
             tran_stage = Stage("transistor run")
             tran = spice.Background(transistor_job(band, vlock, start, static, pump))
             running.append(tran)
+        settle_result = settle.wait()
+        settle_stage.ended(settle_result.cpu_s)
         tran_result = tran.wait()
         tran_stage.ended(tran_result.cpu_s)
     except BaseException:
