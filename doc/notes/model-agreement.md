@@ -84,3 +84,36 @@ columns come from the design before the follower's wider loads, the ss_cold colu
 The settling run's fine tail leaves the transistor and model runs as they were. With it the row read 20.4 % at
 ss_cold and 3.4 % at tt (loop bench, signoff sim, schematic, design with the follower's wider loads).
 
+
+## 5 The transistor run held at its preset
+
+The CI run on d211a54 read 52.4 % at ss_cold, but its transistor run was acquiring, not locked: the
+oscillator ran 23.73 to 23.83 cycles a reference cycle before the step, and the transistors' peak of
+1.33 mV was compared with the model's 2.03 mV. The run now holds cp_out and vctrl at the preset until
+the first feedback edge, clears the detector once the feedback is low, and judges the step only on a
+baseline within 3 MHz and 5 ps of lock (see the note on the transistor loop run started in lock).
+
+At ss_cold that baseline is still not locked, so the bench stops before the step is read and no
+agreement figure exists at that corner (loop bench, signoff sim at ss_cold, this branch, extracted core).
+
+| Figure at ss_cold | Value |
+|---|---|
+| Oscillator offset over the baseline (MHz) | -6.11 |
+| Phase drift over the baseline (ps) | 5.99 |
+| Cycles a reference cycle, baseline to end | 23.99 to 23.90 |
+| Whole cycles slipped over the 13 judged cycles (tran_count_error) | 1 |
+| vctrl over the baseline and at the end (V) | 0.595 to 0.601, 0.621 |
+
+vctrl rises by about 2.8 mV a cycle while the phase error lies below the static offset, which points to
+the pump's dummy node, not to the model. model_agreement at ss_cold therefore stays open until the pump
+holds its dummy node through the start.
+
+## 6 Covering run of lock_count
+
+The transistor run was run once with a deliberate test patch (tests/faults/loop_preset_off.patch,
+applied to a copy of this branch) that starts the filter and the bench hold 50 mV above the lock
+voltage, at ss_cold, with the fit and static offset of this branch's ss_cold run. The counts read
+23.79, 23.79, 24.00 (the step cycle), then 23.75 to 23.77 a cycle. Summed over the 13 judged cycles they
+lie 3 cycles short, so tran_count_error reads 3 against its limit of 0, where the rounding of each cycle
+had read 0. The baseline lay 65.4 MHz low with 45.2 ps of drift, so the bench also stopped at its lock
+test. The run was made outside signoff's judging, by a driver that ran the patched transistor deck alone.

@@ -1,12 +1,12 @@
 # Transistor loop run started in lock
 
-The transistor run of the loop bench is a run of the whole deck that starts in lock, holds two
-reference cycles, takes the 30 ps reference step and stops ten cycles later. The same deck without the
-step runs beside it and serves as its baseline, because at ss_cold the start leaves a drift that a
-baseline of the run's own cycles cannot remove (see the note on the pump's dummy node at ss_cold). At
-the other corners a baseline of four of its own cycles was enough. The first version ran the deck three
-times (an alignment pass and a stepped and a flat run to 88 ns), because the preset missed the lock
-frequency by about 20 MHz and the loop was still slewing vctrl by about 20 mV at the step.
+The transistor run of the loop bench is a run of the whole deck that starts in lock, holds three
+reference cycles as its baseline, takes the 30 ps reference step and stops ten cycles later. A bench
+switch holds cp_out and vctrl at the preset until the first feedback edge, and the step is judged only
+when the baseline is locked (section 5). Until then the same deck without the step ran beside it and
+served as its baseline. The first version ran the deck three times (an alignment pass and a stepped and
+a flat run to 88 ns), because the preset missed the lock frequency by about 20 MHz and the loop was still
+slewing vctrl by about 20 mV at the step.
 
 ## 1 Cause of the 20 MHz
 
@@ -88,3 +88,52 @@ single 68 ns run at ss_cold before. The model's fit in the loop bench fell from 
 static run from 66 to 42 to 57 CPU-s, so the bench as a whole costs 1029 to 1228 CPU-s a corner. At tt,
 ss_hot and ff_cold the baseline drifted by 0.02 to 0.15 mV, and there a baseline of the run's own cycles would
 do at half the cost.
+
+## 5 Start held at the preset
+
+In the CI run on d211a54 at ss_cold the transistor run was not in lock at its step. vctrl climbed from
+its preset 0.591 V to 0.735 V before the first feedback edge, the baseline sat at 0.682 V, and the
+oscillator ran 23.73 to 23.83 cycles a reference cycle. lock_count still read 0, because it rounded each
+cycle's count.
+
+The detector's state at the operating point is the cause. At ss_cold both of its outputs rest set there.
+The reset clears up after about 3.5 ns but leaves dn set while the feedback is high, so the reference
+pulse that cleared the detector at the first time point did nothing, and the pump sourced about 75 uA
+into cp_out until the feedback first fell, 8.6 ns into the run. The table below comes from the transistor
+deck of the loop bench at ss_cold cut at 13 ns (this branch, with cp_out, C1, up, dn and the pump's dummy
+node saved). In the run with vctrl held alone the clearing pulse went out once the feedback had fallen.
+
+| Time | State | dn | cp_out with vctrl held (mV) | cp_out with cp_out and vctrl held (mV) |
+|---|---|---|---|---|
+| 0 | preset | set | 591 | 591 |
+| 4 ns | idle | set | 676 | 592 |
+| 8 ns | idle | set | 690 | 592 |
+| 9.5 ns | feedback low, clearing pulse | clear | 653 | 591 |
+| 12 ns | first alignment cycle | clear | 612 | 600 |
+
+The run now starts as follows:
+
+- The clearing pulse, 0.4 ns wide, goes out once the feedback has fallen, so that it ends before the
+  feedback rises again.
+- A bench switch (10 Ohm on, an ideal source at the lock voltage) holds cp_out and vctrl until the first
+  feedback edge, as the product's hold holds the filter while the tank starts. It takes the pump's
+  current until the clearing pulse and the charge that the varactors take as the swing builds.
+- Two reference edges then follow the feedback as before, three cycles form the baseline, and the
+  30 ps step comes on the next edge. The run without the step is no longer made.
+- The bench stops with an error unless the oscillator lies within 3 MHz of 24 reference cycles over the
+  baseline and the phase error moves by at most 5 ps in it. Both figures are printed. The count is summed
+  over the baseline and the ten cycles after the step, so a frequency error of about 12 MHz or more
+  already slips a whole cycle.
+
+The dummy node is the part that the bench cannot hold. In the run with cp_out and vctrl held, dum fell to
+0.40 V while dn was set and then rose past cp_out to 0.69 V by 12.5 ns. With the detector's precharged
+nodes set cleared in the initial conditions, so that dn never rests set, the detector idled cleanly but dum
+rose from 0.59 to 0.95 V over the 10 ns before the first feedback edge (same deck). The bench keeps the
+clearing pulse and leaves the detector's nodes to the operating point.
+
+At ss_cold the run then missed the lock test (loop bench, signoff sim at ss_cold, this branch, extracted
+core). The baseline's oscillator lay 6.11 MHz below 24 reference cycles with 5.99 ps of drift, and vctrl
+rose by about 2.8 mV a cycle from 0.595 V while the phase error sat 8.5 to 2.5 ps, below the static offset
+of about 18 ps, where the detector adds only about 1 fC a cycle. vctrl went on rising to 0.621 V at the end
+of the run, and the counts fell from 23.99 to 23.90 a cycle. The remaining charge, over 10 fC a cycle, is
+laid to the pump's dummy node, which sits far from cp_out after the idle interval; dum was not saved in that run.
