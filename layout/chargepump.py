@@ -351,7 +351,11 @@ def channel_nets(entries, kind):
         if net in nets:
             order += [net, None]
     tail = [net for net in (WELL.get(kind, "vss"), "cp_out") if net in nets]
-    return order + sorted(nets - set(order) - set(tail)) + tail
+    rest = sorted(nets - set(order) - set(tail))
+    if kind == "tp":
+        # tp moves with cp_out but is no rail, so a free track parts them
+        tail.insert(1, None)
+    return order + rest + tail
 
 
 def row(name, entries, y, kind):
@@ -459,7 +463,7 @@ for _, entries, kind in PLAN:
 # trunks. cp_out and the amplifier's own nodes have their trunks at the right.
 PLATE_NETS = ["xz", "dum", "vss", "vcn", "vdd", "vcp"]
 elsewhere = {net for _, entries, kind in PLAN[:-len(amplifier_rows())] for net in channel_nets(entries, kind)}
-right_nets = ["cp_out"] + sorted(net for net in count if count[net] > 1 and net not in elsewhere)
+right_nets = ["cp_out", None] + sorted(net for net in count if count[net] > 1 and net not in elsewhere)
 trunk_nets = PLATE_NETS + sorted(net for net in count if count[net] > 1 and net not in PLATE_NETS + right_nets)
 
 X0 = 0.0
@@ -468,6 +472,8 @@ TRUNK = {net: X0 + 1.5 + index * PITCH for index, net in enumerate(trunk_nets)}
 X_ROWS = X0 + max(len(trunk_nets) * PITCH, max(w for w, _, _ in CAP.values()) + 2.0) + 1.5
 X_RIGHT = X_ROWS + max(row_width(entries) for _, entries, _ in PLAN)
 for index, net in enumerate(right_nets):
+    if net is None:
+        continue
     TRUNK[net] = X_RIGHT + 0.9 + index * PITCH
 X_EDGE = X_RIGHT + 1.9 + len(right_nets) * PITCH
 TRUNK_SPAN = {net: [] for net in TRUNK}
