@@ -9,7 +9,7 @@
 # the right edge, where the pins face the loop filter. Every terminal rises on
 # Metal2 to a Metal3 track of its net in the channel above its row. Nets that
 # reach more than one channel meet on Metal4 trunks at the left, under the
-# capacitors, except cp_out and the follower's own nodes, whose trunks stand
+# capacitors, except cp_out and the amplifier's own nodes, whose trunks stand
 # between the rows and the pins.
 
 import pya
@@ -441,7 +441,7 @@ def amplifier_rows():
 
 # Trunks at the left under the capacitors, rows flush against the right
 # edge, so that the switch drives and cp_out reach their pins in a few um.
-# cp_out alone has its trunk at the right, between the rows and the pins.
+# cp_out and the amplifier's own nodes have their trunks at the right.
 PLAN = [
     ("sink_b", N_MIRROR[1], "n"),
     ("sink_a", N_MIRROR[0], "n"),
