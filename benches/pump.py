@@ -179,11 +179,7 @@ def pump_deck(saved, netlist=NETLIST):
 * stepping, which failed at ss_cold with 1 TOhm. It carries 60 pA at mid-rail,
 * outside the pump's own current, and a start at mid-rail helps it further.
 .option method=trap trtol=0.1 klu rshunt=1e10
-* The pump's dummy-node amplifier has two gain stages, and the R1 probe's
-* operating point failed every stepping at ss_cold in one sample without a
-* start for its output and second-stage input.
 .nodeset v(vmid)={VDD / 2:.4f} v(vctrl)={VDD / 2:.4f} v(tank)={VDD / 2:.4f}
-+        v(xcp.dum)={VDD / 2:.4f} v(xcp.x)={VDD - 0.5:.4f}
 
 vsup   vdd    0 {VDD}
 vhold  hold   0 0

@@ -110,15 +110,12 @@ xm72 mn    gn1   vss  vss sg13_lv_nmos w=20u  l=2u   ng=4
 xm73 mn    gn2   vss  vss sg13_lv_nmos w=40u  l=2u   ng=8
 
 * The cascodes carry their current all the time and the switches steer it
-* to cp_out or to the dummy node, which the amplifier holds at cp_out, so the
+* to cp_out or to the dummy node, which the buffer holds at cp_out, so the
 * cascode drains barely move and little charge is shared with cp_out.
 * cascode 6x the reference unit, exact at trim 011
 xm76 cn    vcn   mn   vss sg13_lv_nmos w=30u  l=0.5u ng=6
-* The switches' thresholds follow cn and cpn over the window, which bends the
-* static offset from the ends to the middle. With 4u NMOS and 8u PMOS switches
-* it bent by 19 ps at tt, with these by 5 ps.
-xm74 cp_out dn   cn   vss sg13_lv_nmos w=1u   l=0.13u ng=2
-xm75 dum   dnb   cn   vss sg13_lv_nmos w=1u   l=0.13u ng=2
+xm74 cp_out dn   cn   vss sg13_lv_nmos w=4u   l=0.13u ng=4  $ gm keeps cn still at edges
+xm75 dum   dnb   cn   vss sg13_lv_nmos w=4u   l=0.13u ng=4
 
 * ----------------------------------------------------------------------------
 *  Source
@@ -130,50 +127,34 @@ xm82 mp    gp1   vdd  vdd sg13_lv_pmos w=48u  l=2u   ng=8
 xm83 mp    gp2   vdd  vdd sg13_lv_pmos w=96u  l=2u   ng=16
 
 xm86 cpn   vcp   mp   vdd sg13_lv_pmos w=72u  l=0.5u ng=12
-xm84 cp_out upb  cpn  vdd sg13_lv_pmos w=4u   l=0.13u ng=4  $ at 2u the top read -8.6 ps at tt
-xm85 dum   up    cpn  vdd sg13_lv_pmos w=4u   l=0.13u ng=4
+xm84 cp_out upb  cpn  vdd sg13_lv_pmos w=8u   l=0.13u ng=4  $ 2x the nmos, same gm
+xm85 dum   up    cpn  vdd sg13_lv_pmos w=8u   l=0.13u ng=4
 
 * ----------------------------------------------------------------------------
-*  Dummy node amplifier
+*  Dummy node buffer
 * ----------------------------------------------------------------------------
 
-* Two-stage unity-gain amplifier from cp_out to dum. The NMOS and PMOS pairs
-* (5 uA tails) work in weak inversion, so at 1.14 V and -40 C on ss devices
-* their input ranges overlap around mid-rail and together cover 0.345 to
-* 0.795 V. The PMOS pair's current difference is mirrored onto x, where the
-* NMOS pair's mirror output sums it, so one output stage serves both pairs.
-* dum within 0.5 mV of cp_out over the window, 0.2 mV/uA of load, phase
-* margin 58 to 102 degrees at the four corners.
+* Unity-gain follower from cp_out to dum with NMOS and PMOS input pairs in
+* parallel, because neither pair alone covers 0.345 to 0.795 V at 1.14 V.
+* 20 uA tails are enough: in lock the two dummy currents nearly cancel and
+* the dum capacitor carries the short one-sided intervals.
+* At the top of the window the NMOS pair works alone and xm94 keeps only
+* vdd - cp_out across it. With 6u loads dum sat 14 mV under cp_out at 0.78 V,
+* 1.14 V and 125 C, worth about 12 ps of static offset. Longer loads did not
+* help. Six times wider ones lower VSG and the saturation voltage of xm94 and
+* recover about half of it.
+xm90 tn    ib_cp vss  vss sg13_lv_nmos w=20u  l=2u   ng=4
+xm91 a1    cp_out tn  vss sg13_lv_nmos w=4u   l=0.5u ng=2
+xm92 dum   dum   tn   vss sg13_lv_nmos w=4u   l=0.5u ng=2
+xm93 a1    a1    vdd  vdd sg13_lv_pmos w=36u  l=1u   ng=6  $ wide, see above
+xm94 dum   a1    vdd  vdd sg13_lv_pmos w=36u  l=1u   ng=6
 
-* nmos pair
-xm90  tn    ib_cp  vss  vss sg13_lv_nmos w=5u   l=2u ng=1  $ 5 uA
-xm91  na    dum    tn   vss sg13_lv_nmos w=20u  l=1u ng=4
-xm92  x     cp_out tn   vss sg13_lv_nmos w=20u  l=1u ng=4
-xm93  na    na     vdd  vdd sg13_lv_pmos w=12u  l=1u ng=2
-xm94  x     na     vdd  vdd sg13_lv_pmos w=12u  l=1u ng=2
+xm95 tp    pd    vdd  vdd sg13_lv_pmos w=24u  l=1u   ng=4
+xm96 b1    cp_out tp  vdd sg13_lv_pmos w=8u   l=0.5u ng=2
+xm97 dum   dum   tp   vdd sg13_lv_pmos w=8u   l=0.5u ng=2
+xm98 b1    b1    vss  vss sg13_lv_nmos w=3u   l=1u   ng=1
+xm99 dum   b1    vss  vss sg13_lv_nmos w=3u   l=1u   ng=1
 
-* pmos pair, each in its own well tied to tp for the headroom of its VSG
-xm95  tp    pd     vdd  vdd sg13_lv_pmos w=6u   l=1u ng=1  $ 5 uA
-xm96  pc    cp_out tp   tp  sg13_lv_pmos w=40u  l=1u ng=8
-xm97  pf    dum    tp   tp  sg13_lv_pmos w=40u  l=1u ng=8
-xm98  pc    pc     vss  vss sg13_lv_nmos w=5u   l=2u ng=1
-xm99  pf    pf     vss  vss sg13_lv_nmos w=5u   l=2u ng=1
-
-* pmos pair's difference onto x
-xm100 x     pf     vss  vss sg13_lv_nmos w=5u   l=2u ng=1
-xm101 pm    pc     vss  vss sg13_lv_nmos w=5u   l=2u ng=1
-xm102 pm    pm     vdd  vdd sg13_lv_pmos w=12u  l=1u ng=2
-xm103 x     pm     vdd  vdd sg13_lv_pmos w=12u  l=1u ng=2
-
-* Output stage, 20 uA. xm104 has the current density of xm93, so x rests at
-* the level of na and the NMOS pair carries no systematic offset.
-xm104 dum   x      vdd  vdd sg13_lv_pmos w=96u  l=1u ng=8
-xm105 dum   ib_cp  vss  vss sg13_lv_nmos w=20u  l=2u ng=4
-
-* Miller compensation, 7.7 kOhm nulling resistor
-xr3   x     xz     vss  rppd w=1u l=30u b=0
-xc4   xz    dum    cap_cmim w=28u l=28u
-
-xc3   dum   vss    cap_cmim w=20u l=20u
+xc3  dum   vss   cap_cmim w=20u l=20u
 
 .ends chargepump

@@ -95,15 +95,14 @@ xm67 upb  ub   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * The dnb pull-up ends the source pulse. At 1u its rise slowed most at ss
 * and -40 C, and the static offset at vmid read +26 ps there against -5 ps
-* at ff_cold. The smaller pump switches need more gate drive and moved
-* ss_cold late again, so it is now 4u.
+* at ff_cold. At 2u the ss_cold offset reads +16 ps.
 xm70 da   qd   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xm71 da   qd   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1  $ dn falls fast
 xm72 dn   vdd  da   vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xm73 dn   vss  da   vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 xm74 db   qd   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xm75 db   qd   vss  vss sg13_lv_nmos w=4u   l=0.13u ng=1  $ strong, see the note above
-xm76 dnb  db   vdd  vdd sg13_lv_pmos w=4u   l=0.13u ng=1  $ source off early, see above
+xm76 dnb  db   vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ source off early, see above
 xm77 dnb  db   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
 cw_rst  rst  vss 2f

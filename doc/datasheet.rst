@@ -404,12 +404,11 @@ The layout below is drawn by ``make layout-plot`` from the layout script.
 
 The charge pump is drawn by layout/chargepump.py in rows of devices, with sources below and
 drains above, each row under a Metal3 channel of its own and the nets that join rows on Metal4
-trunks at the left, where the four MIM capacitors lie over the trunks, and every pin meets the
+trunks at the right, where the three MIM capacitors lie over the trunks and every pin meets the
 right edge, which faces the loop filter. The up and down mirror units stand in two rows each, the
 second row the first reversed, so that every segment and its reference share one centroid, with
 a dummy at both ends. The cascodes and switches lie in the row beside their mirrors, and the
-dummy-node amplifier has three rows of its own at the top. Its PMOS input pair has its bulk on its
-tail, so that pair stands in an n-well of its own, apart from the vdd wells. The pump alone is held to pump_mismatch by
+dummy-node follower has rows of its own at the top. The pump alone is held to pump_mismatch by
 signoff/chargepump.toml, on its extraction.
 
 .. figure:: plots/chargepump_layout.png

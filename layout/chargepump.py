@@ -9,7 +9,7 @@
 # the right edge, where the pins face the loop filter. Every terminal rises on
 # Metal2 to a Metal3 track of its net in the channel above its row. Nets that
 # reach more than one channel meet on Metal4 trunks at the left, under the
-# capacitors, except cp_out and the amplifier's own nodes, whose trunks stand
+# capacitors, except cp_out and the follower's own nodes, whose trunks stand
 # between the rows and the pins.
 
 import pya
@@ -28,7 +28,6 @@ def mos(model, w, l, ng, drain, gate, source):
 RES = {
     "xr1": (1,     58.1,   ("sn", "vss")),
     "xr2": (1,     58.1,   ("vdd", "sp")),
-    "xr3": (1,     30,     ("x", "xz")),
 }
 
 # top plate first
@@ -85,8 +84,8 @@ N_CASCODE = [
     mos("nmos", 5,    0.5,  1,  "ib_cp",  "vcn", "nr2"),     # xm10
     mos("nmos", 5,    0.5,  1,  "vbp",    "vcn", "nr4"),     # xm13
     mos("nmos", 30,   0.5,  6,  "cn",     "vcn", "mn"),      # xm76
-    mos("nmos", 1,    0.13, 2,  "dum",    "dnb", "cn"),      # xm75
-    mos("nmos", 1,    0.13, 2,  "cp_out", "dn",  "cn"),      # xm74
+    mos("nmos", 4,    0.13, 4,  "dum",    "dnb", "cn"),      # xm75
+    mos("nmos", 4,    0.13, 4,  "cp_out", "dn",  "cn"),      # xm74
 ]
 P_CASCODE = [
     mos("pmos", 12,   1,    2,  "pd",     "pd",  "vdd"),     # xm3
@@ -94,8 +93,8 @@ P_CASCODE = [
     mos("pmos", 12,   0.5,  2,  "vcp",    "vcp", "sp"),      # xm8
     mos("pmos", 12,   0.5,  2,  "vbp",    "vcp", "pr2"),     # xm16
     mos("pmos", 72,   0.5,  12, "cpn",    "vcp", "mp"),      # xm86
-    mos("pmos", 4,    0.13, 4,  "dum",    "up",  "cpn"),     # xm85
-    mos("pmos", 4,    0.13, 4,  "cp_out", "upb", "cpn"),     # xm84
+    mos("pmos", 8,    0.13, 4,  "dum",    "up",  "cpn"),     # xm85
+    mos("pmos", 8,    0.13, 4,  "cp_out", "upb", "cpn"),     # xm84
 ]
 
 # Trim decoders and the gate switches of each segment, in two rows of each
@@ -332,10 +331,6 @@ def row_width(entries):
     return sum(entry_width(entry) for entry in entries) + (PITCH + 0.3) * (len(entries) - 1) + 1.2
 
 
-# n-well net of each kind of PMOS row
-WELL = {"p": "vdd", "tp": "tp"}
-
-
 def channel_nets(entries, kind):
     """Nets of a row's channel, bottom to top, None for a free track: the
     switch drives first, each with a free track above it, then the others in
@@ -344,18 +339,14 @@ def channel_nets(entries, kind):
     nets = set()
     for entry in entries:
         nets.update(entry[5:8] if entry[0] == "mos" else RES[entry[1]][2])
-    if kind in WELL:
-        nets.add(WELL[kind])
+    if kind == "p":
+        nets.add("vdd")
     order = []
     for net in DRIVES:
         if net in nets:
             order += [net, None]
-    tail = [net for net in (WELL.get(kind, "vss"), "cp_out") if net in nets]
-    rest = sorted(nets - set(order) - set(tail))
-    if kind == "tp":
-        # tp moves with cp_out but is no rail, so a free track parts them
-        tail.insert(1, None)
-    return order + rest + tail
+    tail = [net for net in ("vdd" if kind == "p" else "vss", "cp_out") if net in nets]
+    return order + sorted(nets - set(order) - set(tail)) + tail
 
 
 def row(name, entries, y, kind):
@@ -363,7 +354,7 @@ def row(name, entries, y, kind):
     its channel above. Returns the top of the channel."""
     risers = []
     height = max([e[2] / e[4] for e in entries if e[0] == "mos"] + [1.0])
-    y_active = y + 0.6 + TAP_GAP + GAP_S + BAR + (0.4 if kind in WELL else 0.0)
+    y_active = y + 0.6 + TAP_GAP + GAP_S + BAR + (0.4 if kind == "p" else 0.0)
     left = X_RIGHT - row_width(entries)
     x = left + 1.2
     right, top_y = x, y_active + height + GAP_D + BAR
@@ -375,11 +366,11 @@ def row(name, entries, y, kind):
         top_y = max(top_y, upper)
         x = right + PITCH + 0.3
 
-    # tap strip, ntap in the row's well to its net, ptap joined to the ring
+    # tap strip, ntap in the row's well to vdd, ptap joined to the ring
     tap_top = y_active - GAP_S - BAR - TAP_GAP
-    if kind in WELL:
+    if kind == "p":
         tap("ntap1", left + 0.6, tap_top - 1.0, right, tap_top)
-        risers.append((WELL[kind], left + 0.75, (left + 0.6, tap_top - 1.0, left + 0.9, tap_top)))
+        risers.append(("vdd", left + 0.75, (left + 0.6, tap_top - 1.0, left + 0.9, tap_top)))
         rect("nwell", left + 0.2, tap_top - 1.4, right + 0.5, y_active + height + 0.5)
     else:
         tap("ptap1", RING_LEFT + 0.6, tap_top - 0.6, right, tap_top)
@@ -398,41 +389,30 @@ def rows_from(y, plan):
 
 
 # ----------------------------------------------------------------------------
-#  Dummy-node amplifier
+#  Dummy-node follower
 # ----------------------------------------------------------------------------
 
 # Drawn in rows of its own above the mirrors, so it can be redrawn alone. The
-# input devices stand at the right ends, next to the pins. The PMOS pair's
-# bulk is its tail tp, so the pair has a row and an n-well of its own.
-AMP_N = [
-    ("res", "xr3"),
-    mos("nmos", 20,   2,    4,  "dum",  "ib_cp",  "vss"),    # xm105
-    mos("nmos", 5,    2,    1,  "tn",   "ib_cp",  "vss"),    # xm90
-    mos("nmos", 5,    2,    1,  "pc",   "pc",     "vss"),    # xm98
-    mos("nmos", 5,    2,    1,  "pm",   "pc",     "vss"),    # xm101
-    mos("nmos", 5,    2,    1,  "x",    "pf",     "vss"),    # xm100
-    mos("nmos", 5,    2,    1,  "pf",   "pf",     "vss"),    # xm99
-    mos("nmos", 20,   1,    4,  "na",   "dum",    "tn"),     # xm91
-    mos("nmos", 20,   1,    4,  "x",    "cp_out", "tn"),     # xm92
+# input devices stand at the right ends, next to the pins.
+FOLLOWER_N = [
+    mos("nmos", 20,   2,    4,  "tn",   "ib_cp",  "vss"),    # xm90
+    mos("nmos", 3,    1,    1,  "b1",   "b1",     "vss"),    # xm98
+    mos("nmos", 3,    1,    1,  "dum",  "b1",     "vss"),    # xm99
+    mos("nmos", 4,    0.5,  2,  "dum",  "dum",    "tn"),     # xm92
+    mos("nmos", 4,    0.5,  2,  "a1",   "cp_out", "tn"),     # xm91
 ]
-AMP_P = [
-    mos("pmos", 96,   1,    8,  "dum",  "x",      "vdd"),    # xm104
-    mos("pmos", 12,   1,    2,  "pm",   "pm",     "vdd"),    # xm102
-    mos("pmos", 12,   1,    2,  "x",    "pm",     "vdd"),    # xm103
-    mos("pmos", 12,   1,    2,  "x",    "na",     "vdd"),    # xm94
-    mos("pmos", 12,   1,    2,  "na",   "na",     "vdd"),    # xm93
-    mos("pmos", 6,    1,    1,  "tp",   "pd",     "vdd"),    # xm95
-]
-AMP_PAIR = [
-    mos("pmos", 40,   1,    8,  "pf",   "dum",    "tp"),     # xm97
-    mos("pmos", 40,   1,    8,  "pc",   "cp_out", "tp"),     # xm96
+FOLLOWER_P = [
+    mos("pmos", 36,   1,    6,  "a1",   "a1",     "vdd"),    # xm93
+    mos("pmos", 36,   1,    6,  "dum",  "a1",     "vdd"),    # xm94
+    mos("pmos", 24,   1,    4,  "tp",   "pd",     "vdd"),    # xm95
+    mos("pmos", 8,    0.5,  2,  "dum",  "dum",    "tp"),     # xm97
+    mos("pmos", 8,    0.5,  2,  "b1",   "cp_out", "tp"),     # xm96
 ]
 CAP["xc3"] = (20, 20, ("dum", "vss"))
-CAP["xc4"] = (28, 28, ("xz", "dum"))
 
 
-def amplifier_rows():
-    return [("amp_p", AMP_P, "p"), ("amp_pair", AMP_PAIR, "tp"), ("amp_n", AMP_N, "n")]
+def follower_rows():
+    return [("follower_n", FOLLOWER_N, "n"), ("follower_p", FOLLOWER_P, "p")]
 
 
 # ----------------------------------------------------------------------------
@@ -441,7 +421,7 @@ def amplifier_rows():
 
 # Trunks at the left under the capacitors, rows flush against the right
 # edge, so that the switch drives and cp_out reach their pins in a few um.
-# cp_out and the amplifier's own nodes have their trunks at the right.
+# cp_out alone has its trunk at the right, between the rows and the pins.
 PLAN = [
     ("sink_b", N_MIRROR[1], "n"),
     ("sink_a", N_MIRROR[0], "n"),
@@ -453,27 +433,25 @@ PLAN = [
     ("source_cascode", P_CASCODE, "p"),
     ("source_a", P_MIRROR[0], "p"),
     ("source_b", P_MIRROR[1], "p"),
-] + amplifier_rows()
+] + follower_rows()
 
 count = {}
 for _, entries, kind in PLAN:
     for net in filter(None, channel_nets(entries, kind)):
         count[net] = count.get(net, 0) + 1
 # The nets of each capacitor side by side, so that one plate covers both
-# trunks. cp_out and the amplifier's own nodes have their trunks at the right.
-PLATE_NETS = ["xz", "dum", "vss", "vcn", "vdd", "vcp"]
-elsewhere = {net for _, entries, kind in PLAN[:-len(amplifier_rows())] for net in channel_nets(entries, kind)}
-right_nets = ["cp_out", None] + sorted(net for net in count if count[net] > 1 and net not in elsewhere)
+# trunks. cp_out and the follower's own nodes have their trunks at the right.
+PLATE_NETS = ["dum", "vss", "vcn", "vdd", "vcp"]
+elsewhere = {net for _, entries, kind in PLAN[:-len(follower_rows())] for net in channel_nets(entries, kind)}
+right_nets = ["cp_out"] + sorted(net for net in count if count[net] > 1 and net not in elsewhere)
 trunk_nets = PLATE_NETS + sorted(net for net in count if count[net] > 1 and net not in PLATE_NETS + right_nets)
 
 X0 = 0.0
 RING_LEFT = X0 - MARGIN
 TRUNK = {net: X0 + 1.5 + index * PITCH for index, net in enumerate(trunk_nets)}
-X_ROWS = X0 + max(len(trunk_nets) * PITCH, max(w for w, _, _ in CAP.values()) + 2.0) + 1.5
+X_ROWS = X0 + max(len(trunk_nets) * PITCH, 22.0) + 1.5
 X_RIGHT = X_ROWS + max(row_width(entries) for _, entries, _ in PLAN)
 for index, net in enumerate(right_nets):
-    if net is None:
-        continue
     TRUNK[net] = X_RIGHT + 0.9 + index * PITCH
 X_EDGE = X_RIGHT + 1.9 + len(right_nets) * PITCH
 TRUNK_SPAN = {net: [] for net in TRUNK}
@@ -514,7 +492,7 @@ for (name, risers), tracks in zip(ROWS, CHANNELS):
 # the other trunk.
 LAND = 1.8
 cap_y = y_top
-for name in ("xc4", "xc3", "xc1", "xc2"):
+for name in ("xc3", "xc1", "xc2"):
     w, l, (upper, lower) = CAP[name]
     x_cap = X0
     cap_y -= LAND + 1.2 + l + 0.6

@@ -245,12 +245,10 @@ def detector_deck(header, netlist, vdd, vctrl):
     the sources. The pump drives the filter, held at vctrl, through an
     ammeter, and the core's C3 loads vctrl as a capacitor.
 
-    The pump's dummy node must start at vctrl, where its amplifier holds it
-    in the loop. Held there by an initial condition, it left the amplifier's
-    loop open at the operating point, and the amplifier's output took longer
-    than the run to come back off its rail (a crossing that moved 28 ps
-    between cycles at ss_cold), so the node and the output are only given a
-    start for the operating point.
+    The pump's dummy node starts at vctrl, where its buffer holds it in
+    the loop. From its operating point near vdd the buffer takes some 20 ns
+    to bring it down, and the crossing meanwhile drifts by tens of
+    picoseconds, which once put the gain on the flat part of the curve.
     """
     period = _period()
     stop = (DETECTOR_FIRST + DETECTOR_CYCLES + 1.5) * period
@@ -260,7 +258,7 @@ def detector_deck(header, netlist, vdd, vctrl):
              *_bits("trim", TRIM, 3, vdd),
              f"vref ref_src 0 pulse(0 {vdd} {period / 2} {EDGE_S} {EDGE_S}"
              f" {period / 2 - EDGE_S} {period})"]
-    saves, ics, starts = [], [], []
+    saves, ics = [], []
     for index, offset in enumerate(DETECTOR_OFFSETS):
         name = f"p{index}"
         lines += ["",
@@ -281,9 +279,9 @@ def detector_deck(header, netlist, vdd, vctrl):
                   f"cvco_{name} vctrl_{name} 0 {osc.CORE_VCTRL_F:.4g}"]
         saves += [f"v(up_{name})", f"v(dn_{name})", f"i(vpump_{name})", f"v(vctrl_{name})"]
         ics += [f"v(lf_{name})={vctrl:.5f}", f"v(cp_{name})={vctrl:.5f}",
-                f"v(vctrl_{name})={vctrl:.5f}", f"v(xlf_{name}.c1)={vctrl:.5f}"]
-        starts += [f"v(xcp_{name}.dum)={vctrl:.5f}", f"v(xcp_{name}.x)={vdd - 0.5:.5f}"]
-    lines += ["", ".ic " + " ".join(ics), ".nodeset " + " ".join(starts),
+                f"v(vctrl_{name})={vctrl:.5f}", f"v(xlf_{name}.c1)={vctrl:.5f}",
+                f"v(xcp_{name}.dum)={vctrl:.5f}"]
+    lines += ["", ".ic " + " ".join(ics),
               f".option rshunt={DETECTOR_RSHUNT:g}",
               f".tran {DETECTOR_STEP_S} {stop:.6e} 0 {DETECTOR_STEP_S}",
               ".control",
