@@ -17,6 +17,9 @@ STATIC_RSHUNT = 1e10
 # width of the pulse that clears the detector at the start
 CLEAR_S    = 0.4e-9
 
+# ramp that opens the transistor run's bench hold
+RELEASE_S  = 200e-12
+
 
 def _head(title, header, netlist):
     return f"""{title}
@@ -397,16 +400,17 @@ def locked_run(pll_core, header, netlist, vdd, band, vlock, tank, bias, target, 
                   reference, solver + _preset(vlock, vlock, tank, bias)) + f"""
 * Bench hold on cp_out and vctrl, opened on the first feedback edge. The
 * varactors take charge from vctrl as the swing builds, and the pump sources
-* while dn rests set.
+* while dn rests set. The hold is a conductance (10 Ohm at fctl = 1) that
+* ramps to zero over {RELEASE_S * 1e12:.0f} ps, because a switch that opened at once stopped
+* the run at tt on a time step too small in the bias block.
 vfhold fhold 0 {vlock:.6f}
-vfctl  fctl 0 1
-sfhold_cp xpll.cp_out fhold fctl 0 fholdsw
-sfhold_vc vctrl fhold fctl 0 fholdsw
-.model fholdsw sw vt=0.5 vh=0.1 ron=10 roff=1e15
+vfctl  fctl 0 pulse(1 0 1 {RELEASE_S:.3e} {RELEASE_S:.3e} 1 2)
+bfhold_cp xpll.cp_out fhold i = v(fctl) * (v(xpll.cp_out) - v(fhold)) / 10
+bfhold_vc vctrl fhold i = v(fctl) * (v(vctrl) - v(fhold)) / 10
 
 .tran {step} {stop:.6e} 0 {step}
 .control
-save {vectors} v(xpll.cp_out) v(xpll.xlf.c1) v(xpll.dn)
+save {vectors} v(xpll.cp_out) v(xpll.xlf.c1) v(xpll.dn) v(xpll.xcp.dum)
 let period = {period:.9e}
 stop when time > 1e-12
 run
@@ -436,7 +440,7 @@ let first = time[last]
 echo "tran start: first feedback edge at $&first s"
 let source = time[last] + 10p
 alter @vref[pulse] = {train}
-alter @vfctl[dc] = 0
+alter @vfctl[pulse] = [ 1 0 $&source {RELEASE_S:.3e} {RELEASE_S:.3e} 1 2 ]
 
 * Each pause reads how far cp_out sits from C1 and places the next edge so
 * that the pump closes the gap on C2 and C3 ({SHUNT_F * 1e12:.1f} pF with the varactor
@@ -482,7 +486,7 @@ alter @vref[pulse] = {train}
 let pause = source + ({step_edge + cycles} + 0.5) * period
 stop when time > $&pause
 resume
-wrdata {data} {vectors}
+wrdata {data} {vectors} v(xpll.cp_out) v(xpll.xcp.dum)
 .endc
 .end
 """
