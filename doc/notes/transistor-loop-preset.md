@@ -137,3 +137,26 @@ rose by about 2.8 mV a cycle from 0.595 V while the phase error sat 8.5 to 2.5 p
 of about 18 ps, where the detector adds only about 1 fC a cycle. vctrl went on rising to 0.621 V at the end
 of the run, and the counts fell from 23.99 to 23.90 a cycle. The remaining charge, over 10 fC a cycle, is
 laid to the pump's dummy node, which sits far from cp_out after the idle interval; dum was not saved in that run.
+
+## 6 Release of the hold and the pump's new amplifier
+
+At tt the run stopped on a time step too small on the bias block's ib_vco node at 5.43 ns, the instant the
+bench switch opened (make lock, extracted pump and core). The hold is now two behavioural conductances,
+10 Ohm at full control, whose control ramps from 1 to 0 over 200 ps from the first feedback edge. With the
+pump's schematic, which holds the new dummy-node amplifier, the tt run passed the release at 7.0 ns and ran
+on through the alignment (development run of the transistor deck alone on this branch, extracted core).
+
+Note that `-D pump_merged=` does not put the pump's schematic in the deck. With an empty path signoff
+extracts the pump's drawn layout itself, which is still the layout of the previous schematic (208 devices
+and no dum node), and a schematic given as the path is refused because it holds no wiring capacitance.
+The runs below therefore come from a development configuration that leaves the pump out of the drawn
+blocks, run by a driver that takes the oscillator fit of an earlier run at the same corner and redoes the
+static run. They are not signoff figures.
+
+The static run does not settle with the new amplifier. At tt, dum minus cp_out (0.2 ns before each
+reference edge, the run at -9.4 ps offset, extended to 41 ns) rings from +10.7 mV through -33.7 mV and
+back to +5.8 mV over about seven reference cycles, and the net charge a cycle follows it with a lag,
+from -2.45 to +2.10 fC and back to 0.01 fC. The zero-charge offset therefore moves from -6.5 ps (cycle 4)
+to +9.4 ps (cycle 5) at tt and from about 21 to 40 ps at ss_cold, where the last one also lies outside
+the swept offsets, so the bench stops at its static run at both corners. The development driver took
+the last cycle's crossing instead (6.6 ps at tt, 35.5 ps at ss_cold).
