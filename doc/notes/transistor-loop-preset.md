@@ -160,3 +160,21 @@ from -2.45 to +2.10 fC and back to 0.01 fC. The zero-charge offset therefore mov
 to +9.4 ps (cycle 5) at tt and from about 21 to 40 ps at ss_cold, where the last one also lies outside
 the swept offsets, so the bench stops at its static run at both corners. The development driver took
 the last cycle's crossing instead (6.6 ps at tt, 35.5 ps at ss_cold).
+
+The tt run then ran to its end with the baseline locked. The table below comes from that development
+run (/work/runs/loop2/dev_tt2, pump schematic, extracted core, this branch). No model run was made in
+it, so it gives no agreement figure.
+
+| Figure at tt | Value |
+|---|---|
+| tran_frequency_offset_mhz | -0.68 |
+| tran_pre_step_drift_ps | 4.15 |
+| tran_count_error | 0 |
+| tran_correction_sign | +1 |
+| vctrl moved after the step (mV), cycles 1 to 10 | -0.12, -0.21, -0.43, -0.40, 0.05, 0.76, 1.28, 1.53, 1.56, 1.55 |
+| CPU of the transistor run (s) | 777 |
+
+dum was saved in this run. Sampled 0.2 ns before each reference edge, dum minus cp_out reads -142 mV at
+the detector's clearing, +130 mV at the first alignment edge, +95 to +37 mV over the baseline, -42 mV
+four cycles after the step and within 5 mV from the fifth cycle after the step on. The amplifier's ring
+thus lies across the baseline and the step, and the drift of 4.15 ps lies close to its 5 ps limit.
