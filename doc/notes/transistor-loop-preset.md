@@ -178,3 +178,22 @@ dum was saved in this run. Sampled 0.2 ns before each reference edge, dum minus 
 the detector's clearing, +130 mV at the first alignment edge, +95 to +37 mV over the baseline, -42 mV
 four cycles after the step and within 5 mV from the fifth cycle after the step on. The amplifier's ring
 thus lies across the baseline and the step, and the drift of 4.15 ps lies close to its 5 ps limit.
+
+At ss_cold the baseline is still not locked with the new amplifier (/work/runs/loop2/dev_ss_cold2, same
+configuration and driver). The bench stops at its lock test.
+
+| Figure at ss_cold | Previous pump (extracted) | New amplifier (schematic) |
+|---|---|---|
+| tran_frequency_offset_mhz | -6.11 | -3.74 |
+| tran_pre_step_drift_ps | 5.99 | 7.79 |
+| Cycles a reference cycle, baseline to end | 23.99 to 23.90 | 23.99 to 23.94 |
+| Whole cycles slipped over the 13 judged cycles | 1 | 0 |
+| cp_out over the run (V) | | 0.5915 to 0.6070 |
+| CPU of the transistor run (s) | 912 | 884 |
+
+The cause lies in the pump at ss_cold, not in the bench's start. dum follows cp_out through the hold
+(0.54 V at 4 ns, 0.47 V at 8 ns while dn rests set), but from the first alignment edge it rises and stays
+275 to 360 mV above cp_out, at about 0.95 V, for the rest of the run, and cp_out climbs by about 1 mV a
+reference cycle. The amplifier does not come back out of that state within the 50 ns that remain, so the
+dummy branch's charge is not balanced and the baseline drifts. This has to be fixed in the pump
+(the amplifier's range or start at ss_cold), and the static run's ring at tt points the same way.
