@@ -108,6 +108,13 @@ vctrl rises by about 2.8 mV a cycle while the phase error lies below the static 
 the pump's dummy node, not to the model. model_agreement at ss_cold therefore stays open until the pump
 holds its dummy node through the start.
 
+With the pump's new dummy-node amplifier (pump schematic, extracted core, development runs of the
+transistor deck on this branch, without the model run) the baseline locks at tt at -0.68 MHz with 4.15 ps
+of drift, and the count reads 0 with the correction's sign +1. At ss_cold it still misses at -3.74 MHz
+and 7.79 ps, because dum stays 275 to 360 mV above cp_out from the first alignment edge to the end of the
+run (see the note on the transistor loop run started in lock). No agreement figure was made at any corner
+with the new amplifier, and ss_hot and ff_cold were not run.
+
 ## 6 Covering run of lock_count
 
 The transistor run was run once with a deliberate test patch (tests/faults/loop_preset_off.patch,
