@@ -137,3 +137,63 @@ rose by about 2.8 mV a cycle from 0.595 V while the phase error sat 8.5 to 2.5 p
 of about 18 ps, where the detector adds only about 1 fC a cycle. vctrl went on rising to 0.621 V at the end
 of the run, and the counts fell from 23.99 to 23.90 a cycle. The remaining charge, over 10 fC a cycle, is
 laid to the pump's dummy node, which sits far from cp_out after the idle interval; dum was not saved in that run.
+
+## 6 Release of the hold and the pump's new amplifier
+
+At tt the run stopped on a time step too small on the bias block's ib_vco node at 5.43 ns, the instant the
+bench switch opened (make lock, extracted pump and core). The hold is now two behavioural conductances,
+10 Ohm at full control, whose control ramps from 1 to 0 over 200 ps from the first feedback edge. With the
+pump's schematic, which holds the new dummy-node amplifier, the tt run passed the release at 7.0 ns and ran
+on through the alignment (development run of the transistor deck alone on this branch, extracted core).
+
+Note that `-D pump_merged=` does not put the pump's schematic in the deck. With an empty path signoff
+extracts the pump's drawn layout itself, which is still the layout of the previous schematic (208 devices
+and no dum node), and a schematic given as the path is refused because it holds no wiring capacitance.
+The runs below therefore come from a development configuration that leaves the pump out of the drawn
+blocks, run by a driver that takes the oscillator fit of an earlier run at the same corner and redoes the
+static run. They are not signoff figures.
+
+The static run does not settle with the new amplifier. At tt, dum minus cp_out (0.2 ns before each
+reference edge, the run at -9.4 ps offset, extended to 41 ns) rings from +10.7 mV through -33.7 mV and
+back to +5.8 mV over about seven reference cycles, and the net charge a cycle follows it with a lag,
+from -2.45 to +2.10 fC and back to 0.01 fC. The zero-charge offset therefore moves from -6.5 ps (cycle 4)
+to +9.4 ps (cycle 5) at tt and from about 21 to 40 ps at ss_cold, where the last one also lies outside
+the swept offsets, so the bench stops at its static run at both corners. The development driver took
+the last cycle's crossing instead (6.6 ps at tt, 35.5 ps at ss_cold).
+
+The tt run then ran to its end with the baseline locked. The table below comes from that development
+run (/work/runs/loop2/dev_tt2, pump schematic, extracted core, this branch). No model run was made in
+it, so it gives no agreement figure.
+
+| Figure at tt | Value |
+|---|---|
+| tran_frequency_offset_mhz | -0.68 |
+| tran_pre_step_drift_ps | 4.15 |
+| tran_count_error | 0 |
+| tran_correction_sign | +1 |
+| vctrl moved after the step (mV), cycles 1 to 10 | -0.12, -0.21, -0.43, -0.40, 0.05, 0.76, 1.28, 1.53, 1.56, 1.55 |
+| CPU of the transistor run (s) | 777 |
+
+dum was saved in this run. Sampled 0.2 ns before each reference edge, dum minus cp_out reads -142 mV at
+the detector's clearing, +130 mV at the first alignment edge, +95 to +37 mV over the baseline, -42 mV
+four cycles after the step and within 5 mV from the fifth cycle after the step on. The amplifier's ring
+thus lies across the baseline and the step, and the drift of 4.15 ps lies close to its 5 ps limit.
+
+At ss_cold the baseline is still not locked with the new amplifier (/work/runs/loop2/dev_ss_cold2, same
+configuration and driver). The bench stops at its lock test.
+
+| Figure at ss_cold | Previous pump (extracted) | New amplifier (schematic) |
+|---|---|---|
+| tran_frequency_offset_mhz | -6.11 | -3.74 |
+| tran_pre_step_drift_ps | 5.99 | 7.79 |
+| Cycles a reference cycle, baseline to end | 23.99 to 23.90 | 23.99 to 23.94 |
+| Whole cycles slipped over the 13 judged cycles | 1 | 0 |
+| cp_out over the run (V) | | 0.5915 to 0.6070 |
+| CPU of the transistor run (s) | 912 | 884 |
+
+The cause lies in the pump at ss_cold, not in the bench's start. dum follows cp_out through the hold
+(0.54 V at 4 ns, 0.47 V at 8 ns while dn rests set), but from the first alignment edge it rises and stays
+275 to 360 mV above cp_out, at about 0.95 V, for the rest of the run, and cp_out climbs by about 1 mV a
+reference cycle. The amplifier does not come back out of that state within the 50 ns that remain, so the
+dummy branch's charge is not balanced and the baseline drifts. This has to be fixed in the pump
+(the amplifier's range or start at ss_cold), and the static run's ring at tt points the same way.
