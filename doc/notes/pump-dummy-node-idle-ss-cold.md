@@ -83,3 +83,24 @@ schematic, no mismatch).
 | ss_cold | -0.43 | -0.65 |
 
 The dummy-node deck costs 33 to 44 CPU-s a sample.
+
+## 4 Amplifier withdrawn
+
+The amplifier held dum with cp_out held by a source, but not inside the loop. In the loop bench's static run at tt
+(pump schematic, extracted core) dum rang about cp_out by +10.7, -33.7 and +5.8 mV over about seven reference
+cycles, and the zero-charge offset moved from -6.5 to +9.4 ps from one cycle to the next, so the static run did not
+settle. In the whole-deck transistor run at ss_cold dum stayed 0.28 to 0.36 V above cp_out from the first alignment
+edge to the end, and the baseline missed lock (-3.74 MHz, 7.8 ps of drift). The model bench's detector deck at
+ss_cold read a crossing that moved by 28 ps between cycles, and by 5.3 ps with the amplifier's output also given
+an initial condition.
+
+The output stage is class A: its PMOS sources current into dum and a fixed 20 uA mirror sinks it. When the detector
+steers more current into dum than that, for example in its idle state at the start of a run, the output runs to
+its rail and comes back only at the slew rate of 20 uA into about 1.8 pF, which with the Miller loop rings over
+tens of nanoseconds. The followers had no such internal state.
+
+The pump is back on its two followers and its former switch sizes (NMOS 4u, PMOS 8u, detector dnb pull-up 2u), as
+drawn. The amplifier's design stays in the project's history. A dummy-node amplifier for the loop needs an output
+that sinks as well as it sources (class AB) and a start that does not leave its first stage on a rail, and it must
+hold in the loop bench's static and transistor runs, not only with cp_out held. The row pump_dummy_node_idle stays
+open.
