@@ -316,3 +316,11 @@ the top of the window at 1.14 V and 125 C reads -20 ps without mismatch and abou
 more headroom for the source's cascode (a smaller R2 gained 0.9 ps before, see section 10) or a source pulse that
 ends later only at the top of the window. The smaller NMOS switches match worse than the 4u ones, and their share of
 the spread was not measured.
+
+## 15 Withdrawn with the amplifier
+
+The smaller switches also moved the pump's current mismatch at ss_hot past its 5 % (pump_unit, ten samples: 3.8 to
+7.0 % on the schematic, 3.9 to 6.7 % drawn, worst at 0.345 V), where NMOS switches of 2u read 3.7 % and 4u 3.1 %
+(pump_unit on the schematic, ss_hot). Together with the dummy-node amplifier they were withdrawn: the pump and the
+detector are back at NMOS 4u, PMOS 8u and a 2u dnb pull-up, as drawn. The figures of the drawn pump in CI are in the
+README.
