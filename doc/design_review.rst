@@ -461,6 +461,87 @@ fourth signoff corner.
        to settle within 5 mV, beyond the 0.6 µs settle state, and is listed as a weak
        spot (doc/notes/vmid-settling-bound.md).
 
+Review after the fourth corner and the RF form
+----------------------------------------------
+
+With four signoff corners and the core on the kit's RF form, CI at d211a54 was read again as at
+a PLL design review. The findings below name the failing case, the fix and the run that covers
+each. The pump was drawn in the same release, the second drawn block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R16
+     - The loop bench judged count, sign and agreement at ss_cold on a transistor run that
+       was not in lock. vctrl climbed from its preset 0.591 V to 0.735 V before the first
+       feedback edge, the oscillator ran 97 MHz below 24 times the reference (23.73 to 23.83
+       cycles a reference cycle), and lock_count read 0 because it rounded each cycle's
+       count. model_agreement's 52.4 % compared the model with an acquiring loop.
+     - high
+     - lock_count sums the oscillator cycles over the judged run against 24 a reference
+       cycle. The transistor run holds cp_out and vctrl at the preset through a bench
+       switch until the first feedback edge, releases it over 200 ps, clears the detector
+       once the feedback is low, and judges the step only on a baseline within 3 MHz and
+       5 ps. The twin run without the step is gone (doc/notes/transistor-loop-preset.md).
+     - tests/test_lockfig.py gives lock_count the recorded ss_cold counts and expects a
+       miss. The covering run at ss_cold, started 50 mV off the preset
+       (tests/faults/loop_preset_off.patch, run by hand), slipped 3 cycles with the
+       baseline 65.4 MHz off, where the old rounding read 0. The loop bench prints
+       tran_frequency_offset_mhz and tran_pre_step_drift_ps at every corner. At ss_cold
+       the baseline misses lock (−6.11 MHz, 5.99 ps), which R18 causes, so the loop rows
+       at ss_cold are open in signoff/pending.
+   * - R17
+     - CI took 320 CPU-minutes. The pump bench spent 5570 CPU-s, mostly at the cold
+       corners, where the core's off bank switches on the RF form held its step near
+       1.4 ps over the whole cycle. The R1 fault reran the model bench at four corners
+       (1333 CPU-s).
+     - medium
+     - The pump deck runs the core's pairs and bank switches on the quasi-static form and
+       the varactors on the RF form, with trtol=0.1 and a 40 ps step limit, which also
+       ends the charge scatter that stopped the quasi-static copy
+       (doc/notes/pump-bench-run-cost.md). The R1 fault is caught by the project row
+       icp_r1 on the loop gain bench (about 4 CPU-s a corner), and the model bench's catch
+       stays as a release fault (doc/notes/loop-gain-row.md).
+     - The two forms of the pump deck were compared on the same samples at every corner,
+       within 1.4 ps. The CPU table of CI, in the README. ci_cpu_budget stays open while
+       the sum is over 190 CPU-minutes.
+   * - R18
+     - At ss_cold the dummy node's two followers have no input headroom around mid-rail,
+       and dum rose 75 mV above cp_out while the detector idled.
+     - high
+     - A two-stage amplifier held dum within 0.5 mV with cp_out held by a source at the
+       four corners, but its class A output slewed and rang in the loop, so it was
+       withdrawn (doc/notes/pump-dummy-node-idle-ss-cold.md).
+     - The pump bench prints dummy_idle_mv and dummy_train_mv (dum less cp_out after
+       100 ns of idle and under the train) at every corner. Open in signoff/pending
+       (pump_dummy_node_idle).
+   * - R19
+     - Static phase error rose from 19.5 to 27.1 ps to 27.9 to 36.9 ps.
+     - medium
+     - Reverting C2 to 3 pF or the shunts to 1 TΩ moved no point by more than 1.7 ps
+       (pump bench, no mismatch), so neither change caused it. Smaller switches and a
+       stronger dnb pull-up brought tt to 23.2 ps but moved the pump's mismatch at
+       ss_hot past 5 %, and were withdrawn (doc/notes/static-phase-error-attempts.md).
+     - static_phase_error at four corners with ten samples in CI. The drawn pump's drive
+       nets must stay near 2 fF, or the detector's skewed stages need resizing
+       (doc/notes/pump-layout-switch-drive-wiring.md).
+   * - R23
+     - The first drawn pump put 20 to 31 fF on each switch drive net, and the static
+       phase error at tt rose from 12 to 44 ps (pump bench, two samples).
+     - high
+     - Both switches of a pair at the row's pin end, the drive tracks at the foot of their
+       channel with a free track above, so the drive nets carry 1.9 to 2.4 fF.
+     - chargepump configuration (DRC, LVS, pump_mismatch at tt and pump_mismatch_corners
+       with ten samples at four corners, the sink_unit_moved fault), and every namlc bench
+       that holds the pump simulates its merged extraction.
+
+
 2 Open checks
 =============
 
