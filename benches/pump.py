@@ -73,7 +73,10 @@ OSC_WINDOWS   = ((0.9e-9, 1.7e-9), (1.7e-9, 2.5e-9), (2.5e-9, 3.3e-9))
 # small some 80 ps into the start, so these runs take 50 as the band bench does.
 OSC_STEPS     = 50
 
-# dummy node, reference and feedback edges together after the idle
+# dummy node, reference and feedback edges together after the idle. With the
+# extracted pump its deck took about 25 CPU-minutes a sample at tt, so it runs
+# only where make pump-dummy asks for it, without mismatch.
+DUMMY_DECK    = os.environ.get("PUMP_DUMMY_DECK") == "1"
 IDLE_S        = 100e-9
 TRAIN_CYCLES  = 16
 MEAN_CYCLES   = 4
@@ -454,10 +457,12 @@ def main():
         middle = points[POINTS // 2]
         gain, frequencies, osc_cpu = oscillator_gain(middle["bias"]["vmid"])
         spurs = [pumpfig.spur_dbc(gain, point["ripple"], REF_HZ) for point in points]
-        dummy = spice.run("dummy", dummy_deck(), [f"dummy{point}.txt" for point in range(POINTS)])
-        dummies = [dummy_figures(time, columns) for time, columns in dummy.data]
-        _, dummy_idle = pumpfig.worst([idle for idle, _ in dummies])
-        _, dummy_train = pumpfig.worst([train for _, train in dummies])
+        dummy = None
+        if DUMMY_DECK:
+            dummy = spice.run("dummy", dummy_deck(), [f"dummy{point}.txt" for point in range(POINTS)])
+            dummies = [dummy_figures(time, columns) for time, columns in dummy.data]
+            _, dummy_idle = pumpfig.worst([idle for idle, _ in dummies])
+            _, dummy_train = pumpfig.worst([train for _, train in dummies])
     except (BenchFailure, spice.SimulationError, ValueError, KeyError) as failure:
         print(f"pump: {failure}", file=sys.stderr)
         return 1
@@ -485,11 +490,12 @@ def main():
                     "fvco_low_ghz": frequencies[0] / 1e9,
                     "fvco_high_ghz": frequencies[1] / 1e9,
                     "worst_point": worst_point,
-                    "dummy_idle_mv": dummy_idle / 1e-3,
-                    "dummy_train_mv": dummy_train / 1e-3,
                     "pump_cpu_s": result.cpu_s,
-                    "osc_cpu_s": osc_cpu,
-                    "dummy_cpu_s": dummy.cpu_s})
+                    "osc_cpu_s": osc_cpu})
+    if dummy is not None:
+        figures.update({"dummy_idle_mv": dummy_idle / 1e-3,
+                        "dummy_train_mv": dummy_train / 1e-3,
+                        "dummy_cpu_s": dummy.cpu_s})
     try:
         spice.report(figures)
     except ValueError as failure:

@@ -382,8 +382,8 @@ free-running. It is drawn by ``make noise`` from the model bench at tt.
 
 .. include:: datasheet/power.rst
 
-10 Drawn core
-=============
+10 Drawn blocks
+===============
 
 The oscillator core (pairs, tail, varactors with their coupling capacitors, bank, the C3
 bypass on vctrl and the varactor bias with its filter) is drawn by layout/vco_core.py from the
@@ -404,12 +404,13 @@ The layout below is drawn by ``make layout-plot`` from the layout script.
 
 The charge pump is drawn by layout/chargepump.py in rows of devices, with sources below and
 drains above, each row under a Metal3 channel of its own and the nets that join rows on Metal4
-trunks at the right, where the three MIM capacitors lie over the trunks and every pin meets the
-right edge, which faces the loop filter. The up and down mirror units stand in two rows each, the
+trunks at the left, under the three MIM capacitors. Every row runs to the right edge, where
+every pin lies, facing the loop filter, and cp_out and the follower's nodes have trunks there. The up and down mirror units stand in two rows each, the
 second row the first reversed, so that every segment and its reference share one centroid, with
 a dummy at both ends. The cascodes and switches lie in the row beside their mirrors, and the
 dummy-node follower has rows of its own at the top. The pump alone is held to pump_mismatch by
-signoff/chargepump.toml, on its extraction.
+signoff/chargepump.toml, on its extraction, and the same figure is held with ten samples at
+every signoff corner by the project row pump_mismatch_corners.
 
 .. figure:: plots/chargepump_layout.png
    :alt: layout of the charge pump

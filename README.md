@@ -105,16 +105,23 @@ and device noise, because ngspice's devices are silent in transient.
 The project needs the sign-off command `signoff`, installed on the design machines, together
 with ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenSTA, KLayout, Magic and the
 IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every miss is listed in signoff/pending, which CI prints.
+means that every miss is listed in signoff/pending, which CI prints. Every make target that runs
+Python first installs the pinned packages of requirements.txt into python3 when numpy, scipy,
+matplotlib or pytest is missing, and .ci/run installs from the same list.
 
 The main job runs the closed loop at the typical corner (the loop bench at tt), prints its
 figures and writes doc/plots/lock_transient.png:
 
     make lock
 
+The bench writes a line as each of its runs starts and ends (run, elapsed time, CPU-s), which
+make shows as the run goes, and LOCK_JOBS (8 by default) sets how many ngspice runs go at once.
 The plot shows the settling run's phase error with the 5 ps band about the static offset, and
 the transistor run's and the model's answers of the control voltage to the 30 ps step. make
-draws it from whatever the run left and then returns the run's own status.
+draws it from whatever the run left and then returns the run's own status. The transistor run
+is judged only on a locked baseline. The time of `make lock` on a fresh clone was not measured
+on this design. On a fresh clone with a new Python environment and an empty HOME, `make pytest`
+installed the packages and passed in 52 s.
 
 The noise budget runs inside the model bench at every corner. Its run at the typical corner
 also writes doc/plots/phase_noise.png, the phase noise of the worst band by source, closed loop
@@ -176,7 +183,7 @@ replaces their entries in the record and keeps the others.
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, pll_core.sp with instances only |
-| layout/ | drawing script of the oscillator core |
+| layout/ | drawing scripts of the oscillator core and the charge pump |
 | rtl/ | control logic, one SystemVerilog module a file (top pll_ctrl) |
 | flow/ | Yosys synthesis script, and the stock OpenROAD flow's settings, constraints and hooks |
 | models/ | behavioural oscillators (Verilog-A, compiled by OpenVAF) and the d_cosim wrapper of the logic |
