@@ -546,11 +546,10 @@ each. The pump was drawn in the same release, the second drawn block.
 =============
 
 The band plan on the RF form (finding 32, R2) and the coverage at ss devices, 125 °C and the
-passives' best case (finding 35) are met on both model forms. model_agreement at ss_cold (R11)
-stays unmet at 20.4 % at best after three recorded attempts, and CI's CPU sum (304.1
-CPU-minutes on edec851) is over its budget of 190 since the core runs on the kit's RF form.
-The weak spots are the post-divider's hold timing, output_pulse and the hold settling of C1 at
-ss_cold, the pump's dummy node after an idle interval at ss_cold, the static phase error at
-ss_cold and at ff devices, 125 °C and 1.14 V, the varactor branch's Q and the oscillator's
-figure of merit at ff_cold. Each is listed in signoff/pending, which CI prints, with the tool
-item of finding 29.
+passives' best case (finding 35) are met on both model forms. With the loop bench judged on a
+locked baseline (R16), the transistor run at ss_cold misses lock because of the pump's dummy
+node (R18), so model_agreement and the other loop rows at ss_cold are open. CI's CPU sum has not
+been timed on this design. The weak spots are the post-divider's hold timing, output_pulse and
+the hold settling of C1 at ss_cold, the pump's dummy node, the static phase error at ss_cold and
+at ff devices, 125 °C and 1.14 V, the varactor branch's Q and the oscillator's figure of merit
+at ff_cold. Each is listed in signoff/pending, which CI prints, with the tool item of finding 29.

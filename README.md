@@ -94,6 +94,16 @@ budget of 190, because the core's RF devices now run on the kit's non-quasi-stat
 every bench that holds it. Both stand in signoff/pending, which also lists the project's weak
 spots and one tool item. No release check was run on this design.
 
+Since that run the charge pump has been drawn and every bench that holds it simulates its
+extraction, the loop bench judges its transistor run only on a locked baseline, and the pump
+deck and the R1 fault were made cheaper. No whole CI run has been completed on this design, so
+the table above is still that of edec851. The drawn pump's own configuration ended SIGNOFF PASS
+(`signoff run signoff/chargepump.toml` on commit d98fa73: DRC and LVS clean, 2028 fF of wiring,
+pump_mismatch 2.44 % worst of ten samples at tt, pump_mismatch_corners 3.06 % worst of forty at
+the four corners, the fault caught). With the loop bench judged in lock, the transistor
+baseline at ss_cold misses lock (−6.11 MHz, 5.99 ps of drift), so the loop rows at ss_cold are
+listed in signoff/pending with the pump's dummy node that causes it.
+
 The datasheet (doc/datasheet.rst) gives the design for an integrator: ports, registers and
 operating sequence, and the oscillator, loop, noise, power and drawn core in detail, with the
 faults, the design review, the corner crossings (doc/crossings.md) and the open items. Its
