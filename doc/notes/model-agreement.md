@@ -124,3 +124,10 @@ voltage, at ss_cold, with the fit and static offset of this branch's ss_cold run
 lie 3 cycles short, so tran_count_error reads 3 against its limit of 0, where the rounding of each cycle
 had read 0. The baseline lay 65.4 MHz low with 45.2 ps of drift, so the bench also stopped at its lock
 test. The run was made outside signoff's judging, by a driver that ran the patched transistor deck alone.
+
+## 7 Locked run at tt with the drawn pump
+
+The loop bench at tt with the pump's and the core's extractions, the transistor run held at its preset and released
+over 200 ps, locked its baseline (-0.90 MHz, 4.0 ps of drift before the step, count 0, sign +1), and model_agreement
+read 23.3 % against 20 (model peak 2.66 mV), where CI on edec851 read 2.9 % on a run that was not checked for lock.
+The settling run's error was 1.20 ps and the bench took 1633 CPU-s. The other corners were not run on this design.
