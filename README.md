@@ -101,8 +101,8 @@ the table above is still that of edec851. The drawn pump's own configuration end
 (`signoff run signoff/chargepump.toml` on commit d98fa73: DRC and LVS clean, 2028 fF of wiring,
 pump_mismatch 2.44 % worst of ten samples at tt, pump_mismatch_corners 3.06 % worst of forty at
 the four corners, the fault caught). With the loop bench judged in lock, the transistor
-baseline at ss_cold misses lock (−6.11 MHz, 5.99 ps of drift), so the loop rows at ss_cold are
-listed in signoff/pending with the pump's dummy node that causes it.
+baseline at ss_cold misses lock (−6.11 MHz, 5.99 ps of drift, loop bench at ss_cold on 6ef742a,
+extracted core, schematic pump with its followers), so the loop rows at ss_cold are listed in signoff/pending with the pump's dummy node that causes it.
 
 The datasheet (doc/datasheet.rst) gives the design for an integrator: ports, registers and
 operating sequence, and the oscillator, loop, noise, power and drawn core in detail, with the
