@@ -321,10 +321,11 @@ cload  clk_out 0 100f
 """
 
 
-def start_on_feedback(dn, vdd, width, train, label):
+def start_on_feedback(dn, vdd, train, label, opened=""):
     """Control lines that take the first time point, drop the operating-point
-    shunt, clear the detector if dn rests set, and start the reference train
-    (vref, with its one-pulse source vone) on the first rising feedback edge."""
+    shunt, clear the detector if dn rests set once the feedback is low, and
+    start the reference train (vref, with its one-pulse source vone) on the
+    first rising feedback edge, where the lines in opened follow."""
     level = vdd / 2
     return f"""stop when time > 1e-12
 run
@@ -334,27 +335,31 @@ run
 option rshunt=1e12
 delete all
 
-* A feedback that rests high at the operating point can leave the detector
-* with dn set, and one reference pulse then clears it.
+* The detector can rest with dn set at the operating point, and a reference
+* pulse clears it only once the feedback is low: with the feedback high, dn
+* stayed set and the pump sourced some 75 uA until the first feedback edge
+* at ss_cold. The pulse is short so that it ends before the feedback rises.
+stop when v(fb_ck) < {0.05 * vdd:.6f}
+resume
+delete all
 let last = length(time) - 1
 if v({dn})[last] > {level:.6f}
   let source = time[last] + 10p
-  alter @vone[pulse] = [ 0 {vdd} $&source {EDGE_S} {EDGE_S} {width:.6e} 2 ]
+  alter @vone[pulse] = [ 0 {vdd} $&source {EDGE_S} {EDGE_S} {CLEAR_S:.3e} 2 ]
   echo "{label} start: detector cleared"
 end
 
-* first rising edge of the feedback
-stop when v(fb_ck) < {vdd / 4:.6f}
+* First rising edge of the feedback. The run halts once the edge is near
+* the rail, because halted halfway up it the next time step collapsed at
+* ff_cold.
+stop when v(fb_ck) > {0.95 * vdd:.6f}
 resume
 delete all
-stop when v(fb_ck) > {level:.6f}
-resume
-delete all
-let last = length(time) - 1
-let first = time[last]
+meas tran first when v(fb_ck)={level:.6f} rise=last
 echo "{label} start: first feedback edge at $&first s"
+let last = length(time) - 1
 let source = time[last] + 10p
-alter @vref[pulse] = {train}"""
+alter @vref[pulse] = {train}{opened}"""
 
 
 def _preset(vcp, vc1, tank, bias):
@@ -393,6 +398,8 @@ def locked_run(pll_core, header, netlist, vdd, band, vlock, tank, bias, target, 
     vectors = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref_ck) v(fb_ck) v(vctrl)"
     solver = ".option klu\n" if klu else ""
     train = f"[ 0 {vdd} $&source {EDGE_S} {EDGE_S} {width:.6e} {period:.9e} ]"
+    opened = ("\n* the bench hold opens on the first feedback edge\n"
+              f"alter @vfctl[pulse] = [ 1 0 $&source {RELEASE_S:.3e} {RELEASE_S:.3e} 1 2 ]")
     reference = (f"vref   ref_src ref_one pulse(0 {vdd} 1 {EDGE_S} {EDGE_S} {width:.6e} "
                  f"{period:.9e})\n"
                  f"vone   ref_one 0 pulse(0 {vdd} 1 {EDGE_S} {EDGE_S} {width:.6e} 2)")
@@ -412,35 +419,7 @@ bfhold_vc vctrl fhold i = v(fctl) * (v(vctrl) - v(fhold)) / 10
 .control
 save {vectors} v(xpll.cp_out) v(xpll.xlf.c1) v(xpll.dn) v(xpll.xcp.dum)
 let period = {period:.9e}
-stop when time > 1e-12
-run
-option rshunt=1e12
-delete all
-
-* The detector can rest with dn set at the operating point, and a reference
-* pulse clears it only once the feedback is low: with the feedback high, dn
-* stayed set and the pump sourced some 75 uA until the first feedback edge
-* at ss_cold. The pulse is short so that it ends before the feedback rises.
-stop when v(fb_ck) < {vdd / 4:.6f}
-resume
-delete all
-let last = length(time) - 1
-if v(xpll.dn)[last] > {level:.6f}
-  let source = time[last] + 10p
-  alter @vone[pulse] = [ 0 {vdd} $&source {EDGE_S} {EDGE_S} {CLEAR_S:.3e} 2 ]
-  echo "tran start: detector cleared"
-end
-
-* first rising edge of the feedback, which opens the bench hold
-stop when v(fb_ck) > {level:.6f}
-resume
-delete all
-let last = length(time) - 1
-let first = time[last]
-echo "tran start: first feedback edge at $&first s"
-let source = time[last] + 10p
-alter @vref[pulse] = {train}
-alter @vfctl[pulse] = [ 1 0 $&source {RELEASE_S:.3e} {RELEASE_S:.3e} 1 2 ]
+{start_on_feedback("xpll.dn", vdd, train, "tran", opened)}
 
 * Each pause reads how far cp_out sits from C1 and places the next edge so
 * that the pump closes the gap on C2 and C3 ({SHUNT_F * 1e12:.1f} pF with the varactor

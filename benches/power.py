@@ -198,7 +198,7 @@ cload  clk_out 0 {LOAD}
 .tran {STEP:.6e} {STOP_S:.6e} 0 {STEP:.6e}
 .control
 save {waves} v(dn) {currents}
-{decks.start_on_feedback("dn", VDD, width, train, "power")}
+{decks.start_on_feedback("dn", VDD, train, "power")}
 
 * buffer delay
 let pause = source + 0.75 * {period:.9e}

@@ -92,7 +92,7 @@ def bias_deck(header, netlist, vdd):
     """
     lines = [_head("model bench bias, vmid and window", header, netlist),
              f"vsup vdd 0 {vdd}",
-             "vhi  high 0 {vdd}",
+             f"vhi  high 0 {vdd}",
              f"vctl vctl 0 {vdd / 2}",
              *_bits("band", 4, 3, vdd)]
     for suffix, hold in (("_f", "0"), ("_h", "high")):
@@ -142,7 +142,7 @@ def filter_deck(header, netlist, vdd):
     lines = [_head("model bench filter, hold switches and oscillator control node",
                    header, netlist),
              f"vsup vdd 0 {vdd}",
-             "vhi  high 0 {vdd}",
+             f"vhi  high 0 {vdd}",
              f"vmid vmid 0 {half}",
              *_bits("band", 4, 3, vdd),
              "",
@@ -200,7 +200,7 @@ def pump_deck(header, netlist, vdd):
     level = {1: "high", 0: "0"}
     lines = [_head("model bench pump currents over the swing", header, netlist),
              f"vsup vdd 0 {vdd}",
-             "vhi  high 0 {vdd}",
+             f"vhi  high 0 {vdd}",
              *_bits("trim", TRIM, 3, vdd),
              f"vout out 0 {vdd / 2}"]
     # the pump's own up port drives the source
@@ -254,7 +254,7 @@ def detector_deck(header, netlist, vdd, vctrl):
     stop = (DETECTOR_FIRST + DETECTOR_CYCLES + 1.5) * period
     lines = [_head("model bench detector and pump gain", header, netlist),
              f"vsup vdd 0 {vdd}",
-             "vhi  high 0 {vdd}",
+             f"vhi  high 0 {vdd}",
              *_bits("trim", TRIM, 3, vdd),
              f"vref ref_src 0 pulse(0 {vdd} {period / 2} {EDGE_S} {EDGE_S}"
              f" {period / 2 - EDGE_S} {period})"]
