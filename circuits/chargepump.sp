@@ -134,27 +134,44 @@ xm85 dum   up    cpn  vdd sg13_lv_pmos w=8u   l=0.13u ng=4
 *  Dummy node buffer
 * ----------------------------------------------------------------------------
 
-* Unity-gain follower from cp_out to dum with NMOS and PMOS input pairs in
-* parallel, because neither pair alone covers 0.345 to 0.795 V at 1.14 V.
-* 20 uA tails are enough: in lock the two dummy currents nearly cancel and
-* the dum capacitor carries the short one-sided intervals.
-* At the top of the window the NMOS pair works alone and xm94 keeps only
-* vdd - cp_out across it. With 6u loads dum sat 14 mV under cp_out at 0.78 V,
-* 1.14 V and 125 C, worth about 12 ps of static offset. Longer loads did not
-* help. Six times wider ones lower VSG and the saturation voltage of xm94 and
-* recover about half of it.
-xm90 tn    ib_cp vss  vss sg13_lv_nmos w=20u  l=2u   ng=4
-xm91 a1    cp_out tn  vss sg13_lv_nmos w=4u   l=0.5u ng=2
-xm92 dum   dum   tn   vss sg13_lv_nmos w=4u   l=0.5u ng=2
-xm93 a1    a1    vdd  vdd sg13_lv_pmos w=36u  l=1u   ng=6  $ wide, see above
-xm94 dum   a1    vdd  vdd sg13_lv_pmos w=36u  l=1u   ng=6
+* Two five-transistor followers from cp_out to dum in parallel. Both input
+* pairs run in weak inversion (VGS 0.33 to 0.37 V NMOS, 0.46 V PMOS at
+* ss_cold), so their input ranges overlap around mid-rail. Each is a single
+* stage with its one high-impedance node at dum.
 
-xm95 tp    pd    vdd  vdd sg13_lv_pmos w=24u  l=1u   ng=4
-xm96 b1    cp_out tp  vdd sg13_lv_pmos w=8u   l=0.5u ng=2
-xm97 dum   dum   tp   vdd sg13_lv_pmos w=8u   l=0.5u ng=2
-xm98 b1    b1    vss  vss sg13_lv_nmos w=3u   l=1u   ng=1
-xm99 dum   b1    vss  vss sg13_lv_nmos w=3u   l=1u   ng=1
+* tail bias, 2.5 uA each at a quarter of the reference's density
+xm100 gtn  pd     vdd  vdd sg13_lv_pmos w=3u   l=1u   ng=1
+xm101 gtn  gtn    vss  vss sg13_lv_nmos w=10u  l=2u   ng=2
+xm102 gtp  ib_cp  vss  vss sg13_lv_nmos w=2.5u l=2u   ng=1
+xm103 gtp  gtp    vdd  vdd sg13_lv_pmos w=12u  l=1u   ng=2
 
-xc3  dum   vss   cap_cmim w=20u l=20u
+* NMOS-input follower, full tail from about 0.45 V up at ss_cold
+* The 20 uA tail is wide and biased at low density, so it keeps its current
+* down to about 0.1 V across it.
+xm90  tn   gtn    vss  vss sg13_lv_nmos w=60u  l=2u   ng=12
+xm91  a1   cp_out tn   vss sg13_lv_nmos w=20u  l=0.5u ng=4
+xm92  n2   dum    tn   vss sg13_lv_nmos w=20u  l=0.5u ng=4
+xm93  a1   a1     vdd  vdd sg13_lv_pmos w=36u  l=1u   ng=6
+xm94  dum  a1     vdd  vdd sg13_lv_pmos w=36u  l=1u   ng=6   $ wide for VSD at the top
+
+* Drain-induced threshold shift in the pair tilts each follower's offset by
+* 20 to 40 mV per volt of dum away from its diode node, and longer pairs
+* barely reduce it.
+* xm104 (gate at vdd) holds the drain of xm92 near a1 once dum rises past
+* it, which flattens the top of the window, and xm105 does the same for xm97
+* at the bottom.
+xm104 dum  vdd    n2   vss sg13_lv_nmos w=5u   l=0.5u ng=1
+
+* PMOS-input follower, full tail up to about 0.62 V at ss_cold
+* The pair stands in a well of its own tied to tp, which removes its body
+* effect and bootstraps its gate-to-well capacitance off cp_out.
+xm95  tp   gtp    vdd  vdd sg13_lv_pmos w=96u  l=1u   ng=16
+xm96  b1   cp_out tp   tp  sg13_lv_pmos w=40u  l=0.5u ng=8
+xm97  p2   dum    tp   tp  sg13_lv_pmos w=40u  l=0.5u ng=8
+xm105 dum  vss    p2   vdd sg13_lv_pmos w=10u  l=0.5u ng=2
+xm98  b1   b1     vss  vss sg13_lv_nmos w=12u  l=1u   ng=2
+xm99  dum  b1     vss  vss sg13_lv_nmos w=12u  l=1u   ng=2
+
+xc3   dum  vss    cap_cmim w=20u l=20u
 
 .ends chargepump

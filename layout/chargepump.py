@@ -331,6 +331,10 @@ def row_width(entries):
     return sum(entry_width(entry) for entry in entries) + (PITCH + 0.3) * (len(entries) - 1) + 1.2
 
 
+# n-well net of each kind of PMOS row
+WELL = {"p": "vdd", "tp": "tp"}
+
+
 def channel_nets(entries, kind):
     """Nets of a row's channel, bottom to top, None for a free track: the
     switch drives first, each with a free track above it, then the others in
@@ -339,14 +343,18 @@ def channel_nets(entries, kind):
     nets = set()
     for entry in entries:
         nets.update(entry[5:8] if entry[0] == "mos" else RES[entry[1]][2])
-    if kind == "p":
-        nets.add("vdd")
+    if kind in WELL:
+        nets.add(WELL[kind])
     order = []
     for net in DRIVES:
         if net in nets:
             order += [net, None]
-    tail = [net for net in ("vdd" if kind == "p" else "vss", "cp_out") if net in nets]
-    return order + sorted(nets - set(order) - set(tail)) + tail
+    tail = [net for net in (WELL.get(kind, "vss"), "cp_out") if net in nets]
+    rest = sorted(nets - set(order) - set(tail))
+    if kind == "tp":
+        # tp moves with cp_out but is no rail, so a free track parts them
+        tail.insert(1, None)
+    return order + rest + tail
 
 
 def row(name, entries, y, kind):
@@ -354,7 +362,7 @@ def row(name, entries, y, kind):
     its channel above. Returns the top of the channel."""
     risers = []
     height = max([e[2] / e[4] for e in entries if e[0] == "mos"] + [1.0])
-    y_active = y + 0.6 + TAP_GAP + GAP_S + BAR + (0.4 if kind == "p" else 0.0)
+    y_active = y + 0.6 + TAP_GAP + GAP_S + BAR + (0.4 if kind in WELL else 0.0)
     left = X_RIGHT - row_width(entries)
     x = left + 1.2
     right, top_y = x, y_active + height + GAP_D + BAR
@@ -366,11 +374,11 @@ def row(name, entries, y, kind):
         top_y = max(top_y, upper)
         x = right + PITCH + 0.3
 
-    # tap strip, ntap in the row's well to vdd, ptap joined to the ring
+    # tap strip, ntap in the row's well to its net, ptap joined to the ring
     tap_top = y_active - GAP_S - BAR - TAP_GAP
-    if kind == "p":
+    if kind in WELL:
         tap("ntap1", left + 0.6, tap_top - 1.0, right, tap_top)
-        risers.append(("vdd", left + 0.75, (left + 0.6, tap_top - 1.0, left + 0.9, tap_top)))
+        risers.append((WELL[kind], left + 0.75, (left + 0.6, tap_top - 1.0, left + 0.9, tap_top)))
         rect("nwell", left + 0.2, tap_top - 1.4, right + 0.5, y_active + height + 0.5)
     else:
         tap("ptap1", RING_LEFT + 0.6, tap_top - 0.6, right, tap_top)
@@ -393,26 +401,36 @@ def rows_from(y, plan):
 # ----------------------------------------------------------------------------
 
 # Drawn in rows of its own above the mirrors, so it can be redrawn alone. The
-# input devices stand at the right ends, next to the pins.
+# input devices stand at the right ends, next to the pins. The PMOS pair's
+# bulk is its tail tp, so the pair has a row and an n-well of its own.
 FOLLOWER_N = [
-    mos("nmos", 20,   2,    4,  "tn",   "ib_cp",  "vss"),    # xm90
-    mos("nmos", 3,    1,    1,  "b1",   "b1",     "vss"),    # xm98
-    mos("nmos", 3,    1,    1,  "dum",  "b1",     "vss"),    # xm99
-    mos("nmos", 4,    0.5,  2,  "dum",  "dum",    "tn"),     # xm92
-    mos("nmos", 4,    0.5,  2,  "a1",   "cp_out", "tn"),     # xm91
+    mos("nmos", 60,   2,    12, "tn",   "gtn",    "vss"),    # xm90
+    mos("nmos", 10,   2,    2,  "gtn",  "gtn",    "vss"),    # xm101
+    mos("nmos", 2.5,  2,    1,  "gtp",  "ib_cp",  "vss"),    # xm102
+    mos("nmos", 12,   1,    2,  "b1",   "b1",     "vss"),    # xm98
+    mos("nmos", 12,   1,    2,  "dum",  "b1",     "vss"),    # xm99
+    mos("nmos", 5,    0.5,  1,  "dum",  "vdd",    "n2"),     # xm104
+    mos("nmos", 20,   0.5,  4,  "n2",   "dum",    "tn"),     # xm92
+    mos("nmos", 20,   0.5,  4,  "a1",   "cp_out", "tn"),     # xm91
 ]
 FOLLOWER_P = [
+    mos("pmos", 96,   1,    16, "tp",   "gtp",    "vdd"),    # xm95
+    mos("pmos", 12,   1,    2,  "gtp",  "gtp",    "vdd"),    # xm103
+    mos("pmos", 3,    1,    1,  "gtn",  "pd",     "vdd"),    # xm100
     mos("pmos", 36,   1,    6,  "a1",   "a1",     "vdd"),    # xm93
     mos("pmos", 36,   1,    6,  "dum",  "a1",     "vdd"),    # xm94
-    mos("pmos", 24,   1,    4,  "tp",   "pd",     "vdd"),    # xm95
-    mos("pmos", 8,    0.5,  2,  "dum",  "dum",    "tp"),     # xm97
-    mos("pmos", 8,    0.5,  2,  "b1",   "cp_out", "tp"),     # xm96
+    mos("pmos", 10,   0.5,  2,  "dum",  "vss",    "p2"),     # xm105
+]
+FOLLOWER_PAIR = [
+    mos("pmos", 40,   0.5,  8,  "p2",   "dum",    "tp"),     # xm97
+    mos("pmos", 40,   0.5,  8,  "b1",   "cp_out", "tp"),     # xm96
 ]
 CAP["xc3"] = (20, 20, ("dum", "vss"))
 
 
 def follower_rows():
-    return [("follower_n", FOLLOWER_N, "n"), ("follower_p", FOLLOWER_P, "p")]
+    return [("follower_p", FOLLOWER_P, "p"), ("follower_pair", FOLLOWER_PAIR, "tp"),
+            ("follower_n", FOLLOWER_N, "n")]
 
 
 # ----------------------------------------------------------------------------
@@ -421,7 +439,7 @@ def follower_rows():
 
 # Trunks at the left under the capacitors, rows flush against the right
 # edge, so that the switch drives and cp_out reach their pins in a few um.
-# cp_out alone has its trunk at the right, between the rows and the pins.
+# cp_out and the follower's own nodes have their trunks at the right.
 PLAN = [
     ("sink_b", N_MIRROR[1], "n"),
     ("sink_a", N_MIRROR[0], "n"),
@@ -443,7 +461,8 @@ for _, entries, kind in PLAN:
 # trunks. cp_out and the follower's own nodes have their trunks at the right.
 PLATE_NETS = ["dum", "vss", "vcn", "vdd", "vcp"]
 elsewhere = {net for _, entries, kind in PLAN[:-len(follower_rows())] for net in channel_nets(entries, kind)}
-right_nets = ["cp_out"] + sorted(net for net in count if count[net] > 1 and net not in elsewhere)
+# a free pitch beside the cp_out trunk
+right_nets = ["cp_out", None] + sorted(net for net in count if count[net] > 1 and net not in elsewhere)
 trunk_nets = PLATE_NETS + sorted(net for net in count if count[net] > 1 and net not in PLATE_NETS + right_nets)
 
 X0 = 0.0
@@ -452,6 +471,8 @@ TRUNK = {net: X0 + 1.5 + index * PITCH for index, net in enumerate(trunk_nets)}
 X_ROWS = X0 + max(len(trunk_nets) * PITCH, 22.0) + 1.5
 X_RIGHT = X_ROWS + max(row_width(entries) for _, entries, _ in PLAN)
 for index, net in enumerate(right_nets):
+    if net is None:
+        continue
     TRUNK[net] = X_RIGHT + 0.9 + index * PITCH
 X_EDGE = X_RIGHT + 1.9 + len(right_nets) * PITCH
 TRUNK_SPAN = {net: [] for net in TRUNK}
