@@ -139,7 +139,7 @@ xm85 dum   up    cpn  vdd sg13_lv_pmos w=8u   l=0.13u ng=4
 * ss_cold), so their input ranges overlap around mid-rail. Each is a single
 * stage with its one high-impedance node at dum.
 
-* tail bias, 2.5 uA each at a quarter of the reference's density
+* tail bias, about 3 uA each at a third of the reference's density
 xm100 gtn  pd     vdd  vdd sg13_lv_pmos w=3u   l=1u   ng=1
 xm101 gtn  gtn    vss  vss sg13_lv_nmos w=10u  l=2u   ng=2
 xm102 gtp  ib_cp  vss  vss sg13_lv_nmos w=2.5u l=2u   ng=1

@@ -41,8 +41,12 @@ PMOS loads are now 36u, which moved the top of the window to -29.5 ps at ff_hot 
 and left ss_cold at vmid (+16.3 ps) and ff_cold at the low end (-17.7 ps) where they were. Narrower NMOS loads gained
 another 1.7 ps at ff_hot but were not taken, because smaller devices match worse.
 
-## Replacement
+## Replacement and return
 
-The follower has been replaced by a two-stage amplifier whose pairs share one output stage (see the note on the
-pump's dummy node at ss_cold). It holds dum within 0.5 mV of cp_out over the window at the four corners, so the tilt
-described here is gone.
+A two-stage amplifier replaced the follower for a while and was withdrawn (see the note on the pump's dummy node at
+ss_cold). The two followers are back with their input pairs in weak inversion, and the cause described here was traced
+to the input pairs' drain-induced threshold shift, about 40 mV per volt of dum for the NMOS follower and 20 for the
+PMOS one at tt. A cascode in each follower, its gate on a rail, now holds the feedback device's drain near the diode
+node once dum has passed it, which moves the top of the window to -0.1 mV at ss_cold and -7.0 mV at ss_hot. The bottom
+keeps its tilt, +7.6 to +9.6 mV at 0.345 V at tt, ss_hot and ff_cold (scratch deck of the pump alone, schematic, this
+branch).
