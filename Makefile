@@ -14,7 +14,7 @@ PUMP_MERGED  := build/extracted/chargepump_merged.spice
 EXTRACTED    := $(CORE_MERGED) $(PUMP_MERGED)
 QUASI_STATIC := build/extracted/vco_core_merged_qs.spice
 
-.PHONY: all python-packages pump-dummy osdi lock noise tuning datasheet test pytest signoff pending blocks crossings clean rtl-lint synth cosim flow layout layout-plot extracted
+.PHONY: all python-packages osdi lock noise tuning datasheet test pytest signoff pending blocks crossings clean rtl-lint synth cosim flow layout layout-plot extracted
 
 all: osdi
 
@@ -166,21 +166,6 @@ noise: python-packages $(OSDI) $(COSIM) $(EXTRACTED)
 	status=0; NOISE_PLOT_DATA=$(CURDIR)/build/noise/phase_noise.dat \
 	  $(SIGNOFF) sim signoff/namlc.toml model --corner tt --out build/noise/run || status=$$?; \
 	$(PYTHON) benches/plot_noise.py build/noise/phase_noise.dat && exit $$status
-
-# ----------------------------------------------------------------------------
-#  Pump's dummy node at every corner, without mismatch
-# ----------------------------------------------------------------------------
-
-# The pump bench with its dummy-node deck (dum less cp_out after 100 ns of
-# idle and under a train of edges), too long for CI. Each corner's figures
-# are in build/pump_dummy/CORNER.log.
-pump-dummy: python-packages $(OSDI) $(EXTRACTED)
-	mkdir -p build/pump_dummy
-	status=0; for corner in $(CORNERS); do \
-	  PUMP_DUMMY_DECK=1 $(SIGNOFF) sim signoff/namlc.toml pump --corner $$corner --samples 0 \
-	    --out build/pump_dummy/$$corner > build/pump_dummy/$$corner.log 2>&1 || status=1; \
-	  grep -h "dummy_" build/pump_dummy/$$corner.log || status=1; \
-	done; exit $$status
 
 # ----------------------------------------------------------------------------
 #  Tuning curves at the typical corner

@@ -73,15 +73,6 @@ OSC_WINDOWS   = ((0.9e-9, 1.7e-9), (1.7e-9, 2.5e-9), (2.5e-9, 3.3e-9))
 # small some 80 ps into the start, so these runs take 50 as the band bench does.
 OSC_STEPS     = 50
 
-# dummy node, reference and feedback edges together after the idle. With the
-# extracted pump its deck took about 25 CPU-minutes a sample at tt, so it runs
-# only where make pump-dummy asks for it, without mismatch.
-DUMMY_DECK    = os.environ.get("PUMP_DUMMY_DECK") == "1"
-IDLE_S        = 100e-9
-TRAIN_CYCLES  = 16
-MEAN_CYCLES   = 4
-IDLE_MEAN_S   = 1e-9
-
 UNUSED_BIAS = ("ib_div1", "ib_div2", "ib_c2c_fb", "ib_c2c_out", "ib_mux", "ib_win")
 SAVED = ("v(ref_ck)", "v(fb)", "v(vctrl)", "v(cp_out)", "i(vpump)", "i(vleak)",
          "v(vmid)", "v(vwin_lo)", "v(vwin_hi)", "v(delay)", "v(held)")
@@ -280,59 +271,6 @@ set start = {START_DELAY / 1e-9:.4f}
 """
 
 
-def dummy_stop():
-    return IDLE_S + TRAIN_CYCLES * T_REF
-
-
-def dummy_deck():
-    """dum and cp_out at each point of the window, cp_out held by a source,
-    through an idle interval and then a train of equal edges."""
-    loads = "\n".join(f"xload_{port} {port} {port} 0 0 sg13_lv_nmos w=2u l=0.5u"
-                      for port in UNUSED_BIAS + ("ib_vco",))
-    runs = []
-    for point, fraction in enumerate(fractions()):
-        runs += [f"alter vfraction dc = {fraction:.4f}",
-                 f"tran 10p {dummy_stop():.6e} 0 {MAX_STEP:.3e}",
-                 f"wrdata dummy{point}.txt v(xcp.dum) v(cp_out)"]
-    control = "\n".join(runs)
-    pulse = (f"pulse(0 {VDD} {IDLE_S:.6e} {EDGE_S:.3e} {EDGE_S:.3e} "
-             f"{T_REF / 2 - EDGE_S:.6e} {T_REF:.6e})")
-
-    return f"""pump bench, dummy node over the control window
-.include {HEADER}
-.include {NETLIST}
-.option method=trap klu
-
-vsup   vdd    0 {VDD}
-vhold  hold   0 0
-ven    cp_en  0 {VDD}
-vtrim0 trim0  0 {VDD}
-vtrim1 trim1  0 {VDD}
-vtrim2 trim2  0 0
-
-xbias  hold ib_cp ib_vco ib_div1 ib_div2 ib_c2c_fb ib_c2c_out ib_mux ib_win
-+      vmid vwin_hi vwin_lo vdd 0 bias
-{loads}
-
-vref   ref_ck 0 {pulse}
-vfb    fb     0 {pulse}
-xpfd   ref_ck fb up upb dn dnb vdd 0 pfd
-xcp    dn dnb up upb trim0 trim1 trim2 cp_en ib_cp cp_out vdd 0 chargepump
-
-vfraction fraction 0 dc 0
-bout   cp_out 0 v = v(vwin_lo) + v(fraction) * (v(vwin_hi) - v(vwin_lo))
-
-.ic v(xpfd.au)={VDD} v(xpfd.ad)={VDD} v(xpfd.qu)={VDD} v(xpfd.qd)={VDD} v(xpfd.aub)=0
-+   v(xpfd.adb)=0 v(xpfd.upi)=0 v(xpfd.dni)=0 v(xpfd.rst)=0 v(xpfd.rstb)={VDD}
-
-.control
-save v(xcp.dum) v(cp_out)
-{control}
-.endc
-.end
-"""
-
-
 # ----------------------------------------------------------------------------
 #  Static offset and ripple
 # ----------------------------------------------------------------------------
@@ -397,17 +335,6 @@ def point_figures(time, vectors, probes):
                      for name in ("vmid", "vwin_lo", "vwin_hi")}}
 
 
-def dummy_figures(time, vectors):
-    """dum less cp_out at the end of the idle interval and over the last
-    cycles of the train."""
-    if sorted(vectors) != [0, 1]:
-        raise BenchFailure("the dummy-node record holds no dum and cp_out")
-    dummy, output = vectors[0], vectors[1]
-    idle = pumpfig.dummy_offset(time, dummy, output, IDLE_S - IDLE_MEAN_S, IDLE_S)
-    train = pumpfig.dummy_offset(time, dummy, output, dummy_stop() - MEAN_CYCLES * T_REF, dummy_stop())
-    return idle, train
-
-
 def probe_r1(log):
     """R1 from the current of the probe step, printed by the session."""
     found = re.findall(r"^\s*probe\s*=\s*(\S+)", log, re.MULTILINE)
@@ -457,12 +384,6 @@ def main():
         middle = points[POINTS // 2]
         gain, frequencies, osc_cpu = oscillator_gain(middle["bias"]["vmid"])
         spurs = [pumpfig.spur_dbc(gain, point["ripple"], REF_HZ) for point in points]
-        dummy = None
-        if DUMMY_DECK:
-            dummy = spice.run("dummy", dummy_deck(), [f"dummy{point}.txt" for point in range(POINTS)])
-            dummies = [dummy_figures(time, columns) for time, columns in dummy.data]
-            _, dummy_idle = pumpfig.worst([idle for idle, _ in dummies])
-            _, dummy_train = pumpfig.worst([train for _, train in dummies])
     except (BenchFailure, spice.SimulationError, ValueError, KeyError) as failure:
         print(f"pump: {failure}", file=sys.stderr)
         return 1
@@ -492,10 +413,6 @@ def main():
                     "worst_point": worst_point,
                     "pump_cpu_s": result.cpu_s,
                     "osc_cpu_s": osc_cpu})
-    if dummy is not None:
-        figures.update({"dummy_idle_mv": dummy_idle / 1e-3,
-                        "dummy_train_mv": dummy_train / 1e-3,
-                        "dummy_cpu_s": dummy.cpu_s})
     try:
         spice.report(figures)
     except ValueError as failure:

@@ -29,8 +29,10 @@ PUMP_STEP_V     = 0.025
 # Detector: one copy at each feedback offset (feedback later is positive),
 # 30 ps either side of zero, where the slope is steepest and the crossing
 # lies at every corner. The pump's mirrors settle in three cycles once its
-# dummy node starts at vctrl. A 20 ps step limit reads the gain within 2 %
-# of a 10 ps one.
+# dummy node starts at vctrl, and the weak-inversion followers bring dum
+# level with cp_out in four: at ss_hot the crossing moved by 1.12 ps from
+# the fourth cycle to the fifth and by 0.06 ps from the sixth to the
+# seventh. A 20 ps step limit reads the gain within 2 % of a 10 ps one.
 DETECTOR_OFFSETS = (-30e-12, 0.0, 30e-12)
 # The filter's nodes float in DC apart from their initial conditions. With
 # R1 ten times too large the operating point at ss_cold failed, and its
@@ -39,7 +41,7 @@ DETECTOR_OFFSETS = (-30e-12, 0.0, 30e-12)
 # DETECTOR_START_V of vctrl.
 DETECTOR_RSHUNT  = 1e10
 DETECTOR_START_V = 0.005
-DETECTOR_FIRST   = 3
+DETECTOR_FIRST   = 5
 DETECTOR_CYCLES  = 2
 DETECTOR_SETTLED = 1e-12
 DETECTOR_STEP_S  = 20e-12

@@ -29,6 +29,7 @@ SOURCES = {
     "loop":      "model settling run, and transistor run of the schematic blocks with the "
                  "extracted layout (core, pump)",
     "pump":      "schematic, with the extracted layout (core, pump)",
+    "pump_dummy": "schematic bias and detector, with the extracted layout (pump)",
     "loop_gain": "schematic bias and filter, with the extracted layout (pump)",
     "output":    "schematic",
     "bias":      "schematic, with the extracted layout (core) as load",

@@ -85,7 +85,7 @@ def _detector_run(currents, reset_s, start=0.57):
     every reference edge, a constant current into the filter and vctrl
     from start."""
     period = corner._period()
-    time = np.arange(0, 7 * period, 1e-12)
+    time = np.arange(0, (corner.DETECTOR_FIRST + corner.DETECTOR_CYCLES + 2) * period, 1e-12)
     phase = (time - period / 2) % period
     both = np.where((time > period / 2) & (phase < reset_s), 1.2, 0.0)
     columns = []
