@@ -126,6 +126,15 @@ TRAN_CYCLES   = 10
 TRAN_STEP_S   = 30e-12
 TRAN_KLU      = True
 
+# Now and then the time step collapses to 3e-24 s just after the control
+# script resumes the run from one of its halts (at ff_cold halfway up the
+# first feedback edge, at ss_hot 10 ps after a halt at 0.95 vdd on it, and
+# once at a plain time halt). Reruns of the same deck with the halt moved
+# went through, so a run whose step collapsed is run once more with its step
+# limit shortened by the factor given, which moves every time point. None
+# ends the list: a second collapse stops the bench.
+TRAN_STEP_RETRIES = (1.13, None)
+
 # The step is judged only on a locked baseline, the oscillator within
 # LOCK_OFFSET_HZ of 24 reference cycles and the phase error within
 # LOCK_DRIFT_S over the TRAN_PRE cycles before the step; otherwise the
@@ -331,18 +340,27 @@ def static_run(vlock):
         raise ValueError(f"the static offset moved from {found[0] * 1e12:.2f} to "
                          f"{found[1] * 1e12:.2f} ps in one cycle, so the detector's run has "
                          f"not settled")
-    return found[1], lockfig.charge_slope(offsets, charges, found[1], STATIC_NEAR), result.cpu_s
+    base = 5 * len(STATIC_DELAYS)
+    gates = {}
+    for index, (reference, names) in enumerate(decks.PUMP_GATES):
+        level = float(vectors[base + index][-1])
+        if not 0 < level < VDD:
+            raise ValueError(f"the static run's pump reference {reference} reads {level:.4f} V")
+        gates.update({f"xpll.xcp.{name}": level for name in names})
+    slope = lockfig.charge_slope(offsets, charges, found[1], STATIC_NEAR)
+    return found[1], slope, gates, result.cpu_s
 
 
 # ----------------------------------------------------------------------------
 #  Transistor run
 # ----------------------------------------------------------------------------
 
-def transistor_job(band, vlock, start, static, pump):
+def transistor_job(band, vlock, start, static, pump, gates, step=STEP):
     """The locked run of the whole deck with its step."""
     tank, bias = start
+    bias = {**bias, **gates}
     deck = decks.locked_run(PLL_CORE, HEADER, NETLIST, VDD, band, vlock, tank, bias, static,
-                            pump, ALIGN_PAIRS, TRAN_PRE, TRAN_CYCLES, TRAN_STEP_S, STEP,
+                            pump, ALIGN_PAIRS, TRAN_PRE, TRAN_CYCLES, TRAN_STEP_S, step,
                             "tran.dat", TRAN_KLU)
     return spice.Job("tran", deck, ("tran.dat",))
 
@@ -495,11 +513,11 @@ def main():
     settle = spice.Background(settling_job(curve, vlock))
     running = [settle]
     try:
-        static, pump, static_cpu = static_run(vlock)
+        static, pump, gates, static_cpu = static_run(vlock)
         tran = None
         if spice.WORKERS >= 3:
             tran_stage = Stage("transistor run")
-            tran = spice.Background(transistor_job(band, vlock, start, static, pump))
+            tran = spice.Background(transistor_job(band, vlock, start, static, pump, gates))
             running.append(tran)
         stage = Stage("model fit")
         before = spice.cpu_seconds()
@@ -507,11 +525,23 @@ def main():
         figures["model_fit_cpu_s"] = stage.ended(spice.cpu_seconds() - before)
         if tran is None:
             tran_stage = Stage("transistor run")
-            tran = spice.Background(transistor_job(band, vlock, start, static, pump))
+            tran = spice.Background(transistor_job(band, vlock, start, static, pump, gates))
             running.append(tran)
         settle_result = settle.wait()
         settle_stage.ended(settle_result.cpu_s)
-        tran_result = tran.wait()
+        for scale in TRAN_STEP_RETRIES:
+            try:
+                tran_result = tran.wait()
+                break
+            except spice.SimulationError as failure:
+                running.remove(tran)
+                if "Timestep too small" not in str(failure) or scale is None:
+                    raise
+                note(f"transistor run: the time step collapsed ({str(failure).splitlines()[0]}); "
+                     f"run again with a {scale:g} times shorter step limit")
+                tran = spice.Background(transistor_job(band, vlock, start, static, pump, gates,
+                                                       STEP / scale))
+                running.append(tran)
         tran_stage.ended(tran_result.cpu_s)
     except BaseException:
         for run in running:

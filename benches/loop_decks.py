@@ -20,6 +20,15 @@ CLEAR_S    = 0.4e-9
 # ramp that opens the transistor run's bench hold
 RELEASE_S  = 200e-12
 
+# The whole deck's operating point needs 330 nS from every node to ground,
+# which pulled the pump's source mirror gates 60 mV below vbp through their
+# transmission gates at ss_cold and doubled the source current. The gates
+# hold about 3 pF behind some 300 kOhm, so they came back only over
+# microseconds. The transistor run therefore presets the gates of the
+# segments that trim 011 turns on to their references (vbp or ib_cp) as read
+# in the static run, whose shunts are 10 GOhm.
+PUMP_GATES = (("vbp", ("gpf", "gp0", "gp1")), ("ib_cp", ("gnf", "gn0", "gn1")))
+
 
 def _head(title, header, netlist):
     return f"""{title}
@@ -268,6 +277,9 @@ def static_offset(header, netlist, vdd, vlock, fb_delays, stop, step, data):
                   f"v(lf_{name})"]
         ics += [f"v(lf_{name})={vlock}", f"v(vctrl_{name})={vlock}", f"v(xlf_{name}.c1)={vlock}",
                 f"v(cp_{name})={vlock}", f"v(xcp_{name}.dum)={vlock}"]
+    # The pump's references of the first copy close the record, for the
+    # transistor run's preset of the mirror gates.
+    saves += ["v(xcp_p0.vbp)", "v(ib_p0)"]
     # The filter floats in DC. At ss_cold its operating point failed every
     # stepping, and the transient's own operating point, which ignores .ic,
     # started the pump from 43 mV. The shunts keep the operating point.

@@ -210,11 +210,17 @@ mismatch the spread of the static phase error fell by a quarter to a third, whic
 gate area. The bench without mismatch costs about the same (tt 81 against 75 CPU-s, ss_cold 91 against 82 CPU-s, on a
 shared machine), and the dummy-node deck 1309 against 1259 CPU-s at ss_cold.
 
-## 6 What stays open
+## 6 Dummy-node bench and the loop at ss_cold
 
-The followers lower the dummy node's output resistance by 28 to 50 % and hold dum within 3.9 mV of cp_out with no load
-at ss_cold, where the failure was seen, but they leave a tilt of up to +9.6 mV at the bottom of the window at ss_hot,
-and as class A stages they cannot return more than their tails. A class AB output stage would answer the second, since
-a one-sided interval carries the full pump current (60 uA at trim 011) onto dum, but not the first, which comes from
-the input pairs. The loop bench has not been run with these followers, so whether the transistor baseline at ss_cold
-now locks is not known, and the row pump_dummy_node_idle stays open until it has.
+The dummy-node deck became a bench of its own (pump_dummy, bias block, detector and extracted pump, no
+mismatch) at every corner, with the project row dummy_offset at 15 mV: the static offset moves by about
+0.6 ps a millivolt, so that keeps the dummy node's share of the 40 ps limit near 9 ps. 10 GOhm on every node
+cut its run from 1309 to 105 CPU-s at ss_cold and moved no figure by more than 0.05 mV. It reads 9.02, 10.43,
+7.45 and 4.19 mV at tt, ss_hot, ff_cold and ss_cold (this design).
+
+In the loop bench's whole deck at ss_cold dum still rose 0.28 V above cp_out. The cause was not the dummy
+node's amplifier: the whole deck's operating-point shunts left the pump's source at ten units in place of six,
+and the followers can return only their tails (doc/notes/whole-deck-pump-mirror-gates.md). With the mirror
+gates preset, dum came within 2 mV of cp_out in the same run. The followers' tilt of up to +9.6 mV at the
+bottom of the window at ss_hot remains, and a class AB output would not remove it, since it comes from the
+input pairs.

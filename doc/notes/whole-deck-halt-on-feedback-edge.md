@@ -35,3 +35,13 @@ The falling halt, where the detector is cleared, moved to 0.05 vdd. The power be
 bench's clearing, which waits for the feedback to fall before it clears a dn left set. At tt the power
 bench then ran through (13.37 mW, schematic of every block but the extracted core and pump, before the
 halt moved to 0.95 vdd).
+
+## 4 Collapse after other halts
+
+The halt at 0.95 vdd did not end it. At ss_hot the transistor run's step collapsed 10 ps after that halt
+(trouble at the bias block's vbn), where the feedback edge is slower. Reruns of the ss_hot deck to 19 ns went
+through with the halt at 0.8 and 0.99 vdd, and stopped again with it at 0.65 vdd, that time at a plain halt at
+19 ns. A collapse can therefore follow any resume, and its place moves with the time points. The loop bench
+runs a transistor run whose step collapsed once more with its step limit 1.13 times shorter, which moves every
+time point, and stops at a second collapse. The four corners of the loop bench on this design needed no
+second run.
