@@ -493,9 +493,11 @@ each. The pump was drawn in the same release, the second drawn block.
        miss. The covering run at ss_cold, started 50 mV off the preset
        (tests/faults/loop_preset_off.patch, run by hand), slipped 3 cycles with the
        baseline 65.4 MHz off, where the old rounding read 0. The loop bench prints
-       tran_frequency_offset_mhz and tran_pre_step_drift_ps at every corner. At ss_cold
-       the baseline misses lock (−6.11 MHz, 5.99 ps), which R18 causes, so the loop rows
-       at ss_cold are open in signoff/pending.
+       tran_frequency_offset_mhz and tran_pre_step_drift_ps at every corner. On this
+       design the baseline is locked at tt, ss_hot and ff_cold (−0.11, +0.33 and
+       −0.42 MHz, 4.62, 4.78 and 3.40 ps). At ss_cold it runs −0.54 MHz off but its
+       phase drifts 10.26 ps, so the loop rows at ss_cold stay open in signoff/pending
+       (R24 removed the −5.9 MHz).
    * - R17
      - CI took 320 CPU-minutes. The pump bench spent 5570 CPU-s, mostly at the cold
        corners, where the core's off bank switches on the RF form held its step near
@@ -515,12 +517,14 @@ each. The pump was drawn in the same release, the second drawn block.
      - At ss_cold the dummy node's two followers have no input headroom around mid-rail,
        and dum rose 75 mV above cp_out while the detector idled.
      - high
-     - A two-stage amplifier held dum within 0.5 mV with cp_out held by a source at the
-       four corners, but its class A output slewed and rang in the loop, so it was
-       withdrawn (doc/notes/pump-dummy-node-idle-ss-cold.md).
-     - The pump bench prints dummy_idle_mv and dummy_train_mv (dum less cp_out after
-       100 ns of idle and under the train) at every corner. Open in signoff/pending
-       (pump_dummy_node_idle).
+     - A two-stage amplifier was withdrawn because its class A output rang in the loop.
+       Both followers' input pairs now run in weak inversion, with wide low-density
+       tails, the PMOS pair in a well of its own, and a cascode on each feedback drain
+       (doc/notes/pump-dummy-node-idle-ss-cold.md). The 0.28 V rise in the whole deck
+       came from R24, not from the followers.
+     - Bench pump_dummy at every corner with the project row dummy_offset (15 mV):
+       9.02, 10.43, 7.45 and 4.19 mV at tt, ss_hot, ff_cold and ss_cold. In the whole
+       deck at ss_cold, with R24 mended, dum came within 2 mV of cp_out.
    * - R19
      - Static phase error rose from 19.5 to 27.1 ps to 27.9 to 36.9 ps.
      - medium
@@ -531,6 +535,29 @@ each. The pump was drawn in the same release, the second drawn block.
      - static_phase_error at four corners with ten samples in CI. The drawn pump's drive
        nets must stay near 2 fF, or the detector's skewed stages need resizing
        (doc/notes/pump-layout-switch-drive-wiring.md).
+   * - R24
+     - The whole deck's operating point needs 330 nS from every node to ground. At
+       ss_cold that current left the pump's source mirror gates 60 mV below vbp through
+       their transmission gates, the source ran at ten units in place of six, and the
+       gates came back only over microseconds. The baseline ran 5.9 MHz off and dum
+       rose until the followers ran out of current.
+     - high
+     - The transistor run presets the gates of the segments that are on to vbp and
+       ib_cp as the static run reads them (10 GΩ shunts)
+       (doc/notes/whole-deck-pump-mirror-gates.md).
+     - Probes on the dummy node's branches in the ss_cold deck: the source current fell
+       from 102.5 to 52.6 µA. The loop bench at four corners on this design.
+   * - R25
+     - The whole deck's time step collapsed to 3e-24 s just after the control script
+       resumed from a halt: at ff_cold halfway up the first feedback edge, at ss_hot
+       just after a halt at 0.95 vdd. The power bench at tt and the loop bench at
+       ff_cold gave no value in CI on 361e4d2.
+     - high
+     - One start sequence for both benches, halted near the rail, and one rerun of a
+       collapsed transistor run with a 1.13 times shorter step limit
+       (doc/notes/whole-deck-halt-on-feedback-edge.md).
+     - Reruns of the ff_cold and ss_hot decks with the halt moved. The power bench at tt
+       and the loop bench at four corners ran through on this design.
    * - R23
      - The first drawn pump put 20 to 31 fF on each switch drive net, and the static
        phase error at tt rose from 12 to 44 ps (pump bench, two samples).
@@ -547,9 +574,10 @@ each. The pump was drawn in the same release, the second drawn block.
 
 The band plan on the RF form (finding 32, R2) and the coverage at ss devices, 125 °C and the
 passives' best case (finding 35) are met on both model forms. With the loop bench judged on a
-locked baseline (R16), the transistor run at ss_cold misses lock because of the pump's dummy
-node (R18), so model_agreement and the other loop rows at ss_cold are open. CI's CPU sum has not
-been timed on this design. The weak spots are the post-divider's hold timing, output_pulse and
-the hold settling of C1 at ss_cold, the pump's dummy node, the static phase error at ss_cold and
-at ff devices, 125 °C and 1.14 V, the varactor branch's Q and the oscillator's figure of merit
-at ff_cold. Each is listed in signoff/pending, which CI prints, with the tool item of finding 29.
+locked baseline (R16) and the pump's mirror gates preset (R24), the transistor run at ss_cold
+holds its frequency but not yet its phase before the step, so the loop rows at ss_cold are open,
+and model_agreement reads 34.7 % at ss_hot. CI's CPU sum is over its budget. The weak spots are
+the post-divider's hold timing, output_pulse and the hold settling of C1 at ss_cold, the static
+phase error at ff devices, 125 °C and 1.14 V, the varactor branch's Q and the oscillator's figure
+of merit at ff_cold. Each is listed in signoff/pending, which CI prints, with the tool item of
+finding 29.

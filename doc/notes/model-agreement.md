@@ -131,3 +131,20 @@ The loop bench at tt with the pump's and the core's extractions, the transistor 
 over 200 ps, locked its baseline (-0.90 MHz, 4.0 ps of drift before the step, count 0, sign +1), and model_agreement
 read 23.3 % against 20 (model peak 2.66 mV), where CI on edec851 read 2.9 % on a run that was not checked for lock.
 The settling run's error was 1.20 ps and the bench took 1633 CPU-s. The other corners were not run on this design.
+
+## 8 Four corners with the weak-inversion followers and the mirror gates preset
+
+The loop bench ran at the four corners on this design (extracted core and pump, the dummy node's weak-inversion
+followers, the transistor run's pump mirror gates preset from the static run). The table gives its figures.
+
+| Corner | Baseline offset | Drift before the step | Transistor peak | Model peak | model_agreement |
+|---|---|---|---|---|---|
+| tt | -0.11 MHz | 4.62 ps | 2.78 mV | 2.71 mV | 5.3 % |
+| ss_hot | +0.33 MHz | 4.78 ps | 1.77 mV | 2.30 mV | 34.7 % |
+| ff_cold | -0.42 MHz | 3.40 ps | 3.30 mV | 3.01 mV | 9.0 % |
+| ss_cold | -0.54 MHz | 10.26 ps | no figure | no figure | no figure |
+
+At ss_hot the transistor's control voltage answers the step about a quarter less than the model's, which the
+CI run on 361e4d2 also showed (40.8 %) with the former followers, so the model's proportional path is too
+strong there, in the detector gain or the pump current that the fit reads near the static offset. At ss_cold
+the bench stops at its lock test on the phase drift. Neither was attempted further on this design.
