@@ -407,8 +407,9 @@ drains above, each row under a Metal3 channel of its own and the nets that join 
 trunks at the left, under the three MIM capacitors. Every row runs to the right edge, where
 every pin lies, facing the loop filter, and cp_out and the follower's nodes have trunks there. The up and down mirror units stand in two rows each, the
 second row the first reversed, so that every segment and its reference share one centroid, with
-a dummy at both ends. The cascodes and switches lie in the row beside their mirrors, and the
-dummy-node follower has rows of its own at the top. The pump alone is held to pump_mismatch by
+a dummy at both ends. The cascodes and switches lie in the row beside their mirrors. The dummy
+node's two followers have three rows at the top: the PMOS devices in the vdd well, the PMOS input
+pair in a well of its own tied to its tail, and the NMOS devices. The pump alone is held to pump_mismatch by
 signoff/chargepump.toml, on its extraction, and the same figure is held with ten samples at
 every signoff corner by the project row pump_mismatch_corners.
 
