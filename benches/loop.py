@@ -598,5 +598,7 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, ValueError) as failure:
+        # A run that stops still prints its CPU time, which CI sums.
         progress(f"failed: {failure}")
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         sys.exit(1)

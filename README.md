@@ -38,8 +38,8 @@ figure at each corner, from one run of `make test`: tt is 1.2 V and 27 °C, ss_h
 devices at 1.14 V and 125 °C with the passives at their worst case, ff_cold is ff devices
 at 1.26 V and −40 °C with the passives at their best case, and ss_cold is ss devices at
 1.14 V and −40 °C with the passives at their worst case, the corner of least headroom. The
-oscillator core is simulated from its extracted layout (capacitance only) in every bench that holds it, and the other
-blocks from their schematics. The model rows come from the behavioural loop fitted to the
+oscillator core and the charge pump are simulated from their extracted layouts (capacitance
+only) in every bench that holds them, and the other blocks from their schematics. The model rows come from the behavioural loop fitted to the
 blocks measured at the corner. Rows with mismatch samples give the worst sample.
 
 <!-- results: written by make datasheet (namlc/datasheet.py) -->
@@ -95,14 +95,24 @@ every bench that holds it. Both stand in signoff/pending, which also lists the p
 spots and one tool item. No release check was run on this design.
 
 Since that run the charge pump has been drawn and every bench that holds it simulates its
-extraction, the loop bench judges its transistor run only on a locked baseline, and the pump
-deck and the R1 fault were made cheaper. No whole CI run has been completed on this design, so
-the table above is still that of edec851. The drawn pump's own configuration ended SIGNOFF PASS
-(`signoff run signoff/chargepump.toml` on commit d98fa73: DRC and LVS clean, 2028 fF of wiring,
-pump_mismatch 2.44 % worst of ten samples at tt, pump_mismatch_corners 3.06 % worst of forty at
-the four corners, the fault caught). With the loop bench judged in lock, the transistor
-baseline at ss_cold misses lock (−6.11 MHz, 5.99 ps of drift, loop bench at ss_cold on 6ef742a,
-extracted core, schematic pump with its followers), so the loop rows at ss_cold are listed in signoff/pending with the pump's dummy node that causes it.
+extraction. `.ci/run` on a clean clone of commit e8e8142 with an empty HOME, on 8 cores, ran
+55 min 50 s (354 CPU-minutes by `time`) with SIGNOFF PASS for chargepump (pump_mismatch
+2.86 % at tt, 3.42 % worst of forty samples at the four corners, 2193 fF of wiring), SIGNOFF
+OPEN for namlc (spec 31 of 36, faults 2 of 2) and SIGNOFF PASS for vco_core, and 829 tests
+passed. It then stopped in the CPU table, because the loop bench at ss_cold, which stops at
+its lock test, printed no CPU time; the bench now prints it on that path too, and no whole CI
+run was made after that change. The benches' CPU sum, without that run, was 317.0 CPU-minutes
+against the budget of 190. No run confined to two cores was made.
+
+In that run the loop bench's transistor run is locked at tt, ss_hot and ff_cold, where
+lock_count, lock_sign and lock_corners are met and model_agreement reads 5.3, 34.7 and 9.0 %
+(schematic with the extracted core and pump). At ss_cold its baseline runs −0.54 MHz off but
+its phase drifts 10.26 ps against 5, so the bench stops before its figures. The pump's dummy
+node holds within 9.0, 10.4, 7.4 and 4.2 mV of cp_out at tt, ss_hot, ff_cold and ss_cold
+(row dummy_offset, at most 15 mV), and static_phase_error reads 26.1, 21.4, 28.1 and 27.4 ps worst of
+ten samples at the same corners. The datasheet generator stops on the
+missing ss_cold loop figures, so the table above is still that of edec851. The open rows and
+the CPU budget stand in signoff/pending.
 
 The datasheet (doc/datasheet.rst) gives the design for an integrator: ports, registers and
 operating sequence, and the oscillator, loop, noise, power and drawn core in detail, with the
@@ -130,7 +140,8 @@ The plot shows the settling run's phase error with the 5 ps band about the stati
 the transistor run's and the model's answers of the control voltage to the 30 ps step. make
 draws it from whatever the run left and then returns the run's own status. The transistor run
 is judged only on a locked baseline. The time of `make lock` on a fresh clone was not measured
-on this design. On a fresh clone with a new Python environment and an empty HOME, `make pytest`
+on this design. The loop bench at tt took 2015 CPU-s in CI on e8e8142, 643 of them in the
+settling run, which alone keeps `make lock` above 10 minutes. On a fresh clone with a new Python environment and an empty HOME, `make pytest`
 installed the packages and passed in 52 s.
 
 The noise budget runs inside the model bench at every corner. Its run at the typical corner
