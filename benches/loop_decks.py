@@ -26,8 +26,9 @@ RELEASE_S  = 200e-12
 # hold about 3 pF behind some 300 kOhm, so they came back only over
 # microseconds. The transistor run therefore presets the gates of the
 # segments that trim 011 turns on to their references (vbp or ib_cp) as read
-# in the static run, whose shunts are 10 GOhm.
-PUMP_GATES = (("vbp", ("gpf", "gp0", "gp1")), ("ib_cp", ("gnf", "gn0", "gn1")))
+# in the static run, whose shunts are 10 GOhm (each reference by its vector
+# in that run's first copy).
+PUMP_GATES = (("v(xcp_p0.vbp)", ("gpf", "gp0", "gp1")), ("v(ib_p0)", ("gnf", "gn0", "gn1")))
 
 
 def _head(title, header, netlist):
@@ -279,7 +280,7 @@ def static_offset(header, netlist, vdd, vlock, fb_delays, stop, step, data):
                 f"v(cp_{name})={vlock}", f"v(xcp_{name}.dum)={vlock}"]
     # The pump's references of the first copy close the record, for the
     # transistor run's preset of the mirror gates.
-    saves += ["v(xcp_p0.vbp)", "v(ib_p0)"]
+    saves += [reference for reference, _ in PUMP_GATES]
     # The filter floats in DC. At ss_cold its operating point failed every
     # stepping, and the transient's own operating point, which ignores .ic,
     # started the pump from 43 mV. The shunts keep the operating point.

@@ -141,6 +141,12 @@ def load_netlist():
     return path
 
 
+def armed_detector():
+    """Preset of the detector xpfd between two cycles."""
+    return (f".ic v(xpfd.au)={VDD} v(xpfd.ad)={VDD} v(xpfd.qu)={VDD} v(xpfd.qd)={VDD} v(xpfd.aub)=0\n"
+            f"+   v(xpfd.adb)=0 v(xpfd.upi)=0 v(xpfd.dni)=0 v(xpfd.rst)=0 v(xpfd.rstb)={VDD}")
+
+
 def pump_deck(saved, netlist=NETLIST):
     """One session: R1 at the operating point, then one run a point of the
     window, each from its own operating point and the last point's offset."""
@@ -251,8 +257,7 @@ spc1   probe_c1 xlf.c1 preset 0 preset_switch
 
 * The detector starts armed, as between two cycles.
 .ic v(charge)=0 v(held)=0
-.ic v(xpfd.au)={VDD} v(xpfd.ad)={VDD} v(xpfd.qu)={VDD} v(xpfd.qd)={VDD} v(xpfd.aub)=0
-+   v(xpfd.adb)=0 v(xpfd.upi)=0 v(xpfd.dni)=0 v(xpfd.rst)=0 v(xpfd.rstb)={VDD}
+{armed_detector()}
 
 .control
 save {" ".join(saved)} i(vprobe)

@@ -65,8 +65,7 @@ xcp    dn dnb up upb trim0 trim1 trim2 cp_en ib_cp cp_out vdd 0 chargepump
 vfraction fraction 0 dc 0
 bout   cp_out 0 v = v(vwin_lo) + v(fraction) * (v(vwin_hi) - v(vwin_lo))
 
-.ic v(xpfd.au)={vdd} v(xpfd.ad)={vdd} v(xpfd.qu)={vdd} v(xpfd.qd)={vdd} v(xpfd.aub)=0
-+   v(xpfd.adb)=0 v(xpfd.upi)=0 v(xpfd.dni)=0 v(xpfd.rst)=0 v(xpfd.rstb)={vdd}
+{pump.armed_detector()}
 
 .control
 save v(xcp.dum) v(cp_out)
