@@ -255,7 +255,9 @@ the one nearer the target is chosen. The search ends within about 8 µs, and sea
 **Acquire and lock.** hold is released and the pump is enabled. Lock is asserted after four
 consecutive lock windows whose counts lie within 128 ± 1 while vctrl stays inside its window.
 The specification's lock time, from release of reset to within 5 ps, band search included, is
-at most 15 µs.
+at most 15 µs. Lock is flagged four lock windows, about 6.6 µs (2048 reference cycles), after
+the loop first holds its count, so the flag rises after the specification's lock time, and a
+time-out on the flag must allow for those four windows.
 
 **Loss of lock and auto_relock.** Lock is cleared after one lock window outside 128 ± 2, while
 the synchronised out_of_window is set, or when the reference stops. A watchdog in the window
@@ -306,8 +308,14 @@ The following was not run, or not in the form that the row's name suggests:
 - The jitter and the phase noise are estimates from simulated sensitivities and device noise,
   because ngspice's devices are silent in transient. The dividers' noise is not estimated.
 - The loop and power benches were not run at the crossings of section 13.
-- The transistor run of the loop bench at ss_cold starts far from its locked state, so
-  model_agreement there (51.0 %) measures the start as much as the loop (section 15).
+- The tables of this section are those of the run on edec851, before the charge pump was
+  drawn. On the design as it stands, with the extracted pump in every bench that holds it, the
+  loop bench at ss_cold stops at its lock test before it prints its figures: its transistor
+  run's baseline drifts 10.26 ps over the three cycles before the step against 5 (CI on
+  e8e8142). lock_corners, lock_count, lock_sign, lock_start_error and model_agreement
+  therefore have no figure at ss_cold on this design, and their ss_cold cells above are those
+  of edec851. In the same run model_agreement reads 5.3, 34.7 and 9.0 % at tt, ss_hot and
+  ff_cold against 20. These rows stand open in the pending list (section 15).
 - Mismatch is simulated in the pump bench alone, with ten fixed-seed samples a corner.
 - Power is given at tt alone, as the specification states it.
 - The CI time was measured on 8 cores only (2547 s and 304.1 CPU-minutes on edec851, the run
@@ -475,5 +483,31 @@ section 9.
 
 15 Open items
 =============
+
+The open items of the design as it stands are those of the project's pending list
+(signoff/pending, which CI prints). Figures named e8e8142 come from CI on a clean clone of that
+commit, with the extracted core and pump.
+
+- ``model_agreement``: 5.3, 34.7 and 9.0 % at tt, ss_hot and ff_cold against 20, missed at
+  ss_hot, where the model's proportional path is about a quarter stronger than the
+  transistors'; no figure at ss_cold.
+- ``lock_corners``, ``lock_count``, ``lock_sign`` and ``lock_start_error``: no figure at
+  ss_cold, because the loop bench's transistor run stops at its lock test there (baseline
+  −0.54 MHz off, phase drift 10.26 ps against 5); at tt, ss_hot and ff_cold the transistor
+  run is locked and lock_corners, lock_count and lock_sign are met.
+- ``ci_cpu_budget``: the benches took 317.0 CPU-minutes against 190 on e8e8142, without the
+  loop bench at ss_cold, which printed no CPU time then.
+- The weak spots ``output_pulse_ss_cold``, ``hold_settling_ss_cold``, ``pump_ff_hot_margin``,
+  ``varactor_q_margin``, ``osc_fom_ff_cold``, ``static_phase_margin`` (26.1, 21.4, 28.1 and
+  27.4 ps at tt, ss_hot, ff_cold and ss_cold against 40 on e8e8142) and
+  ``postdiv_hold_setup``, and the tool item ``rppd_body_extraction``.
+
+``pump_dummy_node_idle`` is not among them: in the drawn pump, weak-inversion followers hold the
+dummy node within 9.0, 10.4, 7.4 and 4.2 mV of cp_out at tt, ss_hot, ff_cold and ss_cold,
+against the 15 mV of the project row dummy_offset (dummy-node bench, e8e8142).
+
+The table below was generated with the tables of section 5 and gives the pending list as it
+stood at the run on edec851, with the reasons of that run. It still holds
+``pump_dummy_node_idle`` and not the four lock rows; the list above is the one that holds.
 
 .. include:: datasheet/pending.rst

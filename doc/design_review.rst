@@ -567,6 +567,12 @@ each. The pump was drawn in the same release, the second drawn block.
      - chargepump configuration (DRC, LVS, pump_mismatch at tt and pump_mismatch_corners
        with ten samples at four corners, the sink_unit_moved fault), and every namlc bench
        that holds the pump simulates its merged extraction.
+   * - R26
+     - The datasheet gave the 15 µs lock time beside the lock flag, which rises four lock
+       windows after the count holds, after 15 µs.
+     - medium
+     - The operating sequence says when the flag rises.
+     - Datasheet, section 4; no run.
 
 
 2 Open checks
