@@ -309,13 +309,10 @@ The following was not run, or not in the form that the row's name suggests:
   because ngspice's devices are silent in transient. The dividers' noise is not estimated.
 - The loop and power benches were not run at the crossings of section 13.
 - The tables of this section are those of the run on edec851, before the charge pump was
-  drawn. On the design as it stands, with the extracted pump in every bench that holds it, the
-  loop bench at ss_cold stops at its lock test before it prints its figures: its transistor
-  run's baseline drifts 10.26 ps over the three cycles before the step against 5 (CI on
-  e8e8142). lock_corners, lock_count, lock_sign, lock_start_error and model_agreement
-  therefore have no figure at ss_cold on this design, and their ss_cold cells above are those
-  of edec851. In the same run model_agreement reads 5.3, 34.7 and 9.0 % at tt, ss_hot and
-  ff_cold against 20. These rows stand open in the pending list (section 15).
+  drawn. On the design as it stands the loop bench at ss_cold stops at its lock test before it
+  prints its figures, so lock_corners, lock_count, lock_sign, lock_start_error and
+  model_agreement have no figure at ss_cold, and their ss_cold cells above are those of
+  edec851. Section 15 gives the reason and these rows' figures on this design.
 - Mismatch is simulated in the pump bench alone, with ten fixed-seed samples a corner.
 - Power is given at tt alone, as the specification states it.
 - The CI time was measured on 8 cores only (2547 s and 304.1 CPU-minutes on edec851, the run
@@ -486,7 +483,7 @@ section 9.
 
 The open items of the design as it stands are those of the project's pending list
 (signoff/pending, which CI prints). Figures named e8e8142 come from CI on a clean clone of that
-commit, with the extracted core and pump.
+commit, schematic blocks with the extracted core and pump.
 
 - ``model_agreement``: 5.3, 34.7 and 9.0 % at tt, ss_hot and ff_cold against 20, missed at
   ss_hot, where the model's proportional path is about a quarter stronger than the
