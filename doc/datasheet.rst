@@ -492,9 +492,9 @@ commit, schematic blocks with the extracted core and pump.
   ss_cold, because the loop bench's transistor run stops at its lock test there (baseline
   −0.54 MHz off, phase drift 10.26 ps against 5); at tt, ss_hot and ff_cold the transistor
   run is locked and lock_corners, lock_count and lock_sign are met.
-- ``ci_cpu_budget``: the benches took 181.3 CPU-minutes against 190 in CI on 5d5c869, with
-  nothing else on the machine, and 317.0 on e8e8142, so the margin is smaller than the spread
-  between runs; no two-core run was made.
+- ``ci_cpu_budget``: the benches took 199.0 CPU-minutes against 190 in CI on 71fa14f and
+  181.3 on 5d5c869, each with nothing else on the machine, and 317.0 on e8e8142; no two-core
+  run was made.
 - The weak spots ``output_pulse_ss_cold``, ``hold_settling_ss_cold``, ``pump_ff_hot_margin``,
   ``varactor_q_margin``, ``osc_fom_ff_cold``, ``static_phase_margin`` (26.1, 21.4, 28.1 and
   27.4 ps at tt, ss_hot, ff_cold and ss_cold against 40 on e8e8142) and

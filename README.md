@@ -102,11 +102,12 @@ OPEN for namlc (spec 31 of 36, faults 2 of 2) and SIGNOFF PASS for vco_core, and
 passed. It then stopped in the CPU table, because the loop bench at ss_cold, which stops at
 its lock test, printed no CPU time. The benches' CPU sum, without that run, was 317.0
 CPU-minutes against the budget of 190. The bench now prints its CPU time on that path too:
-`.ci/run` on a clean clone of commit 5d5c869 beside the locked folder, with an empty HOME, on 8
-cores and nothing else running, exited 0 after 30 min 1 s with the same verdicts and the same
-figures, the loop bench at ss_cold giving 1115 CPU-s. Its benches' CPU sum was 181.3
-CPU-minutes, within the budget, because every large bench took about half its CPU time of the
-e8e8142 run. No run confined to two cores was made.
+`.ci/run` on clean clones of commits 5d5c869 and 71fa14f beside the locked folder, with an
+empty HOME, on 8 cores and nothing else running, exited 0 after 30 min 1 s and 32 min 51 s with
+the same verdicts and the same figures, the loop bench at ss_cold giving 1115 and 1303 CPU-s.
+Their benches' CPU sums were 181.3 and 199.0 CPU-minutes against the budget of 190, so the
+budget is still missed, by a margin smaller than the spread between runs. No run confined to
+two cores was made.
 
 In that run the loop bench's transistor run is locked at tt, ss_hot and ff_cold, where
 lock_count, lock_sign and lock_corners are met and model_agreement reads 5.3, 34.7 and 9.0 %
