@@ -144,9 +144,10 @@ make shows as the run goes, and LOCK_JOBS (8 by default) sets how many ngspice r
 The plot shows the settling run's phase error with the 5 ps band about the static offset, and
 the transistor run's and the model's answers of the control voltage to the 30 ps step. make
 draws it from whatever the run left and then returns the run's own status. The transistor run
-is judged only on a locked baseline. The time of `make lock` on a fresh clone was not measured
-on this design. The loop bench at tt took 2015 CPU-s in CI on e8e8142, 643 of them in the
-settling run, which alone keeps `make lock` above 10 minutes. On a fresh clone with a new Python environment and an empty HOME, `make pytest`
+is judged only on a locked baseline. On a fresh clone of cb27014 with an empty HOME, on 8
+cores, `make lock` built the models, the layouts and their extractions and ran the loop bench
+at tt in 10 min 18 s (19.3 CPU-minutes by `time`, 341 CPU-s of them in the settling run) and
+exited 0; the Python packages were already installed, so their install was not timed. On a fresh clone with a new Python environment and an empty HOME, `make pytest`
 installed the packages and passed in 52 s.
 
 The noise budget runs inside the model bench at every corner. Its run at the typical corner
