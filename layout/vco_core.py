@@ -486,6 +486,19 @@ for unit in range(3):
         y_unit -= 1.2
 y_bank = y_unit
 
+# Unit 2's switch rows stand 29 um tall, and the strip above them lies 42 um
+# from the inverters' tie below, so a ptap1 column beside them on each side,
+# 0.8 um out from their diffusion and joined on Metal1 to the strip, keeps
+# every part of that diffusion within 6.3 um of a tie (LU.b allows 20 um). Its
+# top stops 0.5 um below the strip's diffusion, so that the two pSD shapes
+# stand 0.44 um apart (pSD.b asks 0.31).
+COLUMN_X = (6.3, 6.9)
+bars = [b for row in units[2][0] for b in (row.bar("d"), row.bar("s"))]
+column_top, column_bottom = max(b[3] for b in bars), min(b[1] for b in bars)
+for side in (1, -1):
+    tap("ptap1", COLUMN_X[0], column_bottom, COLUMN_X[1], column_top - 0.2, side)
+    rect(1, COLUMN_X[0], column_top, COLUMN_X[1], column_top + 0.6, side)
+
 # pull resistors from each plate to the inverted band line
 y_res = units[0][2]
 res_pins = []
