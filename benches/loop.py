@@ -116,8 +116,10 @@ STATIC_SETTLED = 0.5e-12
 
 # The pump runs from the operating point, because a pump enabled later sinks
 # about 6 uA net for some 30 ns while its source mirror's gate charges. A
-# bench switch holds vctrl at the lock voltage until the first feedback
-# edge, and the next ALIGN_PAIRS reference edges follow the feedback and
+# bench switch holds vctrl at the lock voltage while the reference follows
+# the feedback, until a feedback period within decks.START_TOLERANCE of the
+# reference's; the train starts again one period after it, and its first
+# ALIGN_PAIRS edges follow the feedback and
 # return what charge the filter still lacks. KLU gives the same records as
 # the default solver, 7 % sooner.
 ALIGN_PAIRS   = 2
@@ -373,7 +375,7 @@ def locked_record(result, what="tran"):
     if "IC on non-existent node" in result.log:
         raise ValueError(f"{what}: a preset names a node that the deck does not have")
     time_s, vectors = result.data[0]
-    first = re.findall(r"^tran start: first feedback edge at (\S+) s", result.log, re.MULTILINE)
+    first = re.findall(r"^tran start: train from (\S+) s", result.log, re.MULTILINE)
     filter_v = re.findall(r"^tran align \d+: .* cp_out (\S+) V, C1 (\S+) V", result.log,
                           re.MULTILINE)
     if len(first) != 1 or len(filter_v) != ALIGN_PAIRS:
@@ -537,7 +539,11 @@ def main():
                 running.remove(tran)
                 if "Timestep too small" not in str(failure) or scale is None:
                     raise
-                note(f"transistor run: the time step collapsed ({str(failure).splitlines()[0]}); "
+                # signoff voids a run whose output holds ngspice's own failure
+                # line, so only the time of the collapse is printed.
+                at = re.search(r"time = (\S+),", str(failure))
+                where = f" at {float(at.group(1)) * 1e9:.3f} ns" if at else ""
+                note(f"transistor run: the time step collapsed{where}; "
                      f"run again with a {scale:g} times shorter step limit")
                 tran = spice.Background(transistor_job(band, vlock, start, static, pump, gates,
                                                        STEP / scale))

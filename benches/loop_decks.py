@@ -17,6 +17,12 @@ STATIC_RSHUNT = 1e10
 # width of the pulse that clears the detector at the start
 CLEAR_S    = 0.4e-9
 
+# The locked run's train follows the feedback with the bench hold closed
+# until a feedback period within START_TOLERANCE of the reference's has been
+# seen, at most START_CHECKS times.
+START_TOLERANCE = 0.02
+START_CHECKS    = 5
+
 # ramp that opens the transistor run's bench hold
 RELEASE_S  = 200e-12
 
@@ -375,6 +381,50 @@ let source = time[last] + 10p
 alter @vref[pulse] = {train}{opened}"""
 
 
+def regular_start(level, train):
+    """Control lines that follow start_on_feedback: the train runs on with
+    the bench hold closed until the feedback (fb_ck, read at level) has
+    ended a period within START_TOLERANCE of the reference's (the vector
+    period), then starts again one period after that edge, at source. The
+    run stops with an error line if START_CHECKS reference periods pass
+    without one."""
+    return f"""* While the tank swing builds, the divider chain can give a first period
+* that is not 24 oscillator cycles (2.1 ns against 3.2 at ss_hot). At 0.75
+* of each reference period the last feedback edge is read, and the train
+* runs on with the hold closed until a feedback period within {START_TOLERANCE:.0%} of the
+* reference's ends; it then restarts one period after that edge, and the
+* hold opens there.
+let previous = first
+let found = 0
+let checks = 0
+while checks < {START_CHECKS}
+  let checks = checks + 1
+  let pause = source + 0.75 * period
+  stop when time > $&pause
+  resume
+  delete all
+  meas tran fbedge when v(fb_ck)={level:.6f} rise=last
+  if fbedge > previous + 0.5 * period
+    if abs(fbedge - previous - period) < {START_TOLERANCE:g} * period
+      let found = 1
+    end
+    let previous = fbedge
+  end
+  let source = source + period
+  if found = 1
+    let source = fbedge + period
+    alter @vref[pulse] = {train}
+    break
+  end
+end
+if found = 0
+  echo "error: tran start: no feedback period within {START_TOLERANCE:.0%} of the reference's in {START_CHECKS} periods"
+  quit
+end
+echo "tran start: train from $&source s"
+"""
+
+
 def _preset(vcp, vc1, tank, bias):
     common, kick = tank
     held = "".join(f"\n+   v({node})={volts:.6f}" for node, volts in bias.items())
@@ -393,8 +443,9 @@ def locked_run(pll_core, header, netlist, vdd, band, vlock, tank, bias, target, 
     The pump runs from the operating point and the reference rests low
     until the first rising edge of the feedback, which it then follows at
     once (one pulse at the start clears the detector if the operating point
-    left dn set). Until that edge a bench switch holds vctrl at its preset,
-    as the product's hold does while the tank starts. For align_pairs cycles
+    left dn set). A bench switch holds vctrl at its preset, as the product's
+    hold does while the tank starts, until the train has followed the
+    feedback through one period near the reference's. For align_pairs cycles
     the reference edge is then placed from the last feedback edge and the
     buffer's measured delay, with the phase error at which the pump (pump
     amperes a second of error, from the detector's static run) brings cp_out
@@ -407,18 +458,16 @@ def locked_run(pll_core, header, netlist, vdd, band, vlock, tank, bias, target, 
     width = period / 2 - EDGE_S
     level = vdd / 2
     limit = period / 4 - 2 * EDGE_S
-    stop = 12e-9 + (align_pairs + step_edge + cycles + 2) * period
+    stop = 12e-9 + (START_CHECKS + align_pairs + step_edge + cycles + 2) * period
     vectors = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref_ck) v(fb_ck) v(vctrl)"
     solver = ".option klu\n" if klu else ""
     train = f"[ 0 {vdd} $&source {EDGE_S} {EDGE_S} {width:.6e} {period:.9e} ]"
-    opened = ("\n* the bench hold opens on the first feedback edge\n"
-              f"alter @vfctl[pulse] = [ 1 0 $&source {RELEASE_S:.3e} {RELEASE_S:.3e} 1 2 ]")
     reference = (f"vref   ref_src ref_one pulse(0 {vdd} 1 {EDGE_S} {EDGE_S} {width:.6e} "
                  f"{period:.9e})\n"
                  f"vone   ref_one 0 pulse(0 {vdd} 1 {EDGE_S} {EDGE_S} {width:.6e} 2)")
     return _whole(pll_core, header, netlist, vdd, band, "loop bench transistor run, whole deck",
                   reference, solver + _preset(vlock, vlock, tank, bias)) + f"""
-* Bench hold on cp_out and vctrl, opened on the first feedback edge. The
+* Bench hold on cp_out and vctrl, opened as the train starts. The
 * varactors take charge from vctrl as the swing builds, and the pump sources
 * while dn rests set. The hold is a conductance (10 Ohm at fctl = 1) that
 * ramps to zero over {RELEASE_S * 1e12:.0f} ps, because a switch that opened at once stopped
@@ -432,7 +481,10 @@ bfhold_vc vctrl fhold i = v(fctl) * (v(vctrl) - v(fhold)) / 10
 .control
 save {vectors} v(xpll.cp_out) v(xpll.xlf.c1) v(xpll.dn) v(xpll.xcp.dum)
 let period = {period:.9e}
-{start_on_feedback("xpll.dn", vdd, train, "tran", opened)}
+{start_on_feedback("xpll.dn", vdd, train, "tran")}
+
+{regular_start(level, train)}
+alter @vfctl[pulse] = [ 1 0 $&source {RELEASE_S:.3e} {RELEASE_S:.3e} 1 2 ]
 
 * Each pause reads how far cp_out sits from C1 and places the next edge so
 * that the pump closes the gap on C2 and C3 ({SHUNT_F * 1e12:.1f} pF with the varactor

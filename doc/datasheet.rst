@@ -309,10 +309,8 @@ The following was not run, or not in the form that the row's name suggests:
   because ngspice's devices are silent in transient. The dividers' noise is not estimated.
 - The loop and power benches were not run at the crossings of section 13.
 - The tables of this section are those of the run on edec851, before the charge pump was
-  drawn. On the design as it stands the loop bench at ss_cold stops at its lock test before it
-  prints its figures, so lock_corners, lock_count, lock_sign, lock_start_error and
-  model_agreement have no figure at ss_cold, and their ss_cold cells above are those of
-  edec851. Section 15 gives the reason and these rows' figures on this design.
+  drawn. Section 15 gives the loop bench's figures on the design as it stands, at all four
+  corners.
 - Mismatch is simulated in the pump bench alone, with ten fixed-seed samples a corner.
 - Power is given at tt alone, as the specification states it.
 - The CI time was measured on 8 cores only (2547 s and 304.1 CPU-minutes on edec851, the run
@@ -485,16 +483,19 @@ The open items of the design as it stands are those of the project's pending lis
 (signoff/pending, which CI prints). Figures named e8e8142 come from CI on a clean clone of that
 commit, schematic blocks with the extracted core and pump.
 
-- ``model_agreement``: 5.3, 34.7 and 9.0 % at tt, ss_hot and ff_cold against 20, missed at
-  ss_hot, where the model's proportional path is about a quarter stronger than the
-  transistors'; no figure at ss_cold.
-- ``lock_corners``, ``lock_count``, ``lock_sign`` and ``lock_start_error``: no figure at
-  ss_cold, because the loop bench's transistor run stops at its lock test there (baseline
-  −0.54 MHz off, phase drift 10.26 ps against 5); at tt, ss_hot and ff_cold the transistor
-  run is locked and lock_corners, lock_count and lock_sign are met.
-- ``ci_cpu_budget``: the benches took 199.0 CPU-minutes against 190 in CI on 71fa14f and
-  181.3 on 5d5c869, each with nothing else on the machine, and 317.0 on e8e8142; no two-core
-  run was made.
+- ``model_agreement``: 6.0, 104.8, 3.8 and 13.2 % at tt, ss_hot, ff_cold and ss_cold against
+  20, missed at ss_hot, where the transistor's vctrl peaks at 1.12 mV against the model's
+  2.30 mV (loop bench, signoff sim on this design with its train started one period after the
+  first regular feedback period; doc/notes/loop-start-divider-first-period.md). On the core
+  before its substrate-tie columns, with the train started on the first feedback edge, ss_hot
+  read 1.77 mV and 34.7 %.
+- The loop bench's transistor run is locked at all four corners in that run (baseline +0.91,
+  +0.08, −0.88 and +0.32 MHz, phase drift 2.78, 2.74, 0.79 and 4.83 ps against 5 at tt,
+  ss_hot, ff_cold and ss_cold), so lock_corners, lock_count, lock_sign and lock_start_error
+  have figures at ss_cold too; ss_cold's drift leaves 0.17 ps to the bench's lock test.
+- ``ci_cpu_budget``: the benches took 199.0 CPU-minutes against 190 in CI on 71fa14f,
+  181.3 on 5d5c869 and 226.5 on 710c3e6, each with nothing else on the machine, and 317.0 on
+  e8e8142; no two-core run was made.
 - The weak spots ``output_pulse_ss_cold``, ``hold_settling_ss_cold``, ``pump_ff_hot_margin``,
   ``varactor_q_margin``, ``osc_fom_ff_cold``, ``static_phase_margin`` (26.1, 21.4, 28.1 and
   27.4 ps at tt, ss_hot, ff_cold and ss_cold against 40 on e8e8142) and

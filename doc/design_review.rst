@@ -486,18 +486,19 @@ each. The pump was drawn in the same release, the second drawn block.
      - high
      - lock_count sums the oscillator cycles over the judged run against 24 a reference
        cycle. The transistor run holds cp_out and vctrl at the preset through a bench
-       switch until the first feedback edge, releases it over 200 ps, clears the detector
-       once the feedback is low, and judges the step only on a baseline within 3 MHz and
-       5 ps. The twin run without the step is gone (doc/notes/transistor-loop-preset.md).
+       switch, clears the detector once the feedback is low, starts the reference on the
+       first feedback edge, and releases the switch over 200 ps one period after the
+       first feedback period within 2 % of the reference's
+       (doc/notes/loop-start-divider-first-period.md). It judges the step only on a
+       baseline within 3 MHz and 5 ps. The twin run without the step is gone (doc/notes/transistor-loop-preset.md).
      - tests/test_lockfig.py gives lock_count the recorded ss_cold counts and expects a
        miss. The covering run at ss_cold, started 50 mV off the preset
        (tests/faults/loop_preset_off.patch, run by hand), slipped 3 cycles with the
        baseline 65.4 MHz off, where the old rounding read 0. The loop bench prints
        tran_frequency_offset_mhz and tran_pre_step_drift_ps at every corner. On this
-       design the baseline is locked at tt, ss_hot and ff_cold (−0.11, +0.33 and
-       −0.42 MHz, 4.62, 4.78 and 3.40 ps). At ss_cold it runs −0.54 MHz off but its
-       phase drifts 10.26 ps, so the loop rows at ss_cold stay open in signoff/pending
-       (R24 removed the −5.9 MHz).
+       design the baseline is locked at all four corners (+0.91, +0.08, −0.88 and
+       +0.32 MHz, 2.78, 2.74, 0.79 and 4.83 ps at tt, ss_hot, ff_cold and ss_cold, signoff
+       sim of the loop bench); R24 removed the −5.9 MHz at ss_cold.
    * - R17
      - CI took 320 CPU-minutes. The pump bench spent 5570 CPU-s, mostly at the cold
        corners, where the core's off bank switches on the RF form held its step near
@@ -580,9 +581,9 @@ each. The pump was drawn in the same release, the second drawn block.
 
 The band plan on the RF form (finding 32, R2) and the coverage at ss devices, 125 °C and the
 passives' best case (finding 35) are met on both model forms. With the loop bench judged on a
-locked baseline (R16) and the pump's mirror gates preset (R24), the transistor run at ss_cold
-holds its frequency but not yet its phase before the step, so the loop rows at ss_cold are open,
-and model_agreement reads 34.7 % at ss_hot. CI's CPU sum is over its budget. The weak spots are
+locked baseline (R16), the pump's mirror gates preset (R24) and the train restarted after the
+first regular feedback period, the transistor run is locked at all four corners, and
+model_agreement reads 104.8 % at ss_hot. CI's CPU sum is over its budget. The weak spots are
 the post-divider's hold timing, output_pulse and the hold settling of C1 at ss_cold, the static
 phase error at ff devices, 125 °C and 1.14 V, the varactor branch's Q and the oscillator's figure
 of merit at ff_cold. Each is listed in signoff/pending, which CI prints, with the tool item of

@@ -112,11 +112,16 @@ two cores was made.
 In that run the loop bench's transistor run is locked at tt, ss_hot and ff_cold, where
 lock_count, lock_sign and lock_corners are met and model_agreement reads 5.3, 34.7 and 9.0 %
 (schematic with the extracted core and pump). At ss_cold its baseline runs −0.54 MHz off but
-its phase drifts 10.26 ps against 5, so the bench stops before its figures. The pump's dummy
+its phase drifts 10.26 ps against 5, so the bench stops before its figures. On the design as
+it stands, whose transistor run restarts its train one period after the first feedback period
+within 2 % of the reference's, `signoff sim` of the loop bench finds the baseline locked at all
+four corners (drift 2.78, 2.74, 0.79 and 4.83 ps at tt, ss_hot, ff_cold and ss_cold) and
+model_agreement at 6.0, 104.8, 3.8 and 13.2 %, missed at ss_hot. The pump's dummy
 node holds within 9.0, 10.4, 7.4 and 4.2 mV of cp_out at tt, ss_hot, ff_cold and ss_cold
 (row dummy_offset, at most 15 mV), and static_phase_error reads 26.1, 21.4, 28.1 and 27.4 ps worst of
-ten samples at the same corners. The datasheet generator stops on the
-missing ss_cold loop figures, so the table above is still that of edec851. The open rows and
+ten samples at the same corners. In those runs the datasheet generator stopped on the
+missing ss_cold loop figures, and the table above, not generated again since, is still that of
+edec851. The open rows and
 the CPU budget stand in signoff/pending.
 
 The datasheet (doc/datasheet.rst) gives the design for an integrator: ports, registers and

@@ -148,3 +148,22 @@ At ss_hot the transistor's control voltage answers the step about a quarter less
 CI run on 361e4d2 also showed (40.8 %) with the former followers, so the model's proportional path is too
 strong there, in the detector gain or the pump current that the fit reads near the static offset. At ss_cold
 the bench stops at its lock test on the phase drift. Neither was attempted further on this design.
+
+## 9 Train restarted after the first regular feedback period
+
+With the substrate-tie columns beside band unit 2, the transistor run at ss_hot met a first feedback period of
+2.1 ns and stopped at its lock test (doc/notes/loop-start-divider-first-period.md). Its train now restarts one
+period after the first feedback period within 2 % of the reference's. `signoff sim` of the loop bench at the four
+corners on that design gave:
+
+| Corner | Baseline offset | Drift before the step | Transistor peak | Model peak | model_agreement |
+|---|---|---|---|---|---|
+| tt | +0.91 MHz | 2.78 ps | 2.86 mV | 2.70 mV | 6.0 % |
+| ss_hot | +0.08 MHz | 2.74 ps | 1.12 mV | 2.30 mV | 104.8 % |
+| ff_cold | -0.88 MHz | 0.79 ps | 2.92 mV | 3.01 mV | 3.8 % |
+| ss_cold | +0.32 MHz | 4.83 ps | 2.19 mV | 2.20 mV | 13.2 % |
+
+ss_cold now holds its phase before the step and its rows have figures. At ss_hot the transistor's answer fell from
+1.77 to 1.12 mV while the model's stayed at 2.30 mV, so the step, which now comes about 8 ns later in the run,
+meets a transistor loop that answers differently; why was not found in this run.
+
