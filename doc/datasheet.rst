@@ -494,7 +494,7 @@ commit, schematic blocks with the extracted core and pump.
   ss_hot, ff_cold and ss_cold), so lock_corners, lock_count, lock_sign and lock_start_error
   have figures at ss_cold too; ss_cold's drift leaves 0.17 ps to the bench's lock test.
 - ``ci_cpu_budget``: the benches took 199.0 CPU-minutes against 190 in CI on 71fa14f,
-  181.3 on 5d5c869 and 226.5 on 710c3e6, each with nothing else on the machine, and 317.0 on
+  181.3 on 5d5c869, 226.5 on 710c3e6 and 230.5 on c74befd, each with nothing else on the machine, and 317.0 on
   e8e8142; no two-core run was made.
 - The weak spots ``output_pulse_ss_cold``, ``hold_settling_ss_cold``, ``pump_ff_hot_margin``,
   ``varactor_q_margin``, ``osc_fom_ff_cold``, ``static_phase_margin`` (26.1, 21.4, 28.1 and

@@ -116,7 +116,10 @@ its phase drifts 10.26 ps against 5, so the bench stops before its figures. On t
 it stands, whose transistor run restarts its train one period after the first feedback period
 within 2 % of the reference's, `signoff sim` of the loop bench finds the baseline locked at all
 four corners (drift 2.78, 2.74, 0.79 and 4.83 ps at tt, ss_hot, ff_cold and ss_cold) and
-model_agreement at 6.0, 104.8, 3.8 and 13.2 %, missed at ss_hot. The pump's dummy
+model_agreement at 6.0, 104.8, 3.8 and 13.2 %, missed at ss_hot. `.ci/run` on a clean clone of c74befd beside the locked folder (empty HOME, 8 cores, nothing else
+running) exited 0 after 38 min 31 s with the same figures: namlc SIGNOFF OPEN with 35 of 36 rows
+met, model_agreement at ss_hot the one open, chargepump and vco_core SIGNOFF PASS, and a CPU sum
+of 230.5 CPU-minutes against 190. The pump's dummy
 node holds within 9.0, 10.4, 7.4 and 4.2 mV of cp_out at tt, ss_hot, ff_cold and ss_cold
 (row dummy_offset, at most 15 mV), and static_phase_error reads 26.1, 21.4, 28.1 and 27.4 ps worst of
 ten samples at the same corners. In those runs the datasheet generator stopped on the
