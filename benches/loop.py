@@ -375,17 +375,17 @@ def locked_record(result, what="tran"):
     if "IC on non-existent node" in result.log:
         raise ValueError(f"{what}: a preset names a node that the deck does not have")
     time_s, vectors = result.data[0]
-    first = re.findall(r"^tran start: train from (\S+) s", result.log, re.MULTILINE)
+    start = re.findall(r"^tran start: train from (\S+) s", result.log, re.MULTILINE)
     filter_v = re.findall(r"^tran align \d+: .* cp_out (\S+) V, C1 (\S+) V", result.log,
                           re.MULTILINE)
-    if len(first) != 1 or len(filter_v) != ALIGN_PAIRS:
+    if len(start) != 1 or len(filter_v) != ALIGN_PAIRS:
         raise ValueError(f"{what}: the log lacks the alignment lines")
     note("\n".join(f"{what}: {line}" for line in result.log.splitlines()
                    if line.startswith("tran ")))
 
     # train edges: baseline, step edge and the cycles after it
     ref = measure.crossings(time_s, vectors[2], VMID, "rise")
-    train = ref[ref > float(first[0])][ALIGN_PAIRS:][:TRAN_PRE + TRAN_CYCLES + 1]
+    train = ref[ref > float(start[0])][ALIGN_PAIRS:][:TRAN_PRE + TRAN_CYCLES + 1]
     if train.size < TRAN_PRE + TRAN_CYCLES + 1:
         raise ValueError(f"{what}: {train.size} reference edges, too few around the step")
     tank_edges = measure.crossings(time_s, vectors[0] - vectors[1], 0.0, "rise")

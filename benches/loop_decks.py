@@ -340,11 +340,11 @@ cload  clk_out 0 100f
 """
 
 
-def start_on_feedback(dn, vdd, train, label, opened=""):
+def start_on_feedback(dn, vdd, train, label):
     """Control lines that take the first time point, drop the operating-point
     shunt, clear the detector if dn rests set once the feedback is low, and
     start the reference train (vref, with its one-pulse source vone) on the
-    first rising feedback edge, where the lines in opened follow."""
+    first rising feedback edge."""
     level = vdd / 2
     return f"""stop when time > 1e-12
 run
@@ -378,7 +378,7 @@ meas tran first when v(fb_ck)={level:.6f} rise=last
 echo "{label} start: first feedback edge at $&first s"
 let last = length(time) - 1
 let source = time[last] + 10p
-alter @vref[pulse] = {train}{opened}"""
+alter @vref[pulse] = {train}"""
 
 
 def regular_start(level, train):

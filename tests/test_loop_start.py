@@ -38,13 +38,13 @@ def feedback(rises):
     return " ".join(f"{t:.4e} {v:g}" for t, v in points)
 
 
-def deck(rises, dn=0.0):
+def deck(rises):
     train = f"[ 0 {VDD} $&source 50p 50p 1.5n {PERIOD:.4e} ]"
     start = decks.start_on_feedback("dn", VDD, train, "tran")
     follow = decks.regular_start(VDD / 2, train)
     return f"""start test
 vfb   fb_ck 0 pwl({feedback(rises)})
-vdn   dn 0 {dn}
+vdn   dn 0 0
 vref  ref_src ref_one pulse(0 {VDD} 1 50p 50p 1.5n {PERIOD:.4e})
 vone  ref_one 0 pulse(0 {VDD} 1 50p 50p 1.5n 2)
 rref  ref_src 0 1k
